@@ -1,0 +1,169 @@
+* gemlin line bench
+* ---------------------------------------------------------------------------
+* line.sp    Delay line: range, bands, slope, spacing, duty
+* ---------------------------------------------------------------------------
+
+.param code=0 vd=0 period=16n vcm=0.35
+
+* supply, reference and control
+vdd vdd 0 {vdd}
+xref vdd 0 vdd nref pref ref_bias
+vcp vctrl_p 0 {vcm+vd/2}
+vcn vctrl_n 0 {vcm-vd/2}
+
+* band code as five levels
+vb4 b4 0 {vdd*floor(code/16)}
+vb3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vb2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vb1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vb0 b0 0 {vdd*(code-2*floor(code/2))}
+
+* reference through 50 ohm into the receiver
+vclk src 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})
+rs src ref 50
+xin vdd 0 ref n0 aux in_buf
+xline vdd 0 nref vctrl_p vctrl_n b4 b3 b2 b1 b0 n0 n1 n2 n3 n4 vcdl
+
+* taps and the replica, each loaded as in the loop
+xtr vdd 0 n0 rref tap_buf
+xt1 vdd 0 n1 tap1 tap_buf
+xt2 vdd 0 n2 tap2 tap_buf
+xt3 vdd 0 n3 tap3 tap_buf
+xt4 vdd 0 n4 tap4 tap_buf
+xsr vdd 0 rref vin hold_r sample_load
+xs1 vdd 0 tap1 vin hold_1 sample_load
+xs2 vdd 0 tap2 vin hold_2 sample_load
+xs3 vdd 0 tap3 vin hold_3 sample_load
+xs4 vdd 0 tap4 vin hold_4 sample_load
+xdr vdd 0 rref rref tap_dummy
+xd1 vdd 0 tap1 tap1 tap_dummy
+xd2 vdd 0 tap2 tap2 tap_dummy
+xd3 vdd 0 tap3 tap3 tap_dummy
+xd4 vdd 0 tap4 tap4 tap_dummy
+vvin vin 0 0.6
+
+* matched pair that tells a mismatch sample from nominal devices
+vma ma 0 0.6
+vmb mb 0 0.6
+xma ma vin 0 0 sg13_lv_nmos w=1u l=0.13u
+xmb mb vin 0 0 sg13_lv_nmos w=1u l=0.13u
+
+.control
+set noaskquit
+
+* ---------------------------------------------------------------------------
+* Mismatch sample or nominal devices
+* ---------------------------------------------------------------------------
+op
+let mismatch = abs(i(vma) - i(vmb)) / abs(i(vma)) gt 1e-9
+set mismatch = "$&mismatch"
+echo "mismatch_sample = $mismatch"
+
+* ---------------------------------------------------------------------------
+* Band for 500 MHz, searched as the controller does at Vdiff = 0
+* ---------------------------------------------------------------------------
+* State is kept in shell variables, because every run starts a new plot and
+* vectors of the old one are out of reach.
+set code = 0
+foreach bit 16 8 4 2 1
+  let trial = $code + $bit
+  set trial = "$&trial"
+  alterparam code = $trial
+  alterparam vd = 0
+  alterparam period = 16n
+  reset
+  tran 10p 30n
+  meas tran t_ref when v(rref)=0.6 fall=2
+  meas tran t_tap when v(tap4)=0.6 fall=2
+  if (t_tap - t_ref) le 2e-9
+    set code = $trial
+  end
+end
+echo "lock_band = $code"
+alterparam code = $code
+
+* ---------------------------------------------------------------------------
+* Vdiff that holds the line at one period, 500 MHz edges
+* ---------------------------------------------------------------------------
+* Each reference edge is paired with the first tap4 edge half a period after
+* it, as the detector pairs them once released.
+alterparam period = 2n
+set vdiff = 0
+repeat 4
+  alterparam vd = $vdiff
+  reset
+  tran 10p 24n
+  meas tran r8 when v(rref)=0.6 fall=8
+  meas tran r9 when v(rref)=0.6 fall=9
+  meas tran r10 when v(rref)=0.6 fall=10
+  let w8 = r8 + 1e-9
+  let w9 = r9 + 1e-9
+  let w10 = r10 + 1e-9
+  set w8 = "$&w8"
+  set w9 = "$&w9"
+  set w10 = "$&w10"
+  meas tran q8 when v(tap4)=0.6 fall=1 td=$w8
+  meas tran q9 when v(tap4)=0.6 fall=1 td=$w9
+  meas tran q10 when v(tap4)=0.6 fall=1 td=$w10
+  let line_now = ((q8 - r8) + (q9 - r9) + (q10 - r10)) / 3
+  let next = $vdiff + (2e-9 - line_now) / 1.5e-9
+  set vdiff = "$&next"
+end
+alterparam vd = $vdiff
+reset
+tran 10p 40n
+set wr_singlescale
+set wr_vecnames
+wrdata line_lock.txt v(rref) v(tap1) v(tap2) v(tap3) v(tap4)
+let lock_vdiff_mv = $vdiff * 1000
+echo "lock_vdiff_mv = $&lock_vdiff_mv"
+
+* ---------------------------------------------------------------------------
+* Range and slope sweep, nominal devices only
+* ---------------------------------------------------------------------------
+* No range or slope row is judged under mismatch, so a mismatch sample skips
+* the sweep, which takes most of the bench's time. The fourth edge after the
+* operating point is timed: the first ones are slower while the floating
+* plates of the band capacitors find their level. Each stage's edge is paired
+* with the first one after its input's, so the line may hold several edges.
+if $mismatch = 0
+  foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+    let per = 3.3e-9 * (0.35 + 0.035 * $band)
+    let stop = 5.7 * per + 1.5e-9
+    set per = "$&per"
+    set stop = "$&stop"
+    alterparam code = $band
+    alterparam period = $per
+    set points = ( -0.3 0.3 )
+    if $band = 0 | $band = 10 | $band = 21 | $band = 31
+      set points = ( -0.3 -0.25 -0.125 0 0.125 0.25 0.3 )
+    end
+    foreach point $points
+      alterparam vd = $point
+      reset
+      tran 25p $stop
+      meas tran r0 when v(n0)=0.6 rise=4
+      meas tran f0 when v(n0)=0.6 fall=4
+      set r0 = "$&r0"
+      set f0 = "$&f0"
+      meas tran r1 when v(n1)=0.6 rise=1 td=$r0
+      meas tran f1 when v(n1)=0.6 fall=1 td=$f0
+      set r1 = "$&r1"
+      set f1 = "$&f1"
+      meas tran r2 when v(n2)=0.6 rise=1 td=$r1
+      meas tran f2 when v(n2)=0.6 fall=1 td=$f1
+      set r2 = "$&r2"
+      set f2 = "$&f2"
+      meas tran r3 when v(n3)=0.6 rise=1 td=$r2
+      meas tran f3 when v(n3)=0.6 fall=1 td=$f2
+      set r3 = "$&r3"
+      set f3 = "$&f3"
+      meas tran r4 when v(n4)=0.6 rise=1 td=$r3
+      meas tran f4 when v(n4)=0.6 fall=1 td=$f3
+      let delay = ((r4 - r0) + (f4 - f0)) / 2
+      echo "sweep $band $point $&delay"
+    end
+  end
+end
+.endc
+.end

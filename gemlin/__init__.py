@@ -1,0 +1,4 @@
+# ---------------------------------------------------------------------------
+# __init__.py    Gemlin DLL benches and loop tools
+# ---------------------------------------------------------------------------
+"""Measurement and simulation helpers of the Gemlin DLL."""

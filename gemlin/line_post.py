@@ -1,0 +1,143 @@
+# ---------------------------------------------------------------------------
+# line_post.py    Line bench figures from its waveforms and sweep
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gemlin import measure, spice_io
+
+PERIOD    = 2e-9
+WINDOW    = 0.30
+CENTRAL   = 0.25
+LOCK_RUNS = 8           # periods averaged at the lock point
+SWEEP     = re.compile(r"^sweep\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
+
+
+# ---------------------------------------------------------------------------
+# Lock point: spacing, reference intervals, duty
+# ---------------------------------------------------------------------------
+
+def lock_figures(path, vdd):
+    names = ["rref", "tap1", "tap2", "tap3", "tap4"]
+    waves = spice_io.read_wrdata(path, names)
+    t = waves["time"]
+    falls = {name: measure.crossings(t, waves[name], vdd / 2, "fall") for name in names}
+
+    # each tap's edge is the first one after the reference edge plus its
+    # share of the period, less an eighth of a period
+    ref = falls["rref"][:-2][-LOCK_RUNS:]
+    if ref.size < LOCK_RUNS:
+        raise ValueError(f"{path}: only {ref.size} reference edges")
+    taps = []
+    for index, name in enumerate(names[1:], start=1):
+        edges = falls[name]
+        after = np.searchsorted(edges, ref + (index / 4 - 1 / 8) * PERIOD)
+        if np.any(after >= edges.size):
+            raise ValueError(f"{path}: {name} ends before the last reference edge")
+        taps.append(edges[after])
+    tap1, tap2, tap3, tap4 = taps
+
+    # the locked loop puts tap4 one period after the reference's edge
+    residual = float(np.mean(tap4 - ref - PERIOD))
+    quarter = PERIOD / 4
+    errors = np.array([np.mean(tap1 - ref), np.mean(tap2 - tap1), np.mean(tap3 - tap2),
+                       np.mean(ref + PERIOD - tap3)]) - quarter
+    spacing = measure.worst(errors)[0]
+    ref_interval = measure.worst(errors[[0, 3]])[0]
+
+    duty = measure.duty_errors_pct(t, [waves[name] for name in names[1:]], vdd / 2)
+    return {"spacing_error_ps": abs(spacing) * 1e12,
+            "ref_interval_error_ps": abs(ref_interval) * 1e12,
+            "duty_error_pct": abs(measure.worst(duty)[0]),
+            "lock_residual_ps": residual * 1e12}
+
+
+# ---------------------------------------------------------------------------
+# Sweep: range, band overlap, slope
+# ---------------------------------------------------------------------------
+
+def read_sweep(text):
+    sweep = {}
+    for line in text.splitlines():
+        found = SWEEP.match(line)
+        if found:
+            band, vdiff, delay = int(found.group(1)), float(found.group(2)), float(found.group(3))
+            if not np.isfinite(delay) or delay <= 0:
+                raise ValueError(f"sweep line with no delay: {line.strip()}")
+            sweep.setdefault(band, {})[round(vdiff, 4)] = delay
+    return sweep
+
+
+def sweep_figures(sweep):
+    bands = sorted(sweep)
+    if bands != list(range(32)):
+        raise ValueError(f"sweep covers bands {bands}, not 0 to 31")
+    for band in bands:
+        if -WINDOW not in sweep[band] or WINDOW not in sweep[band]:
+            raise ValueError(f"band {band} lacks a window edge")
+
+    # each band spans the references between its slow and fast ends
+    low = np.array([1 / sweep[band][WINDOW] for band in bands])
+    high = np.array([1 / sweep[band][-WINDOW] for band in bands])
+    overlaps = []
+    for band in bands[:-1]:
+        common = high[band + 1] - low[band]
+        narrower = min(high[band] - low[band], high[band + 1] - low[band + 1])
+        overlaps.append(100 * common / narrower)
+
+    centre = np.array([(sweep[band][-WINDOW] + sweep[band][WINDOW]) / 2 for band in bands])
+    steps = 100 * np.diff(centre) / centre[:-1]
+
+    slopes = {}
+    for band in bands:
+        points = sorted(v for v in sweep[band] if abs(v) <= CENTRAL + 1e-9)
+        if len(points) < 4:
+            continue
+        delay = np.array([sweep[band][v] for v in points])
+        segments = np.diff(delay) / np.diff(points)
+        mean = (delay[-1] - delay[0]) / (points[-1] - points[0])
+        slopes[band] = 100 * float(np.max(np.abs(segments / mean - 1)))
+    if not slopes:
+        raise ValueError("no band was swept across the central window")
+
+    worst_band = max(slopes, key=slopes.get)
+    return {"f_low_mhz": float(np.min(low)) * 1e-6,
+            "f_high_mhz": float(np.max(high)) * 1e-6,
+            "band_overlap_pct": float(np.min(overlaps)),
+            "first_step_pct": float(steps[0]),
+            "largest_step_pct": float(np.max(steps)),
+            "slope_error_pct": slopes[worst_band],
+            "slope_worst_band": worst_band}
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    log = (folder / "run.log").read_text()
+    printed = spice_io.read_figures(log)
+    spice_io.require(printed, ["mismatch_sample", "lock_band"])
+
+    figures = lock_figures(folder / "line_lock.txt", vdd)
+    if printed["mismatch_sample"] == 0:
+        figures.update(sweep_figures(read_sweep(log)))
+
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError) as error:
+        print("line figures failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,78 @@
+# ---------------------------------------------------------------------------
+# ngspice.py    Decks run in batch under a signoff corner
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from gemlin import spice_io
+
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+FAILURE = re.compile(r"\berror\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
+TIMEOUT = 1800
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def band_sources(code):
+    lines = []
+    for bit in range(4, -1, -1):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append("vb%d b%d 0 %s" % (bit, bit, level))
+    return "\n".join(lines)
+
+
+class Deck:
+    """Includes of one corner and a run folder; every run checked for errors."""
+
+    def __init__(self, header, netlist, folder, vdd, corner, levels, root):
+        self.folder = Path(folder)
+        self.vdd = vdd
+        self.corner = corner
+        self.root = Path(root)
+        paths = [header, netlist] + [self.root / level for level in levels]
+        for path in paths:
+            if not Path(path).is_file():
+                raise SimulationError("missing include %s" % path)
+        self.includes = "\n".join(".include %s" % path for path in paths)
+        self._write_spiceinit()
+
+    @classmethod
+    def from_environment(cls, levels):
+        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+        missing = [name for name in names if not os.environ.get(name)]
+        if missing:
+            raise SimulationError("not started by signoff: %s unset" % ", ".join(missing))
+        env = os.environ
+        return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
+                   float(env["SIGNOFF_VDD"]), env["SIGNOFF_CORNER"], levels, Path.cwd())
+
+    def _write_spiceinit(self):
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+        lines = ["set num_threads=1", "set ng_nomodcheck"]
+        for name in OSDI:
+            if not (kit / name).is_file():
+                raise SimulationError("missing model %s" % (kit / name))
+            lines.append("osdi %s" % (kit / name))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+    def run(self, text, name):
+        deck = self.folder / (name + ".sp")
+        deck.write_text(text)
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
+                                  text=True, timeout=TIMEOUT)
+        except subprocess.TimeoutExpired as error:
+            raise SimulationError("%s ran over %d s" % (name, TIMEOUT)) from error
+        log = done.stdout + done.stderr
+        (self.folder / (name + ".log")).write_text(log)
+        failed = [line for line in log.splitlines() if FAILURE.search(line)]
+        if done.returncode != 0 or failed:
+            raise SimulationError("%s failed (exit %d): %s" % (name, done.returncode,
+                                  "; ".join(failed[:3]) or log[-300:]))
+        return spice_io.read_figures(done.stdout)
