@@ -12,9 +12,16 @@ CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
 
-.PHONY: all netlist loop test signoff crossings clean
+.PHONY: all setup netlist loop test signoff crossings clean
 
 all: netlist
+
+# ---------------------------------------------------------------------------
+# Python packages the measurements and the model import
+# ---------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
 # ---------------------------------------------------------------------------
 # Leaf netlists
@@ -36,10 +43,16 @@ build/netlist/%.spice: cells/%.sch
 # Main job, tests and sign-off
 # ---------------------------------------------------------------------------
 
-loop: netlist
-	$(PYTHON) -m gemlin.loop --corner tt_27C_1v20 --plot doc/plots/lock_transient.png
+LOOP_RUN := build/signoff/gemlin.sim.loop/spec/loop/tt_27C_1v20
 
-test: netlist
+loop: setup netlist
+	signoff sim $(CONFIG) loop --corner tt_27C_1v20
+	@test -f $(LOOP_RUN)/lock_transient.png || { echo "the loop run wrote no plot"; exit 1; }
+	@mkdir -p build/loop && cp $(LOOP_RUN)/lock_transient.png build/loop/
+	@grep -h "^[a-z_]* = " $(LOOP_RUN)/command.log
+	@echo "lock transient: build/loop/lock_transient.png"
+
+test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist

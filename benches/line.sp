@@ -3,6 +3,7 @@
 * line.sp    Delay line: range, bands, slope, spacing, duty
 * ---------------------------------------------------------------------------
 
+.include spice/vcdl.spice
 .param code=0 vd=0 period=16n vcm=0.35
 
 * supply, reference and control
@@ -72,9 +73,9 @@ foreach bit 16 8 4 2 1
   alterparam vd = 0
   alterparam period = 16n
   reset
-  tran 10p 30n
-  meas tran t_ref when v(rref)=0.6 fall=2
-  meas tran t_tap when v(tap4)=0.6 fall=2
+  tran 20p 30n
+  meas tran t_ref when v(rref)=0.6 fall=2 > /dev/null
+  meas tran t_tap when v(tap4)=0.6 fall=2 > /dev/null
   if (t_tap - t_ref) le 2e-9
     set code = $trial
   end
@@ -93,18 +94,18 @@ repeat 4
   alterparam vd = $vdiff
   reset
   tran 10p 24n
-  meas tran r8 when v(rref)=0.6 fall=8
-  meas tran r9 when v(rref)=0.6 fall=9
-  meas tran r10 when v(rref)=0.6 fall=10
+  meas tran r8 when v(rref)=0.6 fall=8 > /dev/null
+  meas tran r9 when v(rref)=0.6 fall=9 > /dev/null
+  meas tran r10 when v(rref)=0.6 fall=10 > /dev/null
   let w8 = r8 + 1e-9
   let w9 = r9 + 1e-9
   let w10 = r10 + 1e-9
   set w8 = "$&w8"
   set w9 = "$&w9"
   set w10 = "$&w10"
-  meas tran q8 when v(tap4)=0.6 fall=1 td=$w8
-  meas tran q9 when v(tap4)=0.6 fall=1 td=$w9
-  meas tran q10 when v(tap4)=0.6 fall=1 td=$w10
+  meas tran q8 when v(tap4)=0.6 fall=1 td=$w8 > /dev/null
+  meas tran q9 when v(tap4)=0.6 fall=1 td=$w9 > /dev/null
+  meas tran q10 when v(tap4)=0.6 fall=1 td=$w10 > /dev/null
   let line_now = ((q8 - r8) + (q9 - r9) + (q10 - r10)) / 3
   let next = $vdiff + (2e-9 - line_now) / 1.5e-9
   set vdiff = "$&next"
@@ -129,6 +130,9 @@ echo "lock_vdiff_mv = $&lock_vdiff_mv"
 if $mismatch = 0
   foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
     let per = 3.3e-9 * (0.35 + 0.035 * $band)
+    if per lt 2.5e-9
+      let per = 2.5e-9
+    end
     let stop = 5.7 * per + 1.5e-9
     set per = "$&per"
     set stop = "$&stop"
@@ -142,24 +146,24 @@ if $mismatch = 0
       alterparam vd = $point
       reset
       tran 25p $stop
-      meas tran r0 when v(n0)=0.6 rise=4
-      meas tran f0 when v(n0)=0.6 fall=4
+      meas tran r0 when v(n0)=0.6 rise=4 > /dev/null
+      meas tran f0 when v(n0)=0.6 fall=4 > /dev/null
       set r0 = "$&r0"
       set f0 = "$&f0"
-      meas tran r1 when v(n1)=0.6 rise=1 td=$r0
-      meas tran f1 when v(n1)=0.6 fall=1 td=$f0
+      meas tran r1 when v(n1)=0.6 rise=1 td=$r0 > /dev/null
+      meas tran f1 when v(n1)=0.6 fall=1 td=$f0 > /dev/null
       set r1 = "$&r1"
       set f1 = "$&f1"
-      meas tran r2 when v(n2)=0.6 rise=1 td=$r1
-      meas tran f2 when v(n2)=0.6 fall=1 td=$f1
+      meas tran r2 when v(n2)=0.6 rise=1 td=$r1 > /dev/null
+      meas tran f2 when v(n2)=0.6 fall=1 td=$f1 > /dev/null
       set r2 = "$&r2"
       set f2 = "$&f2"
-      meas tran r3 when v(n3)=0.6 rise=1 td=$r2
-      meas tran f3 when v(n3)=0.6 fall=1 td=$f2
+      meas tran r3 when v(n3)=0.6 rise=1 td=$r2 > /dev/null
+      meas tran f3 when v(n3)=0.6 fall=1 td=$f2 > /dev/null
       set r3 = "$&r3"
       set f3 = "$&f3"
-      meas tran r4 when v(n4)=0.6 rise=1 td=$r3
-      meas tran f4 when v(n4)=0.6 fall=1 td=$f3
+      meas tran r4 when v(n4)=0.6 rise=1 td=$r3 > /dev/null
+      meas tran f4 when v(n4)=0.6 fall=1 td=$f3 > /dev/null
       let delay = ((r4 - r0) + (f4 - f0)) / 2
       echo "sweep $band $point $&delay"
     end

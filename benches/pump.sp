@@ -19,7 +19,8 @@ xp2 out   out_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn2 out   out_b vss vss sg13_lv_nmos w=1u l=0.13u
 .ends
 
-* two single pulses and a 2 ns train in series on each of up and dn
+* two single pulses and a 2 ns train in series on each of up and dn; the
+* train's 70 ps top and 50 ps edges give 120 ps at mid-swing
 vup1 up_1 0    pulse(0 {vdd} 40n  50p 50p 450p  1)
 vup2 up_2 up_1 pulse(0 {vdd} 120n 50p 50p 1450p 1)
 vupt up_s up_2 pulse(0 {vdd} 200n 50p 50p 70p   2n)
@@ -40,8 +41,8 @@ xdrp vdd 0 pre_in preset preset_b pump_drive
 * Crossed pumps, loop capacitors and common-mode loop
 * ---------------------------------------------------------------------------
 
-xplus  vdd 0 dn dn_b up up_b nref pref preset preset_b vcm pump_p cp_half
-xminus vdd 0 up up_b dn dn_b nref pref preset preset_b vcm pump_n cp_half
+xplus  vdd 0 dn dn_b up up_b nref pref preset vcm pump_p cp_half
+xminus vdd 0 up up_b dn dn_b nref pref preset vcm pump_n cp_half
 vpump_p pump_p vctrl_p 0
 vpump_n pump_n vctrl_n 0
 xcap_p vctrl_p 0 cap_cmim w=24.44u l=24.44u
@@ -52,11 +53,17 @@ vcmfb_p cmfb_p vctrl_p 0
 vcmfb_n cmfb_n vctrl_n 0
 
 * compliance probes, both outputs on one swept source
-xprobe_src vdd 0 vdd 0   0 vdd nref pref 0 vdd vcm probe_src cp_half
-xprobe_snk vdd 0 0   vdd vdd 0 nref pref 0 vdd vcm probe_snk cp_half
+xprobe_src vdd 0 vdd 0   0 vdd nref pref 0 vcm probe_src cp_half
+xprobe_snk vdd 0 0   vdd vdd 0 nref pref 0 vcm probe_snk cp_half
 vsweep sweep 0 0.35
 vprobe_src sweep probe_src 0
 vprobe_snk sweep probe_snk 0
+
+* common-mode probe, both inputs on one swept source
+xcmfb_probe vdd 0 cm_probe_p cm_probe_n nref vcm_probe cmfb
+vcommon common 0 0.35
+vcm_probe_p common cm_probe_p 0
+vcm_probe_n common cm_probe_n 0
 
 .control
 set num_threads=1
@@ -91,7 +98,6 @@ set ratio = $&ratio
 * and the charge it coupled into the loop capacitors have settled.
 tran 2p 250n 0 10p
 let vdiff = v(vctrl_p) - v(vctrl_n)
-let vmean = (v(vctrl_p) + v(vctrl_n))/2
 meas tran wu1 trig v(up) val=$half rise=1 targ v(up) val=$half fall=1 > /dev/null
 meas tran wu2 trig v(up) val=$half rise=2 targ v(up) val=$half fall=2 > /dev/null
 meas tran wd1 trig v(dn) val=$half rise=1 targ v(dn) val=$half fall=1 > /dev/null
@@ -132,10 +138,10 @@ meas tran qcp0 integ i(vcmfb_p) from=219.5n to=249.5n > /dev/null
 meas tran qcn0 integ i(vcmfb_n) from=219.5n to=249.5n > /dev/null
 let static0 = ((qsp0 + qcp0) - (qsn0 + qcn0))/15/(2*$icp)
 set static0 = $&static0
-meas tran held avg vmean  from=230n to=250n > /dev/null
 meas tran vref avg v(vcm) from=230n to=250n > /dev/null
-set held = $&held
 set vref = $&vref
+let need = -(qsp0 + qsn0)/2/15/2n
+set need = $&need
 
 * ---------------------------------------------------------------------------
 * Run 2: Vdiff near +0.25 V
@@ -194,6 +200,18 @@ set v_tau = $&v_tau
 meas tran t_tau when vdiff=$v_tau rise=1 from=80n > /dev/null
 let tau = t_tau - t_preset
 set tau = $&tau
+
+* ---------------------------------------------------------------------------
+* Held mean
+* ---------------------------------------------------------------------------
+
+* The common-mode loop settles in about 1 us, too long to simulate with the
+* train. The held mean is where the injection at equal inputs supplies the
+* pump's common-mode charge per cycle measured in run 1.
+dc vcommon 0.2 0.5 1m
+let inject = -i(vcm_probe_p)
+meas dc held when inject=$need > /dev/null
+set held = $&held
 
 * ---------------------------------------------------------------------------
 * Figures

@@ -18,7 +18,7 @@ VCM          = 0.35
 WINDOW       = 0.30        # Vdiff reach of the control window
 START_SHORT  = 0.75        # the line starts a quarter period short
 PRESET_FALL  = 0.8e-9      # between reference edges, not retimed
-RUN_CYCLES   = 200
+RUN_CYCLES   = 150
 LOCK_CYCLES  = 64
 LOCK_BOUND   = 40e-12      # the specification's static-error limit
 LOCK_SPREAD  = 4e-12       # error may wander this much while locked
@@ -84,17 +84,63 @@ def search_band(deck):
     return code
 
 
+PERIODIC_DECK = """\
+* gemlin loop: line delay at 500 MHz
+{includes}
+vdd vdd 0 {{vdd}}
+xref vdd 0 vdd nref pref ref_bias
+vcp vctrl_p 0 {vctrl_p}
+vcn vctrl_n 0 {vctrl_n}
+{bands}
+vclk src 0 pulse(0 {{vdd}} 1n 50p 50p 0.95n 2n)
+rs src ref 50
+xin vdd 0 ref n0 aux in_buf
+xline vdd 0 nref vctrl_p vctrl_n b4 b3 b2 b1 b0 n0 n1 n2 n3 n4 vcdl
+xtr vdd 0 n0 rref tap_buf
+xt4 vdd 0 n4 tap4 tap_buf
+xsr vdd 0 rref vin hold_r sample_load
+xs4 vdd 0 tap4 vin hold_4 sample_load
+xdr vdd 0 rref rref tap_dummy
+xd4 vdd 0 tap4 tap4 tap_dummy
+vvin vin 0 0.6
+.tran 10p 24n
+.control
+run
+meas tran r8 when v(rref)={{vdd/2}} fall=8
+meas tran r9 when v(rref)={{vdd/2}} fall=9
+let w8 = r8 + 1e-9
+let w9 = r9 + 1e-9
+set w8 = "$&w8"
+set w9 = "$&w9"
+meas tran q8 when v(tap4)={{vdd/2}} fall=1 td=$w8
+meas tran q9 when v(tap4)={{vdd/2}} fall=1 td=$w9
+let line_ps = ((q8 - r8) + (q9 - r9)) / 2 * 1e12
+echo "line_ps = $&line_ps"
+.endc
+.end
+"""
+
+
+def periodic_delay(deck, code, vdiff):
+    # Each reference edge pairs with the first tap4 edge half a period later,
+    # which holds for a line between half and one and a half periods.
+    text = PERIODIC_DECK.format(includes=deck.includes, bands=band_sources(code),
+                                vctrl_p=VCM + vdiff / 2, vctrl_n=VCM - vdiff / 2)
+    figures = deck.run(text, "periodic_%02d_%+.3f" % (code, vdiff))
+    return spice_io.require(figures, ["line_ps"])["line_ps"] * 1e-12
+
+
 def preset_vdiff(deck, code, target):
-    # Two points and one secant step; the line is close to linear in Vdiff.
-    low, high = -WINDOW, 0.0
-    d_low, d_high = line_delay(deck, code, low), line_delay(deck, code, high)
-    vdiff = low + (target - d_low) * (high - low) / (d_high - d_low)
-    vdiff = float(np.clip(vdiff, -1.5 * WINDOW, WINDOW))
-    d_mid = line_delay(deck, code, vdiff)
-    if abs(d_mid - target) > 5e-12:
-        slope = (d_high - d_mid) / (high - vdiff) if abs(high - vdiff) > 1e-3 else (d_high - d_low) / (high - low)
-        vdiff = float(np.clip(vdiff + (target - d_mid) / slope, -1.5 * WINDOW, WINDOW))
-    return vdiff
+    # Secant steps on the line as it runs at 500 MHz; it is close to linear.
+    points = [(v, periodic_delay(deck, code, v)) for v in (-WINDOW, 0.0)]
+    for _ in range(2):
+        (v0, d0), (v1, d1) = points[-2], points[-1]
+        vdiff = v1 + (target - d1) * (v1 - v0) / (d1 - d0)
+        vdiff = float(np.clip(vdiff, -1.5 * WINDOW, WINDOW))
+        points.append((vdiff, periodic_delay(deck, code, vdiff)))
+        if abs(points[-1][1] - target) < 2e-12:
+            break
+    return points[-1][0]
 
 
 # ---------------------------------------------------------------------------
@@ -104,15 +150,14 @@ def preset_vdiff(deck, code, target):
 LOOP_DECK = """\
 * gemlin loop: closed loop on transistors
 {includes}
-.ic v(xdut.xcore.vctrl_p)={vctrl_p} v(xdut.xcore.vctrl_n)={vctrl_n}
+.ic v(xdut.vctrl_p)={vctrl_p} v(xdut.vctrl_n)={vctrl_n}
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vpre preset 0 pwl(0 {{vdd}} {preset_fall} {{vdd}} {preset_end} 0)
-vpreb preset_b 0 pwl(0 0 {preset_fall} 0 {preset_end} {{vdd}})
 {bands}
 vclk src 0 pulse(0 {{vdd}} 0.5n 50p 50p 0.95n 2n)
 rs src ref 50
-xdut vdd 0 ref tap1 tap2 tap3 tap4 b4 b3 b2 b1 b0 preset preset_b en
+xdut vdd 0 ref tap1 tap2 tap3 tap4 b4 b3 b2 b1 b0 preset en
 + s1 s2 s3 s4 win_hi win_lo ref_ok gemlin_dll
 xs1 vdd 0 tap1 vin hold_1 sample_load
 xs2 vdd 0 tap2 vin hold_2 sample_load
@@ -124,14 +169,13 @@ vvin vin 0 0.6
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(xdut.xcore.rref) v(tap1) v(tap2) v(tap3) v(tap4)
-+ v(xdut.xcore.vctrl_p) v(xdut.xcore.vctrl_n) i(vdd)
+wrdata loop.txt v(xdut.rref) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.vctrl_p) v(xdut.vctrl_n) i(vdd) v(s1) v(s2) v(s3) v(s4)
 echo "loop_done = 1"
 .endc
 .end
 """
 
-WAVES = ["rref", "tap1", "tap2", "tap3", "tap4", "vctrl_p", "vctrl_n", "idd"]
+WAVES = ["rref", "tap1", "tap2", "tap3", "tap4", "vctrl_p", "vctrl_n", "idd", "s1", "s2", "s3", "s4"]
 
 
 def run_loop(deck, code, vdiff):
@@ -172,6 +216,11 @@ def analyse(waves, vdd):
     window = (t >= tap_edges[-32]) & (t <= tap_edges[-1])
     power = -float(np.mean(waves["idd"][window])) * vdd
 
+    # tap samples at lock, in tap polarity: tap1 falls a quarter period after
+    # the sampling edge, so s1 is high and s3 low on a line of one period
+    samples = {name: int(waves[name][-1] > vdd / 2) for name in ("s1", "s2", "s3", "s4")}
+    guard = int(samples["s1"] == 1 and samples["s3"] == 0)
+
     spacing = measure.spacing_errors(
         [measure.crossings(t, waves[name], level, "fall")[-33:] for name in ("tap1", "tap2", "tap3", "tap4")],
         PERIOD)
@@ -180,7 +229,9 @@ def analyse(waves, vdd):
                 static_signed_ps=final * 1e12, start_error_ps=errors[0] * 1e12,
                 settle_ns=settle * 1e9, power_mw=power * 1e3,
                 lock_vdiff_mv=float(np.mean(vdiff[-32:])) * 1e3,
-                loop_spacing_ps=float(measure.worst(spacing)[0]) * 1e12), tap_edges, errors, vdiff
+                loop_spacing_ps=float(measure.worst(spacing)[0]) * 1e12,
+                sampled_s1=samples["s1"], sampled_s2=samples["s2"], sampled_s3=samples["s3"],
+                sampled_s4=samples["s4"], guard_polarity_ok=guard), tap_edges, errors, vdiff
 
 
 def plot(path, tap_edges, errors, vdiff, figures):
@@ -225,7 +276,8 @@ def main(argv=None):
     figures["run_seconds"] = time.time() - started
 
     for name in ("locked", "static_error_ps", "static_signed_ps", "start_error_ps", "settle_ns",
-                 "power_mw", "lock_vdiff_mv", "loop_spacing_ps", "run_seconds"):
+                 "power_mw", "lock_vdiff_mv", "loop_spacing_ps", "sampled_s1", "sampled_s2",
+                 "sampled_s3", "sampled_s4", "guard_polarity_ok", "run_seconds"):
         print("%s = %.6g" % (name, figures[name]))
 
     figures.update(corner=deck.corner, band=code)

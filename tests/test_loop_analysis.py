@@ -34,8 +34,10 @@ def synthetic(errors, current=2e-3):
         edges = ref[:-1] + share * PERIOD + share * errors[: CYCLES - 1]
         taps["tap%d" % (index + 1)] = wave(edges, stop)[1]
     vdiff = np.interp(t, ref[:-1] + PERIOD, errors[: CYCLES - 1] * 1e9)
+    levels = {"s1": VDD, "s2": VDD, "s3": 0.0, "s4": VDD}
+    samples = {name: np.full(t.size, level) for name, level in levels.items()}
     return dict(time=t, rref=rref, vctrl_p=0.35 + vdiff / 2, vctrl_n=0.35 - vdiff / 2,
-                idd=np.full(t.size, -current), **taps)
+                idd=np.full(t.size, -current), **taps, **samples)
 
 
 def settling(start, factor, final):
@@ -69,6 +71,13 @@ def test_settle_time_follows_loop_gain():
     # cycles to fall from 500 ps to 5 ps: ln(100)/-ln(factor)
     assert fast["settle_ns"] == pytest.approx(2 * np.log(100) / -np.log(0.88), abs=4)
     assert slow["settle_ns"] > 1.8 * fast["settle_ns"]
+
+
+def test_guard_pattern_in_tap_polarity():
+    waves = synthetic(settling(-500 * PS, 0.88, 0.0))
+    assert loop.analyse(waves, VDD)[0]["guard_polarity_ok"] == 1
+    waves["s1"], waves["s3"] = waves["s3"].copy(), waves["s1"].copy()
+    assert loop.analyse(waves, VDD)[0]["guard_polarity_ok"] == 0
 
 
 def test_wandering_loop_is_not_locked():
