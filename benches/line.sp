@@ -90,7 +90,10 @@ alterparam code = $code
 * it, as the detector pairs them once released.
 alterparam period = 2n
 set vdiff = 0
-repeat 4
+set last_vdiff = 0
+set last_line = 0
+set slope = 1.5e-9
+repeat 5
   alterparam vd = $vdiff
   reset
   tran 10p 24n
@@ -107,7 +110,15 @@ repeat 4
   meas tran q9 when v(tap4)=0.6 fall=1 td=$w9 > /dev/null
   meas tran q10 when v(tap4)=0.6 fall=1 td=$w10 > /dev/null
   let line_now = ((q8 - r8) + (q9 - r9) + (q10 - r10)) / 3
-  let next = $vdiff + (2e-9 - line_now) / 1.5e-9
+  * secant slope once two points differ enough
+  let moved = $vdiff - $last_vdiff
+  if abs(moved) gt 2e-3
+    let fresh = (line_now - $last_line) / moved
+    set slope = "$&fresh"
+  end
+  set last_vdiff = $vdiff
+  set last_line = "$&line_now"
+  let next = $vdiff + (2e-9 - line_now) / $slope
   set vdiff = "$&next"
 end
 alterparam vd = $vdiff

@@ -22,13 +22,13 @@ C {devices/lab_pin.sym} 20 -90 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l2 lab=ref}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 lab=r}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l4 lab=vdd}
-T {times the falling input edge; W*L = 0.52 um2 for matching} 80 -70 0 0 0.2 0.2 {}
+T {times the falling input edge, W*L 0.52 um2 for matching} 80 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 40 0 0 {name=M2 l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 10 0 1 {name=l5 lab=r}
 C {devices/lab_pin.sym} -20 40 0 0 {name=l6 lab=ref}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 40 0 1 {name=l8 lab=vss}
-T {rising input edge only rearms; small input load} 80 30 0 0 0.2 0.2 {}
+T {the rising edge only rearms, so small} 80 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=M3 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} -20 140 0 0 {name=l10 lab=fb}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 20 370 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l18 lab=r}
 C {devices/lab_pin.sym} 20 430 0 1 {name=l19 lab=ua1}
 C {devices/lab_pin.sym} 20 400 0 1 {name=l20 lab=vdd}
-T {A recharges over half a period; small to spare the input node} 80 390 0 0 0.2 0.2 {}
+T {small, as A has half a period to recharge} 80 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l21 lab=ua1}
 C {devices/lab_pin.sym} -20 500 0 0 {name=l22 lab=rsti}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 20 770 0 1 {name=l33 lab=ua}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l34 lab=rst}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l36 lab=vss}
-T {holds A low under rst; static, so small} 80 790 0 0 0.2 0.2 {}
+T {holds A low under rst, static so small} 80 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 1 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l38 lab=ua}
@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 660 -90 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l50 lab=f}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l51 lab=da1}
 C {devices/lab_pin.sym} 660 -60 0 1 {name=l52 lab=vdd}
-T {A recharges over half a period; small to spare the input node} 720 -70 0 0 0.2 0.2 {}
+T {small, as A has half a period to recharge} 720 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 40 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 10 0 1 {name=l53 lab=da1}
 C {devices/lab_pin.sym} 620 40 0 0 {name=l54 lab=rsti}
@@ -120,7 +120,7 @@ C {devices/lab_pin.sym} 660 310 0 1 {name=l65 lab=da}
 C {devices/lab_pin.sym} 620 340 0 0 {name=l66 lab=rst}
 C {devices/lab_pin.sym} 660 370 0 1 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 660 340 0 1 {name=l68 lab=vss}
-T {holds A low under rst; static, so small} 720 330 0 0 0.2 0.2 {}
+T {holds A low under rst, static so small} 720 330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 440 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 410 0 1 {name=l69 lab=vdd}
 C {devices/lab_pin.sym} 620 440 0 0 {name=l70 lab=da}
@@ -225,25 +225,25 @@ C {devices/lab_pin.sym} 1900 640 0 0 {name=l134 lab=rd3}
 C {devices/lab_pin.sym} 1940 670 0 1 {name=l135 lab=vss}
 C {devices/lab_pin.sym} 1940 640 0 1 {name=l136 lab=vss}
 T {2:1 for equal rise and fall} 2000 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 740 0 0 {name=M35 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 740 0 0 {name=M35 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 710 0 1 {name=l137 lab=vdd}
 C {devices/lab_pin.sym} 1900 740 0 0 {name=l138 lab=rd3}
 C {devices/lab_pin.sym} 1940 770 0 1 {name=l139 lab=rto}
 C {devices/lab_pin.sym} 1940 740 0 1 {name=l140 lab=vdd}
 T {one sharp edge ends both output pulses} 2000 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 840 0 0 {name=M36 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 840 0 0 {name=M36 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 810 0 1 {name=l141 lab=rto}
 C {devices/lab_pin.sym} 1900 840 0 0 {name=l142 lab=rd3}
 C {devices/lab_pin.sym} 1940 870 0 1 {name=l143 lab=vss}
 C {devices/lab_pin.sym} 1940 840 0 1 {name=l144 lab=vss}
 T {2:1 for equal rise and fall} 2000 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 940 0 0 {name=M37 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 940 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 910 0 1 {name=l145 lab=rd3}
 C {devices/lab_pin.sym} 1900 940 0 0 {name=l146 lab=vdd}
 C {devices/lab_pin.sym} 1940 970 0 1 {name=l147 lab=rstb}
 C {devices/lab_pin.sym} 1940 940 0 1 {name=l148 lab=vss}
 T {pass gate gives rstb the delay of rto} 2000 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1040 0 0 {name=M38 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1040 0 0 {name=M38 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 1010 0 1 {name=l149 lab=rstb}
 C {devices/lab_pin.sym} 1900 1040 0 0 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 1940 1070 0 1 {name=l151 lab=rd3}
@@ -262,73 +262,73 @@ C {devices/lab_pin.sym} 2540 40 0 0 {name=l158 lab=ub}
 C {devices/lab_pin.sym} 2580 70 0 1 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 2580 40 0 1 {name=l160 lab=vss}
 T {2:1 for equal rise and fall} 2640 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 140 0 0 {name=M41 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 140 0 0 {name=M41 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 110 0 1 {name=l161 lab=vdd}
 C {devices/lab_pin.sym} 2540 140 0 0 {name=l162 lab=u1}
 C {devices/lab_pin.sym} 2580 170 0 1 {name=l163 lab=ux}
 C {devices/lab_pin.sym} 2580 140 0 1 {name=l164 lab=vdd}
-T {drives the output NOR} 2640 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 240 0 0 {name=M42 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the large output NOR} 2640 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 240 0 0 {name=M42 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 210 0 1 {name=l165 lab=ux}
 C {devices/lab_pin.sym} 2540 240 0 0 {name=l166 lab=u1}
 C {devices/lab_pin.sym} 2580 270 0 1 {name=l167 lab=vss}
 C {devices/lab_pin.sym} 2580 240 0 1 {name=l168 lab=vss}
 T {2:1 for equal rise and fall} 2640 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 340 0 0 {name=M43 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 340 0 0 {name=M43 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 310 0 1 {name=l169 lab=u1}
 C {devices/lab_pin.sym} 2540 340 0 0 {name=l170 lab=vdd}
 C {devices/lab_pin.sym} 2580 370 0 1 {name=l171 lab=uy}
 C {devices/lab_pin.sym} 2580 340 0 1 {name=l172 lab=vss}
-T {pass gate; its delay matches the inverter above} 2640 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 440 0 0 {name=M44 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pass gate with the delay of the inverter above} 2640 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 440 0 0 {name=M44 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 410 0 1 {name=l173 lab=uy}
 C {devices/lab_pin.sym} 2540 440 0 0 {name=l174 lab=vss}
 C {devices/lab_pin.sym} 2580 470 0 1 {name=l175 lab=u1}
 C {devices/lab_pin.sym} 2580 440 0 1 {name=l176 lab=vdd}
 T {pass gate, PMOS half} 2640 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 540 0 0 {name=M45 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 540 0 0 {name=M45 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 510 0 1 {name=l177 lab=vdd}
 C {devices/lab_pin.sym} 2540 540 0 0 {name=l178 lab=ux}
 C {devices/lab_pin.sym} 2580 570 0 1 {name=l179 lab=up_m}
 C {devices/lab_pin.sym} 2580 540 0 1 {name=l180 lab=vdd}
-T {series pair drives two pump inputs} 2640 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 640 0 0 {name=M46 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {low output impedance, so pump kickback barely moves the edges} 2640 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 640 0 0 {name=M46 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 610 0 1 {name=l181 lab=up_m}
 C {devices/lab_pin.sym} 2540 640 0 0 {name=l182 lab=rto}
 C {devices/lab_pin.sym} 2580 670 0 1 {name=l183 lab=up}
 C {devices/lab_pin.sym} 2580 640 0 1 {name=l184 lab=vdd}
 T {series pair drives two pump inputs} 2640 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 740 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 740 0 0 {name=M47 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 710 0 1 {name=l185 lab=up}
 C {devices/lab_pin.sym} 2540 740 0 0 {name=l186 lab=ux}
 C {devices/lab_pin.sym} 2580 770 0 1 {name=l187 lab=vss}
 C {devices/lab_pin.sym} 2580 740 0 1 {name=l188 lab=vss}
 T {output low while idle} 2640 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 840 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 840 0 0 {name=M48 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 810 0 1 {name=l189 lab=up}
 C {devices/lab_pin.sym} 2540 840 0 0 {name=l190 lab=rto}
 C {devices/lab_pin.sym} 2580 870 0 1 {name=l191 lab=vss}
 C {devices/lab_pin.sym} 2580 840 0 1 {name=l192 lab=vss}
 T {ends the pulse on the shared rto edge} 2640 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 940 0 0 {name=M49 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 940 0 0 {name=M49 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 910 0 1 {name=l193 lab=vdd}
 C {devices/lab_pin.sym} 2540 940 0 0 {name=l194 lab=uy}
 C {devices/lab_pin.sym} 2580 970 0 1 {name=l195 lab=up_b}
 C {devices/lab_pin.sym} 2580 940 0 1 {name=l196 lab=vdd}
 T {complement output high while idle} 2640 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1040 0 0 {name=M50 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 1040 0 0 {name=M50 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 1010 0 1 {name=l197 lab=vdd}
 C {devices/lab_pin.sym} 2540 1040 0 0 {name=l198 lab=rstb}
 C {devices/lab_pin.sym} 2580 1070 0 1 {name=l199 lab=up_b}
 C {devices/lab_pin.sym} 2580 1040 0 1 {name=l200 lab=vdd}
 T {ends the complement pulse on rstb} 2640 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1140 0 0 {name=M51 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1140 0 0 {name=M51 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 1110 0 1 {name=l201 lab=up_b}
 C {devices/lab_pin.sym} 2540 1140 0 0 {name=l202 lab=uy}
 C {devices/lab_pin.sym} 2580 1170 0 1 {name=l203 lab=up_b_m}
 C {devices/lab_pin.sym} 2580 1140 0 1 {name=l204 lab=vss}
 T {series pair sized to cross the NOR near mid-supply} 2640 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1240 0 0 {name=M52 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2560 1240 0 0 {name=M52 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 1210 0 1 {name=l205 lab=up_b_m}
 C {devices/lab_pin.sym} 2540 1240 0 0 {name=l206 lab=rstb}
 C {devices/lab_pin.sym} 2580 1270 0 1 {name=l207 lab=vss}
@@ -347,73 +347,73 @@ C {devices/lab_pin.sym} 3180 40 0 0 {name=l214 lab=db}
 C {devices/lab_pin.sym} 3220 70 0 1 {name=l215 lab=vss}
 C {devices/lab_pin.sym} 3220 40 0 1 {name=l216 lab=vss}
 T {2:1 for equal rise and fall} 3280 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 140 0 0 {name=M55 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 140 0 0 {name=M55 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 110 0 1 {name=l217 lab=vdd}
 C {devices/lab_pin.sym} 3180 140 0 0 {name=l218 lab=d1}
 C {devices/lab_pin.sym} 3220 170 0 1 {name=l219 lab=dx}
 C {devices/lab_pin.sym} 3220 140 0 1 {name=l220 lab=vdd}
-T {drives the output NOR} 3280 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 240 0 0 {name=M56 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drives the large output NOR} 3280 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 240 0 0 {name=M56 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 210 0 1 {name=l221 lab=dx}
 C {devices/lab_pin.sym} 3180 240 0 0 {name=l222 lab=d1}
 C {devices/lab_pin.sym} 3220 270 0 1 {name=l223 lab=vss}
 C {devices/lab_pin.sym} 3220 240 0 1 {name=l224 lab=vss}
 T {2:1 for equal rise and fall} 3280 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 340 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 340 0 0 {name=M57 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 310 0 1 {name=l225 lab=d1}
 C {devices/lab_pin.sym} 3180 340 0 0 {name=l226 lab=vdd}
 C {devices/lab_pin.sym} 3220 370 0 1 {name=l227 lab=dy}
 C {devices/lab_pin.sym} 3220 340 0 1 {name=l228 lab=vss}
-T {pass gate; its delay matches the inverter above} 3280 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 440 0 0 {name=M58 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pass gate with the delay of the inverter above} 3280 330 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 440 0 0 {name=M58 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 410 0 1 {name=l229 lab=dy}
 C {devices/lab_pin.sym} 3180 440 0 0 {name=l230 lab=vss}
 C {devices/lab_pin.sym} 3220 470 0 1 {name=l231 lab=d1}
 C {devices/lab_pin.sym} 3220 440 0 1 {name=l232 lab=vdd}
 T {pass gate, PMOS half} 3280 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 540 0 0 {name=M59 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 540 0 0 {name=M59 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 510 0 1 {name=l233 lab=vdd}
 C {devices/lab_pin.sym} 3180 540 0 0 {name=l234 lab=dx}
 C {devices/lab_pin.sym} 3220 570 0 1 {name=l235 lab=dn_m}
 C {devices/lab_pin.sym} 3220 540 0 1 {name=l236 lab=vdd}
-T {series pair drives two pump inputs} 3280 530 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 640 0 0 {name=M60 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {low output impedance, so pump kickback barely moves the edges} 3280 530 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 640 0 0 {name=M60 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 610 0 1 {name=l237 lab=dn_m}
 C {devices/lab_pin.sym} 3180 640 0 0 {name=l238 lab=rto}
 C {devices/lab_pin.sym} 3220 670 0 1 {name=l239 lab=dn}
 C {devices/lab_pin.sym} 3220 640 0 1 {name=l240 lab=vdd}
 T {series pair drives two pump inputs} 3280 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 740 0 0 {name=M61 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 740 0 0 {name=M61 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 710 0 1 {name=l241 lab=dn}
 C {devices/lab_pin.sym} 3180 740 0 0 {name=l242 lab=dx}
 C {devices/lab_pin.sym} 3220 770 0 1 {name=l243 lab=vss}
 C {devices/lab_pin.sym} 3220 740 0 1 {name=l244 lab=vss}
 T {output low while idle} 3280 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 840 0 0 {name=M62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 840 0 0 {name=M62 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 810 0 1 {name=l245 lab=dn}
 C {devices/lab_pin.sym} 3180 840 0 0 {name=l246 lab=rto}
 C {devices/lab_pin.sym} 3220 870 0 1 {name=l247 lab=vss}
 C {devices/lab_pin.sym} 3220 840 0 1 {name=l248 lab=vss}
 T {ends the pulse on the shared rto edge} 3280 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 940 0 0 {name=M63 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 940 0 0 {name=M63 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 910 0 1 {name=l249 lab=vdd}
 C {devices/lab_pin.sym} 3180 940 0 0 {name=l250 lab=dy}
 C {devices/lab_pin.sym} 3220 970 0 1 {name=l251 lab=dn_b}
 C {devices/lab_pin.sym} 3220 940 0 1 {name=l252 lab=vdd}
 T {complement output high while idle} 3280 930 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1040 0 0 {name=M64 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 1040 0 0 {name=M64 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1010 0 1 {name=l253 lab=vdd}
 C {devices/lab_pin.sym} 3180 1040 0 0 {name=l254 lab=rstb}
 C {devices/lab_pin.sym} 3220 1070 0 1 {name=l255 lab=dn_b}
 C {devices/lab_pin.sym} 3220 1040 0 1 {name=l256 lab=vdd}
 T {ends the complement pulse on rstb} 3280 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1140 0 0 {name=M65 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1140 0 0 {name=M65 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1110 0 1 {name=l257 lab=dn_b}
 C {devices/lab_pin.sym} 3180 1140 0 0 {name=l258 lab=dy}
 C {devices/lab_pin.sym} 3220 1170 0 1 {name=l259 lab=dn_b_m}
 C {devices/lab_pin.sym} 3220 1140 0 1 {name=l260 lab=vss}
 T {series pair sized to cross the NOR near mid-supply} 3280 1130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1240 0 0 {name=M66 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1240 0 0 {name=M66 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3220 1210 0 1 {name=l261 lab=dn_b_m}
 C {devices/lab_pin.sym} 3180 1240 0 0 {name=l262 lab=rstb}
 C {devices/lab_pin.sym} 3220 1270 0 1 {name=l263 lab=vss}

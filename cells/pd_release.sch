@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 660 -90 0 1 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l26 lab=ck}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l27 lab=m1}
 C {devices/lab_pin.sym} 660 -60 0 1 {name=l28 lab=vss}
-T {loads a low; data is tied to vss} 720 -70 0 0 0.2 0.2 {}
+T {loads a low, as data is tied to vss} 720 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 40 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 10 0 1 {name=l29 lab=m1}
 C {devices/lab_pin.sym} 620 40 0 0 {name=l30 lab=ckb}
@@ -67,7 +67,7 @@ C {devices/lab_pin.sym} 660 110 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 620 140 0 0 {name=l34 lab=m1}
 C {devices/lab_pin.sym} 660 170 0 1 {name=l35 lab=m2_n}
 C {devices/lab_pin.sym} 660 140 0 1 {name=l36 lab=vdd}
-T {NOR series pair; preset forces m2 low} 720 130 0 0 0.2 0.2 {}
+T {NOR series pair, preset forces m2 low} 720 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 210 0 1 {name=l37 lab=m2_n}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l38 lab=preset}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 660 510 0 1 {name=l49 lab=vdd}
 C {devices/lab_pin.sym} 620 540 0 0 {name=l50 lab=m2}
 C {devices/lab_pin.sym} 660 570 0 1 {name=l51 lab=m3}
 C {devices/lab_pin.sym} 660 540 0 1 {name=l52 lab=vdd}
-T {weak feedback; static hold} 720 530 0 0 0.2 0.2 {}
+T {weak feedback for a static hold} 720 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 640 0 0 {name=M14 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 610 0 1 {name=l53 lab=m3}
 C {devices/lab_pin.sym} 620 640 0 0 {name=l54 lab=m2}
@@ -152,7 +152,7 @@ C {devices/lab_pin.sym} 1300 510 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 1260 540 0 0 {name=l90 lab=rst}
 C {devices/lab_pin.sym} 1300 570 0 1 {name=l91 lab=s3}
 C {devices/lab_pin.sym} 1300 540 0 1 {name=l92 lab=vdd}
-T {weak feedback; static hold} 1360 530 0 0 0.2 0.2 {}
+T {weak feedback for a static hold} 1360 530 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 640 0 0 {name=M24 l=0.13u w=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 610 0 1 {name=l93 lab=s3}
 C {devices/lab_pin.sym} 1260 640 0 0 {name=l94 lab=rst}

@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 660 -90 0 1 {name=l25 lab=vdd}
 C {devices/lab_pin.sym} 620 -60 0 0 {name=l26 lab=tap1}
 C {devices/lab_pin.sym} 660 -30 0 1 {name=l27 lab=dn1}
 C {devices/lab_pin.sym} 660 -60 0 1 {name=l28 lab=vdd}
-T {data input; its delay against the clock path sets the decision instant} 720 -70 0 0 0.2 0.2 {}
+T {data inverter, its delay against the clock path sets the decision instant} 720 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 40 0 0 {name=M8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 10 0 1 {name=l29 lab=dn1}
 C {devices/lab_pin.sym} 620 40 0 0 {name=l30 lab=tap1}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 660 110 0 1 {name=l33 lab=dn1}
 C {devices/lab_pin.sym} 620 140 0 0 {name=l34 lab=ck}
 C {devices/lab_pin.sym} 660 170 0 1 {name=l35 lab=m1}
 C {devices/lab_pin.sym} 660 140 0 1 {name=l36 lab=vss}
-T {master pass gate; small, as its kick on ck moves the other bits} 720 130 0 0 0.2 0.2 {}
+T {master pass gate, small as its kick on ck moves the other bits} 720 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 240 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 660 210 0 1 {name=l37 lab=m1}
 C {devices/lab_pin.sym} 620 240 0 0 {name=l38 lab=ckb}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 1300 -90 0 1 {name=l105 lab=vdd}
 C {devices/lab_pin.sym} 1260 -60 0 0 {name=l106 lab=tap2}
 C {devices/lab_pin.sym} 1300 -30 0 1 {name=l107 lab=dn2}
 C {devices/lab_pin.sym} 1300 -60 0 1 {name=l108 lab=vdd}
-T {data input; its delay against the clock path sets the decision instant} 1360 -70 0 0 0.2 0.2 {}
+T {data inverter, its delay against the clock path sets the decision instant} 1360 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 40 0 0 {name=M28 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 10 0 1 {name=l109 lab=dn2}
 C {devices/lab_pin.sym} 1260 40 0 0 {name=l110 lab=tap2}
@@ -194,7 +194,7 @@ C {devices/lab_pin.sym} 1300 110 0 1 {name=l113 lab=dn2}
 C {devices/lab_pin.sym} 1260 140 0 0 {name=l114 lab=ck}
 C {devices/lab_pin.sym} 1300 170 0 1 {name=l115 lab=m2}
 C {devices/lab_pin.sym} 1300 140 0 1 {name=l116 lab=vss}
-T {master pass gate; small, as its kick on ck moves the other bits} 1360 130 0 0 0.2 0.2 {}
+T {master pass gate, small as its kick on ck moves the other bits} 1360 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 240 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1300 210 0 1 {name=l117 lab=m2}
 C {devices/lab_pin.sym} 1260 240 0 0 {name=l118 lab=ckb}
@@ -303,7 +303,7 @@ C {devices/lab_pin.sym} 1940 -90 0 1 {name=l185 lab=vdd}
 C {devices/lab_pin.sym} 1900 -60 0 0 {name=l186 lab=tap3}
 C {devices/lab_pin.sym} 1940 -30 0 1 {name=l187 lab=dn3}
 C {devices/lab_pin.sym} 1940 -60 0 1 {name=l188 lab=vdd}
-T {data input; its delay against the clock path sets the decision instant} 2000 -70 0 0 0.2 0.2 {}
+T {data inverter, its delay against the clock path sets the decision instant} 2000 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 40 0 0 {name=M48 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 10 0 1 {name=l189 lab=dn3}
 C {devices/lab_pin.sym} 1900 40 0 0 {name=l190 lab=tap3}
@@ -315,7 +315,7 @@ C {devices/lab_pin.sym} 1940 110 0 1 {name=l193 lab=dn3}
 C {devices/lab_pin.sym} 1900 140 0 0 {name=l194 lab=ck}
 C {devices/lab_pin.sym} 1940 170 0 1 {name=l195 lab=m3}
 C {devices/lab_pin.sym} 1940 140 0 1 {name=l196 lab=vss}
-T {master pass gate; small, as its kick on ck moves the other bits} 2000 130 0 0 0.2 0.2 {}
+T {master pass gate, small as its kick on ck moves the other bits} 2000 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1920 240 0 0 {name=M50 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1940 210 0 1 {name=l197 lab=m3}
 C {devices/lab_pin.sym} 1900 240 0 0 {name=l198 lab=ckb}
@@ -424,7 +424,7 @@ C {devices/lab_pin.sym} 2580 -90 0 1 {name=l265 lab=vdd}
 C {devices/lab_pin.sym} 2540 -60 0 0 {name=l266 lab=tap4}
 C {devices/lab_pin.sym} 2580 -30 0 1 {name=l267 lab=dn4}
 C {devices/lab_pin.sym} 2580 -60 0 1 {name=l268 lab=vdd}
-T {data input; its delay against the clock path sets the decision instant} 2640 -70 0 0 0.2 0.2 {}
+T {data inverter, its delay against the clock path sets the decision instant} 2640 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2560 40 0 0 {name=M68 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 10 0 1 {name=l269 lab=dn4}
 C {devices/lab_pin.sym} 2540 40 0 0 {name=l270 lab=tap4}
@@ -436,7 +436,7 @@ C {devices/lab_pin.sym} 2580 110 0 1 {name=l273 lab=dn4}
 C {devices/lab_pin.sym} 2540 140 0 0 {name=l274 lab=ck}
 C {devices/lab_pin.sym} 2580 170 0 1 {name=l275 lab=m4}
 C {devices/lab_pin.sym} 2580 140 0 1 {name=l276 lab=vss}
-T {master pass gate; small, as its kick on ck moves the other bits} 2640 130 0 0 0.2 0.2 {}
+T {master pass gate, small as its kick on ck moves the other bits} 2640 130 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2560 240 0 0 {name=M70 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2580 210 0 1 {name=l277 lab=m4}
 C {devices/lab_pin.sym} 2540 240 0 0 {name=l278 lab=ckb}

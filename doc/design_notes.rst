@@ -62,10 +62,114 @@ tt_27C_1v20 unless a corner is named.
    -9 % to +9 % at ss_125C_1v14. This is open; a tail current set by a voltage
    across a matched rppd would hold R I0 near constant.
 
-3. Benches
+3. Reference, window and detector
+---------------------------------
+
+3.1 Comparator offset from the mirror's drain voltage
+   ctrl_window's first comparator tripped 13 mV high, because its load mirror
+   compared currents at unequal drain voltages. The gain stage now runs at the
+   load's current density, and the offset fell to about -3 mV at every corner.
+
+3.2 Window threshold made from the bias current
+   A threshold from a current through a resistor follows 1/(mu R) and spread
+   about +-30 % over corners. It now comes from an rppd divider across vdd,
+   compared by a matched reference pair, and moves about +-14 mV with vdd.
+
+3.3 Weak start-up kick
+   A pull-up of 0.5 um / 10 um held the reference near 2 to 3 uA for 20 ns.
+   At 4 um length it starts the reference 10 to 25 ns sooner and costs 3 to
+   6 uA while running.
+
+3.4 Detector's timing capacitor
+   ref_detect first used 0.5 pF and 33 kohm and drew 36 uA. It now uses
+   0.25 pF and 60 kohm (19 uA) with a time-out of 15 to 25 ns.
+
+3.5 Detector gain near zero skew
+   The detector's local gain rose to 1.5 to 1.8 near zero skew, because each
+   pulse ended through its own node and a three-stage output chain that had
+   not settled for the short late pulse. One shared reset edge now ends up,
+   dn and their complements, and the gain near zero is 1.14.
+
+3.6 Runt late pulse
+   One inverter drove the reset line into both halves and both output gates,
+   so its edge rose slowly and cut the late pulse short. The line that ends
+   the outputs now has a strong driver of its own.
+
+3.7 Pump kick-back into the detector
+   With the real pumps as its load the detector's gain near zero went from
+   1.13 to 1.27, because the switch gates kick back into up and dn. Stronger
+   output gates brought it back to 1.15.
+
+3.8 Sampler deciding late
+   The sampler decided 35 ps after its clock edge: its clocks were driven
+   weakly and the data edges kicked them through the master pass gates. A
+   sweep of all four taps together hid most of it. The clock buffers are now
+   strong, the master pass gates small, and the pd bench offsets the taps so
+   that one input crosses the clock edge at a time.
+
+3.9 Sampler clock load
+   The sixth tap_buf, which clocks the sampler, fell 8.9 ps ahead of the
+   replica because it carried no detector-inverter load. It now carries a
+   tap_dummy as the other tap buffers do, and the gap is under 1 ps.
+
+3.10 Release clock
+   The first loop netlist clocked pd_release from the replica tap, whose
+   falling edge is the sampling edge itself, so the detector woke on the edge
+   it was to compare. It now takes the receiver's second output, whose falling
+   edge lies halfway between sampling edges.
+
+4. Pumps and common-mode loop
+-----------------------------
+
+4.1 Sink headroom
+   A sink mirrored straight from nref needed 0.23 to 0.30 V and left
+   saturation at Vctrl = 0.2 V. It now mirrors a local weak-inversion diode.
+
+4.2 Dump buffer
+   A five-transistor follower left the dump node 40 to 60 mV away from the
+   output and settled in tens of ns. A two-stage Miller buffer replaced it.
+
+4.3 Preset gating
+   Switching the source and sink off at their supplies kicked the mirror
+   gates on release, and the first pulse lost 15 % of its charge. Preset now
+   steers both currents into the dump node.
+
+4.4 Source and sink pulse widths
+   The source and sink pulses differed by about 40 ps, because the
+   complementary input led by one inverter delay. The PMOS switches are now
+   driven directly and the NMOS switches through one inverting gate each.
+
+4.5 Reserved node name
+   A net named gnd inside the pump was ngspice's ground and shorted a gate.
+   Internal nets were renamed.
+
+4.6 Common-mode drift at the slow corner
+   In the closed loop at ss_125C_1v14 the mean of Vctrl+- fell from 0.35 V to
+   0.21 V within 300 ns, because the common-mode loop (about 4.6 uS a side,
+   kept small so that its injection imbalance stays under 45 nA) cannot
+   return the pumps' common-mode charge. This is open; a slow integrating path
+   beside the present one is the planned fix.
+
+5. Loop
+-------
+
+5.1 Release pairing in the behavioural loop
+   The behavioural loop locked in the unretimed-release case at first,
+   because the release was timed from the source edge while the detector's
+   reference edge trails it by 540 ps. Timed from the sampling edge, the
+   unretimed release fails as the review predicted and the retimed one locks
+   from D = 0.75T and D = 1.25T.
+
+5.2 Quarter-period start beyond the window
+   In the searched band (band 4 at tt_27C_1v20) the line reaches only about
+   -22 % at Vdiff = -0.30 V, so the loop run presets Vdiff to about -0.32 V
+   to start a quarter period short. At ss_125C_1v14 the preset is clipped at
+   -0.45 V and the line still starts only 0.13T short.
+
+6. Benches
 ----------
 
-3.1 Vectors lost between runs
+6.1 Vectors lost between runs
    In the line bench's control block, a vector set before a transient was gone
    after it, because every analysis opens a new plot. The search state is kept
    in shell variables (set) instead.

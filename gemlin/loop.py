@@ -29,21 +29,18 @@ LEVELS = ("spice/vcdl.spice", "spice/dll_core.spice", "spice/gemlin_dll.spice")
 
 
 # ---------------------------------------------------------------------------
-# Line delay, one isolated edge
+# Line delay
 # ---------------------------------------------------------------------------
 
-# The second edge is timed: the first one after the operating point is slower,
-# because the band capacitors' floating plates still sit at their DC level.
-
 LINE_DECK = """\
-* gemlin loop: line delay of one edge
+* gemlin loop: line delay
 {includes}
 vdd vdd 0 {{vdd}}
 xref vdd 0 vdd nref pref ref_bias
 vcp vctrl_p 0 {vctrl_p}
 vcn vctrl_n 0 {vctrl_n}
 {bands}
-vclk src 0 pulse(0 {{vdd}} 1n 50p 50p 7.95n 16n)
+vclk src 0 pulse(0 {{vdd}} 1n 50p 50p {high} {period})
 rs src ref 50
 xin vdd 0 ref n0 aux in_buf
 xline vdd 0 nref vctrl_p vctrl_n b4 b3 b2 b1 b0 n0 n1 n2 n3 n4 vcdl
@@ -57,20 +54,40 @@ vvin vin 0 0.6
 .tran 10p {stop}
 .control
 run
-meas tran t_ref when v(rref)={{vdd/2}} fall=2
-meas tran t_tap when v(tap4)={{vdd/2}} fall=2
-let line_ps = (t_tap - t_ref)*1e12
+{measure}
 echo "line_ps = $&line_ps"
 .endc
 .end
 """
 
+# The second edge is timed: the first one after the operating point is slower,
+# because the band capacitors' floating plates still sit at their DC level.
+ISOLATED = """\
+meas tran t_ref when v(rref)={vdd/2} fall=2
+meas tran t_tap when v(tap4)={vdd/2} fall=2
+let line_ps = (t_tap - t_ref)*1e12"""
 
-def line_delay(deck, code, vdiff):
+# Each reference edge pairs with the first tap4 edge half a period later,
+# which holds for a line between half and one and a half periods.
+PERIODIC = """\
+meas tran r8 when v(rref)={vdd/2} fall=8
+meas tran r9 when v(rref)={vdd/2} fall=9
+let w8 = r8 + 1e-9
+let w9 = r9 + 1e-9
+set w8 = "$&w8"
+set w9 = "$&w9"
+meas tran q8 when v(tap4)={vdd/2} fall=1 td=$w8
+meas tran q9 when v(tap4)={vdd/2} fall=1 td=$w9
+let line_ps = ((q8 - r8) + (q9 - r9)) / 2 * 1e12"""
+
+
+def line_delay(deck, code, vdiff, periodic=False):
+    clock = dict(high="0.95n", period="2n", stop="24n") if periodic else dict(high="7.95n", period="16n", stop="30n")
     text = LINE_DECK.format(includes=deck.includes, bands=band_sources(code),
                             vctrl_p=VCM + vdiff / 2, vctrl_n=VCM - vdiff / 2,
-                            stop="30n")
-    figures = deck.run(text, "line_%02d_%+.3f" % (code, vdiff))
+                            measure=PERIODIC if periodic else ISOLATED, **clock)
+    name = "%s_%02d_%+.3f" % ("periodic" if periodic else "line", code, vdiff)
+    figures = deck.run(text, name)
     return spice_io.require(figures, ["line_ps"])["line_ps"] * 1e-12
 
 
@@ -84,60 +101,14 @@ def search_band(deck):
     return code
 
 
-PERIODIC_DECK = """\
-* gemlin loop: line delay at 500 MHz
-{includes}
-vdd vdd 0 {{vdd}}
-xref vdd 0 vdd nref pref ref_bias
-vcp vctrl_p 0 {vctrl_p}
-vcn vctrl_n 0 {vctrl_n}
-{bands}
-vclk src 0 pulse(0 {{vdd}} 1n 50p 50p 0.95n 2n)
-rs src ref 50
-xin vdd 0 ref n0 aux in_buf
-xline vdd 0 nref vctrl_p vctrl_n b4 b3 b2 b1 b0 n0 n1 n2 n3 n4 vcdl
-xtr vdd 0 n0 rref tap_buf
-xt4 vdd 0 n4 tap4 tap_buf
-xsr vdd 0 rref vin hold_r sample_load
-xs4 vdd 0 tap4 vin hold_4 sample_load
-xdr vdd 0 rref rref tap_dummy
-xd4 vdd 0 tap4 tap4 tap_dummy
-vvin vin 0 0.6
-.tran 10p 24n
-.control
-run
-meas tran r8 when v(rref)={{vdd/2}} fall=8
-meas tran r9 when v(rref)={{vdd/2}} fall=9
-let w8 = r8 + 1e-9
-let w9 = r9 + 1e-9
-set w8 = "$&w8"
-set w9 = "$&w9"
-meas tran q8 when v(tap4)={{vdd/2}} fall=1 td=$w8
-meas tran q9 when v(tap4)={{vdd/2}} fall=1 td=$w9
-let line_ps = ((q8 - r8) + (q9 - r9)) / 2 * 1e12
-echo "line_ps = $&line_ps"
-.endc
-.end
-"""
-
-
-def periodic_delay(deck, code, vdiff):
-    # Each reference edge pairs with the first tap4 edge half a period later,
-    # which holds for a line between half and one and a half periods.
-    text = PERIODIC_DECK.format(includes=deck.includes, bands=band_sources(code),
-                                vctrl_p=VCM + vdiff / 2, vctrl_n=VCM - vdiff / 2)
-    figures = deck.run(text, "periodic_%02d_%+.3f" % (code, vdiff))
-    return spice_io.require(figures, ["line_ps"])["line_ps"] * 1e-12
-
-
 def preset_vdiff(deck, code, target):
     # Secant steps on the line as it runs at 500 MHz; it is close to linear.
-    points = [(v, periodic_delay(deck, code, v)) for v in (-WINDOW, 0.0)]
+    points = [(v, line_delay(deck, code, v, periodic=True)) for v in (-WINDOW, 0.0)]
     for _ in range(2):
         (v0, d0), (v1, d1) = points[-2], points[-1]
         vdiff = v1 + (target - d1) * (v1 - v0) / (d1 - d0)
         vdiff = float(np.clip(vdiff, -1.5 * WINDOW, WINDOW))
-        points.append((vdiff, periodic_delay(deck, code, vdiff)))
+        points.append((vdiff, line_delay(deck, code, vdiff, periodic=True)))
         if abs(points[-1][1] - target) < 2e-12:
             break
     return points[-1][0]
@@ -216,10 +187,11 @@ def analyse(waves, vdd):
     window = (t >= tap_edges[-32]) & (t <= tap_edges[-1])
     power = -float(np.mean(waves["idd"][window])) * vdd
 
-    # tap samples at lock, in tap polarity: tap1 falls a quarter period after
-    # the sampling edge, so s1 is high and s3 low on a line of one period
+    # tap_sampler gives the line-node level, the complement of the tap: tap1
+    # falls a quarter period after the sampling edge and tap3 a quarter period
+    # before it, so a line of one period reads s1 low and s3 high
     samples = {name: int(waves[name][-1] > vdd / 2) for name in ("s1", "s2", "s3", "s4")}
-    guard = int(samples["s1"] == 1 and samples["s3"] == 0)
+    guard = int(samples["s1"] == 0 and samples["s3"] == 1)
 
     spacing = measure.spacing_errors(
         [measure.crossings(t, waves[name], level, "fall")[-33:] for name in ("tap1", "tap2", "tap3", "tap4")],
@@ -249,7 +221,7 @@ def plot(path, tap_edges, errors, vdiff, figures):
     bottom.set_xlabel("time (ns)")
     fig.text(0.01, 0.01, "generated by gemlin/loop.py (transistor schematic run)", fontsize=6, color="grey")
     fig.tight_layout()
-    fig.savefig(path, dpi=100)
+    fig.savefig(path, dpi=80)
     plt.close(fig)
 
 

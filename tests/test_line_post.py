@@ -90,3 +90,71 @@ def test_missing_window_edge_fails():
 def test_garbled_delay_fails():
     with pytest.raises(ValueError):
         read_sweep(sweep_text() + "\nsweep 3 0.3 nan")
+
+
+# ---------------------------------------------------------------------------
+# Lock point
+# ---------------------------------------------------------------------------
+
+from gemlin.line_post import lock_figures
+
+VDD    = 1.2
+PERIOD = 2e-9
+SLEW   = 30e-12
+STEP   = 2e-12
+
+
+def lock_file(path, offsets, highs):
+    """wrdata file of the replica and four taps; falls at k*T + offset, high for the given time."""
+    t = np.arange(0.0, 30e-9, STEP)
+    columns = [t]
+    for offset, high in zip(offsets, highs):
+        corners_t, corners_v = [0.0], [0.0]
+        for k in range(16):
+            fall = 1e-9 + k * PERIOD + offset
+            rise = fall - high
+            corners_t += [rise - SLEW / 2, rise + SLEW / 2, fall - SLEW / 2, fall + SLEW / 2]
+            corners_v += [0.0, VDD, VDD, 0.0]
+        columns.append(np.interp(t, corners_t, corners_v))
+    header = "time v(rref) v(tap1) v(tap2) v(tap3) v(tap4)"
+    np.savetxt(path, np.column_stack(columns), header=header, comments="")
+    return path
+
+
+def test_even_taps_have_no_spacing_error(tmp_path):
+    quarter = PERIOD / 4
+    path = lock_file(tmp_path / "even.txt", [0, quarter, 2 * quarter, 3 * quarter, 4 * quarter], [PERIOD / 2] * 5)
+    figures = lock_figures(path, VDD)
+    assert figures["spacing_error_ps"] == pytest.approx(0.0, abs=0.01)
+    assert figures["duty_error_pct"] == pytest.approx(0.0, abs=0.01)
+    assert figures["lock_residual_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_late_tap_and_closing_interval(tmp_path):
+    quarter = PERIOD / 4
+    # tap3 late by 12 ps: interval 2-3 grows, 3-4 shrinks, the reference intervals see 12 ps
+    path = lock_file(tmp_path / "late.txt", [0, quarter, 2 * quarter, 3 * quarter + 12e-12, 4 * quarter],
+                     [PERIOD / 2] * 5)
+    figures = lock_figures(path, VDD)
+    assert figures["spacing_error_ps"] == pytest.approx(12.0, abs=0.05)
+    assert figures["ref_interval_error_ps"] == pytest.approx(12.0, abs=0.05)
+
+
+def test_duty_uses_the_rising_edge(tmp_path):
+    quarter = PERIOD / 4
+    # tap2 high 40 ps longer: its falling edges stay put
+    highs = [PERIOD / 2, PERIOD / 2, PERIOD / 2 + 40e-12, PERIOD / 2, PERIOD / 2]
+    path = lock_file(tmp_path / "duty.txt", [0, quarter, 2 * quarter, 3 * quarter, 4 * quarter], highs)
+    figures = lock_figures(path, VDD)
+    assert figures["duty_error_pct"] == pytest.approx(2.0, abs=0.01)
+    assert figures["spacing_error_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_missing_tap_fails(tmp_path):
+    path = tmp_path / "dead.txt"
+    lock_file(path, [0, 5e-10, 1e-9, 1.5e-9, 2e-9], [PERIOD / 2] * 5)
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 4] = 0.0
+    np.savetxt(path, data, header="time v(rref) v(tap1) v(tap2) v(tap3) v(tap4)", comments="")
+    with pytest.raises(ValueError):
+        lock_figures(path, VDD)

@@ -34,7 +34,7 @@ def synthetic(errors, current=2e-3):
         edges = ref[:-1] + share * PERIOD + share * errors[: CYCLES - 1]
         taps["tap%d" % (index + 1)] = wave(edges, stop)[1]
     vdiff = np.interp(t, ref[:-1] + PERIOD, errors[: CYCLES - 1] * 1e9)
-    levels = {"s1": VDD, "s2": VDD, "s3": 0.0, "s4": VDD}
+    levels = {"s1": 0.0, "s2": VDD, "s3": VDD, "s4": 0.0}
     samples = {name: np.full(t.size, level) for name, level in levels.items()}
     return dict(time=t, rref=rref, vctrl_p=0.35 + vdiff / 2, vctrl_n=0.35 - vdiff / 2,
                 idd=np.full(t.size, -current), **taps, **samples)

@@ -31,7 +31,47 @@ quarter period apart on the ADC's sampling-switch gates.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/gemlin.toml` of the
+transistor schematics at the three corners (tt_27C_1v20, ss_125C_1v14,
+ff_m40C_1v26) and the fixed-seed mismatch run of 20 samples at tt_27C_1v20.
+No layout has been extracted and the model is not built yet, so every figure
+is from the schematic and the model's rows are not measured. The run column
+names the bench; the worst value is given with its corner.
+
+| Row | Limit | Worst (schematic) | Corner | Run |
+|---|---|---|---|---|
+| lowest reference spanned | at most 400 MHz | 153.8 MHz | ff_m40C_1v26 | line bench |
+| highest reference spanned | at least 560 MHz | 691.8 MHz | ss_125C_1v14 | line bench |
+| band overlap | at least 10 % | 63.1 % | ss_125C_1v14 | line bench |
+| static phase error, last tap | at most 40 ps | 0.83 ps | ss_125C_1v14 (not locked) | loop run |
+| spacing error, mismatch | at most 35 ps | 13.2 ps | tt_27C_1v20, sample 11 | line bench |
+| reference interval error, mismatch | at most 35 ps | 13.2 ps | tt_27C_1v20, sample 11 | line bench (offsets of detector and pumps not added) |
+| spacing error, corners | at most 35 ps | 8.6 ps | ff_m40C_1v26 | line bench |
+| duty error, mismatch | at most 4 % | 1.95 % | tt_27C_1v20, sample 1 | line bench |
+| duty error, corners | at most 4 % | 0.57 % | ff_m40C_1v26 | line bench |
+| bias slope error | at most 15 % | 30.8 % (missed) | ff_m40C_1v26 | bias bench |
+| line slope error | at most 15 % | 24.3 % (missed) | ff_m40C_1v26 | line bench |
+| random jitter | at most 4 ps | not measured | | model (not built) |
+| lock time | at most 2 us | not measured | | model (not built) |
+| power, 500 MHz, taps loaded | at most 7 mW | 1.87 mW | tt_27C_1v20 | loop run |
+| loop bandwidth | 5 to 15 MHz | not measured | | model (not built) |
+| lock at the typical corner | locked = 1 | 1 | tt_27C_1v20 | loop run |
+| lock at every corner | locked = 1 | 0 (missed) | ss_125C_1v14 | loop run |
+| model against transistors | at most 20 % | not measured | | model (not built) |
+| controller bench, reset, slack, routing | as specified | not measured | | controller (not built) |
+| guard pattern at lock (project row) | s1 low, s3 high | met | tt_27C_1v20 | loop run |
+
+The loop run at tt_27C_1v20 searches band 4 as the controller would, presets
+Vdiff to -321 mV so that the line starts a quarter period short (start error
+-480 ps), releases preset 0.8 ns after a reference edge, and locks within
+76 ns. It also locks at ff_m40C_1v26 (band 6, 62 ns). At ss_125C_1v14 the
+common-mode loop lets the mean of Vctrl+- drift, so the run does not report
+lock; signoff/pending gives the reasons of every row not met. The lock
+transient and the tuning curves of that run are in doc/plots/.
+
+The loop run took 6.9 minutes at tt_27C_1v20 on one core (run_seconds
+= 413), and the whole sign-off about 10 minutes on 8 cores (70 minutes of
+processor time).
 
 ## 3 Use
 
