@@ -74,8 +74,8 @@ foreach bit 16 8 4 2 1
   alterparam period = 16n
   reset
   tran 20p 30n
-  meas tran t_ref when v(rref)=0.6 fall=2 > /dev/null
-  meas tran t_tap when v(tap4)=0.6 fall=2 > /dev/null
+  meas tran t_ref when v(rref)={vdd/2} fall=2 > /dev/null
+  meas tran t_tap when v(tap4)={vdd/2} fall=2 > /dev/null
   if (t_tap - t_ref) le 2e-9
     set code = $trial
   end
@@ -97,18 +97,18 @@ repeat 5
   alterparam vd = $vdiff
   reset
   tran 10p 24n
-  meas tran r8 when v(rref)=0.6 fall=8 > /dev/null
-  meas tran r9 when v(rref)=0.6 fall=9 > /dev/null
-  meas tran r10 when v(rref)=0.6 fall=10 > /dev/null
+  meas tran r8 when v(rref)={vdd/2} fall=8 > /dev/null
+  meas tran r9 when v(rref)={vdd/2} fall=9 > /dev/null
+  meas tran r10 when v(rref)={vdd/2} fall=10 > /dev/null
   let w8 = r8 + 1e-9
   let w9 = r9 + 1e-9
   let w10 = r10 + 1e-9
   set w8 = "$&w8"
   set w9 = "$&w9"
   set w10 = "$&w10"
-  meas tran q8 when v(tap4)=0.6 fall=1 td=$w8 > /dev/null
-  meas tran q9 when v(tap4)=0.6 fall=1 td=$w9 > /dev/null
-  meas tran q10 when v(tap4)=0.6 fall=1 td=$w10 > /dev/null
+  meas tran q8 when v(tap4)={vdd/2} fall=1 td=$w8 > /dev/null
+  meas tran q9 when v(tap4)={vdd/2} fall=1 td=$w9 > /dev/null
+  meas tran q10 when v(tap4)={vdd/2} fall=1 td=$w10 > /dev/null
   let line_now = ((q8 - r8) + (q9 - r9) + (q10 - r10)) / 3
   * secant slope once two points differ enough
   let moved = $vdiff - $last_vdiff
@@ -157,24 +157,24 @@ if $mismatch = 0
       alterparam vd = $point
       reset
       tran 25p $stop
-      meas tran r0 when v(n0)=0.6 rise=4 > /dev/null
-      meas tran f0 when v(n0)=0.6 fall=4 > /dev/null
+      meas tran r0 when v(n0)={vdd/2} rise=4 > /dev/null
+      meas tran f0 when v(n0)={vdd/2} fall=4 > /dev/null
       set r0 = "$&r0"
       set f0 = "$&f0"
-      meas tran r1 when v(n1)=0.6 rise=1 td=$r0 > /dev/null
-      meas tran f1 when v(n1)=0.6 fall=1 td=$f0 > /dev/null
+      meas tran r1 when v(n1)={vdd/2} rise=1 td=$r0 > /dev/null
+      meas tran f1 when v(n1)={vdd/2} fall=1 td=$f0 > /dev/null
       set r1 = "$&r1"
       set f1 = "$&f1"
-      meas tran r2 when v(n2)=0.6 rise=1 td=$r1 > /dev/null
-      meas tran f2 when v(n2)=0.6 fall=1 td=$f1 > /dev/null
+      meas tran r2 when v(n2)={vdd/2} rise=1 td=$r1 > /dev/null
+      meas tran f2 when v(n2)={vdd/2} fall=1 td=$f1 > /dev/null
       set r2 = "$&r2"
       set f2 = "$&f2"
-      meas tran r3 when v(n3)=0.6 rise=1 td=$r2 > /dev/null
-      meas tran f3 when v(n3)=0.6 fall=1 td=$f2 > /dev/null
+      meas tran r3 when v(n3)={vdd/2} rise=1 td=$r2 > /dev/null
+      meas tran f3 when v(n3)={vdd/2} fall=1 td=$f2 > /dev/null
       set r3 = "$&r3"
       set f3 = "$&f3"
-      meas tran r4 when v(n4)=0.6 rise=1 td=$r3 > /dev/null
-      meas tran f4 when v(n4)=0.6 fall=1 td=$f3 > /dev/null
+      meas tran r4 when v(n4)={vdd/2} rise=1 td=$r3 > /dev/null
+      meas tran f4 when v(n4)={vdd/2} fall=1 td=$f3 > /dev/null
       let delay = ((r4 - r0) + (f4 - f0)) / 2
       echo "sweep $band $point $&delay"
     end

@@ -2,11 +2,8 @@
 # loop.py    Transistor loop run at one corner
 # ---------------------------------------------------------------------------
 
-import argparse
-import os
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
@@ -229,11 +226,7 @@ def plot(path, tap_edges, errors, vdiff, figures):
 # Main
 # ---------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Gemlin transistor loop run")
-    parser.add_argument("--plot", help="also write the lock transient here")
-    args = parser.parse_args(argv)
-
+def main():
     started = time.time()
     deck = Deck.from_environment(LEVELS)
     vdd = deck.vdd
@@ -254,8 +247,6 @@ def main(argv=None):
 
     figures.update(corner=deck.corner, band=code)
     plot(deck.folder / "lock_transient.png", tap_edges, errors, vdiff_trace, figures)
-    if args.plot:
-        plot(Path(args.plot), tap_edges, errors, vdiff_trace, figures)
     return 0
 
 
