@@ -42,7 +42,7 @@ names the bench; the worst value is given with its corner.
 |---|---|---|---|---|
 | lowest reference spanned | at most 400 MHz | 153.8 MHz | ff_m40C_1v26 | line bench |
 | highest reference spanned | at least 560 MHz | 691.8 MHz | ss_125C_1v14 | line bench |
-| band overlap | at least 10 % | 63.1 % | ss_125C_1v14 | line bench |
+| band overlap | at least 10 % | 63.2 % | ss_125C_1v14 | line bench |
 | static phase error, last tap | at most 40 ps | 0.83 ps | ss_125C_1v14 (not locked) | loop run |
 | spacing error, mismatch | at most 35 ps | 13.2 ps | tt_27C_1v20, sample 11 | line bench |
 | reference interval error, mismatch | at most 35 ps | 13.2 ps | tt_27C_1v20, sample 11 | line bench (offsets of detector and pumps not added) |
@@ -69,9 +69,9 @@ common-mode loop lets the mean of Vctrl+- drift, so the run does not report
 lock; signoff/pending gives the reasons of every row not met. The lock
 transient and the tuning curves of that run are in doc/plots/.
 
-The loop run took 6.9 minutes at tt_27C_1v20 on one core (run_seconds
-= 413), and the whole sign-off about 10 minutes on 8 cores (70 minutes of
-processor time).
+The loop run took 7.9 minutes at tt_27C_1v20 on one core while the other
+benches shared the machine (run_seconds = 475), and the whole sign-off 11.5
+minutes on 8 cores (83 minutes of processor time).
 
 ## 3 Use
 
