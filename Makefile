@@ -51,7 +51,7 @@ loop: setup netlist
 	-signoff sim $(CONFIG) loop --corner tt_27C_1v20
 	@test -f $(LOOP_RUN)/lock_transient.png || { echo "the loop run wrote no plot"; exit 1; }
 	@mkdir -p build/loop && cp $(LOOP_RUN)/lock_transient.png build/loop/
-	@grep -h "^[a-z_]* = " $(LOOP_RUN)/command.log
+	@grep -h "^[a-z_0-9]* = " $(LOOP_RUN)/command.log
 	@echo "lock transient: build/loop/lock_transient.png"
 
 test: setup netlist
