@@ -6,8 +6,10 @@ Gemlin design notes
 ===================
 
 Each entry is a failure met while the first-cut circuits were brought up: what
-failed, why, and what was changed. Figures are from schematic runs at
-tt_27C_1v20 unless a corner is named.
+failed, why, and what was changed. Figures are from ngspice runs of the
+schematic netlists at tt_27C_1v20 unless a corner is named; each entry names
+the bench or run (line, bias, pump, pd and support benches, the loop run or the
+behavioural loop) or the single-block deck that showed it.
 
 1. Delay line
 -------------
