@@ -15,54 +15,58 @@ behavioural loop) or the single-block deck that showed it.
 -------------
 
 1.1 Weak reach of the first stage
-   The first stage (receiving inverters 2 um / 0.26 um) tuned its delay by only
-   -13 % and +14 % when the bias swept Icp by +-27 %. Half of the delay did not
-   scale with Icp, because the narrow receiving switches limited the current
-   while the starved ramp crossed their threshold. The receiving inverters are
-   now wide and short (4 um and 6 um at 0.13 um), which keeps W*L at 0.5 um2
-   or more for matching and makes the starving devices set the current. The
-   line then reaches -18 % to +19 % in band 0 and -23 % to +24 % in band 31.
+   In a deck of the line alone, the first stage (receiving inverters 2 um /
+   0.26 um) tuned its delay by only -13 % and +14 % when the bias swept Icp by
+   +-27 %. Half of the delay did not scale with Icp, because the narrow
+   receiving switches limited the current while the starved ramp crossed their
+   threshold. The receiving inverters are now wide and short (4 um and 6 um at
+   0.13 um), which keeps W*L at 0.5 um2 or more for matching and makes the
+   starving devices set the current. The line then reaches -18 % to +19 % in
+   band 0 and -23 % to +24 % in band 31.
 
 1.2 Wide single-finger PMOS
-   The starving PMOS (24 um in one finger) and the bias pair (40 um) carried far
-   less current than their width implied. In the kit's model the current per
-   width of a single-finger sg13_lv_pmos collapses above about 16 um (a third at
-   32 um, a ninth at 40 um). Every wide device is now split into fingers of
-   8 um or less with ng.
+   In a single-device deck, the starving PMOS (24 um in one finger) and the
+   bias pair (40 um) carried far less current than their width implied. In the
+   kit's model the current per width of a single-finger sg13_lv_pmos collapses
+   above about 16 um (a third at 32 um, a ninth at 40 um). Every wide device is
+   now split into fingers of 8 um or less with ng.
 
 1.3 First edges after the operating point
-   The first edge through the line after a DC operating point was up to 50 %
-   slower than later ones, and at short clock periods a pulse was lost. The
-   floating lower plates of the switched-off band capacitors start at their DC
-   level, so the first swing forward-biases the switch junction and loads the
-   node with the whole capacitor. The benches time the second or the fourth
-   edge after the operating point, and the line bench pairs each stage's edge
-   with the first one after its input's edge rather than by count.
+   In the line bench the first edge through the line after a DC operating point
+   was up to 50 % slower than later ones, and at short clock periods a pulse
+   was lost. The floating lower plates of the switched-off band capacitors
+   start at their DC level, so the first swing forward-biases the switch
+   junction and loads the node with the whole capacitor. The benches time the
+   second or the fourth edge after the operating point, and the line bench
+   pairs each stage's edge with the first one after its input's edge rather
+   than by count.
 
 1.4 Duty error from the receiver
-   The replica tap came out at -3.1 % duty before any stage. The receiver's copy
-   of the stage output buffer still had the first-cut sizes (2 um / 0.26 um)
-   after the stage buffer was widened, so its rise and fall differed by about
-   60 ps. The copy now matches the stage buffer, and the replica sits at
-   -0.13 %.
+   In a deck of the receiver and the line, the replica tap came out at -3.1 %
+   duty before any stage. The receiver's copy of the stage output buffer still
+   had the first-cut sizes (2 um / 0.26 um) after the stage buffer was widened,
+   so its rise and fall differed by about 60 ps. The copy now matches the stage
+   buffer, and the replica sits at -0.13 %.
 
 2. Square-law bias
 ------------------
 
 2.1 Slope error of 1/Icp
-   The first cut held d(1/Icp)/dVdiff within 25 % over +-0.25 V and reached
-   +-27 %. A search over the degeneration, the level resistors, the square-law
-   device and the constant share gave 19 % to 23 % at +-30 % reach. A sum of a
-   constant and a square-law current follows 1/(1 + k Vdiff) only to second
-   order; at +-30 % the third-order term alone leaves about 13 %.
+   In the bias bench the first cut held d(1/Icp)/dVdiff within 25 % over +-0.25
+   V and reached +-27 %. A search over the degeneration, the level resistors,
+   the square-law device and the constant share gave 19 % to 23 % at +-30 %
+   reach. A sum of a constant and a square-law current follows 1/(1 + k Vdiff)
+   only to second order; at +-30 % the third-order term alone leaves about 13
+   %.
 
 2.2 Reach over corners
-   The reach of 1/Icp is +-30 % at tt_27C_1v20 but +-21 % at ss_125C_1v14 and
-   +-38 % at ff_m40C_1v26. The pair's normalized input Vdiff/(R I0) follows the
-   product of mobility and resistance, because the constant-gm reference makes
-   I0 proportional to 1/(mu R^2). The line's reach in band 0 is therefore only
-   -9 % to +9 % at ss_125C_1v14. This is open; a tail current set by a voltage
-   across a matched rppd would hold R I0 near constant.
+   In the bias bench the reach of 1/Icp is +-30 % at tt_27C_1v20 but +-21 % at
+   ss_125C_1v14 and +-38 % at ff_m40C_1v26. The pair's normalized input
+   Vdiff/(R I0) follows the product of mobility and resistance, because the
+   constant-gm reference makes I0 proportional to 1/(mu R^2). The line's reach
+   in band 0 is therefore only -9 % to +9 % at ss_125C_1v14. This is open; a
+   tail current set by a voltage across a matched rppd would hold R I0 near
+   constant.
 
 3. Reference, window and detector
 ---------------------------------
@@ -78,36 +82,36 @@ behavioural loop) or the single-block deck that showed it.
    compared by a matched reference pair, and moves about +-14 mV with vdd.
 
 3.3 Weak start-up kick
-   A pull-up of 0.5 um / 10 um held the reference near 2 to 3 uA for 20 ns.
-   At 4 um length it starts the reference 10 to 25 ns sooner and costs 3 to
-   6 uA while running.
+   A pull-up of 0.5 um / 10 um held the reference near 2 to 3 uA for 20 ns. At
+   4 um length it starts the reference 10 to 25 ns sooner and costs 3 to 6 uA
+   while running.
 
 3.4 Detector's timing capacitor
-   ref_detect first used 0.5 pF and 33 kohm and drew 36 uA. It now uses
-   0.25 pF and 60 kohm (19 uA) with a time-out of 15 to 25 ns.
+   ref_detect first used 0.5 pF and 33 kohm and drew 36 uA. It now uses 0.25 pF
+   and 60 kohm (19 uA) with a time-out of 15 to 25 ns.
 
 3.5 Detector gain near zero skew
    The detector's local gain rose to 1.5 to 1.8 near zero skew, because each
-   pulse ended through its own node and a three-stage output chain that had
-   not settled for the short late pulse. One shared reset edge now ends up,
-   dn and their complements, and the gain near zero is 1.14.
+   pulse ended through its own node and a three-stage output chain that had not
+   settled for the short late pulse. One shared reset edge now ends up, dn and
+   their complements, and the gain near zero is 1.14.
 
 3.6 Runt late pulse
-   One inverter drove the reset line into both halves and both output gates,
-   so its edge rose slowly and cut the late pulse short. The line that ends
-   the outputs now has a strong driver of its own.
+   One inverter drove the reset line into both halves and both output gates, so
+   its edge rose slowly and cut the late pulse short. The line that ends the
+   outputs now has a strong driver of its own.
 
 3.7 Pump kick-back into the detector
-   With the real pumps as its load the detector's gain near zero went from
-   1.13 to 1.27, because the switch gates kick back into up and dn. Stronger
-   output gates brought it back to 1.15.
+   With the real pumps as its load the detector's gain near zero went from 1.13
+   to 1.27, because the switch gates kick back into up and dn. Stronger output
+   gates brought it back to 1.15.
 
 3.8 Sampler deciding late
    The sampler decided 35 ps after its clock edge: its clocks were driven
-   weakly and the data edges kicked them through the master pass gates. A
-   sweep of all four taps together hid most of it. The clock buffers are now
-   strong, the master pass gates small, and the pd bench offsets the taps so
-   that one input crosses the clock edge at a time.
+   weakly and the data edges kicked them through the master pass gates. A sweep
+   of all four taps together hid most of it. The clock buffers are now strong,
+   the master pass gates small, and the pd bench offsets the taps so that one
+   input crosses the clock edge at a time.
 
 3.9 Sampler clock load
    The sixth tap_buf, which clocks the sampler, fell 8.9 ps ahead of the
@@ -124,17 +128,17 @@ behavioural loop) or the single-block deck that showed it.
 -----------------------------
 
 4.1 Sink headroom
-   A sink mirrored straight from nref needed 0.23 to 0.30 V and left
-   saturation at Vctrl = 0.2 V. It now mirrors a local weak-inversion diode.
+   A sink mirrored straight from nref needed 0.23 to 0.30 V and left saturation
+   at Vctrl = 0.2 V. It now mirrors a local weak-inversion diode.
 
 4.2 Dump buffer
    A five-transistor follower left the dump node 40 to 60 mV away from the
    output and settled in tens of ns. A two-stage Miller buffer replaced it.
 
 4.3 Preset gating
-   Switching the source and sink off at their supplies kicked the mirror
-   gates on release, and the first pulse lost 15 % of its charge. Preset now
-   steers both currents into the dump node.
+   Switching the source and sink off at their supplies kicked the mirror gates
+   on release, and the first pulse lost 15 % of its charge. Preset now steers
+   both currents into the dump node.
 
 4.4 Source and sink pulse widths
    The source and sink pulses differed by about 40 ps, because the
@@ -148,25 +152,25 @@ behavioural loop) or the single-block deck that showed it.
 4.6 Common-mode drift at the slow corner
    In the closed loop at ss_125C_1v14 the mean of Vctrl+- fell from 0.35 V to
    0.21 V within 300 ns, because the common-mode loop (about 4.6 uS a side,
-   kept small so that its injection imbalance stays under 45 nA) cannot
-   return the pumps' common-mode charge. This is open; a slow integrating path
-   beside the present one is the planned fix.
+   kept small so that its injection imbalance stays under 45 nA) cannot return
+   the pumps' common-mode charge. This is open; a slow integrating path beside
+   the present one is the planned fix.
 
 5. Loop
 -------
 
 5.1 Release pairing in the behavioural loop
-   The behavioural loop locked in the unretimed-release case at first,
-   because the release was timed from the source edge while the detector's
-   reference edge trails it by 540 ps. Timed from the sampling edge, the
-   unretimed release fails as the review predicted and the retimed one locks
-   from D = 0.75T and D = 1.25T.
+   The behavioural loop locked in the unretimed-release case at first, because
+   the release was timed from the source edge while the detector's reference
+   edge trails it by 540 ps. Timed from the sampling edge, the unretimed
+   release fails as the review predicted and the retimed one locks from D =
+   0.75T and D = 1.25T.
 
 5.2 Quarter-period start beyond the window
-   In the searched band (band 4 at tt_27C_1v20) the line reaches only about
-   -22 % at Vdiff = -0.30 V, so the loop run presets Vdiff to about -0.32 V
-   to start a quarter period short. At ss_125C_1v14 the preset is clipped at
-   -0.45 V and the line still starts only 0.13T short.
+   In the searched band (band 4 at tt_27C_1v20) the line reaches only about -22
+   % at Vdiff = -0.30 V, so the loop run presets Vdiff to about -0.32 V to
+   start a quarter period short. At ss_125C_1v14 the preset is clipped at -0.45
+   V and the line still starts only 0.13T short.
 
 6. Benches
 ----------
