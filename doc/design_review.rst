@@ -11,7 +11,9 @@ limits and mode changes, and its budgets. The second (S1 to S4) worked cases
 through the plan against the specification. Every finding was accepted. The
 table below gives the failing case, its severity, the fix and the test or run
 that covers it; "pending" names the part still to be built, which is listed
-in signoff/pending.
+in signoff/pending. Figures quoted in the table come from runs of the
+schematic netlists (the named bench or loop run at tt_27C_1v20); nothing has
+been extracted from layout.
 
 1. Findings
 -----------

@@ -143,8 +143,11 @@ def plot_sweep(sweep, path, corner):
 # ---------------------------------------------------------------------------
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER") if not os.environ.get(name)]
+    if missing:
+        raise ValueError("not started by signoff: %s unset" % ", ".join(missing))
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
     log = (folder / "run.log").read_text()
     printed = spice_io.read_figures(log)
     spice_io.require(printed, ["mismatch_sample", "lock_band"])
@@ -153,7 +156,7 @@ def main():
     if printed["mismatch_sample"] == 0:
         sweep = read_sweep(log)
         figures.update(sweep_figures(sweep))
-        plot_sweep(sweep, folder / "tuning.png", os.environ.get("SIGNOFF_CORNER", "unknown corner"))
+        plot_sweep(sweep, folder / "tuning.png", os.environ["SIGNOFF_CORNER"])
 
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))

@@ -240,9 +240,12 @@ def main():
     figures, tap_edges, errors, vdiff_trace = analyse(waves, vdd)
     figures["run_seconds"] = time.time() - started
 
-    for name in ("locked", "static_error_ps", "static_signed_ps", "start_error_ps", "settle_ns",
-                 "power_mw", "lock_vdiff_mv", "loop_spacing_ps", "sampled_s1", "sampled_s2",
-                 "sampled_s3", "sampled_s4", "guard_polarity_ok", "run_seconds"):
+    # a run that never settles prints settled = 0 and no settling time
+    figures["settled"] = int(np.isfinite(figures["settle_ns"]))
+    names = ["locked", "static_error_ps", "static_signed_ps", "start_error_ps", "settled"]
+    names += ["settle_ns"] if figures["settled"] else []
+    for name in names + ["power_mw", "lock_vdiff_mv", "loop_spacing_ps", "sampled_s1", "sampled_s2",
+                 "sampled_s3", "sampled_s4", "guard_polarity_ok", "run_seconds"]:
         print("%s = %.6g" % (name, figures[name]))
 
     figures.update(corner=deck.corner, band=code)

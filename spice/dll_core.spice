@@ -27,8 +27,8 @@ xd3 vdd vss tap3 vss tap_dummy
 xdr vdd vss vss rref tap_dummy
 xdc vdd vss sclk vss tap_dummy
 
-* detector and its release; the release is clocked by the unbuffered
-* reference, whose falling edge lies halfway between sampling edges
+* detector and its release; the release is clocked by the receiver's second
+* output, not inverted, whose falling edge lies halfway between sampling edges
 xrel vdd vss preset aux pd_rst pd_release
 xpd vdd vss rref tap4 pd_rst up up_b dn dn_b pd_dyn
 
