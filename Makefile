@@ -12,6 +12,10 @@ CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
 
+comma         := ,
+CROSSINGS     := ss_m40C_1v14,ff_125C_1v14,ss_125C_1v14_bcs,ff_m40C_1v26_wcs
+CROSS_BENCHES := bias line pump pd support
+
 .PHONY: all setup netlist loop test signoff crossings clean
 
 all: netlist
@@ -60,8 +64,15 @@ test: setup netlist
 signoff: netlist
 	signoff run $(CONFIG)
 
+# signoff sim exits 1 while a row is open, so the figure lines decide whether
+# every bench ran at every crossing
 crossings: netlist
-	@echo "crossing runs are not built yet (signoff/pending lists them)"; exit 1
+	@mkdir -p build
+	-signoff sim benches/crossings.toml $(CROSS_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 -j 3 --out build/signoff/crossings | tee build/crossings.log
+	@for bench in $(CROSS_BENCHES); do for corner in $(subst $(comma), ,$(CROSSINGS)); do \
+	  grep -q "^$$bench $$corner: [a-z_0-9]*=" build/crossings.log || \
+	  { echo "no figures from $$bench at $$corner"; exit 1; }; done; done
 
 clean:
 	rm -rf build

@@ -55,5 +55,20 @@ echo "icp_ua = $&icp_ua"
 echo "reach_up_pct = $&reach_up_pct"
 echo "reach_down_pct = $&reach_down_pct"
 echo "icp_np_pct = $&icp_np_pct"
+
+* saturation margin of the tails and the pair, out to a start level of -0.4 V
+save @n.xbias.xmt1.nsg13_lv_pmos[vds] @n.xbias.xmt1.nsg13_lv_pmos[vdss]
+save @n.xbias.xmt2.nsg13_lv_pmos[vds] @n.xbias.xmt2.nsg13_lv_pmos[vdss]
+save @n.xbias.xmd1.nsg13_lv_pmos[vds] @n.xbias.xmd1.nsg13_lv_pmos[vdss]
+save @n.xbias.xmd2.nsg13_lv_pmos[vds] @n.xbias.xmd2.nsg13_lv_pmos[vdss]
+dc vdiff -0.4 0.4 0.01
+let tail1 = @n.xbias.xmt1.nsg13_lv_pmos[vds] - @n.xbias.xmt1.nsg13_lv_pmos[vdss]
+let tail2 = @n.xbias.xmt2.nsg13_lv_pmos[vds] - @n.xbias.xmt2.nsg13_lv_pmos[vdss]
+let pair1 = @n.xbias.xmd1.nsg13_lv_pmos[vds] - @n.xbias.xmd1.nsg13_lv_pmos[vdss]
+let pair2 = @n.xbias.xmd2.nsg13_lv_pmos[vds] - @n.xbias.xmd2.nsg13_lv_pmos[vdss]
+let tail_margin_mv = min(vecmin(tail1), vecmin(tail2)) * 1000
+let pair_margin_mv = min(vecmin(pair1), vecmin(pair2)) * 1000
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "pair_margin_mv = $&pair_margin_mv"
 .endc
 .end

@@ -93,6 +93,7 @@ set vdiff = 0
 set last_vdiff = 0
 set last_line = 0
 set slope = 1.5e-9
+set centre = 0
 repeat 5
   alterparam vd = $vdiff
   reset
@@ -110,6 +111,10 @@ repeat 5
   meas tran q9 when v(tap4)={vdd/2} fall=1 td=$w9 > /dev/null
   meas tran q10 when v(tap4)={vdd/2} fall=1 td=$w10 > /dev/null
   let line_now = ((q8 - r8) + (q9 - r9) + (q10 - r10)) / 3
+  * the first pass, at Vdiff = 0, gives the band centre
+  if $centre = 0
+    set centre = "$&line_now"
+  end
   * secant slope once two points differ enough
   let moved = $vdiff - $last_vdiff
   if abs(moved) gt 2e-3
@@ -128,19 +133,73 @@ set wr_singlescale
 set wr_vecnames
 wrdata line_lock.txt v(rref) v(tap1) v(tap2) v(tap3) v(tap4)
 let lock_vdiff_mv = $vdiff * 1000
+let centre_ps = $centre * 1e12
 echo "lock_vdiff_mv = $&lock_vdiff_mv"
+echo "centre_ps = $&centre_ps"
+
+* ---------------------------------------------------------------------------
+* Start level: the searched band at three quarters of its centre, 500 MHz
+* ---------------------------------------------------------------------------
+* The same secant search, started at the window edge. Edges pair as above,
+* since the short line still ends more than half a period after its edge.
+if $mismatch = 0
+  let goal = 0.75 * $centre
+  set goal = "$&goal"
+  set start = -0.3
+  set last_start = $vdiff
+  set last_line = 2e-9
+  repeat 5
+    alterparam vd = $start
+    reset
+    tran 10p 24n
+    meas tran r8 when v(rref)={vdd/2} fall=8 > /dev/null
+    meas tran r9 when v(rref)={vdd/2} fall=9 > /dev/null
+    meas tran r10 when v(rref)={vdd/2} fall=10 > /dev/null
+    let w8 = r8 + 1e-9
+    let w9 = r9 + 1e-9
+    let w10 = r10 + 1e-9
+    set w8 = "$&w8"
+    set w9 = "$&w9"
+    set w10 = "$&w10"
+    meas tran q8 when v(tap4)={vdd/2} fall=1 td=$w8 > /dev/null
+    meas tran q9 when v(tap4)={vdd/2} fall=1 td=$w9 > /dev/null
+    meas tran q10 when v(tap4)={vdd/2} fall=1 td=$w10 > /dev/null
+    let line_now = ((q8 - r8) + (q9 - r9) + (q10 - r10)) / 3
+    let moved = $start - $last_start
+    if abs(moved) gt 2e-3
+      let fresh = (line_now - $last_line) / moved
+      set slope = "$&fresh"
+    end
+    set last_start = $start
+    set last_line = "$&line_now"
+    let next = $start + ($goal - line_now) / $slope
+    * stay within the pair's compliance if the slope estimate overshoots
+    if next lt -0.6
+      let next = -0.6
+    end
+    set start = "$&next"
+  end
+  let start_vdiff_mv = $last_start * 1000
+  let start_error_pct = ($last_line / $goal - 1) * 100
+  echo "start_vdiff_mv = $&start_vdiff_mv"
+  echo "start_error_pct = $&start_error_pct"
+end
 
 * ---------------------------------------------------------------------------
 * Range and slope sweep, nominal devices only
 * ---------------------------------------------------------------------------
 * No range or slope row is judged under mismatch, so a mismatch sample skips
-* the sweep, which takes most of the bench's time. The fourth edge after the
+* the sweep, which takes most of the bench's time. The clock period follows
+* each band's expected delay, scaled by the searched band's centre so that a
+* slow corner still fits four edges in the run. The fourth edge after the
 * operating point is timed: the first ones are slower while the floating
 * plates of the band capacitors find their level. Each stage's edge is paired
 * with the first one after its input's, so the line may hold several edges.
 if $mismatch = 0
+  let pace = $centre / (3.3e-9 * (0.35 + 0.035 * $code))
+  set pace = "$&pace"
   foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    let per = 3.3e-9 * (0.35 + 0.035 * $band)
+    let per = 3.3e-9 * (0.35 + 0.035 * $band) * $pace
     if per lt 2.5e-9
       let per = 2.5e-9
     end
@@ -149,7 +208,7 @@ if $mismatch = 0
     set stop = "$&stop"
     alterparam code = $band
     alterparam period = $per
-    set points = ( -0.3 0.3 )
+    set points = ( -0.3 0 0.3 )
     if $band = 0 | $band = 10 | $band = 21 | $band = 31
       set points = ( -0.3 -0.25 -0.125 0 0.125 0.25 0.3 )
     end

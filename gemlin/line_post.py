@@ -80,18 +80,27 @@ def sweep_figures(sweep):
     for band in bands:
         if -WINDOW not in sweep[band] or WINDOW not in sweep[band]:
             raise ValueError(f"band {band} lacks a window edge")
+        if 0.0 not in sweep[band]:
+            raise ValueError(f"band {band} lacks its centre at Vdiff = 0")
 
     # each band spans the references between its slow and fast ends
-    low = np.array([1 / sweep[band][WINDOW] for band in bands])
-    high = np.array([1 / sweep[band][-WINDOW] for band in bands])
+    fast = np.array([sweep[band][-WINDOW] for band in bands])
+    slow = np.array([sweep[band][WINDOW] for band in bands])
+    low = 1 / slow
+    high = 1 / fast
     overlaps = []
     for band in bands[:-1]:
         common = high[band + 1] - low[band]
         narrower = min(high[band] - low[band], high[band + 1] - low[band + 1])
         overlaps.append(100 * common / narrower)
 
-    centre = np.array([(sweep[band][-WINDOW] + sweep[band][WINDOW]) / 2 for band in bands])
+    centre = np.array([sweep[band][0.0] for band in bands])
     steps = 100 * np.diff(centre) / centre[:-1]
+
+    # reach: half the span across the window, and the shortening at its lower
+    # edge, both against the band's delay at Vdiff = 0
+    reach = 100 * (slow - fast) / (2 * centre)
+    reach_down = 100 * (1 - fast / centre)
 
     slopes = {}
     for band in bands:
@@ -106,13 +115,19 @@ def sweep_figures(sweep):
         raise ValueError("no band was swept across the central window")
 
     worst_band = max(slopes, key=slopes.get)
-    return {"f_low_mhz": float(np.min(low)) * 1e-6,
-            "f_high_mhz": float(np.max(high)) * 1e-6,
-            "band_overlap_pct": float(np.min(overlaps)),
-            "first_step_pct": float(steps[0]),
-            "largest_step_pct": float(np.max(steps)),
-            "slope_error_pct": slopes[worst_band],
-            "slope_worst_band": worst_band}
+    figures = {"f_low_mhz": float(np.min(low)) * 1e-6,
+               "f_high_mhz": float(np.max(high)) * 1e-6,
+               "band_overlap_pct": float(np.min(overlaps)),
+               "first_step_pct": float(steps[0]),
+               "largest_step_pct": float(np.max(steps)),
+               "slope_error_pct": slopes[worst_band],
+               "slope_worst_band": worst_band,
+               "reach_min_pct": float(np.min(reach)),
+               "reach_max_pct": float(np.max(reach)),
+               "reach_down_min_pct": float(np.min(reach_down))}
+    for band in bands:
+        figures["reach_band%d_pct" % band] = float(reach[band])
+    return figures
 
 
 def plot_sweep(sweep, path, corner):

@@ -7,23 +7,25 @@ import pytest
 
 from gemlin.line_post import read_sweep, sweep_figures
 
-POINTS   = (-0.3, 0.3)
-INTERIOR = (-0.25, -0.125, 0.0, 0.125, 0.25)
+POINTS   = (-0.3, 0.0, 0.3)
+INTERIOR = (-0.25, -0.125, 0.125, 0.25)
 
 
-def line_delay(band, vdiff, curve=0.0):
+def line_delay(band, vdiff, curve=0.0, gain=0.8):
     centre = 1.5e-9 * (1 + 0.09 * band)
-    return centre * (1 + 0.8 * vdiff + curve * vdiff ** 2)
+    return centre * (1 + gain * vdiff + curve * vdiff ** 2)
 
 
-def sweep_text(curve=0.0, skip=None):
+def sweep_text(curve=0.0, skip=None, gains=None):
+    gains = gains or {}
     lines = []
     for band in range(32):
         if band == skip:
             continue
         points = POINTS + (INTERIOR if band in (0, 8, 16, 31) else ())
         for vdiff in points:
-            lines.append("sweep %d %g %.6e" % (band, vdiff, line_delay(band, vdiff, curve)))
+            delay = line_delay(band, vdiff, curve, gains.get(band, 0.8))
+            lines.append("sweep %d %g %.6e" % (band, vdiff, delay))
     return "\n".join(lines)
 
 
@@ -73,8 +75,42 @@ def test_curved_line_slope_error(curve):
 
 
 # ---------------------------------------------------------------------------
+# Reach
+# ---------------------------------------------------------------------------
+
+def test_reach_of_a_straight_line():
+    # 0.8 of the centre per volt gives 24 % at the window edges
+    figures = sweep_figures(read_sweep(sweep_text()))
+    assert figures["reach_band0_pct"] == pytest.approx(24.0, rel=1e-5)
+    assert figures["reach_band17_pct"] == pytest.approx(24.0, rel=1e-5)
+    assert figures["reach_down_min_pct"] == pytest.approx(24.0, rel=1e-5)
+
+
+def test_curve_moves_the_lower_edge_only():
+    # 0.5 * 0.09 = 4.5 % more delay at both edges: the half span keeps 24 %
+    figures = sweep_figures(read_sweep(sweep_text(curve=0.5)))
+    assert figures["reach_min_pct"] == pytest.approx(24.0, rel=1e-5)
+    assert figures["reach_down_min_pct"] == pytest.approx(19.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("narrow, wide", [(3, 28), (28, 3)])
+def test_reach_extremes_in_either_order(narrow, wide):
+    figures = sweep_figures(read_sweep(sweep_text(gains={narrow: 0.5, wide: 1.0})))
+    assert figures["reach_min_pct"] == pytest.approx(15.0, rel=1e-5)
+    assert figures["reach_max_pct"] == pytest.approx(30.0, rel=1e-5)
+    assert figures["reach_band%d_pct" % narrow] == pytest.approx(15.0, rel=1e-5)
+    assert figures["reach_down_min_pct"] == pytest.approx(15.0, rel=1e-5)
+
+
+# ---------------------------------------------------------------------------
 # Missing and garbled input
 # ---------------------------------------------------------------------------
+
+def test_missing_centre_fails():
+    text = "\n".join(line for line in sweep_text().splitlines() if line != "sweep 9 0 %.6e" % line_delay(9, 0.0))
+    with pytest.raises(ValueError, match="centre"):
+        sweep_figures(read_sweep(text))
+
 
 def test_missing_band_fails():
     with pytest.raises(ValueError, match="bands"):
