@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 60 0 1 {name=l5 lab=vdd}
 C {devices/lab_pin.sym} -20 90 0 0 {name=l6 lab=pb}
 C {devices/lab_pin.sym} 20 120 0 1 {name=l7 lab=pb}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l8 lab=vdd}
-T {wide, so the tails keep 30 mV margin at Vctrl = 0.53 V, ss -40 C} 160 80 0 0 0.2 0.2 {}
+T {wide for low Vdsat: the tails keep 29 mV at Vctrl = 0.55 V, ss -40 C} 160 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MT1 l=2u w=64u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l9 lab=vdd}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l10 lab=pb}
@@ -130,7 +130,7 @@ T {two nref units} 3760 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3600 90 0 0 {name=RC w=0.5u l=49.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3600 60 0 1 {name=l71 lab=gc}
 C {devices/lab_pin.sym} 3600 120 0 1 {name=l72 lab=gn}
-T {25.2 k sets the constant near 60 % of the sum} 3760 80 0 0 0.2 0.2 {}
+T {25.2 k: the constant is 46 % of the sum at Vdiff = 0} 3760 80 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 260 0 0 {name=MC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 3620 230 0 1 {name=l73 lab=sq}
 C {devices/lab_pin.sym} 3580 260 0 0 {name=l74 lab=gc}
@@ -165,14 +165,14 @@ C {devices/lab_pin.sym} 4520 570 0 1 {name=l91 lab=sq}
 C {devices/lab_pin.sym} 4480 600 0 0 {name=l92 lab=gb}
 C {devices/lab_pin.sym} 4520 630 0 1 {name=l93 lab=vss}
 C {devices/lab_pin.sym} 4520 600 0 1 {name=l94 lab=vss}
-T {turns on below Vdiff = 0 for the reach} 4660 590 0 0 0.2 0.2 {}
+T {grows below Vdiff = 0, 15 % of the sum at -0.3 V} 4660 590 0 0 0.2 0.2 {}
 T {square law} 5360 -170 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 -80 0 0 {name=MS l=1u w=12u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 5420 -110 0 1 {name=l95 lab=sq}
 C {devices/lab_pin.sym} 5380 -80 0 0 {name=l96 lab=g1}
 C {devices/lab_pin.sym} 5420 -50 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 5420 -80 0 1 {name=l98 lab=vss}
-T {main square-law device} 5560 -90 0 0 0.2 0.2 {}
+T {main square-law device, 52 % of the sum at Vdiff = 0} 5560 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5400 90 0 0 {name=MPS l=0.5u w=53.9u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 5420 60 0 1 {name=l99 lab=vdd}
 C {devices/lab_pin.sym} 5380 90 0 0 {name=l100 lab=sq}

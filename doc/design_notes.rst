@@ -48,8 +48,37 @@ behavioural loop) or the single-block deck that showed it.
    so its rise and fall differed by about 60 ps. The copy now matches the stage
    buffer, and the replica sits at -0.13 %.
 
+1.5 Reach lost to the stage's own delay
+   In the line bench at tt_27C_1v20 with the new bias and the first-cut
+   stage, band 0 reached 18.1 % while 1/Icp reached about 31 %. The narrow switches
+   (MP1 4 um, MN1 2 um) and the first-cut receivers and buffers held a large
+   part of each stage delay that does not scale with Icp. The switches,
+   receivers and output buffer are now about 1.5 to 2 times wider, and band 0
+   reaches 19.5 % at tt_27C_1v20 (line bench). in_buf still ends in a copy of
+   the former buffer (6/4 um and 4/2 um); the spacing and duty rows hold with
+   it (7.9 ps and 0.35 % at tt_27C_1v20), but the copy should follow the
+   stage.
+
+1.6 Band span after the wider switches
+   The wider switches loaded band 0 more, the first band step fell to 5.4 %
+   and f_low_mhz at ff_m40C_1v26 came out at 400.85 MHz, just above its limit
+   (line bench). The band capacitors are 25 % larger (3.8 fF unit): f_low_mhz
+   is now 361 MHz at ff_m40C_1v26, f_high_mhz 604 MHz at ss_125C_1v14 and the
+   first step 8.0 % at ss_125C_1v14.
+
 2. Square-law bias
 ------------------
+
+The bias takes its tail current from ref_bias, which forces a quarter of vdd
+across an rppd resistor, so the pair's normalized input Vdiff/(R I0) is a ratio
+of rppd resistors times vdd. The pair's drain currents are folded to PMOS
+copies that push I1 and I2 through level resistors above an NMOS base diode.
+Three NMOS square-law devices, in 2 um fingers like the base diode, sum into a
+PMOS diode: the main device on I1, a constant device on a fixed current, and a
+second device whose gate is held down by an offset current until I1 is large.
+Every overdrive is then the base diode's plus an IR drop, and all three
+currents scale with the same mobility, so the shape of Icp(Vdiff) holds over
+process while its magnitude follows mobility.
 
 2.1 Slope error of 1/Icp
    In the bias bench the first cut held d(1/Icp)/dVdiff within 25 % over +-0.25
@@ -57,16 +86,118 @@ behavioural loop) or the single-block deck that showed it.
    the square-law device and the constant share gave 19 % to 23 % at +-30 %
    reach. A sum of a constant and a square-law current follows 1/(1 + k Vdiff)
    only to second order; at +-30 % the third-order term alone leaves about 13
-   %.
+   %. The second square-law branch (2.6) brought the bias bench to 3.8 %, 3.3 %
+   and 4.5 % at tt_27C_1v20, ss_125C_1v14 and ff_m40C_1v26.
 
 2.2 Reach over corners
    In the bias bench the reach of 1/Icp is +-30 % at tt_27C_1v20 but +-21 % at
    ss_125C_1v14 and +-38 % at ff_m40C_1v26. The pair's normalized input
    Vdiff/(R I0) follows the product of mobility and resistance, because the
    constant-gm reference makes I0 proportional to 1/(mu R^2). The line's reach
-   in band 0 is therefore only -9 % to +9 % at ss_125C_1v14. This is open; a
-   tail current set by a voltage across a matched rppd would hold R I0 near
-   constant.
+   in band 0 is therefore only -9 % to +9 % at ss_125C_1v14. Fixed by the
+   reference of 2.3. The bias bench now reaches +30.4 % to +32.0 % and -29.5 %
+   to -32.5 % over the three corners.
+
+2.3 Reference from a quarter of vdd
+   ref_bias now copies vx = vdd/4 from an rppd divider onto R1 (31 k) through
+   a matched NMOS pair, so nref and pref carry vdd/(4 R1). The support bench
+   gives 10.27 uA at tt_27C_1v20, 8.61 uA at ss_125C_1v14 and 12.29 uA at
+   ff_m40C_1v26, and the pump bench's Icp follows it (26.4, 31.4 and 37.8
+   uA). The tail, the pumps and every other nref user therefore follow one
+   rppd-referenced current.
+
+2.4 Amplifier in the reference
+   A first V-to-I reference used a PMOS-input amplifier at vx = 0.3 V driving
+   the pref device. In a deck of the reference alone its output could not rise
+   to the pref level at ff 125 C, 1.14 V, and src sat 58 mV above vx. An
+   NMOS-input amplifier at vx = 0.6 V held 2.5 to 6 mV, but its loop, with a
+   second pole near 18 MHz at the resistor node, needed a large compensation
+   capacitor. The matched pair M1 and M2 replaced it: M1's source sits on vx,
+   M2 copies its Vgs onto R1 at the same current, and no amplifier loop is
+   left.
+
+2.5 Slow start of the reference
+   With M1's current returned into the divider, the loop through vx had a
+   positive gain of about 0.6 and the current settled in 140 to 245 ns after en
+   (deck of the reference with the support bench's stimulus), against 87 ns for
+   the constant-gm cell. MSK now takes that current back out of vx, and a weak
+   kick device (0.3 um) pulls pref down by about 10 uA so the current does not
+   overshoot. The support bench gives a start-up of 41 ns (tt_27C_1v20), 55 ns
+   (ss_125C_1v14) and 33 ns (ff_m40C_1v26), and ref_ramp_ok = 1 at all three.
+
+2.6 Offset branch from NMOS copies
+   In a parametrized deck of the bias, a first cut of the new stage used PMOS
+   square-law devices with NMOS copies of I1 pulling through the level
+   resistors. Its reach came out at 21 % where a model built from single-device
+   sweeps predicted 32 %: the NMOS copies change their current by about 30 % a
+   volt of drain voltage, and the offset of the second branch is a difference
+   of two such currents. The pair currents are now folded once through NMOS
+   copies at a steady drain voltage and pushed by PMOS copies (about 4 % a
+   volt) into the level resistors, and the square-law devices are NMOS.
+
+2.7 Square-law devices near triode
+   With a quarter-scale summing diode (6 um) carrying more current than
+   planned, the square-law devices' drains sat at 0.19 to 0.29 V, close to
+   triode. The summing diode is now wide, and the drains sit near 0.6 V at
+   tt_27C_1v20.
+
+2.8 Thresholds of narrow fingers
+   A model of the bias built from sweeps of one 8 um device overestimated the
+   currents of 1.7 um and 3.5 um square-law devices, whose thresholds differ
+   with width. Every square-law device and the base diode now use 2 um
+   fingers, so their thresholds track one another.
+
+2.9 Pair compliance at the start level
+   In the bias bench at ss_125C_1v14 the pair device MD1 left saturation by 59
+   mV at Vdiff = -0.4 V and by 3 mV at -0.3 V, because its 8 um load diode sat
+   too high. MA1 and MA2 (and the copies MF1, MF2) are 16 um, and the pair
+   keeps 28 mV at ss_125C_1v14 out to Vdiff = -0.4 V (bias bench). Wider loads (24 um) gave more margin but raised the line's
+   slope error in band 0 at ff_m40C_1v26 to 14.0 % (line bench), so 16 um was
+   kept.
+
+2.10 Wide single-finger PMOS in a deck
+   A 56 um PMOS in one finger in a test deck of the bias delivered 13 uA of its
+   70 uA, as in 1.2. Every PMOS above 8 um is split into fingers.
+
+2.11 Icp follows mobility
+   Icp is 246 uA at tt_27C_1v20, 137 uA at ss_125C_1v14 and 435 uA at
+   ff_m40C_1v26 (bias bench), because every square-law current scales with
+   mobility and with vdd squared. The line's delay therefore spreads about
+   2.5:1 over the corners against 1.6:1 with the first cut, and the bands were
+   re-centred (1.6). At ss_125C_1v14 the searched band at 500 MHz is band 0,
+   whose centre is near 2 ns, so the quarter-period start needs Vdiff of -0.42 V
+   (line bench), beyond the window. Holding Icp to the reference current would need a current
+   divider after the square-law sum; it is not built.
+
+2.12 Settling of vbp and vbn
+   After a 50 mV step of Vdiff, vbn reaches 63 % of its step in 9.5 ns and vbp
+   in 10.6 ns at tt_27C_1v20 (deck of the bias with five stage loads), against
+   the 1.6 ns that a pole above 100 MHz needs. The fold diodes at 2 um length
+   hold most of it (6.0 ns at q1). With the fold devices at 0.5 um the chain
+   fell to 3.9 ns and 5.1 ns, but the mirror gains moved and the bias bench's
+   slope error rose to 12.9 % (tt_27C_1v20) and 13.9 % (ss_125C_1v14), so that
+   change needs a new search of the branch values. This is open.
+
+2.13 Reach and slope at the crossings
+   The line bench holds every row at the three corners, and every band's reach
+   stays within 1.10:1 over them. At the crossings the reach of band 0 runs from
+   17.3 % (ss_m40C_1v14) to 22.9 % (ff_125C_1v14), 1.33:1, the slope error
+   reaches 20.1 % (ss_m40C_1v14, band 31) and 18.1 % (ff_125C_1v14, band 0),
+   and the duty error 4.05 % at ff_125C_1v14. The bias bench gives 15.0 % and
+   11.8 % at those two crossings, so the stage adds the rest. Three attempts
+   were recorded with the line bench at the three corners:
+
+   a. The new bias with the first-cut stage: band 0 reached 18.1 % at
+      tt_27C_1v20 and 16.3 % at ff_m40C_1v26, the slope error of band 0 was
+      16.0 % at ff_m40C_1v26, and the start level at ss_125C_1v14 needed
+      Vdiff = -0.51 V.
+   b. Wider switches, receivers and buffers, and 25 % larger band capacitors:
+      slope error 6.3 %, 8.6 % and 9.2 %, band 0 reach 19.7 %, 19.8 % and 18.0
+      %, but the pair left saturation by 59 mV at Vdiff = -0.4 V at
+      ss_125C_1v14.
+   c. 16 um load diodes and a 26.1 k degeneration (the present design): slope
+      error 10.4 %, 8.7 % and 8.7 %, band 0 reach 19.5 %, 19.5 % and 17.8 %,
+      and the crossing figures above.
 
 3. Reference, window and detector
 ---------------------------------
@@ -179,3 +310,8 @@ behavioural loop) or the single-block deck that showed it.
    In the line bench's control block, a vector set before a transient was gone
    after it, because every analysis opens a new plot. The search state is kept
    in shell variables (set) instead.
+
+6.2 Sweep window at a slow corner
+   With Icp following mobility, band 31 at ss_125C_1v14 outlasted the sweep's
+   fixed window, a measurement failed and the run was void. The sweep's clock
+   period is now scaled by the searched band's measured centre.
