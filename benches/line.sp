@@ -173,7 +173,7 @@ if $mismatch = 0
     set last_start = $start
     set last_line = "$&line_now"
     let next = $start + ($goal - line_now) / $slope
-    * stay within the pair's compliance if the slope estimate overshoots
+    * clamp a wild secant step
     if next lt -0.6
       let next = -0.6
     end
