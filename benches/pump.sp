@@ -37,18 +37,23 @@ vpre pre_s 0 pwl(0 {vdd} 20n {vdd} 20.05n 0)
 rpre pre_s pre_in 50
 xdrp vdd 0 pre_in preset preset_b pump_drive
 
+vstart start_s 0 pwl(0 0 1u 0)
+rstart start_s start_in 50
+xdrs vdd 0 start_in start start_b pump_drive
+
 * ---------------------------------------------------------------------------
 * Crossed pumps, loop capacitors and common-mode loop
 * ---------------------------------------------------------------------------
 
-xplus  vdd 0 dn dn_b up up_b nref pref preset vcm pump_p cp_half
-xminus vdd 0 up up_b dn dn_b nref pref preset vcm pump_n cp_half
+xplus  vdd 0 dn dn_b up up_b nref pref preset hold_p pump_p cp_half
+xminus vdd 0 up up_b dn dn_b nref pref preset hold_n pump_n cp_half
 vpump_p pump_p vctrl_p 0
 vpump_n pump_n vctrl_n 0
 xcap_p vctrl_p 0 cap_cmim w=24.44u l=24.44u
 xcap_n vctrl_n 0 cap_cmim w=24.44u l=24.44u
 
 xcmfb vdd 0 cmfb_p cmfb_n nref vcm cmfb
+xlevel vdd 0 start vcm hold_p hold_n preset_level
 vcmfb_p cmfb_p vctrl_p 0
 vcmfb_n cmfb_n vctrl_n 0
 
@@ -60,7 +65,7 @@ vprobe_src sweep probe_src 0
 vprobe_snk sweep probe_snk 0
 
 * common-mode probe, both inputs on one swept source
-xcmfb_probe vdd 0 cm_probe_p cm_probe_n nref vcm_probe cmfb
+xcmfb_probe vdd 0 cm_probe_p cm_probe_n nref vcm cmfb
 vcommon common 0 0.35
 vcm_probe_p common cm_probe_p 0
 vcm_probe_n common cm_probe_n 0
@@ -125,6 +130,11 @@ let move = 0.25/slew - 50p
 let move_far = 0.3/slew - 50p
 set move = $&move
 set move_far = $&move_far
+
+meas tran rel0_before find vdiff at=19.9n > /dev/null
+meas tran rel0_after  find vdiff at=39.9n > /dev/null
+let release0 = rel0_after - rel0_before
+set release0 = $&release0
 
 meas tran cmp0 avg i(vcmfb_p) from=30n to=38n > /dev/null
 meas tran cmn0 avg i(vcmfb_n) from=30n to=38n > /dev/null
@@ -202,6 +212,29 @@ let tau = t_tau - t_preset
 set tau = $&tau
 
 * ---------------------------------------------------------------------------
+* Run 5: preset at vcm, then at the start level, and release
+* ---------------------------------------------------------------------------
+
+alter @vup1[pulse] = [ 0 0 30n 50p 50p 1n 1 ]
+alter @vpre[pwl] = [ 0 $vdd 120n $vdd 120.05n 0 ]
+alter @vstart[pwl] = [ 0 0 60n 0 60.05n $vdd ]
+tran 2p 140n 0 10p
+let vdiff = v(vctrl_p) - v(vctrl_n)
+let mean = (v(vctrl_p) + v(vctrl_n))/2 - v(vcm)
+meas tran hold_vdiff find vdiff at=59n > /dev/null
+meas tran hold_mean find mean at=59n > /dev/null
+meas tran start_vdiff find vdiff at=119n > /dev/null
+meas tran start_mean find mean at=119n > /dev/null
+meas tran rel1_before find vdiff at=119.9n > /dev/null
+meas tran rel1_after  find vdiff at=139.9n > /dev/null
+let release1 = rel1_after - rel1_before
+set hold_vdiff = $&hold_vdiff
+set hold_mean = $&hold_mean
+set start_vdiff = $&start_vdiff
+set start_mean = $&start_mean
+set release1 = $&release1
+
+* ---------------------------------------------------------------------------
 * Held mean
 * ---------------------------------------------------------------------------
 
@@ -243,6 +276,17 @@ if abs($static2) > abs(static_from_pump_ps)
 end
 let static_from_pump_ps = static_from_pump_ps*1e12
 let preset_tau_ns = $tau*1e9
+let hold_vdiff_mv = $hold_vdiff*1e3
+let hold_mean_mv = $hold_mean*1e3
+let start_vdiff_mv = $start_vdiff*1e3
+let start_mean_mv = $start_mean*1e3
+
+* larger Vdiff step of the two releases, sign kept
+let release_step_mv = $release0
+if abs($release1) > abs(release_step_mv)
+  let release_step_mv = $release1
+end
+let release_step_mv = release_step_mv*1e3
 
 echo "icp_up_ua = $&icp_up_ua"
 echo "icp_dn_ua = $&icp_dn_ua"
@@ -253,5 +297,10 @@ echo "vcm_ref_mv = $&vcm_ref_mv"
 echo "cmfb_imbalance_na = $&cmfb_imbalance_na"
 echo "static_from_pump_ps = $&static_from_pump_ps"
 echo "preset_tau_ns = $&preset_tau_ns"
+echo "hold_vdiff_mv = $&hold_vdiff_mv"
+echo "hold_mean_mv = $&hold_mean_mv"
+echo "start_vdiff_mv = $&start_vdiff_mv"
+echo "start_mean_mv = $&start_mean_mv"
+echo "release_step_mv = $&release_step_mv"
 .endc
 .end

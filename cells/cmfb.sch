@@ -12,8 +12,8 @@ C {devices/iopin.sym} -240 -150 0 0 {name=p2 lab=vss}
 C {devices/iopin.sym} -240 -120 0 0 {name=p3 lab=vctrl_p}
 C {devices/iopin.sym} -240 -90 0 0 {name=p4 lab=vctrl_n}
 C {devices/ipin.sym} -240 -60 0 0 {name=p5 lab=nref}
-C {devices/opin.sym} -240 -30 0 0 {name=p6 lab=vcm}
-T {bias and vcm} 260 -250 0 0 0.3 0.3 {}
+C {devices/ipin.sym} -240 -30 0 0 {name=p6 lab=vcm}
+T {bias} 260 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -150 0 0 {name=M1 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l1 lab=pbias}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l2 lab=nref}
@@ -26,22 +26,6 @@ C {devices/lab_pin.sym} 280 20 0 0 {name=l6 lab=pbias}
 C {devices/lab_pin.sym} 320 -10 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 320 20 0 1 {name=l8 lab=vdd}
 T {10 uA over four units keeps the tails saturated at ss} 420 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 190 0 0 {name=M3 l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 220 0 1 {name=l9 lab=vcm}
-C {devices/lab_pin.sym} 280 190 0 0 {name=l10 lab=pbias}
-C {devices/lab_pin.sym} 320 160 0 1 {name=l11 lab=vdd}
-C {devices/lab_pin.sym} 320 190 0 1 {name=l12 lab=vdd}
-T {10 uA copy into the vcm branch} 420 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 360 0 0 {name=R1 w=0.5u l=9.1u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 300 330 0 1 {name=l13 lab=vcm}
-C {devices/lab_pin.sym} 300 390 0 1 {name=l14 lab=vcm_diode}
-T {5 k, lifts the diode to 0.35 V at tt} 420 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 530 0 0 {name=M4 l=2u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 500 0 1 {name=l15 lab=vcm_diode}
-C {devices/lab_pin.sym} 280 530 0 0 {name=l16 lab=vcm_diode}
-C {devices/lab_pin.sym} 320 560 0 1 {name=l17 lab=vss}
-C {devices/lab_pin.sym} 320 530 0 1 {name=l18 lab=vss}
-T {its falling Vgs offsets the rising reference current over temperature} 420 520 0 0 0.2 0.2 {}
 T {mean sensing} 880 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -150 0 0 {name=M5 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 -120 0 1 {name=l19 lab=tail_p}

@@ -28,7 +28,7 @@ C {devices/lab_pin.sym} -620 1400 0 0 {name=lni2 lab=preset}
 C {devices/lab_pin.sym} -580 1430 0 1 {name=lni3 lab=vss}
 C {devices/lab_pin.sym} -580 1400 0 1 {name=lni4 lab=vss}
 T {half the PMOS width} -510 1390 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -240 120 0 0 {name=p11 lab=vcm}
+C {devices/ipin.sym} -240 120 0 0 {name=p11 lab=hold}
 C {devices/opin.sym} -240 150 0 0 {name=p12 lab=out}
 T {source} 260 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M1 l=2u w=8u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
@@ -150,16 +150,12 @@ C {devices/lab_pin.sym} 1520 1040 0 0 {name=l78 lab=preset_b}
 C {devices/lab_pin.sym} 1560 1070 0 1 {name=l79 lab=vss}
 C {devices/lab_pin.sym} 1560 1040 0 1 {name=l80 lab=vss}
 T {preset} 2120 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -150 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -150 0 0 {name=M21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 -180 0 1 {name=l81 lab=out}
 C {devices/lab_pin.sym} 2140 -150 0 0 {name=l82 lab=preset}
-C {devices/lab_pin.sym} 2180 -120 0 1 {name=l83 lab=preset_r}
+C {devices/lab_pin.sym} 2180 -120 0 1 {name=l83 lab=hold}
 C {devices/lab_pin.sym} 2180 -150 0 1 {name=l84 lab=vss}
-T {small next to R1} 2280 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2160 20 0 0 {name=R1 w=0.5u l=23u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2160 -10 0 1 {name=l85 lab=preset_r}
-C {devices/lab_pin.sym} 2160 50 0 1 {name=l86 lab=vcm}
-T {12 k, with 0.9 pF about 13 ns} 2280 10 0 0 0.2 0.2 {}
+T {holds out at the preset level, about 13 ns with 0.9 pF} 2280 -160 0 0 0.2 0.2 {}
 T {dump buffer} 2740 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -150 0 0 {name=M22 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2800 -120 0 1 {name=l87 lab=tail}

@@ -156,6 +156,21 @@ behavioural loop) or the single-block deck that showed it.
    the pumps' common-mode charge. This is open; a slow integrating path beside
    the present one is the planned fix.
 
+4.7 Preset held only vcm
+   With the controller in the loop, preset stays high through the bias start,
+   and preset pulled both sides to vcm, so the quarter-period start decayed to
+   Vdiff = 0 before release. A start pin now selects the preset level. A new
+   cell (preset_level) holds one rppd string across the supply with taps at
+   0.50 V, 0.35 V (vcm) and 0.20 V at 1.2 V, and NMOS switches connect each
+   pump's preset switch to vcm (start low) or to its outer tap (start high).
+   The start level is Vdiff = -vdd * 2 R2 / (R1 + R2 + R3 + R4), a resistor
+   ratio that follows the supply but not the process. It is re-set by moving
+   equal lengths from R1 and R4 into R2 and R3, which keeps vcm in place. The
+   pump's 12 k preset resistor was dropped, so the preset settles with a time
+   constant of 1.3 ns. In the pump bench at tt_27C_1v20 the preset holds
+   Vdiff = -298.9 mV with the mean 0.08 mV from vcm, and the release moves
+   Vdiff by 0.9 mV.
+
 5. Loop
 -------
 

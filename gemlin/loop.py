@@ -125,7 +125,7 @@ vpre preset 0 pwl(0 {{vdd}} {preset_fall} {{vdd}} {preset_end} 0)
 {bands}
 vclk src 0 pulse(0 {{vdd}} 0.5n 50p 50p 0.95n 2n)
 rs src ref 50
-xdut vdd 0 ref tap1 tap2 tap3 tap4 b4 b3 b2 b1 b0 preset en
+xdut vdd 0 ref tap1 tap2 tap3 tap4 b4 b3 b2 b1 b0 preset vdd en
 + s1 s2 s3 s4 win_hi win_lo ref_ok gemlin_dll
 xs1 vdd 0 tap1 vin hold_1 sample_load
 xs2 vdd 0 tap2 vin hold_2 sample_load

@@ -2,7 +2,7 @@
 * dll_core.spice    Closed DLL loop: line, taps, detector, pumps
 * ---------------------------------------------------------------------------
 
-.subckt dll_core vdd vss nref pref ref preset band[4] band[3] band[2]
+.subckt dll_core vdd vss nref pref ref preset start band[4] band[3] band[2]
 + band[1] band[0] tap1 tap2 tap3 tap4 rref sclk aux vctrl_p vctrl_n
 
 * reference receiver and line
@@ -33,9 +33,12 @@ xrel vdd vss preset aux pd_rst pd_release
 xpd vdd vss rref tap4 pd_rst up up_b dn dn_b pd_dyn
 
 * crossed pumps: up shortens the line
-xcpp vdd vss dn dn_b up up_b nref pref preset vcm vctrl_p cp_half
-xcpn vdd vss up up_b dn dn_b nref pref preset vcm vctrl_n cp_half
+xcpp vdd vss dn dn_b up up_b nref pref preset hold_p vctrl_p cp_half
+xcpn vdd vss up up_b dn dn_b nref pref preset hold_n vctrl_n cp_half
 xcm vdd vss vctrl_p vctrl_n nref vcm cmfb
+
+* preset levels: vcm, or the start level with start high
+xlev vdd vss start vcm hold_p hold_n preset_level
 
 * loop capacitors, 0.9 pF each
 xcp vctrl_p vss cap_cmim w=24.5u l=24.5u
