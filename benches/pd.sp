@@ -99,8 +99,8 @@ xsmp    vdd 0 clk tap1 tap2 tap3 fb s1 s2 s3 s4 tap_sampler
 * Crossed pumps as the detector load
 * ---------------------------------------------------------------------------
 
-xpump_p vdd 0 dn dn_b up up_b nref pref 0 vcm vctrl_p cp_half
-xpump_n vdd 0 up up_b dn dn_b nref pref 0 vcm vctrl_n cp_half
+xpump_p vdd 0 dn dn_b up up_b nref pref 0 vcm vcm vctrl_p cp_half
+xpump_n vdd 0 up up_b dn dn_b nref pref 0 vcm vcm vctrl_n cp_half
 
 .control
 set noaskquit

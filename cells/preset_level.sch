@@ -14,10 +14,10 @@ C {devices/opin.sym} -240 -90 0 0 {name=p4 lab=vcm}
 C {devices/opin.sym} -240 -60 0 0 {name=p5 lab=hold_p}
 C {devices/opin.sym} -240 -30 0 0 {name=p6 lab=hold_n}
 T {divider} 260 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=R1 w=1u l=135.97u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 -150 0 0 {name=R1 w=1u l=132.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -180 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 300 -120 0 1 {name=l2 lab=level_hi}
-T {35 k, 20 uA at 1.2 V} 420 -160 0 0 0.2 0.2 {}
+T {34.1 k, 20 uA at 1.2 V} 420 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 20 0 0 {name=R2 w=1u l=28.92u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 -10 0 1 {name=l3 lab=level_hi}
 C {devices/lab_pin.sym} 300 50 0 1 {name=l4 lab=vcm}
@@ -26,10 +26,10 @@ C {sg13g2_pr/rppd.sym} 300 190 0 0 {name=R3 w=1u l=28.92u model=rppd body=vss sp
 C {devices/lab_pin.sym} 300 160 0 1 {name=l5 lab=vcm}
 C {devices/lab_pin.sym} 300 220 0 1 {name=l6 lab=level_lo}
 T {7.5 k, matches R2} 420 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 300 360 0 0 {name=R4 w=1u l=38.65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 360 0 0 {name=R4 w=1u l=42.23u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 300 330 0 1 {name=l7 lab=level_lo}
 C {devices/lab_pin.sym} 300 390 0 1 {name=l8 lab=vss}
-T {10 k, vcm = 0.35 V and start Vdiff = -0.30 V at 1.2 V} 420 350 0 0 0.2 0.2 {}
+T {10.9 k, vcm = 0.35 V at 1.14 V, start Vdiff = -0.30 V at 1.2 V} 420 350 0 0 0.2 0.2 {}
 T {start select} 880 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -150 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 -180 0 1 {name=l9 lab=vdd}
