@@ -16,13 +16,14 @@ WINDOW    = 0.30
 CENTRAL   = 0.25
 LOCK_RUNS = 8           # periods averaged at the lock point
 SWEEP     = re.compile(r"^sweep\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
+OFFSETS   = ("offset_pd_ps", "offset_pump_ps", "offset_cmfb_ps")
 
 
 # ---------------------------------------------------------------------------
 # Lock point: spacing, reference intervals, duty
 # ---------------------------------------------------------------------------
 
-def lock_figures(path, vdd):
+def lock_figures(path, vdd, offset=0.0):
     names = ["rref", "tap1", "tap2", "tap3", "tap4"]
     waves = spice_io.read_wrdata(path, names)
     t = waves["time"]
@@ -48,13 +49,36 @@ def lock_figures(path, vdd):
     errors = np.array([np.mean(tap1 - ref), np.mean(tap2 - tap1), np.mean(tap3 - tap2),
                        np.mean(ref + PERIOD - tap3)]) - quarter
     spacing = measure.worst(errors)[0]
-    ref_interval = measure.worst(errors[[0, 3]])[0]
+    ref_interval = measure.worst(reference_intervals(errors, offset))[0]
 
     duty = measure.duty_errors_pct(t, [waves[name] for name in names[1:]], vdd / 2)
     return {"spacing_error_ps": abs(spacing) * 1e12,
             "ref_interval_error_ps": abs(ref_interval) * 1e12,
+            "ref_interval_line_ps": abs(measure.worst(errors[[0, 3]])[0]) * 1e12,
             "duty_error_pct": abs(measure.worst(duty)[0]),
             "lock_residual_ps": residual * 1e12}
+
+
+# ---------------------------------------------------------------------------
+# Detector, pump and common-mode offsets
+# ---------------------------------------------------------------------------
+
+def offset_total(printed):
+    """Sum of the offsets that the line bench prints, in seconds."""
+    parts = spice_io.require(printed, OFFSETS)
+    for name, value in parts.items():
+        if not np.isfinite(value):
+            raise ValueError(f"offset {name} is not a number")
+    return sum(parts.values()) * 1e-12
+
+
+def reference_intervals(errors, offset):
+    """The two intervals next to tap4 once the loop's offset is added.
+
+    A positive offset puts tap4 late against the replica, which lengthens
+    tap3 to tap4 and shortens tap4 to the next tap1 by the same time.
+    """
+    return np.array([errors[0] - offset, errors[3] + offset])
 
 
 # ---------------------------------------------------------------------------
@@ -152,7 +176,7 @@ def main():
     printed = spice_io.read_figures(log)
     spice_io.require(printed, ["mismatch_sample", "lock_band"])
 
-    figures = lock_figures(folder / "line_lock.txt", vdd)
+    figures = lock_figures(folder / "line_lock.txt", vdd, offset_total(printed))
     if printed["mismatch_sample"] == 0:
         sweep = read_sweep(log)
         figures.update(sweep_figures(sweep))

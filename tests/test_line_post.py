@@ -158,3 +158,67 @@ def test_missing_tap_fails(tmp_path):
     np.savetxt(path, data, header="time v(rref) v(tap1) v(tap2) v(tap3) v(tap4)", comments="")
     with pytest.raises(ValueError):
         lock_figures(path, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Offsets in the reference interval
+# ---------------------------------------------------------------------------
+
+from gemlin.line_post import offset_total
+from gemlin.spice_io import read_figures
+
+OFFSET_LOG = """offset_pd_ps = 1.5
+offset_pump_ps = -4.25
+offset_cmfb_ps = 0.5
+"""
+
+
+def test_offset_total_sums_the_parts():
+    assert offset_total(read_figures(OFFSET_LOG)) == pytest.approx(-2.25e-12, rel=1e-9)
+
+
+def test_missing_offset_fails():
+    text = "\n".join(line for line in OFFSET_LOG.splitlines() if not line.startswith("offset_cmfb"))
+    with pytest.raises(ValueError, match="offset_cmfb_ps"):
+        offset_total(read_figures(text))
+
+
+def test_garbled_offset_fails():
+    with pytest.raises(ValueError, match="offset_pump_ps"):
+        offset_total(read_figures(OFFSET_LOG.replace("-4.25", "-4.2.5")))
+
+
+def test_nan_offset_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        offset_total({"offset_pd_ps": 1.0, "offset_pump_ps": float("nan"), "offset_cmfb_ps": 0.0})
+
+
+@pytest.mark.parametrize("offset_ps", [5.0, -5.0])
+def test_offset_moves_both_reference_intervals(tmp_path, offset_ps):
+    quarter = PERIOD / 4
+    path = lock_file(tmp_path / "even.txt", [0, quarter, 2 * quarter, 3 * quarter, 4 * quarter], [PERIOD / 2] * 5)
+    figures = lock_figures(path, VDD, offset_ps * 1e-12)
+    assert figures["ref_interval_error_ps"] == pytest.approx(5.0, abs=0.05)
+    assert figures["ref_interval_line_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["spacing_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("offset_ps, expected_ps", [(5.0, 7.0), (-5.0, 17.0)])
+def test_late_tap3_with_offset(tmp_path, offset_ps, expected_ps):
+    # tap3 12 ps late shortens tap3 to tap4; a late tap4 gives 5 ps of it back
+    quarter = PERIOD / 4
+    path = lock_file(tmp_path / "late3.txt", [0, quarter, 2 * quarter, 3 * quarter + 12e-12, 4 * quarter],
+                     [PERIOD / 2] * 5)
+    figures = lock_figures(path, VDD, offset_ps * 1e-12)
+    assert figures["ref_interval_error_ps"] == pytest.approx(expected_ps, abs=0.05)
+    assert figures["ref_interval_line_ps"] == pytest.approx(12.0, abs=0.05)
+
+
+@pytest.mark.parametrize("offset_ps, expected_ps", [(-4.0, 13.0), (4.0, 5.0)])
+def test_late_tap1_with_offset(tmp_path, offset_ps, expected_ps):
+    # tap1 9 ps late lengthens the interval from tap4; an early tap4 adds to it
+    quarter = PERIOD / 4
+    path = lock_file(tmp_path / "late1.txt", [0, quarter + 9e-12, 2 * quarter, 3 * quarter, 4 * quarter],
+                     [PERIOD / 2] * 5)
+    figures = lock_figures(path, VDD, offset_ps * 1e-12)
+    assert figures["ref_interval_error_ps"] == pytest.approx(expected_ps, abs=0.05)
