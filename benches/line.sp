@@ -53,12 +53,14 @@ xmb mb vin 0 0 sg13_lv_nmos w=1u l=0.13u
 * Detector, pump and common-mode offsets
 * ---------------------------------------------------------------------------
 * The edges stay flat, and both pump outputs sit at vcm, until the offsets
-* section of the control block runs.
+* section of the control block runs. The detector's reset falls before the
+* first edge, because it can rest with a pulse held in its operating point.
 voff_ref off_ref_s 0 pulse({vdd} {vdd} 1n 30p 30p 970p 2n)
 roff_ref off_ref_s off_ref 50
 voff_fb off_fb_s 0 pulse({vdd} {vdd} 1n 30p 30p 970p 2n)
 roff_fb off_fb_s off_fb 50
-xoff_pd vdd 0 off_ref off_fb 0 off_up off_up_b off_dn off_dn_b pd_dyn
+voff_rst off_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+xoff_pd vdd 0 off_ref off_fb off_rst off_up off_up_b off_dn off_dn_b pd_dyn
 xoff_cpp vdd 0 off_dn off_dn_b off_up off_up_b nref pref 0 off_vcm off_vcm off_pump_p cp_half
 xoff_cpn vdd 0 off_up off_up_b off_dn off_dn_b nref pref 0 off_vcm off_vcm off_pump_n cp_half
 xoff_cm vdd 0 off_cmfb_p off_cmfb_n nref off_vcm vdd cmfb

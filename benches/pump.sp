@@ -73,7 +73,8 @@ vhalf_n common cm_probe_n 0
 
 * Both inputs come through a receiving inverter and a loaded tap buffer, as
 * the replica and tap4 reach pd_dyn in the core, with coincident edges. The
-* edges stay flat until run 2, so that run 1 stays short.
+* edges stay flat until run 2, so that run 1 stays short, and the reset
+* falls before the first edge of every run.
 vref ref_src 0 pulse({vdd} {vdd} 1n 50p 50p 950p 2n)
 rref ref_src ref_g 50
 xref_p ref_in ref_g vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
@@ -91,7 +92,8 @@ xload_f vdd 0 fb_pd vin hold_f sample_load
 xdum_f vdd 0 0 fb_pd tap_dummy
 vvin vin 0 0.6
 
-xpd vdd 0 ref_pd fb_pd 0 pd_up pd_up_b pd_dn pd_dn_b pd_dyn
+vpd_rst pd_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
+xpd vdd 0 ref_pd fb_pd pd_rst pd_up pd_up_b pd_dn pd_dn_b pd_dyn
 xdet_p vdd 0 pd_dn pd_dn_b pd_up pd_up_b nref pref 0 vcm vcm det_p cp_half
 xdet_n vdd 0 pd_up pd_up_b pd_dn pd_dn_b nref pref 0 vcm vcm det_n cp_half
 vdet_p det_p 0 0.35
