@@ -152,24 +152,96 @@ behavioural loop) or the single-block deck that showed it.
 4.6 Common-mode drift at the slow corner
    In the closed loop at ss_125C_1v14 the mean of Vctrl+- fell from 0.35 V to
    0.21 V within 300 ns, because the common-mode loop (about 4.6 uS a side,
-   kept small so that its injection imbalance stays under 45 nA) cannot return
-   the pumps' common-mode charge. This is open; a slow integrating path beside
-   the present one is the planned fix.
+   kept small so that its injection imbalance stays under 45 nA) could not
+   return the pumps' common-mode charge. The loop is now a PI controller. The
+   sense pairs are degenerated (linear to +-0.2 V a pair) and drive the
+   integrator node pi directly, a 116 k resistor and 0.95 pF set the zero,
+   and pi drives cascoded PMOS sources into both sides against fixed NMOS
+   sinks of about 0.3 uA. The proportional gain is about 30 uS a side. Preset
+   holds pi at a rest level, so the integrator does not wind up while the
+   preset network fixes the mean.
 
 4.7 Preset held only vcm
    With the controller in the loop, preset stays high through the bias start,
    and preset pulled both sides to vcm, so the quarter-period start decayed to
    Vdiff = 0 before release. A start pin now selects the preset level. A new
    cell (preset_level) holds one rppd string across the supply with taps at
-   0.50 V, 0.35 V (vcm) and 0.20 V at 1.2 V, and NMOS switches connect each
-   pump's preset switch to vcm (start low) or to its outer tap (start high).
-   The start level is Vdiff = -vdd * 2 R2 / (R1 + R2 + R3 + R4), a resistor
-   ratio that follows the supply but not the process. It is re-set by moving
-   equal lengths from R1 and R4 into R2 and R3, which keeps vcm in place. The
-   pump's 12 k preset resistor was dropped, so the preset settles with a time
-   constant of 1.3 ns. In the pump bench at tt_27C_1v20 the preset holds
-   Vdiff = -298.9 mV with the mean 0.08 mV from vcm, and the release moves
-   Vdiff by 0.9 mV.
+   vcm and vcm +- 0.15 V, and NMOS switches connect each pump's preset switch
+   to vcm (start low) or to its outer tap (start high). The start level is
+   Vdiff = -vdd * 2 R2 / (R1 + R2 + R3 + R4), a resistor ratio that follows
+   the supply but not the process. It is re-set by moving equal lengths from
+   R1 and R4 into R2 and R3, which keeps vcm in place. The pump's 12 k preset
+   resistor was dropped, so the preset settles with a time constant of about
+   1.3 ns.
+
+4.8 vcm ratio at low supply
+   With vcm at 0.35 V at 1.2 V, the ratio put it at 0.333 V at 1.14 V, and
+   the start level took vctrl_p to 0.18 V, below the 0.20 V where the sinks
+   keep their margin. vcm is now 0.307 of the supply (0.35 V at 1.14 V,
+   0.368 V at 1.2 V and 0.387 V at 1.26 V), and the start level stays -0.30 V
+   at 1.2 V.
+
+4.9 Source cascode at the top of the window
+   The source's series PMOS, gate at 0 V in operation, acted as a cascode
+   that left saturation above Vctrl = 0.43 V at ss_125C_1v14. The cascode now
+   sits between the source and its switches with a bias (vcasp) that puts
+   the source's drain 0.3 V below vdd, and the out and dump switches are
+   transmission gates, so their common node follows out down to 0.2 V
+   instead of resting a PMOS threshold above ground. Preset no longer gates
+   the source, which is harmless because the preset switch holds the output.
+
+4.10 Sink slope
+   The weak-inversion sink changed by 10 % to 12 % over 0.2 to 0.5 V through
+   DIBL, even at 2 um length (icp_ratio_min 0.89 at tt_27C_1v20). A sink
+   cascode does not fit under 0.2 V at 125 C. A degenerated PMOS pair now
+   takes current out of the sink's bias diode as out rises, which cancels
+   the slope to first order. The pump bench gives icp_ratio_min of 0.96 at
+   the three corners.
+
+4.11 Source switch drive
+   Driving the source's PMOS switches through the preset gate moved them one
+   gate delay away from the sink's switches. With equal 120 ps pulses the
+   crossed pumps then left a differential current of 0.6 uA at Vdiff =
+   +-0.25 V, a static error of +-21 ps. The PMOS switches are driven
+   directly again, as in entry 4.4, and the NMOS halves of the transmission
+   gates through the one-gate logic. The same case gives +-1 ps.
+
+4.12 Injection imbalance from the fixed sinks
+   The common-mode loop's NMOS sinks differ between a side at 0.2 V and one
+   at 0.5 V through DIBL. At 0.5 uA and 4 um / 32 um the imbalance reached 42
+   nA at ss_125C_1v14. They are now 8 um / 64 um at about 0.3 uA, and the
+   PMOS sources are cascoded. The pump bench gives 18 to 24 nA at the three
+   corners.
+
+4.13 Integrator offset and gain
+   The first integrator node had the resistance of two uncascoded mirror
+   outputs (about 0.4 M), and its NMOS mirror ran at 0.45 V against a diode
+   at 0.2 V. The mean was then held 9 mV below vcm at Vdiff = 0 and 23 mV
+   below it at Vdiff = +-0.3 V at ss_125C_1v14. The sense pairs now feed pi
+   directly, and a weak-inversion V-to-I device rests pi near the reference
+   diode, so both mirrors run at the same drain voltage. The error fell to
+   2.3 mV.
+
+4.14 Common-mode load against drive waveform
+   A 120 ps pulse train whose complement led by one inverter made the crossed
+   pumps source 0.7 uA a side, beyond the common-mode loop's sinks, while the
+   detector's own pulses give -0.1 to +0.2 uA. The pump bench now takes the
+   load from pd_dyn driven by loaded tap buffers with coincident edges, and
+   the pulse bench drives up and dn with aligned complements. The sink
+   carries about 18 % more than the source, so that the load at the
+   detector's minimum pulse is a small sink at every corner, within the range
+   of the cascoded sources.
+
+4.15 Bench run time
+   With the detector, its inputs and a second pump pair toggling in every
+   transient, the pump bench took 15 minutes at tt_27C_1v20. The detector's
+   edges now stay flat outside the run that uses them, and the current,
+   static charge and preset time runs moved to a second bench (pump_pulse).
+
+4.16 Swept operating points at ss -40 C
+   A DC sweep of the compliance probes lost the reference (node nref) at the
+   second point at ss -40 C, 1.14 V. Each point of the compliance and
+   held-mean measurements is now its own operating point.
 
 5. Loop
 -------
