@@ -11,8 +11,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
+RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlist loop test signoff crossings clean
+.PHONY: all setup netlist loop test logic synth signoff crossings clean
 
 all: netlist
 
@@ -21,7 +22,7 @@ all: netlist
 # ---------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib cocotb
 
 # ---------------------------------------------------------------------------
 # Leaf netlists
@@ -38,6 +39,30 @@ build/netlist/%.spice: cells/%.sch
 	  -o $(CURDIR)/build/netlist -N $(@F) $< || { rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Controller
+# ---------------------------------------------------------------------------
+
+logic: setup
+	$(PYTHON) -m gemlin.logic
+
+# Generic gates only: a latch, an unknown cell or a missing module fails
+SYNTH := read_slang $(RTL) --top gemlin_ctrl;
+SYNTH += hierarchy -check -top gemlin_ctrl;
+SYNTH += synth -top gemlin_ctrl -flatten;
+SYNTH += check -assert;
+SYNTH += select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*;
+SYNTH += select -assert-none t:* t:$$_* %d;
+SYNTH += tee -q -o build/synth/stat.txt stat;
+SYNTH += write_verilog -noattr build/synth/gemlin_ctrl.v
+
+synth: build/synth/gemlin_ctrl.v
+
+build/synth/gemlin_ctrl.v: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l build/synth/yosys.log -p '$(SYNTH)' || { rm -f $@; exit 1; }
+	@grep -E "cells$$|_DFF" build/synth/stat.txt
 
 # ---------------------------------------------------------------------------
 # Main job, tests and sign-off

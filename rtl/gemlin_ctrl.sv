@@ -2,6 +2,8 @@
 // gemlin_ctrl.sv    Gemlin DLL controller
 // ---------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module gemlin_ctrl (
   input  logic        ref_clk,
   input  logic        rst_n,

@@ -2,6 +2,8 @@
 // gemlin_ctrl_regs.sv    Host register port of the DLL controller
 // ---------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module gemlin_ctrl_regs (
   input  logic        hclk,
   input  logic        hrst_n,

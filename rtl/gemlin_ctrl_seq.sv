@@ -2,6 +2,8 @@
 // gemlin_ctrl_seq.sv    Start-up sequencer, band search and lock detect
 // ---------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module gemlin_ctrl_seq (
   input  logic       clk,
   input  logic       rst_n,

@@ -2,6 +2,8 @@
 // gemlin_reset_sync.sv    Reset asserted at once, released on the clock
 // ---------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module gemlin_reset_sync (
   input  logic clk,
   input  logic arst_n,

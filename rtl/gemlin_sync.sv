@@ -2,6 +2,8 @@
 // gemlin_sync.sv    Two-flop synchroniser
 // ---------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module gemlin_sync #(
   parameter int WIDTH = 1
 ) (

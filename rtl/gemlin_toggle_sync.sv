@@ -2,6 +2,8 @@
 // gemlin_toggle_sync.sv    Toggle to pulse across clock domains
 // ---------------------------------------------------------------------------
 
+`timescale 1ns/1ps
+
 module gemlin_toggle_sync (
   input  logic clk,
   input  logic rst_n,
