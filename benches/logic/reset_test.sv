@@ -156,22 +156,28 @@ module reset_test;
 
   localparam logic [3:0] IDLE   = 4'd0;
   localparam logic [3:0] BIAS   = 4'd1;
+  localparam logic [3:0] GUARD  = 4'd3;
   localparam logic [3:0] LOCKED = 4'd7;
   localparam logic [3:0] FAIL   = 4'd8;
 
-  localparam logic [15:0] ENABLE  = 16'h0001;
-  localparam logic [15:0] RESTART = 16'h0002;
-  localparam logic [15:0] AUTO    = 16'h0004;
-  localparam logic [15:0] CLEAR   = 16'h0010;
+  localparam logic [15:0] ENABLE   = 16'h0001;
+  localparam logic [15:0] RESTART  = 16'h0002;
+  localparam logic [15:0] AUTO     = 16'h0004;
+  localparam logic [15:0] OVERRIDE = 16'h0008;
+  localparam logic [15:0] CLEAR    = 16'h0010;
 
+  // Every lock below starts from the override band, so that the run covers
+  // the states whatever the search decides.
   initial begin
-    // both resets, then normal start-up
+    // both resets, registers written while rst_n is low
     #1;
-    rst_n    = 1'b0;
-    hrst_n   = 1'b0;
+    rst_n  = 1'b0;
+    hrst_n = 1'b0;
     #0.5 checking = 1'b1;
     #30  hrst_n   = 1'b1;
-    #20  rst_n    = 1'b1;
+    write(1, 16'd8);
+    write(0, ENABLE | OVERRIDE);
+    rst_n = 1'b1;
     await(LOCKED, "start-up");
 
     // window flag, no re-search
@@ -180,16 +186,16 @@ module reset_test;
     hold(8);
     force_hi = 1'b0;
     await(LOCKED, "relock after loss");
-    write(0, ENABLE | CLEAR);
+    write(0, ENABLE | OVERRIDE | CLEAR);
 
-    // window flag with re-search
-    write(0, ENABLE | AUTO);
+    // window flag with a new start
+    write(0, ENABLE | OVERRIDE | AUTO);
     hold(20);
     force_lo = 1'b1;
     hold(8);
     force_lo = 1'b0;
-    await(BIAS, "re-search");
-    await(LOCKED, "lock after re-search");
+    await(BIAS, "new start");
+    await(LOCKED, "lock after new start");
 
     // reference stops and returns
     hold(10);
@@ -200,27 +206,31 @@ module reset_test;
 
     // line stuck at its minimum, then timeout
     write(5, 16'd80);
-    write(0, ENABLE);
+    write(0, ENABLE | OVERRIDE);
     stuck = 0.3;
     await(FAIL, "stuck line");
     stuck = 0.0;
 
     // restart, disable and enable
-    write(0, ENABLE | RESTART);
+    write(0, ENABLE | OVERRIDE | RESTART);
     await(LOCKED, "lock after restart");
     write(0, 16'h0000);
     await(IDLE, "disable");
     hold(10);
-    write(0, ENABLE);
+    write(0, ENABLE | OVERRIDE);
     await(LOCKED, "lock after enable");
 
-    // reference above every band
+    // band search, in range and above every band
+    write(0, ENABLE | RESTART);
+    await(GUARD, "search");
+    hold(100);
     scale = 3.0;
     write(0, ENABLE | RESTART);
     await(FAIL, "reference above every band");
     scale = 0.55;
 
     // controller reset alone, then host reset alone
+    write(0, ENABLE | OVERRIDE);
     #7 rst_n = 1'b0;
     #25 rst_n = 1'b1;
     await(LOCKED, "lock after rst_n");

@@ -1,0 +1,603 @@
+# ---------------------------------------------------------------------------
+# ctrl_bench.py    gemlin_ctrl closed around the phase-domain model
+# ---------------------------------------------------------------------------
+
+import json
+import math
+import os
+import traceback
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
+
+from gemlin.model import Parameters, Plant
+
+HOST_PERIOD_NS = 20
+LOCK_LIMIT     = 2e-6        # the specification's lock time
+STATIC_LIMIT   = 40e-12      # the specification's static phase error
+FREQUENCIES    = (400e6, 500e6, 560e6)
+GUARD_LOW      = 2 / 3
+GUARD_HIGH     = 4 / 3
+
+# register addresses and control bits
+CONTROL, BAND_VALUE, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT, TIMEOUT_COUNT, STATUS, START_COUNT = range(8)
+ENABLE, RESTART, AUTO_RESEARCH, BAND_OVERRIDE, CLEAR_LOST = 1, 2, 4, 8, 16
+
+# sequencer states
+IDLE, BIAS, SEARCH, GUARD, START, SETTLE, ACQUIRE, LOCKED, FAIL = range(9)
+
+# reset values of the counts, in ref/4 cycles
+DEFAULTS = dict(bias=16, settle=20, lock=32, timeout=256, start=4)
+
+
+@dataclass
+class Controls:
+    en:     int
+    preset: int
+    start:  int
+    band:   int
+    locked: int
+    state:  int
+
+
+@dataclass
+class Status:
+    locked:   int
+    lost:     int
+    cal_fail: int
+    band:     int
+    state:    int
+
+    @classmethod
+    def decode(cls, word):
+        return cls(word & 1, (word >> 1) & 1, (word >> 2) & 1, (word >> 3) & 31, (word >> 8) & 15)
+
+
+# ---------------------------------------------------------------------------
+# Parameter sets
+# ---------------------------------------------------------------------------
+
+def parameter_sets():
+    """Corner sets named in GEMLIN_PARAMETERS, else the plan's design values."""
+    paths = [path for path in os.environ.get("GEMLIN_PARAMETERS", "").split(os.pathsep) if path]
+    if not paths:
+        return [("plan", Parameters.plan())]
+    return [(Path(path).stem, Parameters.load(path)) for path in paths]
+
+
+def line_delay(parameters, band, vdiff, period):
+    plant = Plant(parameters, period)
+    plant.vdiff = vdiff
+    return plant.delay(band)
+
+
+def expected_band(parameters, period):
+    """Highest band whose line is shorter than the period at Vdiff = 0."""
+    shorter = [band for band in range(32) if line_delay(parameters, band, 0.0, period) < period]
+    return max(shorter) if shorter else 0
+
+
+def static_low(parameters, ratio):
+    """The same corner with every node static low beyond ratio, the worst case for a search."""
+    return replace(parameters, loss=[{"ratio": ratio, "levels": [0, 0, 0, 0]}])
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+class Bench:
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.checks = []
+        self.lock_times = []
+        self.case = None
+        self.plant = None
+        self.history = []
+        self.release = 0
+        self.hook = None
+        self.tick = Event()
+        self.task = None
+
+    # -- checks --------------------------------------------------------------
+
+    def check(self, name, passed, detail=""):
+        passed = bool(passed)
+        self.checks.append(dict(case=self.case, check=name, passed=passed, detail=str(detail)))
+        self.dut._log.info("%s %s: %s %s", "pass" if passed else "MISS", self.case, name, detail)
+        return passed
+
+    # -- reference and plant -------------------------------------------------
+
+    def controls(self):
+        dut = self.dut
+        values = (dut.en.value, dut.preset.value, dut.start.value, dut.band.value,
+                  dut.locked.value, dut.u_seq.state.value)
+        if not all(value.is_resolvable for value in values):
+            raise RuntimeError("unknown controller output at cycle %d" % len(self.history))
+        return Controls(*(int(value) for value in values))
+
+    async def reference(self):
+        dut = self.dut
+        period = self.plant.period
+        while True:
+            running = self.plant.period is not None
+            if running:
+                period = self.plant.period
+            controls = self.controls()
+            if self.hook:
+                self.hook(len(self.history), controls)
+            observation = self.plant.step(controls.band, controls.preset, controls.start, controls.en)
+            self.history.append((controls, observation, period))
+            self.tick.set()
+            self.tick.clear()
+
+            whole = round(period * 1e12)
+            if running:
+                dut.ref_clk.value = 1
+            await Timer(whole // 2, unit="ps")
+            dut.ref_clk.value = 0
+            dut.s.value = sum(level << k for k, level in enumerate(observation.s))
+            dut.win_hi.value = observation.win_hi
+            dut.win_lo.value = observation.win_lo
+            dut.ref_ok.value = observation.ref_ok
+            await Timer(whole - whole // 2, unit="ps")
+
+    async def cycles(self, count):
+        target = len(self.history) + count
+        while len(self.history) < target:
+            await self.tick.wait()
+
+    async def until(self, condition, limit):
+        """Runs reference cycles until condition(controls) holds; the cycle index, or None."""
+        for _ in range(limit):
+            await self.cycles(1)
+            if condition(self.history[-1][0]):
+                return len(self.history) - 1
+        return None
+
+    # -- register port -------------------------------------------------------
+
+    async def write(self, addr, value):
+        dut = self.dut
+        await FallingEdge(dut.hclk)
+        dut.addr.value = addr
+        dut.wdata.value = value
+        dut.wr.value = 1
+        await FallingEdge(dut.hclk)
+        dut.wr.value = 0
+
+    async def read(self, addr):
+        dut = self.dut
+        await FallingEdge(dut.hclk)
+        dut.addr.value = addr
+        await RisingEdge(dut.hclk)
+        await ReadOnly()
+        value = dut.rdata.value
+        await FallingEdge(dut.hclk)
+        if not value.is_resolvable:
+            raise RuntimeError("unknown read data at address %d" % addr)
+        return int(value)
+
+    async def status(self):
+        # two host cycles let the status synchronisers follow the ref/4 domain
+        await FallingEdge(self.dut.hclk)
+        await FallingEdge(self.dut.hclk)
+        return Status.decode(await self.read(STATUS))
+
+    # -- start of a case -----------------------------------------------------
+
+    async def start(self, case, parameters, frequency, writes=()):
+        """Both resets, the given register writes, then rst_n released."""
+        dut = self.dut
+        self.case = case
+        if self.task:
+            self.task.cancel()
+        self.hook = None
+        dut.rst_n.value = 0
+        dut.hrst_n.value = 0
+        dut.ref_clk.value = 0
+        dut.ref_ok.value = 0
+        dut.s.value = 0
+        dut.win_hi.value = 0
+        dut.win_lo.value = 0
+        dut.wr.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        await Timer(5, unit="ns")
+
+        self.plant = Plant(parameters, 1.0 / frequency)
+        self.history = []
+        self.task = cocotb.start_soon(self.reference())
+        await self.cycles(4)
+        dut.hrst_n.value = 1
+        for addr, value in writes:
+            await self.write(addr, value)
+        await self.cycles(2)
+        dut.rst_n.value = 1
+        self.release = len(self.history)
+
+    def since_reset(self, index):
+        return sum(entry[2] for entry in self.history[self.release:index + 1])
+
+    def states(self, first=0, last=None):
+        return [entry[0].state for entry in self.history[first:last]]
+
+    def never_locked(self, first=0):
+        return not any(entry[0].locked for entry in self.history[first:])
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+async def lock_from_reset(bench, name, parameters, frequency, writes=()):
+    """Cold start; returns the index of the first locked cycle, or None."""
+    await bench.start(name, parameters, frequency, writes)
+    return await bench.until(lambda c: c.locked, 4000)
+
+
+def release_checks(bench, period, start_count=DEFAULTS["start"]):
+    history = bench.history
+    releases = [i for i in range(1, len(history))
+                if history[i - 1][0].preset and not history[i][0].preset]
+    if not bench.check("released once", len(releases) == 1, "%d releases" % len(releases)):
+        return
+    release = releases[0]
+    raised = max(i for i in range(release) if not history[i][0].start) + 1
+    held = release - raised
+    bench.check("start held before release", held >= 4 * start_count,
+                "%d reference cycles with start high" % held)
+    error = history[release][1].error
+    bench.check("line short by less than half a period at release", -period / 2 < error < 0,
+                "error %.1f ps, period %.1f ps" % (error * 1e12, period * 1e12))
+    bench.check("guard passed before release", GUARD in bench.states(0, release),
+                "states %s" % sorted(set(bench.states(0, release))))
+
+
+async def cold_start(bench, corner, parameters, frequency):
+    name = "cold start %s %d MHz" % (corner, round(frequency / 1e6))
+    period = 1.0 / frequency
+    locked = await lock_from_reset(bench, name, parameters, frequency)
+    if not bench.check("locked", locked is not None):
+        return
+    seconds = bench.since_reset(locked)
+    bench.lock_times.append(dict(corner=corner, frequency_hz=frequency, seconds=seconds))
+    bench.check("lock time within the limit", seconds <= LOCK_LIMIT, "%.3f us" % (seconds * 1e6))
+
+    want = expected_band(parameters, period)
+    band = bench.history[locked][0].band
+    bench.check("band of the search", band == want, "band %d, expected %d" % (band, want))
+    release_checks(bench, period)
+
+    await bench.cycles(400)
+    tail = bench.history[locked:]
+    bench.check("lock held", all(entry[0].locked for entry in tail))
+    error = bench.history[-1][1].error
+    bench.check("static error", abs(error) <= STATIC_LIMIT, "%.2f ps" % (error * 1e12))
+    status = await bench.status()
+    bench.check("status", status.locked and not status.lost and not status.cal_fail and status.band == band,
+                status)
+
+
+async def out_of_band(bench, name, parameters, period, cal_fail_cycles=6000):
+    await bench.start(name, parameters, 1.0 / period)
+    failed = await bench.until(lambda c: c.state == FAIL, cal_fail_cycles)
+    bench.check("cal_fail", failed is not None)
+    await bench.cycles(400)
+    bench.check("lock never asserted", bench.never_locked())
+    status = await bench.status()
+    bench.check("status", status.cal_fail and not status.locked, status)
+    return bench.history[failed][0].band if failed is not None else None
+
+
+async def below_every_band(bench, corner, parameters):
+    """Band 31 reads short; the loop pins beyond win_hi, or the guard fails."""
+    top = line_delay(parameters, 31, 0.0, 1 / 400e6)
+    at_flag = line_delay(parameters, 31, parameters.flag_high, 1 / 400e6)
+    first = line_delay(parameters, 16, 0.0, 1 / 400e6)
+
+    # the first trial must still read short (above T/2) for the search to reach band 31
+    longest = min(top / GUARD_LOW, 2 * first)
+    if at_flag < longest:
+        period = math.sqrt(at_flag * longest)
+        band = await out_of_band(bench, "below every band, window flag %s" % corner, parameters, period)
+        bench.check("search ends at band 31", band == 31, "band %s" % band)
+    else:
+        bench.case = "below every band, window flag %s" % corner
+        bench.check("case possible", False, "no period between band 31 at win_hi and the guard or T/2 at band 16")
+
+    period = top / 0.4
+    await out_of_band(bench, "below every band, line under half a period %s" % corner, parameters, period)
+
+    # after cal_fail an in-band reference does not lock until restart
+    bench.plant.period = 1 / 500e6
+    await bench.cycles(1500)
+    bench.check("no lock before restart", bench.never_locked())
+    await bench.write(CONTROL, ENABLE | RESTART)
+    locked = await bench.until(lambda c: c.locked, 4000)
+    bench.check("lock after restart", locked is not None)
+
+
+async def above_every_band(bench, corner, parameters):
+    """Band 0 reads long: within the guard but beyond win_lo, and between 1.6T and 2T."""
+    bottom = line_delay(parameters, 0, 0.0, 1 / 560e6)
+    at_flag = line_delay(parameters, 0, parameters.flag_low, 1 / 560e6)
+    if at_flag > bottom / GUARD_HIGH:
+        period = math.sqrt(at_flag * bottom / GUARD_HIGH)
+        band = await out_of_band(bench, "above every band, window flag %s" % corner, parameters, period)
+        bench.check("search ends at band 0", band == 0, "band %s" % band)
+    else:
+        bench.case = "above every band, window flag %s" % corner
+        bench.check("case possible", False, "band 0 reaches the guard's edge within the window")
+
+    band = await out_of_band(bench, "above every band, band 0 at 1.8T %s" % corner, parameters, bottom / 1.8)
+    bench.check("search ends at band 0", band == 0, "band %s" % band)
+    bench.check("never released", all(entry[0].preset for entry in bench.history[bench.release:]))
+
+
+async def reference_stops(bench, parameters):
+    locked = await lock_from_reset(bench, "reference stops after lock", parameters, 500e6)
+    if not bench.check("locked", locked is not None):
+        return
+    await bench.cycles(50)
+    bench.plant.period = None
+    stop = len(bench.history)
+    await bench.cycles(100)
+    after = bench.history[stop + 3:]
+    bench.check("locked clears", not any(entry[0].locked for entry in after))
+    status = await bench.status()
+    bench.check("lost sets while stopped", status.lost and not status.locked, status)
+
+    bench.plant.period = 1 / 500e6
+    relocked = await bench.until(lambda c: c.locked, 4000)
+    bench.check("lock after the reference returns", relocked is not None)
+    status = await bench.status()
+    bench.check("lost stays set", status.lost, status)
+    await bench.write(CONTROL, ENABLE | CLEAR_LOST)
+    status = await bench.status()
+    bench.check("clear_lost", not status.lost and status.locked, status)
+
+
+async def short_dropout(bench, parameters):
+    """A reference gap shorter than a host cycle still reports the loss."""
+    locked = await lock_from_reset(bench, "short reference gap", parameters, 500e6)
+    if not bench.check("locked", locked is not None):
+        return
+    await bench.cycles(50)
+    bench.plant.period = None
+    await bench.cycles(2)
+    bench.plant.period = 1 / 500e6
+    relocked = await bench.until(lambda c: c.locked, 4000)
+    bench.check("lock after the gap", relocked is not None)
+    status = await bench.status()
+    bench.check("lost sets", status.lost, status)
+
+
+async def start_near_2t(bench, parameters):
+    """Vdiff kicked at release so that the line starts near 2T."""
+    period = 1 / 500e6
+    band = expected_band(parameters, period)
+    vdiff = None
+    for step in range(1, 400):
+        trial = step * 0.005
+        if line_delay(parameters, band, trial, period) >= 1.9 * period:
+            vdiff = trial
+            break
+    bench.case = "line started near 2T"
+    if not bench.check("case possible", vdiff is not None, "band %d at 1.9T with Vdiff = %s V" % (band, vdiff)):
+        return
+
+    def kick(index, controls):
+        if index and bench.history[index - 1][0].preset and not controls.preset:
+            bench.plant.vdiff = vdiff
+
+    await bench.start("line started near 2T", parameters, 1 / period)
+    bench.hook = kick
+    failed = await bench.until(lambda c: c.state == FAIL, 5000)
+    bench.check("cal_fail after the timeout", failed is not None)
+    bench.check("lock never asserted", bench.never_locked())
+
+
+async def stuck_minimum(bench, parameters):
+    period = 1 / 500e6
+    locked = await lock_from_reset(bench, "line stuck at its minimum", parameters, 500e6)
+    if not bench.check("locked", locked is not None):
+        return
+    bench.plant.stuck_delay = line_delay(parameters, 0, parameters.pump_vdiff[0], period)
+    stuck = len(bench.history)
+    lost = await bench.until(lambda c: not c.locked, 100)
+    bench.check("lock drops", lost is not None and lost - stuck <= 4 * 8, "after %s cycles" % (
+        None if lost is None else lost - stuck))
+    failed = await bench.until(lambda c: c.state == FAIL, 2000)
+    bench.check("cal_fail after the timeout", failed is not None)
+    bench.check("never relocked", not any(entry[0].locked for entry in bench.history[stuck + 40:]))
+    status = await bench.status()
+    bench.check("status", status.lost and status.cal_fail, status)
+
+
+async def lost_edges(bench, corner, parameters):
+    """At 560 MHz the first trials lose their edges and every node reads low."""
+    frequency = 560e6
+    period = 1 / frequency
+    variant = static_low(parameters, 1.6)
+    locked = await lock_from_reset(bench, "trial band loses its edges %s" % corner, variant, frequency)
+    first = next((entry for entry in bench.history if entry[0].state == SEARCH), None)
+    bench.check("first trial has no edges", first is not None and math.isnan(first[1].error)
+                and first[1].s == (0, 0, 0, 0), "s %r" % (first[1].s if first else None,))
+    if not bench.check("locked", locked is not None):
+        return
+    band = bench.history[locked][0].band
+    want = expected_band(variant, period)
+    bench.check("band of the search", band == want, "band %d, expected %d" % (band, want))
+
+
+async def window_loss(bench, parameters, research):
+    name = "window flag loss, re-search %s" % ("on" if research else "off")
+    control = ENABLE | (AUTO_RESEARCH if research else 0)
+    locked = await lock_from_reset(bench, name, parameters, 500e6, [(CONTROL, control)])
+    if not bench.check("locked", locked is not None):
+        return
+    band = bench.history[locked][0].band
+    await bench.cycles(50)
+
+    # a reference step beyond the band's reach holds win_lo
+    period = 0.97 * line_delay(parameters, band, parameters.flag_low, 1 / 500e6)
+    bench.plant.period = period
+    step = len(bench.history)
+    lost = await bench.until(lambda c: not c.locked, 2000)
+    if not bench.check("lock drops", lost is not None):
+        return
+    status = await bench.status()
+    bench.check("lost sets", status.lost, status)
+
+    if research:
+        relocked = await bench.until(lambda c: c.locked, 4000)
+        bench.check("new search", SEARCH in bench.states(lost))
+        if bench.check("lock after the new search", relocked is not None):
+            new = bench.history[relocked][0].band
+            want = expected_band(parameters, period)
+            bench.check("band of the new search", new == want, "band %d, expected %d" % (new, want))
+    else:
+        failed = await bench.until(lambda c: c.state == FAIL, 2000)
+        bench.check("no new search", SEARCH not in bench.states(step))
+        bench.check("cal_fail after the timeout", failed is not None)
+        bench.check("lock never again", not any(entry[0].locked for entry in bench.history[lost:]))
+
+
+async def register_port(bench, parameters):
+    period = 1 / 500e6
+    name = "restart and band override"
+    locked = await lock_from_reset(bench, name, parameters, 500e6)
+    if not bench.check("locked", locked is not None):
+        return
+    band = bench.history[locked][0].band
+    await bench.cycles(50)
+
+    override = max(band - 1, 0)
+    await bench.write(BAND_VALUE, override)
+    await bench.write(CONTROL, ENABLE | BAND_OVERRIDE | RESTART)
+    mark = len(bench.history)
+    relocked = await bench.until(lambda c: c.locked and c.band == override, 4000)
+    bench.check("lock in the override band", relocked is not None, "band %d" % override)
+    bench.check("no search under override", SEARCH not in bench.states(mark))
+    status = await bench.status()
+    bench.check("restart is no loss", not status.lost, status)
+
+    await bench.write(CONTROL, ENABLE | RESTART)
+    mark = len(bench.history)
+    await bench.until(lambda c: not c.locked, 100)
+    relocked = await bench.until(lambda c: c.locked, 4000)
+    bench.check("search after restart", SEARCH in bench.states(mark))
+    if bench.check("lock after restart", relocked is not None):
+        new = bench.history[relocked][0].band
+        bench.check("band of the search", new == band, "band %d, expected %d" % (new, band))
+
+    await bench.write(CONTROL, 0)
+    idle = await bench.until(lambda c: c.state == IDLE and not c.en, 200)
+    bench.check("disable", idle is not None)
+    await bench.write(CONTROL, ENABLE)
+    relocked = await bench.until(lambda c: c.locked, 4000)
+    bench.check("lock after enable", relocked is not None)
+
+    # short counts, as the transistor loop run uses them
+    writes = [(BAND_VALUE, band), (CONTROL, ENABLE | BAND_OVERRIDE), (BIAS_COUNT, 2),
+              (START_COUNT, 2), (SETTLE_COUNT, 6), (LOCK_COUNT, 8)]
+    locked = await lock_from_reset(bench, "band override from reset, short counts", parameters, 500e6, writes)
+    if bench.check("locked", locked is not None):
+        cycles = (locked - bench.release) / 4
+        bench.check("override start within 40 ref/4 cycles", cycles <= 40, "%.0f cycles" % cycles)
+        bench.check("no search", SEARCH not in bench.states())
+        release_checks(bench, period, start_count=2)
+    status = await bench.status()
+    registers = [await bench.read(addr) for addr in range(8)]
+    bench.check("registers read back", registers[:6] == [ENABLE | BAND_OVERRIDE, band, 2, 6, 8, 256]
+                and registers[7] == 2, registers)
+
+
+async def lock_timeout(bench, parameters, research):
+    """Override to a band that reaches the period only beyond the window flag."""
+    name = "lock timeout, re-search %s" % ("on" if research else "off")
+    frequency = 500e6
+    band = min(expected_band(parameters, 1 / frequency) + 2, 30)
+    period = 0.985 * line_delay(parameters, band, parameters.flag_low, 1 / frequency)
+    ratio = line_delay(parameters, band, 0.0, period) / period
+    bench.case = name
+    if not bench.check("case possible", ratio < GUARD_HIGH, "line at %.3fT" % ratio):
+        return
+    timeout = 100
+    control = ENABLE | BAND_OVERRIDE | (AUTO_RESEARCH if research else 0)
+    writes = [(BAND_VALUE, band), (TIMEOUT_COUNT, timeout), (CONTROL, control)]
+    await bench.start(name, parameters, 1 / period, writes)
+
+    release = await bench.until(lambda c: not c.preset, 2000)
+    if not bench.check("released", release is not None):
+        return
+    if research:
+        # the override band is tried again after every timeout
+        searched = await bench.until(lambda c: c.state == BIAS, 4 * timeout + 40)
+        bench.check("new start after the timeout", searched is not None)
+    else:
+        failed = await bench.until(lambda c: c.state == FAIL, 4 * timeout + 40)
+        if bench.check("cal_fail after the timeout", failed is not None):
+            cycles = (failed - release) / 4
+            bench.check("timeout count", abs(cycles - timeout) <= 2, "%.1f ref/4 cycles" % cycles)
+    bench.check("lock never asserted", bench.never_locked())
+
+
+async def lock_time_only(bench, parameters, frequency):
+    locked = await lock_from_reset(bench, "lock time", parameters, frequency)
+    if bench.check("locked", locked is not None):
+        bench.lock_times.append(dict(corner=parameters.corner, frequency_hz=frequency,
+                                     seconds=bench.since_reset(locked)))
+
+
+# ---------------------------------------------------------------------------
+# Test
+# ---------------------------------------------------------------------------
+
+def plan():
+    sets = parameter_sets()
+    cases = []
+    for corner, parameters in sets:
+        cases += [(cold_start, corner, parameters, frequency) for frequency in FREQUENCIES]
+        cases += [(below_every_band, corner, parameters), (above_every_band, corner, parameters),
+                  (lost_edges, corner, parameters)]
+    typical = sets[0][1]
+    cases += [(reference_stops, typical), (short_dropout, typical), (start_near_2t, typical),
+              (stuck_minimum, typical), (window_loss, typical, True), (window_loss, typical, False),
+              (register_port, typical), (lock_timeout, typical, False), (lock_timeout, typical, True)]
+    return sets, cases
+
+
+@cocotb.test()
+async def closed_loop(dut):
+    results = Path(os.environ["GEMLIN_RESULTS"])
+    Clock(dut.hclk, HOST_PERIOD_NS, unit="ns").start()
+    bench = Bench(dut)
+
+    frequency = os.environ.get("GEMLIN_FREQUENCY")
+    if frequency:
+        sets = parameter_sets()
+        cases = [(lock_time_only, sets[0][1], float(frequency))]
+    else:
+        sets, cases = plan()
+
+    for case in cases:
+        try:
+            await case[0](bench, *case[1:])
+        except Exception as error:
+            bench.check("case ran", False, "%s: %s" % (type(error).__name__, error))
+            dut._log.error(traceback.format_exc())
+    if bench.task:
+        bench.task.cancel()
+
+    results.write_text(json.dumps(dict(
+        parameters=[dict(name=name, corner=parameters.corner, run=parameters.run) for name, parameters in sets],
+        checks=bench.checks,
+        lock_times=bench.lock_times,
+        complete=True), indent=1) + "\n")

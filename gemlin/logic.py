@@ -1,0 +1,208 @@
+# ---------------------------------------------------------------------------
+# logic.py    Controller reset test and closed-loop bench
+# ---------------------------------------------------------------------------
+
+import json
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT       = Path(__file__).resolve().parents[1]
+BENCHES    = ROOT / "benches" / "logic"
+CORNERS    = "tests/cases/parameters_*.json"
+TOP        = "gemlin_ctrl"
+STATES     = 9
+TIMEOUT    = 1800
+FIGURE     = re.compile(r"^([a-z_0-9]+) = (\S+)$")
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not files:
+        raise LogicError("no RTL under %s" % (ROOT / "rtl"))
+    return files
+
+
+def work_folder():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+# ---------------------------------------------------------------------------
+# Parsing
+# ---------------------------------------------------------------------------
+
+def parse_figures(text, names):
+    """Integer figures printed as "name = N", each exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise LogicError("%s printed twice" % name)
+        if not re.fullmatch(r"\d+", value):
+            raise LogicError("%s = %s is not a count" % (name, value))
+        found[name] = int(value)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LogicError("no figure %s" % ", ".join(missing))
+    return found
+
+
+def read_results(path):
+    """The bench's result file: every check with a verdict, and the run complete."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise LogicError("no bench results in %s (%s)" % (path, error)) from error
+    if not isinstance(data, dict) or data.get("complete") is not True:
+        raise LogicError("bench results in %s are incomplete" % path)
+    checks = data.get("checks")
+    times = data.get("lock_times")
+    if not isinstance(checks, list) or not checks or not isinstance(times, list):
+        raise LogicError("bench results in %s hold no checks" % path)
+    for check in checks:
+        if not (isinstance(check, dict) and isinstance(check.get("passed"), bool)
+                and isinstance(check.get("case"), str) and isinstance(check.get("check"), str)):
+            raise LogicError("garbled check %r" % (check,))
+    for entry in times:
+        seconds = entry.get("seconds") if isinstance(entry, dict) else None
+        if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not seconds > 0:
+            raise LogicError("garbled lock time %r" % (entry,))
+    return data
+
+
+def misses(results):
+    return [check for check in results["checks"] if not check["passed"]]
+
+
+def lock_time_name(entry):
+    corner = re.sub(r"[^a-z0-9]+", "_", str(entry.get("corner", "")).lower()).strip("_")
+    return "lock_time_%s_%d_us" % (corner, round(entry["frequency_hz"] / 1e6))
+
+
+# ---------------------------------------------------------------------------
+# Reset test
+# ---------------------------------------------------------------------------
+
+def run(command, folder, log):
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=TIMEOUT)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise LogicError("%s: %s" % (command[0], error)) from error
+    (Path(folder) / log).write_text(done.stdout + done.stderr)
+    return done
+
+
+def reset_test(folder):
+    image = Path(folder) / "reset_test.vvp"
+    command = ["iverilog", "-g2012", "-o", str(image), "-s", "reset_test",
+               str(BENCHES / "reset_test.sv")] + [str(path) for path in sources()]
+    done = run(command, folder, "reset_compile.log")
+    if done.returncode != 0:
+        raise LogicError("reset test does not compile:\n%s" % done.stderr.strip())
+    done = run(["vvp", "-n", str(image)], folder, "reset_test.log")
+    if done.returncode != 0:
+        raise LogicError("reset test failed:\n%s" % (done.stdout + done.stderr).strip()[-2000:])
+    figures = parse_figures(done.stdout, ("reset_unknowns", "states_covered"))
+    if figures["states_covered"] < STATES:
+        raise LogicError("reset test covers %d of %d states" % (figures["states_covered"], STATES))
+    return figures
+
+
+# ---------------------------------------------------------------------------
+# Closed-loop bench
+# ---------------------------------------------------------------------------
+
+def run_bench(folder, parameters=(), frequency=None):
+    from cocotb_tools.runner import get_results, get_runner
+
+    folder = Path(folder)
+    results = folder / "bench_results.json"
+    results.unlink(missing_ok=True)
+    build = folder / "sim_build"
+    runner = get_runner("icarus")
+    for path in (str(BENCHES), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    environment = {"GEMLIN_RESULTS": str(results),
+                   "GEMLIN_PARAMETERS": os.pathsep.join(str(Path(path).resolve()) for path in parameters)}
+    if frequency:
+        environment["GEMLIN_FREQUENCY"] = repr(float(frequency))
+    try:
+        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build, always=True,
+                     log_file=folder / "bench_build.log")
+        xml = runner.test(test_module="ctrl_bench", hdl_toplevel=TOP, build_dir=build, test_dir=folder,
+                          extra_env=environment, log_file=folder / "bench.log")
+    except Exception as error:
+        raise LogicError("cocotb bench did not run: %s" % error) from error
+    tests, failed = get_results(xml)
+    if tests != 1 or failed:
+        raise LogicError("cocotb test failed; see %s" % (folder / "bench.log"))
+    return read_results(results)
+
+
+def corner_parameters():
+    return sorted(str(path) for path in ROOT.glob(CORNERS))
+
+
+def lock_time(parameters_path, frequency_hz):
+    """Seconds from reset to locked, gemlin_ctrl around the model with default registers."""
+    if not Path(parameters_path).is_file():
+        raise LogicError("no parameter set %s" % parameters_path)
+    folder = work_folder() / ("lock_time_%d" % round(frequency_hz / 1e6))
+    folder.mkdir(parents=True, exist_ok=True)
+    results = run_bench(folder, [parameters_path], frequency_hz)
+    if misses(results) or not results["lock_times"]:
+        raise LogicError("no lock at %.0f MHz with %s" % (frequency_hz / 1e6, parameters_path))
+    return results["lock_times"][0]["seconds"]
+
+
+# ---------------------------------------------------------------------------
+# Command bench
+# ---------------------------------------------------------------------------
+
+def main():
+    folder = work_folder()
+    ok = True
+
+    try:
+        figures = reset_test(folder)
+        print("states_covered = %d" % figures["states_covered"])
+        print("reset_unknowns = %d" % figures["reset_unknowns"])
+    except LogicError as error:
+        print("reset test could not run: %s" % error)
+        ok = False
+
+    corners = corner_parameters()
+    if not corners:
+        print("parameters: Parameters.plan(), the plan's design values (no corner set in %s)" % CORNERS)
+    try:
+        results = run_bench(folder, corners)
+        for entry in results["parameters"]:
+            print("parameters %s: %s" % (entry["name"], entry["run"]))
+        for entry in results["lock_times"]:
+            print("%s = %.3f" % (lock_time_name(entry), entry["seconds"] * 1e6))
+        for check in misses(results):
+            detail = " (%s)" % check["detail"] if check.get("detail") else ""
+            print("miss: %s: %s%s" % (check["case"], check["check"], detail))
+        print("checks = %d" % len(results["checks"]))
+        print("failures = %d" % len(misses(results)))
+    except LogicError as error:
+        print("cocotb bench could not run: %s" % error)
+        ok = False
+
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,125 @@
+# ---------------------------------------------------------------------------
+# test_logic.py    Tests of the controller bench's parsing
+# ---------------------------------------------------------------------------
+
+import json
+
+import pytest
+
+from gemlin.logic import LogicError, lock_time, lock_time_name, misses, parse_figures, read_results
+
+NAMES = ("reset_unknowns", "states_covered")
+
+
+def results(checks=None, times=None, complete=True):
+    if checks is None:
+        checks = [dict(case="cold start", check="locked", passed=True, detail=""),
+                  dict(case="cold start", check="band", passed=False, detail="band 3, expected 4")]
+    if times is None:
+        times = [dict(corner="tt_27C_1v20", frequency_hz=400e6, seconds=1.682e-6)]
+    return dict(parameters=[], checks=checks, lock_times=times, complete=complete)
+
+
+def write(tmp_path, data):
+    path = tmp_path / "bench_results.json"
+    path.write_text(json.dumps(data) if not isinstance(data, str) else data)
+    return path
+
+
+# ---------------------------------------------------------------------------
+# Figures of the reset test
+# ---------------------------------------------------------------------------
+
+def test_figures_known_answer():
+    text = "first unknown output at 12 ps\nstates_covered = 9\nreset_unknowns = 17\n"
+    assert parse_figures(text, NAMES) == {"states_covered": 9, "reset_unknowns": 17}
+
+
+def test_figures_missing():
+    with pytest.raises(LogicError, match="reset_unknowns"):
+        parse_figures("states_covered = 9\n", NAMES)
+
+
+def test_figures_empty():
+    with pytest.raises(LogicError):
+        parse_figures("", NAMES)
+
+
+def test_figures_printed_twice():
+    with pytest.raises(LogicError, match="twice"):
+        parse_figures("states_covered = 9\nreset_unknowns = 0\nreset_unknowns = 3\n", NAMES)
+
+
+@pytest.mark.parametrize("value", ["x", "-1", "1.5", "nan"])
+def test_figures_garbled(value):
+    with pytest.raises(LogicError, match="not a count"):
+        parse_figures("states_covered = 9\nreset_unknowns = %s\n" % value, NAMES)
+
+
+# ---------------------------------------------------------------------------
+# Results of the closed-loop bench
+# ---------------------------------------------------------------------------
+
+def test_results_known_answer(tmp_path):
+    data = read_results(write(tmp_path, results()))
+    assert [check["check"] for check in misses(data)] == ["band"]
+    assert data["lock_times"][0]["seconds"] == pytest.approx(1.682e-6)
+
+
+def test_misses_either_order(tmp_path):
+    checks = results()["checks"]
+    forward = misses(read_results(write(tmp_path, results(checks))))
+    backward = misses(read_results(write(tmp_path, results(checks[::-1]))))
+    assert forward == backward and len(forward) == 1
+
+
+def test_results_missing_file(tmp_path):
+    with pytest.raises(LogicError, match="no bench results"):
+        read_results(tmp_path / "absent.json")
+
+
+def test_results_garbled_json(tmp_path):
+    with pytest.raises(LogicError, match="no bench results"):
+        read_results(write(tmp_path, '{"checks": ['))
+
+
+def test_results_incomplete(tmp_path):
+    with pytest.raises(LogicError, match="incomplete"):
+        read_results(write(tmp_path, results(complete=False)))
+
+
+def test_results_without_checks(tmp_path):
+    with pytest.raises(LogicError, match="no checks"):
+        read_results(write(tmp_path, results(checks=[])))
+
+
+@pytest.mark.parametrize("check", [
+    dict(case="cold start", check="locked", passed="yes"),
+    dict(case="cold start", check="locked"),
+    dict(check="locked", passed=True),
+    "locked",
+])
+def test_results_garbled_check(tmp_path, check):
+    with pytest.raises(LogicError, match="garbled check"):
+        read_results(write(tmp_path, results(checks=[check])))
+
+
+@pytest.mark.parametrize("seconds", [0, -1e-6, "1e-6", None, True])
+def test_results_garbled_lock_time(tmp_path, seconds):
+    times = [dict(corner="tt_27C_1v20", frequency_hz=400e6, seconds=seconds)]
+    with pytest.raises(LogicError, match="garbled lock time"):
+        read_results(write(tmp_path, results(times=times)))
+
+
+# ---------------------------------------------------------------------------
+# Names and the lock time hook
+# ---------------------------------------------------------------------------
+
+def test_lock_time_name():
+    entry = dict(corner="ss_125C_1v14", frequency_hz=559.9e6, seconds=1e-6)
+    assert lock_time_name(entry) == "lock_time_ss_125c_1v14_560_us"
+
+
+def test_lock_time_missing_parameters(tmp_path):
+    with pytest.raises(LogicError, match="no parameter set"):
+        lock_time(tmp_path / "absent.json", 400e6)
