@@ -179,3 +179,33 @@ behavioural loop) or the single-block deck that showed it.
    In the line bench's control block, a vector set before a transient was gone
    after it, because every analysis opens a new plot. The search state is kept
    in shell variables (set) instead.
+
+7. Controller
+-------------
+
+7.1 Static nodes read as a short line
+   In the logic bench (gemlin_ctrl around the model with the plan's design
+   values, nodes static low beyond 1.6T, 560 MHz), a search that read 0000 as
+   a short line took the first trial (band 16, no tap edges) as too fast and
+   never locked. All-low static nodes and a line shorter than T/2 give the
+   same pattern. Only 0001 and 0011 now read as too fast, and 0000 reads as
+   too slow.
+
+7.2 Reference just below band 31
+   In the logic bench the case of a reference below every band first used a
+   period at which band 31 sits at 0.74T. Band 16 then sits at 0.47T and reads
+   0000, so the search ended at band 0 and cal_fail came from the guard rather
+   than from win_hi at band 31. cal_fail is right either way. The case now
+   takes a period at which band 16 stays above T/2, and a second case covers
+   a line below T/2 at every trial.
+
+7.3 Host reset alone
+   In the reset test a pulse on hrst_n alone sent the locked sequencer back
+   to bias start. The restart toggle is cleared on the host side only, so a
+   toggle that was high reads as a restart. This is left as it is, because a
+   host reset also returns every register to its reset value. rst_n alone can
+   set lost in the same way. The datasheet section of the controller says so.
+
+7.4 Output decode in Icarus
+   Icarus 13 rejects the inside operator, which the first sequencer used to
+   decode preset and start. The decode is written as plain comparisons.
