@@ -1,0 +1,382 @@
+# ---------------------------------------------------------------------------
+# model.py    Phase-domain model of the Gemlin loop
+# ---------------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+BANDS    = 32
+TAPS     = 4
+WINDOW   = 0.30        # Vdiff reach of the control window (V)
+SUBSTEPS = 8           # integration steps across one pump pulse
+
+# line shorter than the period: s1 to s4 read 0000, 0001 or 0011
+FAST_PATTERNS = ((0, 0, 0, 0), (0, 0, 0, 1), (0, 0, 1, 1))
+
+
+# ---------------------------------------------------------------------------
+# Parameters
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Parameters:
+    """Loop parameters of one corner, in SI units.
+
+    pump_up is the current on each control node while an up pulse shortens
+    the line, pump_down while a dn pulse lengthens it, both against Vdiff.
+    Each tuning curve is a dict of band, frequency (Hz), vdiff (V) and delay
+    (s). Each loss row is a dict of ratio (line delay over period) and levels,
+    the node level of s1 to s4 at that ratio, or None where the node still
+    toggles.
+    """
+
+    corner:             str
+    run:                dict
+    vdd:                float
+    capacitance:        float
+    pump_vdiff:         list
+    pump_up:            list
+    pump_down:          list
+    detector_gain:      float
+    detector_offset:    float
+    detector_dead_zone: float
+    band_delay:         list
+    tuning:             list
+    loss:               list
+    flag_high:          float
+    flag_low:           float
+    start_vdiff:        float
+    preset_tau:         float
+
+    def save(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            data = json.loads(Path(path).read_text())
+        except (OSError, json.JSONDecodeError) as error:
+            raise ValueError("%s: no parameter set (%s)" % (path, error)) from error
+        if not isinstance(data, dict):
+            raise ValueError("%s: not a parameter set" % path)
+        names = {item.name for item in fields(cls)}
+        missing = sorted(names - set(data))
+        unknown = sorted(set(data) - names)
+        if missing or unknown:
+            raise ValueError("%s: missing %s, unknown %s" % (path, missing or "none", unknown or "none"))
+        parameters = cls(**data)
+        parameters.check()
+        return parameters
+
+    def check(self):
+        scalars = ("vdd", "capacitance", "detector_gain", "detector_offset", "detector_dead_zone",
+                   "flag_high", "flag_low", "start_vdiff", "preset_tau")
+        for name in scalars:
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError("%s must be a finite number, not %r" % (name, value))
+        for name in ("vdd", "capacitance", "detector_gain", "preset_tau"):
+            if getattr(self, name) <= 0:
+                raise ValueError("%s must be positive" % name)
+        if self.detector_dead_zone < 0:
+            raise ValueError("detector_dead_zone must not be negative")
+        if not isinstance(self.run, dict) or not {"corner", "commit", "command"} <= set(self.run):
+            raise ValueError("run must name the corner, commit and command that measured the set")
+        if not self.flag_low < 0 < self.flag_high:
+            raise ValueError("the window flags must lie either side of Vdiff = 0")
+
+        pump = [np.asarray(getattr(self, name), dtype=float) for name in ("pump_vdiff", "pump_up", "pump_down")]
+        if not (pump[0].ndim == 1 and pump[0].size >= 2 and all(p.shape == pump[0].shape for p in pump)):
+            raise ValueError("pump tables must be equal lists of two points or more")
+        if not all(np.all(np.isfinite(p)) for p in pump) or np.any(np.diff(pump[0]) <= 0):
+            raise ValueError("pump_vdiff must rise and every pump figure be finite")
+        if np.any(pump[1] < 0) or np.any(pump[2] < 0):
+            raise ValueError("pump currents must not be negative")
+
+        delays = np.asarray(self.band_delay, dtype=float)
+        if delays.shape != (BANDS,) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+            raise ValueError("band_delay must hold %d positive delays" % BANDS)
+
+        if not self.tuning:
+            raise ValueError("no tuning curve")
+        for curve in self.tuning:
+            vdiff = np.asarray(curve["vdiff"], dtype=float)
+            delay = np.asarray(curve["delay"], dtype=float)
+            if not 0 <= int(curve["band"]) < BANDS or not curve["frequency"] > 0:
+                raise ValueError("tuning curve with band %r, frequency %r" % (curve["band"], curve["frequency"]))
+            if vdiff.shape != delay.shape or vdiff.size < 3 or np.any(np.diff(vdiff) <= 0):
+                raise ValueError("tuning curve of band %d needs rising vdiff points" % curve["band"])
+            if not np.all(np.isfinite(delay)) or np.any(delay <= 0) or not vdiff[0] < 0 < vdiff[-1]:
+                raise ValueError("tuning curve of band %d must span Vdiff = 0 with positive delays" % curve["band"])
+
+        ratios = [row["ratio"] for row in self.loss]
+        if np.any(np.diff(ratios) <= 0) or any(not r > 0 for r in ratios):
+            raise ValueError("loss rows must rise in ratio")
+        for row in self.loss:
+            if len(row["levels"]) != TAPS or any(level not in (0, 1, None) for level in row["levels"]):
+                raise ValueError("loss levels must be 0, 1 or None for each of %d taps" % TAPS)
+
+    @classmethod
+    def plan(cls):
+        """Design values of the plan, for tests and development only.
+
+        The plan gives no edge loss or preset time constant: the loss rows and
+        preset_tau here are round values that keep the tests' cases apart.
+        """
+        bands = [1.4e-9 * (1 + 0.1 * band) for band in range(BANDS)]
+        vdiff = [-0.6, -0.3, 0.0, 0.3, 0.6]
+        return cls(
+            corner="plan",
+            run={"corner": "plan", "commit": "none", "command": "Parameters.plan()"},
+            vdd=1.2,
+            capacitance=0.9e-12,
+            pump_vdiff=[-0.70, -0.60, -0.45, 0.45, 0.60, 0.70],
+            pump_up=[0.0, 0.0, 30e-6, 30e-6, 30e-6, 30e-6],
+            pump_down=[30e-6, 30e-6, 30e-6, 30e-6, 0.0, 0.0],
+            detector_gain=1.0,
+            detector_offset=0.0,
+            detector_dead_zone=0.0,
+            band_delay=bands,
+            tuning=[{"band": 4, "frequency": 500e6, "vdiff": vdiff,
+                     "delay": [bands[4] * (1 + v * 0.25 / WINDOW) for v in vdiff]}],
+            loss=[{"ratio": 2.2, "levels": [None, None, None, 0]},
+                  {"ratio": 2.8, "levels": [None, 1, 1, 1]},
+                  {"ratio": 3.4, "levels": [1, 1, 1, 1]}],
+            flag_high=0.9 * WINDOW,
+            flag_low=-0.9 * WINDOW,
+            start_vdiff=-WINDOW,
+            preset_tau=12e-9)
+
+
+# ---------------------------------------------------------------------------
+# Blocks
+# ---------------------------------------------------------------------------
+
+class Line:
+    """Line delay against band and Vdiff, from the band table and the tuning curves."""
+
+    def __init__(self, parameters):
+        self.band_delay = np.asarray(parameters.band_delay, dtype=float)
+        self.curves = []
+        for curve in parameters.tuning:
+            shape = PchipInterpolator(curve["vdiff"], curve["delay"], extrapolate=True)
+            self.curves.append((int(curve["band"]), float(curve["frequency"]), shape))
+        self._chosen = {}
+
+    def curve(self, band, frequency):
+        key = (band, frequency)
+        if key not in self._chosen:
+            # the band's own curve at the nearest frequency, else the nearest band's scaled
+            def distance(item):
+                return (abs(item[0] - band), abs(math.log(item[1] / frequency)) if frequency else 0)
+            measured, _, shape = min(self.curves, key=distance)
+            scale = 1.0 if measured == band else self.band_delay[band] / float(shape(0.0))
+            self._chosen[key] = (shape, scale)
+        return self._chosen[key]
+
+    def delay(self, band, vdiff, frequency):
+        shape, scale = self.curve(band, frequency)
+        return scale * float(shape(vdiff))
+
+    def gain(self, band, vdiff, frequency):
+        shape, scale = self.curve(band, frequency)
+        return scale * float(shape.derivative()(vdiff))
+
+
+def detector_width(parameters, error):
+    """Net pulse width (up positive) that the detector gives for a tap4 error."""
+    skew = error - parameters.detector_offset
+    half = parameters.detector_dead_zone / 2
+    if abs(skew) <= half:
+        return 0.0
+    return parameters.detector_gain * (skew - math.copysign(half, skew))
+
+
+def pump_current(parameters, vdiff, up):
+    table = parameters.pump_up if up else parameters.pump_down
+    return float(np.interp(vdiff, parameters.pump_vdiff, table, left=0.0, right=0.0))
+
+
+def pump(parameters, vdiff, width):
+    """Vdiff after a net pulse of the given width: dVdiff/dt = -+2 Icp(Vdiff) / C."""
+    up = width > 0
+    sign = -1.0 if up else 1.0
+    step = abs(width) / SUBSTEPS
+    for _ in range(SUBSTEPS):
+        middle = vdiff + sign * pump_current(parameters, vdiff, up) * step / parameters.capacitance
+        vdiff += 2 * sign * pump_current(parameters, middle, up) * step / parameters.capacitance
+    return vdiff
+
+
+def pattern(delay, period):
+    """Sampler outputs s1 to s4 (line-node levels) for a line of this delay.
+
+    Node k is the receiver's output delayed by k D / 4, high for the first
+    half of each period after the sampling edge.
+    """
+    return tuple(int((-k * delay / (TAPS * period)) % 1.0 < 0.5) for k in range(1, TAPS + 1))
+
+
+def lost_levels(parameters, delay, period):
+    """Static level of each node whose edges the line has lost, None where it toggles."""
+    levels = [None] * TAPS
+    for row in parameters.loss:
+        if delay / period >= row["ratio"]:
+            levels = list(row["levels"])
+    return levels
+
+
+# ---------------------------------------------------------------------------
+# Plant
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Observation:
+    s:      tuple
+    win_hi: int
+    win_lo: int
+    ref_ok: int
+    error:  float
+    vdiff:  float
+
+
+@dataclass
+class Plant:
+    """The analog top, one reference cycle a step.
+
+    A step takes the cycle's edge pair at the present Vdiff, then lets the
+    detector and pumps (or the preset network) move Vdiff. error is NaN while
+    tap4 has no edges.
+    """
+
+    parameters:  Parameters
+    period:      float
+    vdiff:       float = 0.0
+    stuck_delay: float = None
+    line:        Line = field(init=False, repr=False)
+
+    def __post_init__(self):
+        self.line = Line(self.parameters)
+        self._pairing = None
+        self._samples = (0, 0, 0, 0)
+        self._last_period = self.period
+
+    def delay(self, band):
+        if self.stuck_delay is not None:
+            return self.stuck_delay
+        return self.line.delay(band, self.vdiff, 1.0 / self.period)
+
+    def step(self, band, preset, start, en):
+        p = self.parameters
+        if self.period is None:
+            return self._stopped(preset, start)
+        period = self._last_period = self.period
+
+        # edge pair of this cycle
+        delay = self.delay(band)
+        levels = lost_levels(p, delay, period) if en else [0] * TAPS
+        toggling = pattern(delay, period)
+        self._samples = tuple(toggling[k] if levels[k] is None else levels[k] for k in range(TAPS))
+        edges = en and levels[TAPS - 1] is None
+
+        # preset network, or detector and pumps
+        if preset or not en:
+            self._pairing = None
+            error = self._wrapped(delay, period) if edges else math.nan
+            if preset:
+                self._hold(start, period)
+        elif not edges:
+            # a reference edge with no tap edge to end it holds up for the whole cycle
+            self._pairing = None
+            error = math.nan
+            self.vdiff = pump(p, self.vdiff, period)
+        else:
+            if self._pairing is None:
+                # released halfway between sampling edges: the first edges after
+                # the release are paired, which wraps the error into half a period
+                self._pairing = math.floor(delay / period + 0.5)
+            error = delay - self._pairing * period
+            if abs(error) >= period:
+                # a second edge of one input before the other ends the pulse
+                self._pairing += int(math.copysign(1, error))
+                width = math.copysign(period, error)
+            else:
+                width = max(-period, min(period, detector_width(p, error)))
+            self.vdiff = pump(p, self.vdiff, width)
+
+        return self._observe(1, error, en)
+
+    def _stopped(self, preset, start):
+        # no edges: the detector loses its pairing and the samplers hold
+        self._pairing = None
+        if preset and self._last_period:
+            self._hold(start, self._last_period)
+        return self._observe(0, math.nan, True)
+
+    def _hold(self, start, period):
+        target = self.parameters.start_vdiff if start else 0.0
+        self.vdiff = target + (self.vdiff - target) * math.exp(-period / self.parameters.preset_tau)
+
+    @staticmethod
+    def _wrapped(delay, period):
+        return (delay + period / 2) % period - period / 2
+
+    def _observe(self, ref_ok, error, en):
+        p = self.parameters
+        return Observation(s=self._samples,
+                           win_hi=int(bool(en) and self.vdiff > p.flag_high),
+                           win_lo=int(bool(en) and self.vdiff < p.flag_low),
+                           ref_ok=ref_ok, error=error, vdiff=self.vdiff)
+
+
+# ---------------------------------------------------------------------------
+# Loop figures
+# ---------------------------------------------------------------------------
+
+def search_band(parameters, period):
+    """Band that the binary search picks at Vdiff = 0: a bit stays set while the line reads short."""
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        plant = Plant(parameters, period)
+        if plant.step(code | bit, preset=1, start=0, en=1).s in FAST_PATTERNS:
+            code |= bit
+    return code
+
+
+def lock_vdiff(parameters, band, period):
+    """Vdiff at which the band's line spans one period."""
+    from scipy.optimize import brentq
+
+    line = Line(parameters)
+    low, high = parameters.pump_vdiff[0], parameters.pump_vdiff[-1]
+    excess = lambda v: line.delay(band, v, 1.0 / period) - period
+    if excess(low) * excess(high) > 0:
+        raise ValueError("band %d does not span %.4g s within the pump range" % (band, period))
+    return brentq(excess, low, high, xtol=1e-7)
+
+
+def loop_gain(parameters, band, period):
+    """beta = 2 Icp Kdl gain / C at the lock point, with Icp the mean of both directions."""
+    vdiff = lock_vdiff(parameters, band, period)
+    kdl = Line(parameters).gain(band, vdiff, 1.0 / period)
+    icp = (pump_current(parameters, vdiff, True) + pump_current(parameters, vdiff, False)) / 2
+    beta = 2 * icp * kdl * parameters.detector_gain / parameters.capacitance
+    return dict(vdiff=vdiff, kdl=kdl, icp=icp, beta=beta)
+
+
+def bandwidth(beta, frequency):
+    """-3 dB frequency of the sampled first-order loop beta z^-1 / (1 - (1 - beta) z^-1).
+
+    For small beta this is close to beta fref / 2 pi.
+    """
+    if not 0 < beta < 1:
+        raise ValueError("beta %.4g is outside the first-order loop's stable range" % beta)
+    cosine = (1 + (1 - beta) ** 2 - 2 * beta ** 2) / (2 * (1 - beta))
+    if cosine <= -1:
+        return frequency / 2
+    return math.acos(cosine) * frequency / (2 * math.pi)

@@ -1,0 +1,261 @@
+# ---------------------------------------------------------------------------
+# test_model.py    Phase-domain model against known answers
+# ---------------------------------------------------------------------------
+
+import json
+import math
+
+import pytest
+
+from gemlin import model
+from gemlin.model import Parameters, Plant
+
+PERIOD = 2e-9
+
+
+@pytest.fixture
+def plan():
+    return Parameters.plan()
+
+
+def released(plant, band, cycles):
+    return [plant.step(band, preset=0, start=0, en=1) for _ in range(cycles)]
+
+
+# ---------------------------------------------------------------------------
+# Settling
+# ---------------------------------------------------------------------------
+
+def test_error_shrinks_by_beta_each_cycle(plan):
+    gain = model.loop_gain(plan, 4, PERIOD)
+    assert gain["beta"] == pytest.approx(2 * 30e-6 * gain["kdl"] / 0.9e-12)
+    assert gain["kdl"] == pytest.approx(1.96e-9 * 0.25 / 0.30, rel=1e-3)
+
+    plant = Plant(plan, PERIOD)
+    plant.vdiff = gain["vdiff"] - 0.1
+    errors = [obs.error for obs in released(plant, 4, 12)]
+    ratios = [after / before for before, after in zip(errors, errors[1:])]
+    for ratio in ratios:
+        assert ratio == pytest.approx(1 - gain["beta"], abs=2e-3)
+    assert errors[0] < 0
+
+
+def test_line_too_long_is_shortened(plan):
+    plant = Plant(plan, PERIOD)
+    plant.vdiff = 0.15
+    first = plant.step(4, 0, 0, 1)
+    assert first.error > 0
+    assert first.vdiff < 0.15
+    assert abs(released(plant, 4, 120)[-1].error) < 1e-13
+
+
+def test_bandwidth_of_sampled_loop():
+    assert model.bandwidth(0.01, 500e6) == pytest.approx(0.01 * 500e6 / (2 * math.pi), rel=0.01)
+    assert model.bandwidth(0.107, 500e6) == pytest.approx(9.09e6, rel=0.01)
+    assert model.bandwidth(0.2, 500e6) > 2 * model.bandwidth(0.1, 500e6)
+    with pytest.raises(ValueError):
+        model.bandwidth(0.0, 500e6)
+
+
+# ---------------------------------------------------------------------------
+# Detector pairing and harmonic lock
+# ---------------------------------------------------------------------------
+
+def test_line_beyond_one_and_a_half_periods_settles_at_two(plan):
+    # band 16 is 3.64 ns at Vdiff = 0, 1.82 periods
+    plant = Plant(plan, PERIOD)
+    first = plant.step(16, 0, 0, 1)
+    assert first.error == pytest.approx(3.64e-9 - 2 * PERIOD, rel=1e-6)
+    last = released(plant, 16, 200)[-1]
+    assert abs(last.error) < 1e-13
+    assert plant.delay(16) == pytest.approx(2 * PERIOD, rel=1e-4)
+    # at 2T the node edges fall on the sampling instants; neither reading is the guard's
+    assert not (last.s[0] == 0 and last.s[2] == 1)
+
+
+def test_line_below_one_and_a_half_periods_settles_at_one(plan):
+    # band 10 is 2.8 ns, 1.4 periods
+    plant = Plant(plan, PERIOD)
+    assert plant.step(10, 0, 0, 1).error == pytest.approx(0.8e-9, rel=1e-6)
+    released(plant, 10, 200)
+    assert plant.delay(10) == pytest.approx(PERIOD, rel=1e-4)
+
+
+def test_quarter_period_short_start_is_lengthened(plan):
+    plant = Plant(plan, PERIOD)
+    plant.stuck_delay = 0.75 * PERIOD
+    assert plant.step(4, 0, 0, 1).error == pytest.approx(-0.25 * PERIOD)
+    assert plant.vdiff > 0
+
+
+def test_pairing_holds_past_half_a_period(plan):
+    # once released the detector keeps its pairing, so a disturbance past
+    # T/2 is still pulled back rather than slipping to the next edge
+    plant = Plant(plan, PERIOD)
+    plant.vdiff = model.lock_vdiff(plan, 4, PERIOD)
+    released(plant, 4, 5)
+    plant.vdiff += 0.65
+    assert PERIOD / 2 < plant.step(4, 0, 0, 1).error < PERIOD
+    released(plant, 4, 200)
+    assert plant.delay(4) == pytest.approx(PERIOD, rel=1e-4)
+
+
+def test_detector_offset_sets_static_error(plan):
+    plan.detector_offset = 7e-12
+    plant = Plant(plan, PERIOD)
+    assert released(plant, 4, 200)[-1].error == pytest.approx(7e-12, abs=1e-14)
+
+
+def test_dead_zone_holds_small_error(plan):
+    plan.detector_dead_zone = 20e-12
+    plant = Plant(plan, PERIOD)
+    plant.vdiff = model.lock_vdiff(plan, 4, PERIOD) + 0.005
+    before = plant.vdiff
+    assert 0 < plant.step(4, 0, 0, 1).error < 10e-12
+    assert plant.vdiff == before
+
+
+# ---------------------------------------------------------------------------
+# Sampler patterns
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, expected", [
+    (0.40, (0, 0, 0, 0)), (0.60, (0, 0, 0, 1)), (0.80, (0, 0, 1, 1)), (1.00 - 1e-6, (0, 0, 1, 1)),
+    (1.10, (0, 1, 1, 0)), (1.40, (0, 1, 0, 0)), (1.70, (0, 1, 0, 1)), (1.95, (0, 1, 0, 1))])
+def test_patterns_in_sampler_polarity(plan, ratio, expected):
+    plant = Plant(plan, PERIOD)
+    plant.stuck_delay = ratio * PERIOD
+    assert plant.step(0, 1, 0, 1).s == expected
+
+
+def test_lock_reads_s1_low_s3_high(plan):
+    plant = Plant(plan, PERIOD)
+    plant.vdiff = model.lock_vdiff(plan, 4, PERIOD)
+    s = released(plant, 4, 3)[-1].s
+    assert s[0] == 0 and s[2] == 1
+
+
+def test_search_picks_slowest_short_band(plan):
+    assert model.search_band(plan, PERIOD) == 4
+    assert model.search_band(plan, 2.5e-9) == 7
+    assert model.search_band(plan, 1 / 560e6) == 2
+
+
+# ---------------------------------------------------------------------------
+# Edge loss, window, preset, stopped reference
+# ---------------------------------------------------------------------------
+
+def test_edges_lost_tap_by_tap(plan):
+    plant = Plant(plan, PERIOD)
+    plant.stuck_delay = 2.5 * PERIOD
+    s = plant.step(0, 1, 0, 1).s
+    assert s[:3] == model.pattern(2.5 * PERIOD, PERIOD)[:3] and s[3] == 0
+    plant.stuck_delay = 3.5 * PERIOD
+    observation = plant.step(0, 1, 0, 1)
+    assert observation.s == (1, 1, 1, 1)
+    assert math.isnan(observation.error)
+
+
+def test_lost_edges_hold_up_for_the_whole_cycle(plan):
+    plant = Plant(plan, PERIOD)
+    plant.stuck_delay = 3.5 * PERIOD
+    plant.step(0, 0, 0, 1)
+    assert plant.vdiff == pytest.approx(-2 * 30e-6 * PERIOD / 0.9e-12, rel=1e-6)
+    # the pumps stop where their current collapses
+    last = released(plant, 0, 100)[-1]
+    assert -0.60 <= last.vdiff < -0.45
+    assert last.win_lo == 1 and last.win_hi == 0
+
+
+def test_window_flags(plan):
+    plant = Plant(plan, PERIOD)
+    plant.stuck_delay = PERIOD
+    for vdiff, flags in ((0.28, (1, 0)), (0.26, (0, 0)), (-0.26, (0, 0)), (-0.28, (0, 1))):
+        plant.vdiff = vdiff
+        observation = plant.step(4, 0, 0, 1)
+        assert observation.vdiff == vdiff
+        assert (observation.win_hi, observation.win_lo) == flags
+
+
+def test_preset_levels_and_time_constant(plan):
+    plant = Plant(plan, PERIOD)
+    plant.vdiff = 0.2
+    plant.step(4, 1, 0, 1)
+    assert plant.vdiff == pytest.approx(0.2 * math.exp(-PERIOD / 12e-9))
+    plant.vdiff = 0.0
+    plant.step(4, 1, 1, 1)
+    assert plant.vdiff == pytest.approx(-0.30 * (1 - math.exp(-PERIOD / 12e-9)))
+    for _ in range(100):
+        observation = plant.step(4, 1, 1, 1)
+    assert observation.vdiff == pytest.approx(-0.30, abs=1e-4)
+    assert math.isfinite(observation.error)
+
+
+def test_stopped_reference(plan):
+    plant = Plant(plan, PERIOD)
+    plant.vdiff = model.lock_vdiff(plan, 4, PERIOD)
+    locked = released(plant, 4, 3)[-1]
+    plant.period = None
+    for _ in range(5):
+        stopped = plant.step(4, 0, 0, 1)
+    assert stopped.ref_ok == 0 and locked.ref_ok == 1
+    assert stopped.s == locked.s
+    assert math.isnan(stopped.error)
+    assert stopped.vdiff == locked.vdiff
+    plant.period = PERIOD
+    assert plant.step(4, 0, 0, 1).ref_ok == 1
+
+
+def test_stuck_line_reads_fast(plan):
+    plant = Plant(plan, PERIOD)
+    plant.stuck_delay = 0.3 * PERIOD
+    assert plant.step(31, 1, 0, 1).s in model.FAST_PATTERNS
+
+
+# ---------------------------------------------------------------------------
+# Parameter files
+# ---------------------------------------------------------------------------
+
+def test_parameters_round_trip(plan, tmp_path):
+    path = tmp_path / "set.json"
+    plan.save(path)
+    assert Parameters.load(path) == plan
+
+
+def test_parameters_missing_field_fails(plan, tmp_path):
+    path = tmp_path / "set.json"
+    plan.save(path)
+    data = json.loads(path.read_text())
+    del data["capacitance"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="capacitance"):
+        Parameters.load(path)
+
+
+def test_parameters_garbled_fails(tmp_path):
+    path = tmp_path / "set.json"
+    path.write_text('{"corner": "tt", "vdd": ')
+    with pytest.raises(ValueError):
+        Parameters.load(path)
+    with pytest.raises(ValueError):
+        Parameters.load(tmp_path / "absent.json")
+
+
+def test_parameters_bad_value_fails(plan, tmp_path):
+    path = tmp_path / "set.json"
+    plan.band_delay = plan.band_delay[:31]
+    plan.save(path)
+    with pytest.raises(ValueError, match="band_delay"):
+        Parameters.load(path)
+
+
+def test_nearest_tuning_curve_in_either_order(plan):
+    slow = {"band": 7, "frequency": 400e6, "vdiff": [-0.3, 0.0, 0.3], "delay": [2.0e-9, 2.5e-9, 3.0e-9]}
+    for order in ([plan.tuning[0], slow], [slow, plan.tuning[0]]):
+        plan.tuning = order
+        line = model.Line(plan)
+        assert line.delay(7, 0.3, 400e6) == pytest.approx(3.0e-9)
+        assert line.delay(7, 0.3, 500e6) == pytest.approx(3.0e-9)
+        assert line.delay(5, 0.0, 500e6) == pytest.approx(plan.band_delay[5])
+        assert line.delay(5, 0.3, 500e6) == pytest.approx(1.25 * plan.band_delay[5])
+        assert line.delay(6, 0.3, 500e6) == pytest.approx(1.2 * plan.band_delay[6])
