@@ -28,9 +28,9 @@ module gemlin_ctrl (
   // Resets and prescaler
   // -------------------------------------------------------------------------
 
-  // Two reset domains share the ref/4 clock. The ref domain (sequencer) is
-  // also reset by ref_ok low; the system domain (crossings, loss report)
-  // keeps its state while the reference is away.
+  // Two reset domains share the ref/4 clock. The sequencer is also reset by
+  // ref_ok low, while the crossings and the loss report keep their state
+  // until the reference returns.
   logic       sys_rst_n;
   logic       ref_rst_n;
   logic [1:0] prescale;

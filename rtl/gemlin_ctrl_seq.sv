@@ -74,8 +74,8 @@ module gemlin_ctrl_seq (
   );
 
   // Samples are line-node levels, s_q[0] = s1. Only 0001 and 0011 read as a
-  // short line; 0000 also comes from nodes that have lost their edges, so it
-  // reads as too slow.
+  // short line. Nodes that have lost their edges can read 0000, so 0000 reads
+  // as too slow.
   logic too_fast;
   logic guard_ok;
   logic clear;

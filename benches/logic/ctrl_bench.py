@@ -379,28 +379,34 @@ async def short_dropout(bench, parameters):
 
 
 async def start_near_2t(bench, parameters):
-    """Vdiff kicked at release so that the line starts near 2T."""
+    """The slowest band within the guard, with Vdiff kicked at release so that the line starts near 2T."""
     period = 1 / 500e6
-    band = expected_band(parameters, period)
-    vdiff = None
-    for step in range(1, 400):
-        trial = step * 0.005
-        if line_delay(parameters, band, trial, period) >= 1.9 * period:
-            vdiff = trial
-            break
     bench.case = "line started near 2T"
-    if not bench.check("case possible", vdiff is not None, "band %d at 1.9T with Vdiff = %s V" % (band, vdiff)):
+    ratios = {band: line_delay(parameters, band, 0.0, period) / period for band in range(32)}
+    bands = [band for band, ratio in ratios.items() if ratio < 0.975 * GUARD_HIGH]
+    if not bench.check("band within the guard", bands, "%d bands" % len(bands)):
         return
+    band = max(bands, key=lambda b: ratios[b])
+    steps = [parameters.pump_vdiff[-1] * k / 200 for k in range(201)]
+    vdiff = next((v for v in steps if line_delay(parameters, band, v, period) >= 1.9 * period), None)
+    if not bench.check("1.9T within the pump range", vdiff is not None, "band %d at %.3fT" % (band, ratios[band])):
+        return
+    bench.check("case", True, "band %d at %.3fT, kicked to Vdiff = %.3f V" % (band, ratios[band], vdiff))
 
     def kick(index, controls):
         if index and bench.history[index - 1][0].preset and not controls.preset:
             bench.plant.vdiff = vdiff
 
-    await bench.start("line started near 2T", parameters, 1 / period)
+    writes = [(BAND_VALUE, band), (CONTROL, ENABLE | BAND_OVERRIDE)]
+    await bench.start("line started near 2T", parameters, 1 / period, writes)
     bench.hook = kick
     failed = await bench.until(lambda c: c.state == FAIL, 5000)
     bench.check("cal_fail after the timeout", failed is not None)
     bench.check("lock never asserted", bench.never_locked())
+    released = [entry[1] for entry in bench.history if not entry[0].preset]
+    guard = [not entry.s[0] and entry.s[2] for entry in released[-100:]]
+    bench.check("guard fails at the end", released and not any(guard),
+                "line at %.3fT" % (bench.plant.delay(band) / period))
 
 
 async def stuck_minimum(bench, parameters):
