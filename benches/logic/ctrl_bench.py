@@ -391,7 +391,7 @@ async def start_near_2t(bench, parameters):
     vdiff = next((v for v in steps if line_delay(parameters, band, v, period) >= 1.9 * period), None)
     if not bench.check("1.9T within the pump range", vdiff is not None, "band %d at %.3fT" % (band, ratios[band])):
         return
-    bench.check("case", True, "band %d at %.3fT, kicked to Vdiff = %.3f V" % (band, ratios[band], vdiff))
+    bench.dut._log.info("band %d at %.3fT, kicked to Vdiff = %.3f V", band, ratios[band], vdiff)
 
     def kick(index, controls):
         if index and bench.history[index - 1][0].preset and not controls.preset:
