@@ -162,13 +162,15 @@ at 2T the edges of nodes 2 and 4 fall on the sampling instants.
 ------------
 
 Lock time from the release of rst_n adds up as below at the default counts,
-when the loop has settled within settle_count. It is about 169 ref/4 cycles,
-1.69 us at 400 MHz, against the specification's 2 us.
+when the loop has settled within settle_count. It is 168 ref/4 cycles, 1.68 us
+at 400 MHz, against the specification's 2 us. The logic bench measures 1.682 us
+at 400 MHz, 1.346 us at 500 MHz and 1.202 us at 560 MHz, with the RTL around
+the model at the plan's design values.
 
 ================================================  ======
 Step                                              Cycles
 ================================================  ======
-reset synchroniser, prescaler, synchroniser fill  5
+reset synchroniser, prescaler, synchroniser fill  4
 bias start                                        16
 search, five steps                                80
 guard                                             12
@@ -178,7 +180,7 @@ lock count                                        32
 ================================================  ======
 
 With band_override set and short counts (bias 2, start 2, settle 6, lock 8),
-preset falls about 21 cycles and locked rises about 35 cycles after rst_n.
+preset falls 20 cycles and locked rises 34 cycles after rst_n.
 
 7. Verification
 ---------------
