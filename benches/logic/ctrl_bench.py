@@ -605,6 +605,8 @@ async def closed_loop(dut):
         cases = [(lock_time_only, sets[0][1], float(frequency))]
     else:
         sets, cases = plan()
+    if not os.environ.get("GEMLIN_PARAMETERS"):
+        dut._log.info("parameters: Parameters.plan(), the plan's design values, while tests/cases holds no corner set")
 
     for case in cases:
         try:
