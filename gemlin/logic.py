@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT       = Path(__file__).resolve().parents[1]
 BENCHES    = ROOT / "benches" / "logic"
-CORNERS    = "tests/cases/parameters_*.json"
+CASES      = ROOT / "tests" / "cases"
 TOP        = "gemlin_ctrl"
 STATES     = 9
 TIMEOUT    = 1800
@@ -151,8 +151,24 @@ def run_bench(folder, parameters=(), frequency=None):
     return read_results(results)
 
 
-def corner_parameters():
-    return sorted(str(path) for path in ROOT.glob(CORNERS))
+def corner_parameters(folder=CASES):
+    """Parameter sets of the model bench in tests/cases; any that does not load stops the bench."""
+    from gemlin.model import Parameters
+
+    found = []
+    for path in sorted(Path(folder).glob("*.json")):
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, json.JSONDecodeError):
+            continue
+        if not (isinstance(data, dict) and "corner" in data and "tuning" in data):
+            continue
+        try:
+            Parameters.load(path)
+        except (ValueError, TypeError, KeyError) as error:
+            raise LogicError("parameter set %s does not load: %s" % (path, error)) from error
+        found.append(str(path))
+    return found
 
 
 def lock_time(parameters_path, frequency_hz):
@@ -183,10 +199,10 @@ def main():
         print("reset test could not run: %s" % error)
         ok = False
 
-    corners = corner_parameters()
-    if not corners:
-        print("parameters: Parameters.plan(), the plan's design values (no corner set in %s)" % CORNERS)
     try:
+        corners = corner_parameters()
+        if not corners:
+            print("parameters: Parameters.plan(), the plan's design values (no corner set in tests/cases)")
         results = run_bench(folder, corners)
         for entry in results["parameters"]:
             print("parameters %s: %s" % (entry["name"], entry["run"]))

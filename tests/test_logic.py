@@ -6,7 +6,8 @@ import json
 
 import pytest
 
-from gemlin.logic import LogicError, lock_time, lock_time_name, misses, parse_figures, read_results
+from gemlin.logic import (LogicError, corner_parameters, lock_time, lock_time_name, misses, parse_figures,
+                          read_results)
 
 NAMES = ("reset_unknowns", "states_covered")
 
@@ -123,3 +124,31 @@ def test_lock_time_name():
 def test_lock_time_missing_parameters(tmp_path):
     with pytest.raises(LogicError, match="no parameter set"):
         lock_time(tmp_path / "absent.json", 400e6)
+
+
+# ---------------------------------------------------------------------------
+# Corner parameter sets
+# ---------------------------------------------------------------------------
+
+def test_corner_sets_found(tmp_path):
+    from gemlin.model import Parameters
+
+    Parameters.plan().save(tmp_path / "ss.json")
+    (tmp_path / "other.json").write_text(json.dumps({"checks": []}))
+    (tmp_path / "notes.txt").write_text("corner")
+    assert corner_parameters(tmp_path) == [str(tmp_path / "ss.json")]
+
+
+def test_corner_sets_none(tmp_path):
+    assert corner_parameters(tmp_path) == []
+
+
+def test_corner_set_garbled(tmp_path):
+    from gemlin.model import Parameters
+
+    Parameters.plan().save(tmp_path / "tt.json")
+    data = json.loads((tmp_path / "tt.json").read_text())
+    data["band_delay"] = data["band_delay"][:5]
+    (tmp_path / "tt.json").write_text(json.dumps(data))
+    with pytest.raises(LogicError, match="does not load"):
+        corner_parameters(tmp_path)
