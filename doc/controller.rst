@@ -14,8 +14,10 @@ the band search, the tap guard and the lock detector on that clock (ref/4).
 The register port runs on the host clock hclk. Every signal between the two
 clocks passes a two-flop synchroniser. Register levels are quasi-static and
 cross bit by bit, so counts and the override band should be written while the
-sequencer is idle, held in reset or about to be restarted. Restart crosses as
-a toggle, and loss of lock returns as a toggle, so neither can be lost.
+sequencer is idle, held in reset or about to be restarted. Status returns the
+same way, so its band and state fields can mix old and new bits for one hclk
+cycle while they change. Restart crosses as a toggle, and loss of lock returns
+as a toggle, so neither can be lost.
 
 After reset the sequencer raises en with preset high and start low (bias
 start) for bias_count cycles, which holds Vdiff at 0. It then searches band[4:0]
