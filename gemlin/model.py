@@ -4,7 +4,7 @@
 
 import json
 import math
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +13,6 @@ from scipy.interpolate import PchipInterpolator
 BANDS    = 32
 TAPS     = 4
 WINDOW   = 0.30        # Vdiff reach of the control window (V)
-SUBSTEPS = 8           # integration steps across one pump pulse
 
 # line shorter than the period: s1 to s4 read 0000, 0001 or 0011
 FAST_PATTERNS = ((0, 0, 0, 0), (0, 0, 0, 1), (0, 0, 1, 1))
@@ -29,29 +28,32 @@ class Parameters:
 
     pump_up is the current on each control node while an up pulse shortens
     the line, pump_down while a dn pulse lengthens it, both against Vdiff.
-    Each tuning curve is a dict of band, frequency (Hz), vdiff (V) and delay
-    (s). Each loss row is a dict of ratio (line delay over period) and levels,
-    the node level of s1 to s4 at that ratio, or None where the node still
-    toggles.
+    charge is what the detector and pumps put on each control node in one
+    cycle (shortening positive) against the tap4 error in charge_error,
+    measured at charge_vdiff. Each tuning curve is a dict of band, frequency
+    (Hz), vdiff (V) and delay (s). Each loss row is a dict of ratio (line
+    delay over period) and levels, the node level of s1 to s4 from that ratio
+    on, or None where the node still toggles.
     """
 
-    corner:             str
-    run:                dict
-    vdd:                float
-    capacitance:        float
-    pump_vdiff:         list
-    pump_up:            list
-    pump_down:          list
-    detector_gain:      float
-    detector_offset:    float
-    detector_dead_zone: float
-    band_delay:         list
-    tuning:             list
-    loss:               list
-    flag_high:          float
-    flag_low:           float
-    start_vdiff:        float
-    preset_tau:         float
+    corner:        str
+    run:           dict
+    vdd:           float
+    capacitance:   float
+    pump_vdiff:    list
+    pump_up:       list
+    pump_down:     list
+    charge_vdiff:  float
+    charge_error:  list
+    charge:        list
+    band_delay:    list
+    tuning:        list
+    loss:          list
+    flag_high:     float
+    flag_low:      float
+    start_vdiff:   float
+    preset_tau:    float
+    bias_tau:      float
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -74,17 +76,15 @@ class Parameters:
         return parameters
 
     def check(self):
-        scalars = ("vdd", "capacitance", "detector_gain", "detector_offset", "detector_dead_zone",
-                   "flag_high", "flag_low", "start_vdiff", "preset_tau")
+        scalars = ("vdd", "capacitance", "charge_vdiff", "flag_high", "flag_low",
+                   "start_vdiff", "preset_tau", "bias_tau")
         for name in scalars:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError("%s must be a finite number, not %r" % (name, value))
-        for name in ("vdd", "capacitance", "detector_gain", "preset_tau"):
+        for name in ("vdd", "capacitance", "preset_tau", "bias_tau"):
             if getattr(self, name) <= 0:
                 raise ValueError("%s must be positive" % name)
-        if self.detector_dead_zone < 0:
-            raise ValueError("detector_dead_zone must not be negative")
         if not isinstance(self.run, dict) or not {"corner", "commit", "command"} <= set(self.run):
             raise ValueError("run must name the corner, commit and command that measured the set")
         if not self.flag_low < 0 < self.flag_high:
@@ -97,6 +97,15 @@ class Parameters:
             raise ValueError("pump_vdiff must rise and every pump figure be finite")
         if np.any(pump[1] < 0) or np.any(pump[2] < 0):
             raise ValueError("pump currents must not be negative")
+
+        error = np.asarray(self.charge_error, dtype=float)
+        charge = np.asarray(self.charge, dtype=float)
+        if error.ndim != 1 or error.shape != charge.shape or error.size < 4 or np.any(np.diff(error) <= 0):
+            raise ValueError("charge_error must rise and match charge, four points or more")
+        if not np.all(np.isfinite(charge)) or not charge[0] < 0 < charge[-1]:
+            raise ValueError("charge must change sign over charge_error")
+        if not pump[0][0] <= self.charge_vdiff <= pump[0][-1]:
+            raise ValueError("charge_vdiff lies outside the pump tables")
 
         delays = np.asarray(self.band_delay, dtype=float)
         if delays.shape != (BANDS,) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
@@ -125,8 +134,10 @@ class Parameters:
     def plan(cls):
         """Design values of the plan, for tests and development only.
 
-        The plan gives no edge loss or preset time constant: the loss rows and
-        preset_tau here are round values that keep the tests' cases apart.
+        The plan gives no edge loss, preset time constant or pump dynamics:
+        the loss rows, preset_tau and a charge that is exactly the pump
+        current times the error here are round values that keep the tests'
+        cases apart.
         """
         bands = [1.4e-9 * (1 + 0.1 * band) for band in range(BANDS)]
         vdiff = [-0.6, -0.3, 0.0, 0.3, 0.6]
@@ -138,9 +149,9 @@ class Parameters:
             pump_vdiff=[-0.70, -0.60, -0.45, 0.45, 0.60, 0.70],
             pump_up=[0.0, 0.0, 30e-6, 30e-6, 30e-6, 30e-6],
             pump_down=[30e-6, 30e-6, 30e-6, 30e-6, 0.0, 0.0],
-            detector_gain=1.0,
-            detector_offset=0.0,
-            detector_dead_zone=0.0,
+            charge_vdiff=0.0,
+            charge_error=[step * 50e-12 for step in range(-2, 3)],
+            charge=[step * 50e-12 * 30e-6 for step in range(-2, 3)],
             band_delay=bands,
             tuning=[{"band": 4, "frequency": 500e6, "vdiff": vdiff,
                      "delay": [bands[4] * (1 + v * 0.25 / WINDOW) for v in vdiff]}],
@@ -150,7 +161,8 @@ class Parameters:
             flag_high=0.9 * WINDOW,
             flag_low=-0.9 * WINDOW,
             start_vdiff=-WINDOW,
-            preset_tau=12e-9)
+            preset_tau=12e-9,
+            bias_tau=1.6e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -188,29 +200,30 @@ class Line:
         return scale * float(shape.derivative()(vdiff))
 
 
-def detector_width(parameters, error):
-    """Net pulse width (up positive) that the detector gives for a tap4 error."""
-    skew = error - parameters.detector_offset
-    half = parameters.detector_dead_zone / 2
-    if abs(skew) <= half:
-        return 0.0
-    return parameters.detector_gain * (skew - math.copysign(half, skew))
-
-
 def pump_current(parameters, vdiff, up):
+    """DC current of the pumps on each node, zero beyond the ends of the table."""
     table = parameters.pump_up if up else parameters.pump_down
     return float(np.interp(vdiff, parameters.pump_vdiff, table, left=0.0, right=0.0))
 
 
-def pump(parameters, vdiff, width):
-    """Vdiff after a net pulse of the given width: dVdiff/dt = -+2 Icp(Vdiff) / C."""
-    up = width > 0
-    sign = -1.0 if up else 1.0
-    step = abs(width) / SUBSTEPS
-    for _ in range(SUBSTEPS):
-        middle = vdiff + sign * pump_current(parameters, vdiff, up) * step / parameters.capacitance
-        vdiff += 2 * sign * pump_current(parameters, middle, up) * step / parameters.capacitance
-    return vdiff
+def charge(parameters, error, vdiff, period):
+    """Charge that the detector and pumps put on each control node in one cycle.
+
+    The measured curve is scaled by the pump current at this Vdiff against
+    that where it was measured, extended along its end segments, and held
+    below what the pumps give in a whole period.
+    """
+    errors, charges = parameters.charge_error, parameters.charge
+    up = error > np.interp(0.0, charges, errors)
+    if error < errors[0]:
+        measured = charges[0] + (charges[1] - charges[0]) / (errors[1] - errors[0]) * (error - errors[0])
+    elif error > errors[-1]:
+        measured = charges[-1] + (charges[-1] - charges[-2]) / (errors[-1] - errors[-2]) * (error - errors[-1])
+    else:
+        measured = float(np.interp(error, errors, charges))
+    current = pump_current(parameters, vdiff, up)
+    scale = current / pump_current(parameters, parameters.charge_vdiff, up)
+    return float(np.clip(measured * scale, -current * period, current * period))
 
 
 def pattern(delay, period):
@@ -245,31 +258,37 @@ class Observation:
     vdiff:  float
 
 
-@dataclass
 class Plant:
     """The analog top, one reference cycle a step.
 
-    A step takes the cycle's edge pair at the present Vdiff, then lets the
-    detector and pumps (or the preset network) move Vdiff. error is NaN while
-    tap4 has no edges.
+    A step takes the cycle's edge pair at the line's present bias, then lets
+    the detector and pumps (or the preset network) move Vdiff, which the
+    line's bias follows with its own time constant. error is NaN while tap4
+    has no edges. Writing vdiff sets the line's bias to it as well.
     """
 
-    parameters:  Parameters
-    period:      float
-    vdiff:       float = 0.0
-    stuck_delay: float = None
-    line:        Line = field(init=False, repr=False)
-
-    def __post_init__(self):
-        self.line = Line(self.parameters)
+    def __init__(self, parameters, period):
+        self.parameters = parameters
+        self.period = period
+        self.stuck_delay = None
+        self.line = Line(parameters)
+        self._vdiff = self._bias = 0.0
         self._pairing = None
         self._samples = (0, 0, 0, 0)
-        self._last_period = self.period
+        self._last_period = period
+
+    @property
+    def vdiff(self):
+        return self._vdiff
+
+    @vdiff.setter
+    def vdiff(self, value):
+        self._vdiff = self._bias = float(value)
 
     def delay(self, band):
         if self.stuck_delay is not None:
             return self.stuck_delay
-        return self.line.delay(band, self.vdiff, 1.0 / self.period)
+        return self.line.delay(band, self._bias, 1.0 / self.period)
 
     def step(self, band, preset, start, en):
         p = self.parameters
@@ -294,7 +313,7 @@ class Plant:
             # a reference edge with no tap edge to end it holds up for the whole cycle
             self._pairing = None
             error = math.nan
-            self.vdiff = pump(p, self.vdiff, period)
+            self._pump(pump_current(p, self._vdiff, True) * period)
         else:
             if self._pairing is None:
                 # released halfway between sampling edges: the first edges after
@@ -304,23 +323,28 @@ class Plant:
             if abs(error) >= period:
                 # a second edge of one input before the other ends the pulse
                 self._pairing += int(math.copysign(1, error))
-                width = math.copysign(period, error)
+                self._pump(math.copysign(pump_current(p, self._vdiff, error > 0) * period, error))
             else:
-                width = max(-period, min(period, detector_width(p, error)))
-            self.vdiff = pump(p, self.vdiff, width)
+                self._pump(charge(p, error, self._vdiff, period))
 
+        self._bias += (self._vdiff - self._bias) * (1 - math.exp(-period / p.bias_tau))
         return self._observe(1, error, en)
+
+    def _pump(self, charge_on_node):
+        # Vdiff moves by 2 Q / C, down while the pumps shorten the line
+        self._vdiff -= 2 * charge_on_node / self.parameters.capacitance
 
     def _stopped(self, preset, start):
         # no edges: the detector loses its pairing and the samplers hold
         self._pairing = None
         if preset and self._last_period:
             self._hold(start, self._last_period)
+            self._bias = self._vdiff
         return self._observe(0, math.nan, True)
 
     def _hold(self, start, period):
         target = self.parameters.start_vdiff if start else 0.0
-        self.vdiff = target + (self.vdiff - target) * math.exp(-period / self.parameters.preset_tau)
+        self._vdiff = target + (self._vdiff - target) * math.exp(-period / self.parameters.preset_tau)
 
     @staticmethod
     def _wrapped(delay, period):
@@ -329,9 +353,9 @@ class Plant:
     def _observe(self, ref_ok, error, en):
         p = self.parameters
         return Observation(s=self._samples,
-                           win_hi=int(bool(en) and self.vdiff > p.flag_high),
-                           win_lo=int(bool(en) and self.vdiff < p.flag_low),
-                           ref_ok=ref_ok, error=error, vdiff=self.vdiff)
+                           win_hi=int(bool(en) and self._vdiff > p.flag_high),
+                           win_lo=int(bool(en) and self._vdiff < p.flag_low),
+                           ref_ok=ref_ok, error=error, vdiff=self._vdiff)
 
 
 # ---------------------------------------------------------------------------
@@ -360,13 +384,19 @@ def lock_vdiff(parameters, band, period):
     return brentq(excess, low, high, xtol=1e-7)
 
 
-def loop_gain(parameters, band, period):
-    """beta = 2 Icp Kdl gain / C at the lock point, with Icp the mean of both directions."""
+def loop_gain(parameters, band, period, span=4e-12):
+    """beta = 2 (dQ/de) Kdl / C at the lock point.
+
+    dQ/de is the slope of the charge a cycle against error, over +-span
+    around the error at which it balances, at the lock point's Vdiff.
+    """
     vdiff = lock_vdiff(parameters, band, period)
     kdl = Line(parameters).gain(band, vdiff, 1.0 / period)
-    icp = (pump_current(parameters, vdiff, True) + pump_current(parameters, vdiff, False)) / 2
-    beta = 2 * icp * kdl * parameters.detector_gain / parameters.capacitance
-    return dict(vdiff=vdiff, kdl=kdl, icp=icp, beta=beta)
+    balance = float(np.interp(0.0, parameters.charge, parameters.charge_error))
+    slope = (charge(parameters, balance + span, vdiff, period)
+             - charge(parameters, balance - span, vdiff, period)) / (2 * span)
+    beta = 2 * slope * kdl / parameters.capacitance
+    return dict(vdiff=vdiff, kdl=kdl, charge_gain=slope, static_error=balance, beta=beta)
 
 
 def bandwidth(beta, frequency):
@@ -380,3 +410,75 @@ def bandwidth(beta, frequency):
     if cosine <= -1:
         return frequency / 2
     return math.acos(cosine) * frequency / (2 * math.pi)
+
+
+# ---------------------------------------------------------------------------
+# Random jitter
+# ---------------------------------------------------------------------------
+
+JITTER_BAND = (10e3, 250e6)
+
+
+def loop_shaping(beta, frequency, f):
+    """|H|^2 from each kind of source to the tap4 error in the sampled loop.
+
+    line: a delay added to one edge of the line (high-pass); reference: a
+    delay on the detector's reference input (low-pass); control: a Vdiff step
+    per unit, before the line's gain (low-pass integrator); direct: ahead of
+    both detector inputs.
+    """
+    z = np.exp(2j * np.pi * np.asarray(f, dtype=float) / frequency)
+    pole = 1 - (1 - beta) / z
+    return {"line": np.abs((1 - 1 / z) / pole) ** 2,
+            "reference": np.abs(beta / z / pole) ** 2,
+            "control": np.abs(1 / z / pole) ** 2,
+            "direct": np.ones(z.shape)}
+
+
+def log_interp(f, frequency, spectrum):
+    """Spectrum at f, interpolated on log scales and held flat beyond its ends."""
+    spectrum = np.maximum(np.asarray(spectrum, dtype=float), 1e-300)
+    return np.exp(np.interp(np.log(f), np.log(frequency), np.log(spectrum)))
+
+
+def split_noise(frequency, spectrum, white_from=200e6, white_to=2e9):
+    """White level (the least within white_from to white_to) and the flicker excess above it."""
+    frequency, spectrum = np.asarray(frequency, dtype=float), np.asarray(spectrum, dtype=float)
+    inside = (frequency >= white_from) & (frequency <= white_to)
+    if not np.any(inside):
+        raise ValueError("no noise points between %.3g and %.3g Hz" % (white_from, white_to))
+    white = float(np.min(spectrum[inside]))
+    return white, np.maximum(spectrum - white, 0.0)
+
+
+def edge_white(white, gamma_squared, frequency):
+    """One-sided spectrum (s^2/Hz) of the delay that white current noise adds to each edge.
+
+    Each edge's delay varies by (S/2) times the integral of Gamma^2, and the
+    edges are independent, so the variance spreads evenly to fref / 2.
+    """
+    return white * gamma_squared / frequency
+
+
+def edge_flicker(flicker, gamma_integral):
+    """Spectrum (s^2/Hz) of the delay that slow current noise adds: S(f) times (integral of Gamma)^2."""
+    return np.asarray(flicker) * gamma_integral ** 2
+
+
+def bias_edge(noise, kdl, f, frequency):
+    """Delay spectrum from bias noise referred to Vdiff, averaged over one period of transit."""
+    return np.asarray(noise) * kdl ** 2 * np.sinc(np.asarray(f) / frequency) ** 2
+
+
+def control_steps(current_noise, capacitance, frequency):
+    """Spectrum (V^2/Hz) of the Vdiff step each cycle from differential noise current on the control nodes."""
+    return np.asarray(current_noise) / (capacitance * frequency) ** 2
+
+
+def rms_jitter(f, spectrum, band=JITTER_BAND):
+    """Root of the spectrum integrated over band (f on a fine grid)."""
+    f = np.asarray(f, dtype=float)
+    inside = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(inside) < 10:
+        raise ValueError("fewer than ten points within the jitter band")
+    return float(math.sqrt(np.trapezoid(np.asarray(spectrum)[inside], f[inside])))

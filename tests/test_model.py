@@ -18,6 +18,14 @@ def plan():
     return Parameters.plan()
 
 
+def detector_charge(parameters, offset=0.0, dead_zone=0.0, current=30e-6):
+    """Charge curve of a detector with this offset and dead zone."""
+    errors = [step * 5e-12 for step in range(-20, 21)]
+    skews = [error - offset for error in errors]
+    parameters.charge_error = errors
+    parameters.charge = [current * math.copysign(max(abs(skew) - dead_zone / 2, 0.0), skew) for skew in skews]
+
+
 def released(plant, band, cycles):
     return [plant.step(band, preset=0, start=0, en=1) for _ in range(cycles)]
 
@@ -27,6 +35,7 @@ def released(plant, band, cycles):
 # ---------------------------------------------------------------------------
 
 def test_error_shrinks_by_beta_each_cycle(plan):
+    plan.bias_tau = 1e-15
     gain = model.loop_gain(plan, 4, PERIOD)
     assert gain["beta"] == pytest.approx(2 * 30e-6 * gain["kdl"] / 0.9e-12)
     assert gain["kdl"] == pytest.approx(1.96e-9 * 0.25 / 0.30, rel=1e-3)
@@ -47,6 +56,27 @@ def test_line_too_long_is_shortened(plan):
     assert first.error > 0
     assert first.vdiff < 0.15
     assert abs(released(plant, 4, 120)[-1].error) < 1e-13
+
+
+def test_bias_lag_slows_the_first_cycles(plan):
+    # the line follows Vdiff through the bias pole, so one cycle after a
+    # preset step it has moved 1 - exp(-T / tau) of the way
+    plant = Plant(plan, PERIOD)
+    plant.stuck_delay = None
+    before = plant.delay(4)
+    plant.step(4, 1, 1, 1)
+    moved = plant.vdiff * (1 - math.exp(-PERIOD / 1.6e-9))
+    assert plant.delay(4) == pytest.approx(model.Line(plan).delay(4, moved, 500e6), rel=1e-9)
+    assert plant.delay(4) < before
+
+
+def test_charge_beyond_the_curve(plan):
+    # beyond the measured curve the charge follows its end segments
+    assert model.charge(plan, 300e-12, 0.0, PERIOD) == pytest.approx(30e-6 * 300e-12)
+    assert model.charge(plan, -300e-12, 0.0, PERIOD) == pytest.approx(-30e-6 * 300e-12)
+    assert model.charge(plan, 5e-9, 0.0, PERIOD) == pytest.approx(30e-6 * PERIOD)
+    # and scales with the pump current where it droops
+    assert model.charge(plan, 50e-12, -0.525, PERIOD) == pytest.approx(15e-6 * 50e-12)
 
 
 def test_bandwidth_of_sampled_loop():
@@ -101,13 +131,13 @@ def test_pairing_holds_past_half_a_period(plan):
 
 
 def test_detector_offset_sets_static_error(plan):
-    plan.detector_offset = 7e-12
+    detector_charge(plan, offset=7e-12)
     plant = Plant(plan, PERIOD)
     assert released(plant, 4, 200)[-1].error == pytest.approx(7e-12, abs=1e-14)
 
 
 def test_dead_zone_holds_small_error(plan):
-    plan.detector_dead_zone = 20e-12
+    detector_charge(plan, dead_zone=20e-12)
     plant = Plant(plan, PERIOD)
     plant.vdiff = model.lock_vdiff(plan, 4, PERIOD) + 0.005
     before = plant.vdiff

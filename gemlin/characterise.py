@@ -1,0 +1,896 @@
+# ---------------------------------------------------------------------------
+# characterise.py    Block measurements behind the loop model
+# ---------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from gemlin import measure, model, spice_io
+from gemlin.ngspice import SimulationError
+
+LEVELS      = ("spice/vcdl.spice", "spice/dll_core.spice", "spice/gemlin_dll.spice")
+VCM         = "xdut.xcore.vcm"
+CORE        = "xdut.xcore."
+BIAS        = CORE + "xline."
+EDGE        = 50e-12       # reference source rise and fall
+FIRST       = 1e-9         # first rising edge of the reference source
+BAND_PERIOD = 5e-9         # isolated edges for the band table
+BAND_CODES  = (0, 1, 2, 4, 8, 16, 31)
+LOSS_BANDS  = (6, 8, 10, 12, 14, 16, 20, 24, 28, 31)
+TUNING      = (-0.45, -0.30, -0.15, 0.0, 0.15, 0.30)
+LEAD        = 10           # cycles for the band capacitors' floating plates to settle
+PUMP_SPAN   = 0.60         # pump table reaches +-0.60 V, where a control node nears its rail
+SEGMENT     = 3            # band table cycles a code is held
+TIMED       = 1            # the one timed: the first follows a band switch, the last sees the next
+
+
+# ---------------------------------------------------------------------------
+# Analog top with its loads
+# ---------------------------------------------------------------------------
+
+TOP_NETS = {"vdd": "vdd", "vss": "0", "ref": "ref", "preset": "preset", "start": "start", "en": "en",
+            "win_hi": "win_hi", "win_lo": "win_lo", "ref_ok": "ref_ok"}
+TOP_NETS.update({"tap%d" % k: "tap%d" % k for k in range(1, 5)})
+TOP_NETS.update({"s%d" % k: "s%d" % k for k in range(1, 5)})
+TOP_NETS.update({"band[%d]" % k: "b%d" % k for k in range(5)})
+
+TOP_DECK = """\
+* gemlin model: {title}
+{includes}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vpre preset 0 {preset}
+vstart start 0 {start}
+{bands}
+vclk src 0 {clock}
+rs src ref 50
+{instance}
+xs1 vdd 0 tap1 vin hold_1 sample_load
+xs2 vdd 0 tap2 vin hold_2 sample_load
+xs3 vdd 0 tap3 vin hold_3 sample_load
+xs4 vdd 0 tap4 vin hold_4 sample_load
+vvin vin 0 0.6
+{extra}
+.control
+{control}
+.endc
+.end
+"""
+
+# Control nodes forced to vcm +- vd/2; vd is a source of its own so that a
+# staircase or a sweep sets Vdiff directly. The AC drive is a Vdiff of 1 V
+# (the sources' minus ends are the control nodes).
+FORCED = """\
+bvp mp 0 v = v({vcm}) + v(vd)/2
+bvn mn 0 v = v({vcm}) - v(vd)/2
+vmp mp xdut.vctrl_p dc 0 ac -0.5
+vmn mn xdut.vctrl_n dc 0 ac 0.5
+vvd vd 0 {vd}"""
+
+
+def subckt_ports(path, name):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
+            ports = []
+            for field in fields[2:]:
+                if "=" in field or field.lower() == "params:":
+                    break
+                ports.append(field)
+            return ports
+    raise SimulationError("%s holds no subcircuit %s" % (path, name))
+
+
+def top_instance(root):
+    """Instance line of gemlin_dll by its port names, and whether it has a start pin."""
+    ports = subckt_ports(Path(root) / "spice/gemlin_dll.spice", "gemlin_dll")
+    unknown = [port for port in ports if port not in TOP_NETS]
+    if unknown:
+        raise SimulationError("gemlin_dll has ports no bench drives: %s" % ", ".join(unknown))
+    return "xdut %s gemlin_dll" % " ".join(TOP_NETS[port] for port in ports), "start" in ports
+
+
+def clock(period, high=None):
+    high = period / 2 - EDGE if high is None else high
+    return "pulse(0 {vdd} %.6g %.6g %.6g %.6g %.6g)" % (FIRST, EDGE, EDGE, high, period)
+
+
+def source_edges(period, count):
+    """Mid-swing times of the reference source's rising edges."""
+    return FIRST + EDGE / 2 + period * np.arange(count)
+
+
+def pwl(times, values, ramp=100e-12):
+    """Staircase: each value from its time on, reached over one ramp."""
+    points = ["0 %.6g" % values[0]]
+    for time, before, after in zip(times[1:], values, values[1:]):
+        points.append("%.6g %.6g %.6g %.6g" % (time, before, time + ramp, after))
+    return "pwl(%s)" % " ".join(points)
+
+
+def band_staircase(times, codes):
+    lines = []
+    for bit in range(4, -1, -1):
+        levels = ["{vdd}" if (code >> bit) & 1 else "0" for code in codes]
+        points = ["0 %s" % levels[0]]
+        for time, before, after in zip(times[1:], levels, levels[1:]):
+            points.append("%.6g %s %.6g %s" % (time, before, time + 50e-12, after))
+        lines.append("vb%d b%d 0 pwl(%s)" % (bit, bit, " ".join(points)))
+    return "\n".join(lines)
+
+
+def band_levels(code):
+    return "\n".join("vb%d b%d 0 %s" % (bit, bit, "{vdd}" if (code >> bit) & 1 else "0")
+                     for bit in range(4, -1, -1))
+
+
+def top_deck(deck, title, control, period=None, bands="", preset="{vdd}", start="0", extra=""):
+    instance, _ = top_instance(deck.root)
+    return TOP_DECK.format(title=title, includes=deck.includes, instance=instance, bands=bands,
+                           clock=clock(period) if period else "0", preset=preset, start=start,
+                           extra=extra, control=control)
+
+
+def transient(deck, name, text, nodes):
+    """Run a transient deck that writes its nodes with wrdata, and read them back."""
+    deck.run(text, name)
+    return spice_io.read_wrdata(deck.folder / (name + ".txt"), nodes)
+
+
+def wrdata(name, nodes, currents=()):
+    vectors = ["v(%s)" % node for node in nodes] + ["i(%s)" % source for source in currents]
+    return "set wr_singlescale\nset wr_vecnames\nwrdata %s.txt %s" % (name, " ".join(vectors))
+
+
+# ---------------------------------------------------------------------------
+# Edge timing
+# ---------------------------------------------------------------------------
+
+LINE_CHAIN = [CORE + "n0", CORE + "n1", CORE + "n2", CORE + "n3", CORE + "n4", "tap4"]
+LINE_EDGES = ["rise", "rise", "rise", "rise", "rise", "fall"]
+LINE_NODES = LINE_CHAIN + ["xdut.rref", "s1", "s2", "s3", "s4"]
+
+
+def chain(starts, edges, limit):
+    """Follow each start time through lists of edge times.
+
+    Each step takes the first edge of the next list at or after the time
+    reached, and gives NaN when none comes within limit of it.
+    """
+    reached = np.asarray(starts, dtype=float).copy()
+    steps = []
+    for times in edges:
+        times = np.asarray(times, dtype=float)
+        index = np.searchsorted(times, reached)
+        found = np.full(reached.shape, np.nan)
+        inside = index < times.size
+        found[inside] = times[index[inside]]
+        found[~(found - reached <= limit)] = np.nan
+        steps.append(found)
+        reached = found
+    return steps
+
+
+def line_cycles(waves, vdd, period, count):
+    """Line delay (tap4 falling edge less the replica's) for each source edge.
+
+    The delay follows the reference edge stage by stage, so it holds for a
+    line of any length while every stage passes the edge within a period.
+    """
+    t = waves["time"]
+    level = vdd / 2
+    starts = source_edges(period, count)
+    lists = [measure.crossings(t, waves[node], level, edge) for node, edge in zip(LINE_CHAIN, LINE_EDGES)]
+    steps = chain(starts, lists, period)
+    replica = chain(steps[0], [measure.crossings(t, waves["xdut.rref"], level, "fall")], period)[0]
+    return dict(starts=starts, delay=steps[-1] - replica, replica=replica, tap4=steps[-1], steps=steps)
+
+
+def toggles(waves, node, vdd, start, stop):
+    t = waves["time"]
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("no samples of %s between %.4g and %.4g s" % (node, start, stop))
+    return measure.crossings(t[inside], waves[node][inside], vdd / 2, "rise").size
+
+
+def level_at(waves, node, time, vdd):
+    return int(np.interp(time, waves["time"], waves[node]) > vdd / 2)
+
+
+# ---------------------------------------------------------------------------
+# Band table
+# ---------------------------------------------------------------------------
+
+def band_table(deck):
+    """Delay of all 32 bands at Vdiff = 0 from eight codes.
+
+    Each bit adds its own capacitance to every starved node, so the delay is
+    fitted as a constant plus one weight a bit, and code 31 checks it.
+    """
+    segment = SEGMENT * BAND_PERIOD
+    times = [FIRST + segment * index - BAND_PERIOD / 2 for index in range(len(BAND_CODES))]
+    times[0] = 0.0
+    cycles = SEGMENT * len(BAND_CODES)
+    control = "tran 20p %.6g\n%s" % (FIRST + (cycles + 1.5) * BAND_PERIOD, wrdata("bands", LINE_NODES))
+    text = top_deck(deck, "band table", control, period=BAND_PERIOD,
+                    bands=band_staircase(times, BAND_CODES), extra=FORCED.format(vcm=VCM, vd="0"))
+    waves = transient(deck, "bands", text, LINE_NODES)
+    delays = line_cycles(waves, deck.vdd, BAND_PERIOD, cycles)["delay"]
+
+    measured = delays[SEGMENT * np.arange(len(BAND_CODES)) + TIMED]
+    if not np.all(np.isfinite(measured)):
+        raise SimulationError("the band table run lost edges at codes %s"
+                              % [c for c, d in zip(BAND_CODES, measured) if not np.isfinite(d)])
+    return fit_bands(BAND_CODES, measured)
+
+
+def fit_bands(codes, delays):
+    """Least-squares constant and bit weights; returns all 32 delays and the worst residual."""
+    codes = list(codes)
+    matrix = np.array([[1.0] + [(code >> bit) & 1 for bit in range(5)] for code in codes])
+    if np.linalg.matrix_rank(matrix) < 6:
+        raise ValueError("codes %s do not set every band bit apart" % codes)
+    weights, *_ = np.linalg.lstsq(matrix, np.asarray(delays, dtype=float), rcond=None)
+    every = np.array([[1.0] + [(code >> bit) & 1 for bit in range(5)] for code in range(model.BANDS)])
+    table = every @ weights
+    if np.any(np.diff(table) <= 0):
+        raise ValueError("fitted band delays do not rise with the code")
+    residual = float(np.max(np.abs(matrix @ weights - delays)))
+    return table, residual
+
+
+# ---------------------------------------------------------------------------
+# Edge loss
+# ---------------------------------------------------------------------------
+
+def edge_loss(deck, band_delay, frequency=560e6):
+    """Nodes that stop toggling as the line grows against the period.
+
+    The bands step up at the highest reference, preset high and Vdiff = 0 as
+    in the search. A static node's level is what the sampler reads there.
+    """
+    period = 1.0 / frequency
+    segment = 4 * period
+    times = [0.0] + [FIRST + segment * index - period / 2 for index in range(1, len(LOSS_BANDS))]
+    cycles = 4 * len(LOSS_BANDS)
+    nodes = [CORE + "n%d" % k for k in range(1, 5)] + ["s1", "s2", "s3", "s4"]
+    control = "tran 10p %.6g\n%s" % (FIRST + cycles * period, wrdata("loss", nodes))
+    text = top_deck(deck, "edge loss", control, period=period,
+                    bands=band_staircase(times, LOSS_BANDS), extra=FORCED.format(vcm=VCM, vd="0"))
+    waves = transient(deck, "loss", text, nodes)
+
+    rows = []
+    for index, band in enumerate(LOSS_BANDS):
+        stop = FIRST + segment * (index + 1) - period / 2
+        start = stop - 2 * period
+        levels = []
+        for k in range(1, 5):
+            if toggles(waves, CORE + "n%d" % k, deck.vdd, start, stop) >= 2:
+                levels.append(None)
+            else:
+                levels.append(level_at(waves, "s%d" % k, stop, deck.vdd))
+        rows.append((band_delay[band] / period, levels))
+    return loss_rows(rows)
+
+
+def loss_rows(rows):
+    """Loss rows for the model from (ratio, levels) in rising ratio.
+
+    A row starts halfway (geometrically) from the last ratio with other
+    levels, and rows that change nothing are dropped.
+    """
+    result = []
+    previous_ratio, previous_levels = None, [None] * model.TAPS
+    for ratio, levels in rows:
+        if levels != previous_levels:
+            start = ratio if previous_ratio is None else math.sqrt(ratio * previous_ratio)
+            result.append({"ratio": start, "levels": list(levels)})
+        previous_ratio, previous_levels = ratio, levels
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Line tuning
+# ---------------------------------------------------------------------------
+
+def tuning_curve(deck, band, frequency, bias, points=TUNING, record=()):
+    """Line delay against Vdiff in one band at one reference, detector and pumps running.
+
+    vbp and vbn are forced to the bias stage's DC levels at each Vdiff
+    (bias holds vdiff, vbp and vbn from loop_nodes), because the bias settles
+    over several cycles. The first cycle after each step is timed: the
+    second is still in flight at the next step. The run starts with LEAD
+    cycles at the first point, while the floating plates of the band
+    capacitors settle. The waveforms come back with the curve, with the
+    nodes in record among them.
+    """
+    period = 1.0 / frequency
+    begin = [FIRST + (LEAD + 2 * index) * period - period / 2 for index in range(len(points))]
+    times = [0.0] + begin[1:]
+    cycles = LEAD + 2 * len(points)
+    vbp = np.interp(points, bias["bias_vdiff"], bias["bias_vbp"])
+    vbn = np.interp(points, bias["bias_vdiff"], bias["bias_vbn"])
+    forced = "\n".join([FORCED.format(vcm=VCM, vd=pwl(times, points)),
+                        "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
+                        "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
+    name = "tuning_%d_%d" % (band, round(frequency / 1e6))
+    nodes = LINE_NODES + [node for node in record if node not in LINE_NODES]
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1.5) * period, wrdata(name, nodes))
+    text = top_deck(deck, "tuning of band %d" % band, control, period=period, bands=band_levels(band),
+                    preset="0", extra=forced)
+    waves = transient(deck, name, text, nodes)
+    timed_cycles = line_cycles(waves, deck.vdd, period, cycles)
+    starts, delays = timed_cycles["starts"], timed_cycles["delay"]
+
+    delay = []
+    mismatches = 0
+    for index, vdiff in enumerate(points):
+        timed = delays[LEAD + 2 * index]
+        if not np.isfinite(timed):
+            raise SimulationError("band %d at %.0f MHz lost edges at Vdiff = %g V" % (band, frequency / 1e6, vdiff))
+        delay.append(float(timed))
+
+        # the sampler's reading against the model's pattern, away from the pattern edges
+        sampled = tuple(level_at(waves, "s%d" % k, starts[LEAD + 2 * index + 1] + period / 4, deck.vdd)
+                        for k in range(1, 5))
+        if clear_of_boundaries(delay[-1], period) and sampled != model.pattern(delay[-1], period):
+            mismatches += 1
+
+    if np.any(np.diff(delay) <= 0):
+        raise SimulationError("band %d at %.0f MHz: delay does not rise with Vdiff: %s"
+                              % (band, frequency / 1e6, np.round(np.array(delay) * 1e12, 1)))
+    curve = {"band": int(band), "frequency": float(frequency), "vdiff": [float(v) for v in points], "delay": delay}
+    return curve, mismatches, waves
+
+
+def timed_edge(curve, waves, vdd):
+    """Source edge of the tuning run's cycle timed at the point nearest Vdiff = 0, and the period."""
+    period = 1.0 / curve["frequency"]
+    index = int(np.argmin(np.abs(curve["vdiff"])))
+    cycle = LEAD + 2 * index
+    return source_edges(period, cycle + 1)[cycle], period
+
+
+def clear_of_boundaries(delay, period, margin=0.03):
+    """True when no node edge falls within margin (of a period) of the sampling instant."""
+    for k in range(1, model.TAPS + 1):
+        phase = (-k * delay / (model.TAPS * period)) % 0.5
+        if min(phase, 0.5 - phase) < margin:
+            return False
+    return True
+
+
+# ---------------------------------------------------------------------------
+# Pumps, loop capacitance and window flags
+# ---------------------------------------------------------------------------
+
+# Detector outputs forced over its own drivers, so the crossed pumps run with
+# their common-mode loop and every load on the control nodes.
+PUMP_DRIVE = """\
+vup {core}up 0 {{up}}
+vupb {core}up_b 0 {{up_b}}
+vdn {core}dn 0 {{dn}}
+vdnb {core}dn_b 0 {{dn_b}}"""
+
+PUMP_CONTROL = """\
+op
+let vcm_node = v({vcm})
+echo "vcm_node = $&vcm_node"
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1meg 10g
+wrdata control_ac.txt i(vmp) i(vmn) v({bias}vbp) v({bias}vbn)
+dc vvd {low} {high} {step}
+wrdata pump_idle.txt i(vmp) i(vmn) v(win_hi) v(win_lo) v({bias}vbp) v({bias}vbn)
+alter vup dc = {vdd}
+alter vupb dc = 0
+dc vvd {low} {high} {step}
+wrdata pump_up.txt i(vmp) i(vmn)
+alter vup dc = 0
+alter vupb dc = {vdd}
+alter vdn dc = {vdd}
+alter vdnb dc = 0
+dc vvd {low} {high} {step}
+wrdata pump_down.txt i(vmp) i(vmn)
+echo "pump_done = 1"
+"""
+
+def loop_nodes(deck, span=PUMP_SPAN, step=0.025):
+    """Pump current each way, loop capacitance, window trip points and bias transfer.
+
+    Currents into the forced control nodes, less those with the pumps idle,
+    give each direction's current on each node. An AC drive of Vdiff gives the
+    capacitance on each node and the pole of the line's bias.
+    """
+    drive = PUMP_DRIVE.format(core=CORE).format(up=0, up_b=deck.vdd, dn=0, dn_b=deck.vdd)
+    control = PUMP_CONTROL.format(vcm=VCM, bias=BIAS, low=-span, high=span + step / 2, step=step, vdd=deck.vdd)
+    text = top_deck(deck, "pumps and control nodes", control, preset="0",
+                    extra=FORCED.format(vcm=VCM, vd="0") + "\n" + drive)
+    figures = spice_io.require(deck.run(text, "pumps"), ["vcm_node", "pump_done"])
+
+    ac = read_complex(deck.folder / "control_ac.txt", ["i_p", "i_n", "vbp", "vbn"])
+    idle = spice_io.read_wrdata(deck.folder / "pump_idle.txt", ["i_p", "i_n", "win_hi", "win_lo", "vbp", "vbn"])
+    up = spice_io.read_wrdata(deck.folder / "pump_up.txt", ["i_p", "i_n"])
+    down = spice_io.read_wrdata(deck.folder / "pump_down.txt", ["i_p", "i_n"])
+    vdiff = idle["time"]
+
+    capacitance = control_capacitance(ac)
+    flags = trip_points(vdiff, idle["win_hi"], idle["win_lo"], deck.vdd)
+    return dict(pump_vdiff=[float(v) for v in vdiff],
+                pump_up=pump_direction(up, idle, shortening=True),
+                pump_down=pump_direction(down, idle, shortening=False),
+                capacitance=capacitance, vcm=figures["vcm_node"], flag_high=flags[0], flag_low=flags[1],
+                bias_tau=bias_time_constant(ac), bias_vdiff=vdiff, bias_vbp=idle["vbp"], bias_vbn=idle["vbn"])
+
+
+def read_complex(path, names):
+    """AC vectors from wrdata, which writes a real and an imaginary column for each."""
+    columns = []
+    for name in names:
+        columns += [name + "_re", name + "_im"]
+    data = spice_io.read_wrdata(path, columns)
+    result = {"frequency": data["time"]}
+    for name in names:
+        result[name] = data[name + "_re"] + 1j * data[name + "_im"]
+    return result
+
+
+def control_capacitance(ac, frequency=10e6):
+    """Capacitance on each control node, from the current that a Vdiff of 1 V AC drives."""
+    omega = 2 * math.pi * ac["frequency"]
+    each = (np.imag(ac["i_p"]) - np.imag(ac["i_n"])) / 2 / (omega * 0.5)
+    capacitance = float(np.interp(frequency, ac["frequency"], each))
+    if not capacitance > 0.1e-12:
+        raise SimulationError("loop capacitance reads %.3g F: the control nodes are not driven" % capacitance)
+    return capacitance
+
+
+def bias_time_constant(ac):
+    """Time constant of the line bias, from the -3 dB point of vbn against Vdiff."""
+    gain = np.abs(ac["vbn"])
+    low = gain[0]
+    if not low > 0:
+        raise SimulationError("vbn does not follow Vdiff")
+    below = np.flatnonzero(gain < low / math.sqrt(2))
+    if below.size == 0:
+        raise SimulationError("vbn has no -3 dB point below %.3g Hz" % ac["frequency"][-1])
+    k = below[0]
+    corner = np.exp(np.interp(-0.5 * math.log(2), np.log(gain[k - 1:k + 1][::-1] / low),
+                              np.log(ac["frequency"][k - 1:k + 1][::-1])))
+    return float(1 / (2 * math.pi * corner))
+
+
+def pump_direction(on, idle, shortening):
+    """Current on each node in one direction: the pumps move Vdiff at 2 I / C.
+
+    The forcing sources take what the pumps deliver, so a pump that charges
+    vctrl_n and discharges vctrl_p (shortening) shows as more current out of
+    vmn and into vmp.
+    """
+    into_p = -(on["i_p"] - idle["i_p"])
+    into_n = -(on["i_n"] - idle["i_n"])
+    current = (into_n - into_p) / 2 if shortening else (into_p - into_n) / 2
+    middle = np.argmin(np.abs(on["time"]))
+    if not current[middle] > 1e-6:
+        raise SimulationError("pump current %s reads %.3g A at Vdiff = 0: the pumps are not driven"
+                              % ("up" if shortening else "down", current[middle]))
+    return [float(max(value, 0.0)) for value in current]
+
+
+def trip_points(vdiff, high, low, vdd):
+    """Vdiff at which win_hi rises and below which win_lo is set."""
+    rises = measure.crossings(vdiff, high, vdd / 2, "rise")
+    falls = measure.crossings(vdiff, low, vdd / 2, "fall")
+    if rises.size != 1 or falls.size != 1:
+        raise SimulationError("window flags cross %d and %d times over the sweep" % (rises.size, falls.size))
+    return float(rises[0]), float(falls[0])
+
+
+# ---------------------------------------------------------------------------
+# Preset network
+# ---------------------------------------------------------------------------
+
+PRESET_HOLD = 80e-9
+PRESET_START = 0.20
+
+
+def preset_network(deck):
+    """Level and time constant that preset holds with start low, then high.
+
+    Vdiff starts at +0.2 V. With start low it decays towards zero; then start
+    rises and Vdiff moves to the start level. No reference runs.
+    """
+    _, has_start = top_instance(deck.root)
+    nodes = ["xdut.vctrl_p", "xdut.vctrl_n", VCM]
+    ic = ".ic v(xdut.vctrl_p)=%.4f v(xdut.vctrl_n)=%.4f" % (0.35 + PRESET_START / 2, 0.35 - PRESET_START / 2)
+    start = "pwl(0 0 %.6g 0 %.6g {vdd})" % (PRESET_HOLD, PRESET_HOLD + 100e-12)
+    control = "tran 100p %.6g\n%s" % (2 * PRESET_HOLD, wrdata("preset", nodes))
+    text = top_deck(deck, "preset network", control, start=start, extra=ic)
+    waves = transient(deck, "preset", text, nodes)
+    t = waves["time"]
+    vdiff = waves["xdut.vctrl_p"] - waves["xdut.vctrl_n"]
+
+    low = t < PRESET_HOLD
+    tau_low = decay_constant(t[low], vdiff[low], 0.0)
+    high = t > PRESET_HOLD + 1e-9
+    level = float(np.mean(vdiff[t > 2 * PRESET_HOLD - 5e-9]))
+    tau_high = decay_constant(t[high], vdiff[high], level) if abs(level) > 0.05 else tau_low
+    mean = (waves["xdut.vctrl_p"] + waves["xdut.vctrl_n"]) / 2 - waves[VCM]
+    return dict(start_vdiff=level, preset_tau=tau_high, preset_tau_low=tau_low, has_start=has_start,
+                held_mean=float(np.max(np.abs(mean[t > PRESET_HOLD - 5e-9]))))
+
+
+def decay_constant(t, v, final):
+    """Time constant of an exponential approach to final, from its 80 % to 20 % points."""
+    excess = np.abs(v - final)
+    first = excess[0]
+    if not first > 0.02:
+        raise SimulationError("preset decay starts only %.3g V from its level" % first)
+    at = [t[np.argmax(excess <= share * first)] if np.any(excess <= share * first) else np.nan for share in (0.8, 0.2)]
+    if not np.all(np.isfinite(at)) or at[1] <= at[0]:
+        raise SimulationError("preset never decays to a fifth of its start")
+    return float((at[1] - at[0]) / math.log(4.0))
+
+
+# ---------------------------------------------------------------------------
+# Phase detector in the loop
+# ---------------------------------------------------------------------------
+
+# tap4 errors stepped through, balanced in sign so that Vdiff stays near its start
+DETECTOR_ERRORS = (0, -8, 8, -16, 16, -32, 32, -64, 64, -150, 150, -300, 300, -450, 450)
+DETECTOR_LEAD   = 6
+
+
+def detector(deck, curve, nodes):
+    """Charge that the detector and pumps move in one cycle against tap4 error.
+
+    The control nodes are free, with their real capacitance, pumps and
+    common-mode loop, while the line is set to each error through forced
+    vbp and vbn levels (nodes holds the bias transfer and the capacitance).
+    The change of Vdiff across each cycle gives the charge. Preset falls
+    after the first cycle, so the detector wakes on its own release edge.
+    """
+    period = 1.0 / curve["frequency"]
+    shape = PchipInterpolator(curve["vdiff"], curve["delay"])
+    vdiff = np.linspace(curve["vdiff"][0], curve["vdiff"][-1], 4001)
+    error = shape(vdiff) - period
+    wanted = np.array(DETECTOR_ERRORS) * 1e-12
+    if not error[0] < wanted.min() and wanted.max() < error[-1]:
+        raise SimulationError("band %d does not reach %.0f to %.0f ps of one period"
+                              % (curve["band"], wanted.min() * 1e12, wanted.max() * 1e12))
+    points = np.interp(wanted, error, vdiff)
+    lock = float(np.interp(0.0, error, vdiff))
+
+    begin = [FIRST + (DETECTOR_LEAD + 2 * index) * period - period / 2 for index in range(len(points))]
+    times = [0.0] + begin[1:]
+    cycles = DETECTOR_LEAD + 2 * len(points)
+    vbp = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbp"])
+    vbn = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbn"])
+    release = FIRST + 1.2 * period
+    extra = "\n".join([
+        ".ic v(xdut.vctrl_p)=%.5f v(xdut.vctrl_n)=%.5f" % (nodes["vcm"] + lock / 2, nodes["vcm"] - lock / 2),
+        "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
+        "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
+    preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
+    nodes_saved = LINE_NODES + [CORE + "up", CORE + "dn", "xdut.vctrl_p", "xdut.vctrl_n"]
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1) * period, wrdata("detector", nodes_saved))
+    text = top_deck(deck, "phase detector and pumps", control, period=period, bands=band_levels(curve["band"]),
+                    preset=preset, extra=extra)
+    waves = transient(deck, "detector", text, nodes_saved)
+
+    timed = line_cycles(waves, deck.vdd, period, cycles)
+    t = waves["time"]
+    control_vdiff = waves["xdut.vctrl_p"] - waves["xdut.vctrl_n"]
+    errors, up, down, charge, held = [], [], [], [], []
+    for index in range(len(points)):
+        # the timed cycle's tap4 edge against the next replica edge
+        cycle = DETECTOR_LEAD + 2 * index
+        edge = timed["replica"][cycle + 1]
+        window = (t >= edge - period / 4) & (t < edge + 3 * period / 4)
+        errors.append(timed["delay"][cycle] - period)
+        up.append(np.trapezoid(waves[CORE + "up"][window], t[window]) / deck.vdd)
+        down.append(np.trapezoid(waves[CORE + "dn"][window], t[window]) / deck.vdd)
+        before, after = np.interp([edge - period / 4, edge + 3 * period / 4], t, control_vdiff)
+        charge.append(-(after - before) * nodes["capacitance"] / 2)
+        held.append(before)
+
+    if not np.all(np.isfinite(errors)):
+        raise SimulationError("the detector run lost tap4 edges")
+    figures = detector_figures(np.array(errors), np.array(up), np.array(down))
+    order = np.argsort(errors)
+    figures.update(charge_vdiff=float(np.mean(held)), vdiff_spread=float(np.ptp(held)),
+                   charge_error=[float(e) for e in np.array(errors)[order]],
+                   charge=[float(q) for q in np.array(charge)[order]])
+    return figures
+
+
+def detector_figures(errors, up, down, fit_span=20e-12):
+    """Gain, offset, dead zone and least pulse of the detector from pulse widths against error.
+
+    The offset is the error at which up and dn balance, the gain the slope
+    of their difference within fit_span of it, and the dead zone the widest
+    span of adjacent points between which the slope falls below half that
+    gain.
+    """
+    errors = np.asarray(errors, dtype=float)
+    net = np.asarray(up, dtype=float) - np.asarray(down, dtype=float)
+    if errors.size < 6 or not np.all(np.isfinite(errors)) or not np.all(np.isfinite(net)):
+        raise ValueError("detector sweep has %d points or unfinished values" % errors.size)
+    order = np.argsort(errors)
+    errors, net = errors[order], net[order]
+    up, down = np.asarray(up, dtype=float)[order], np.asarray(down, dtype=float)[order]
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("two detector points share one error")
+
+    crossing = np.flatnonzero((net[:-1] < 0) & (net[1:] >= 0))
+    if crossing.size != 1:
+        raise ValueError("up and dn balance %d times over the sweep" % crossing.size)
+    k = crossing[0]
+    offset = errors[k] - net[k] * (errors[k + 1] - errors[k]) / (net[k + 1] - net[k])
+
+    near = np.abs(errors - offset) <= fit_span
+    if np.count_nonzero(near) < 3:
+        raise ValueError("fewer than three points within %.0f ps of the offset" % (fit_span * 1e12))
+    gain = np.polyfit(errors[near], net[near], 1)[0]
+    if not gain > 0:
+        raise ValueError("detector gain %.3g is not positive" % gain)
+
+    slopes = np.diff(net) / np.diff(errors)
+    longest = run = 0.0
+    for width, slope in zip(np.diff(errors), slopes):
+        run = run + width if slope < gain / 2 else 0.0
+        longest = max(longest, run)
+
+    least = float(np.interp(offset, errors, (up + down) / 2))
+    return dict(detector_gain=float(gain), detector_offset=float(offset),
+                detector_dead_zone=float(longest), detector_pulse=least)
+
+
+# ---------------------------------------------------------------------------
+# Device noise at the cycle's bias points
+# ---------------------------------------------------------------------------
+
+# A node is held at mid-supply by a source through a large inductor, which
+# is open at every noise frequency, and loaded by a large capacitor. The
+# noise current into the node is then its noise voltage times omega C.
+HOLD_L = 1.0
+HOLD_C = 1e-6
+NOISE_SWEEP = "dec 10 1k 10g"
+
+# Node, the cell and its connections, and the node held. Inputs sit at the
+# level after the reference's rising edge has passed them, so the device
+# that drives the held node is on, as it is while that node slews.
+NOISE_NODES = {
+    "stage_a":   ("xsa vdd 0 vdd sa_out vbp vbn sa_a sa_b vcdl_stage", "sa_a"),
+    "stage_b":   ("xsb vdd 0 vdd sb_out vbp vbn sb_a sb_b vcdl_stage", "sb_b"),
+    "stage_mid": ("xsm vdd 0 vdd sm_out vbp vbn sm_a sm_b vcdl_stage", "xsm.mid"),
+    "stage_out": ("xso vdd 0 vdd so_out vbp vbn so_a so_b vcdl_stage", "so_out"),
+    "in_n1":     ("xi1 vdd 0 vdd i1_out i1_aux in_buf", "xi1.n1"),
+    "in_n2":     ("xi2 vdd 0 vdd i2_out i2_aux in_buf", "xi2.n2"),
+    "in_m3":     ("xi3 vdd 0 vdd i3_out i3_aux in_buf", "xi3.m3"),
+    "in_out":    ("xi4 vdd 0 vdd i4_out i4_aux in_buf", "i4_out"),
+    "tap_out":   ("xtb vdd 0 vdd tb_out tap_buf", "tb_out"),
+}
+BAND_LOADED = ("sa_a", "sa_b", "sb_a", "sb_b", "sm_a", "sm_b", "so_a", "so_b")
+
+NODE_NOISE_DECK = """\
+* gemlin model: device noise at bias points
+{includes}
+vdd vdd 0 {{vdd}}
+xref vdd 0 vdd nref pref ref_bias
+vcp vctrl_p 0 {vctrl_p}
+vcn vctrl_n 0 {vctrl_n}
+{bands}
+xbias vdd 0 vctrl_p vctrl_n nref vbp vbn vcdl_bias
+* the bias noise is taken apart, so its outputs are shorted for AC here
+cbp vbp 0 1
+cbn vbn 0 1
+{cells}
+.control
+op
+{currents}
+{runs}
+echo "noise_done = 1"
+.endc
+.end
+"""
+
+
+def node_noise(deck, band, vdiff, vcm):
+    """Noise current into each slewing node of a stage, the receiver and a tap buffer (A^2/Hz)."""
+    cells, holders, currents, runs = [], [], [], []
+    for name, (instance, node) in NOISE_NODES.items():
+        cells.append(instance)
+        cells.append("vh_%s h_%s 0 {vdd/2}\nlh_%s h_%s %s %g\nch_%s %s 0 %g"
+                     % (name, name, name, name, node, HOLD_L, name, node, HOLD_C))
+        currents.append('let i_%s = i(vh_%s)\necho "hold_%s = $&i_%s"' % (name, name, name, name))
+        runs.append("noise v(%s) vdd %s\nwrdata noise_%s.txt onoise_spectrum\nsetplot const" % (node, NOISE_SWEEP, name))
+        holders.append(name)
+    for node in BAND_LOADED:
+        cells.append("xl_%s vdd 0 %s b4 b3 b2 b1 b0 band_load" % (node, node))
+    text = NODE_NOISE_DECK.format(includes=deck.includes, vctrl_p=vcm + vdiff / 2, vctrl_n=vcm - vdiff / 2,
+                                  bands=band_levels(band), cells="\n".join(cells),
+                                  currents="\n".join(currents), runs="\n".join(runs))
+    figures = deck.run(text, "node_noise")
+    spice_io.require(figures, ["noise_done"] + ["hold_" + name for name in holders])
+
+    spectra = {}
+    for name in holders:
+        # a hold on a node that is not there would carry no current
+        if not abs(figures["hold_" + name]) > 1e-6:
+            raise SimulationError("node of %s is not held: %.3g A" % (name, figures["hold_" + name]))
+        data = spice_io.read_wrdata(deck.folder / ("noise_%s.txt" % name), ["onoise"])
+        omega = 2 * math.pi * data["time"]
+        spectra[name] = (data["time"], (data["onoise"] * omega * HOLD_C) ** 2)
+    return spectra
+
+
+BIAS_NOISE_DECK = """\
+* gemlin model: bias noise referred to Vdiff
+{includes}
+vdd vdd 0 {{vdd}}
+xref vdd 0 vdd nref pref ref_bias
+vdif dif 0 dc {vdiff} ac 1
+ecp vctrl_p cm dif 0 0.5
+ecn vctrl_n cm dif 0 -0.5
+vcm cm 0 {vcm}
+{bands}
+xline vdd 0 nref vctrl_p vctrl_n b4 b3 b2 b1 b0 0 n1 n2 n3 n4 vcdl
+.control
+noise v(xline.vbn) vdif {sweep}
+wrdata bias_noise_vbn.txt inoise_spectrum
+setplot const
+noise v(xline.vbp) vdif {sweep}
+wrdata bias_noise_vbp.txt inoise_spectrum
+echo "noise_done = 1"
+.endc
+.end
+"""
+
+
+def bias_noise(deck, band, vdiff, vcm):
+    """Noise of the line's bias and reference referred to Vdiff (V^2/Hz), the larger of vbn's and vbp's."""
+    text = BIAS_NOISE_DECK.format(includes=deck.includes, vdiff=vdiff, vcm=vcm, bands=band_levels(band),
+                                  sweep=NOISE_SWEEP)
+    spice_io.require(deck.run(text, "bias_noise"), ["noise_done"])
+    spectra = [spice_io.read_wrdata(deck.folder / ("bias_noise_%s.txt" % node), ["inoise"]) for node in ("vbn", "vbp")]
+    frequency = spectra[0]["time"]
+    return frequency, np.maximum(spectra[0]["inoise"], spectra[1]["inoise"]) ** 2
+
+
+def control_noise(deck, vdiff):
+    """Differential noise current on the control nodes (A^2/Hz), pumps idle and pumps on.
+
+    Each node is held through an inductor and loaded by a large capacitor,
+    and the detector outputs are forced for the pumps-on case.
+    """
+    hold = "\n".join([
+        "bvp hp 0 v = v(%s) + %g" % (VCM, vdiff / 2),
+        "bvn hn 0 v = v(%s) - %g" % (VCM, vdiff / 2),
+        "lhp hp xdut.vctrl_p %g" % HOLD_L, "lhn hn xdut.vctrl_n %g" % HOLD_L,
+        "chp xdut.vctrl_p 0 %g" % HOLD_C, "chn xdut.vctrl_n 0 %g" % HOLD_C])
+    result = {}
+    for case, levels in (("idle", None), ("on", (deck.vdd, 0, deck.vdd, 0))):
+        extra = hold
+        if levels:
+            extra += "\n" + PUMP_DRIVE.format(core=CORE).format(up=levels[0], up_b=levels[1], dn=levels[2], dn_b=levels[3])
+        control = ("noise v(xdut.vctrl_p, xdut.vctrl_n) vdd %s\nwrdata control_noise_%s.txt onoise_spectrum\n"
+                   'echo "noise_done = 1"' % (NOISE_SWEEP, case))
+        text = top_deck(deck, "control node noise, pumps %s" % case, control, preset="0", extra=extra)
+        spice_io.require(deck.run(text, "control_noise_" + case), ["noise_done"])
+        data = spice_io.read_wrdata(deck.folder / ("control_noise_%s.txt" % case), ["onoise"])
+        omega = 2 * math.pi * data["time"]
+        result[case] = (data["time"], (data["onoise"] * omega * HOLD_C) ** 2)
+    return result
+
+
+# ---------------------------------------------------------------------------
+# Impulse sensitivity
+# ---------------------------------------------------------------------------
+
+KICK_CHARGE   = 2e-15
+KICK_WIDTH    = 20e-12
+KICK_LEAD     = 6          # cycles before the first kick
+KICK_BASELINE = 7          # every seventh cycle carries no kick
+
+# Slewing nodes on the path of the reference's rising edge, in order, with
+# the direction each one moves, the noise point that stands for it, and the
+# number of kicks across its edge. Stage 2 stands for every stage.
+KICK_NODES = [
+    ("xdut.xcore.xin.n1",        "fall", "in_n1",     3),
+    ("xdut.xcore.xin.n2",        "rise", "in_n2",     3),
+    ("xdut.xcore.xin.m3",        "fall", "in_m3",     3),
+    ("xdut.xcore.n0",            "rise", "in_out",    3),
+    ("xdut.xcore.n1",            "rise", None,        0),
+    ("xdut.xcore.xline.a2",      "fall", "stage_a",   12),
+    ("xdut.xcore.xline.b2",      "rise", "stage_b",   12),
+    ("xdut.xcore.xline.xs2.mid", "fall", "stage_mid", 4),
+    ("xdut.xcore.n2",            "rise", "stage_out", 4),
+    ("xdut.xcore.n3",            "rise", None,        0),
+    ("xdut.xcore.n4",            "rise", None,        0),
+    ("tap4",                     "fall", "tap_out",   4),
+]
+
+
+KICK_NODE_NAMES = [node for node, _, _, _ in KICK_NODES]
+
+
+def node_edges(waves, vdd, start, period):
+    """Crossing time and 20 % to 80 % slew time of each kick node after one source edge."""
+    t = waves["time"]
+    reached = start
+    edges = {}
+    for node, edge, _, _ in KICK_NODES:
+        times = measure.crossings(t, waves[node], vdd / 2, edge)
+        later = times[times >= reached]
+        if later.size == 0 or later[0] - start > 2 * period:
+            raise SimulationError("no %s edge of %s after %.4g s" % (edge, node, start))
+        crossing = later[0]
+        low = measure.crossings(t, waves[node], 0.2 * vdd, edge)
+        high = measure.crossings(t, waves[node], 0.8 * vdd, edge)
+        before = np.concatenate([low[low <= crossing], high[high <= crossing]])
+        after = np.concatenate([low[low >= crossing], high[high >= crossing]])
+        if before.size == 0 or after.size == 0:
+            raise SimulationError("edge of %s has no 20 %% and 80 %% crossings" % node)
+        edges[node] = (crossing - start, after.min() - before.max())
+        reached = crossing
+    return edges
+
+
+def kick_schedule(edges, period):
+    """(cycle, node, offset from the node's crossing) of every kick, baseline cycles left out."""
+    kicks = []
+    for node, _, _, count in KICK_NODES:
+        if count:
+            crossing, slew = edges[node]
+            for offset in np.linspace(-2.5 * slew, 1.0 * slew, count):
+                kicks.append((node, float(offset)))
+    schedule = []
+    cycle = KICK_LEAD
+    for node, offset in kicks:
+        if (cycle - KICK_LEAD) % KICK_BASELINE == KICK_BASELINE - 1:
+            cycle += 1
+        schedule.append((cycle, node, offset))
+        cycle += 1
+    return schedule, cycle + 1
+
+
+def impulse_sensitivity(deck, band, vdiff, edges, period):
+    """Shift of tap4 per unit charge kicked into each node, against the kick's time.
+
+    The line runs at its lock point with the loop's detector and pumps on
+    forced control nodes. Cycles without a kick give the baseline, which
+    still drifts while the band capacitors' floating plates settle.
+    """
+    schedule, cycles = kick_schedule(edges, period)
+    starts = source_edges(period, cycles)
+    height = KICK_CHARGE / (KICK_WIDTH / 2)
+    pulses = {}
+    for cycle, node, offset in schedule:
+        at = starts[cycle] + edges[node][0] + offset - KICK_WIDTH / 2
+        pulses.setdefault(node, []).append("%.6g 0 %.6g %.6g %.6g 0" % (at, at + KICK_WIDTH / 2, height, at + KICK_WIDTH))
+    sources = "\n".join("ik%d 0 %s pwl(0 0 %s)" % (index, node, " ".join(points))
+                        for index, (node, points) in enumerate(pulses.items()))
+    release = FIRST + 1.2 * period
+    preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1) * period, wrdata("kicks", LINE_NODES))
+    text = top_deck(deck, "impulse sensitivity", control, period=period, bands=band_levels(band), preset=preset,
+                    extra=FORCED.format(vcm=VCM, vd="%.6g" % vdiff) + "\n" + sources)
+    waves = transient(deck, "kicks", text, LINE_NODES)
+
+    # tap4 against the source edge, so that a kick in the receiver counts too
+    tap4 = line_cycles(waves, deck.vdd, period, cycles)["tap4"] - starts
+    kicked = {cycle for cycle, _, _ in schedule}
+    quiet = np.array([c for c in range(KICK_LEAD - 1, cycles) if c not in kicked and np.isfinite(tap4[c])])
+    baseline = np.interp(np.arange(cycles), quiet, tap4[quiet])
+
+    sensitivity = {}
+    for cycle, node, offset in schedule:
+        sensitivity.setdefault(node, []).append((offset, (tap4[cycle] - baseline[cycle]) / KICK_CHARGE))
+    return {node: np.array(points) for node, points in sensitivity.items()}

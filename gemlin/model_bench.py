@@ -1,0 +1,263 @@
+# ---------------------------------------------------------------------------
+# model_bench.py    Model and loop benches at one corner
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from gemlin import characterise, model
+from gemlin.model import Parameters
+from gemlin.ngspice import Deck, SimulationError
+
+FREQUENCIES  = (400e6, 500e6, 560e6)
+JITTER_AT    = 500e6
+GRID         = np.logspace(math.log10(model.JITTER_BAND[0]), math.log10(model.JITTER_BAND[1]), 400)
+STAGES       = 4
+
+# jitter groups of the printed breakdown, and the path each node's delay takes
+GROUPS = {"stage_a": "stage", "stage_b": "stage", "stage_mid": "stage", "stage_out": "stage",
+          "in_n1": "receiver", "in_n2": "receiver", "in_m3": "receiver", "in_out": "receiver",
+          "tap_out": "tap_buffer"}
+
+
+# ---------------------------------------------------------------------------
+# Characterisation
+# ---------------------------------------------------------------------------
+
+def provenance(deck, command):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown", ""
+    return {"corner": deck.corner, "commit": commit + ("+changes" if dirty else ""), "command": command}
+
+
+def pick_band(band_delay, period):
+    """Slowest band whose line is not longer than the period at Vdiff = 0, as the search picks."""
+    short = [band for band, delay in enumerate(band_delay) if delay <= period]
+    if not short:
+        raise SimulationError("no band is shorter than %.4g s at Vdiff = 0" % period)
+    return max(short)
+
+
+def characterise_corner(deck, command):
+    """Every parameter of the model at this corner, the picked bands and the kick-node edges."""
+    nodes = characterise.loop_nodes(deck)
+    band_delay, fit_error = characterise.band_table(deck)
+
+    picks = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
+    curves, mismatches, edges = [], 0, None
+    for frequency in FREQUENCIES:
+        record = characterise.KICK_NODE_NAMES if frequency == JITTER_AT else ()
+        curve, missed, waves = characterise.tuning_curve(deck, picks[frequency], frequency, nodes, record=record)
+        curves.append(curve)
+        mismatches += missed
+        if record:
+            edges = characterise.node_edges(waves, deck.vdd, *characterise.timed_edge(curve, waves, deck.vdd))
+
+    at = curves[FREQUENCIES.index(JITTER_AT)]
+    detector = characterise.detector(deck, at, nodes)
+    loss = characterise.edge_loss(deck, band_delay)
+    preset = characterise.preset_network(deck)
+
+    parameters = Parameters(
+        corner=deck.corner, run=provenance(deck, command), vdd=deck.vdd,
+        capacitance=nodes["capacitance"], pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"],
+        pump_down=nodes["pump_down"], charge_vdiff=detector["charge_vdiff"], charge_error=detector["charge_error"], charge=detector["charge"],
+        band_delay=[float(d) for d in band_delay], tuning=curves, loss=loss,
+        flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
+        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
+    parameters.check()
+
+    for frequency in FREQUENCIES:
+        if model.search_band(parameters, 1 / frequency) != picks[frequency]:
+            raise SimulationError("the model's search picks band %d at %.0f MHz, the band table %d"
+                                  % (model.search_band(parameters, 1 / frequency), frequency / 1e6,
+                                     picks[frequency]))
+    extras = dict(nodes=nodes, detector=detector, preset=preset, picks=picks, edges=edges,
+                  band_fit_error=fit_error, pattern_mismatches=mismatches)
+    return parameters, extras
+
+
+# ---------------------------------------------------------------------------
+# Jitter
+# ---------------------------------------------------------------------------
+
+def jitter_by_source(deck, parameters, extras):
+    """Spectra (s^2/Hz on GRID) of the tap4 error by source at JITTER_AT, from device noise and sensitivities."""
+    period = 1 / JITTER_AT
+    band = extras["picks"][JITTER_AT]
+    gain = model.loop_gain(parameters, band, period)
+    shaping = model.loop_shaping(gain["beta"], JITTER_AT, GRID)
+
+    nodes = characterise.node_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"])
+    kicks = characterise.impulse_sensitivity(deck, band, gain["vdiff"], extras["edges"], period)
+    spectra = {"stage_thermal": 0, "stage_flicker": 0, "receiver": 0, "tap_buffer": 0}
+    isf = {}
+    for node, _, point, count in characterise.KICK_NODES:
+        if not count:
+            continue
+        offsets, gamma = kicks[node][:, 0], kicks[node][:, 1]
+        integral, squared = np.trapezoid(gamma, offsets), np.trapezoid(gamma ** 2, offsets)
+        isf[point] = (integral, squared, np.max(np.abs(gamma)), max(abs(gamma[0]), abs(gamma[-1])))
+        white, flicker = model.split_noise(*nodes[point])
+        thermal = model.edge_white(white, squared, JITTER_AT) * np.ones_like(GRID)
+        slow = model.edge_flicker(model.log_interp(GRID, nodes[point][0], flicker), integral)
+
+        group = GROUPS[point]
+        if group == "stage":
+            spectra["stage_thermal"] = spectra["stage_thermal"] + STAGES * thermal * shaping["line"]
+            spectra["stage_flicker"] = spectra["stage_flicker"] + STAGES * slow * shaping["line"]
+        elif group == "receiver":
+            spectra["receiver"] = spectra["receiver"] + (thermal + slow) * shaping["direct"]
+        else:
+            # tap4's buffer and the replica's, which the detector sees as the reference
+            spectra["tap_buffer"] = (thermal + slow) * (shaping["line"] + shaping["reference"])
+
+    frequency, bias = characterise.bias_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"])
+    spectra["bias"] = model.bias_edge(model.log_interp(GRID, frequency, bias), gain["kdl"], GRID, JITTER_AT) \
+        * shaping["line"]
+
+    control = characterise.control_noise(deck, gain["vdiff"])
+    idle = model.log_interp(GRID, *control["idle"])
+    on = np.maximum(model.log_interp(GRID, *control["on"]) - idle, 0)
+    duty = extras["detector"]["detector_pulse"] / period
+    steps = {"cmfb": idle, "pumps": on * duty}
+    for name, current in steps.items():
+        spectra[name] = model.control_steps(current, parameters.capacitance, JITTER_AT) \
+            * gain["kdl"] ** 2 * shaping["control"]
+    return spectra, isf, gain
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def bandwidths(parameters, picks):
+    figures = {}
+    for frequency in FREQUENCIES:
+        gain = model.loop_gain(parameters, picks[frequency], 1 / frequency)
+        mhz = round(frequency / 1e6)
+        figures["band_%d" % mhz] = picks[frequency]
+        figures["lock_vdiff_%d_mv" % mhz] = gain["vdiff"] * 1e3
+        figures["kdl_%d_ns_per_v" % mhz] = gain["kdl"] * 1e9
+        figures["charge_gain_%d_ua" % mhz] = gain["charge_gain"] * 1e6
+        figures["beta_%d" % mhz] = gain["beta"]
+        figures["bandwidth_%d_mhz" % mhz] = model.bandwidth(gain["beta"], frequency) / 1e6
+    values = [figures["bandwidth_%d_mhz" % round(f / 1e6)] for f in FREQUENCIES]
+    figures["bandwidth_min_mhz"] = min(values)
+    figures["bandwidth_max_mhz"] = max(values)
+    return figures
+
+
+def lock_time(path):
+    """Slowest lock from reset over the three references, from the controller around the model."""
+    try:
+        from gemlin.logic import lock_time as logic_lock_time
+    except ImportError:
+        return None
+    return max(logic_lock_time(str(path), frequency) for frequency in FREQUENCIES)
+
+
+def plot_phase_noise(path, spectra, corner):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    to_dbc = lambda spectrum: 10 * np.log10(np.maximum((2 * math.pi * JITTER_AT) ** 2 * spectrum / 2, 1e-30))
+    fig, axis = plt.subplots(figsize=(6, 3.6))
+    for name, spectrum in spectra.items():
+        axis.semilogx(GRID, to_dbc(spectrum), label=name.replace("_", " "), linewidth=1)
+    axis.semilogx(GRID, to_dbc(sum(spectra.values())), "k", label="total", linewidth=1.6)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) at tap4 (dBc/Hz)")
+    axis.set_title("Gemlin added phase noise by source, %s, 500 MHz (estimate)" % corner, fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    fig.text(0.01, 0.01, "generated by gemlin/model_bench.py (model bench): estimate from .noise of the "
+             "schematic and kicked-charge sensitivities", fontsize=5.5, color="grey")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    sys.stdout.flush()
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def model_bench():
+    started = time.time()
+    deck = Deck.from_environment(characterise.LEVELS)
+    parameters, extras = characterise_corner(deck, "python3 -m gemlin.model_bench model")
+    path = deck.folder / "parameters.json"
+    parameters.save(path)
+
+    nodes, detector, preset = extras["nodes"], extras["detector"], extras["preset"]
+    middle = int(np.argmin(np.abs(parameters.pump_vdiff)))
+    figures = {
+        "icp_up_ua": parameters.pump_up[middle] * 1e6,
+        "icp_down_ua": parameters.pump_down[middle] * 1e6,
+        "loop_cap_pf": parameters.capacitance * 1e12,
+        "detector_gain": detector["detector_gain"],
+        "detector_offset_ps": detector["detector_offset"] * 1e12,
+        "detector_dead_zone_ps": detector["detector_dead_zone"] * 1e12,
+        "detector_pulse_ps": detector["detector_pulse"] * 1e12,
+        "bias_tau_ns": parameters.bias_tau * 1e9,
+        "preset_tau_ns": parameters.preset_tau * 1e9,
+        "start_vdiff_mv": parameters.start_vdiff * 1e3,
+        "flag_high_mv": parameters.flag_high * 1e3,
+        "flag_low_mv": parameters.flag_low * 1e3,
+        "band0_ps": parameters.band_delay[0] * 1e12,
+        "band31_ps": parameters.band_delay[31] * 1e12,
+        "band_fit_error_ps": extras["band_fit_error"] * 1e12,
+        "pattern_mismatches": extras["pattern_mismatches"],
+    }
+    figures.update(bandwidths(parameters, extras["picks"]))
+    print_figures(figures)
+
+    spectra, isf, gain = jitter_by_source(deck, parameters, extras)
+    jitter = {name: model.rms_jitter(GRID, spectrum) for name, spectrum in spectra.items()}
+    figures = {"jitter_%s_ps" % name: value * 1e12 for name, value in jitter.items()}
+    figures["jitter_ps"] = model.rms_jitter(GRID, sum(spectra.values())) * 1e12
+    for point, (integral, squared, peak, edge) in isf.items():
+        figures["isf_%s_edge_share" % point] = edge / peak if peak else 0.0
+    print_figures(figures)
+    plot_phase_noise(deck.folder / "phase_noise.png", spectra, deck.corner)
+
+    locked = lock_time(path)
+    if locked is None:
+        print("lock time: gemlin.logic.lock_time is not available, so no lock_time_us is printed",
+              file=sys.stderr)
+    else:
+        print_figures({"lock_time_us": locked * 1e6})
+    print_figures({"model_seconds": time.time() - started})
+    return 0
+
+
+def main(argv):
+    if argv[1:] == ["model"]:
+        return model_bench()
+    print("usage: python3 -m gemlin.model_bench model", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (SimulationError, ValueError) as error:
+        print("model bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

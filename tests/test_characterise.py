@@ -1,0 +1,194 @@
+# ---------------------------------------------------------------------------
+# test_characterise.py    Block measurements against known answers
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from gemlin import characterise as ch
+from gemlin.ngspice import SimulationError
+
+VDD    = 1.2
+PERIOD = 2e-9
+
+
+def square(t, edges_up, edges_down, slew=40e-12):
+    """Waveform that ramps up at each rising time and down at each falling time."""
+    v = np.zeros_like(t)
+    for rise in edges_up:
+        v += VDD * np.clip((t - rise) / slew + 0.5, 0, 1)
+    for fall in edges_down:
+        v -= VDD * np.clip((t - fall) / slew + 0.5, 0, 1)
+    return v
+
+
+def line_waves(delays, period=PERIOD, stages=None):
+    """Synthetic line: each cycle's edge reaches n_k at k D/4 and tap4 falls 20 ps after n4."""
+    t = np.arange(0, ch.FIRST + (len(delays) + 2) * period, 1e-12)
+    starts = ch.source_edges(period, len(delays))
+    waves = {"time": t}
+    for k in range(5):
+        rises = starts + 30e-12 + np.array(delays) * k / 4
+        falls = rises + period / 2
+        waves[ch.LINE_CHAIN[k]] = square(t, rises, falls)
+    n4 = starts + 30e-12 + np.array(delays)
+    waves["tap4"] = VDD - square(t, n4 + 20e-12, n4 + 20e-12 + period / 2)
+    waves["xdut.rref"] = VDD - square(t, starts + 50e-12, starts + 50e-12 + period / 2)
+    return waves
+
+
+# ---------------------------------------------------------------------------
+# Edge timing
+# ---------------------------------------------------------------------------
+
+def test_line_delay_of_known_cycles():
+    delays = [1.9e-9, 2.0e-9, 2.6e-9, 3.5e-9]
+    timed = ch.line_cycles(line_waves(delays), VDD, PERIOD, len(delays))
+    # tap4 trails n4 by 20 ps and the replica trails n0 by 20 ps
+    assert timed["delay"] == pytest.approx(np.array(delays), abs=0.2e-12)
+
+
+def test_line_delay_shorter_than_half_period():
+    delays = [0.4e-9, 0.45e-9]
+    timed = ch.line_cycles(line_waves(delays), VDD, PERIOD, len(delays))
+    assert timed["delay"] == pytest.approx(np.array(delays), abs=0.2e-12)
+
+
+def test_chain_gives_nan_for_a_lost_edge():
+    steps = ch.chain([0.0, 10.0], [[1.0, 11.0], [2.0]], limit=3.0)
+    assert steps[0] == pytest.approx([1.0, 11.0])
+    assert steps[1][0] == 2.0 and math.isnan(steps[1][1])
+
+
+def test_subckt_ports_with_continuation(tmp_path):
+    path = tmp_path / "top.spice"
+    path.write_text("* top\n.subckt top vdd vss a\n+ b c params: w=1\nr1 a b 1\n.ends\n")
+    assert ch.subckt_ports(path, "top") == ["vdd", "vss", "a", "b", "c"]
+    with pytest.raises(SimulationError):
+        ch.subckt_ports(path, "other")
+
+
+def test_top_instance_rejects_unknown_pin(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/gemlin_dll.spice").write_text(".subckt gemlin_dll vdd vss ref start mystery\n.ends\n")
+    with pytest.raises(SimulationError, match="mystery"):
+        ch.top_instance(tmp_path)
+    (tmp_path / "spice/gemlin_dll.spice").write_text(".subckt gemlin_dll vdd vss ref band[0] start\n.ends\n")
+    assert ch.top_instance(tmp_path) == ("xdut vdd 0 ref b0 start gemlin_dll", True)
+
+
+# ---------------------------------------------------------------------------
+# Band table and edge loss
+# ---------------------------------------------------------------------------
+
+def test_band_fit_recovers_bit_weights():
+    weights = [1.5e-9, 0.12e-9, 0.25e-9, 0.5e-9, 1.0e-9, 2.0e-9]
+    codes = [0, 1, 2, 4, 8, 16, 31]
+    delays = [weights[0] + sum(weights[bit + 1] for bit in range(5) if (code >> bit) & 1) for code in codes]
+    table, residual = ch.fit_bands(codes, delays)
+    assert residual < 1e-15
+    assert table[5] == pytest.approx(1.5e-9 + 0.12e-9 + 0.5e-9)
+    assert table[31] == pytest.approx(sum(weights))
+
+
+def test_band_fit_needs_every_bit():
+    with pytest.raises(ValueError):
+        ch.fit_bands([0, 1, 2, 4, 8, 31], [1, 2, 3, 5, 9, 20])
+
+
+def test_loss_rows_start_between_ratios():
+    rows = ch.loss_rows([(1.0, [None] * 4), (1.5, [None, None, None, 0]), (2.0, [None, None, None, 0]),
+                         (3.0, [1, 1, 1, 1])])
+    assert rows == [{"ratio": pytest.approx(math.sqrt(1.5)), "levels": [None, None, None, 0]},
+                    {"ratio": pytest.approx(math.sqrt(6.0)), "levels": [1, 1, 1, 1]}]
+
+
+def test_pattern_boundaries_are_avoided():
+    assert ch.clear_of_boundaries(0.8 * PERIOD, PERIOD)
+    assert not ch.clear_of_boundaries(PERIOD, PERIOD)
+    assert not ch.clear_of_boundaries(2 * PERIOD / 3 + 1e-12, PERIOD)
+
+
+# ---------------------------------------------------------------------------
+# Control nodes
+# ---------------------------------------------------------------------------
+
+def test_pump_direction_signs():
+    vdiff = np.linspace(-0.6, 0.6, 5)
+    idle = {"time": vdiff, "i_p": np.full(5, 1e-7), "i_n": np.full(5, -1e-7)}
+    # shortening: the source puts 30 uA into vctrl_p and takes 34 uA from vctrl_n
+    up = {"time": vdiff, "i_p": idle["i_p"] + 30e-6, "i_n": idle["i_n"] - 34e-6}
+    assert ch.pump_direction(up, idle, shortening=True) == pytest.approx([32e-6] * 5)
+    with pytest.raises(SimulationError):
+        ch.pump_direction(up, idle, shortening=False)
+
+
+def test_capacitance_from_ac_current():
+    frequency = np.logspace(6, 9, 31)
+    omega = 2 * math.pi * frequency
+    ac = {"frequency": frequency, "i_p": 1j * omega * 1.2e-12 * 0.5, "i_n": -1j * omega * 0.8e-12 * 0.5}
+    assert ch.control_capacitance(ac) == pytest.approx(1.0e-12)
+    ac["i_p"] = ac["i_n"] = 0 * frequency
+    with pytest.raises(SimulationError):
+        ch.control_capacitance(ac)
+
+
+def test_bias_pole():
+    frequency = np.logspace(6, 10, 81)
+    ac = {"frequency": frequency, "vbn": 0.8 / (1 + 1j * frequency / 50e6)}
+    assert ch.bias_time_constant(ac) == pytest.approx(1 / (2 * math.pi * 50e6), rel=0.01)
+    ac["vbn"] = 0.8 / (1 + 1j * frequency / 100e6)
+    assert ch.bias_time_constant(ac) == pytest.approx(1 / (2 * math.pi * 100e6), rel=0.01)
+
+
+def test_window_trip_points():
+    vdiff = np.linspace(-0.4, 0.4, 81)
+    high = np.where(vdiff > 0.27, VDD, 0.0)
+    low = np.where(vdiff < -0.25, VDD, 0.0)
+    rise, fall = ch.trip_points(vdiff, high, low, VDD)
+    assert rise == pytest.approx(0.275, abs=0.006) and fall == pytest.approx(-0.255, abs=0.006)
+    with pytest.raises(SimulationError):
+        ch.trip_points(vdiff, high * 0, low, VDD)
+
+
+def test_preset_decay_constant():
+    t = np.linspace(0, 80e-9, 801)
+    assert ch.decay_constant(t, 0.2 * np.exp(-t / 14e-9), 0.0) == pytest.approx(14e-9, rel=0.01)
+    assert ch.decay_constant(t, -0.3 + 0.5 * np.exp(-t / 7e-9), -0.3) == pytest.approx(7e-9, rel=0.01)
+    with pytest.raises(SimulationError):
+        ch.decay_constant(t, np.zeros_like(t), 0.0)
+
+
+# ---------------------------------------------------------------------------
+# Detector
+# ---------------------------------------------------------------------------
+
+def detector_sweep(gain, offset, pulse=130e-12):
+    errors = np.array([-450, -150, -64, -32, -16, -8, 0, 8, 16, 32, 64, 150, 450]) * 1e-12
+    skew = gain * (errors - offset)
+    return errors, pulse + np.maximum(skew, 0), pulse + np.maximum(-skew, 0)
+
+
+def test_detector_gain_and_offset():
+    figures = ch.detector_figures(*detector_sweep(1.15, 3e-12))
+    assert figures["detector_gain"] == pytest.approx(1.15, rel=1e-6)
+    assert figures["detector_offset"] == pytest.approx(3e-12, abs=1e-15)
+    assert figures["detector_dead_zone"] == 0
+    assert figures["detector_pulse"] == pytest.approx(130e-12, abs=3e-12)
+
+
+def test_detector_swapped_pulses_fail():
+    errors, up, down = detector_sweep(1.0, 0.0)
+    with pytest.raises(ValueError):
+        ch.detector_figures(errors, down, up)
+
+
+def test_detector_dead_zone():
+    errors, up, down = detector_sweep(1.0, 0.0)
+    inside = np.abs(errors) <= 8e-12
+    up[inside] = down[inside] = 130e-12
+    up[errors == 8e-12] += 0.2e-12
+    figures = ch.detector_figures(errors, up, down)
+    assert figures["detector_dead_zone"] == pytest.approx(16e-12)
