@@ -12,7 +12,7 @@ CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
 
-.PHONY: all setup netlist loop test signoff crossings clean
+.PHONY: all setup netlist loop test signoff crossings pd model-cases clean
 
 all: netlist
 
@@ -53,6 +53,31 @@ loop: setup netlist
 	@mkdir -p build/loop && cp $(LOOP_RUN)/lock_transient.png build/loop/
 	@grep -h "^[a-z_0-9]* = " $(LOOP_RUN)/command.log
 	@echo "lock transient: build/loop/lock_transient.png"
+
+# ---------------------------------------------------------------------------
+# Model parameter sets and the detector bench
+# ---------------------------------------------------------------------------
+
+MODEL_CORNERS := tt_27C_1v20 ss_125C_1v14 ff_m40C_1v26
+MODEL_RUN     := build/signoff/model_cases
+comma         := ,
+empty         :=
+space         := $(empty) $(empty)
+
+# signoff sim exits 1 while a row of the model bench is open, so each
+# corner's parameter file decides whether its run finished
+model-cases: setup netlist
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 2 --out $(MODEL_RUN)
+	@for corner in $(MODEL_CORNERS); do \
+	  run=$(MODEL_RUN)/spec/model/$$corner; \
+	  test -f $$run/parameters.json || { echo "the model bench wrote no parameters at $$corner"; exit 1; }; \
+	  cp $$run/parameters.json tests/cases/model_$$corner.json; \
+	  grep -h "^[a-z_0-9]* = " $$run/command.log | sed "s/^/$$corner: /"; \
+	done
+	cp $(MODEL_RUN)/spec/model/tt_27C_1v20/phase_noise.png doc/plots/phase_noise.png
+
+pd: setup netlist
+	signoff sim benches/pd.toml pd --corner tt_27C_1v20
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests

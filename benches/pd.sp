@@ -1,6 +1,6 @@
 Gemlin phase detector bench
 * ---------------------------------------------------------------------------
-* pd.sp    Phase detector, reset release and tap sampler
+* pd.sp    Detector release and tap sampler
 * ---------------------------------------------------------------------------
 
 .option method=trap
@@ -177,19 +177,16 @@ while k lt $cycles
 end
 destroy $sweep
 setplot $store
-let diff = width_up - width_dn
 
 * ---------------------------------------------------------------------------
-* Offset, minimum pulse, gain and dead zone
+* Least pulse
 * ---------------------------------------------------------------------------
+* The detector's gain, offset and dead zone are measured in the loop by the
+* model bench; the least pulse here bounds the dn pulses after release.
 
-let pd_offset_ps = 999
 let pd_min_pulse_ps = 999
 let k = 1
 while k lt $cycles
-  if diff[k-1] lt 0 & diff[k] ge 0 & pd_offset_ps eq 999
-    let pd_offset_ps = skew[k-1] - diff[k-1] * (skew[k] - skew[k-1]) / (diff[k] - diff[k-1])
-  end
   if skew[k-1] lt 0 & skew[k] ge 0
     let share = -skew[k-1] / (skew[k] - skew[k-1])
     let low = (width_up[k-1] + width_dn[k-1]) / 2
@@ -198,48 +195,6 @@ while k lt $cycles
   end
   let k = k + 1
 end
-
-* least-squares slope within 20 ps of the offset
-let n = 0
-let sx = 0
-let sy = 0
-let sxx = 0
-let sxy = 0
-let k = 0
-while k lt $cycles
-  if abs(skew[k] - pd_offset_ps) le 20
-    let n = n + 1
-    let sx = sx + skew[k]
-    let sy = sy + diff[k]
-    let sxx = sxx + skew[k] * skew[k]
-    let sxy = sxy + skew[k] * diff[k]
-  end
-  let k = k + 1
-end
-let pd_gain = 0
-if n gt 2
-  let pd_gain = (n * sxy - sx * sy) / (n * sxx - sx * sx)
-end
-
-* The local gain is taken over six steps (12 ps). The longest run of steps
-* where it leaves 0.8 to 1.2 is the dead zone.
-let pitch = (skew[$cycles - 1] - skew[0]) / ($cycles - 1)
-let run = 0
-let longest = 0
-let k = 3
-while k lt $cycles - 3
-  let local = (diff[k+3] - diff[k-3]) / (skew[k+3] - skew[k-3])
-  if local lt 0.8 | local gt 1.2
-    let run = run + 1
-  else
-    let run = 0
-  end
-  if run gt longest
-    let longest = run
-  end
-  let k = k + 1
-end
-let pd_dead_zone_ps = longest * pitch
 
 * ---------------------------------------------------------------------------
 * Sampler decision instant
@@ -267,10 +222,7 @@ foreach input 1 2 3 4
   end
 end
 
-echo "pd_offset_ps = $&pd_offset_ps"
 echo "pd_min_pulse_ps = $&pd_min_pulse_ps"
-echo "pd_gain = $&pd_gain"
-echo "pd_dead_zone_ps = $&pd_dead_zone_ps"
 echo "sampler_offset_ps = $&sampler_offset_ps"
 set min_pulse = "$&pd_min_pulse_ps"
 

@@ -299,6 +299,9 @@ def loss_rows(rows):
 # Line tuning
 # ---------------------------------------------------------------------------
 
+BIAS_STEP = 5e-3
+
+
 def tuning_curve(deck, band, frequency, bias, points=TUNING, record=()):
     """Line delay against Vdiff in one band at one reference, detector and pumps running.
 
@@ -307,16 +310,21 @@ def tuning_curve(deck, band, frequency, bias, points=TUNING, record=()):
     over several cycles. The first cycle after each step is timed: the
     second is still in flight at the next step. The run starts with LEAD
     cycles at the first point, while the floating plates of the band
-    capacitors settle. The waveforms come back with the curve, with the
-    nodes in record among them.
+    capacitors settle. Two more steps at Vdiff = 0 raise vbn, then vbp, by
+    BIAS_STEP and give the line's delay gain from each. The waveforms come
+    back with the rest, with the nodes in record among them.
     """
     period = 1.0 / frequency
-    begin = [FIRST + (LEAD + 2 * index) * period - period / 2 for index in range(len(points))]
-    times = [0.0] + begin[1:]
-    cycles = LEAD + 2 * len(points)
+    zero = int(np.argmin(np.abs(points)))
     vbp = np.interp(points, bias["bias_vdiff"], bias["bias_vbp"])
     vbn = np.interp(points, bias["bias_vdiff"], bias["bias_vbn"])
-    forced = "\n".join([FORCED.format(vcm=VCM, vd=pwl(times, points)),
+    steps = list(points) + [points[zero]] * 2
+    vbn = list(vbn) + [vbn[zero] + BIAS_STEP, vbn[zero]]
+    vbp = list(vbp) + [vbp[zero], vbp[zero] + BIAS_STEP]
+    begin = [FIRST + (LEAD + 2 * index) * period - period / 2 for index in range(len(steps))]
+    times = [0.0] + begin[1:]
+    cycles = LEAD + 2 * len(steps)
+    forced = "\n".join([FORCED.format(vcm=VCM, vd=pwl(times, steps)),
                         "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
                         "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
     name = "tuning_%d_%d" % (band, round(frequency / 1e6))
@@ -345,15 +353,18 @@ def tuning_curve(deck, band, frequency, bias, points=TUNING, record=()):
     if np.any(np.diff(delay) <= 0):
         raise SimulationError("band %d at %.0f MHz: delay does not rise with Vdiff: %s"
                               % (band, frequency / 1e6, np.round(np.array(delay) * 1e12, 1)))
+    raised = delays[LEAD + 2 * len(points) + np.array([0, 2])]
+    if not np.all(np.isfinite(raised)):
+        raise SimulationError("band %d at %.0f MHz lost edges with vbn or vbp raised" % (band, frequency / 1e6))
+    gains = (raised - delay[zero]) / BIAS_STEP
     curve = {"band": int(band), "frequency": float(frequency), "vdiff": [float(v) for v in points], "delay": delay}
-    return curve, mismatches, waves
+    return curve, dict(mismatches=mismatches, waves=waves, vbn_gain=float(gains[0]), vbp_gain=float(gains[1]))
 
 
 def timed_edge(curve, waves, vdd):
     """Source edge of the tuning run's cycle timed at the point nearest Vdiff = 0, and the period."""
     period = 1.0 / curve["frequency"]
-    index = int(np.argmin(np.abs(curve["vdiff"])))
-    cycle = LEAD + 2 * index
+    cycle = LEAD + 2 * int(np.argmin(np.abs(curve["vdiff"])))
     return source_edges(period, cycle + 1)[cycle], period
 
 
@@ -663,19 +674,21 @@ HOLD_L = 1.0
 HOLD_C = 1e-6
 NOISE_SWEEP = "dec 10 1k 10g"
 
-# Node, the cell and its connections, and the node held. Inputs sit at the
-# level after the reference's rising edge has passed them, so the device
-# that drives the held node is on, as it is while that node slews.
+# Node: the cell and its connections, the node held, and the nodes after it
+# forced to the level they take once the edge has passed, so that no
+# inverter downstream rests at its switching point. Inputs sit at the level
+# after the reference's rising edge, so the device that drives the held
+# node is on, as it is while that node slews.
 NOISE_NODES = {
-    "stage_a":   ("xsa vdd 0 vdd sa_out vbp vbn sa_a sa_b vcdl_stage", "sa_a"),
-    "stage_b":   ("xsb vdd 0 vdd sb_out vbp vbn sb_a sb_b vcdl_stage", "sb_b"),
-    "stage_mid": ("xsm vdd 0 vdd sm_out vbp vbn sm_a sm_b vcdl_stage", "xsm.mid"),
-    "stage_out": ("xso vdd 0 vdd so_out vbp vbn so_a so_b vcdl_stage", "so_out"),
-    "in_n1":     ("xi1 vdd 0 vdd i1_out i1_aux in_buf", "xi1.n1"),
-    "in_n2":     ("xi2 vdd 0 vdd i2_out i2_aux in_buf", "xi2.n2"),
-    "in_m3":     ("xi3 vdd 0 vdd i3_out i3_aux in_buf", "xi3.m3"),
-    "in_out":    ("xi4 vdd 0 vdd i4_out i4_aux in_buf", "i4_out"),
-    "tap_out":   ("xtb vdd 0 vdd tb_out tap_buf", "tb_out"),
+    "stage_a":   ("xsa vdd 0 vdd sa_out vbp vbn sa_a sa_b vcdl_stage", "sa_a", {"sa_b": "{vdd}"}),
+    "stage_b":   ("xsb vdd 0 vdd sb_out vbp vbn sb_a sb_b vcdl_stage", "sb_b", {"xsb.mid": "0"}),
+    "stage_mid": ("xsm vdd 0 vdd sm_out vbp vbn sm_a sm_b vcdl_stage", "xsm.mid", {"sm_out": "{vdd}"}),
+    "stage_out": ("xso vdd 0 vdd so_out vbp vbn so_a so_b vcdl_stage", "so_out", {}),
+    "in_n1":     ("xi1 vdd 0 vdd i1_out i1_aux in_buf", "xi1.n1", {"xi1.n2": "{vdd}"}),
+    "in_n2":     ("xi2 vdd 0 vdd i2_out i2_aux in_buf", "xi2.n2", {"xi2.m3": "0", "xi2.m5": "0"}),
+    "in_m3":     ("xi3 vdd 0 vdd i3_out i3_aux in_buf", "xi3.m3", {"i3_out": "{vdd}"}),
+    "in_out":    ("xi4 vdd 0 vdd i4_out i4_aux in_buf", "i4_out", {}),
+    "tap_out":   ("xtb vdd 0 vdd tb_out tap_buf", "tb_out", {}),
 }
 BAND_LOADED = ("sa_a", "sa_b", "sb_a", "sb_b", "sm_a", "sm_b", "so_a", "so_b")
 
@@ -691,6 +704,8 @@ xbias vdd 0 vctrl_p vctrl_n nref vbp vbn vcdl_bias
 * the bias noise is taken apart, so its outputs are shorted for AC here
 cbp vbp 0 1
 cbn vbn 0 1
+vnoise noise_in 0 dc 0 ac 1
+rnoise noise_in 0 1
 {cells}
 .control
 op
@@ -705,12 +720,16 @@ echo "noise_done = 1"
 def node_noise(deck, band, vdiff, vcm):
     """Noise current into each slewing node of a stage, the receiver and a tap buffer (A^2/Hz)."""
     cells, holders, currents, runs = [], [], [], []
-    for name, (instance, node) in NOISE_NODES.items():
+    for name, (instance, node, forced) in NOISE_NODES.items():
         cells.append(instance)
+        cells += ["vf_%s_%d %s 0 %s" % (name, index, after, level)
+                  for index, (after, level) in enumerate(forced.items())]
         cells.append("vh_%s h_%s 0 {vdd/2}\nlh_%s h_%s %s %g\nch_%s %s 0 %g"
                      % (name, name, name, name, node, HOLD_L, name, node, HOLD_C))
         currents.append('let i_%s = i(vh_%s)\necho "hold_%s = $&i_%s"' % (name, name, name, name))
-        runs.append("noise v(%s) vdd %s\nwrdata noise_%s.txt onoise_spectrum\nsetplot const" % (node, NOISE_SWEEP, name))
+        # each noise run leaves a spectrum plot and an integral plot, in that order
+        runs.append("noise v(%s) vnoise %s\nsetplot noise%d\nwrdata noise_%s.txt onoise_spectrum"
+                    % (node, NOISE_SWEEP, 2 * len(runs) + 1, name))
         holders.append(name)
     for node in BAND_LOADED:
         cells.append("xl_%s vdd 0 %s b4 b3 b2 b1 b0 band_load" % (node, node))
@@ -732,36 +751,40 @@ def node_noise(deck, band, vdiff, vcm):
 
 
 BIAS_NOISE_DECK = """\
-* gemlin model: bias noise referred to Vdiff
+* gemlin model: bias noise as line delay
 {includes}
 vdd vdd 0 {{vdd}}
 xref vdd 0 vdd nref pref ref_bias
-vdif dif 0 dc {vdiff} ac 1
-ecp vctrl_p cm dif 0 0.5
-ecn vctrl_n cm dif 0 -0.5
-vcm cm 0 {vcm}
+vcp vctrl_p 0 {vctrl_p}
+vcn vctrl_n 0 {vctrl_n}
+vnoise noise_in 0 dc 0 ac 1
+rnoise noise_in 0 1
 {bands}
 xline vdd 0 nref vctrl_p vctrl_n b4 b3 b2 b1 b0 0 n1 n2 n3 n4 vcdl
+* line delay in ps that vbn and vbp move together
+bdelay delay 0 v = {vbn_gain} * v(xline.vbn) + {vbp_gain} * v(xline.vbp)
 .control
-noise v(xline.vbn) vdif {sweep}
-wrdata bias_noise_vbn.txt inoise_spectrum
-setplot const
-noise v(xline.vbp) vdif {sweep}
-wrdata bias_noise_vbp.txt inoise_spectrum
+noise v(delay) vnoise {sweep}
+setplot noise1
+wrdata bias_noise.txt onoise_spectrum
 echo "noise_done = 1"
 .endc
 .end
 """
 
 
-def bias_noise(deck, band, vdiff, vcm):
-    """Noise of the line's bias and reference referred to Vdiff (V^2/Hz), the larger of vbn's and vbp's."""
-    text = BIAS_NOISE_DECK.format(includes=deck.includes, vdiff=vdiff, vcm=vcm, bands=band_levels(band),
+def bias_noise(deck, band, vdiff, vcm, vbn_gain, vbp_gain):
+    """Line delay noise (s^2/Hz) from the bias stage and reference, through vbn and vbp together.
+
+    The gains are the line's delay change per volt on each bias node, so the
+    part of the noise that both nodes share is added in its own phase.
+    """
+    text = BIAS_NOISE_DECK.format(includes=deck.includes, vctrl_p=vcm + vdiff / 2, vctrl_n=vcm - vdiff / 2,
+                                  bands=band_levels(band), vbn_gain=vbn_gain * 1e12, vbp_gain=vbp_gain * 1e12,
                                   sweep=NOISE_SWEEP)
     spice_io.require(deck.run(text, "bias_noise"), ["noise_done"])
-    spectra = [spice_io.read_wrdata(deck.folder / ("bias_noise_%s.txt" % node), ["inoise"]) for node in ("vbn", "vbp")]
-    frequency = spectra[0]["time"]
-    return frequency, np.maximum(spectra[0]["inoise"], spectra[1]["inoise"]) ** 2
+    data = spice_io.read_wrdata(deck.folder / "bias_noise.txt", ["onoise"])
+    return data["time"], (data["onoise"] * 1e-12) ** 2
 
 
 def control_noise(deck, vdiff):
@@ -777,11 +800,11 @@ def control_noise(deck, vdiff):
         "chp xdut.vctrl_p 0 %g" % HOLD_C, "chn xdut.vctrl_n 0 %g" % HOLD_C])
     result = {}
     for case, levels in (("idle", None), ("on", (deck.vdd, 0, deck.vdd, 0))):
-        extra = hold
+        extra = hold + "\nvnoise noise_in 0 dc 0 ac 1\nrnoise noise_in 0 1"
         if levels:
             extra += "\n" + PUMP_DRIVE.format(core=CORE).format(up=levels[0], up_b=levels[1], dn=levels[2], dn_b=levels[3])
-        control = ("noise v(xdut.vctrl_p, xdut.vctrl_n) vdd %s\nwrdata control_noise_%s.txt onoise_spectrum\n"
-                   'echo "noise_done = 1"' % (NOISE_SWEEP, case))
+        control = ("noise v(xdut.vctrl_p, xdut.vctrl_n) vnoise %s\nsetplot noise1\n"
+                   'wrdata control_noise_%s.txt onoise_spectrum\necho "noise_done = 1"' % (NOISE_SWEEP, case))
         text = top_deck(deck, "control node noise, pumps %s" % case, control, preset="0", extra=extra)
         spice_io.require(deck.run(text, "control_noise_" + case), ["noise_done"])
         data = spice_io.read_wrdata(deck.folder / ("control_noise_%s.txt" % case), ["onoise"])
@@ -894,3 +917,32 @@ def impulse_sensitivity(deck, band, vdiff, edges, period):
     for cycle, node, offset in schedule:
         sensitivity.setdefault(node, []).append((offset, (tap4[cycle] - baseline[cycle]) / KICK_CHARGE))
     return {node: np.array(points) for node, points in sensitivity.items()}
+
+
+# ---------------------------------------------------------------------------
+# Band search
+# ---------------------------------------------------------------------------
+
+SEARCH_CYCLES = 8
+
+
+def search_band(deck, frequency):
+    """Band that the binary search picks: a bit stays set while the line is not longer than the period.
+
+    Each trial runs the top with preset high and Vdiff = 0, as the search
+    does, and times the last of SEARCH_CYCLES cycles, once the band
+    capacitors' floating plates have mostly settled.
+    """
+    period = 1.0 / frequency
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        trial = code | bit
+        name = "search_%02d" % trial
+        control = "tran 10p %.6g\n%s" % (FIRST + (SEARCH_CYCLES + 1.5) * period, wrdata(name, LINE_NODES))
+        text = top_deck(deck, "search trial %d" % trial, control, period=period, bands=band_levels(trial),
+                        extra=FORCED.format(vcm=VCM, vd="0"))
+        delay = line_cycles(transient(deck, name, text, LINE_NODES), deck.vdd, period, SEARCH_CYCLES)["delay"][-1]
+        # a trial that loses its edges is too slow
+        if np.isfinite(delay) and delay <= period:
+            code = trial
+    return code

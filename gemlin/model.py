@@ -465,9 +465,9 @@ def edge_flicker(flicker, gamma_integral):
     return np.asarray(flicker) * gamma_integral ** 2
 
 
-def bias_edge(noise, kdl, f, frequency):
-    """Delay spectrum from bias noise referred to Vdiff, averaged over one period of transit."""
-    return np.asarray(noise) * kdl ** 2 * np.sinc(np.asarray(f) / frequency) ** 2
+def bias_edge(noise, f, frequency):
+    """Delay spectrum from bias noise, averaged over the line's transit of one period."""
+    return np.asarray(noise) * np.sinc(np.asarray(f) / frequency) ** 2
 
 
 def control_steps(current_noise, capacitance, frequency):

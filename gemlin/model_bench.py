@@ -54,14 +54,15 @@ def characterise_corner(deck, command):
     band_delay, fit_error = characterise.band_table(deck)
 
     picks = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
-    curves, mismatches, edges = [], 0, None
+    curves, mismatches = [], 0
     for frequency in FREQUENCIES:
         record = characterise.KICK_NODE_NAMES if frequency == JITTER_AT else ()
-        curve, missed, waves = characterise.tuning_curve(deck, picks[frequency], frequency, nodes, record=record)
+        curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes, record=record)
         curves.append(curve)
-        mismatches += missed
+        mismatches += run["mismatches"]
         if record:
-            edges = characterise.node_edges(waves, deck.vdd, *characterise.timed_edge(curve, waves, deck.vdd))
+            edges = characterise.node_edges(run["waves"], deck.vdd, *characterise.timed_edge(curve, run["waves"], deck.vdd))
+            bias_gains = (run["vbn_gain"], run["vbp_gain"])
 
     at = curves[FREQUENCIES.index(JITTER_AT)]
     detector = characterise.detector(deck, at, nodes)
@@ -82,7 +83,7 @@ def characterise_corner(deck, command):
             raise SimulationError("the model's search picks band %d at %.0f MHz, the band table %d"
                                   % (model.search_band(parameters, 1 / frequency), frequency / 1e6,
                                      picks[frequency]))
-    extras = dict(nodes=nodes, detector=detector, preset=preset, picks=picks, edges=edges,
+    extras = dict(nodes=nodes, detector=detector, preset=preset, picks=picks, edges=edges, bias_gains=bias_gains,
                   band_fit_error=fit_error, pattern_mismatches=mismatches)
     return parameters, extras
 
@@ -122,9 +123,8 @@ def jitter_by_source(deck, parameters, extras):
             # tap4's buffer and the replica's, which the detector sees as the reference
             spectra["tap_buffer"] = (thermal + slow) * (shaping["line"] + shaping["reference"])
 
-    frequency, bias = characterise.bias_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"])
-    spectra["bias"] = model.bias_edge(model.log_interp(GRID, frequency, bias), gain["kdl"], GRID, JITTER_AT) \
-        * shaping["line"]
+    frequency, bias = characterise.bias_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"], *extras["bias_gains"])
+    spectra["bias"] = model.bias_edge(model.log_interp(GRID, frequency, bias), GRID, JITTER_AT) * shaping["line"]
 
     control = characterise.control_noise(deck, gain["vdiff"])
     idle = model.log_interp(GRID, *control["idle"])
@@ -196,6 +196,72 @@ def print_figures(figures):
 
 
 # ---------------------------------------------------------------------------
+# Settling against the transistors
+# ---------------------------------------------------------------------------
+
+SETTLE_HIGH = 0.8          # the fit starts once the excess error is within 80 % of its start
+SETTLE_LOW  = 0.1          # and ends once it is within 10 %
+SETTLE_TAIL = 16           # cycles averaged for the final error
+
+
+def settling_constant(errors):
+    """Settling time constant in cycles of an error trajectory.
+
+    A straight line is fitted to the log of the error's distance from its
+    final value (the mean of the last SETTLE_TAIL cycles), from the first
+    cycle within SETTLE_HIGH of the starting distance to the first within
+    SETTLE_LOW of it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < SETTLE_TAIL + 8 or not np.all(np.isfinite(errors)):
+        raise ValueError("a settling trajectory needs %d finite errors, not %d" % (SETTLE_TAIL + 8, errors.size))
+    excess = np.abs(errors - np.mean(errors[-SETTLE_TAIL:]))
+    if not np.ptp(errors[-SETTLE_TAIL:]) < 0.02 * excess[0]:
+        raise ValueError("the trajectory has not settled, or starts where it ends")
+    first = int(np.argmax(excess <= SETTLE_HIGH * excess[0]))
+    last = int(np.argmax(excess <= SETTLE_LOW * excess[0]))
+    if last - first < 3:
+        raise ValueError("only %d cycles between %g and %g of the start" % (last - first, SETTLE_HIGH, SETTLE_LOW))
+    cycles = np.arange(first, last + 1)
+    slope = np.polyfit(cycles, np.log(excess[cycles]), 1)[0]
+    if not slope < 0:
+        raise ValueError("the error does not decay")
+    return -1.0 / slope
+
+
+def settling_error_pct(model_errors, transistor_errors):
+    """Error of the model's settling time constant against the transistors', in percent of the latter."""
+    model_tau, transistor_tau = settling_constant(model_errors), settling_constant(transistor_errors)
+    return 100.0 * abs(model_tau - transistor_tau) / transistor_tau, model_tau, transistor_tau
+
+
+def predict(parameters, band, period, start_vdiff, cycles):
+    """The model's tap4 error over the cycles after release, from the Vdiff held at release."""
+    plant = model.Plant(parameters, period)
+    plant.vdiff = start_vdiff
+    return np.array([plant.step(band, preset=0, start=0, en=1).error for _ in range(cycles)])
+
+
+def plot_settling(path, times, transistor, predicted, corner, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(times * 1e9, transistor * 1e12, ".", markersize=3, label="transistors (schematic)")
+    axis.plot(times * 1e9, predicted * 1e12, "-", linewidth=1, label="model")
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlabel("time after release (ns)")
+    axis.set_ylabel("tap4 error (ps)")
+    axis.set_title("Gemlin settling from the quarter-period start, %s" % corner, fontsize=9)
+    axis.legend(fontsize=7)
+    fig.text(0.01, 0.01, "generated by gemlin/model_bench.py from %s" % source, fontsize=5.5, color="grey")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+# ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
 
@@ -248,16 +314,93 @@ def model_bench():
     return 0
 
 
+def settling_parameters(deck, command, frequency):
+    """The searched band and the parameters that its settling needs, measured in this run."""
+    nodes = characterise.loop_nodes(deck)
+    band = characterise.search_band(deck, frequency)
+    curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
+    detector = characterise.detector(deck, curve, nodes)
+    # only the searched band is measured; the others stay unknown
+    delays = [math.nan] * model.BANDS
+    delays[band] = float(np.interp(0.0, curve["vdiff"], curve["delay"]))
+    parameters = Parameters(
+        corner=deck.corner, run=provenance(deck, command), vdd=deck.vdd, capacitance=nodes["capacitance"],
+        pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"], pump_down=nodes["pump_down"],
+        charge_vdiff=detector["charge_vdiff"], charge_error=detector["charge_error"], charge=detector["charge"],
+        band_delay=delays, tuning=[curve], loss=[], flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
+        start_vdiff=0.0, preset_tau=1.0, bias_tau=nodes["bias_tau"])
+    return band, parameters
+
+
+def compare(parameters, band, period, edges, errors, release_vdiff):
+    """settling_error_pct and both trajectories, edge by edge after release."""
+    predicted = predict(parameters, band, period, release_vdiff, len(errors))
+    error_pct, model_tau, transistor_tau = settling_error_pct(predicted, errors)
+    figures = {"settling_error_pct": error_pct, "model_tau_cycles": model_tau,
+               "transistor_tau_cycles": transistor_tau}
+    return figures, predicted
+
+
+def loop_bench():
+    from gemlin import loop
+
+    if not hasattr(loop, "closed_loop"):
+        raise SimulationError("gemlin.loop has no closed_loop, so the transistor loop cannot run here")
+    started = time.time()
+    deck = Deck.from_environment(characterise.LEVELS)
+    band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT)
+    parameters.save(deck.folder / "settling_parameters.json")
+
+    figures, trace = loop.closed_loop(deck, band)
+    print_figures(figures)
+    edges, errors = np.asarray(trace["tap_edges"]), np.asarray(trace["errors"])
+    vdiff, release = np.asarray(trace["vdiff"]), float(trace["release"])
+    after = edges > release
+    comparison, predicted = compare(parameters, band, 1 / JITTER_AT, edges[after], errors[after],
+                                    float(vdiff[after][0]))
+    print_figures(comparison)
+    plot_settling(deck.folder / "settling.png", edges[after] - release, errors[after], predicted, deck.corner,
+                  "the loop bench (transistor schematic run, model from parameters measured in it)")
+    print_figures({"model_loop_seconds": time.time() - started})
+    return 0
+
+
+def compare_run(folder, parameters_path, output):
+    """settling_error_pct against a run folder of python3 -m gemlin.loop, before closed_loop exists."""
+    from pathlib import Path
+
+    from gemlin import loop, spice_io
+
+    folder = Path(folder)
+    figures = spice_io.read_figures((folder / "command.log").read_text())
+    spice_io.require(figures, ["band", "preset_vdiff_mv"])
+    waves = spice_io.read_wrdata(folder / "loop.txt", loop.WAVES)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+    _, edges, errors, _ = loop.analyse(waves, vdd)
+    parameters = Parameters.load(parameters_path)
+    comparison, predicted = compare(parameters, int(figures["band"]), loop.PERIOD, edges, errors,
+                                    figures["preset_vdiff_mv"] * 1e-3)
+    print_figures(comparison)
+    plot_settling(output, edges - edges[0], errors, predicted, parameters.corner,
+                  "%s and %s (schematic loop run; model from the model bench's parameters)"
+                  % (folder.name, Path(parameters_path).name))
+    return 0
+
+
 def main(argv):
     if argv[1:] == ["model"]:
         return model_bench()
-    print("usage: python3 -m gemlin.model_bench model", file=sys.stderr)
+    if argv[1:] == ["loop"]:
+        return loop_bench()
+    if len(argv) == 5 and argv[1] == "compare":
+        return compare_run(*argv[2:])
+    print("usage: python3 -m gemlin.model_bench model | loop | compare LOOP_RUN PARAMETERS PLOT", file=sys.stderr)
     return 2
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv))
-    except (SimulationError, ValueError) as error:
+    except (SimulationError, ValueError, OSError) as error:
         print("model bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,67 @@
+# ---------------------------------------------------------------------------
+# test_model_bench.py    Settling comparison and loop figures
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from gemlin import model, model_bench
+from gemlin.model import Parameters
+
+
+def trajectory(tau, start=-480e-12, final=0.0, cycles=300):
+    return final + (start - final) * np.exp(-np.arange(cycles) / tau)
+
+
+def test_time_constant_of_exponential():
+    assert model_bench.settling_constant(trajectory(10.0)) == pytest.approx(10.0, rel=1e-6)
+    assert model_bench.settling_constant(trajectory(7.0, start=300e-12, final=5e-12)) == pytest.approx(7.0, rel=1e-3)
+
+
+def test_settling_error_in_both_orders():
+    slow, fast = trajectory(20.0), trajectory(10.0)
+    assert model_bench.settling_error_pct(slow, fast)[0] == pytest.approx(100.0, rel=1e-4)
+    assert model_bench.settling_error_pct(fast, slow)[0] == pytest.approx(50.0, rel=1e-4)
+    assert model_bench.settling_error_pct(fast, fast)[0] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_settling_needs_a_settled_trajectory():
+    with pytest.raises(ValueError):
+        model_bench.settling_constant(trajectory(10.0)[:20])
+    with pytest.raises(ValueError):
+        model_bench.settling_constant(trajectory(200.0))
+    broken = trajectory(10.0)
+    broken[30] = math.nan
+    with pytest.raises(ValueError):
+        model_bench.settling_constant(broken)
+    with pytest.raises(ValueError):
+        model_bench.settling_constant(np.zeros(100))
+
+
+def test_model_prediction_settles_at_beta():
+    plan = Parameters.plan()
+    plan.bias_tau = 1e-15
+    gain = model.loop_gain(plan, 4, 2e-9)
+    errors = model_bench.predict(plan, 4, 2e-9, gain["vdiff"] - 0.2, 150)
+    assert model_bench.settling_constant(errors) == pytest.approx(-1 / math.log(1 - gain["beta"]), rel=1e-3)
+
+
+def test_bandwidths_pick_both_ends():
+    plan = Parameters.plan()
+    picks = {frequency: model.search_band(plan, 1 / frequency) for frequency in model_bench.FREQUENCIES}
+    figures = model_bench.bandwidths(plan, picks)
+    values = [figures["bandwidth_%d_mhz" % round(f / 1e6)] for f in model_bench.FREQUENCIES]
+    assert figures["bandwidth_min_mhz"] == min(values) and figures["bandwidth_max_mhz"] == max(values)
+    assert len(set(values)) == 3
+    # the plan's loop: beta near 0.1 gives about 8 to 9 MHz at 500 MHz
+    assert 7.5 < figures["bandwidth_500_mhz"] < 10
+
+
+def test_pick_band():
+    delays = [1.4e-9 * (1 + 0.1 * band) for band in range(32)]
+    assert model_bench.pick_band(delays, 2e-9) == 4
+    assert model_bench.pick_band(delays, 1e-6) == 31
+    with pytest.raises(Exception):
+        model_bench.pick_band(delays, 1e-9)
