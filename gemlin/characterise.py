@@ -22,7 +22,7 @@ BAND_PERIOD = 5e-9         # isolated edges for the band table
 BAND_CODES  = (0, 1, 2, 4, 8, 16, 31)
 LOSS_BANDS  = (6, 8, 10, 12, 14, 16, 20, 24, 28, 31)
 TUNING      = (-0.45, -0.30, -0.15, 0.0, 0.15, 0.30)
-LEAD        = 10           # cycles for the band capacitors' floating plates to settle
+LEAD        = 6            # cycles for the band capacitors' floating plates to settle
 PUMP_SPAN   = 0.60         # pump table reaches +-0.60 V, where a control node nears its rail
 SEGMENT     = 3            # band table cycles a code is held
 TIMED       = 1            # the one timed: the first follows a band switch, the last sees the next
@@ -256,11 +256,11 @@ def edge_loss(deck, band_delay, frequency=560e6):
     in the search. A static node's level is what the sampler reads there.
     """
     period = 1.0 / frequency
-    segment = 4 * period
+    segment = 3 * period
     times = [0.0] + [FIRST + segment * index - period / 2 for index in range(1, len(LOSS_BANDS))]
-    cycles = 4 * len(LOSS_BANDS)
+    cycles = 3 * len(LOSS_BANDS)
     nodes = [CORE + "n%d" % k for k in range(1, 5)] + ["s1", "s2", "s3", "s4"]
-    control = "tran 10p %.6g\n%s" % (FIRST + cycles * period, wrdata("loss", nodes))
+    control = "tran 20p %.6g\n%s" % (FIRST + cycles * period, wrdata("loss", nodes))
     text = top_deck(deck, "edge loss", control, period=period,
                     bands=band_staircase(times, LOSS_BANDS), extra=FORCED.format(vcm=VCM, vd="0"))
     waves = transient(deck, "loss", text, nodes)
@@ -302,7 +302,7 @@ def loss_rows(rows):
 BIAS_STEP = 5e-3
 
 
-def tuning_curve(deck, band, frequency, bias, points=TUNING, record=()):
+def tuning_curve(deck, band, frequency, bias, points=TUNING, bias_steps=False):
     """Line delay against Vdiff in one band at one reference, detector and pumps running.
 
     vbp and vbn are forced to the bias stage's DC levels at each Vdiff
@@ -310,17 +310,18 @@ def tuning_curve(deck, band, frequency, bias, points=TUNING, record=()):
     over several cycles. The first cycle after each step is timed: the
     second is still in flight at the next step. The run starts with LEAD
     cycles at the first point, while the floating plates of the band
-    capacitors settle. Two more steps at Vdiff = 0 raise vbn, then vbp, by
-    BIAS_STEP and give the line's delay gain from each. The waveforms come
-    back with the rest, with the nodes in record among them.
+    capacitors settle. With bias_steps, two more steps at Vdiff = 0 raise
+    vbn, then vbp, by BIAS_STEP and give the line's delay gain from each.
     """
     period = 1.0 / frequency
     zero = int(np.argmin(np.abs(points)))
-    vbp = np.interp(points, bias["bias_vdiff"], bias["bias_vbp"])
-    vbn = np.interp(points, bias["bias_vdiff"], bias["bias_vbn"])
-    steps = list(points) + [points[zero]] * 2
-    vbn = list(vbn) + [vbn[zero] + BIAS_STEP, vbn[zero]]
-    vbp = list(vbp) + [vbp[zero], vbp[zero] + BIAS_STEP]
+    vbp = list(np.interp(points, bias["bias_vdiff"], bias["bias_vbp"]))
+    vbn = list(np.interp(points, bias["bias_vdiff"], bias["bias_vbn"]))
+    steps = list(points)
+    if bias_steps:
+        steps += [points[zero]] * 2
+        vbn += [vbn[zero] + BIAS_STEP, vbn[zero]]
+        vbp += [vbp[zero], vbp[zero] + BIAS_STEP]
     begin = [FIRST + (LEAD + 2 * index) * period - period / 2 for index in range(len(steps))]
     times = [0.0] + begin[1:]
     cycles = LEAD + 2 * len(steps)
@@ -328,11 +329,10 @@ def tuning_curve(deck, band, frequency, bias, points=TUNING, record=()):
                         "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
                         "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
     name = "tuning_%d_%d" % (band, round(frequency / 1e6))
-    nodes = LINE_NODES + [node for node in record if node not in LINE_NODES]
-    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1.5) * period, wrdata(name, nodes))
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1.5) * period, wrdata(name, LINE_NODES))
     text = top_deck(deck, "tuning of band %d" % band, control, period=period, bands=band_levels(band),
                     preset="0", extra=forced)
-    waves = transient(deck, name, text, nodes)
+    waves = transient(deck, name, text, LINE_NODES)
     timed_cycles = line_cycles(waves, deck.vdd, period, cycles)
     starts, delays = timed_cycles["starts"], timed_cycles["delay"]
 
@@ -353,19 +353,15 @@ def tuning_curve(deck, band, frequency, bias, points=TUNING, record=()):
     if np.any(np.diff(delay) <= 0):
         raise SimulationError("band %d at %.0f MHz: delay does not rise with Vdiff: %s"
                               % (band, frequency / 1e6, np.round(np.array(delay) * 1e12, 1)))
-    raised = delays[LEAD + 2 * len(points) + np.array([0, 2])]
-    if not np.all(np.isfinite(raised)):
-        raise SimulationError("band %d at %.0f MHz lost edges with vbn or vbp raised" % (band, frequency / 1e6))
-    gains = (raised - delay[zero]) / BIAS_STEP
     curve = {"band": int(band), "frequency": float(frequency), "vdiff": [float(v) for v in points], "delay": delay}
-    return curve, dict(mismatches=mismatches, waves=waves, vbn_gain=float(gains[0]), vbp_gain=float(gains[1]))
-
-
-def timed_edge(curve, waves, vdd):
-    """Source edge of the tuning run's cycle timed at the point nearest Vdiff = 0, and the period."""
-    period = 1.0 / curve["frequency"]
-    cycle = LEAD + 2 * int(np.argmin(np.abs(curve["vdiff"])))
-    return source_edges(period, cycle + 1)[cycle], period
+    run = dict(mismatches=mismatches)
+    if bias_steps:
+        raised = delays[LEAD + 2 * len(points) + np.array([0, 2])]
+        if not np.all(np.isfinite(raised)):
+            raise SimulationError("band %d at %.0f MHz lost edges with vbn or vbp raised" % (band, frequency / 1e6))
+        run.update(vbn_gain=float((raised[0] - delay[zero]) / BIAS_STEP),
+                   vbp_gain=float((raised[1] - delay[zero]) / BIAS_STEP))
+    return curve, run
 
 
 def clear_of_boundaries(delay, period, margin=0.03):
@@ -566,6 +562,8 @@ def detector(deck, curve, nodes):
     vbp and vbn levels (nodes holds the bias transfer and the capacitance).
     The change of Vdiff across each cycle gives the charge. Preset falls
     after the first cycle, so the detector wakes on its own release edge.
+    The lead cycles sit at the lock point and give the slewing nodes' edges
+    for the impulse sensitivity.
     """
     period = 1.0 / curve["frequency"]
     shape = PchipInterpolator(curve["vdiff"], curve["delay"])
@@ -590,6 +588,7 @@ def detector(deck, curve, nodes):
         "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
     preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
     nodes_saved = LINE_NODES + [CORE + "up", CORE + "dn", "xdut.vctrl_p", "xdut.vctrl_n"]
+    nodes_saved += [node for node in KICK_NODE_NAMES if node not in nodes_saved]
     control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1) * period, wrdata("detector", nodes_saved))
     text = top_deck(deck, "phase detector and pumps", control, period=period, bands=band_levels(curve["band"]),
                     preset=preset, extra=extra)
@@ -615,6 +614,9 @@ def detector(deck, curve, nodes):
         raise SimulationError("the detector run lost tap4 edges")
     figures = detector_figures(np.array(errors), np.array(up), np.array(down))
     order = np.argsort(errors)
+    # the lead cycles run at the lock point, where the kicks will be placed
+    figures["edges"] = node_edges(waves, deck.vdd, timed["starts"][DETECTOR_LEAD - 1], period)
+    figures["lock_bias"] = dict(vdiff=lock, vbp=vbp[0], vbn=vbn[0], vcm=nodes["vcm"])
     figures.update(charge_vdiff=float(np.mean(held)), vdiff_spread=float(np.ptp(held)),
                    charge_error=[float(e) for e in np.array(errors)[order]],
                    charge=[float(q) for q in np.array(charge)[order]])
@@ -819,29 +821,32 @@ def control_noise(deck, vdiff):
 
 KICK_CHARGE   = 2e-15
 KICK_WIDTH    = 20e-12
-KICK_LEAD     = 6          # cycles before the first kick
-KICK_BASELINE = 7          # every seventh cycle carries no kick
+KICK_LEAD     = 8          # cycles before the first kick
+KICK_BASELINE = 5          # every fifth cycle carries no kick
 
 # Slewing nodes on the path of the reference's rising edge, in order, with
-# the direction each one moves, the noise point that stands for it, and the
-# number of kicks across its edge. Stage 2 stands for every stage.
+# the direction each one moves, the noise point that stands for it, the
+# number of kicks across its edge and the group it is kicked in. Stage 2
+# stands for every stage. Each cycle takes one kick of each group, because
+# the receiver's kicks are read at n0, the line's between n0 and n4 and the
+# tap buffer's between n4 and tap4.
 KICK_NODES = [
-    ("xdut.xcore.xin.n1",        "fall", "in_n1",     3),
-    ("xdut.xcore.xin.n2",        "rise", "in_n2",     3),
-    ("xdut.xcore.xin.m3",        "fall", "in_m3",     3),
-    ("xdut.xcore.n0",            "rise", "in_out",    3),
-    ("xdut.xcore.n1",            "rise", None,        0),
-    ("xdut.xcore.xline.a2",      "fall", "stage_a",   12),
-    ("xdut.xcore.xline.b2",      "rise", "stage_b",   12),
-    ("xdut.xcore.xline.xs2.mid", "fall", "stage_mid", 4),
-    ("xdut.xcore.n2",            "rise", "stage_out", 4),
-    ("xdut.xcore.n3",            "rise", None,        0),
-    ("xdut.xcore.n4",            "rise", None,        0),
-    ("tap4",                     "fall", "tap_out",   4),
+    ("xdut.xcore.xin.n1",        "fall", "in_n1",     3,  "receiver"),
+    ("xdut.xcore.xin.n2",        "rise", "in_n2",     3,  "receiver"),
+    ("xdut.xcore.xin.m3",        "fall", "in_m3",     4,  "receiver"),
+    ("xdut.xcore.n0",            "rise", "in_out",    4,  "receiver"),
+    ("xdut.xcore.n1",            "rise", None,        0,  None),
+    ("xdut.xcore.xline.a2",      "fall", "stage_a",   10, "line"),
+    ("xdut.xcore.xline.b2",      "rise", "stage_b",   10, "line"),
+    ("xdut.xcore.xline.xs2.mid", "fall", "stage_mid", 5,  "line"),
+    ("xdut.xcore.n2",            "rise", "stage_out", 5,  "line"),
+    ("xdut.xcore.n3",            "rise", None,        0,  None),
+    ("xdut.xcore.n4",            "rise", None,        0,  None),
+    ("tap4",                     "fall", "tap_out",   5,  "tap"),
 ]
-
-
-KICK_NODE_NAMES = [node for node, _, _, _ in KICK_NODES]
+KICK_GROUPS = {"receiver": (None, "xdut.xcore.n0"), "line": ("xdut.xcore.n0", "xdut.xcore.n4"),
+               "tap": ("xdut.xcore.n4", "tap4")}
+KICK_NODE_NAMES = [node for node, _, _, _, _ in KICK_NODES]
 
 
 def node_edges(waves, vdd, start, period):
@@ -849,7 +854,7 @@ def node_edges(waves, vdd, start, period):
     t = waves["time"]
     reached = start
     edges = {}
-    for node, edge, _, _ in KICK_NODES:
+    for node, edge, _, _, _ in KICK_NODES:
         times = measure.crossings(t, waves[node], vdd / 2, edge)
         later = times[times >= reached]
         if later.size == 0 or later[0] - start > 2 * period:
@@ -866,59 +871,71 @@ def node_edges(waves, vdd, start, period):
     return edges
 
 
-def kick_schedule(edges, period):
-    """(cycle, node, offset from the node's crossing) of every kick, baseline cycles left out."""
-    kicks = []
-    for node, _, _, count in KICK_NODES:
+def kick_schedule(edges):
+    """(cycle, node, group, offset from the node's crossing) of every kick.
+
+    Kicks span 2.5 slew times before each crossing to 2 after it. Every
+    KICK_BASELINE-th cycle from KICK_LEAD on is left quiet.
+    """
+    queues = {group: [] for group in KICK_GROUPS}
+    for node, _, _, count, group in KICK_NODES:
         if count:
             crossing, slew = edges[node]
-            for offset in np.linspace(-2.5 * slew, 1.0 * slew, count):
-                kicks.append((node, float(offset)))
+            queues[group] += [(node, float(offset)) for offset in np.linspace(-2.5 * slew, 2.0 * slew, count)]
     schedule = []
     cycle = KICK_LEAD
-    for node, offset in kicks:
-        if (cycle - KICK_LEAD) % KICK_BASELINE == KICK_BASELINE - 1:
-            cycle += 1
-        schedule.append((cycle, node, offset))
+    while any(queues.values()):
+        if (cycle - KICK_LEAD) % KICK_BASELINE != KICK_BASELINE - 1:
+            for group, queue in queues.items():
+                if queue:
+                    node, offset = queue.pop(0)
+                    schedule.append((cycle, node, group, offset))
         cycle += 1
     return schedule, cycle + 1
 
 
-def impulse_sensitivity(deck, band, vdiff, edges, period):
-    """Shift of tap4 per unit charge kicked into each node, against the kick's time.
+def impulse_sensitivity(deck, band, bias, edges, period):
+    """Shift of each node's edge per unit charge kicked into it, against the kick's time.
 
-    The line runs at its lock point with the loop's detector and pumps on
-    forced control nodes. Cycles without a kick give the baseline, which
-    still drifts while the band capacitors' floating plates settle.
+    The line runs at the lock point with vbp and vbn forced there (bias holds
+    vdiff, vbp and vbn), and the loop's detector and pumps on free control
+    nodes. Quiet cycles give the baseline, which still drifts while the band
+    capacitors' floating plates settle.
     """
-    schedule, cycles = kick_schedule(edges, period)
+    schedule, cycles = kick_schedule(edges)
     starts = source_edges(period, cycles)
     height = KICK_CHARGE / (KICK_WIDTH / 2)
     pulses = {}
-    for cycle, node, offset in schedule:
+    for cycle, node, _, offset in schedule:
         at = starts[cycle] + edges[node][0] + offset - KICK_WIDTH / 2
         pulses.setdefault(node, []).append("%.6g 0 %.6g %.6g %.6g 0" % (at, at + KICK_WIDTH / 2, height, at + KICK_WIDTH))
-    sources = "\n".join("ik%d 0 %s pwl(0 0 %s)" % (index, node, " ".join(points))
-                        for index, (node, points) in enumerate(pulses.items()))
+    sources = ["ik%d 0 %s pwl(0 0 %s)" % (index, node, " ".join(points))
+               for index, (node, points) in enumerate(pulses.items())]
     release = FIRST + 1.2 * period
+    extra = "\n".join([
+        ".ic v(xdut.vctrl_p)=%.5f v(xdut.vctrl_n)=%.5f" % (bias["vcm"] + bias["vdiff"] / 2,
+                                                          bias["vcm"] - bias["vdiff"] / 2),
+        "vfbp %svbp 0 %.6g" % (BIAS, bias["vbp"]), "vfbn %svbn 0 %.6g" % (BIAS, bias["vbn"])] + sources)
     preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
     control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1) * period, wrdata("kicks", LINE_NODES))
     text = top_deck(deck, "impulse sensitivity", control, period=period, bands=band_levels(band), preset=preset,
-                    extra=FORCED.format(vcm=VCM, vd="%.6g" % vdiff) + "\n" + sources)
+                    extra=extra)
     waves = transient(deck, "kicks", text, LINE_NODES)
 
-    # tap4 against the source edge, so that a kick in the receiver counts too
-    tap4 = line_cycles(waves, deck.vdd, period, cycles)["tap4"] - starts
-    kicked = {cycle for cycle, _, _ in schedule}
-    quiet = np.array([c for c in range(KICK_LEAD - 1, cycles) if c not in kicked and np.isfinite(tap4[c])])
-    baseline = np.interp(np.arange(cycles), quiet, tap4[quiet])
-
+    steps = line_cycles(waves, deck.vdd, period, cycles)["steps"]
+    times = dict(zip(LINE_CHAIN, steps))
+    kicked = {cycle for cycle, _, _, _ in schedule}
+    quiet = np.array([c for c in range(KICK_LEAD - 1, cycles) if c not in kicked])
     sensitivity = {}
-    for cycle, node, offset in schedule:
-        sensitivity.setdefault(node, []).append((offset, (tap4[cycle] - baseline[cycle]) / KICK_CHARGE))
+    for group, (start, stop) in KICK_GROUPS.items():
+        span = times[stop] - (starts if start is None else times[start])
+        if not np.all(np.isfinite(span[quiet])):
+            raise SimulationError("the kick run lost an edge between %s and %s" % (start, stop))
+        baseline = np.interp(np.arange(cycles), quiet, span[quiet])
+        for cycle, node, kicked_group, offset in schedule:
+            if kicked_group == group:
+                sensitivity.setdefault(node, []).append((offset, (span[cycle] - baseline[cycle]) / KICK_CHARGE))
     return {node: np.array(points) for node, points in sensitivity.items()}
-
-
 # ---------------------------------------------------------------------------
 # Band search
 # ---------------------------------------------------------------------------

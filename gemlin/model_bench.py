@@ -56,12 +56,11 @@ def characterise_corner(deck, command):
     picks = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
     curves, mismatches = [], 0
     for frequency in FREQUENCIES:
-        record = characterise.KICK_NODE_NAMES if frequency == JITTER_AT else ()
-        curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes, record=record)
+        curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes,
+                                               bias_steps=frequency == JITTER_AT)
         curves.append(curve)
         mismatches += run["mismatches"]
-        if record:
-            edges = characterise.node_edges(run["waves"], deck.vdd, *characterise.timed_edge(curve, run["waves"], deck.vdd))
+        if frequency == JITTER_AT:
             bias_gains = (run["vbn_gain"], run["vbp_gain"])
 
     at = curves[FREQUENCIES.index(JITTER_AT)]
@@ -83,7 +82,7 @@ def characterise_corner(deck, command):
             raise SimulationError("the model's search picks band %d at %.0f MHz, the band table %d"
                                   % (model.search_band(parameters, 1 / frequency), frequency / 1e6,
                                      picks[frequency]))
-    extras = dict(nodes=nodes, detector=detector, preset=preset, picks=picks, edges=edges, bias_gains=bias_gains,
+    extras = dict(nodes=nodes, detector=detector, preset=preset, picks=picks, bias_gains=bias_gains,
                   band_fit_error=fit_error, pattern_mismatches=mismatches)
     return parameters, extras
 
@@ -100,10 +99,11 @@ def jitter_by_source(deck, parameters, extras):
     shaping = model.loop_shaping(gain["beta"], JITTER_AT, GRID)
 
     nodes = characterise.node_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"])
-    kicks = characterise.impulse_sensitivity(deck, band, gain["vdiff"], extras["edges"], period)
+    detector = extras["detector"]
+    kicks = characterise.impulse_sensitivity(deck, band, detector["lock_bias"], detector["edges"], period)
     spectra = {"stage_thermal": 0, "stage_flicker": 0, "receiver": 0, "tap_buffer": 0}
     isf = {}
-    for node, _, point, count in characterise.KICK_NODES:
+    for node, _, point, count, _ in characterise.KICK_NODES:
         if not count:
             continue
         offsets, gamma = kicks[node][:, 0], kicks[node][:, 1]
