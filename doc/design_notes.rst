@@ -224,3 +224,58 @@ behavioural loop) or the single-block deck that showed it.
 7.4 Output decode in Icarus
    Icarus 13 rejects the inside operator, which the first sequencer used to
    decode preset and start. The decode is written as plain comparisons.
+
+8. Model
+--------
+
+8.1 Forced control nodes misread the pumps
+   The first model bench took the detector and pump charge from the current
+   that ideal sources took while holding Vctrl+- at vcm +- Vdiff/2. Near lock
+   it read 86 uA a picosecond and balanced at -12 ps, where a run with free
+   control nodes read 58 uA and balanced within 0.2 ps (tt_27C_1v20, band 4,
+   500 MHz, model bench detector deck). Holding the mean at vcm makes the
+   common-mode loop inject a large current whose imbalance lands in Vdiff,
+   and the held nodes also absorb the switches' charge differently. The
+   control nodes are now free, with their own capacitors, pumps and
+   common-mode loop, and the line is stepped through the error by forcing
+   vbp and vbn. The charge comes from the change of Vdiff across each cycle.
+
+8.2 DC pump current against pulsed charge
+   A charge taken as the DC pump current (34 uA) times the detector's pulse
+   width moved Vdiff by 36 mV in the first cycle of the transistor loop run
+   (tt_27C_1v20, start error -480 ps), where the transistors moved it by 21
+   to 24 mV. Under long pulses the charge grows by about 25 uA a picosecond,
+   and near lock by about 57 uA, because the detector's gain is 1.18 there
+   and the switches' charge adds to each short pulse. The model now uses the
+   charge per cycle measured from -450 ps to +450 ps of error, scaled by the
+   DC current's droop across Vdiff.
+
+8.3 Slow line bias
+   In a Vdiff staircase the line's delay took four to six cycles to settle
+   after each step (model bench tuning deck, tt_27C_1v20). The pole of vbn
+   against Vdiff lies at 45 MHz (3.5 ns), below the 100 MHz the plan asks of
+   the bias stage. The tuning runs force vbp and vbn to the bias stage's DC
+   levels, and the model lets the line follow Vdiff through that pole. The
+   bias stage itself is not changed here.
+
+8.4 Floating band plates
+   After the operating point, or a band switch, the line's delay rose from
+   1975 ps to 2025 ps over about ten cycles (band 4, 500 MHz, tt_27C_1v20,
+   line on the analog top). The switched-off band capacitors' lower plates
+   settle as their junctions clamp. Every run of the model bench starts with
+   six or more cycles before it times the line. An isolated edge timed just
+   after the operating point reads up to 75 ps short, so a search on such
+   edges can pick a slower band than the sampler's search on a running line.
+
+8.5 Noise at a held node
+   The first .noise decks stopped without convergence. With one node of an
+   inverter chain held at mid-supply, the next inverter rested at its
+   switching point. The nodes after the held one are now forced to the level
+   that they take once the edge has passed.
+
+8.6 Kicks placed at the wrong edge
+   The impulse sensitivity of the fast nodes peaked at the end of its kick
+   window (tt_27C_1v20). The kicks were placed from node edges timed at Vdiff
+   = 0, but the line ran at its lock point, 90 ps longer at tap4. The kicks
+   are now placed from the lock point's own edges, and span two and a half
+   slew times before each crossing to two after it.

@@ -549,41 +549,46 @@ def decay_constant(t, v, final):
 # Phase detector in the loop
 # ---------------------------------------------------------------------------
 
-# tap4 errors stepped through, balanced in sign so that Vdiff stays near its start
-DETECTOR_ERRORS = (0, -8, 8, -16, 16, -32, 32, -64, 64, -150, 150, -300, 300, -450, 450)
-DETECTOR_LEAD   = 6
+# tap4 error of each cycle: a descent from a quarter period short, as the
+# loop settles, then a rise through small late errors to large ones
+DETECTOR_DESCENT = [-450e-12 * 0.85 ** k for k in range(26)]
+DETECTOR_RISE    = [e * 1e-12 for e in (1, 2, 4, 8, 16, 32, 64, 150, 300, 450)]
+DETECTOR_LEAD    = 2
 
 
 def detector(deck, curve, nodes):
     """Charge that the detector and pumps move in one cycle against tap4 error.
 
     The control nodes are free, with their real capacitance, pumps and
-    common-mode loop, while the line is set to each error through forced
-    vbp and vbn levels (nodes holds the bias transfer and the capacitance).
-    The change of Vdiff across each cycle gives the charge. Preset falls
-    after the first cycle, so the detector wakes on its own release edge.
-    The lead cycles sit at the lock point and give the slewing nodes' edges
-    for the impulse sensitivity.
+    common-mode loop, while the line is set to a new error each cycle
+    through forced vbp and vbn levels (nodes holds the bias transfer and the
+    capacitance). The error changes from cycle to cycle about as the loop's
+    does, because the pumps keep some charge from one pulse to the next. The
+    change of Vdiff across each cycle gives the charge. Preset falls after
+    the first cycle, so the detector wakes on its own release edge. The
+    cycle nearest lock gives the slewing nodes' edges for the kicks.
     """
     period = 1.0 / curve["frequency"]
     shape = PchipInterpolator(curve["vdiff"], curve["delay"])
     vdiff = np.linspace(curve["vdiff"][0], curve["vdiff"][-1], 4001)
     error = shape(vdiff) - period
-    wanted = np.array(DETECTOR_ERRORS) * 1e-12
+    wanted = np.array(DETECTOR_DESCENT + DETECTOR_RISE)
     if not error[0] < wanted.min() and wanted.max() < error[-1]:
         raise SimulationError("band %d does not reach %.0f to %.0f ps of one period"
                               % (curve["band"], wanted.min() * 1e12, wanted.max() * 1e12))
-    points = np.interp(wanted, error, vdiff)
+    points = np.concatenate([np.full(DETECTOR_LEAD, np.interp(wanted[0], error, vdiff)),
+                             np.interp(wanted, error, vdiff)])
     lock = float(np.interp(0.0, error, vdiff))
 
-    begin = [FIRST + (DETECTOR_LEAD + 2 * index) * period - period / 2 for index in range(len(points))]
-    times = [0.0] + begin[1:]
-    cycles = DETECTOR_LEAD + 2 * len(points)
+    # the pumps move Vdiff by about 0.15 V over the descent; start below lock by that
+    start = lock - 0.15
+    times = [0.0] + [FIRST + index * period - period / 2 for index in range(1, len(points))]
+    cycles = len(points)
     vbp = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbp"])
     vbn = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbn"])
     release = FIRST + 1.2 * period
     extra = "\n".join([
-        ".ic v(xdut.vctrl_p)=%.5f v(xdut.vctrl_n)=%.5f" % (nodes["vcm"] + lock / 2, nodes["vcm"] - lock / 2),
+        ".ic v(xdut.vctrl_p)=%.5f v(xdut.vctrl_n)=%.5f" % (nodes["vcm"] + start / 2, nodes["vcm"] - start / 2),
         "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
         "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
     preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
@@ -598,9 +603,8 @@ def detector(deck, curve, nodes):
     t = waves["time"]
     control_vdiff = waves["xdut.vctrl_p"] - waves["xdut.vctrl_n"]
     errors, up, down, charge, held = [], [], [], [], []
-    for index in range(len(points)):
-        # the timed cycle's tap4 edge against the next replica edge
-        cycle = DETECTOR_LEAD + 2 * index
+    for cycle in range(DETECTOR_LEAD, cycles - 1):
+        # this cycle's tap4 edge against the next replica edge
         edge = timed["replica"][cycle + 1]
         window = (t >= edge - period / 4) & (t < edge + 3 * period / 4)
         errors.append(timed["delay"][cycle] - period)
@@ -609,18 +613,31 @@ def detector(deck, curve, nodes):
         before, after = np.interp([edge - period / 4, edge + 3 * period / 4], t, control_vdiff)
         charge.append(-(after - before) * nodes["capacitance"] / 2)
         held.append(before)
-
     if not np.all(np.isfinite(errors)):
         raise SimulationError("the detector run lost tap4 edges")
-    figures = detector_figures(np.array(errors), np.array(up), np.array(down))
-    order = np.argsort(errors)
-    # the lead cycles run at the lock point, where the kicks will be placed
-    figures["edges"] = node_edges(waves, deck.vdd, timed["starts"][DETECTOR_LEAD - 1], period)
-    figures["lock_bias"] = dict(vdiff=lock, vbp=vbp[0], vbn=vbn[0], vcm=nodes["vcm"])
-    figures.update(charge_vdiff=float(np.mean(held)), vdiff_spread=float(np.ptp(held)),
-                   charge_error=[float(e) for e in np.array(errors)[order]],
-                   charge=[float(q) for q in np.array(charge)[order]])
+
+    errors, charge, held = np.array(errors), np.array(charge), np.array(held)
+    figures = detector_figures(errors, np.array(up), np.array(down))
+    figures.update(charge_curve(errors, charge, held, nodes))
+
+    # the cycle nearest lock, where the kicks will be placed
+    nearest = DETECTOR_LEAD + int(np.argmin(np.abs(errors)))
+    figures["edges"] = node_edges(waves, deck.vdd, timed["starts"][nearest], period)
+    figures["lock_bias"] = dict(vdiff=lock, vbp=float(vbp[nearest]), vbn=float(vbn[nearest]), vcm=nodes["vcm"])
     return figures
+
+
+def charge_curve(errors, charge, held, nodes):
+    """Charge against error at one Vdiff, each point scaled by the pumps' DC droop from where it was taken."""
+    reference = float(np.mean(held))
+    scaled = []
+    for error, value, vdiff in zip(errors, charge, held):
+        table = nodes["pump_up"] if value > 0 else nodes["pump_down"]
+        current = np.interp([vdiff, reference], nodes["pump_vdiff"], table)
+        scaled.append(value * current[1] / current[0])
+    order = np.argsort(errors)
+    return dict(charge_vdiff=reference, vdiff_spread=float(np.ptp(held)),
+                charge_error=[float(e) for e in errors[order]], charge=[float(q) for q in np.array(scaled)[order]])
 
 
 def detector_figures(errors, up, down, fit_span=20e-12):

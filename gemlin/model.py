@@ -14,8 +14,9 @@ BANDS    = 32
 TAPS     = 4
 WINDOW   = 0.30        # Vdiff reach of the control window (V)
 
-# line shorter than the period: s1 to s4 read 0000, 0001 or 0011
-FAST_PATTERNS = ((0, 0, 0, 0), (0, 0, 0, 1), (0, 0, 1, 1))
+# Patterns the search takes as a line shorter than the period. 0000 is left
+# out, because static nodes read it too.
+FAST_PATTERNS = ((0, 0, 0, 1), (0, 0, 1, 1))
 
 
 # ---------------------------------------------------------------------------
@@ -384,17 +385,21 @@ def lock_vdiff(parameters, band, period):
     return brentq(excess, low, high, xtol=1e-7)
 
 
-def loop_gain(parameters, band, period, span=4e-12):
+def loop_gain(parameters, band, period, points=4):
     """beta = 2 (dQ/de) Kdl / C at the lock point.
 
-    dQ/de is the slope of the charge a cycle against error, over +-span
-    around the error at which it balances, at the lock point's Vdiff.
+    dQ/de is the least-squares slope of the charge curve's points nearest
+    the error at which it balances, scaled to the lock point's pump current.
     """
     vdiff = lock_vdiff(parameters, band, period)
     kdl = Line(parameters).gain(band, vdiff, 1.0 / period)
-    balance = float(np.interp(0.0, parameters.charge, parameters.charge_error))
-    slope = (charge(parameters, balance + span, vdiff, period)
-             - charge(parameters, balance - span, vdiff, period)) / (2 * span)
+    errors, charges = np.asarray(parameters.charge_error), np.asarray(parameters.charge)
+    balance = float(np.interp(0.0, charges, errors))
+    nearest = np.argsort(np.abs(errors - balance))[:points]
+    slope = np.polyfit(errors[nearest], charges[nearest], 1)[0]
+    droop = [pump_current(parameters, vdiff, up) / pump_current(parameters, parameters.charge_vdiff, up)
+             for up in (True, False)]
+    slope *= sum(droop) / 2
     beta = 2 * slope * kdl / parameters.capacitance
     return dict(vdiff=vdiff, kdl=kdl, charge_gain=slope, static_error=balance, beta=beta)
 

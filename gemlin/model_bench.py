@@ -159,12 +159,13 @@ def bandwidths(parameters, picks):
 
 
 def lock_time(path):
-    """Slowest lock from reset over the three references, from the controller around the model."""
+    """Slowest lock from reset over the three references, from the controller's RTL around the model."""
+    from gemlin.logic import LogicError, lock_time as logic_lock_time
+
     try:
-        from gemlin.logic import lock_time as logic_lock_time
-    except ImportError:
-        return None
-    return max(logic_lock_time(str(path), frequency) for frequency in FREQUENCIES)
+        return max(logic_lock_time(str(path), frequency) for frequency in FREQUENCIES)
+    except LogicError as error:
+        raise SimulationError("lock time: %s" % error) from error
 
 
 def plot_phase_noise(path, spectra, corner):
@@ -304,13 +305,9 @@ def model_bench():
     print_figures(figures)
     plot_phase_noise(deck.folder / "phase_noise.png", spectra, deck.corner)
 
-    locked = lock_time(path)
-    if locked is None:
-        print("lock time: gemlin.logic.lock_time is not available, so no lock_time_us is printed",
-              file=sys.stderr)
-    else:
-        print_figures({"lock_time_us": locked * 1e6})
-    print_figures({"model_seconds": time.time() - started})
+    simulated = time.time() - started
+    print_figures({"lock_time_us": lock_time(path) * 1e6})
+    print_figures({"model_seconds": simulated, "lock_time_seconds": time.time() - started - simulated})
     return 0
 
 

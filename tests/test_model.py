@@ -238,8 +238,10 @@ def test_stopped_reference(plan):
 
 def test_stuck_line_reads_fast(plan):
     plant = Plant(plan, PERIOD)
-    plant.stuck_delay = 0.3 * PERIOD
+    plant.stuck_delay = 0.6 * PERIOD
     assert plant.step(31, 1, 0, 1).s in model.FAST_PATTERNS
+    plant.stuck_delay = 0.3 * PERIOD
+    assert plant.step(31, 1, 0, 1).s not in model.FAST_PATTERNS
 
 
 # ---------------------------------------------------------------------------
