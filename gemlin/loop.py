@@ -1,9 +1,15 @@
 # ---------------------------------------------------------------------------
-# loop.py    Transistor loop run at one corner
+# loop.py    Transistor loop run with the controller
 # ---------------------------------------------------------------------------
 
+import os
+import re
+import shutil
+import subprocess
 import sys
 import time
+from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -12,21 +18,32 @@ from gemlin.ngspice import Deck, SimulationError, band_sources
 
 PERIOD       = 2.0e-9      # 500 MHz reference
 VCM          = 0.35
-WINDOW       = 0.30        # Vdiff reach of the control window
-START_SHORT  = 0.75        # the line starts a quarter period short
-PRESET_FALL  = 0.8e-9      # between reference edges, not retimed
 RUN_CYCLES   = 150
 LOCK_CYCLES  = 64
 LOCK_BOUND   = 40e-12      # the specification's static-error limit
 LOCK_SPREAD  = 4e-12       # error may wander this much while locked
 LOCK_DRIFT   = 2e-3        # Vdiff may move this much while locked
+CM_BOUND     = 30e-3       # mean of Vctrl+- against the vcm node
+CM_DRIFT     = 2e-3        # the mean may move this much while locked
 SETTLE_BOUND = 5e-12       # settled: within this of the final error
 
 LEVELS = ("spice/vcdl.spice", "spice/dll_core.spice", "spice/gemlin_dll.spice")
 
+# controller registers written by the bench's host, in ref/4 cycles
+BIAS_COUNT   = 4
+SETTLE_COUNT = 8
+LOCK_COUNT   = 8
+
+RESET_END  = 1.0e-9
+RTL        = "rtl"
+BENCH_RTL  = ("benches/loop/loop_cosim.sv", "benches/loop/loop_host.sv")
+STDCELLS   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+COMPILE_TIMEOUT = 120
+MAX_STEP   = 10e-12
+
 
 # ---------------------------------------------------------------------------
-# Line delay
+# Line delay and band search
 # ---------------------------------------------------------------------------
 
 LINE_DECK = """\
@@ -37,7 +54,7 @@ xref vdd 0 vdd nref pref ref_bias
 vcp vctrl_p 0 {vctrl_p}
 vcn vctrl_n 0 {vctrl_n}
 {bands}
-vclk src 0 pulse(0 {{vdd}} 1n 50p 50p {high} {period})
+vclk src 0 pulse(0 {{vdd}} 1n 50p 50p 7.95n 16n)
 rs src ref 50
 xin vdd 0 ref n0 aux in_buf
 xline vdd 0 nref vctrl_p vctrl_n b4 b3 b2 b1 b0 n0 n1 n2 n3 n4 vcdl
@@ -48,43 +65,24 @@ xs4 vdd 0 tap4 vin hold_4 sample_load
 xdr vdd 0 rref rref tap_dummy
 xd4 vdd 0 tap4 tap4 tap_dummy
 vvin vin 0 0.6
-.tran 10p {stop}
+.tran 10p 30n
 .control
 run
-{measure}
+meas tran t_ref when v(rref)={{vdd/2}} fall=2
+meas tran t_tap when v(tap4)={{vdd/2}} fall=2
+let line_ps = (t_tap - t_ref)*1e12
 echo "line_ps = $&line_ps"
 .endc
 .end
 """
 
+
 # The second edge is timed: the first one after the operating point is slower,
 # because the band capacitors' floating plates still sit at their DC level.
-ISOLATED = """\
-meas tran t_ref when v(rref)={vdd/2} fall=2
-meas tran t_tap when v(tap4)={vdd/2} fall=2
-let line_ps = (t_tap - t_ref)*1e12"""
-
-# Each reference edge pairs with the first tap4 edge half a period later,
-# which holds for a line between half and one and a half periods.
-PERIODIC = """\
-meas tran r8 when v(rref)={vdd/2} fall=8
-meas tran r9 when v(rref)={vdd/2} fall=9
-let w8 = r8 + 1e-9
-let w9 = r9 + 1e-9
-set w8 = "$&w8"
-set w9 = "$&w9"
-meas tran q8 when v(tap4)={vdd/2} fall=1 td=$w8
-meas tran q9 when v(tap4)={vdd/2} fall=1 td=$w9
-let line_ps = ((q8 - r8) + (q9 - r9)) / 2 * 1e12"""
-
-
-def line_delay(deck, code, vdiff, periodic=False):
-    clock = dict(high="0.95n", period="2n", stop="24n") if periodic else dict(high="7.95n", period="16n", stop="30n")
+def line_delay(deck, code, vdiff):
     text = LINE_DECK.format(includes=deck.includes, bands=band_sources(code),
-                            vctrl_p=VCM + vdiff / 2, vctrl_n=VCM - vdiff / 2,
-                            measure=PERIODIC if periodic else ISOLATED, **clock)
-    name = "%s_%02d_%+.3f" % ("periodic" if periodic else "line", code, vdiff)
-    figures = deck.run(text, name)
+                            vctrl_p=VCM + vdiff / 2, vctrl_n=VCM - vdiff / 2)
+    figures = deck.run(text, "line_%02d_%+.3f" % (code, vdiff))
     return spice_io.require(figures, ["line_ps"])["line_ps"] * 1e-12
 
 
@@ -98,86 +96,214 @@ def search_band(deck):
     return code
 
 
-def preset_vdiff(deck, code, target):
-    # Secant steps on the line as it runs at 500 MHz; it is close to linear.
-    points = [(v, line_delay(deck, code, v, periodic=True)) for v in (-WINDOW, 0.0)]
-    for _ in range(2):
-        (v0, d0), (v1, d1) = points[-2], points[-1]
-        vdiff = v1 + (target - d1) * (v1 - v0) / (d1 - d0)
-        vdiff = float(np.clip(vdiff, -1.5 * WINDOW, WINDOW))
-        points.append((vdiff, line_delay(deck, code, vdiff, periodic=True)))
-        if abs(points[-1][1] - target) < 2e-12:
-            break
-    return points[-1][0]
+# ---------------------------------------------------------------------------
+# Controller under d_cosim
+# ---------------------------------------------------------------------------
+
+def rtl_sources(root):
+    sources = sorted(Path(root, RTL).glob("*.sv"))
+    if not sources:
+        raise SimulationError("no controller RTL in %s" % Path(root, RTL))
+    for name in BENCH_RTL:
+        if not Path(root, name).is_file():
+            raise SimulationError("missing bench RTL %s" % Path(root, name))
+    return sources + [Path(root, name) for name in BENCH_RTL]
+
+
+def compile_controller(deck, band):
+    if shutil.which("iverilog") is None:
+        raise SimulationError("iverilog is not on the path")
+    parameters = dict(BAND=band, BIAS_COUNT=BIAS_COUNT, SETTLE_COUNT=SETTLE_COUNT,
+                      LOCK_COUNT=LOCK_COUNT)
+    command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", "ctrl.vvp"]
+    for name, value in parameters.items():
+        command += ["-P", "loop_cosim.%s=%d" % (name, value)]
+    command += [str(path) for path in rtl_sources(deck.root)]
+
+    try:
+        done = subprocess.run(command, cwd=deck.folder, capture_output=True, text=True,
+                              timeout=COMPILE_TIMEOUT)
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError("iverilog ran over %d s" % COMPILE_TIMEOUT) from error
+    (deck.folder / "iverilog.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (deck.folder / "ctrl.vvp").is_file():
+        raise SimulationError("iverilog failed (exit %d): %s" % (done.returncode,
+                              (done.stdout + done.stderr).strip()[-300:]))
+
+
+def stdcell_library():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS
+    if not path.is_file():
+        raise SimulationError("missing standard cells %s" % path)
+    return path
 
 
 # ---------------------------------------------------------------------------
 # Closed loop
 # ---------------------------------------------------------------------------
 
+# The reference reaches the controller from the receiver's second output
+# (xdut.aux), which also clocks the sampler, so the controller sees the edges
+# that the macro sees. Its outputs drive the pins through the kit's buffers.
 LOOP_DECK = """\
-* gemlin loop: closed loop on transistors
+* gemlin loop: closed loop with the controller
 {includes}
-.ic v(xdut.vctrl_p)={vctrl_p} v(xdut.vctrl_n)={vctrl_n}
+.include {stdcells}
 vdd vdd 0 {{vdd}}
-ven en 0 {{vdd}}
-vpre preset 0 pwl(0 {{vdd}} {preset_fall} {{vdd}} {preset_end} 0)
-{bands}
 vclk src 0 pulse(0 {{vdd}} 0.5n 50p 50p 0.95n 2n)
 rs src ref 50
-xdut vdd 0 ref tap1 tap2 tap3 tap4 b4 b3 b2 b1 b0 preset en
+vrst reset 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vdd}})
+
+* controller
+abridge_in [reset xdut.aux ref_ok win_hi win_lo s4 s3 s2 s1]
++ [reset_d ref_d ok_d hi_d lo_d s4_d s3_d s2_d s1_d] bridge_in
+actrl [reset_d ref_d ok_d hi_d lo_d s4_d s3_d s2_d s1_d]
++ [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d] ctrl
+abridge_out [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d]
++ [en_l preset_l start_l b4_l b3_l b2_l b1_l b0_l ctrl_locked] bridge_out
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
+.model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=1p
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
+
+* output drivers
+xden en en_l vdd 0 sg13g2_buf_2
+xdpre preset preset_l vdd 0 sg13g2_buf_2
+xdst start start_l vdd 0 sg13g2_buf_2
+xdb4 b4 b4_l vdd 0 sg13g2_buf_2
+xdb3 b3 b3_l vdd 0 sg13g2_buf_2
+xdb2 b2 b2_l vdd 0 sg13g2_buf_2
+xdb1 b1 b1_l vdd 0 sg13g2_buf_2
+xdb0 b0 b0_l vdd 0 sg13g2_buf_2
+
+* macro and ADC loads
+xdut vdd 0 ref tap1 tap2 tap3 tap4 b4 b3 b2 b1 b0 preset start en
 + s1 s2 s3 s4 win_hi win_lo ref_ok gemlin_dll
 xs1 vdd 0 tap1 vin hold_1 sample_load
 xs2 vdd 0 tap2 vin hold_2 sample_load
 xs3 vdd 0 tap3 vin hold_3 sample_load
 xs4 vdd 0 tap4 vin hold_4 sample_load
 vvin vin 0 0.6
-.tran 10p {stop}
+
+.tran {step} {stop}
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt v(xdut.rref) v(tap1) v(tap2) v(tap3) v(tap4) v(xdut.vctrl_p) v(xdut.vctrl_n) i(vdd) v(s1) v(s2) v(s3) v(s4)
+wrdata loop.txt {vectors}
 echo "loop_done = 1"
 .endc
 .end
 """
 
-WAVES = ["rref", "tap1", "tap2", "tap3", "tap4", "vctrl_p", "vctrl_n", "idd", "s1", "s2", "s3", "s4"]
+PROBES = [("rref", "v(xdut.rref)"), ("tap1", "v(tap1)"), ("tap2", "v(tap2)"),
+          ("tap3", "v(tap3)"), ("tap4", "v(tap4)"), ("vctrl_p", "v(xdut.vctrl_p)"),
+          ("vctrl_n", "v(xdut.vctrl_n)"), ("vcm", "v(xdut.xcore.vcm)"), ("idd", "i(vdd)"),
+          ("s1", "v(s1)"), ("s2", "v(s2)"), ("s3", "v(s3)"), ("s4", "v(s4)"),
+          ("en", "v(en)"), ("preset", "v(preset)"), ("start", "v(start)"),
+          ("ctrl_locked", "v(ctrl_locked)")]
+WAVES = [name for name, _ in PROBES]
 
 
-def run_loop(deck, code, vdiff):
-    text = LOOP_DECK.format(includes=deck.includes, bands=band_sources(code),
-                            vctrl_p=VCM + vdiff / 2, vctrl_n=VCM - vdiff / 2,
-                            preset_fall="%gn" % (PRESET_FALL * 1e9),
-                            preset_end="%gn" % (PRESET_FALL * 1e9 + 0.05),
-                            stop="%gn" % (RUN_CYCLES * PERIOD * 1e9))
-    figures = deck.run(text, "loop")
+@dataclass
+class Trace:
+    edges: np.ndarray       # tap4 sampling edges after release (s)
+    errors: np.ndarray      # tap4 against the reference at each edge (s)
+    vdiff: np.ndarray       # Vctrl+ - Vctrl- at each edge (V)
+    release: float          # preset falling at the macro's pin (s)
+
+
+REVERSAL = re.compile(r"time reversal \(({0})->({0})\) in Icarus Shim VPI".format(spice_io.NUMBER))
+
+
+def cosim_slip(line):
+    """Icarus's lead over the analog time in a shim time-reversal line, or None."""
+    match = REVERSAL.search(line)
+    return float(match.group(1)) - float(match.group(2)) if match else None
+
+
+# d_cosim cannot take back a digital step, so when ngspice rejects an analog
+# step after Icarus has advanced, the shim reports a time reversal and lets the
+# analog side catch up. A slip within one time step is accepted; a larger one
+# fails the run.
+def harmless(line):
+    slip = cosim_slip(line)
+    return slip is not None and 0 <= slip <= MAX_STEP
+
+
+def run_loop(deck, band, cycles=RUN_CYCLES):
+    compile_controller(deck, band)
+    text = LOOP_DECK.format(includes=deck.includes, stdcells=stdcell_library(),
+                            reset_end="%gn" % (RESET_END * 1e9),
+                            reset_rise="%gn" % (RESET_END * 1e9 + 0.05),
+                            stop="%gn" % (cycles * PERIOD * 1e9), step="%gp" % (MAX_STEP * 1e12),
+                            vectors=" ".join(probe for _, probe in PROBES))
+    figures = deck.run(text, "loop", accept=harmless)
     spice_io.require(figures, ["loop_done"])
-    return spice_io.read_wrdata(deck.folder / "loop.txt", WAVES)
+    log = (deck.folder / "loop.log").read_text()
+    slips = [slip for slip in map(cosim_slip, log.splitlines()) if slip is not None]
+    waves = spice_io.read_wrdata(deck.folder / "loop.txt", WAVES)
+    return waves, slips
+
+
+def release_time(t, preset, vdd):
+    """First fall of preset through half the supply after it was high."""
+    rises = measure.crossings(t, preset, vdd / 2, "rise")
+    falls = measure.crossings(t, preset, vdd / 2, "fall")
+    high_from = t[0] if preset[0] >= vdd / 2 else (rises[0] if rises.size else np.inf)
+    falls = falls[falls > high_from]
+    if falls.size == 0:
+        raise SimulationError("preset was never released")
+    return float(falls[0])
+
+
+def check_waves(waves):
+    missing = [name for name in ["time"] + WAVES if name not in waves]
+    if missing:
+        raise ValueError("loop waves lack %s" % ", ".join(missing))
+    size = np.asarray(waves["time"]).size
+    for name in ["time"] + WAVES:
+        values = np.asarray(waves[name], dtype=float)
+        if values.shape != (size,):
+            raise ValueError("loop wave %s has shape %s, time has %d samples" % (name, values.shape, size))
+        if not np.all(np.isfinite(values)):
+            raise ValueError("loop wave %s holds NaN or infinite values" % name)
 
 
 def analyse(waves, vdd):
+    check_waves(waves)
     t = waves["time"]
     level = vdd / 2
+    release = release_time(t, waves["preset"], vdd)
+
     ref_edges = measure.crossings(t, waves["rref"], level, "fall")
-    tap_edges = measure.crossings(t, waves["tap4"], level, "fall")
-    tap_edges = tap_edges[tap_edges > PRESET_FALL + PERIOD]
+    all_edges = measure.crossings(t, waves["tap4"], level, "fall")
+    held = all_edges[all_edges < release]
+    tap_edges = all_edges[all_edges > release + PERIOD]
+    if held.size == 0:
+        raise SimulationError("the last tap gave no edge before release")
     if tap_edges.size < LOCK_CYCLES + 8:
         raise SimulationError("the last tap gave %d edges after release" % tap_edges.size)
 
+    vdiff_wave = waves["vctrl_p"] - waves["vctrl_n"]
     errors = measure.static_error(ref_edges, tap_edges, PERIOD)
-    vdiff = np.interp(tap_edges, t, waves["vctrl_p"] - waves["vctrl_n"])
+    vdiff = np.interp(tap_edges, t, vdiff_wave)
+    common = np.interp(tap_edges, t, (waves["vctrl_p"] + waves["vctrl_n"]) / 2 - waves["vcm"])
+    release_error = measure.static_error(ref_edges, held[-1:], PERIOD)[0]
+    release_vdiff = float(np.interp(release, t, vdiff_wave))
 
+    # lock on the last tap, and on the common mode beside it
     last = slice(-LOCK_CYCLES, None)
     final = float(np.mean(errors[-32:]))
-    locked = (np.max(np.abs(errors[last])) <= LOCK_BOUND
-              and np.ptp(errors[last]) <= LOCK_SPREAD
-              and np.ptp(vdiff[last]) <= LOCK_DRIFT)
+    cm_offset = measure.worst(common[last])[0]
+    cm_drift = float(np.ptp(common[last]))
+    phase_locked = (np.max(np.abs(errors[last])) <= LOCK_BOUND
+                    and np.ptp(errors[last]) <= LOCK_SPREAD
+                    and np.ptp(vdiff[last]) <= LOCK_DRIFT)
+    common_locked = abs(cm_offset) <= CM_BOUND and cm_drift <= CM_DRIFT
 
     try:
         settled_at = measure.settle_time(tap_edges, errors - final, SETTLE_BOUND, LOCK_CYCLES // 2)
-        settle = settled_at - PRESET_FALL
+        settle = settled_at - release
     except ValueError:
         settle = float("nan")
 
@@ -187,35 +313,52 @@ def analyse(waves, vdd):
     # tap_sampler gives the line-node level, the complement of the tap: tap1
     # falls a quarter period after the sampling edge and tap3 a quarter period
     # before it, so a line of one period reads s1 low and s3 high
-    samples = {name: int(waves[name][-1] > vdd / 2) for name in ("s1", "s2", "s3", "s4")}
+    samples = {name: int(waves[name][-1] > level) for name in ("s1", "s2", "s3", "s4")}
     guard = int(samples["s1"] == 0 and samples["s3"] == 1)
 
     spacing = measure.spacing_errors(
         [measure.crossings(t, waves[name], level, "fall")[-33:] for name in ("tap1", "tap2", "tap3", "tap4")],
         PERIOD)
 
-    return dict(locked=int(locked), static_error_ps=abs(final) * 1e12,
-                static_signed_ps=final * 1e12, start_error_ps=errors[0] * 1e12,
-                settle_ns=settle * 1e9, power_mw=power * 1e3,
-                lock_vdiff_mv=float(np.mean(vdiff[-32:])) * 1e3,
-                loop_spacing_ps=float(measure.worst(spacing)[0]) * 1e12,
-                sampled_s1=samples["s1"], sampled_s2=samples["s2"], sampled_s3=samples["s3"],
-                sampled_s4=samples["s4"], guard_polarity_ok=guard), tap_edges, errors, vdiff
+    figures = dict(locked=int(phase_locked and common_locked),
+                   ctrl_locked=int(waves["ctrl_locked"][-1] > level),
+                   static_error_ps=abs(final) * 1e12, static_signed_ps=final * 1e12,
+                   release_error_ps=release_error * 1e12, release_vdiff_mv=release_vdiff * 1e3,
+                   release_ns=release * 1e9, settle_ns=settle * 1e9, power_mw=power * 1e3,
+                   lock_vdiff_mv=float(np.mean(vdiff[-32:])) * 1e3,
+                   cm_offset_mv=cm_offset * 1e3, cm_drift_mv=cm_drift * 1e3,
+                   loop_spacing_ps=float(measure.worst(spacing)[0]) * 1e12,
+                   sampled_s1=samples["s1"], sampled_s2=samples["s2"], sampled_s3=samples["s3"],
+                   sampled_s4=samples["s4"], guard_polarity_ok=guard)
+    return figures, Trace(tap_edges, errors, vdiff, release)
 
 
-def plot(path, tap_edges, errors, vdiff, figures):
+def closed_loop(deck, band):
+    started = time.time()
+    waves, slips = run_loop(deck, band)
+    figures, trace = analyse(waves, deck.vdd)
+    figures["cosim_slips"] = len(slips)
+    figures["cosim_slip_ps"] = max(slips, default=0.0) * 1e12
+    figures["run_seconds"] = time.time() - started
+    return figures, trace
+
+
+def plot(path, trace, figures):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True)
-    top.plot(tap_edges * 1e9, errors * 1e12, ".", markersize=3)
+    top.plot(trace.edges * 1e9, trace.errors * 1e12, ".", markersize=3)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("tap4 error (ps)")
-    top.set_title("Gemlin lock from D = 0.75T, %s, band %d" % (figures["corner"], figures["band"]), fontsize=9)
-    bottom.plot(tap_edges * 1e9, vdiff * 1e3)
+    top.set_title("Gemlin lock after release, %s, band %d" % (figures["corner"], figures["band"]),
+                  fontsize=9)
+    bottom.plot(trace.edges * 1e9, trace.vdiff * 1e3)
     bottom.set_ylabel("Vdiff (mV)")
     bottom.set_xlabel("time (ns)")
+    for axis in (top, bottom):
+        axis.axvline(trace.release * 1e9, color="grey", linewidth=0.5, linestyle=":")
     fig.text(0.01, 0.01, "generated by gemlin/loop.py (transistor schematic run)", fontsize=6, color="grey")
     fig.tight_layout()
     fig.savefig(path, dpi=80)
@@ -226,30 +369,31 @@ def plot(path, tap_edges, errors, vdiff, figures):
 # Main
 # ---------------------------------------------------------------------------
 
+PRINTED = ["locked", "ctrl_locked", "static_error_ps", "static_signed_ps", "release_error_ps",
+           "release_vdiff_mv", "release_ns", "settled", "settle_ns", "cm_offset_mv", "cm_drift_mv",
+           "power_mw", "lock_vdiff_mv", "loop_spacing_ps", "sampled_s1", "sampled_s2",
+           "sampled_s3", "sampled_s4", "guard_polarity_ok", "cosim_slips", "cosim_slip_ps",
+           "search_seconds", "run_seconds"]
+
+
 def main():
     started = time.time()
     deck = Deck.from_environment(LEVELS)
-    vdd = deck.vdd
+    band = search_band(deck)
+    print("band = %d" % band)
 
-    code = search_band(deck)
-    vdiff = preset_vdiff(deck, code, START_SHORT * PERIOD)
-    print("band = %d" % code)
-    print("preset_vdiff_mv = %.1f" % (vdiff * 1e3))
-
-    waves = run_loop(deck, code, vdiff)
-    figures, tap_edges, errors, vdiff_trace = analyse(waves, vdd)
-    figures["run_seconds"] = time.time() - started
+    search_seconds = time.time() - started
+    figures, trace = closed_loop(deck, band)
+    figures["search_seconds"] = search_seconds
 
     # a run that never settles prints settled = 0 and no settling time
     figures["settled"] = int(np.isfinite(figures["settle_ns"]))
-    names = ["locked", "static_error_ps", "static_signed_ps", "start_error_ps", "settled"]
-    names += ["settle_ns"] if figures["settled"] else []
-    for name in names + ["power_mw", "lock_vdiff_mv", "loop_spacing_ps", "sampled_s1", "sampled_s2",
-                 "sampled_s3", "sampled_s4", "guard_polarity_ok", "run_seconds"]:
-        print("%s = %.6g" % (name, figures[name]))
+    for name in PRINTED:
+        if name != "settle_ns" or figures["settled"]:
+            print("%s = %.6g" % (name, figures[name]))
 
-    figures.update(corner=deck.corner, band=code)
-    plot(deck.folder / "lock_transient.png", tap_edges, errors, vdiff_trace, figures)
+    figures.update(corner=deck.corner, band=band)
+    plot(deck.folder / "lock_transient.png", trace, figures)
     return 0
 
 

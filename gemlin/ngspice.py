@@ -61,7 +61,8 @@ class Deck:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, text, name):
+    def run(self, text, name, accept=None):
+        """Run a deck; accept(line) may pass a known harmless line that looks like a failure."""
         deck = self.folder / (name + ".sp")
         deck.write_text(text)
         try:
@@ -71,7 +72,8 @@ class Deck:
             raise SimulationError("%s ran over %d s" % (name, TIMEOUT)) from error
         log = done.stdout + done.stderr
         (self.folder / (name + ".log")).write_text(log)
-        failed = [line for line in log.splitlines() if FAILURE.search(line)]
+        failed = [line for line in log.splitlines()
+                  if FAILURE.search(line) and not (accept and accept(line))]
         if done.returncode != 0 or failed:
             raise SimulationError("%s failed (exit %d): %s" % (name, done.returncode,
                                   "; ".join(failed[:3]) or log[-300:]))

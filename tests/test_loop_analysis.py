@@ -7,12 +7,18 @@ import pytest
 
 from gemlin import loop
 
-VDD    = 1.2
-PERIOD = loop.PERIOD
-SLEW   = 30e-12
-STEP   = 5e-12
-CYCLES = 200
-PS     = 1e-12
+VDD     = 1.2
+PERIOD  = loop.PERIOD
+SLEW    = 30e-12
+STEP    = 5e-12
+CYCLES  = 200
+HELD    = 12
+VCM     = 0.35
+PS      = 1e-12
+MV      = 1e-3
+
+FIRST   = 0.6e-9
+RELEASE = FIRST + HELD * PERIOD + 0.9e-9
 
 
 def wave(falls, stop):
@@ -25,8 +31,17 @@ def wave(falls, stop):
     return t, np.interp(t, corners_t, corners_v)
 
 
-def synthetic(errors, current=2e-3):
-    ref = 0.6e-9 + PERIOD * np.arange(CYCLES)
+def step(t, at, before, after):
+    return np.where(t < at, before, after).astype(float)
+
+
+def synthetic(errors, current=2e-3, common=0.0, locked=True):
+    """Loop waves whose tap4 edge n is late by errors[n]; Vdiff follows the error.
+
+    common is the mean of Vctrl+- against the vcm node, a number or a
+    function of time.
+    """
+    ref = FIRST + PERIOD * np.arange(CYCLES)
     stop = ref[-1] + 2 * PERIOD
     t, rref = wave(ref, stop)
     taps = {}
@@ -34,14 +49,25 @@ def synthetic(errors, current=2e-3):
         edges = ref[:-1] + share * PERIOD + share * errors[: CYCLES - 1]
         taps["tap%d" % (index + 1)] = wave(edges, stop)[1]
     vdiff = np.interp(t, ref[:-1] + PERIOD, errors[: CYCLES - 1] * 1e9)
+    mean = VCM + (common(t) if callable(common) else common)
     levels = {"s1": 0.0, "s2": VDD, "s3": VDD, "s4": 0.0}
     samples = {name: np.full(t.size, level) for name, level in levels.items()}
-    return dict(time=t, rref=rref, vctrl_p=0.35 + vdiff / 2, vctrl_n=0.35 - vdiff / 2,
-                idd=np.full(t.size, -current), **taps, **samples)
+    return dict(time=t, rref=rref, vctrl_p=mean + vdiff / 2, vctrl_n=mean - vdiff / 2,
+                vcm=np.full(t.size, VCM), idd=np.full(t.size, -current),
+                en=step(t, 2e-9, 0.0, VDD), preset=step(t, RELEASE, VDD, 0.0),
+                start=step(t, 5e-9, 0.0, VDD),
+                ctrl_locked=step(t, stop - 40 * PERIOD, 0.0, VDD if locked else 0.0),
+                **taps, **samples)
 
 
-def settling(start, factor, final):
-    return start * factor ** np.arange(CYCLES) + final
+def run_from(start, factor, final):
+    """Error held at start until release, then settling by factor a cycle to final."""
+    settling = (start - final) * factor ** np.arange(CYCLES - HELD) + final
+    return np.concatenate([np.full(HELD, start), settling])
+
+
+def analyse(waves):
+    return loop.analyse(waves, VDD)[0]
 
 
 # ---------------------------------------------------------------------------
@@ -49,53 +75,194 @@ def settling(start, factor, final):
 # ---------------------------------------------------------------------------
 
 def test_settled_loop_is_locked():
-    figures = loop.analyse(synthetic(settling(-500 * PS, 0.88, 3 * PS)), VDD)[0]
+    figures = analyse(synthetic(run_from(-500 * PS, 0.88, 3 * PS)))
     assert figures["locked"] == 1
+    assert figures["ctrl_locked"] == 1
     assert figures["static_error_ps"] == pytest.approx(3.0, abs=0.2)
     assert figures["static_signed_ps"] == pytest.approx(3.0, abs=0.2)
     assert figures["power_mw"] == pytest.approx(2.4, rel=1e-6)
 
 
-def test_start_error_and_sign():
-    figures = loop.analyse(synthetic(settling(-500 * PS, 0.88, 0.0)), VDD)[0]
-    assert figures["start_error_ps"] == pytest.approx(-500 * 0.88 ** 1, rel=0.02)
-    late = loop.analyse(synthetic(settling(300 * PS, 0.88, -5 * PS)), VDD)[0]
-    assert late["start_error_ps"] > 0
-    assert late["static_signed_ps"] == pytest.approx(-5.0, abs=0.2)
-    assert late["static_error_ps"] == pytest.approx(5.0, abs=0.2)
+def test_release_figures_and_sign():
+    short = analyse(synthetic(run_from(-500 * PS, 0.88, 0.0)))
+    assert short["release_error_ps"] == pytest.approx(-500, abs=1)
+    assert short["release_vdiff_mv"] == pytest.approx(-500, abs=1)
+    assert short["release_ns"] == pytest.approx(RELEASE * 1e9, abs=0.01)
+
+    long = analyse(synthetic(run_from(300 * PS, 0.88, -5 * PS)))
+    assert long["release_error_ps"] == pytest.approx(300, abs=1)
+    assert long["release_vdiff_mv"] == pytest.approx(300, abs=1)
+    assert long["static_signed_ps"] == pytest.approx(-5.0, abs=0.2)
+    assert long["static_error_ps"] == pytest.approx(5.0, abs=0.2)
 
 
-def test_settle_time_follows_loop_gain():
-    slow = loop.analyse(synthetic(settling(-500 * PS, 0.94, 0.0)), VDD)[0]
-    fast = loop.analyse(synthetic(settling(-500 * PS, 0.88, 0.0)), VDD)[0]
+def test_settle_time_counts_from_release():
+    slow = analyse(synthetic(run_from(-500 * PS, 0.94, 0.0)))
+    fast = analyse(synthetic(run_from(-500 * PS, 0.88, 0.0)))
     # cycles to fall from 500 ps to 5 ps: ln(100)/-ln(factor)
     assert fast["settle_ns"] == pytest.approx(2 * np.log(100) / -np.log(0.88), abs=4)
     assert slow["settle_ns"] > 1.8 * fast["settle_ns"]
 
 
 def test_guard_pattern_in_tap_polarity():
-    waves = synthetic(settling(-500 * PS, 0.88, 0.0))
-    assert loop.analyse(waves, VDD)[0]["guard_polarity_ok"] == 1
+    waves = synthetic(run_from(-500 * PS, 0.88, 0.0))
+    assert analyse(waves)["guard_polarity_ok"] == 1
     waves["s1"], waves["s3"] = waves["s3"].copy(), waves["s1"].copy()
-    assert loop.analyse(waves, VDD)[0]["guard_polarity_ok"] == 0
+    assert analyse(waves)["guard_polarity_ok"] == 0
 
 
 def test_wandering_loop_is_not_locked():
     errors = 30 * PS * np.sin(np.arange(CYCLES) * 0.3)
-    assert loop.analyse(synthetic(errors), VDD)[0]["locked"] == 0
+    assert analyse(synthetic(errors))["locked"] == 0
 
 
 def test_offset_beyond_bound_is_not_locked():
     errors = np.full(CYCLES, 55 * PS)
-    assert loop.analyse(synthetic(errors), VDD)[0]["locked"] == 0
+    assert analyse(synthetic(errors))["locked"] == 0
+
+
+def test_controller_lock_is_reported_apart():
+    figures = analyse(synthetic(run_from(-500 * PS, 0.88, 0.0), locked=False))
+    assert figures["ctrl_locked"] == 0
+    assert figures["locked"] == 1
 
 
 # ---------------------------------------------------------------------------
-# Missing input
+# Common mode
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset", [-40 * MV, 40 * MV])
+def test_common_mode_offset_unlocks(offset):
+    figures = analyse(synthetic(run_from(-500 * PS, 0.88, 0.0), common=offset))
+    assert figures["cm_offset_mv"] == pytest.approx(offset / MV, abs=0.1)
+    assert figures["locked"] == 0
+
+
+@pytest.mark.parametrize("offset", [-20 * MV, 20 * MV])
+def test_common_mode_within_bound_locks(offset):
+    figures = analyse(synthetic(run_from(-500 * PS, 0.88, 0.0), common=offset))
+    assert figures["cm_offset_mv"] == pytest.approx(offset / MV, abs=0.1)
+    assert figures["cm_drift_mv"] == pytest.approx(0.0, abs=0.01)
+    assert figures["locked"] == 1
+
+
+def test_common_mode_drift_unlocks():
+    # falls 0.15 mV/ns and passes vcm in the middle of the hold window, so
+    # only the drift can show that it has not settled
+    middle = FIRST + (CYCLES - 33) * PERIOD
+    drifting = analyse(synthetic(run_from(-500 * PS, 0.88, 0.0), common=lambda t: -0.15e6 * (t - middle)))
+    hold = (loop.LOCK_CYCLES - 1) * PERIOD
+    assert drifting["cm_drift_mv"] == pytest.approx(0.15e6 * hold / MV, rel=0.02)
+    assert abs(drifting["cm_offset_mv"]) < loop.CM_BOUND / MV
+    assert drifting["locked"] == 0
+
+
+def test_common_mode_worst_is_taken_in_either_order():
+    end = FIRST + (CYCLES - 1) * PERIOD
+    for slope in (1e5, -1e5):
+        figures = analyse(synthetic(run_from(-500 * PS, 0.88, 0.0), common=lambda t: slope * (t - end) + 0.01))
+        hold = (loop.LOCK_CYCLES - 2) * PERIOD
+        expected = 10 if slope > 0 else 10 + 1e5 * hold / MV
+        assert abs(figures["cm_offset_mv"] - expected) < 1.0, slope
+
+
+# ---------------------------------------------------------------------------
+# Interface for the model bench
+# ---------------------------------------------------------------------------
+
+def test_closed_loop_returns_figures_and_trace(monkeypatch):
+    waves = synthetic(run_from(-500 * PS, 0.88, 2 * PS))
+    monkeypatch.setattr(loop, "run_loop", lambda deck, band: (waves, [2.6e-12]))
+
+    class Deck:
+        vdd = VDD
+
+    figures, trace = loop.closed_loop(Deck(), 4)
+    for name in ("locked", "ctrl_locked", "static_error_ps", "power_mw", "release_vdiff_mv",
+                 "release_error_ps", "run_seconds", "cm_offset_mv", "cm_drift_mv"):
+        assert name in figures
+    assert figures["cosim_slips"] == 1
+    assert figures["cosim_slip_ps"] == pytest.approx(2.6)
+    assert trace.release == pytest.approx(RELEASE, abs=STEP)
+    assert trace.edges.size == trace.errors.size == trace.vdiff.size
+    assert np.all(trace.edges > trace.release)
+    assert trace.errors[-1] == pytest.approx(2 * PS, abs=0.2 * PS)
+    assert trace.vdiff[-1] == pytest.approx(2e-3, abs=0.2e-3)
+
+
+# ---------------------------------------------------------------------------
+# Co-simulation log
+# ---------------------------------------------------------------------------
+
+def test_slip_within_a_step_is_harmless():
+    line = "Error: time reversal (5.3653e-08->5.365040464e-08) in Icarus Shim VPI!"
+    assert loop.cosim_slip(line) == pytest.approx(2.5954e-12, rel=1e-3)
+    assert loop.harmless(line)
+
+
+@pytest.mark.parametrize("line", [
+    "Error: time reversal (5.4e-08->5.3e-08) in Icarus Shim VPI!",
+    "Error: time reversal (5.3e-08->5.4e-08) in Icarus Shim VPI!",
+    "Error: time reversal (5.3653e-08->) in Icarus Shim VPI!",
+    "Error: time reversal in Icarus Shim VPI!",
+    "Error: singular matrix",
+])
+def test_other_failures_are_not_harmless(line):
+    assert not loop.harmless(line)
+
+
+def test_missing_rtl_fails(tmp_path):
+    with pytest.raises(loop.SimulationError):
+        loop.rtl_sources(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Missing or garbled input
 # ---------------------------------------------------------------------------
 
 def test_dead_tap_fails():
-    waves = synthetic(settling(-500 * PS, 0.88, 0.0))
+    waves = synthetic(run_from(-500 * PS, 0.88, 0.0))
     waves["tap4"] = np.full(waves["time"].size, VDD)
     with pytest.raises((ValueError, loop.SimulationError)):
-        loop.analyse(waves, VDD)
+        analyse(waves)
+
+
+def test_preset_never_released_fails():
+    waves = synthetic(run_from(-500 * PS, 0.88, 0.0))
+    waves["preset"] = np.full(waves["time"].size, VDD)
+    with pytest.raises(loop.SimulationError):
+        analyse(waves)
+
+
+def test_preset_never_set_fails():
+    waves = synthetic(run_from(-500 * PS, 0.88, 0.0))
+    waves["preset"] = np.zeros(waves["time"].size)
+    with pytest.raises(loop.SimulationError):
+        analyse(waves)
+
+
+def test_release_before_any_tap_edge_fails():
+    waves = synthetic(run_from(-500 * PS, 0.88, 0.0))
+    waves["preset"] = step(waves["time"], 0.3e-9, VDD, 0.0)
+    with pytest.raises(loop.SimulationError):
+        analyse(waves)
+
+
+@pytest.mark.parametrize("name", ["vcm", "preset", "ctrl_locked"])
+def test_missing_wave_fails(name):
+    waves = synthetic(run_from(-500 * PS, 0.88, 0.0))
+    del waves[name]
+    with pytest.raises(ValueError, match=name):
+        analyse(waves)
+
+
+def test_garbled_wave_fails():
+    waves = synthetic(run_from(-500 * PS, 0.88, 0.0))
+    waves["vcm"] = waves["vcm"].copy()
+    waves["vcm"][1000] = np.nan
+    with pytest.raises(ValueError, match="vcm"):
+        analyse(waves)
+    waves = synthetic(run_from(-500 * PS, 0.88, 0.0))
+    waves["vctrl_p"] = waves["vctrl_p"][:-3]
+    with pytest.raises(ValueError, match="vctrl_p"):
+        analyse(waves)

@@ -1,0 +1,75 @@
+// ---------------------------------------------------------------------------
+// loop_host.sv    Register writes ahead of the loop run
+// ---------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module loop_host #(
+    parameter int BAND         = 0,
+    parameter int BIAS_COUNT   = 16,
+    parameter int SETTLE_COUNT = 20,
+    parameter int LOCK_COUNT   = 32
+) (
+    input  logic        reset_n,
+    output logic        hclk,
+    output logic        hrst_n,
+    output logic [3:0]  addr,
+    output logic [15:0] wdata,
+    output logic        wr,
+    input  logic [15:0] rdata,
+    output logic        configured
+);
+
+    localparam realtime HALF_PERIOD = 2.0;
+
+    // register map
+    localparam logic [3:0] CONTROL      = 4'd0;
+    localparam logic [3:0] BAND_VALUE   = 4'd1;
+    localparam logic [3:0] BIAS_START   = 4'd2;
+    localparam logic [3:0] SETTLE       = 4'd3;
+    localparam logic [3:0] LOCK         = 4'd4;
+    localparam logic [3:0] STATUS       = 4'd6;
+
+    // enable and band_override
+    localparam logic [15:0] OVERRIDE = 16'h0009;
+
+    task automatic write(input logic [3:0] where, input logic [15:0] value);
+        @(negedge hclk);
+        addr  = where;
+        wdata = value;
+        wr    = 1'b1;
+        @(negedge hclk);
+        wr    = 1'b0;
+    endtask
+
+    // The clock runs only while the host writes, because every hclk edge is
+    // an event that d_cosim must step the analog solution to.
+    initial begin
+        hclk       = 1'b0;
+        hrst_n     = 1'b0;
+        addr       = '0;
+        wdata      = '0;
+        wr         = 1'b0;
+        configured = 1'b0;
+
+        wait (reset_n === 1'b1);
+        fork
+            repeat (32) #(HALF_PERIOD) hclk = ~hclk;
+            begin
+                @(negedge hclk);
+                hrst_n = 1'b1;
+                write(BAND_VALUE, 16'(BAND));
+                write(BIAS_START, 16'(BIAS_COUNT));
+                write(SETTLE,     16'(SETTLE_COUNT));
+                write(LOCK,       16'(LOCK_COUNT));
+                write(CONTROL,    OVERRIDE);
+                addr = STATUS;
+                @(negedge hclk);
+                configured = 1'b1;
+                $display("host %0.3f ns: band %0d, counts %0d %0d %0d written",
+                         $realtime, BAND, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT);
+            end
+        join
+    end
+
+endmodule
