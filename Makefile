@@ -85,8 +85,18 @@ test: setup netlist
 signoff: netlist
 	signoff run $(CONFIG)
 
-crossings: netlist
-	@echo "crossing runs are not built yet (signoff/pending lists them)"; exit 1
+# Each block's shortest bench once at every crossing, outside CI. signoff sim
+# exits 1 while a row is missed there, so the summary reports what it found.
+CROSSINGS         := benches/crossings.toml
+CROSSING_BENCHES  := bias pump support pd line
+CROSSING_CORNERS  := ss_m40C_1v14,ff_125C_1v14,ss_125C_1v14_bcs,ff_m40C_1v26_wcs
+CROSSING_JOBS     ?= 4
+
+crossings: setup netlist
+	@mkdir -p build
+	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	  -j $(CROSSING_JOBS) --out build/crossings 2>&1 | tee build/crossings.log
+	$(PYTHON) -m gemlin.crossings build/crossings $(CROSSINGS) doc/crossings.rst $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
