@@ -18,7 +18,7 @@ from gemlin.ngspice import Deck, SimulationError, band_sources
 
 PERIOD       = 2.0e-9      # 500 MHz reference
 VCM          = 0.35
-RUN_CYCLES   = 150
+RUN_CYCLES   = 250
 LOCK_CYCLES  = 64
 LOCK_BOUND   = 40e-12      # the specification's static-error limit
 LOCK_SPREAD  = 4e-12       # error may wander this much while locked
@@ -30,7 +30,7 @@ SETTLE_BOUND = 5e-12       # settled: within this of the final error
 LEVELS = ("spice/vcdl.spice", "spice/dll_core.spice", "spice/gemlin_dll.spice")
 
 # controller registers written by the bench's host, in ref/4 cycles
-BIAS_COUNT   = 4
+BIAS_COUNT   = 12
 SETTLE_COUNT = 8
 LOCK_COUNT   = 8
 
@@ -307,6 +307,10 @@ def analyse(waves, vdd):
     except ValueError:
         settle = float("nan")
 
+    lock_rises = measure.crossings(t, waves["ctrl_locked"], level, "rise")
+    lock_rises = lock_rises[lock_rises > release]
+    ctrl_lock = lock_rises[0] - release if lock_rises.size else float("nan")
+
     window = (t >= tap_edges[-32]) & (t <= tap_edges[-1])
     power = -float(np.mean(waves["idd"][window])) * vdd
 
@@ -324,7 +328,8 @@ def analyse(waves, vdd):
                    ctrl_locked=int(waves["ctrl_locked"][-1] > level),
                    static_error_ps=abs(final) * 1e12, static_signed_ps=final * 1e12,
                    release_error_ps=release_error * 1e12, release_vdiff_mv=release_vdiff * 1e3,
-                   release_ns=release * 1e9, settle_ns=settle * 1e9, power_mw=power * 1e3,
+                   release_ns=release * 1e9, settle_ns=settle * 1e9, ctrl_lock_ns=ctrl_lock * 1e9,
+                   power_mw=power * 1e3,
                    lock_vdiff_mv=float(np.mean(vdiff[-32:])) * 1e3,
                    cm_offset_mv=cm_offset * 1e3, cm_drift_mv=cm_drift * 1e3,
                    loop_spacing_ps=float(measure.worst(spacing)[0]) * 1e12,
@@ -369,7 +374,7 @@ def plot(path, trace, figures):
 # Main
 # ---------------------------------------------------------------------------
 
-PRINTED = ["locked", "ctrl_locked", "static_error_ps", "static_signed_ps", "release_error_ps",
+PRINTED = ["locked", "ctrl_locked", "ctrl_lock_ns", "static_error_ps", "static_signed_ps", "release_error_ps",
            "release_vdiff_mv", "release_ns", "settled", "settle_ns", "cm_offset_mv", "cm_drift_mv",
            "power_mw", "lock_vdiff_mv", "loop_spacing_ps", "sampled_s1", "sampled_s2",
            "sampled_s3", "sampled_s4", "guard_polarity_ok", "cosim_slips", "cosim_slip_ps",
@@ -386,10 +391,11 @@ def main():
     figures, trace = closed_loop(deck, band)
     figures["search_seconds"] = search_seconds
 
-    # a run that never settles prints settled = 0 and no settling time
+    # a run that never settles prints settled = 0 and no settling time, and
+    # one whose controller never locks prints no lock time
     figures["settled"] = int(np.isfinite(figures["settle_ns"]))
     for name in PRINTED:
-        if name != "settle_ns" or figures["settled"]:
+        if np.isfinite(figures[name]):
             print("%s = %.6g" % (name, figures[name]))
 
     figures.update(corner=deck.corner, band=band)

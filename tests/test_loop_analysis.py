@@ -122,8 +122,12 @@ def test_offset_beyond_bound_is_not_locked():
 
 
 def test_controller_lock_is_reported_apart():
+    locked = analyse(synthetic(run_from(-500 * PS, 0.88, 0.0)))
+    lock_at = FIRST + (CYCLES + 1) * PERIOD - 40 * PERIOD
+    assert locked["ctrl_lock_ns"] == pytest.approx((lock_at - RELEASE) * 1e9, abs=0.01)
     figures = analyse(synthetic(run_from(-500 * PS, 0.88, 0.0), locked=False))
     assert figures["ctrl_locked"] == 0
+    assert np.isnan(figures["ctrl_lock_ns"])
     assert figures["locked"] == 1
 
 

@@ -24,7 +24,7 @@ module loop_cosim #(
     assign pins_out = {en, preset, start, band, locked};
 
     // host port
-    logic        hclk, hrst_n, wr, configured;
+    logic        hclk, hrst_n, wr;
     logic [3:0]  addr;
     logic [15:0] wdata, rdata;
 
@@ -40,15 +40,14 @@ module loop_cosim #(
         .addr       (addr),
         .wdata      (wdata),
         .wr         (wr),
-        .rdata      (rdata),
-        .configured (configured)
+        .rdata      (rdata)
     );
 
-    // The controller stays in reset until its registers hold the run's
-    // override and counts, as a host would configure it before start-up.
+    // The host writes while the bias starts, so the override and the short
+    // counts must reach the sequencer before its bias-start count ends.
     gemlin_ctrl ctrl (
         .ref_clk (ref_clk),
-        .rst_n   (reset_n && configured),
+        .rst_n   (reset_n),
         .ref_ok  (ref_ok),
         .s       (s),
         .win_hi  (win_hi),

@@ -16,11 +16,11 @@ module loop_host #(
     output logic [3:0]  addr,
     output logic [15:0] wdata,
     output logic        wr,
-    input  logic [15:0] rdata,
-    output logic        configured
+    input  logic [15:0] rdata
 );
 
     localparam realtime HALF_PERIOD = 2.0;
+    localparam int      EDGES       = 30;
 
     // register map
     localparam logic [3:0] CONTROL      = 4'd0;
@@ -50,11 +50,10 @@ module loop_host #(
         addr       = '0;
         wdata      = '0;
         wr         = 1'b0;
-        configured = 1'b0;
 
         wait (reset_n === 1'b1);
         fork
-            repeat (32) #(HALF_PERIOD) hclk = ~hclk;
+            repeat (EDGES) #(HALF_PERIOD) hclk = ~hclk;
             begin
                 @(negedge hclk);
                 hrst_n = 1'b1;
@@ -64,8 +63,6 @@ module loop_host #(
                 write(LOCK,       16'(LOCK_COUNT));
                 write(CONTROL,    OVERRIDE);
                 addr = STATUS;
-                @(negedge hclk);
-                configured = 1'b1;
                 $display("host %0.3f ns: band %0d, counts %0d %0d %0d written",
                          $realtime, BAND, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT);
             end
