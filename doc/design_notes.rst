@@ -185,7 +185,55 @@ behavioural loop) or the single-block deck that showed it.
    In the searched band (band 4 at tt_27C_1v20) the line reaches only about -22
    % at Vdiff = -0.30 V, so the loop run presets Vdiff to about -0.32 V to
    start a quarter period short. At ss_125C_1v14 the preset is clipped at -0.45
-   V and the line still starts only 0.13T short.
+   V and the line still starts only 0.13T short. Since the start pin, the run
+   takes its start from the preset's start level instead. With the controller
+   at tt_27C_1v20 (schematic, commit 50fc317) preset held Vdiff at -292 mV and
+   the last tap edge before release came 418 ps early (0.79T), short of the
+   quarter period by the reach of entry 2.2.
+
+5.3 Time reversal in the Icarus shim
+   The first loop run with the controller under d_cosim stopped on the line
+   "Error: time reversal (5.3653e-08->5.365040464e-08) in Icarus Shim VPI",
+   which the run's log check reads as a failure. d_cosim cannot take back a
+   digital step, so when ngspice rejects an analog step after Icarus has
+   advanced, the shim leaves Icarus up to one step ahead and reports it. The
+   loop run now accepts such a line when Icarus leads by at most the 10 ps
+   maximum step, fails on a larger lead, and prints the count and the largest
+   lead (cosim_slips, cosim_slip_ps). The tt_27C_1v20 run met four, the
+   largest 2.7 ps.
+
+5.4 Bias start shorter than the analog start-up
+   With a bias-start count of 4 (32 ns) the controller voted its guard while
+   the line was still starting and raised cal_fail, so preset was never
+   released (loop run with the controller, tt_27C_1v20, start pin not yet on
+   the top). The samples read the guard pattern only 86 ns after en rose, and
+   vcm came within 1 mV of its final value after about 140 ns. The host now
+   writes a bias-start count of 12 (96 ns), after which the guard's first vote
+   falls about 130 ns after en.
+
+5.5 Lock judged on Vdiff alone
+   The first loop run reported lock on Vdiff and the static error while the
+   mean of Vctrl+- was still falling. The run now also requires the mean to
+   stay within 30 mV of the vcm node over the last 64 tap edges and to move
+   by at most 2 mV there, as Vdiff must. With the controller and the start
+   pin at tt_27C_1v20 (schematic, commit 50fc317) the phase error settled in
+   75 ns and the controller locked 128 ns after release, but the mean fell
+   from 0.33 V at release to 0.24 V at 500 ns, 111 mV below vcm and still
+   falling, so the run does not report lock (locked = 0). The cause is the
+   common-mode loop of entry 4.6.
+
+5.6 Run length with the controller
+   The plan expected about 100 reference cycles once the counts were short,
+   but the controller's own steps take longer. After reset the register
+   crossing takes about 4 logic cycles before bias start, the guard waits 4
+   and votes 8, and start is held 4 before release. With a bias-start count
+   of 12, release falls 258 ns after reset at 500 MHz. Settling and the 64
+   edges that judge lock need about 120 cycles more, so the run lasts 250
+   reference cycles (500 ns). A cycle cost 2.62 s with d_cosim and a stand-in
+   controller against 2.29 s with the same timeline from PWL sources (100
+   cycles each, tt_27C_1v20, one core of a loaded machine), so d_cosim adds
+   about 14 %. The tt_27C_1v20 run took 581 s for the closed loop and 32 s
+   for the band search.
 
 6. Benches
 ----------
