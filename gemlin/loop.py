@@ -18,7 +18,7 @@ from gemlin.ngspice import Deck, SimulationError, band_sources
 
 PERIOD       = 2.0e-9      # 500 MHz reference
 VCM          = 0.35
-RUN_CYCLES   = 250
+RUN_CYCLES   = 250         # release near cycle 130, then settling and the hold
 LOCK_CYCLES  = 64
 LOCK_BOUND   = 40e-12      # the specification's static-error limit
 LOCK_SPREAD  = 4e-12       # error may wander this much while locked
@@ -34,12 +34,12 @@ BIAS_COUNT   = 12
 SETTLE_COUNT = 8
 LOCK_COUNT   = 8
 
-RESET_END  = 1.0e-9
-RTL        = "rtl"
-BENCH_RTL  = ("benches/loop/loop_cosim.sv", "benches/loop/loop_host.sv")
-STDCELLS   = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+RESET_END       = 1.0e-9
+MAX_STEP        = 10e-12
 COMPILE_TIMEOUT = 120
-MAX_STEP   = 10e-12
+RTL             = "rtl"
+BENCH_RTL       = ("benches/loop/loop_cosim.sv", "benches/loop/loop_host.sv")
+STDCELLS        = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 # ---------------------------------------------------------------------------

@@ -20,15 +20,15 @@ module loop_host #(
 );
 
     localparam realtime HALF_PERIOD = 2.0;
-    localparam int      EDGES       = 30;
+    localparam int      EDGES       = 40;
 
     // register map
-    localparam logic [3:0] CONTROL      = 4'd0;
-    localparam logic [3:0] BAND_VALUE   = 4'd1;
-    localparam logic [3:0] BIAS_START   = 4'd2;
-    localparam logic [3:0] SETTLE       = 4'd3;
-    localparam logic [3:0] LOCK         = 4'd4;
-    localparam logic [3:0] STATUS       = 4'd6;
+    localparam logic [3:0] CONTROL    = 4'd0;
+    localparam logic [3:0] BAND_VALUE = 4'd1;
+    localparam logic [3:0] BIAS_START = 4'd2;
+    localparam logic [3:0] SETTLE     = 4'd3;
+    localparam logic [3:0] LOCK       = 4'd4;
+    localparam logic [3:0] STATUS     = 4'd6;
 
     // enable and band_override
     localparam logic [15:0] OVERRIDE = 16'h0009;
@@ -40,6 +40,15 @@ module loop_host #(
         wr    = 1'b1;
         @(negedge hclk);
         wr    = 1'b0;
+    endtask
+
+    // A mismatch prints an error line, which fails the loop run's log check.
+    task automatic check(input logic [3:0] where, input logic [15:0] value);
+        @(negedge hclk);
+        addr = where;
+        @(posedge hclk);
+        if (rdata !== value)
+            $display("host error: register %0d reads %h after %h was written", where, rdata, value);
     endtask
 
     // The clock runs only while the host writes, because every hclk edge is
@@ -62,6 +71,12 @@ module loop_host #(
                 write(SETTLE,     16'(SETTLE_COUNT));
                 write(LOCK,       16'(LOCK_COUNT));
                 write(CONTROL,    OVERRIDE);
+
+                check(BAND_VALUE, 16'(BAND));
+                check(BIAS_START, 16'(BIAS_COUNT));
+                check(SETTLE,     16'(SETTLE_COUNT));
+                check(LOCK,       16'(LOCK_COUNT));
+                check(CONTROL,    OVERRIDE);
                 addr = STATUS;
                 $display("host %0.3f ns: band %0d, counts %0d %0d %0d written",
                          $realtime, BAND, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT);
