@@ -187,12 +187,12 @@ def test_closed_loop_returns_figures_and_trace(monkeypatch):
         assert name in figures
     assert figures["cosim_slips"] == 1
     assert figures["cosim_slip_ps"] == pytest.approx(2.6)
-    assert trace.release == pytest.approx(RELEASE, abs=STEP)
-    assert trace.edges.size == trace.errors.size == trace.vdiff.size == trace.common.size
-    assert np.all(trace.edges > trace.release)
-    assert trace.errors[-1] == pytest.approx(2 * PS, abs=0.2 * PS)
-    assert trace.vdiff[-1] == pytest.approx(2e-3, abs=0.2e-3)
-    assert np.all(np.abs(trace.common) < 1e-9)
+    assert trace["release"] == pytest.approx(RELEASE, abs=STEP)
+    assert trace["tap_edges"].size == trace["errors"].size == trace["vdiff"].size == trace["common"].size
+    assert np.all(trace["tap_edges"] > trace["release"])
+    assert trace["errors"][-1] == pytest.approx(2 * PS, abs=0.2 * PS)
+    assert trace["vdiff"][-1] == pytest.approx(2e-3, abs=0.2e-3)
+    assert np.all(np.abs(trace["common"]) < 1e-9)
 
 
 # ---------------------------------------------------------------------------
