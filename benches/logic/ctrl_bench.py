@@ -387,13 +387,17 @@ async def short_dropout(bench, parameters):
 
 
 async def start_near_2t(bench, parameters):
-    """A band at 1.3T at Vdiff = 0, inside the guard, kicked at release so that the line starts near 2T."""
+    """A band at 1.3T at Vdiff = 0, inside the guard, kicked at release so that the line starts near 2T.
+
+    Beyond 1.5T at release, the detector pairs each reference edge with the
+    tap edge two periods back, so the loop pulls the line towards 2T.
+    """
     band = 8
     period = line_delay(parameters, band, 0.0, 1 / 500e6) / 1.3
     bench.case = "line started near 2T"
     steps = [parameters.pump_vdiff[-1] * k / 200 for k in range(201)]
-    vdiff = next((v for v in steps if line_delay(parameters, band, v, period) >= 1.75 * period), None)
-    if not bench.check("1.75T within the pump range", vdiff is not None):
+    vdiff = next((v for v in steps if line_delay(parameters, band, v, period) >= 1.6 * period), None)
+    if not bench.check("1.6T within the pump range", vdiff is not None):
         return
     bench.dut._log.info("band %d at 1.3T, kicked to Vdiff = %.3f V", band, vdiff)
 
