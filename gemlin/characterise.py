@@ -843,27 +843,29 @@ KICK_BASELINE = 5          # every fifth cycle carries no kick
 
 # Slewing nodes on the path of the reference's rising edge, in order, with
 # the direction each one moves, the noise point that stands for it, the
-# number of kicks across its edge and the group it is kicked in. Stage 2
-# stands for every stage. Each cycle takes one kick of each group, because
-# the receiver's kicks are read at n0, the line's between n0 and n4 and the
-# tap buffer's between n4 and tap4.
+# number of kicks across its edge, the group it is kicked in, and the span
+# of the kicks in slew times before and after its crossing. Stage 2 stands
+# for every stage. A starved node is sensitive only over its own ramp, so
+# its span is narrow. Each cycle takes one kick of each group, because the
+# receiver's kicks are read at n0, the line's between n0 and n4 and the tap
+# buffer's between n4 and tap4.
 KICK_NODES = [
-    ("xdut.xcore.xin.n1",        "fall", "in_n1",     3,  "receiver"),
-    ("xdut.xcore.xin.n2",        "rise", "in_n2",     3,  "receiver"),
-    ("xdut.xcore.xin.m3",        "fall", "in_m3",     4,  "receiver"),
-    ("xdut.xcore.n0",            "rise", "in_out",    4,  "receiver"),
-    ("xdut.xcore.n1",            "rise", None,        0,  None),
-    ("xdut.xcore.xline.a2",      "fall", "stage_a",   10, "line"),
-    ("xdut.xcore.xline.b2",      "rise", "stage_b",   10, "line"),
-    ("xdut.xcore.xline.xs2.mid", "fall", "stage_mid", 5,  "line"),
-    ("xdut.xcore.n2",            "rise", "stage_out", 5,  "line"),
-    ("xdut.xcore.n3",            "rise", None,        0,  None),
-    ("xdut.xcore.n4",            "rise", None,        0,  None),
-    ("tap4",                     "fall", "tap_out",   5,  "tap"),
+    ("xdut.xcore.xin.n1",        "fall", "in_n1",     3,  "receiver", (2.0, 1.5)),
+    ("xdut.xcore.xin.n2",        "rise", "in_n2",     3,  "receiver", (2.0, 1.5)),
+    ("xdut.xcore.xin.m3",        "fall", "in_m3",     4,  "receiver", (2.0, 1.5)),
+    ("xdut.xcore.n0",            "rise", "in_out",    4,  "receiver", (2.0, 1.5)),
+    ("xdut.xcore.n1",            "rise", None,        0,  None,       None),
+    ("xdut.xcore.xline.a2",      "fall", "stage_a",   10, "line",     (1.2, 0.6)),
+    ("xdut.xcore.xline.b2",      "rise", "stage_b",   10, "line",     (1.2, 0.6)),
+    ("xdut.xcore.xline.xs2.mid", "fall", "stage_mid", 5,  "line",     (2.0, 1.5)),
+    ("xdut.xcore.n2",            "rise", "stage_out", 5,  "line",     (2.0, 1.5)),
+    ("xdut.xcore.n3",            "rise", None,        0,  None,       None),
+    ("xdut.xcore.n4",            "rise", None,        0,  None,       None),
+    ("tap4",                     "fall", "tap_out",   5,  "tap",      (2.0, 1.5)),
 ]
 KICK_GROUPS = {"receiver": (None, "xdut.xcore.n0"), "line": ("xdut.xcore.n0", "xdut.xcore.n4"),
                "tap": ("xdut.xcore.n4", "tap4")}
-KICK_NODE_NAMES = [node for node, _, _, _, _ in KICK_NODES]
+KICK_NODE_NAMES = [node for node, _, _, _, _, _ in KICK_NODES]
 
 
 def node_edges(waves, vdd, start, period):
@@ -871,7 +873,7 @@ def node_edges(waves, vdd, start, period):
     t = waves["time"]
     reached = start
     edges = {}
-    for node, edge, _, _, _ in KICK_NODES:
+    for node, edge, _, _, _, _ in KICK_NODES:
         times = measure.crossings(t, waves[node], vdd / 2, edge)
         later = times[times >= reached]
         if later.size == 0 or later[0] - start > 2 * period:
@@ -891,14 +893,12 @@ def node_edges(waves, vdd, start, period):
 def kick_schedule(edges):
     """(cycle, node, group, offset from the node's crossing) of every kick.
 
-    Kicks span 2.5 slew times before each crossing to 2 after it. Every
-    KICK_BASELINE-th cycle from KICK_LEAD on is left quiet.
+    Every KICK_BASELINE-th cycle from KICK_LEAD on is left quiet.
     """
     queues = {group: [] for group in KICK_GROUPS}
-    for node, _, _, count, group in KICK_NODES:
-        if count:
-            crossing, slew = edges[node]
-            queues[group] += [(node, float(offset)) for offset in np.linspace(-2.5 * slew, 2.0 * slew, count)]
+    for node, _, _, count, group, (before, after) in [entry for entry in KICK_NODES if entry[3]]:
+        crossing, slew = edges[node]
+        queues[group] += [(node, float(offset)) for offset in np.linspace(-before * slew, after * slew, count)]
     schedule = []
     cycle = KICK_LEAD
     while any(queues.values()):

@@ -192,3 +192,53 @@ def test_detector_dead_zone():
     up[errors == 8e-12] += 0.2e-12
     figures = ch.detector_figures(errors, up, down)
     assert figures["detector_dead_zone"] == pytest.approx(16e-12)
+
+
+# ---------------------------------------------------------------------------
+# Charge curve and kicks
+# ---------------------------------------------------------------------------
+
+def test_charge_curve_removes_droop():
+    nodes = {"pump_vdiff": [-0.6, 0.6], "pump_up": [40e-6, 20e-6], "pump_down": [20e-6, 40e-6]}
+    errors = np.array([30e-12, -10e-12, 10e-12, -30e-12])
+    held = np.array([0.3, -0.3, -0.3, 0.3])
+    charge = np.array([25e-6 * 30e-12, -35e-6 * 10e-12, 35e-6 * 10e-12, -35e-6 * 30e-12])
+    curve = ch.charge_curve(errors, charge, held, nodes)
+    assert curve["charge_vdiff"] == pytest.approx(0.0)
+    assert curve["charge_error"] == pytest.approx([-30e-12, -10e-12, 10e-12, 30e-12])
+    # at Vdiff = 0 both tables give 30 uA
+    assert curve["charge"] == pytest.approx([-30e-6 * 30e-12 * 35 / 35, -30e-6 * 10e-12 * 35 / 25,
+                                             30e-6 * 10e-12 * 35 / 35, 30e-6 * 30e-12 * 25 / 25])
+
+
+def test_node_edges_follow_the_chain():
+    t = np.arange(0, 3e-9, 1e-12)
+    waves = {"time": t}
+    start = 0.5e-9
+    at = start
+    expected = {}
+    for node, edge, *_ in ch.KICK_NODES:
+        at += 50e-12
+        slew = 30e-12 if node != "xdut.xcore.xline.a2" else 200e-12
+        ramp = np.clip((t - at) / (slew / 0.6) + 0.5, 0, 1) * VDD
+        waves[node] = ramp if edge == "rise" else VDD - ramp
+        expected[node] = (at - start, slew)
+    edges = ch.node_edges(waves, VDD, start, PERIOD)
+    for node, (crossing, slew) in expected.items():
+        assert edges[node][0] == pytest.approx(crossing, abs=0.5e-12)
+        assert edges[node][1] == pytest.approx(slew, abs=1e-12)
+
+
+def test_kick_schedule_one_kick_a_group_each_cycle():
+    edges = {node: (100e-12 * index, 50e-12) for index, node in enumerate(ch.KICK_NODE_NAMES)}
+    schedule, cycles = ch.kick_schedule(edges)
+    total = sum(entry[3] for entry in ch.KICK_NODES)
+    assert len(schedule) == total
+    per_cycle = {}
+    for cycle, node, group, offset in schedule:
+        assert group not in per_cycle.setdefault(cycle, set())
+        per_cycle[cycle].add(group)
+        assert cycle >= ch.KICK_LEAD and (cycle - ch.KICK_LEAD) % ch.KICK_BASELINE != ch.KICK_BASELINE - 1
+    assert cycles > max(per_cycle) + 1 - 1
+    a2 = sorted(offset for _, node, _, offset in schedule if node == "xdut.xcore.xline.a2")
+    assert a2[0] == pytest.approx(-1.2 * 50e-12) and a2[-1] == pytest.approx(0.6 * 50e-12)

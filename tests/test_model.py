@@ -5,6 +5,7 @@
 import json
 import math
 
+import numpy as np
 import pytest
 
 from gemlin import model
@@ -291,3 +292,40 @@ def test_nearest_tuning_curve_in_either_order(plan):
         assert line.delay(5, 0.0, 500e6) == pytest.approx(plan.band_delay[5])
         assert line.delay(5, 0.3, 500e6) == pytest.approx(1.25 * plan.band_delay[5])
         assert line.delay(6, 0.3, 500e6) == pytest.approx(1.2 * plan.band_delay[6])
+
+
+# ---------------------------------------------------------------------------
+# Jitter
+# ---------------------------------------------------------------------------
+
+def test_loop_shaping_limits():
+    f = np.array([1e3, 250e6])
+    shaping = model.loop_shaping(0.2, 500e6, f)
+    assert shaping["line"][0] < 1e-6 and shaping["line"][1] == pytest.approx((2 / 1.8) ** 2)
+    assert shaping["reference"][0] == pytest.approx(1.0, abs=1e-6)
+    assert shaping["control"][0] == pytest.approx(1 / 0.2 ** 2, rel=1e-5)
+    assert shaping["line"][0] + shaping["reference"][0] == pytest.approx(1.0, abs=1e-5)
+
+
+def test_white_noise_on_a_ramp():
+    # a rectangle Gamma = 1/I over the ramp width gives sigma^2 = (S/2) w / I^2
+    white, width, current = 1e-23, 200e-12, 50e-6
+    spectrum = model.edge_white(white, width / current ** 2, 500e6)
+    f = np.linspace(1e3, 250e6, 20001)
+    sigma = model.rms_jitter(f, np.full(f.size, spectrum), band=(0, 250e6))
+    assert sigma == pytest.approx(math.sqrt(white / 2 * width) / current, rel=1e-3)
+
+
+def test_split_noise():
+    f = np.logspace(3, 10, 71)
+    spectrum = 4e-24 * (1 + 1e6 / f)
+    white, flicker = model.split_noise(f, spectrum)
+    assert white == pytest.approx(4e-24 * (1 + 1e6 / 2e9), rel=1e-6)
+    assert flicker[0] == pytest.approx(4e-24 * 1e3, rel=1e-3)
+    with pytest.raises(ValueError):
+        model.split_noise(f[:20], spectrum[:20])
+
+
+def test_rms_jitter_needs_the_band():
+    with pytest.raises(ValueError):
+        model.rms_jitter([1e3, 2e3], [1e-30, 1e-30])
