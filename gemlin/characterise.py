@@ -63,10 +63,13 @@ vvin vin 0 0.6
 
 # Control nodes forced to vcm +- vd/2; vd is a source of its own so that a
 # staircase or a sweep sets Vdiff directly. The AC drive is a Vdiff of 1 V
-# (the sources' minus ends are the control nodes).
+# (the sources' minus ends are the control nodes). vcm is a fixed level from
+# the quiescent run: a source that followed the vcm node would close a loop
+# through the preset network's resistors and stall the time step.
 FORCED = """\
-bvp mp 0 v = v({vcm}) + v(vd)/2
-bvn mn 0 v = v({vcm}) - v(vd)/2
+vcmf cmf 0 {vcm:.6g}
+ebp mp cmf vd 0 0.5
+ebn mn cmf vd 0 -0.5
 vmp mp xdut.vctrl_p dc 0 ac -0.5
 vmn mn xdut.vctrl_n dc 0 ac 0.5
 vvd vd 0 {vd}"""
@@ -93,6 +96,15 @@ def top_instance(root):
     if unknown:
         raise SimulationError("gemlin_dll has ports no bench drives: %s" % ", ".join(unknown))
     return "xdut %s gemlin_dll" % " ".join(TOP_NETS[port] for port in ports), "start" in ports
+
+
+def quiescent(deck):
+    """vcm and the control nodes with preset high, start low and no reference."""
+    control = "op\n" + "\n".join('let q_%s = v(%s)\necho "%s = $&q_%s"' % (name, node, name, name)
+                                   for name, node in (("vcm", VCM), ("vctrl_p", "xdut.vctrl_p"),
+                                                      ("vctrl_n", "xdut.vctrl_n")))
+    figures = deck.run(top_deck(deck, "quiescent point", control), "quiescent")
+    return spice_io.require(figures, ["vcm", "vctrl_p", "vctrl_n"])
 
 
 def clock(period, high=None):
@@ -207,7 +219,7 @@ def level_at(waves, node, time, vdd):
 # Band table
 # ---------------------------------------------------------------------------
 
-def band_table(deck):
+def band_table(deck, vcm):
     """Delay of all 32 bands at Vdiff = 0 from eight codes.
 
     Each bit adds its own capacitance to every starved node, so the delay is
@@ -219,7 +231,7 @@ def band_table(deck):
     cycles = SEGMENT * len(BAND_CODES)
     control = "tran 20p %.6g\n%s" % (FIRST + (cycles + 1.5) * BAND_PERIOD, wrdata("bands", LINE_NODES))
     text = top_deck(deck, "band table", control, period=BAND_PERIOD,
-                    bands=band_staircase(times, BAND_CODES), extra=FORCED.format(vcm=VCM, vd="0"))
+                    bands=band_staircase(times, BAND_CODES), extra=FORCED.format(vcm=vcm, vd="0"))
     waves = transient(deck, "bands", text, LINE_NODES)
     delays = line_cycles(waves, deck.vdd, BAND_PERIOD, cycles)["delay"]
 
@@ -249,7 +261,7 @@ def fit_bands(codes, delays):
 # Edge loss
 # ---------------------------------------------------------------------------
 
-def edge_loss(deck, band_delay, frequency=560e6):
+def edge_loss(deck, band_delay, vcm, frequency=560e6):
     """Nodes that stop toggling as the line grows against the period.
 
     The bands step up at the highest reference, preset high and Vdiff = 0 as
@@ -262,7 +274,7 @@ def edge_loss(deck, band_delay, frequency=560e6):
     nodes = [CORE + "n%d" % k for k in range(1, 5)] + ["s1", "s2", "s3", "s4"]
     control = "tran 20p %.6g\n%s" % (FIRST + cycles * period, wrdata("loss", nodes))
     text = top_deck(deck, "edge loss", control, period=period,
-                    bands=band_staircase(times, LOSS_BANDS), extra=FORCED.format(vcm=VCM, vd="0"))
+                    bands=band_staircase(times, LOSS_BANDS), extra=FORCED.format(vcm=vcm, vd="0"))
     waves = transient(deck, "loss", text, nodes)
 
     rows = []
@@ -325,7 +337,7 @@ def tuning_curve(deck, band, frequency, bias, points=TUNING, bias_steps=False):
     begin = [FIRST + (LEAD + 2 * index) * period - period / 2 for index in range(len(steps))]
     times = [0.0] + begin[1:]
     cycles = LEAD + 2 * len(steps)
-    forced = "\n".join([FORCED.format(vcm=VCM, vd=pwl(times, steps)),
+    forced = "\n".join([FORCED.format(vcm=bias["vcm"], vd=pwl(times, steps)),
                         "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
                         "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
     name = "tuning_%d_%d" % (band, round(frequency / 1e6))
@@ -408,7 +420,7 @@ wrdata pump_down.txt i(vmp) i(vmn)
 echo "pump_done = 1"
 """
 
-def loop_nodes(deck, span=PUMP_SPAN, step=0.025):
+def loop_nodes(deck, vcm, span=PUMP_SPAN, step=0.025):
     """Pump current each way, loop capacitance, window trip points and bias transfer.
 
     Currents into the forced control nodes, less those with the pumps idle,
@@ -418,7 +430,7 @@ def loop_nodes(deck, span=PUMP_SPAN, step=0.025):
     drive = PUMP_DRIVE.format(core=CORE).format(up=0, up_b=deck.vdd, dn=0, dn_b=deck.vdd)
     control = PUMP_CONTROL.format(vcm=VCM, bias=BIAS, low=-span, high=span + step / 2, step=step, vdd=deck.vdd)
     text = top_deck(deck, "pumps and control nodes", control, preset="0",
-                    extra=FORCED.format(vcm=VCM, vd="0") + "\n" + drive)
+                    extra=FORCED.format(vcm=vcm, vd="0") + "\n" + drive)
     figures = spice_io.require(deck.run(text, "pumps"), ["vcm_node", "pump_done"])
 
     ac = read_complex(deck.folder / "control_ac.txt", ["i_p", "i_n", "vbp", "vbn"])
@@ -432,7 +444,7 @@ def loop_nodes(deck, span=PUMP_SPAN, step=0.025):
     return dict(pump_vdiff=[float(v) for v in vdiff],
                 pump_up=pump_direction(up, idle, shortening=True),
                 pump_down=pump_direction(down, idle, shortening=False),
-                capacitance=capacitance, vcm=figures["vcm_node"], flag_high=flags[0], flag_low=flags[1],
+                capacitance=capacitance, vcm=vcm, vcm_node=figures["vcm_node"], flag_high=flags[0], flag_low=flags[1],
                 bias_tau=bias_time_constant(ac), bias_vdiff=vdiff, bias_vbp=idle["vbp"], bias_vbn=idle["vbn"])
 
 
@@ -806,15 +818,15 @@ def bias_noise(deck, band, vdiff, vcm, vbn_gain, vbp_gain):
     return data["time"], (data["onoise"] * 1e-12) ** 2
 
 
-def control_noise(deck, vdiff):
+def control_noise(deck, vdiff, vcm):
     """Differential noise current on the control nodes (A^2/Hz), pumps idle and pumps on.
 
     Each node is held through an inductor and loaded by a large capacitor,
     and the detector outputs are forced for the pumps-on case.
     """
     hold = "\n".join([
-        "bvp hp 0 v = v(%s) + %g" % (VCM, vdiff / 2),
-        "bvn hn 0 v = v(%s) - %g" % (VCM, vdiff / 2),
+        "vhp hp 0 %.6g" % (vcm + vdiff / 2),
+        "vhn hn 0 %.6g" % (vcm - vdiff / 2),
         "lhp hp xdut.vctrl_p %g" % HOLD_L, "lhn hn xdut.vctrl_n %g" % HOLD_L,
         "chp xdut.vctrl_p 0 %g" % HOLD_C, "chn xdut.vctrl_n 0 %g" % HOLD_C])
     result = {}
@@ -960,7 +972,7 @@ def impulse_sensitivity(deck, band, bias, edges, period):
 SEARCH_CYCLES = 8
 
 
-def search_band(deck, frequency):
+def search_band(deck, frequency, vcm):
     """Band that the binary search picks: a bit stays set while the line is not longer than the period.
 
     Each trial runs the top with preset high and Vdiff = 0, as the search
@@ -974,7 +986,7 @@ def search_band(deck, frequency):
         name = "search_%02d" % trial
         control = "tran 10p %.6g\n%s" % (FIRST + (SEARCH_CYCLES + 1.5) * period, wrdata(name, LINE_NODES))
         text = top_deck(deck, "search trial %d" % trial, control, period=period, bands=band_levels(trial),
-                        extra=FORCED.format(vcm=VCM, vd="0"))
+                        extra=FORCED.format(vcm=vcm, vd="0"))
         delay = line_cycles(transient(deck, name, text, LINE_NODES), deck.vdd, period, SEARCH_CYCLES)["delay"][-1]
         # a trial that loses its edges is too slow
         if np.isfinite(delay) and delay <= period:

@@ -50,8 +50,9 @@ def pick_band(band_delay, period):
 
 def characterise_corner(deck, command):
     """Every parameter of the model at this corner, the picked bands and the kick-node edges."""
-    nodes = characterise.loop_nodes(deck)
-    band_delay, fit_error = characterise.band_table(deck)
+    vcm = characterise.quiescent(deck)["vcm"]
+    nodes = characterise.loop_nodes(deck, vcm)
+    band_delay, fit_error = characterise.band_table(deck, vcm)
 
     picks = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
     curves, mismatches = [], 0
@@ -65,7 +66,7 @@ def characterise_corner(deck, command):
 
     at = curves[FREQUENCIES.index(JITTER_AT)]
     detector = characterise.detector(deck, at, nodes)
-    loss = characterise.edge_loss(deck, band_delay)
+    loss = characterise.edge_loss(deck, band_delay, vcm)
     preset = characterise.preset_network(deck)
 
     parameters = Parameters(
@@ -126,7 +127,7 @@ def jitter_by_source(deck, parameters, extras):
     frequency, bias = characterise.bias_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"], *extras["bias_gains"])
     spectra["bias"] = model.bias_edge(model.log_interp(GRID, frequency, bias), GRID, JITTER_AT) * shaping["line"]
 
-    control = characterise.control_noise(deck, gain["vdiff"])
+    control = characterise.control_noise(deck, gain["vdiff"], extras["nodes"]["vcm"])
     idle = model.log_interp(GRID, *control["idle"])
     on = np.maximum(model.log_interp(GRID, *control["on"]) - idle, 0)
     duty = extras["detector"]["detector_pulse"] / period
@@ -313,8 +314,9 @@ def model_bench():
 
 def settling_parameters(deck, command, frequency):
     """The searched band and the parameters that its settling needs, measured in this run."""
-    nodes = characterise.loop_nodes(deck)
-    band = characterise.search_band(deck, frequency)
+    vcm = characterise.quiescent(deck)["vcm"]
+    nodes = characterise.loop_nodes(deck, vcm)
+    band = characterise.search_band(deck, frequency, vcm)
     curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
     detector = characterise.detector(deck, curve, nodes)
     # only the searched band is measured; the others stay unknown
