@@ -18,6 +18,9 @@ CORE        = "xdut.xcore."
 BIAS        = CORE + "xline."
 EDGE        = 50e-12       # reference source rise and fall
 FIRST       = 1e-9         # first rising edge of the reference source
+# Runs stop 0.3 periods past a cycle, because a run that ends on a source
+# edge stops with the time step too small.
+TAIL        = 1.3
 BAND_PERIOD = 5e-9         # isolated edges for the band table
 BAND_CODES  = (0, 1, 2, 4, 8, 16, 31)
 LOSS_BANDS  = (6, 8, 10, 12, 14, 16, 20, 24, 28, 31)
@@ -229,7 +232,7 @@ def band_table(deck, vcm):
     times = [FIRST + segment * index - BAND_PERIOD / 2 for index in range(len(BAND_CODES))]
     times[0] = 0.0
     cycles = SEGMENT * len(BAND_CODES)
-    control = "tran 20p %.6g\n%s" % (FIRST + (cycles + 1.5) * BAND_PERIOD, wrdata("bands", LINE_NODES))
+    control = "tran 20p %.6g\n%s" % (FIRST + (cycles + TAIL) * BAND_PERIOD, wrdata("bands", LINE_NODES))
     text = top_deck(deck, "band table", control, period=BAND_PERIOD,
                     bands=band_staircase(times, BAND_CODES), extra=FORCED.format(vcm=vcm, vd="0"))
     waves = transient(deck, "bands", text, LINE_NODES)
@@ -272,7 +275,7 @@ def edge_loss(deck, band_delay, vcm, frequency=560e6):
     times = [0.0] + [FIRST + segment * index - period / 2 for index in range(1, len(LOSS_BANDS))]
     cycles = 3 * len(LOSS_BANDS)
     nodes = [CORE + "n%d" % k for k in range(1, 5)] + ["s1", "s2", "s3", "s4"]
-    control = "tran 20p %.6g\n%s" % (FIRST + cycles * period, wrdata("loss", nodes))
+    control = "tran 20p %.6g\n%s" % (FIRST + (cycles + TAIL - 1) * period, wrdata("loss", nodes))
     text = top_deck(deck, "edge loss", control, period=period,
                     bands=band_staircase(times, LOSS_BANDS), extra=FORCED.format(vcm=vcm, vd="0"))
     waves = transient(deck, "loss", text, nodes)
@@ -341,7 +344,7 @@ def tuning_curve(deck, band, frequency, bias, points=TUNING, bias_steps=False):
                         "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
                         "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
     name = "tuning_%d_%d" % (band, round(frequency / 1e6))
-    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1.5) * period, wrdata(name, LINE_NODES))
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata(name, LINE_NODES))
     text = top_deck(deck, "tuning of band %d" % band, control, period=period, bands=band_levels(band),
                     preset="0", extra=forced)
     waves = transient(deck, name, text, LINE_NODES)
@@ -606,7 +609,7 @@ def detector(deck, curve, nodes):
     preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
     nodes_saved = LINE_NODES + [CORE + "up", CORE + "dn", "xdut.vctrl_p", "xdut.vctrl_n"]
     nodes_saved += [node for node in KICK_NODE_NAMES if node not in nodes_saved]
-    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1) * period, wrdata("detector", nodes_saved))
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata("detector", nodes_saved))
     text = top_deck(deck, "phase detector and pumps", control, period=period, bands=band_levels(curve["band"]),
                     preset=preset, extra=extra)
     waves = transient(deck, "detector", text, nodes_saved)
@@ -946,7 +949,7 @@ def impulse_sensitivity(deck, band, bias, edges, period):
                                                           bias["vcm"] - bias["vdiff"] / 2),
         "vfbp %svbp 0 %.6g" % (BIAS, bias["vbp"]), "vfbn %svbn 0 %.6g" % (BIAS, bias["vbn"])] + sources)
     preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
-    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1) * period, wrdata("kicks", LINE_NODES))
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata("kicks", LINE_NODES))
     text = top_deck(deck, "impulse sensitivity", control, period=period, bands=band_levels(band), preset=preset,
                     extra=extra)
     waves = transient(deck, "kicks", text, LINE_NODES)
@@ -984,7 +987,7 @@ def search_band(deck, frequency, vcm):
     for bit in (16, 8, 4, 2, 1):
         trial = code | bit
         name = "search_%02d" % trial
-        control = "tran 10p %.6g\n%s" % (FIRST + (SEARCH_CYCLES + 1.5) * period, wrdata(name, LINE_NODES))
+        control = "tran 10p %.6g\n%s" % (FIRST + (SEARCH_CYCLES + TAIL) * period, wrdata(name, LINE_NODES))
         text = top_deck(deck, "search trial %d" % trial, control, period=period, bands=band_levels(trial),
                         extra=FORCED.format(vcm=vcm, vd="0"))
         delay = line_cycles(transient(deck, name, text, LINE_NODES), deck.vdd, period, SEARCH_CYCLES)["delay"][-1]
