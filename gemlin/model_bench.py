@@ -41,11 +41,11 @@ def provenance(deck, command):
 
 
 def pick_band(band_delay, period):
-    """Slowest band whose line is not longer than the period at Vdiff = 0, as the search picks."""
-    short = [band for band, delay in enumerate(band_delay) if delay <= period]
-    if not short:
-        raise SimulationError("no band is shorter than %.4g s at Vdiff = 0" % period)
-    return max(short)
+    """Slowest band whose line is not longer than the period at Vdiff = 0, as the search picks.
+
+    With every band longer, the search clears every bit and ends at band 0.
+    """
+    return max([band for band, delay in enumerate(band_delay) if delay <= period], default=0)
 
 
 def characterise_corner(deck, command):

@@ -63,5 +63,4 @@ def test_pick_band():
     delays = [1.4e-9 * (1 + 0.1 * band) for band in range(32)]
     assert model_bench.pick_band(delays, 2e-9) == 4
     assert model_bench.pick_band(delays, 1e-6) == 31
-    with pytest.raises(Exception):
-        model_bench.pick_band(delays, 1e-9)
+    assert model_bench.pick_band(delays, 1e-9) == 0
