@@ -564,9 +564,18 @@ def decay_constant(t, v, final):
 # Phase detector in the loop
 # ---------------------------------------------------------------------------
 
-# tap4 error of each cycle: a descent from a quarter period short, as the
-# loop settles, then a rise through small late errors to large ones
-DETECTOR_DESCENT = [-450e-12 * 0.85 ** k for k in range(26)]
+# tap4 error of each cycle: a descent from a quarter period short at about
+# the pace at which the loop settles, then a rise through small late errors
+# to large ones
+def descent(start=-450e-12, stop=-1e-12):
+    errors = [start]
+    while errors[-1] < stop:
+        size = abs(errors[-1])
+        errors.append(errors[-1] * (0.94 if size > 200e-12 else 0.85 if size > 30e-12 else 0.7))
+    return errors
+
+
+DETECTOR_DESCENT = descent()
 DETECTOR_RISE    = [e * 1e-12 for e in (1, 2, 4, 8, 16, 32, 64, 150, 300, 450)]
 DETECTOR_LEAD    = 2
 
@@ -595,8 +604,8 @@ def detector(deck, curve, nodes):
                              np.interp(wanted, error, vdiff)])
     lock = float(np.interp(0.0, error, vdiff))
 
-    # the pumps move Vdiff by about 0.15 V over the descent; start below lock by that
-    start = lock - 0.15
+    # the pumps move Vdiff by about 0.3 V over the descent; start below lock by that
+    start = lock - 0.30
     times = [0.0] + [FIRST + index * period - period / 2 for index in range(1, len(points))]
     cycles = len(points)
     vbp = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbp"])
