@@ -334,8 +334,12 @@ def settling_parameters(deck, command, frequency):
 
 
 def compare(parameters, band, period, edges, errors, release_vdiff):
-    """settling_error_pct and both trajectories, edge by edge after release."""
-    predicted = predict(parameters, band, period, release_vdiff, len(errors))
+    """settling_error_pct and both trajectories, edge by edge after release.
+
+    The transistor trace starts one period after release, at the second
+    comparison, so the model's first cycle is dropped to line the two up.
+    """
+    predicted = predict(parameters, band, period, release_vdiff, len(errors) + 1)[1:]
     error_pct, model_tau, transistor_tau = settling_error_pct(predicted, errors)
     figures = {"settling_error_pct": error_pct, "model_tau_cycles": model_tau,
                "transistor_tau_cycles": transistor_tau}
@@ -353,14 +357,13 @@ def loop_bench():
     parameters.save(deck.folder / "settling_parameters.json")
 
     figures, trace = loop.closed_loop(deck, band)
-    print_figures(figures)
+    print_figures({name: value for name, value in figures.items() if isinstance(value, (int, float))})
     edges, errors = np.asarray(trace["tap_edges"]), np.asarray(trace["errors"])
-    vdiff, release = np.asarray(trace["vdiff"]), float(trace["release"])
-    after = edges > release
-    comparison, predicted = compare(parameters, band, 1 / JITTER_AT, edges[after], errors[after],
-                                    float(vdiff[after][0]))
+    release = float(trace["release"])
+    comparison, predicted = compare(parameters, band, 1 / JITTER_AT, edges, errors,
+                                    figures["release_vdiff_mv"] * 1e-3)
     print_figures(comparison)
-    plot_settling(deck.folder / "settling.png", edges[after] - release, errors[after], predicted, deck.corner,
+    plot_settling(deck.folder / "settling.png", edges - release, errors, predicted, deck.corner,
                   "the loop bench (transistor schematic run, model from parameters measured in it)")
     print_figures({"model_loop_seconds": time.time() - started})
     return 0

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -64,3 +65,40 @@ def test_pick_band():
     assert model_bench.pick_band(delays, 2e-9) == 4
     assert model_bench.pick_band(delays, 1e-6) == 31
     assert model_bench.pick_band(delays, 1e-9) == 0
+
+
+# ---------------------------------------------------------------------------
+# Recorded transistor trajectory
+# ---------------------------------------------------------------------------
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_recorded_trajectory_settles():
+    trace = model_bench.read_trace(CASES / "loop_trace_tt_27C_1v20.csv")
+    assert trace["errors"][0] < -400e-12
+    tau = model_bench.settling_constant(trace["errors"])
+    # about 0.1 of the error goes each cycle at first, more near lock
+    assert 5 < tau < 12
+
+
+def test_model_against_recorded_trajectory():
+    path = CASES / "model_tt_27C_1v20.json"
+    if not path.exists():
+        pytest.skip("no model parameter set at tt_27C_1v20 in tests/cases (make model-cases)")
+    trace = model_bench.read_trace(CASES / "loop_trace_tt_27C_1v20.csv")
+    figures, predicted = model_bench.compare(Parameters.load(path), trace["band"], 2e-9, trace["edges"],
+                                             trace["errors"], trace["preset_vdiff"])
+    assert len(predicted) == len(trace["errors"])
+    assert math.isfinite(figures["settling_error_pct"])
+
+
+def test_garbled_trace_fails(tmp_path):
+    path = tmp_path / "trace.csv"
+    text = (CASES / "loop_trace_tt_27C_1v20.csv").read_text().replace("-468", "x468", 1)
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        model_bench.read_trace(path)
+    path.write_text("edge_ns,error_ps,vdiff_mv\n1,2,3\n")
+    with pytest.raises(ValueError):
+        model_bench.read_trace(path)
