@@ -300,6 +300,8 @@ def model_bench():
     figures.update(bandwidths(parameters, extras["picks"]))
     print_figures(figures)
 
+    print("jitter: an estimate from .noise at the cycle's bias points and kicked-charge sensitivities, "
+          "not from a transient, whose devices are silent")
     spectra, isf, gain = jitter_by_source(deck, parameters, extras)
     jitter = {name: model.rms_jitter(GRID, spectrum) for name, spectrum in spectra.items()}
     figures = {"jitter_%s_ps" % name: value * 1e12 for name, value in jitter.items()}
