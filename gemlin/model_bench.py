@@ -59,14 +59,22 @@ def characterise_corner(deck, command):
     picks = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
     curves, mismatches = [], 0
     for frequency in FREQUENCIES:
-        curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes,
-                                               bias_steps=frequency == JITTER_AT)
-        curves.append(curve)
-        mismatches += run["mismatches"]
+        # The table times edges at 200 MHz. A band that the running line
+        # shows longer than the period at Vdiff = 0 fails the search there,
+        # so the band below is measured and picked as well, and both curves
+        # are kept.
+        while True:
+            curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes,
+                                                   bias_steps=frequency == JITTER_AT)
+            curves.append(curve)
+            mismatches += run["mismatches"]
+            if picks[frequency] == 0 or np.interp(0.0, curve["vdiff"], curve["delay"]) <= 1 / frequency:
+                break
+            picks[frequency] -= 1
         if frequency == JITTER_AT:
             bias_gains = (run["vbn_gain"], run["vbp_gain"])
 
-    at = curves[FREQUENCIES.index(JITTER_AT)]
+    at = [curve for curve in curves if curve["frequency"] == JITTER_AT][-1]
     detector = characterise.detector(deck, at, nodes)
     loss = characterise.edge_loss(deck, band_delay, vcm)
     preset = characterise.preset_network(deck)
@@ -74,7 +82,8 @@ def characterise_corner(deck, command):
     parameters = Parameters(
         corner=deck.corner, run=provenance(deck, command), vdd=deck.vdd,
         capacitance=nodes["capacitance"], pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"],
-        pump_down=nodes["pump_down"], charge_vdiff=detector["charge_vdiff"], charge_error=detector["charge_error"], charge=detector["charge"],
+        pump_down=nodes["pump_down"], charge_vdiff=detector["charge_vdiff"],
+        charge_error=detector["charge_error"], charge=detector["charge"],
         band_delay=[float(d) for d in band_delay], tuning=curves, loss=loss,
         flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
         start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
