@@ -21,14 +21,13 @@ FIRST       = 1e-9         # first rising edge of the reference source
 # Runs stop 0.3 periods past a cycle, because a run that ends on a source
 # edge stops with the time step too small.
 TAIL        = 1.3
-BAND_PERIOD = 5e-9         # isolated edges for the band table
+BAND_PERIOD = 6e-9         # isolated edges for the band table
 BAND_CODES  = (0, 1, 2, 4, 8, 16, 31)
 LOSS_BANDS  = (6, 8, 10, 12, 14, 16, 20, 24, 28, 31)
-TUNING      = (-0.45, -0.30, -0.15, 0.0, 0.15, 0.30)
-LEAD        = 6            # cycles for the band capacitors' floating plates to settle
+TUNING      = (-0.45, -0.25, 0.0, 0.15, 0.30)
+LEAD        = 5            # cycles for the band capacitors' floating plates to settle
 PUMP_SPAN   = 0.60         # pump table reaches +-0.60 V, where a control node nears its rail
-SEGMENT     = 3            # band table cycles a code is held
-TIMED       = 1            # the one timed: the first follows a band switch, the last sees the next
+SEGMENT     = 2            # band table cycles a code is held; the first follows the switch
 
 
 # ---------------------------------------------------------------------------
@@ -223,13 +222,16 @@ def level_at(waves, node, time, vdd):
 # ---------------------------------------------------------------------------
 
 def band_table(deck, vcm):
-    """Delay of all 32 bands at Vdiff = 0 from eight codes.
+    """Delay of all 32 bands at Vdiff = 0 from seven codes.
 
     Each bit adds its own capacitance to every starved node, so the delay is
-    fitted as a constant plus one weight a bit, and code 31 checks it.
+    fitted as a constant plus one weight a bit, and code 31 checks it. Each
+    code is switched in 0.3 ns ahead of a reference edge and its second
+    cycle is timed, which must end before the next switch (D < T - 0.3 ns,
+    except for code 31, which comes last).
     """
     segment = SEGMENT * BAND_PERIOD
-    times = [FIRST + segment * index - BAND_PERIOD / 2 for index in range(len(BAND_CODES))]
+    times = [FIRST + segment * index - 0.3e-9 for index in range(len(BAND_CODES))]
     times[0] = 0.0
     cycles = SEGMENT * len(BAND_CODES)
     control = "tran 20p %.6g\n%s" % (FIRST + (cycles + TAIL) * BAND_PERIOD, wrdata("bands", LINE_NODES))
@@ -238,7 +240,7 @@ def band_table(deck, vcm):
     waves = transient(deck, "bands", text, LINE_NODES)
     delays = line_cycles(waves, deck.vdd, BAND_PERIOD, cycles)["delay"]
 
-    measured = delays[SEGMENT * np.arange(len(BAND_CODES)) + TIMED]
+    measured = delays[SEGMENT * np.arange(len(BAND_CODES)) + 1]
     if not np.all(np.isfinite(measured)):
         raise SimulationError("the band table run lost edges at codes %s"
                               % [c for c, d in zip(BAND_CODES, measured) if not np.isfinite(d)])
