@@ -359,25 +359,30 @@ def compare(parameters, band, period, edges, errors, release_vdiff):
 
 
 def loop_bench():
+    """The transistor loop at the corner, its figures, and the model's settling against it."""
     from gemlin import loop
 
-    if not hasattr(loop, "closed_loop"):
-        raise SimulationError("gemlin.loop has no closed_loop, so the transistor loop cannot run here")
     started = time.time()
     deck = Deck.from_environment(characterise.LEVELS)
     band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT)
     parameters.save(deck.folder / "settling_parameters.json")
+    print_figures({"band": band, "search_seconds": time.time() - started})
 
     figures, trace = loop.closed_loop(deck, band)
-    print_figures({name: value for name, value in figures.items() if isinstance(value, (int, float))})
+    figures["settled"] = int(np.isfinite(figures["settle_ns"]))
+    print_figures({name: figures[name] for name in loop.PRINTED
+                   if name in figures and np.isfinite(figures[name])})
+    figures.update(corner=deck.corner, band=band)
+    loop.plot(deck.folder / "lock_transient.png", trace, figures)
+
     edges, errors = np.asarray(trace["tap_edges"]), np.asarray(trace["errors"])
-    release = float(trace["release"])
     comparison, predicted = compare(parameters, band, 1 / JITTER_AT, edges, errors,
                                     figures["release_vdiff_mv"] * 1e-3)
     print_figures(comparison)
-    plot_settling(deck.folder / "settling.png", edges - release, errors, predicted, deck.corner,
-                  "the loop bench (transistor schematic run, model from parameters measured in it)")
-    print_figures({"model_loop_seconds": time.time() - started})
+    plot_settling(deck.folder / "settling.png", edges - float(trace["release"]), errors, predicted, deck.corner,
+                  "the loop bench at %s, commit %s (transistor schematic; model from parameters measured in "
+                  "the same run)" % (deck.corner, parameters.run["commit"]))
+    print_figures({"loop_bench_seconds": time.time() - started})
     return 0
 
 
