@@ -28,6 +28,7 @@ TUNING      = (-0.45, -0.25, 0.0, 0.15, 0.30)
 LEAD        = 5            # cycles for the band capacitors' floating plates to settle
 PUMP_SPAN   = 0.60         # pump table reaches +-0.60 V, where a control node nears its rail
 SEGMENT     = 2            # band table cycles a code is held; the first follows the switch
+BAND_LEAD   = 3            # more cycles for the first code, whose plates start at the operating point
 
 
 # ---------------------------------------------------------------------------
@@ -231,16 +232,16 @@ def band_table(deck, vcm):
     except for code 31, which comes last).
     """
     segment = SEGMENT * BAND_PERIOD
-    times = [FIRST + segment * index - 0.3e-9 for index in range(len(BAND_CODES))]
-    times[0] = 0.0
-    cycles = SEGMENT * len(BAND_CODES)
+    times = [0.0] + [FIRST + BAND_LEAD * BAND_PERIOD + segment * index - 0.3e-9
+                     for index in range(1, len(BAND_CODES))]
+    cycles = BAND_LEAD + SEGMENT * len(BAND_CODES)
     control = "tran 20p %.6g\n%s" % (FIRST + (cycles + TAIL) * BAND_PERIOD, wrdata("bands", LINE_NODES))
     text = top_deck(deck, "band table", control, period=BAND_PERIOD,
                     bands=band_staircase(times, BAND_CODES), extra=FORCED.format(vcm=vcm, vd="0"))
     waves = transient(deck, "bands", text, LINE_NODES)
     delays = line_cycles(waves, deck.vdd, BAND_PERIOD, cycles)["delay"]
 
-    measured = delays[SEGMENT * np.arange(len(BAND_CODES)) + 1]
+    measured = delays[BAND_LEAD + SEGMENT * np.arange(len(BAND_CODES)) + 1]
     if not np.all(np.isfinite(measured)):
         raise SimulationError("the band table run lost edges at codes %s"
                               % [c for c, d in zip(BAND_CODES, measured) if not np.isfinite(d)])
@@ -425,7 +426,7 @@ wrdata pump_down.txt i(vmp) i(vmn)
 echo "pump_done = 1"
 """
 
-def loop_nodes(deck, vcm, span=PUMP_SPAN, step=0.025):
+def loop_nodes(deck, vcm, span=PUMP_SPAN, step=0.05):
     """Pump current each way, loop capacitance, window trip points and bias transfer.
 
     Currents into the forced control nodes, less those with the pumps idle,
@@ -569,17 +570,17 @@ def decay_constant(t, v, final):
 # tap4 error of each cycle: a descent from a quarter period short at about
 # the pace at which the loop settles, then a rise through small late errors
 # to large ones
-def descent(start=-450e-12, stop=-1e-12):
+def descent(start=-450e-12, stop=-1.5e-12):
     errors = [start]
     while errors[-1] < stop:
         size = abs(errors[-1])
-        errors.append(errors[-1] * (0.94 if size > 200e-12 else 0.85 if size > 30e-12 else 0.7))
+        errors.append(errors[-1] * (0.92 if size > 200e-12 else 0.8 if size > 30e-12 else 0.65))
     return errors
 
 
-DETECTOR_DESCENT = descent()
-DETECTOR_RISE    = [e * 1e-12 for e in (1, 2, 4, 8, 16, 32, 64, 150, 300, 450)]
-DETECTOR_LEAD    = 2
+DETECTOR_RISE    = [e * 1e-12 for e in (1, 3, 8, 20, 60, 150, 400)]
+DETECTOR_LEAD    = 3
+DETECTOR_REACH   = 60e-12   # least error the band must reach either way
 
 
 def detector(deck, curve, nodes):
@@ -598,10 +599,12 @@ def detector(deck, curve, nodes):
     shape = PchipInterpolator(curve["vdiff"], curve["delay"])
     vdiff = np.linspace(curve["vdiff"][0], curve["vdiff"][-1], 4001)
     error = shape(vdiff) - period
-    wanted = np.array(DETECTOR_DESCENT + DETECTOR_RISE)
-    if not error[0] < wanted.min() and wanted.max() < error[-1]:
-        raise SimulationError("band %d does not reach %.0f to %.0f ps of one period"
-                              % (curve["band"], wanted.min() * 1e12, wanted.max() * 1e12))
+    # the trajectory stays within what the band reaches over the tuning curve
+    if not (error[0] < -DETECTOR_REACH and error[-1] > DETECTOR_REACH):
+        raise SimulationError("band %d reaches only %.0f to %.0f ps of one period"
+                              % (curve["band"], error[0] * 1e12, error[-1] * 1e12))
+    rise = [e for e in DETECTOR_RISE if e < 0.95 * error[-1]] + [0.95 * error[-1]]
+    wanted = np.array(descent(max(-450e-12, 0.95 * error[0])) + rise)
     points = np.concatenate([np.full(DETECTOR_LEAD, np.interp(wanted[0], error, vdiff)),
                              np.interp(wanted, error, vdiff)])
     lock = float(np.interp(0.0, error, vdiff))
@@ -663,7 +666,20 @@ def charge_curve(errors, charge, held, nodes):
         scaled.append(value * current[1] / current[0])
     order = np.argsort(errors)
     return dict(charge_vdiff=reference, vdiff_spread=float(np.ptp(held)),
-                charge_error=[float(e) for e in errors[order]], charge=[float(q) for q in np.array(scaled)[order]])
+                charge_error=[float(e) for e in errors[order]],
+                charge=[float(q) for q in monotonic(np.array(scaled)[order])])
+
+
+def monotonic(values):
+    """Closest non-decreasing sequence in least squares (adjacent violators pooled)."""
+    blocks = []
+    for value in values:
+        blocks.append([float(value), 1])
+        while len(blocks) > 1 and blocks[-2][0] > blocks[-1][0]:
+            value, count = blocks.pop()
+            blocks[-1] = [(blocks[-1][0] * blocks[-1][1] + value * count) / (blocks[-1][1] + count),
+                          blocks[-1][1] + count]
+    return [value for value, count in blocks for _ in range(count)]
 
 
 def detector_figures(errors, up, down, fit_span=20e-12):
@@ -864,7 +880,7 @@ def control_noise(deck, vdiff, vcm):
 
 KICK_CHARGE   = 2e-15
 KICK_WIDTH    = 20e-12
-KICK_LEAD     = 8          # cycles before the first kick
+KICK_LEAD     = 5          # cycles before the first kick
 KICK_BASELINE = 5          # every fifth cycle carries no kick
 
 # Slewing nodes on the path of the reference's rising edge, in order, with
@@ -881,13 +897,13 @@ KICK_NODES = [
     ("xdut.xcore.xin.m3",        "fall", "in_m3",     4,  "receiver", (2.0, 1.5)),
     ("xdut.xcore.n0",            "rise", "in_out",    4,  "receiver", (2.0, 1.5)),
     ("xdut.xcore.n1",            "rise", None,        0,  None,       None),
-    ("xdut.xcore.xline.a2",      "fall", "stage_a",   10, "line",     (1.2, 0.6)),
-    ("xdut.xcore.xline.b2",      "rise", "stage_b",   10, "line",     (1.2, 0.6)),
-    ("xdut.xcore.xline.xs2.mid", "fall", "stage_mid", 5,  "line",     (2.0, 1.5)),
-    ("xdut.xcore.n2",            "rise", "stage_out", 5,  "line",     (2.0, 1.5)),
+    ("xdut.xcore.xline.a2",      "fall", "stage_a",   8,  "line",     (1.2, 0.6)),
+    ("xdut.xcore.xline.b2",      "rise", "stage_b",   8,  "line",     (1.2, 0.6)),
+    ("xdut.xcore.xline.xs2.mid", "fall", "stage_mid", 4,  "line",     (2.0, 1.5)),
+    ("xdut.xcore.n2",            "rise", "stage_out", 4,  "line",     (2.0, 1.5)),
     ("xdut.xcore.n3",            "rise", None,        0,  None,       None),
     ("xdut.xcore.n4",            "rise", None,        0,  None,       None),
-    ("tap4",                     "fall", "tap_out",   5,  "tap",      (2.0, 1.5)),
+    ("tap4",                     "fall", "tap_out",   4,  "tap",      (2.0, 1.5)),
 ]
 KICK_GROUPS = {"receiver": (None, "xdut.xcore.n0"), "line": ("xdut.xcore.n0", "xdut.xcore.n4"),
                "tap": ("xdut.xcore.n4", "tap4")}

@@ -207,19 +207,22 @@ def pump_current(parameters, vdiff, up):
     return float(np.interp(vdiff, parameters.pump_vdiff, table, left=0.0, right=0.0))
 
 
-def charge(parameters, error, vdiff, period):
+def charge(parameters, error, vdiff, period, reach=50e-12):
     """Charge that the detector and pumps put on each control node in one cycle.
 
     The measured curve is scaled by the pump current at this Vdiff against
-    that where it was measured, extended along its end segments, and held
-    below what the pumps give in a whole period.
+    that where it was measured, extended beyond its ends along the chord to
+    the point reach inside each end, and held below what the pumps give in a
+    whole period.
     """
-    errors, charges = parameters.charge_error, parameters.charge
+    errors, charges = np.asarray(parameters.charge_error), np.asarray(parameters.charge)
     up = error > np.interp(0.0, charges, errors)
     if error < errors[0]:
-        measured = charges[0] + (charges[1] - charges[0]) / (errors[1] - errors[0]) * (error - errors[0])
+        slope = (float(np.interp(errors[0] + reach, errors, charges)) - charges[0]) / reach
+        measured = charges[0] + max(slope, 0.0) * (error - errors[0])
     elif error > errors[-1]:
-        measured = charges[-1] + (charges[-1] - charges[-2]) / (errors[-1] - errors[-2]) * (error - errors[-1])
+        slope = (charges[-1] - float(np.interp(errors[-1] - reach, errors, charges))) / reach
+        measured = charges[-1] + max(slope, 0.0) * (error - errors[-1])
     else:
         measured = float(np.interp(error, errors, charges))
     current = pump_current(parameters, vdiff, up)

@@ -242,3 +242,9 @@ def test_kick_schedule_one_kick_a_group_each_cycle():
     assert cycles > max(per_cycle) + 1 - 1
     a2 = sorted(offset for _, node, _, offset in schedule if node == "xdut.xcore.xline.a2")
     assert a2[0] == pytest.approx(-1.2 * 50e-12) and a2[-1] == pytest.approx(0.6 * 50e-12)
+
+
+def test_monotonic_pools_violators():
+    assert ch.monotonic([1, 3, 2, 4]) == pytest.approx([1, 2.5, 2.5, 4])
+    assert ch.monotonic([-3.2, -3.9, -2.2, -4.2, -4.0]) == pytest.approx([-3.5] * 5)
+    assert ch.monotonic([1, 2, 3]) == [1, 2, 3]

@@ -329,3 +329,10 @@ def test_split_noise():
 def test_rms_jitter_needs_the_band():
     with pytest.raises(ValueError):
         model.rms_jitter([1e3, 2e3], [1e-30, 1e-30])
+
+
+def test_charge_keeps_its_sign_beyond_a_noisy_end(plan):
+    plan.charge_error = [-380e-12, -379e-12, -200e-12, 0.0, 200e-12]
+    plan.charge = [-3.2e-15, -3.9e-15, -2.0e-15, 0.0, 2.0e-15]
+    assert model.charge(plan, -600e-12, 0.0, PERIOD) < 0
+    assert model.charge(plan, 600e-12, 0.0, PERIOD) == pytest.approx(2e-15 + 1e-5 * 400e-12)
