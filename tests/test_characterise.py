@@ -246,5 +246,5 @@ def test_kick_schedule_one_kick_a_group_each_cycle():
 
 def test_monotonic_pools_violators():
     assert ch.monotonic([1, 3, 2, 4]) == pytest.approx([1, 2.5, 2.5, 4])
-    assert ch.monotonic([-3.2, -3.9, -2.2, -4.2, -4.0]) == pytest.approx([-3.5] * 5)
+    assert ch.monotonic([-3.2, -3.9, -2.2, -4.2, -4.0]) == pytest.approx([-3.55, -3.55] + [-10.4 / 3] * 3)
     assert ch.monotonic([1, 2, 3]) == [1, 2, 3]
