@@ -327,3 +327,45 @@ behavioural loop) or the single-block deck that showed it.
    = 0, but the line ran at its lock point, 90 ps longer at tap4. The kicks
    are now placed from the lock point's own edges, and span two and a half
    slew times before each crossing to two after it.
+
+8.7 Charge curve that changed sign
+   At ss_125C_1v14 the controller never locked around the model at 400 MHz
+   (model bench, lock time). The band at 500 MHz reached only -383 ps, so the
+   first three cycles of the detector run sat at that end, right after the
+   release, and their charges came out of order. The curve was extended
+   beyond its end along its first segment, whose slope was negative, so a
+   line a quarter period short drove Vdiff the wrong way. The trajectory now
+   stays within the band's reach, the cycles after the release are not
+   timed, the curve is made non-decreasing, and it is extended along a chord
+   of 50 ps with a slope of zero or more.
+
+8.8 Time step at the end of a run
+   The band table at ss_125C_1v14 stopped with the time step too small at its
+   last point, which fell on a falling edge of the reference source. Every
+   run now ends 0.3 periods past a cycle.
+
+8.9 Forcing that followed vcm
+   Control nodes forced to v(vcm) +- Vdiff/2 by behavioural sources stalled
+   the time step at ss_125C_1v14 once the preset network drove vcm through
+   rppd from its own divider. The forcing sources now sit about a fixed vcm,
+   taken from a quiescent run of the top.
+
+8.10 Band picked from the table against the running line
+   At ss_125C_1v14 and 400 MHz the band table (timed at 200 MHz) put band 3 at
+   2.50 ns, just short of the period, while the running line in band 3 at 400
+   MHz was longer than the period, so the model's search picked band 2. A band
+   that the running line shows long is now dropped from the picks, and the
+   band below is measured as well.
+
+8.11 Loop bandwidth above 15 MHz
+   The model bench gives 17.7 to 20.8 MHz at tt_27C_1v20, 9.7 to 10.1 MHz at
+   ss_125C_1v14 and 36.6 to 41.2 MHz at ff_m40C_1v26 (model from the
+   schematic's parameters at each corner). Near lock the detector and pumps
+   move 64 uA times the error (76 uA at ff_m40C_1v26) on each control node,
+   not the 30 uA that the plan assumed: the pumps give 34 uA (42 uA at
+   ff_m40C_1v26), the detector's gain is 1.18, and the switches add charge to
+   each short pulse. The control nodes carry 1.07 pF, and the line's gain in
+   the picked bands runs from 1.5 to 2.3 ns/V at tt_27C_1v20 and higher at
+   ff_m40C_1v26, where the bias reaches further. This is open. The pump
+   current, the loop capacitors and the bias reach set the row, and none of
+   them is the model's.

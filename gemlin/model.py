@@ -108,9 +108,12 @@ class Parameters:
         if not pump[0][0] <= self.charge_vdiff <= pump[0][-1]:
             raise ValueError("charge_vdiff lies outside the pump tables")
 
+        # a band that was not measured holds NaN
         delays = np.asarray(self.band_delay, dtype=float)
-        if delays.shape != (BANDS,) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
-            raise ValueError("band_delay must hold %d positive delays" % BANDS)
+        known = delays[~np.isnan(delays)] if delays.shape == (BANDS,) else delays
+        if delays.shape != (BANDS,) or known.size == 0 or np.any(known <= 0) or not np.all(np.isfinite(known)) \
+                or np.any(np.diff(known) <= 0):
+            raise ValueError("band_delay must hold %d positive delays that rise, NaN where not measured" % BANDS)
 
         if not self.tuning:
             raise ValueError("no tuning curve")

@@ -84,19 +84,18 @@ def test_recorded_trajectory_settles():
 
 def test_model_against_recorded_trajectory():
     path = CASES / "model_tt_27C_1v20.json"
-    if not path.exists():
-        pytest.skip("no model parameter set at tt_27C_1v20 in tests/cases (make model-cases)")
     trace = model_bench.read_trace(CASES / "loop_trace_tt_27C_1v20.csv")
     figures, predicted = model_bench.compare(Parameters.load(path), trace["band"], 2e-9, trace["edges"],
-                                             trace["errors"], trace["preset_vdiff"])
+                                             trace["errors"], trace["release_vdiff"])
     assert len(predicted) == len(trace["errors"])
     assert math.isfinite(figures["settling_error_pct"])
 
 
 def test_garbled_trace_fails(tmp_path):
     path = tmp_path / "trace.csv"
-    text = (CASES / "loop_trace_tt_27C_1v20.csv").read_text().replace("-468", "x468", 1)
-    path.write_text(text)
+    lines = (CASES / "loop_trace_tt_27C_1v20.csv").read_text().splitlines()
+    lines[5] = "x" + lines[5]
+    path.write_text("\n".join(lines))
     with pytest.raises(ValueError):
         model_bench.read_trace(path)
     path.write_text("edge_ns,error_ps,vdiff_mv\n1,2,3\n")
