@@ -391,18 +391,20 @@ def lock_vdiff(parameters, band, period):
     return brentq(excess, low, high, xtol=1e-7)
 
 
-def loop_gain(parameters, band, period, points=4):
+def loop_gain(parameters, band, period, span=10e-12):
     """beta = 2 (dQ/de) Kdl / C at the lock point.
 
-    dQ/de is the least-squares slope of the charge curve's points nearest
-    the error at which it balances, scaled to the lock point's pump current.
+    dQ/de is the least-squares slope of the charge curve's points within
+    span of the error at which it balances (four points at least), scaled to
+    the lock point's pump current.
     """
     vdiff = lock_vdiff(parameters, band, period)
     kdl = Line(parameters).gain(band, vdiff, 1.0 / period)
     errors, charges = np.asarray(parameters.charge_error), np.asarray(parameters.charge)
     balance = float(np.interp(0.0, charges, errors))
-    nearest = np.argsort(np.abs(errors - balance))[:points]
-    slope = np.polyfit(errors[nearest], charges[nearest], 1)[0]
+    distance = np.abs(errors - balance)
+    near = distance <= max(span, np.sort(distance)[3])
+    slope = np.polyfit(errors[near], charges[near], 1)[0]
     droop = [pump_current(parameters, vdiff, up) / pump_current(parameters, parameters.charge_vdiff, up)
              for up in (True, False)]
     slope *= sum(droop) / 2
