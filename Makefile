@@ -85,6 +85,7 @@ loop: setup netlist
 
 MODEL_CORNERS := tt_27C_1v20 ss_125C_1v14 ff_m40C_1v26
 MODEL_RUN     := build/signoff/model_cases
+MODEL_JOBS    ?= 2
 comma         := ,
 empty         :=
 space         := $(empty) $(empty)
@@ -92,7 +93,7 @@ space         := $(empty) $(empty)
 # signoff sim exits 1 while a row of the model bench is open, so each
 # corner's parameter file decides whether its run finished
 model-cases: setup netlist
-	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 2 --out $(MODEL_RUN)
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j $(MODEL_JOBS) --out $(MODEL_RUN)
 	@for corner in $(MODEL_CORNERS); do \
 	  run=$(MODEL_RUN)/spec/model/$$corner; \
 	  test -f $$run/parameters.json || { echo "the model bench wrote no parameters at $$corner"; exit 1; }; \
