@@ -51,7 +51,7 @@ def pick_band(band_delay, period):
 
 
 def characterise_corner(deck, command):
-    """Every parameter of the model at this corner, the picked bands and the kick-node edges."""
+    """Every parameter of the model at this corner, and what the figures and the jitter estimate need."""
     vcm = characterise.quiescent(deck)["vcm"]
     nodes = characterise.loop_nodes(deck, vcm)
     band_delay, fit_error = characterise.band_table(deck, vcm)
@@ -135,7 +135,8 @@ def jitter_by_source(deck, parameters, extras):
             # tap4's buffer and the replica's, which the detector sees as the reference
             spectra["tap_buffer"] = (thermal + slow) * (shaping["line"] + shaping["reference"])
 
-    frequency, bias = characterise.bias_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"], *extras["bias_gains"])
+    frequency, bias = characterise.bias_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"],
+                                              *extras["bias_gains"])
     spectra["bias"] = model.bias_edge(model.log_interp(GRID, frequency, bias), GRID, JITTER_AT) * shaping["line"]
 
     control = characterise.control_noise(deck, gain["vdiff"], extras["nodes"]["vcm"])
