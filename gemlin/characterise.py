@@ -583,7 +583,7 @@ DETECTOR_LEAD    = 3
 DETECTOR_REACH   = 60e-12   # least error the band must reach either way
 
 
-def detector(deck, curve, nodes):
+def detector(deck, curve, nodes, start_vdiff):
     """Charge that the detector and pumps move in one cycle against tap4 error.
 
     The control nodes are free, with their real capacitance, pumps and
@@ -591,9 +591,11 @@ def detector(deck, curve, nodes):
     through forced vbp and vbn levels (nodes holds the bias transfer and the
     capacitance). The error changes from cycle to cycle about as the loop's
     does, because the pumps keep some charge from one pulse to the next. The
-    change of Vdiff across each cycle gives the charge. Preset falls after
-    the first cycle, so the detector wakes on its own release edge. The
-    cycle nearest lock gives the slewing nodes' edges for the kicks.
+    change of Vdiff across each cycle gives the charge. The control nodes
+    start at the start level with start high, as the loop does, and preset
+    falls after the first cycle, so the detector wakes on its own release
+    edge. The cycle nearest lock gives the slewing nodes' edges for the
+    kicks.
     """
     period = 1.0 / curve["frequency"]
     shape = PchipInterpolator(curve["vdiff"], curve["delay"])
@@ -609,8 +611,7 @@ def detector(deck, curve, nodes):
                              np.interp(wanted, error, vdiff)])
     lock = float(np.interp(0.0, error, vdiff))
 
-    # the pumps move Vdiff by about 0.3 V over the descent; start below lock by that
-    start = lock - 0.30
+    start = start_vdiff
     times = [0.0] + [FIRST + index * period - period / 2 for index in range(1, len(points))]
     cycles = len(points)
     vbp = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbp"])
@@ -625,7 +626,7 @@ def detector(deck, curve, nodes):
     nodes_saved += [node for node in KICK_NODE_NAMES if node not in nodes_saved]
     control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata("detector", nodes_saved))
     text = top_deck(deck, "phase detector and pumps", control, period=period, bands=band_levels(curve["band"]),
-                    preset=preset, extra=extra)
+                    preset=preset, start="{vdd}", extra=extra)
     waves = transient(deck, "detector", text, nodes_saved)
 
     timed = line_cycles(waves, deck.vdd, period, cycles)

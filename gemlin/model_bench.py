@@ -75,9 +75,9 @@ def characterise_corner(deck, command):
             bias_gains = (run["vbn_gain"], run["vbp_gain"])
 
     at = [curve for curve in curves if curve["frequency"] == JITTER_AT][-1]
-    detector = characterise.detector(deck, at, nodes)
-    loss = characterise.edge_loss(deck, band_delay, vcm)
     preset = characterise.preset_network(deck)
+    detector = characterise.detector(deck, at, nodes, preset["start_vdiff"])
+    loss = characterise.edge_loss(deck, band_delay, vcm)
 
     parameters = Parameters(
         corner=deck.corner, run=provenance(deck, command), vdd=deck.vdd,
@@ -333,7 +333,8 @@ def settling_parameters(deck, command, frequency):
     nodes = characterise.loop_nodes(deck, vcm)
     band = characterise.search_band(deck, frequency, vcm)
     curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
-    detector = characterise.detector(deck, curve, nodes)
+    preset = characterise.preset_network(deck)
+    detector = characterise.detector(deck, curve, nodes, preset["start_vdiff"])
     # only the searched band is measured; the others stay unknown
     delays = [math.nan] * model.BANDS
     delays[band] = float(np.interp(0.0, curve["vdiff"], curve["delay"]))
@@ -342,7 +343,7 @@ def settling_parameters(deck, command, frequency):
         pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"], pump_down=nodes["pump_down"],
         charge_vdiff=detector["charge_vdiff"], charge_error=detector["charge_error"], charge=detector["charge"],
         band_delay=delays, tuning=[curve], loss=[], flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
-        start_vdiff=0.0, preset_tau=1.0, bias_tau=nodes["bias_tau"])
+        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
     return band, parameters
 
 
