@@ -412,7 +412,11 @@ set wr_vecnames
 ac dec 20 1meg 10g
 wrdata control_ac.txt i(vmp) i(vmn) v({bias}vbp) v({bias}vbn)
 dc vvd {low} {high} {step}
-wrdata pump_idle.txt i(vmp) i(vmn) v(win_hi) v(win_lo) v({bias}vbp) v({bias}vbn)
+wrdata pump_idle.txt i(vmp) i(vmn) v({bias}vbp) v({bias}vbn)
+dc vvd 0.2 0.3401 2.5m
+wrdata flag_high.txt v(win_hi) v(win_lo)
+dc vvd -0.34 -0.1999 2.5m
+wrdata flag_low.txt v(win_hi) v(win_lo)
 alter vup dc = {vdd}
 alter vupb dc = 0
 dc vvd {low} {high} {step}
@@ -431,7 +435,8 @@ def loop_nodes(deck, vcm, span=PUMP_SPAN, step=0.05):
 
     Currents into the forced control nodes, less those with the pumps idle,
     give each direction's current on each node. An AC drive of Vdiff gives the
-    capacitance on each node and the pole of the line's bias.
+    capacitance on each node and the pole of the line's bias. Two fine
+    sweeps near the window's edges find where the flags trip.
     """
     drive = PUMP_DRIVE.format(core=CORE).format(up=0, up_b=deck.vdd, dn=0, dn_b=deck.vdd)
     control = PUMP_CONTROL.format(vcm=VCM, bias=BIAS, low=-span, high=span + step / 2, step=step, vdd=deck.vdd)
@@ -440,13 +445,16 @@ def loop_nodes(deck, vcm, span=PUMP_SPAN, step=0.05):
     figures = spice_io.require(deck.run(text, "pumps"), ["vcm_node", "pump_done"])
 
     ac = read_complex(deck.folder / "control_ac.txt", ["i_p", "i_n", "vbp", "vbn"])
-    idle = spice_io.read_wrdata(deck.folder / "pump_idle.txt", ["i_p", "i_n", "win_hi", "win_lo", "vbp", "vbn"])
+    idle = spice_io.read_wrdata(deck.folder / "pump_idle.txt", ["i_p", "i_n", "vbp", "vbn"])
+    high = spice_io.read_wrdata(deck.folder / "flag_high.txt", ["win_hi", "win_lo"])
+    low = spice_io.read_wrdata(deck.folder / "flag_low.txt", ["win_hi", "win_lo"])
     up = spice_io.read_wrdata(deck.folder / "pump_up.txt", ["i_p", "i_n"])
     down = spice_io.read_wrdata(deck.folder / "pump_down.txt", ["i_p", "i_n"])
     vdiff = idle["time"]
 
     capacitance = control_capacitance(ac)
-    flags = trip_points(vdiff, idle["win_hi"], idle["win_lo"], deck.vdd)
+    flags = (trip_point(high["time"], high["win_hi"], deck.vdd, "rise"),
+             trip_point(low["time"], low["win_lo"], deck.vdd, "fall"))
     return dict(pump_vdiff=[float(v) for v in vdiff],
                 pump_up=pump_direction(up, idle, shortening=True),
                 pump_down=pump_direction(down, idle, shortening=False),
@@ -508,13 +516,12 @@ def pump_direction(on, idle, shortening):
     return [float(max(value, 0.0)) for value in current]
 
 
-def trip_points(vdiff, high, low, vdd):
-    """Vdiff at which win_hi rises and below which win_lo is set."""
-    rises = measure.crossings(vdiff, high, vdd / 2, "rise")
-    falls = measure.crossings(vdiff, low, vdd / 2, "fall")
-    if rises.size != 1 or falls.size != 1:
-        raise SimulationError("window flags cross %d and %d times over the sweep" % (rises.size, falls.size))
-    return float(rises[0]), float(falls[0])
+def trip_point(vdiff, flag, vdd, edge):
+    """Vdiff at which a window flag trips as Vdiff rises (win_hi rises, win_lo falls)."""
+    found = measure.crossings(vdiff, flag, vdd / 2, edge)
+    if found.size != 1:
+        raise SimulationError("a window flag crosses %d times over its sweep" % found.size)
+    return float(found[0])
 
 
 # ---------------------------------------------------------------------------

@@ -147,10 +147,12 @@ def test_window_trip_points():
     vdiff = np.linspace(-0.4, 0.4, 81)
     high = np.where(vdiff > 0.27, VDD, 0.0)
     low = np.where(vdiff < -0.25, VDD, 0.0)
-    rise, fall = ch.trip_points(vdiff, high, low, VDD)
-    assert rise == pytest.approx(0.275, abs=0.006) and fall == pytest.approx(-0.255, abs=0.006)
+    assert ch.trip_point(vdiff, high, VDD, "rise") == pytest.approx(0.275, abs=0.006)
+    assert ch.trip_point(vdiff, low, VDD, "fall") == pytest.approx(-0.255, abs=0.006)
     with pytest.raises(SimulationError):
-        ch.trip_points(vdiff, high * 0, low, VDD)
+        ch.trip_point(vdiff, high * 0, VDD, "rise")
+    with pytest.raises(SimulationError):
+        ch.trip_point(vdiff, low, VDD, "rise")
 
 
 def test_preset_decay_constant():
