@@ -161,7 +161,28 @@ cmfb                   control nodes, pumps idle               low-pass
 pumps                  pumps on, times their duty at lock      low-pass
 =====================  ======================================  ====================
 
-5. Settling against the transistors
+5. Results
+----------
+
+The table gives the model bench's figures at each CI corner. They come from
+the model with parameters measured on the schematic at that corner, in the
+run of make model-cases at commit {commit} (one run of the model bench a
+corner, through signoff sim). The jitter figures are estimates from device
+noise and sensitivities. The bandwidth is taken in the band that the search
+picks at each reference.
+
+====================================  ===========  ============  ============
+Figure                                tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26
+====================================  ===========  ============  ============
+{rows}
+====================================  ===========  ============  ============
+
+The lock time is that of gemlin_ctrl with its default registers around the
+model, and is set by its counts, because the guard pattern holds from the
+quarter-period start on. The bench took {minutes} on one core while other
+benches shared the machine.
+
+6. Settling against the transistors
 -----------------------------------
 
 The loop bench (python3 -m gemlin.model_bench loop) measures the pumps, the
