@@ -18,14 +18,17 @@ CORE        = "xdut.xcore."
 BIAS        = CORE + "xline."
 EDGE        = 50e-12       # reference source rise and fall
 FIRST       = 1e-9         # first rising edge of the reference source
-BAND_PERIOD = 5e-9         # isolated edges for the band table
+# Runs stop 0.3 periods past a cycle, because a run that ends on a source
+# edge stops with the time step too small.
+TAIL        = 1.3
+BAND_PERIOD = 6e-9         # isolated edges for the band table
 BAND_CODES  = (0, 1, 2, 4, 8, 16, 31)
 LOSS_BANDS  = (6, 8, 10, 12, 14, 16, 20, 24, 28, 31)
-TUNING      = (-0.45, -0.30, -0.15, 0.0, 0.15, 0.30)
-LEAD        = 6            # cycles for the band capacitors' floating plates to settle
+TUNING      = (-0.45, -0.25, 0.0, 0.15, 0.30)
+LEAD        = 5            # cycles for the band capacitors' floating plates to settle
 PUMP_SPAN   = 0.60         # pump table reaches +-0.60 V, where a control node nears its rail
-SEGMENT     = 3            # band table cycles a code is held
-TIMED       = 1            # the one timed: the first follows a band switch, the last sees the next
+SEGMENT     = 2            # band table cycles a code is held; the first follows the switch
+BAND_LEAD   = 3            # more cycles for the first code, whose plates start at the operating point
 
 
 # ---------------------------------------------------------------------------
@@ -63,10 +66,13 @@ vvin vin 0 0.6
 
 # Control nodes forced to vcm +- vd/2; vd is a source of its own so that a
 # staircase or a sweep sets Vdiff directly. The AC drive is a Vdiff of 1 V
-# (the sources' minus ends are the control nodes).
+# (the sources' minus ends are the control nodes). vcm is a fixed level from
+# the quiescent run: a source that followed the vcm node would close a loop
+# through the preset network's resistors and stall the time step.
 FORCED = """\
-bvp mp 0 v = v({vcm}) + v(vd)/2
-bvn mn 0 v = v({vcm}) - v(vd)/2
+vcmf cmf 0 {vcm:.6g}
+ebp mp cmf vd 0 0.5
+ebn mn cmf vd 0 -0.5
 vmp mp xdut.vctrl_p dc 0 ac -0.5
 vmn mn xdut.vctrl_n dc 0 ac 0.5
 vvd vd 0 {vd}"""
@@ -93,6 +99,15 @@ def top_instance(root):
     if unknown:
         raise SimulationError("gemlin_dll has ports no bench drives: %s" % ", ".join(unknown))
     return "xdut %s gemlin_dll" % " ".join(TOP_NETS[port] for port in ports), "start" in ports
+
+
+def quiescent(deck):
+    """vcm and the control nodes with preset high, start low and no reference."""
+    control = "op\n" + "\n".join('let q_%s = v(%s)\necho "%s = $&q_%s"' % (name, node, name, name)
+                                   for name, node in (("vcm", VCM), ("vctrl_p", "xdut.vctrl_p"),
+                                                      ("vctrl_n", "xdut.vctrl_n")))
+    figures = deck.run(top_deck(deck, "quiescent point", control), "quiescent")
+    return spice_io.require(figures, ["vcm", "vctrl_p", "vctrl_n"])
 
 
 def clock(period, high=None):
@@ -207,23 +222,26 @@ def level_at(waves, node, time, vdd):
 # Band table
 # ---------------------------------------------------------------------------
 
-def band_table(deck):
-    """Delay of all 32 bands at Vdiff = 0 from eight codes.
+def band_table(deck, vcm):
+    """Delay of all 32 bands at Vdiff = 0 from seven codes.
 
     Each bit adds its own capacitance to every starved node, so the delay is
-    fitted as a constant plus one weight a bit, and code 31 checks it.
+    fitted as a constant plus one weight a bit, and code 31 checks it. Each
+    code is switched in 0.3 ns ahead of a reference edge and its second
+    cycle is timed, which must end before the next switch (D < T - 0.3 ns,
+    except for code 31, which comes last).
     """
     segment = SEGMENT * BAND_PERIOD
-    times = [FIRST + segment * index - BAND_PERIOD / 2 for index in range(len(BAND_CODES))]
-    times[0] = 0.0
-    cycles = SEGMENT * len(BAND_CODES)
-    control = "tran 20p %.6g\n%s" % (FIRST + (cycles + 1.5) * BAND_PERIOD, wrdata("bands", LINE_NODES))
+    times = [0.0] + [FIRST + BAND_LEAD * BAND_PERIOD + segment * index - 0.3e-9
+                     for index in range(1, len(BAND_CODES))]
+    cycles = BAND_LEAD + SEGMENT * len(BAND_CODES)
+    control = "tran 20p %.6g\n%s" % (FIRST + (cycles + TAIL) * BAND_PERIOD, wrdata("bands", LINE_NODES))
     text = top_deck(deck, "band table", control, period=BAND_PERIOD,
-                    bands=band_staircase(times, BAND_CODES), extra=FORCED.format(vcm=VCM, vd="0"))
+                    bands=band_staircase(times, BAND_CODES), extra=FORCED.format(vcm=vcm, vd="0"))
     waves = transient(deck, "bands", text, LINE_NODES)
     delays = line_cycles(waves, deck.vdd, BAND_PERIOD, cycles)["delay"]
 
-    measured = delays[SEGMENT * np.arange(len(BAND_CODES)) + TIMED]
+    measured = delays[BAND_LEAD + SEGMENT * np.arange(len(BAND_CODES)) + 1]
     if not np.all(np.isfinite(measured)):
         raise SimulationError("the band table run lost edges at codes %s"
                               % [c for c, d in zip(BAND_CODES, measured) if not np.isfinite(d)])
@@ -249,7 +267,7 @@ def fit_bands(codes, delays):
 # Edge loss
 # ---------------------------------------------------------------------------
 
-def edge_loss(deck, band_delay, frequency=560e6):
+def edge_loss(deck, band_delay, vcm, frequency=560e6):
     """Nodes that stop toggling as the line grows against the period.
 
     The bands step up at the highest reference, preset high and Vdiff = 0 as
@@ -260,9 +278,9 @@ def edge_loss(deck, band_delay, frequency=560e6):
     times = [0.0] + [FIRST + segment * index - period / 2 for index in range(1, len(LOSS_BANDS))]
     cycles = 3 * len(LOSS_BANDS)
     nodes = [CORE + "n%d" % k for k in range(1, 5)] + ["s1", "s2", "s3", "s4"]
-    control = "tran 20p %.6g\n%s" % (FIRST + cycles * period, wrdata("loss", nodes))
+    control = "tran 20p %.6g\n%s" % (FIRST + (cycles + TAIL - 1) * period, wrdata("loss", nodes))
     text = top_deck(deck, "edge loss", control, period=period,
-                    bands=band_staircase(times, LOSS_BANDS), extra=FORCED.format(vcm=VCM, vd="0"))
+                    bands=band_staircase(times, LOSS_BANDS), extra=FORCED.format(vcm=vcm, vd="0"))
     waves = transient(deck, "loss", text, nodes)
 
     rows = []
@@ -325,11 +343,11 @@ def tuning_curve(deck, band, frequency, bias, points=TUNING, bias_steps=False):
     begin = [FIRST + (LEAD + 2 * index) * period - period / 2 for index in range(len(steps))]
     times = [0.0] + begin[1:]
     cycles = LEAD + 2 * len(steps)
-    forced = "\n".join([FORCED.format(vcm=VCM, vd=pwl(times, steps)),
+    forced = "\n".join([FORCED.format(vcm=bias["vcm"], vd=pwl(times, steps)),
                         "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
                         "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
     name = "tuning_%d_%d" % (band, round(frequency / 1e6))
-    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1.5) * period, wrdata(name, LINE_NODES))
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata(name, LINE_NODES))
     text = top_deck(deck, "tuning of band %d" % band, control, period=period, bands=band_levels(band),
                     preset="0", extra=forced)
     waves = transient(deck, name, text, LINE_NODES)
@@ -394,7 +412,11 @@ set wr_vecnames
 ac dec 20 1meg 10g
 wrdata control_ac.txt i(vmp) i(vmn) v({bias}vbp) v({bias}vbn)
 dc vvd {low} {high} {step}
-wrdata pump_idle.txt i(vmp) i(vmn) v(win_hi) v(win_lo) v({bias}vbp) v({bias}vbn)
+wrdata pump_idle.txt i(vmp) i(vmn) v({bias}vbp) v({bias}vbn)
+dc vvd 0.2 0.3401 2.5m
+wrdata flag_high.txt v(win_hi) v(win_lo)
+dc vvd -0.34 -0.1999 2.5m
+wrdata flag_low.txt v(win_hi) v(win_lo)
 alter vup dc = {vdd}
 alter vupb dc = 0
 dc vvd {low} {high} {step}
@@ -408,31 +430,35 @@ wrdata pump_down.txt i(vmp) i(vmn)
 echo "pump_done = 1"
 """
 
-def loop_nodes(deck, span=PUMP_SPAN, step=0.025):
+def loop_nodes(deck, vcm, span=PUMP_SPAN, step=0.05):
     """Pump current each way, loop capacitance, window trip points and bias transfer.
 
     Currents into the forced control nodes, less those with the pumps idle,
     give each direction's current on each node. An AC drive of Vdiff gives the
-    capacitance on each node and the pole of the line's bias.
+    capacitance on each node and the pole of the line's bias. Two fine
+    sweeps near the window's edges find where the flags trip.
     """
     drive = PUMP_DRIVE.format(core=CORE).format(up=0, up_b=deck.vdd, dn=0, dn_b=deck.vdd)
     control = PUMP_CONTROL.format(vcm=VCM, bias=BIAS, low=-span, high=span + step / 2, step=step, vdd=deck.vdd)
     text = top_deck(deck, "pumps and control nodes", control, preset="0",
-                    extra=FORCED.format(vcm=VCM, vd="0") + "\n" + drive)
+                    extra=FORCED.format(vcm=vcm, vd="0") + "\n" + drive)
     figures = spice_io.require(deck.run(text, "pumps"), ["vcm_node", "pump_done"])
 
     ac = read_complex(deck.folder / "control_ac.txt", ["i_p", "i_n", "vbp", "vbn"])
-    idle = spice_io.read_wrdata(deck.folder / "pump_idle.txt", ["i_p", "i_n", "win_hi", "win_lo", "vbp", "vbn"])
+    idle = spice_io.read_wrdata(deck.folder / "pump_idle.txt", ["i_p", "i_n", "vbp", "vbn"])
+    high = spice_io.read_wrdata(deck.folder / "flag_high.txt", ["win_hi", "win_lo"])
+    low = spice_io.read_wrdata(deck.folder / "flag_low.txt", ["win_hi", "win_lo"])
     up = spice_io.read_wrdata(deck.folder / "pump_up.txt", ["i_p", "i_n"])
     down = spice_io.read_wrdata(deck.folder / "pump_down.txt", ["i_p", "i_n"])
     vdiff = idle["time"]
 
     capacitance = control_capacitance(ac)
-    flags = trip_points(vdiff, idle["win_hi"], idle["win_lo"], deck.vdd)
+    flags = (trip_point(high["time"], high["win_hi"], deck.vdd, "rise"),
+             trip_point(low["time"], low["win_lo"], deck.vdd, "fall"))
     return dict(pump_vdiff=[float(v) for v in vdiff],
                 pump_up=pump_direction(up, idle, shortening=True),
                 pump_down=pump_direction(down, idle, shortening=False),
-                capacitance=capacitance, vcm=figures["vcm_node"], flag_high=flags[0], flag_low=flags[1],
+                capacitance=capacitance, vcm=vcm, vcm_node=figures["vcm_node"], flag_high=flags[0], flag_low=flags[1],
                 bias_tau=bias_time_constant(ac), bias_vdiff=vdiff, bias_vbp=idle["vbp"], bias_vbn=idle["vbn"])
 
 
@@ -490,13 +516,12 @@ def pump_direction(on, idle, shortening):
     return [float(max(value, 0.0)) for value in current]
 
 
-def trip_points(vdiff, high, low, vdd):
-    """Vdiff at which win_hi rises and below which win_lo is set."""
-    rises = measure.crossings(vdiff, high, vdd / 2, "rise")
-    falls = measure.crossings(vdiff, low, vdd / 2, "fall")
-    if rises.size != 1 or falls.size != 1:
-        raise SimulationError("window flags cross %d and %d times over the sweep" % (rises.size, falls.size))
-    return float(rises[0]), float(falls[0])
+def trip_point(vdiff, flag, vdd, edge):
+    """Vdiff at which a window flag trips as Vdiff rises (win_hi rises, win_lo falls)."""
+    found = measure.crossings(vdiff, flag, vdd / 2, edge)
+    if found.size != 1:
+        raise SimulationError("a window flag crosses %d times over its sweep" % found.size)
+    return float(found[0])
 
 
 # ---------------------------------------------------------------------------
@@ -549,14 +574,23 @@ def decay_constant(t, v, final):
 # Phase detector in the loop
 # ---------------------------------------------------------------------------
 
-# tap4 error of each cycle: a descent from a quarter period short, as the
-# loop settles, then a rise through small late errors to large ones
-DETECTOR_DESCENT = [-450e-12 * 0.85 ** k for k in range(26)]
-DETECTOR_RISE    = [e * 1e-12 for e in (1, 2, 4, 8, 16, 32, 64, 150, 300, 450)]
-DETECTOR_LEAD    = 2
+# tap4 error of each cycle: a descent from a quarter period short at about
+# the pace at which the loop settles, then a rise through small late errors
+# to large ones
+def descent(start=-450e-12, stop=-1.5e-12):
+    errors = [start]
+    while errors[-1] < stop:
+        size = abs(errors[-1])
+        errors.append(errors[-1] * (0.92 if size > 200e-12 else 0.8 if size > 30e-12 else 0.65))
+    return errors
 
 
-def detector(deck, curve, nodes):
+DETECTOR_RISE    = [e * 1e-12 for e in (1, 3, 8, 20, 60, 150, 400)]
+DETECTOR_LEAD    = 3
+DETECTOR_REACH   = 60e-12   # least error the band must reach either way
+
+
+def detector(deck, curve, nodes, start_vdiff):
     """Charge that the detector and pumps move in one cycle against tap4 error.
 
     The control nodes are free, with their real capacitance, pumps and
@@ -564,24 +598,27 @@ def detector(deck, curve, nodes):
     through forced vbp and vbn levels (nodes holds the bias transfer and the
     capacitance). The error changes from cycle to cycle about as the loop's
     does, because the pumps keep some charge from one pulse to the next. The
-    change of Vdiff across each cycle gives the charge. Preset falls after
-    the first cycle, so the detector wakes on its own release edge. The
-    cycle nearest lock gives the slewing nodes' edges for the kicks.
+    change of Vdiff across each cycle gives the charge. The control nodes
+    start at the start level with start high, as the loop does, and preset
+    falls after the first cycle, so the detector wakes on its own release
+    edge. The cycle nearest lock gives the slewing nodes' edges for the
+    kicks.
     """
     period = 1.0 / curve["frequency"]
     shape = PchipInterpolator(curve["vdiff"], curve["delay"])
     vdiff = np.linspace(curve["vdiff"][0], curve["vdiff"][-1], 4001)
     error = shape(vdiff) - period
-    wanted = np.array(DETECTOR_DESCENT + DETECTOR_RISE)
-    if not error[0] < wanted.min() and wanted.max() < error[-1]:
-        raise SimulationError("band %d does not reach %.0f to %.0f ps of one period"
-                              % (curve["band"], wanted.min() * 1e12, wanted.max() * 1e12))
+    # the trajectory stays within what the band reaches over the tuning curve
+    if not (error[0] < -DETECTOR_REACH and error[-1] > DETECTOR_REACH):
+        raise SimulationError("band %d reaches only %.0f to %.0f ps of one period"
+                              % (curve["band"], error[0] * 1e12, error[-1] * 1e12))
+    rise = [e for e in DETECTOR_RISE if e < 0.95 * error[-1]] + [0.95 * error[-1]]
+    wanted = np.array(descent(max(-450e-12, 0.95 * error[0])) + rise)
     points = np.concatenate([np.full(DETECTOR_LEAD, np.interp(wanted[0], error, vdiff)),
                              np.interp(wanted, error, vdiff)])
     lock = float(np.interp(0.0, error, vdiff))
 
-    # the pumps move Vdiff by about 0.15 V over the descent; start below lock by that
-    start = lock - 0.15
+    start = start_vdiff
     times = [0.0] + [FIRST + index * period - period / 2 for index in range(1, len(points))]
     cycles = len(points)
     vbp = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbp"])
@@ -594,9 +631,9 @@ def detector(deck, curve, nodes):
     preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
     nodes_saved = LINE_NODES + [CORE + "up", CORE + "dn", "xdut.vctrl_p", "xdut.vctrl_n"]
     nodes_saved += [node for node in KICK_NODE_NAMES if node not in nodes_saved]
-    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1) * period, wrdata("detector", nodes_saved))
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata("detector", nodes_saved))
     text = top_deck(deck, "phase detector and pumps", control, period=period, bands=band_levels(curve["band"]),
-                    preset=preset, extra=extra)
+                    preset=preset, start="{vdd}", extra=extra)
     waves = transient(deck, "detector", text, nodes_saved)
 
     timed = line_cycles(waves, deck.vdd, period, cycles)
@@ -637,7 +674,20 @@ def charge_curve(errors, charge, held, nodes):
         scaled.append(value * current[1] / current[0])
     order = np.argsort(errors)
     return dict(charge_vdiff=reference, vdiff_spread=float(np.ptp(held)),
-                charge_error=[float(e) for e in errors[order]], charge=[float(q) for q in np.array(scaled)[order]])
+                charge_error=[float(e) for e in errors[order]],
+                charge=[float(q) for q in monotonic(np.array(scaled)[order])])
+
+
+def monotonic(values):
+    """Closest non-decreasing sequence in least squares (adjacent violators pooled)."""
+    blocks = []
+    for value in values:
+        blocks.append([float(value), 1])
+        while len(blocks) > 1 and blocks[-2][0] > blocks[-1][0]:
+            value, count = blocks.pop()
+            blocks[-1] = [(blocks[-1][0] * blocks[-1][1] + value * count) / (blocks[-1][1] + count),
+                          blocks[-1][1] + count]
+    return [value for value, count in blocks for _ in range(count)]
 
 
 def detector_figures(errors, up, down, fit_span=20e-12):
@@ -806,15 +856,15 @@ def bias_noise(deck, band, vdiff, vcm, vbn_gain, vbp_gain):
     return data["time"], (data["onoise"] * 1e-12) ** 2
 
 
-def control_noise(deck, vdiff):
+def control_noise(deck, vdiff, vcm):
     """Differential noise current on the control nodes (A^2/Hz), pumps idle and pumps on.
 
     Each node is held through an inductor and loaded by a large capacitor,
     and the detector outputs are forced for the pumps-on case.
     """
     hold = "\n".join([
-        "bvp hp 0 v = v(%s) + %g" % (VCM, vdiff / 2),
-        "bvn hn 0 v = v(%s) - %g" % (VCM, vdiff / 2),
+        "vhp hp 0 %.6g" % (vcm + vdiff / 2),
+        "vhn hn 0 %.6g" % (vcm - vdiff / 2),
         "lhp hp xdut.vctrl_p %g" % HOLD_L, "lhn hn xdut.vctrl_n %g" % HOLD_L,
         "chp xdut.vctrl_p 0 %g" % HOLD_C, "chn xdut.vctrl_n 0 %g" % HOLD_C])
     result = {}
@@ -838,32 +888,34 @@ def control_noise(deck, vdiff):
 
 KICK_CHARGE   = 2e-15
 KICK_WIDTH    = 20e-12
-KICK_LEAD     = 8          # cycles before the first kick
+KICK_LEAD     = 5          # cycles before the first kick
 KICK_BASELINE = 5          # every fifth cycle carries no kick
 
 # Slewing nodes on the path of the reference's rising edge, in order, with
 # the direction each one moves, the noise point that stands for it, the
-# number of kicks across its edge and the group it is kicked in. Stage 2
-# stands for every stage. Each cycle takes one kick of each group, because
-# the receiver's kicks are read at n0, the line's between n0 and n4 and the
-# tap buffer's between n4 and tap4.
+# number of kicks across its edge, the group it is kicked in, and the span
+# of the kicks in slew times before and after its crossing. Stage 2 stands
+# for every stage. A starved node is sensitive only over its own ramp, so
+# its span is narrow. Each cycle takes one kick of each group, because the
+# receiver's kicks are read at n0, the line's between n0 and n4 and the tap
+# buffer's between n4 and tap4.
 KICK_NODES = [
-    ("xdut.xcore.xin.n1",        "fall", "in_n1",     3,  "receiver"),
-    ("xdut.xcore.xin.n2",        "rise", "in_n2",     3,  "receiver"),
-    ("xdut.xcore.xin.m3",        "fall", "in_m3",     4,  "receiver"),
-    ("xdut.xcore.n0",            "rise", "in_out",    4,  "receiver"),
-    ("xdut.xcore.n1",            "rise", None,        0,  None),
-    ("xdut.xcore.xline.a2",      "fall", "stage_a",   10, "line"),
-    ("xdut.xcore.xline.b2",      "rise", "stage_b",   10, "line"),
-    ("xdut.xcore.xline.xs2.mid", "fall", "stage_mid", 5,  "line"),
-    ("xdut.xcore.n2",            "rise", "stage_out", 5,  "line"),
-    ("xdut.xcore.n3",            "rise", None,        0,  None),
-    ("xdut.xcore.n4",            "rise", None,        0,  None),
-    ("tap4",                     "fall", "tap_out",   5,  "tap"),
+    ("xdut.xcore.xin.n1",        "fall", "in_n1",     3,  "receiver", (2.0, 1.5)),
+    ("xdut.xcore.xin.n2",        "rise", "in_n2",     3,  "receiver", (2.0, 1.5)),
+    ("xdut.xcore.xin.m3",        "fall", "in_m3",     4,  "receiver", (2.0, 1.5)),
+    ("xdut.xcore.n0",            "rise", "in_out",    4,  "receiver", (2.0, 1.5)),
+    ("xdut.xcore.n1",            "rise", None,        0,  None,       None),
+    ("xdut.xcore.xline.a2",      "fall", "stage_a",   8,  "line",     (1.2, 0.6)),
+    ("xdut.xcore.xline.b2",      "rise", "stage_b",   8,  "line",     (1.2, 0.6)),
+    ("xdut.xcore.xline.xs2.mid", "fall", "stage_mid", 4,  "line",     (2.0, 1.5)),
+    ("xdut.xcore.n2",            "rise", "stage_out", 4,  "line",     (2.0, 1.5)),
+    ("xdut.xcore.n3",            "rise", None,        0,  None,       None),
+    ("xdut.xcore.n4",            "rise", None,        0,  None,       None),
+    ("tap4",                     "fall", "tap_out",   4,  "tap",      (2.0, 1.5)),
 ]
 KICK_GROUPS = {"receiver": (None, "xdut.xcore.n0"), "line": ("xdut.xcore.n0", "xdut.xcore.n4"),
                "tap": ("xdut.xcore.n4", "tap4")}
-KICK_NODE_NAMES = [node for node, _, _, _, _ in KICK_NODES]
+KICK_NODE_NAMES = [node for node, _, _, _, _, _ in KICK_NODES]
 
 
 def node_edges(waves, vdd, start, period):
@@ -871,7 +923,7 @@ def node_edges(waves, vdd, start, period):
     t = waves["time"]
     reached = start
     edges = {}
-    for node, edge, _, _, _ in KICK_NODES:
+    for node, edge, _, _, _, _ in KICK_NODES:
         times = measure.crossings(t, waves[node], vdd / 2, edge)
         later = times[times >= reached]
         if later.size == 0 or later[0] - start > 2 * period:
@@ -891,14 +943,12 @@ def node_edges(waves, vdd, start, period):
 def kick_schedule(edges):
     """(cycle, node, group, offset from the node's crossing) of every kick.
 
-    Kicks span 2.5 slew times before each crossing to 2 after it. Every
-    KICK_BASELINE-th cycle from KICK_LEAD on is left quiet.
+    Every KICK_BASELINE-th cycle from KICK_LEAD on is left quiet.
     """
     queues = {group: [] for group in KICK_GROUPS}
-    for node, _, _, count, group in KICK_NODES:
-        if count:
-            crossing, slew = edges[node]
-            queues[group] += [(node, float(offset)) for offset in np.linspace(-2.5 * slew, 2.0 * slew, count)]
+    for node, _, _, count, group, (before, after) in [entry for entry in KICK_NODES if entry[3]]:
+        crossing, slew = edges[node]
+        queues[group] += [(node, float(offset)) for offset in np.linspace(-before * slew, after * slew, count)]
     schedule = []
     cycle = KICK_LEAD
     while any(queues.values()):
@@ -934,7 +984,7 @@ def impulse_sensitivity(deck, band, bias, edges, period):
                                                           bias["vcm"] - bias["vdiff"] / 2),
         "vfbp %svbp 0 %.6g" % (BIAS, bias["vbp"]), "vfbn %svbn 0 %.6g" % (BIAS, bias["vbn"])] + sources)
     preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
-    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + 1) * period, wrdata("kicks", LINE_NODES))
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata("kicks", LINE_NODES))
     text = top_deck(deck, "impulse sensitivity", control, period=period, bands=band_levels(band), preset=preset,
                     extra=extra)
     waves = transient(deck, "kicks", text, LINE_NODES)
@@ -960,7 +1010,7 @@ def impulse_sensitivity(deck, band, bias, edges, period):
 SEARCH_CYCLES = 8
 
 
-def search_band(deck, frequency):
+def search_band(deck, frequency, vcm):
     """Band that the binary search picks: a bit stays set while the line is not longer than the period.
 
     Each trial runs the top with preset high and Vdiff = 0, as the search
@@ -972,9 +1022,9 @@ def search_band(deck, frequency):
     for bit in (16, 8, 4, 2, 1):
         trial = code | bit
         name = "search_%02d" % trial
-        control = "tran 10p %.6g\n%s" % (FIRST + (SEARCH_CYCLES + 1.5) * period, wrdata(name, LINE_NODES))
+        control = "tran 10p %.6g\n%s" % (FIRST + (SEARCH_CYCLES + TAIL) * period, wrdata(name, LINE_NODES))
         text = top_deck(deck, "search trial %d" % trial, control, period=period, bands=band_levels(trial),
-                        extra=FORCED.format(vcm=VCM, vd="0"))
+                        extra=FORCED.format(vcm=vcm, vd="0"))
         delay = line_cycles(transient(deck, name, text, LINE_NODES), deck.vdd, period, SEARCH_CYCLES)["delay"][-1]
         # a trial that loses its edges is too slow
         if np.isfinite(delay) and delay <= period:

@@ -108,9 +108,12 @@ class Parameters:
         if not pump[0][0] <= self.charge_vdiff <= pump[0][-1]:
             raise ValueError("charge_vdiff lies outside the pump tables")
 
+        # a band that was not measured holds NaN
         delays = np.asarray(self.band_delay, dtype=float)
-        if delays.shape != (BANDS,) or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
-            raise ValueError("band_delay must hold %d positive delays" % BANDS)
+        known = delays[~np.isnan(delays)] if delays.shape == (BANDS,) else delays
+        if delays.shape != (BANDS,) or known.size == 0 or np.any(known <= 0) or not np.all(np.isfinite(known)) \
+                or np.any(np.diff(known) <= 0):
+            raise ValueError("band_delay must hold %d positive delays that rise, NaN where not measured" % BANDS)
 
         if not self.tuning:
             raise ValueError("no tuning curve")
@@ -207,19 +210,22 @@ def pump_current(parameters, vdiff, up):
     return float(np.interp(vdiff, parameters.pump_vdiff, table, left=0.0, right=0.0))
 
 
-def charge(parameters, error, vdiff, period):
+def charge(parameters, error, vdiff, period, reach=50e-12):
     """Charge that the detector and pumps put on each control node in one cycle.
 
     The measured curve is scaled by the pump current at this Vdiff against
-    that where it was measured, extended along its end segments, and held
-    below what the pumps give in a whole period.
+    that where it was measured, extended beyond its ends along the chord to
+    the point reach inside each end, and held below what the pumps give in a
+    whole period.
     """
-    errors, charges = parameters.charge_error, parameters.charge
+    errors, charges = np.asarray(parameters.charge_error), np.asarray(parameters.charge)
     up = error > np.interp(0.0, charges, errors)
     if error < errors[0]:
-        measured = charges[0] + (charges[1] - charges[0]) / (errors[1] - errors[0]) * (error - errors[0])
+        slope = (float(np.interp(errors[0] + reach, errors, charges)) - charges[0]) / reach
+        measured = charges[0] + max(slope, 0.0) * (error - errors[0])
     elif error > errors[-1]:
-        measured = charges[-1] + (charges[-1] - charges[-2]) / (errors[-1] - errors[-2]) * (error - errors[-1])
+        slope = (charges[-1] - float(np.interp(errors[-1] - reach, errors, charges))) / reach
+        measured = charges[-1] + max(slope, 0.0) * (error - errors[-1])
     else:
         measured = float(np.interp(error, errors, charges))
     current = pump_current(parameters, vdiff, up)
@@ -385,18 +391,20 @@ def lock_vdiff(parameters, band, period):
     return brentq(excess, low, high, xtol=1e-7)
 
 
-def loop_gain(parameters, band, period, points=4):
+def loop_gain(parameters, band, period, span=10e-12):
     """beta = 2 (dQ/de) Kdl / C at the lock point.
 
-    dQ/de is the least-squares slope of the charge curve's points nearest
-    the error at which it balances, scaled to the lock point's pump current.
+    dQ/de is the least-squares slope of the charge curve's points within
+    span of the error at which it balances (four points at least), scaled to
+    the lock point's pump current.
     """
     vdiff = lock_vdiff(parameters, band, period)
     kdl = Line(parameters).gain(band, vdiff, 1.0 / period)
     errors, charges = np.asarray(parameters.charge_error), np.asarray(parameters.charge)
     balance = float(np.interp(0.0, charges, errors))
-    nearest = np.argsort(np.abs(errors - balance))[:points]
-    slope = np.polyfit(errors[nearest], charges[nearest], 1)[0]
+    distance = np.abs(errors - balance)
+    near = distance <= max(span, np.sort(distance)[3])
+    slope = np.polyfit(errors[near], charges[near], 1)[0]
     droop = [pump_current(parameters, vdiff, up) / pump_current(parameters, parameters.charge_vdiff, up)
              for up in (True, False)]
     slope *= sum(droop) / 2

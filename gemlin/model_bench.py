@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -37,41 +38,52 @@ def provenance(deck, command):
                                text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         commit, dirty = "unknown", ""
-    return {"corner": deck.corner, "commit": commit + ("+changes" if dirty else ""), "command": command}
+    return {"corner": deck.corner if deck else "", "commit": commit + ("+changes" if dirty else ""),
+            "command": command}
 
 
 def pick_band(band_delay, period):
-    """Slowest band whose line is not longer than the period at Vdiff = 0, as the search picks."""
-    short = [band for band, delay in enumerate(band_delay) if delay <= period]
-    if not short:
-        raise SimulationError("no band is shorter than %.4g s at Vdiff = 0" % period)
-    return max(short)
+    """Slowest band whose line is not longer than the period at Vdiff = 0, as the search picks.
+
+    With every band longer, the search clears every bit and ends at band 0.
+    """
+    return max([band for band, delay in enumerate(band_delay) if delay <= period], default=0)
 
 
 def characterise_corner(deck, command):
-    """Every parameter of the model at this corner, the picked bands and the kick-node edges."""
-    nodes = characterise.loop_nodes(deck)
-    band_delay, fit_error = characterise.band_table(deck)
+    """Every parameter of the model at this corner, and what the figures and the jitter estimate need."""
+    vcm = characterise.quiescent(deck)["vcm"]
+    nodes = characterise.loop_nodes(deck, vcm)
+    band_delay, fit_error = characterise.band_table(deck, vcm)
 
     picks = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
     curves, mismatches = [], 0
     for frequency in FREQUENCIES:
-        curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes,
-                                               bias_steps=frequency == JITTER_AT)
-        curves.append(curve)
-        mismatches += run["mismatches"]
+        # The table times edges at 200 MHz. A band that the running line
+        # shows longer than the period at Vdiff = 0 fails the search there,
+        # so the band below is measured and picked as well, and both curves
+        # are kept.
+        while True:
+            curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes,
+                                                   bias_steps=frequency == JITTER_AT)
+            curves.append(curve)
+            mismatches += run["mismatches"]
+            if picks[frequency] == 0 or np.interp(0.0, curve["vdiff"], curve["delay"]) <= 1 / frequency:
+                break
+            picks[frequency] -= 1
         if frequency == JITTER_AT:
             bias_gains = (run["vbn_gain"], run["vbp_gain"])
 
-    at = curves[FREQUENCIES.index(JITTER_AT)]
-    detector = characterise.detector(deck, at, nodes)
-    loss = characterise.edge_loss(deck, band_delay)
+    at = [curve for curve in curves if curve["frequency"] == JITTER_AT][-1]
     preset = characterise.preset_network(deck)
+    detector = characterise.detector(deck, at, nodes, preset["start_vdiff"])
+    loss = characterise.edge_loss(deck, band_delay, vcm)
 
     parameters = Parameters(
         corner=deck.corner, run=provenance(deck, command), vdd=deck.vdd,
         capacitance=nodes["capacitance"], pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"],
-        pump_down=nodes["pump_down"], charge_vdiff=detector["charge_vdiff"], charge_error=detector["charge_error"], charge=detector["charge"],
+        pump_down=nodes["pump_down"], charge_vdiff=detector["charge_vdiff"],
+        charge_error=detector["charge_error"], charge=detector["charge"],
         band_delay=[float(d) for d in band_delay], tuning=curves, loss=loss,
         flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
         start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
@@ -103,7 +115,7 @@ def jitter_by_source(deck, parameters, extras):
     kicks = characterise.impulse_sensitivity(deck, band, detector["lock_bias"], detector["edges"], period)
     spectra = {"stage_thermal": 0, "stage_flicker": 0, "receiver": 0, "tap_buffer": 0}
     isf = {}
-    for node, _, point, count, _ in characterise.KICK_NODES:
+    for node, _, point, count, _, _ in characterise.KICK_NODES:
         if not count:
             continue
         offsets, gamma = kicks[node][:, 0], kicks[node][:, 1]
@@ -123,10 +135,11 @@ def jitter_by_source(deck, parameters, extras):
             # tap4's buffer and the replica's, which the detector sees as the reference
             spectra["tap_buffer"] = (thermal + slow) * (shaping["line"] + shaping["reference"])
 
-    frequency, bias = characterise.bias_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"], *extras["bias_gains"])
+    frequency, bias = characterise.bias_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"],
+                                              *extras["bias_gains"])
     spectra["bias"] = model.bias_edge(model.log_interp(GRID, frequency, bias), GRID, JITTER_AT) * shaping["line"]
 
-    control = characterise.control_noise(deck, gain["vdiff"])
+    control = characterise.control_noise(deck, gain["vdiff"], extras["nodes"]["vcm"])
     idle = model.log_interp(GRID, *control["idle"])
     on = np.maximum(model.log_interp(GRID, *control["on"]) - idle, 0)
     duty = extras["detector"]["detector_pulse"] / period
@@ -168,7 +181,7 @@ def lock_time(path):
         raise SimulationError("lock time: %s" % error) from error
 
 
-def plot_phase_noise(path, spectra, corner):
+def plot_phase_noise(path, spectra, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -180,11 +193,12 @@ def plot_phase_noise(path, spectra, corner):
     axis.semilogx(GRID, to_dbc(sum(spectra.values())), "k", label="total", linewidth=1.6)
     axis.set_xlabel("offset frequency (Hz)")
     axis.set_ylabel("L(f) at tap4 (dBc/Hz)")
-    axis.set_title("Gemlin added phase noise by source, %s, 500 MHz (estimate)" % corner, fontsize=9)
+    axis.set_title("Gemlin added phase noise by source, %s, 500 MHz (estimate)" % run["corner"], fontsize=9)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6, ncol=2)
-    fig.text(0.01, 0.01, "generated by gemlin/model_bench.py (model bench): estimate from .noise of the "
-             "schematic and kicked-charge sensitivities", fontsize=5.5, color="grey")
+    fig.text(0.01, 0.01, "generated by gemlin/model_bench.py, model bench at %s, commit %s: an estimate from "
+             ".noise of the schematic and kicked-charge sensitivities" % (run["corner"], run["commit"]),
+             fontsize=5.5, color="grey")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     fig.savefig(path, dpi=80)
     plt.close(fig)
@@ -250,7 +264,7 @@ def plot_settling(path, times, transistor, predicted, corner, source):
 
     fig, axis = plt.subplots(figsize=(6, 3.2))
     axis.plot(times * 1e9, transistor * 1e12, ".", markersize=3, label="transistors (schematic)")
-    axis.plot(times * 1e9, predicted * 1e12, "-", linewidth=1, label="model")
+    axis.plot(times * 1e9, predicted * 1e12, "-", linewidth=1, label="model, parameters measured in the same run")
     axis.axhline(0, color="grey", linewidth=0.5)
     axis.set_xlabel("time after release (ns)")
     axis.set_ylabel("tap4 error (ps)")
@@ -296,6 +310,8 @@ def model_bench():
     figures.update(bandwidths(parameters, extras["picks"]))
     print_figures(figures)
 
+    print("jitter: an estimate from .noise at the cycle's bias points and kicked-charge sensitivities, "
+          "not from a transient, whose devices are silent")
     spectra, isf, gain = jitter_by_source(deck, parameters, extras)
     jitter = {name: model.rms_jitter(GRID, spectrum) for name, spectrum in spectra.items()}
     figures = {"jitter_%s_ps" % name: value * 1e12 for name, value in jitter.items()}
@@ -303,7 +319,7 @@ def model_bench():
     for point, (integral, squared, peak, edge) in isf.items():
         figures["isf_%s_edge_share" % point] = edge / peak if peak else 0.0
     print_figures(figures)
-    plot_phase_noise(deck.folder / "phase_noise.png", spectra, deck.corner)
+    plot_phase_noise(deck.folder / "phase_noise.png", spectra, parameters.run)
 
     simulated = time.time() - started
     print_figures({"lock_time_us": lock_time(path) * 1e6})
@@ -313,10 +329,12 @@ def model_bench():
 
 def settling_parameters(deck, command, frequency):
     """The searched band and the parameters that its settling needs, measured in this run."""
-    nodes = characterise.loop_nodes(deck)
-    band = characterise.search_band(deck, frequency)
+    vcm = characterise.quiescent(deck)["vcm"]
+    nodes = characterise.loop_nodes(deck, vcm)
+    band = characterise.search_band(deck, frequency, vcm)
     curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
-    detector = characterise.detector(deck, curve, nodes)
+    preset = characterise.preset_network(deck)
+    detector = characterise.detector(deck, curve, nodes, preset["start_vdiff"])
     # only the searched band is measured; the others stay unknown
     delays = [math.nan] * model.BANDS
     delays[band] = float(np.interp(0.0, curve["vdiff"], curve["delay"]))
@@ -325,13 +343,17 @@ def settling_parameters(deck, command, frequency):
         pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"], pump_down=nodes["pump_down"],
         charge_vdiff=detector["charge_vdiff"], charge_error=detector["charge_error"], charge=detector["charge"],
         band_delay=delays, tuning=[curve], loss=[], flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
-        start_vdiff=0.0, preset_tau=1.0, bias_tau=nodes["bias_tau"])
+        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
     return band, parameters
 
 
 def compare(parameters, band, period, edges, errors, release_vdiff):
-    """settling_error_pct and both trajectories, edge by edge after release."""
-    predicted = predict(parameters, band, period, release_vdiff, len(errors))
+    """settling_error_pct and both trajectories, edge by edge after release.
+
+    The transistor trace starts one period after release, at the second
+    comparison, so the model's first cycle is dropped to line the two up.
+    """
+    predicted = predict(parameters, band, period, release_vdiff, len(errors) + 1)[1:]
     error_pct, model_tau, transistor_tau = settling_error_pct(predicted, errors)
     figures = {"settling_error_pct": error_pct, "model_tau_cycles": model_tau,
                "transistor_tau_cycles": transistor_tau}
@@ -339,49 +361,93 @@ def compare(parameters, band, period, edges, errors, release_vdiff):
 
 
 def loop_bench():
+    """The transistor loop at the corner, its figures, and the model's settling against it."""
     from gemlin import loop
 
-    if not hasattr(loop, "closed_loop"):
-        raise SimulationError("gemlin.loop has no closed_loop, so the transistor loop cannot run here")
     started = time.time()
     deck = Deck.from_environment(characterise.LEVELS)
     band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT)
     parameters.save(deck.folder / "settling_parameters.json")
+    print_figures({"band": band, "search_seconds": time.time() - started})
 
     figures, trace = loop.closed_loop(deck, band)
-    print_figures(figures)
+    figures["settled"] = int(np.isfinite(figures["settle_ns"]))
+    print_figures({name: figures[name] for name in loop.PRINTED
+                   if name in figures and np.isfinite(figures[name])})
+    figures.update(corner=deck.corner, band=band)
+    loop.plot(deck.folder / "lock_transient.png", trace, figures)
+
     edges, errors = np.asarray(trace["tap_edges"]), np.asarray(trace["errors"])
-    vdiff, release = np.asarray(trace["vdiff"]), float(trace["release"])
-    after = edges > release
-    comparison, predicted = compare(parameters, band, 1 / JITTER_AT, edges[after], errors[after],
-                                    float(vdiff[after][0]))
+    comparison, predicted = compare(parameters, band, 1 / JITTER_AT, edges, errors,
+                                    figures["release_vdiff_mv"] * 1e-3)
     print_figures(comparison)
-    plot_settling(deck.folder / "settling.png", edges[after] - release, errors[after], predicted, deck.corner,
-                  "the loop bench (transistor schematic run, model from parameters measured in it)")
-    print_figures({"model_loop_seconds": time.time() - started})
+    plot_settling(deck.folder / "settling.png", edges - float(trace["release"]), errors, predicted, deck.corner,
+                  "the loop bench at %s, commit %s (schematic)" % (deck.corner, parameters.run["commit"]))
+    print_figures({"loop_bench_seconds": time.time() - started})
     return 0
 
 
-def compare_run(folder, parameters_path, output):
-    """settling_error_pct against a run folder of python3 -m gemlin.loop, before closed_loop exists."""
+def loop_run(folder):
+    """figures and trace of a loop bench run folder, analysed again from its waveforms."""
     from pathlib import Path
 
     from gemlin import loop, spice_io
 
     folder = Path(folder)
-    figures = spice_io.read_figures((folder / "command.log").read_text())
-    spice_io.require(figures, ["band", "preset_vdiff_mv"])
-    waves = spice_io.read_wrdata(folder / "loop.txt", loop.WAVES)
-    vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-    _, edges, errors, _ = loop.analyse(waves, vdd)
-    parameters = Parameters.load(parameters_path)
-    comparison, predicted = compare(parameters, int(figures["band"]), loop.PERIOD, edges, errors,
-                                    figures["preset_vdiff_mv"] * 1e-3)
+    found = re.search(r"\.param\s+vdd\s*=\s*([\d.]+)", (folder / "header.spice").read_text())
+    if not found:
+        raise ValueError("%s names no supply" % (folder / "header.spice"))
+    figures = spice_io.require(spice_io.read_figures((folder / "command.log").read_text()), ["band"])
+    analysed, trace = loop.analyse(spice_io.read_wrdata(folder / "loop.txt", loop.WAVES), float(found.group(1)))
+    analysed["band"] = int(figures["band"])
+    return analysed, trace
+
+
+def compare_run(folder, output):
+    """settling_error_pct and the settling plot again from a loop bench run folder."""
+    from pathlib import Path
+
+    figures, trace = loop_run(folder)
+    parameters = Parameters.load(Path(folder) / "settling_parameters.json")
+    comparison, predicted = compare(parameters, figures["band"], 1 / JITTER_AT, trace["tap_edges"],
+                                    trace["errors"], figures["release_vdiff_mv"] * 1e-3)
     print_figures(comparison)
-    plot_settling(output, edges - edges[0], errors, predicted, parameters.corner,
-                  "%s and %s (schematic loop run; model from the model bench's parameters)"
-                  % (folder.name, Path(parameters_path).name))
+    plot_settling(output, trace["tap_edges"] - trace["release"], trace["errors"], predicted, parameters.corner,
+                  "the loop bench at %s, commit %s (schematic)" % (parameters.corner, parameters.run["commit"]))
     return 0
+
+
+def write_trace(folder, path):
+    """Tap4 edges, errors and Vdiff after release of a loop bench run, as a small CSV for tests."""
+    from pathlib import Path
+
+    figures, trace = loop_run(folder)
+    run = Parameters.load(Path(folder) / "settling_parameters.json").run
+    lines = ["# generated by python3 -m gemlin.model_bench trace from the loop bench at %s, commit %s"
+             % (run["corner"], run["commit"]),
+             "# (transistor schematic, band %d, release Vdiff %.1f mV)" % (figures["band"], figures["release_vdiff_mv"]),
+             "edge_ns,error_ps,vdiff_mv"]
+    rows = zip(trace["tap_edges"] * 1e9, trace["errors"] * 1e12, trace["vdiff"] * 1e3)
+    lines += ["%.4f,%.4f,%.4f" % row for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+def read_trace(path):
+    """Rows of a trace CSV as arrays in SI units, and the band and preset Vdiff of its header."""
+    from pathlib import Path
+
+    text = Path(path).read_text().splitlines()
+    header = " ".join(line for line in text if line.startswith("#"))
+    found = re.search(r"band (\d+), release Vdiff (-?[\d.]+) mV", header)
+    if not found or "edge_ns,error_ps,vdiff_mv" not in text:
+        raise ValueError("%s is not a loop trace" % path)
+    rows = np.array([[float(field) for field in line.split(",")]
+                     for line in text[text.index("edge_ns,error_ps,vdiff_mv") + 1:] if line.strip()])
+    if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise ValueError("%s holds a garbled row" % path)
+    return dict(band=int(found.group(1)), release_vdiff=float(found.group(2)) * 1e-3,
+                edges=rows[:, 0] * 1e-9, errors=rows[:, 1] * 1e-12, vdiff=rows[:, 2] * 1e-3)
 
 
 def main(argv):
@@ -389,9 +455,12 @@ def main(argv):
         return model_bench()
     if argv[1:] == ["loop"]:
         return loop_bench()
-    if len(argv) == 5 and argv[1] == "compare":
+    if len(argv) == 4 and argv[1] == "compare":
         return compare_run(*argv[2:])
-    print("usage: python3 -m gemlin.model_bench model | loop | compare LOOP_RUN PARAMETERS PLOT", file=sys.stderr)
+    if len(argv) == 4 and argv[1] == "trace":
+        return write_trace(*argv[2:])
+    print("usage: python3 -m gemlin.model_bench model | loop | compare LOOP_RUN PLOT | trace LOOP_RUN CSV",
+          file=sys.stderr)
     return 2
 
 
