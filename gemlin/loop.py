@@ -17,7 +17,7 @@ from gemlin.ngspice import Deck, SimulationError, band_sources
 
 PERIOD       = 2.0e-9      # 500 MHz reference
 VCM          = 0.35
-RUN_CYCLES   = 250         # release near cycle 130, then settling and the hold
+RUN_CYCLES   = 244         # release near cycle 121, then settling and the hold
 LOCK_CYCLES  = 64
 LOCK_BOUND   = 40e-12      # the specification's static-error limit
 LOCK_SPREAD  = 4e-12       # error may wander this much while locked
@@ -32,6 +32,7 @@ LEVELS = ("spice/vcdl.spice", "spice/dll_core.spice", "spice/gemlin_dll.spice")
 BIAS_COUNT   = 12
 SETTLE_COUNT = 8
 LOCK_COUNT   = 8
+START_COUNT  = 2           # preset settles to the start level within 10 ns
 
 RESET_END       = 1.0e-9
 MAX_STEP        = 10e-12
@@ -113,7 +114,7 @@ def compile_controller(deck, band):
     if shutil.which("iverilog") is None:
         raise SimulationError("iverilog is not on the path")
     parameters = dict(BAND=band, BIAS_COUNT=BIAS_COUNT, SETTLE_COUNT=SETTLE_COUNT,
-                      LOCK_COUNT=LOCK_COUNT)
+                      LOCK_COUNT=LOCK_COUNT, START_COUNT=START_COUNT)
     command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", "ctrl.vvp"]
     for name, value in parameters.items():
         command += ["-P", "loop_cosim.%s=%d" % (name, value)]
@@ -199,7 +200,8 @@ PROBES = [("rref", "v(xdut.rref)"), ("tap1", "v(tap1)"), ("tap2", "v(tap2)"),
           ("vctrl_n", "v(xdut.vctrl_n)"), ("vcm", "v(xdut.xcore.vcm)"), ("idd", "i(vdd)"),
           ("s1", "v(s1)"), ("s2", "v(s2)"), ("s3", "v(s3)"), ("s4", "v(s4)"),
           ("en", "v(en)"), ("preset", "v(preset)"), ("start", "v(start)"),
-          ("ctrl_locked", "v(ctrl_locked)")]
+          ("ctrl_locked", "v(ctrl_locked)"), ("b4", "v(b4)"), ("b3", "v(b3)"), ("b2", "v(b2)"),
+          ("b1", "v(b1)"), ("b0", "v(b0)")]
 WAVES = [name for name, _ in PROBES]
 
 
@@ -315,6 +317,8 @@ def analyse(waves, vdd):
         [measure.crossings(t, waves[name], level, "fall")[-33:] for name in ("tap1", "tap2", "tap3", "tap4")],
         PERIOD)
 
+    ctrl_band = sum(int(waves["b%d" % bit][-1] > level) << bit for bit in range(5))
+
     figures = dict(locked=int(phase_locked and common_locked),
                    ctrl_locked=int(waves["ctrl_locked"][-1] > level),
                    static_error_ps=abs(final) * 1e12, static_signed_ps=final * 1e12,
@@ -325,7 +329,7 @@ def analyse(waves, vdd):
                    cm_offset_mv=cm_offset * 1e3, cm_drift_mv=cm_drift * 1e3,
                    loop_spacing_ps=float(measure.worst(spacing)[0]) * 1e12,
                    sampled_s1=samples["s1"], sampled_s2=samples["s2"], sampled_s3=samples["s3"],
-                   sampled_s4=samples["s4"], guard_polarity_ok=guard)
+                   sampled_s4=samples["s4"], guard_polarity_ok=guard, ctrl_band=ctrl_band)
     # tap4 sampling edges after release and, at each, the error (s), Vdiff and
     # the mean of Vctrl+- less vcm (V); release is preset's fall at the pin
     trace = dict(tap_edges=tap_edges, errors=errors, vdiff=vdiff, common=common, release=release)
@@ -336,6 +340,9 @@ def closed_loop(deck, band):
     started = time.time()
     waves, slips = run_loop(deck, band)
     figures, trace = analyse(waves, deck.vdd)
+    if figures["ctrl_band"] != band:
+        raise SimulationError("the controller drove band %d, not the override %d"
+                              % (figures["ctrl_band"], band))
     figures["cosim_slips"] = len(slips)
     figures["cosim_slip_ps"] = max(slips, default=0.0) * 1e12
     figures["run_seconds"] = time.time() - started

@@ -35,7 +35,7 @@ def step(t, at, before, after):
     return np.where(t < at, before, after).astype(float)
 
 
-def synthetic(errors, current=2e-3, common=0.0, locked=True):
+def synthetic(errors, current=2e-3, common=0.0, locked=True, band=4):
     """Loop waves whose tap4 edge n is late by errors[n]; Vdiff follows the error.
 
     common is the mean of Vctrl+- against the vcm node, a number or a
@@ -52,6 +52,7 @@ def synthetic(errors, current=2e-3, common=0.0, locked=True):
     mean = VCM + (common(t) if callable(common) else common)
     levels = {"s1": 0.0, "s2": VDD, "s3": VDD, "s4": 0.0}
     samples = {name: np.full(t.size, level) for name, level in levels.items()}
+    samples.update({"b%d" % bit: np.full(t.size, VDD * ((band >> bit) & 1)) for bit in range(5)})
     return dict(time=t, rref=rref, vctrl_p=mean + vdiff / 2, vctrl_n=mean - vdiff / 2,
                 vcm=np.full(t.size, VCM), idd=np.full(t.size, -current),
                 en=step(t, 2e-9, 0.0, VDD), preset=step(t, RELEASE, VDD, 0.0),
@@ -182,6 +183,7 @@ def test_closed_loop_returns_figures_and_trace(monkeypatch):
         vdd = VDD
 
     figures, trace = loop.closed_loop(Deck(), 4)
+    assert figures["ctrl_band"] == 4
     for name in ("locked", "ctrl_locked", "static_error_ps", "power_mw", "release_vdiff_mv",
                  "release_error_ps", "run_seconds", "cm_offset_mv", "cm_drift_mv"):
         assert name in figures
@@ -193,6 +195,18 @@ def test_closed_loop_returns_figures_and_trace(monkeypatch):
     assert trace["errors"][-1] == pytest.approx(2 * PS, abs=0.2 * PS)
     assert trace["vdiff"][-1] == pytest.approx(2e-3, abs=0.2e-3)
     assert np.all(np.abs(trace["common"]) < 1e-9)
+
+
+def test_band_not_taken_fails(monkeypatch):
+    waves = synthetic(run_from(-500 * PS, 0.88, 2 * PS), band=6)
+    monkeypatch.setattr(loop, "run_loop", lambda deck, band: (waves, []))
+
+    class Deck:
+        vdd = VDD
+
+    with pytest.raises(loop.SimulationError, match="band 6"):
+        loop.closed_loop(Deck(), 4)
+    assert analyse(synthetic(run_from(-500 * PS, 0.88, 2 * PS), band=17))["ctrl_band"] == 17
 
 
 # ---------------------------------------------------------------------------

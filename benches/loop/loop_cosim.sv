@@ -8,7 +8,8 @@ module loop_cosim #(
     parameter int BAND         = 0,
     parameter int BIAS_COUNT   = 16,
     parameter int SETTLE_COUNT = 20,
-    parameter int LOCK_COUNT   = 32
+    parameter int LOCK_COUNT   = 32,
+    parameter int START_COUNT  = 4
 ) (
     input  logic [8:0] pins_in,
     output logic [8:0] pins_out
@@ -32,7 +33,8 @@ module loop_cosim #(
         .BAND         (BAND),
         .BIAS_COUNT   (BIAS_COUNT),
         .SETTLE_COUNT (SETTLE_COUNT),
-        .LOCK_COUNT   (LOCK_COUNT)
+        .LOCK_COUNT   (LOCK_COUNT),
+        .START_COUNT  (START_COUNT)
     ) host (
         .reset_n    (reset_n),
         .hclk       (hclk),

@@ -8,7 +8,8 @@ module loop_host #(
     parameter int BAND         = 0,
     parameter int BIAS_COUNT   = 16,
     parameter int SETTLE_COUNT = 20,
-    parameter int LOCK_COUNT   = 32
+    parameter int LOCK_COUNT   = 32,
+    parameter int START_COUNT  = 4
 ) (
     input  logic        reset_n,
     output logic        hclk,
@@ -20,7 +21,7 @@ module loop_host #(
 );
 
     localparam realtime HALF_PERIOD = 2.0;
-    localparam int      EDGES       = 40;
+    localparam int      EDGES       = 44;
 
     // register map
     localparam logic [3:0] CONTROL    = 4'd0;
@@ -29,6 +30,7 @@ module loop_host #(
     localparam logic [3:0] SETTLE     = 4'd3;
     localparam logic [3:0] LOCK       = 4'd4;
     localparam logic [3:0] STATUS     = 4'd6;
+    localparam logic [3:0] START      = 4'd7;
 
     // enable and band_override
     localparam logic [15:0] OVERRIDE = 16'h0009;
@@ -70,16 +72,18 @@ module loop_host #(
                 write(BIAS_START, 16'(BIAS_COUNT));
                 write(SETTLE,     16'(SETTLE_COUNT));
                 write(LOCK,       16'(LOCK_COUNT));
+                write(START,      16'(START_COUNT));
                 write(CONTROL,    OVERRIDE);
 
                 check(BAND_VALUE, 16'(BAND));
                 check(BIAS_START, 16'(BIAS_COUNT));
                 check(SETTLE,     16'(SETTLE_COUNT));
                 check(LOCK,       16'(LOCK_COUNT));
+                check(START,      16'(START_COUNT));
                 check(CONTROL,    OVERRIDE);
                 addr = STATUS;
-                $display("host %0.3f ns: band %0d, counts %0d %0d %0d written",
-                         $realtime, BAND, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT);
+                $display("host %0.3f ns: band %0d, counts %0d %0d %0d %0d written",
+                         $realtime, BAND, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT, START_COUNT);
             end
         join
     end
