@@ -226,14 +226,27 @@ behavioural loop) or the single-block deck that showed it.
    The plan expected about 100 reference cycles once the counts were short,
    but the controller's own steps take longer. After reset the register
    crossing takes about 4 logic cycles before bias start, the guard waits 4
-   and votes 8, and start is held 4 before release. With a bias-start count
-   of 12, release falls 258 ns after reset at 500 MHz. Settling and the 64
-   edges that judge lock need about 120 cycles more, so the run lasts 250
-   reference cycles (500 ns). A cycle cost 2.62 s with d_cosim and a stand-in
-   controller against 2.29 s with the same timeline from PWL sources (100
-   cycles each, tt_27C_1v20, one core of a loaded machine), so d_cosim adds
-   about 14 %. The tt_27C_1v20 run took 581 s for the closed loop and 32 s
-   for the band search.
+   and votes 8, and start is held for its count before release. With a
+   bias-start count of 12 and a start count of 2, release falls 242 ns after
+   reset at 500 MHz. Settling and the 64 edges that judge lock need about 120
+   cycles more, so the run lasts 244 reference cycles (488 ns). A cycle cost
+   2.62 s with d_cosim and a stand-in controller against 2.29 s with the same
+   timeline from PWL sources (100 cycles each, tt_27C_1v20, one core of a
+   loaded machine), so d_cosim adds about 14 %. With a start count of 4 and
+   250 cycles the closed loop took 581 s at tt_27C_1v20 and 528 s at
+   ss_125C_1v14, but 819 s at ff_m40C_1v26 (3.3 s a cycle), which with the
+   30 s band search came within a minute of the 15-minute bound.
+
+5.7 Common mode at every corner
+   With the controller and the start pin (schematic, commits 625dc9d at
+   ss_125C_1v14 and 462dfe6 at ff_m40C_1v26), the controller locked 128 ns
+   after release at both corners, at the end of its settling and lock counts,
+   and the phase error settled within 105 ns. Neither run reports lock,
+   because the mean of Vctrl+- ended 108 mV (ss) and 104 mV (ff) below vcm,
+   still falling by 31 mV and 34 mV over the last 64 edges, as at tt. At
+   ss_125C_1v14 the start level held Vdiff at -272 mV and the line started
+   only 159 ps short, because the band's reach there is short (entry 2.2). At
+   ff_m40C_1v26 it started 593 ps short at -311 mV.
 
 6. Benches
 ----------
