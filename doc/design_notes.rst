@@ -229,10 +229,15 @@ behavioural loop) or the single-block deck that showed it.
    and votes 8, and start is held for its count before release. With a
    bias-start count of 12 and a start count of 2, release falls 242 ns after
    reset at 500 MHz. Settling and the 64 edges that judge lock need about 120
-   cycles more, so the run lasts 244 reference cycles (488 ns). A cycle cost
-   2.62 s with d_cosim and a stand-in controller against 2.29 s with the same
-   timeline from PWL sources (100 cycles each, tt_27C_1v20, one core of a
-   loaded machine), so d_cosim adds about 14 %. With a start count of 4 and
+   cycles more, so the run lasts 244 reference cycles (488 ns). Over the
+   first 150 cycles at tt_27C_1v20 a cycle cost 2.66 s with gemlin_ctrl under
+   d_cosim against 2.19 s with the same timeline from PWL sources behind the
+   same drivers (one core of a machine loaded with five other runs), so
+   d_cosim adds about 22 %. A small stand-in controller had added 14 % before
+   the RTL existed. KLU ran the same deck 26 % faster but reported singular
+   matrices at the operating point (xdut.xdet.mid and the bias stage's g2,
+   which float while en is low), so the run stays on the default solver.
+   With a start count of 4 and
    250 cycles the closed loop took 581 s at tt_27C_1v20 and 528 s at
    ss_125C_1v14, but 819 s at ff_m40C_1v26 (3.3 s a cycle), which with the
    30 s band search came within a minute of the 15-minute bound.
