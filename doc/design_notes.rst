@@ -234,9 +234,10 @@ behavioural loop) or the single-block deck that showed it.
    d_cosim against 2.19 s with the same timeline from PWL sources behind the
    same drivers (one core of a machine loaded with five other runs), so
    d_cosim adds about 22 %. A small stand-in controller had added 14 % before
-   the RTL existed. KLU ran the same deck 26 % faster but reported singular
-   matrices at the operating point (xdut.xdet.mid and the bias stage's g2,
-   which float while en is low), so the run stays on the default solver.
+   the RTL existed. KLU ran the first 40 cycles 26 % faster but reported
+   singular matrices at the operating point, which is taken with en low
+   (nodes xdut.xdet.mid and xdut.xcore.xline.xbias.g2), so the run stays on
+   the default solver.
    With a start count of 4 and
    250 cycles the closed loop took 581 s at tt_27C_1v20 and 528 s at
    ss_125C_1v14, but 819 s at ff_m40C_1v26 (3.3 s a cycle), which with the
