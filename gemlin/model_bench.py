@@ -56,12 +56,11 @@ def characterise_corner(deck, command):
     picks = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
     curves, mismatches = [], 0
     for frequency in FREQUENCIES:
-        record = characterise.KICK_NODE_NAMES if frequency == JITTER_AT else ()
-        curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes, record=record)
+        curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes,
+                                               bias_steps=frequency == JITTER_AT)
         curves.append(curve)
         mismatches += run["mismatches"]
-        if record:
-            edges = characterise.node_edges(run["waves"], deck.vdd, *characterise.timed_edge(curve, run["waves"], deck.vdd))
+        if frequency == JITTER_AT:
             bias_gains = (run["vbn_gain"], run["vbp_gain"])
 
     at = curves[FREQUENCIES.index(JITTER_AT)]
@@ -83,7 +82,7 @@ def characterise_corner(deck, command):
             raise SimulationError("the model's search picks band %d at %.0f MHz, the band table %d"
                                   % (model.search_band(parameters, 1 / frequency), frequency / 1e6,
                                      picks[frequency]))
-    extras = dict(nodes=nodes, detector=detector, preset=preset, picks=picks, edges=edges, bias_gains=bias_gains,
+    extras = dict(nodes=nodes, detector=detector, preset=preset, picks=picks, bias_gains=bias_gains,
                   band_fit_error=fit_error, pattern_mismatches=mismatches)
     return parameters, extras
 
@@ -100,10 +99,11 @@ def jitter_by_source(deck, parameters, extras):
     shaping = model.loop_shaping(gain["beta"], JITTER_AT, GRID)
 
     nodes = characterise.node_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"])
-    kicks = characterise.impulse_sensitivity(deck, band, gain["vdiff"], extras["edges"], period)
+    detector = extras["detector"]
+    kicks = characterise.impulse_sensitivity(deck, band, detector["lock_bias"], detector["edges"], period)
     spectra = {"stage_thermal": 0, "stage_flicker": 0, "receiver": 0, "tap_buffer": 0}
     isf = {}
-    for node, _, point, count in characterise.KICK_NODES:
+    for node, _, point, count, _ in characterise.KICK_NODES:
         if not count:
             continue
         offsets, gamma = kicks[node][:, 0], kicks[node][:, 1]
@@ -159,12 +159,13 @@ def bandwidths(parameters, picks):
 
 
 def lock_time(path):
-    """Slowest lock from reset over the three references, from the controller around the model."""
+    """Slowest lock from reset over the three references, from the controller's RTL around the model."""
+    from gemlin.logic import LogicError, lock_time as logic_lock_time
+
     try:
-        from gemlin.logic import lock_time as logic_lock_time
-    except ImportError:
-        return None
-    return max(logic_lock_time(str(path), frequency) for frequency in FREQUENCIES)
+        return max(logic_lock_time(str(path), frequency) for frequency in FREQUENCIES)
+    except LogicError as error:
+        raise SimulationError("lock time: %s" % error) from error
 
 
 def plot_phase_noise(path, spectra, corner):
@@ -304,13 +305,9 @@ def model_bench():
     print_figures(figures)
     plot_phase_noise(deck.folder / "phase_noise.png", spectra, deck.corner)
 
-    locked = lock_time(path)
-    if locked is None:
-        print("lock time: gemlin.logic.lock_time is not available, so no lock_time_us is printed",
-              file=sys.stderr)
-    else:
-        print_figures({"lock_time_us": locked * 1e6})
-    print_figures({"model_seconds": time.time() - started})
+    simulated = time.time() - started
+    print_figures({"lock_time_us": lock_time(path) * 1e6})
+    print_figures({"model_seconds": simulated, "lock_time_seconds": time.time() - started - simulated})
     return 0
 
 
