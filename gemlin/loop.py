@@ -17,7 +17,7 @@ from gemlin.ngspice import Deck, SimulationError, band_sources
 
 PERIOD       = 2.0e-9      # 500 MHz reference
 VCM          = 0.35
-RUN_CYCLES   = 244         # release near cycle 121, then settling and the hold
+RUN_CYCLES   = 250         # release near cycle 117, then settling and the hold
 LOCK_CYCLES  = 64
 LOCK_BOUND   = 40e-12      # the specification's static-error limit
 LOCK_SPREAD  = 4e-12       # error may wander this much while locked
@@ -29,10 +29,10 @@ SETTLE_BOUND = 5e-12       # settled: within this of the final error
 LEVELS = ("spice/vcdl.spice", "spice/dll_core.spice", "spice/gemlin_dll.spice")
 
 # controller registers written by the bench's host, in ref/4 cycles
-BIAS_COUNT   = 12
+BIAS_COUNT   = 8           # samples show the line 51 ns after en at tt
 SETTLE_COUNT = 8
 LOCK_COUNT   = 8
-START_COUNT  = 2           # preset settles to the start level within 10 ns
+START_COUNT  = 5           # the start level settles with a 7 ns time constant
 
 RESET_END       = 1.0e-9
 MAX_STEP        = 10e-12
@@ -145,6 +145,9 @@ def stdcell_library():
 # The reference reaches the controller from the receiver's second output
 # (xdut.aux), which also clocks the sampler, so the controller sees the edges
 # that the macro sees. Its outputs drive the pins through the kit's buffers.
+# ngspice cuts trtol to 1 in any deck with XSPICE devices; xtrtol puts back
+# the analog default, which moved the tap4 error by 0.2 ps at most and saved
+# 13 % of the run.
 LOOP_DECK = """\
 * gemlin loop: closed loop with the controller
 {includes}
@@ -186,6 +189,7 @@ vvin vin 0 0.6
 
 .tran {step} {stop}
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run

@@ -68,19 +68,21 @@ module loop_host #(
             begin
                 @(negedge hclk);
                 hrst_n = 1'b1;
+                // the override and the bias-start count first, as the
+                // sequencer needs them before bias start ends
                 write(BAND_VALUE, 16'(BAND));
+                write(CONTROL,    OVERRIDE);
                 write(BIAS_START, 16'(BIAS_COUNT));
+                write(START,      16'(START_COUNT));
                 write(SETTLE,     16'(SETTLE_COUNT));
                 write(LOCK,       16'(LOCK_COUNT));
-                write(START,      16'(START_COUNT));
-                write(CONTROL,    OVERRIDE);
 
                 check(BAND_VALUE, 16'(BAND));
+                check(CONTROL,    OVERRIDE);
                 check(BIAS_START, 16'(BIAS_COUNT));
+                check(START,      16'(START_COUNT));
                 check(SETTLE,     16'(SETTLE_COUNT));
                 check(LOCK,       16'(LOCK_COUNT));
-                check(START,      16'(START_COUNT));
-                check(CONTROL,    OVERRIDE);
                 addr = STATUS;
                 $display("host %0.3f ns: band %0d, counts %0d %0d %0d %0d written",
                          $realtime, BAND, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT, START_COUNT);
