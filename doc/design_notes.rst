@@ -205,11 +205,13 @@ behavioural loop) or the single-block deck that showed it.
 5.4 Bias start shorter than the analog start-up
    With a bias-start count of 4 (32 ns) the controller voted its guard while
    the line was still starting and raised cal_fail, so preset was never
-   released (loop run with the controller, tt_27C_1v20, start pin not yet on
-   the top). The samples read the guard pattern only 86 ns after en rose, and
-   vcm came within 1 mV of its final value after about 140 ns. The host now
-   writes a bias-start count of 12 (96 ns), after which the guard's first vote
-   falls about 130 ns after en.
+   released (loop run with the controller, tt_27C_1v20, before the start pin
+   and the new ref_bias). The samples read the guard pattern only 86 ns after
+   en rose. With the ref_bias that sets its current from a quarter of vdd,
+   they read it 51 ns after en, and vcm came within 5 mV of its final value
+   after about 110 ns. The host writes a bias-start count of 8 (64 ns), so
+   the guard's first vote samples the taps about 80 ns after en, and the vote
+   tolerates three failed samples of eight.
 
 5.5 Lock judged on Vdiff alone
    The first loop run reported lock on Vdiff and the static error while the
@@ -226,24 +228,30 @@ behavioural loop) or the single-block deck that showed it.
    The plan expected about 100 reference cycles once the counts were short,
    but the controller's own steps take longer. After reset the register
    crossing takes about 4 logic cycles before bias start, the guard waits 4
-   and votes 8, and start is held for its count before release. With a
-   bias-start count of 12 and a start count of 2, release falls 242 ns after
-   reset at 500 MHz. Settling and the 64 edges that judge lock need about 120
-   cycles more, so the run lasts 244 reference cycles (488 ns). Over the
-   first 150 cycles at tt_27C_1v20 a cycle cost 2.66 s with gemlin_ctrl under
-   d_cosim against 2.19 s with the same timeline from PWL sources behind the
-   same drivers (one core of a machine loaded with five other runs), so
-   d_cosim adds about 22 %. A small stand-in controller had added 14 % before
-   the RTL existed. KLU ran the first 40 cycles 26 % faster but reported
-   singular matrices at the operating point, which is taken with en low
-   (nodes xdut.xdet.mid and xdut.xcore.xline.xbias.g2), so the run stays on
-   the default solver.
-   With a start count of 4 and
-   250 cycles the closed loop took 581 s at tt_27C_1v20 and 528 s at
-   ss_125C_1v14, but 819 s at ff_m40C_1v26 (3.3 s a cycle), which with the
-   30 s band search came within a minute of the 15-minute bound.
+   and votes 8, and start is held for its count before release. The start
+   level settles with a time constant of about 7 ns (a start count of 2 left
+   Vdiff at -266 mV and the line 307 ps short at tt_27C_1v20), so the start
+   count is 5. With a bias-start count of 8, release falls 234 ns after reset
+   at 500 MHz. Settling and the 64 edges that judge lock need about 130
+   cycles more, so the run lasts 250 reference cycles (500 ns).
 
-5.7 Common mode at every corner
+5.7 Cost of a cycle under d_cosim
+   Over the first 150 cycles at tt_27C_1v20 a cycle cost 2.66 s with
+   gemlin_ctrl under d_cosim against 2.19 s with the same timeline from PWL
+   sources behind the same drivers (one core of a machine loaded with five
+   other runs). Most of the difference came from ngspice itself, which cuts
+   trtol from 7 to 1 in any deck with XSPICE devices. With set xtrtol=7 the
+   cycle cost 2.32 s, 6 % above the PWL deck, and the tap4 errors moved by
+   0.2 ps at most, so the loop run sets it. A small stand-in controller had
+   added 14 % at trtol 1 before the RTL existed. KLU ran the first 40 cycles
+   26 % faster but reported singular matrices at the operating point, which
+   is taken with en low (nodes xdut.xdet.mid and xdut.xcore.xline.xbias.g2),
+   so the run stays on the default solver. Before these changes (trtol 1,
+   start count 4, 250 cycles) the closed loop took 581 s at tt_27C_1v20, 528
+   s at ss_125C_1v14 and 819 s at ff_m40C_1v26, which with the 30 s band
+   search came within a minute of the 15-minute bound.
+
+5.8 Common mode at every corner
    With the controller and the start pin (schematic, commits 625dc9d at
    ss_125C_1v14 and 462dfe6 at ff_m40C_1v26), the controller locked 128 ns
    after release at both corners, at the end of its settling and lock counts,
