@@ -36,13 +36,13 @@ module loop_cosim #(
         .LOCK_COUNT   (LOCK_COUNT),
         .START_COUNT  (START_COUNT)
     ) host (
-        .reset_n    (reset_n),
-        .hclk       (hclk),
-        .hrst_n     (hrst_n),
-        .addr       (addr),
-        .wdata      (wdata),
-        .wr         (wr),
-        .rdata      (rdata)
+        .reset_n (reset_n),
+        .hclk    (hclk),
+        .hrst_n  (hrst_n),
+        .addr    (addr),
+        .wdata   (wdata),
+        .wr      (wr),
+        .rdata   (rdata)
     );
 
     // The host writes while the bias starts, so the override and the short

@@ -56,11 +56,11 @@ module loop_host #(
     // The clock runs only while the host writes, because every hclk edge is
     // an event that d_cosim must step the analog solution to.
     initial begin
-        hclk       = 1'b0;
-        hrst_n     = 1'b0;
-        addr       = '0;
-        wdata      = '0;
-        wr         = 1'b0;
+        hclk   = 1'b0;
+        hrst_n = 1'b0;
+        addr   = '0;
+        wdata  = '0;
+        wr     = 1'b0;
 
         wait (reset_n === 1'b1);
         fork
@@ -68,6 +68,7 @@ module loop_host #(
             begin
                 @(negedge hclk);
                 hrst_n = 1'b1;
+
                 // the override and the bias-start count first, as the
                 // sequencer needs them before bias start ends
                 write(BAND_VALUE, 16'(BAND));
