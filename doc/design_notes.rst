@@ -252,15 +252,33 @@ behavioural loop) or the single-block deck that showed it.
    search came within a minute of the 15-minute bound.
 
 5.8 Common mode at every corner
-   With the controller and the start pin (schematic, commits 625dc9d at
-   ss_125C_1v14 and 462dfe6 at ff_m40C_1v26), the controller locked 128 ns
-   after release at both corners, at the end of its settling and lock counts,
-   and the phase error settled within 105 ns. Neither run reports lock,
-   because the mean of Vctrl+- ended 108 mV (ss) and 104 mV (ff) below vcm,
-   still falling by 31 mV and 34 mV over the last 64 edges, as at tt. At
-   ss_125C_1v14 the start level held Vdiff at -272 mV and the line started
-   only 159 ps short, because the band's reach there is short (entry 2.2). At
-   ff_m40C_1v26 it started 593 ps short at -311 mV.
+   The loop run with the controller, the start pin, xtrtol=7 and the counts
+   of entries 5.4 and 5.6 was run at every corner (schematic, commit fe9a1fa
+   at tt_27C_1v20 and f7d665c at ss_125C_1v14 and ff_m40C_1v26). The table
+   gives its figures.
+
+   ============================  ===========  ============  ============
+   Figure                        tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26
+   ============================  ===========  ============  ============
+   band                          4            0             6
+   release_vdiff_mv              -295.0       -277.0        -312.4
+   release_error_ps              -416.9       -303.8        -594.7
+   settle_ns                     74.9         122.9         68.9
+   ctrl_locked                   1            1             1
+   ctrl_lock_ns                  127.9        127.9         127.9
+   static_error_ps               0.03         4.02          0.41
+   cm_offset_mv                  -116.4       -107.2        -109.6
+   cm_drift_mv                   32.8         33.3          30.3
+   locked                        0            0             0
+   search_seconds + run_seconds  35 + 606     37 + 656      35 + 589
+   ============================  ===========  ============  ============
+
+   The controller locked at the end of its settling and lock counts at every
+   corner, and the phase error settled within 123 ns. No run reports lock,
+   because the mean of Vctrl+- ends 107 mV to 116 mV below vcm and still
+   falls by 30 mV to 33 mV over the last 64 edges, the common-mode fault of
+   entry 4.6. The start is short of a quarter period at tt_27C_1v20 and
+   ss_125C_1v14 because the bands' reach is short there (entry 2.2).
 
 6. Benches
 ----------
