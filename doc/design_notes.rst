@@ -277,7 +277,10 @@ behavioural loop) or the single-block deck that showed it.
    corner, and the phase error settled within 123 ns. No run reports lock,
    because the mean of Vctrl+- ends 107 mV to 116 mV below vcm and still
    falls by 30 mV to 33 mV over the last 64 edges, the common-mode fault of
-   entry 4.6. The start is short of a quarter period at tt_27C_1v20 and
+   entry 4.6. An exponential fitted to the mean after release at
+   ss_125C_1v14 ends 170 mV below vcm with a time constant of 290 ns, which
+   on 0.9 pF is a common-mode conductance of about 3 uS against a net
+   common-mode current of about 0.5 uA a side. The start is short of a quarter period at tt_27C_1v20 and
    ss_125C_1v14 because the bands' reach is short there (entry 2.2).
 
 6. Benches
