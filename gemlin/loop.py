@@ -334,6 +334,7 @@ def analyse(waves, vdd):
                    loop_spacing_ps=float(measure.worst(spacing)[0]) * 1e12,
                    sampled_s1=samples["s1"], sampled_s2=samples["s2"], sampled_s3=samples["s3"],
                    sampled_s4=samples["s4"], guard_polarity_ok=guard, ctrl_band=ctrl_band)
+
     # tap4 sampling edges after release and, at each, the error (s), Vdiff and
     # the mean of Vctrl+- less vcm (V); release is preset's fall at the pin
     trace = dict(tap_edges=tap_edges, errors=errors, vdiff=vdiff, common=common, release=release)
