@@ -205,11 +205,13 @@ behavioural loop) or the single-block deck that showed it.
 5.4 Bias start shorter than the analog start-up
    With a bias-start count of 4 (32 ns) the controller voted its guard while
    the line was still starting and raised cal_fail, so preset was never
-   released (loop run with the controller, tt_27C_1v20, start pin not yet on
-   the top). The samples read the guard pattern only 86 ns after en rose, and
-   vcm came within 1 mV of its final value after about 140 ns. The host now
-   writes a bias-start count of 12 (96 ns), after which the guard's first vote
-   falls about 130 ns after en.
+   released (loop run with the controller, tt_27C_1v20, before the start pin
+   and the new ref_bias). The samples read the guard pattern only 86 ns after
+   en rose. With the ref_bias that sets its current from a quarter of vdd,
+   they read it 51 ns after en, and vcm came within 5 mV of its final value
+   after about 110 ns. The host writes a bias-start count of 8 (64 ns), so
+   the guard's first vote samples the taps about 80 ns after en, and the vote
+   tolerates three failed samples of eight.
 
 5.5 Lock judged on Vdiff alone
    The first loop run reported lock on Vdiff and the static error while the
@@ -226,14 +228,60 @@ behavioural loop) or the single-block deck that showed it.
    The plan expected about 100 reference cycles once the counts were short,
    but the controller's own steps take longer. After reset the register
    crossing takes about 4 logic cycles before bias start, the guard waits 4
-   and votes 8, and start is held 4 before release. With a bias-start count
-   of 12, release falls 258 ns after reset at 500 MHz. Settling and the 64
-   edges that judge lock need about 120 cycles more, so the run lasts 250
-   reference cycles (500 ns). A cycle cost 2.62 s with d_cosim and a stand-in
-   controller against 2.29 s with the same timeline from PWL sources (100
-   cycles each, tt_27C_1v20, one core of a loaded machine), so d_cosim adds
-   about 14 %. The tt_27C_1v20 run took 581 s for the closed loop and 32 s
-   for the band search.
+   and votes 8, and start is held for its count before release. The start
+   level settles with a time constant of about 7 ns (a start count of 2 left
+   Vdiff at -266 mV and the line 307 ps short at tt_27C_1v20), so the start
+   count is 5. With a bias-start count of 8, release falls 234 ns after reset
+   at 500 MHz. Settling and the 64 edges that judge lock need about 130
+   cycles more, so the run lasts 250 reference cycles (500 ns).
+
+5.7 Cost of a cycle under d_cosim
+   Over the first 150 cycles at tt_27C_1v20 a cycle cost 2.66 s with
+   gemlin_ctrl under d_cosim against 2.19 s with the same timeline from PWL
+   sources behind the same drivers (one core of a machine loaded with five
+   other runs). Most of the difference came from ngspice itself, which cuts
+   trtol from 7 to 1 in any deck with XSPICE devices. With set xtrtol=7 the
+   cycle cost 2.32 s, 6 % above the PWL deck, and the tap4 errors moved by
+   0.2 ps at most, so the loop run sets it. A small stand-in controller had
+   added 14 % at trtol 1 before the RTL existed. KLU ran the first 40 cycles
+   26 % faster but reported singular matrices at the operating point, which
+   is taken with en low (nodes xdut.xdet.mid and xdut.xcore.xline.xbias.g2),
+   so the run stays on the default solver. Before these changes (trtol 1,
+   start count 4, 250 cycles) the closed loop took 581 s at tt_27C_1v20, 528
+   s at ss_125C_1v14 and 819 s at ff_m40C_1v26, which with the 30 s band
+   search came within a minute of the 15-minute bound.
+
+5.8 Common mode at every corner
+   The loop run with the controller, the start pin, xtrtol=7 and the counts
+   of entries 5.4 and 5.6 was run at every corner (schematic, commit fe9a1fa
+   at tt_27C_1v20 and f7d665c at ss_125C_1v14 and ff_m40C_1v26). The table
+   gives its figures.
+
+   ============================  ===========  ============  ============
+   Figure                        tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26
+   ============================  ===========  ============  ============
+   band                          4            0             6
+   release_vdiff_mv              -295.0       -277.0        -312.4
+   release_error_ps              -416.9       -303.8        -594.7
+   settle_ns                     74.9         122.9         68.9
+   ctrl_locked                   1            1             1
+   ctrl_lock_ns                  127.9        127.9         127.9
+   static_error_ps               0.03         4.02          0.41
+   cm_offset_mv                  -116.4       -107.2        -109.6
+   cm_drift_mv                   32.8         33.3          30.3
+   locked                        0            0             0
+   search_seconds + run_seconds  35 + 606     37 + 656      35 + 589
+   ============================  ===========  ============  ============
+
+   The controller locked at the end of its settling and lock counts at every
+   corner, and the phase error settled within 123 ns. No run reports lock,
+   because the mean of Vctrl+- ends 107 mV to 116 mV below vcm and still
+   falls by 30 mV to 33 mV over the last 64 edges, the common-mode fault of
+   entry 4.6. An exponential fitted to the mean after release at
+   ss_125C_1v14 ends 170 mV below vcm with a time constant of 290 ns, which
+   on 0.9 pF is a common-mode conductance of about 3 uS against a net
+   common-mode current of about 0.5 uA a side. The start is short of a quarter period at tt_27C_1v20 and
+   ss_125C_1v14 because the bands' reach is short there (entry 2.2).
 
 6. Benches
 ----------
