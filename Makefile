@@ -11,8 +11,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.sch))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
+RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlist loop test signoff crossings clean
+.PHONY: all setup netlist loop test logic synth signoff crossings pd model-cases clean
 
 all: netlist
 
@@ -21,7 +22,7 @@ all: netlist
 # ---------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib cocotb
 
 # ---------------------------------------------------------------------------
 # Leaf netlists
@@ -40,6 +41,30 @@ build/netlist/%.spice: cells/%.sch
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
 
 # ---------------------------------------------------------------------------
+# Controller
+# ---------------------------------------------------------------------------
+
+logic: setup
+	$(PYTHON) -m gemlin.logic
+
+# Generic gates only: a latch, an unknown cell or a missing module fails
+SYNTH := read_slang $(RTL) --top gemlin_ctrl;
+SYNTH += hierarchy -check -top gemlin_ctrl;
+SYNTH += synth -top gemlin_ctrl -flatten;
+SYNTH += check -assert;
+SYNTH += select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*;
+SYNTH += select -assert-none t:* t:$$_* %d;
+SYNTH += tee -q -o build/synth/stat.txt stat;
+SYNTH += write_verilog -noattr build/synth/gemlin_ctrl.v
+
+synth: build/synth/gemlin_ctrl.v
+
+build/synth/gemlin_ctrl.v: $(RTL)
+	@mkdir -p $(@D)
+	yosys -q -l build/synth/yosys.log -p '$(SYNTH)' || { rm -f $@; exit 1; }
+	@grep -E "cells$$|_DFF" build/synth/stat.txt
+
+# ---------------------------------------------------------------------------
 # Main job, tests and sign-off
 # ---------------------------------------------------------------------------
 
@@ -54,14 +79,50 @@ loop: setup netlist
 	@grep -h "^[a-z_0-9]* = " $(LOOP_RUN)/command.log
 	@echo "lock transient: build/loop/lock_transient.png"
 
+# ---------------------------------------------------------------------------
+# Model parameter sets and the detector bench
+# ---------------------------------------------------------------------------
+
+MODEL_CORNERS := tt_27C_1v20 ss_125C_1v14 ff_m40C_1v26
+MODEL_RUN     := build/signoff/model_cases
+MODEL_JOBS    ?= 2
+comma         := ,
+empty         :=
+space         := $(empty) $(empty)
+
+# signoff sim exits 1 while a row of the model bench is open, so each
+# corner's parameter file decides whether its run finished
+model-cases: setup netlist
+	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j $(MODEL_JOBS) --out $(MODEL_RUN)
+	@for corner in $(MODEL_CORNERS); do \
+	  run=$(MODEL_RUN)/spec/model/$$corner; \
+	  test -f $$run/parameters.json || { echo "the model bench wrote no parameters at $$corner"; exit 1; }; \
+	  cp $$run/parameters.json tests/cases/model_$$corner.json; \
+	  grep -h "^[a-z_0-9]* = " $$run/command.log | sed "s/^/$$corner: /"; \
+	done
+	cp $(MODEL_RUN)/spec/model/tt_27C_1v20/phase_noise.png doc/plots/phase_noise.png
+
+pd: setup netlist
+	signoff sim benches/pd.toml pd --corner tt_27C_1v20
+
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
 	signoff run $(CONFIG)
 
-crossings: netlist
-	@echo "crossing runs are not built yet (signoff/pending lists them)"; exit 1
+# Each block's shortest bench once at every crossing, outside CI. signoff sim
+# exits 1 while a row is missed there, so the summary reports what it found.
+CROSSINGS         := benches/crossings.toml
+CROSSING_BENCHES  := bias pump support pd line
+CROSSING_CORNERS  := ss_m40C_1v14,ff_125C_1v14,ss_125C_1v14_bcs,ff_m40C_1v26_wcs
+CROSSING_JOBS     ?= 4
+
+crossings: setup netlist
+	@mkdir -p build
+	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
+	  -j $(CROSSING_JOBS) --out build/crossings 2>&1 | tee build/crossings.log
+	$(PYTHON) -m gemlin.crossings build/crossings $(CROSSINGS) doc/crossings.rst $(CROSSING_BENCHES)
 
 clean:
 	rm -rf build
