@@ -351,21 +351,32 @@ behavioural loop) or the single-block deck that showed it.
    taken from a quiescent run of the top.
 
 8.10 Band picked from the table against the running line
-   At ss_125C_1v14 and 400 MHz the band table (timed at 200 MHz) put band 3 at
+   At ss_125C_1v14 and 400 MHz the band table (edges 5 ns apart) put band 3 at
    2.50 ns, just short of the period, while the running line in band 3 at 400
    MHz was longer than the period, so the model's search picked band 2. A band
    that the running line shows long is now dropped from the picks, and the
    band below is measured as well.
 
 8.11 Loop bandwidth above 15 MHz
-   The model bench gives 17.7 to 20.8 MHz at tt_27C_1v20, 9.7 to 10.1 MHz at
-   ss_125C_1v14 and 36.6 to 41.2 MHz at ff_m40C_1v26 (model from the
-   schematic's parameters at each corner). Near lock the detector and pumps
-   move 64 uA times the error (76 uA at ff_m40C_1v26) on each control node,
-   not the 30 uA that the plan assumed: the pumps give 34 uA (42 uA at
-   ff_m40C_1v26), the detector's gain is 1.18, and the switches add charge to
-   each short pulse. The control nodes carry 1.07 pF, and the line's gain in
-   the picked bands runs from 1.5 to 2.3 ns/V at tt_27C_1v20 and higher at
-   ff_m40C_1v26, where the bias reaches further. This is open. The pump
+   The model bench gives 17.3 to 20.2 MHz at tt_27C_1v20, 6.3 to 6.6 MHz at
+   ss_125C_1v14 and 37.5 to 42.3 MHz at ff_m40C_1v26 (model from the
+   schematic's parameters at each corner, make model-cases at commit
+   742f8b7). Near lock the detector and pumps move 62 uA times the error on
+   each control node (45 uA at ss_125C_1v14, 78 uA at ff_m40C_1v26), not the
+   30 uA that the plan assumed: the pumps give 34.5 uA (28.8 uA and 42.4 uA),
+   the detector's gain is 1.18, and the switches add charge to each short
+   pulse. The control nodes carry 1.07 pF, and the line's gain in the picked
+   bands runs from 1.5 to 2.3 ns/V at tt_27C_1v20 and from 2.1 to 3.0 ns/V at
+   ff_m40C_1v26, where the bias reaches further. The spread of 6.7:1 between
+   the corners exceeds the 3:1 that the rows allow. This is open. The pump
    current, the loop capacitors and the bias reach set the row, and none of
    them is the model's.
+
+8.12 Charge curve taken away from the start level
+   The loop bench at ss_125C_1v14 first gave settling_error_pct = 33 %. The
+   detector run held start low, so preset pulled Vdiff to about -50 mV before
+   the release, and the pumps then moved half the charge for large errors
+   that they move from the start level in the loop (-3.2 fC against -6.0 fC
+   at -300 ps). The run now starts at the start level with start high, as
+   the loop does, and the loop bench gives 11 % there and 12 % at
+   tt_27C_1v20.

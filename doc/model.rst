@@ -103,13 +103,14 @@ Run             What it gives
 pumps           pump current each way against Vdiff (DC, detector outputs
                 forced), capacitance of the control nodes and the bias pole
                 (AC), window trip points, bias levels against Vdiff
-bands           delay of codes 0, 1, 2, 4, 8, 16 and 31 at Vdiff = 0 and 200
-                MHz, fitted as a constant plus one weight a band bit
+bands           delay of codes 0, 1, 2, 4, 8, 16 and 31 at Vdiff = 0, edges
+                6 ns apart, fitted as a constant plus one weight a band bit
 tuning          delay against Vdiff in the picked band at 400, 500 and 560
                 MHz, with vbp and vbn forced to their DC levels, and the
                 delay gain of vbn and vbp at 500 MHz
 detector        Q(e) from the change of Vdiff across each cycle, free control
-                nodes, line stepped through a settling trajectory
+                nodes from the start level, line stepped through a settling
+                trajectory
 loss            nodes that stop toggling, bands 6 to 31 at 560 MHz, preset
                 high and Vdiff = 0
 preset          start level and time constant of the preset network
@@ -166,31 +167,99 @@ pumps                  pumps on, times their duty at lock      low-pass
 
 The table gives the model bench's figures at each CI corner. They come from
 the model with parameters measured on the schematic at that corner, in the
-run of make model-cases at commit {commit} (one run of the model bench a
+run of make model-cases at commit 742f8b7 (one run of the model bench a
 corner, through signoff sim). The jitter figures are estimates from device
 noise and sensitivities. The bandwidth is taken in the band that the search
 picks at each reference.
 
-====================================  ===========  ============  ============
-Figure                                tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26
-====================================  ===========  ============  ============
-{rows}
-====================================  ===========  ============  ============
+===============================  ================  ================  ================
+Figure                           tt_27C_1v20       ss_125C_1v14      ff_m40C_1v26
+===============================  ================  ================  ================
+Pump current each way (uA)       34.5              28.8              42.4
+Loop capacitance each node (pF)  1.068             1.163             0.978
+Detector gain                    1.182             1.179             1.186
+Detector offset (ps)             -0.17             -0.15             -0.13
+Detector dead zone (ps)          0                 0                 0
+Least detector pulse (ps)        132               187               98
+Bias time constant (ns)          3.51              4.52              2.89
+Preset time constant (ns)        7.07              9.02              5.63
+Start level (mV)                 -299              -283              -315
+win_hi trip (mV)                 270.7             256.2             283.8
+win_lo trip (mV)                 -270.7            -256.2            -283.8
+Bands at 400, 500, 560 MHz       7, 3, 2           2, 0, 0           16, 10, 7
+Kdl at 400, 500, 560 MHz (ns/V)  2.31, 1.77, 1.50  1.23, 1.01, 0.93  2.98, 2.33, 2.14
+dQ/de near lock (uA)             62.5              44.8              77.8
+beta at 500 MHz                  0.207             0.078             0.370
+Bandwidth at 400 MHz (MHz)       20.2              6.3               42.3
+Bandwidth at 500 MHz (MHz)       18.5              6.5               37.5
+Bandwidth at 560 MHz (MHz)       17.3              6.6               37.7
+Jitter, stage thermal (ps)       1.31              1.63              0.96
+Jitter, stage flicker (ps)       0.18              0.26              0.12
+Jitter, receiver (ps)            0.13              0.22              0.08
+Jitter, tap buffer (ps)          0.05              0.08              0.03
+Jitter, bias and reference (ps)  1.48              1.42              1.51
+Jitter, common-mode loop (ps)    0.13              0.08              0.18
+Jitter, pumps (ps)               0.21              0.22              0.20
+jitter_ps, estimate (ps)         2.01              2.20              1.82
+lock_time_us (us)                1.68              1.68              1.68
+===============================  ================  ================  ================
 
 The lock time is that of gemlin_ctrl with its default registers around the
 model, and is set by its counts, because the guard pattern holds from the
-quarter-period start on. The bench took {minutes} on one core while other
-benches shared the machine.
+quarter-period start on. The bench took 9.5 to 11 minutes a corner on one
+core, lock time included, while one or two other simulations shared the
+machine.
 
 6. Settling against the transistors
 -----------------------------------
 
 The loop bench (python3 -m gemlin.model_bench loop) measures the pumps, the
-capacitance, the searched band's tuning curve and Q(e) at the corner, runs
-the transistor loop through gemlin.loop.closed_loop, and runs the model from
-the Vdiff held at release for as many cycles. settling_error_pct is the
-error of the model's settling time constant against the transistors', in
+capacitance, the searched band's tuning curve, the preset network and Q(e)
+at the corner, runs the transistor loop through gemlin.loop.closed_loop with
+gemlin_ctrl acting in it, and runs the model from the Vdiff held at release
+for as many cycles. The transistor trace starts at the second comparison
+after release, so the model's first cycle is dropped. settling_error_pct is
+the error of the model's settling time constant against the transistors', in
 percent of the latter. Each time constant comes from a straight-line fit of
 the log of the error's distance from its final value (the mean of the last
 16 cycles), over the cycles from the first within 80 % of the starting
 distance to the first within 10 % of it.
+
+The loop bench gave the following at commit dd198f8 (tt_27C_1v20 and
+ss_125C_1v14) and 742f8b7 (ff_m40C_1v26), which differ in no model or
+circuit file. Each figure comes from one run of the transistor schematic
+and of the model with parameters measured in the same run.
+
+=================================  ===========  ============  ============
+Figure                             tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26
+=================================  ===========  ============  ============
+band searched at 500 MHz           3            0             10
+error at release (ps)              -521         -295          -604
+model time constant (cycles)       8.94         19.13         4.36
+transistor time constant (cycles)  7.97         17.19         3.68
+settling_error_pct (%)             12.2         11.3          18.5
+bench time (s)                     1030         1011          1300
+=================================  ===========  ============  ============
+
+doc/plots/settling.png shows both trajectories at tt_27C_1v20. From the
+third cycle after release on, the charge that each cycle moves agrees within
+a few per cent (tt_27C_1v20 and ff_m40C_1v26), but in the first cycles the
+transistors move up to a third more. The mean of Vctrl+- also drifts by
+about 100 mV from vcm in the transistor runs (cm_offset_mv), which the model
+does not follow.
+
+7. Limits of the model
+----------------------
+
+The model holds the mean of Vctrl+- at vcm, as the interface of the analog
+top requires, and takes the pumps' droop across Vdiff from their DC current.
+Its line follows Vdiff through one pole, and its tuning curves come from runs
+with vbp and vbn forced to the bias stage's DC levels, which leave out their
+ripple (a few picoseconds at Vdiff = 0). The band table is fitted from seven
+codes timed in the second cycle after each band switch, while the floating plates of
+the band capacitors still settle, so it is good to about 15 ps at
+tt_27C_1v20 and 45 ps at ss_125C_1v14 (band_fit_error_ps). The picked bands
+are timed on the running line. The loss rows come from 560 MHz and are used
+at any reference by the ratio of line delay to period. In the jitter
+estimate stage 2 stands for all four stages, the replica's tap buffer is
+taken to equal tap4's, and the bias noise is taken at the line's lock point.

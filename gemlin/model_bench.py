@@ -59,7 +59,7 @@ def characterise_corner(deck, command):
     picks = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
     curves, mismatches = [], 0
     for frequency in FREQUENCIES:
-        # The table times edges at 200 MHz. A band that the running line
+        # The table times edges 6 ns apart. A band that the running line
         # shows longer than the period at Vdiff = 0 fails the search there,
         # so the band below is measured and picked as well, and both curves
         # are kept.
