@@ -7,23 +7,25 @@ import pytest
 
 from gemlin.line_post import read_sweep, sweep_figures
 
-POINTS   = (-0.3, 0.3)
-INTERIOR = (-0.25, -0.125, 0.0, 0.125, 0.25)
+POINTS   = (-0.3, 0.0, 0.3)
+INTERIOR = (-0.25, -0.125, 0.125, 0.25)
 
 
-def line_delay(band, vdiff, curve=0.0):
+def line_delay(band, vdiff, curve=0.0, gain=0.8):
     centre = 1.5e-9 * (1 + 0.09 * band)
-    return centre * (1 + 0.8 * vdiff + curve * vdiff ** 2)
+    return centre * (1 + gain * vdiff + curve * vdiff ** 2)
 
 
-def sweep_text(curve=0.0, skip=None):
+def sweep_text(curve=0.0, skip=None, gains=None):
+    gains = gains or {}
     lines = []
     for band in range(32):
         if band == skip:
             continue
         points = POINTS + (INTERIOR if band in (0, 8, 16, 31) else ())
         for vdiff in points:
-            lines.append("sweep %d %g %.6e" % (band, vdiff, line_delay(band, vdiff, curve)))
+            delay = line_delay(band, vdiff, curve, gains.get(band, 0.8))
+            lines.append("sweep %d %g %.6e" % (band, vdiff, delay))
     return "\n".join(lines)
 
 
@@ -73,8 +75,42 @@ def test_curved_line_slope_error(curve):
 
 
 # ---------------------------------------------------------------------------
+# Reach
+# ---------------------------------------------------------------------------
+
+def test_reach_of_a_straight_line():
+    # 0.8 of the centre per volt gives 24 % at the window edges
+    figures = sweep_figures(read_sweep(sweep_text()))
+    assert figures["reach_band0_pct"] == pytest.approx(24.0, rel=1e-5)
+    assert figures["reach_band17_pct"] == pytest.approx(24.0, rel=1e-5)
+    assert figures["reach_down_min_pct"] == pytest.approx(24.0, rel=1e-5)
+
+
+def test_curve_moves_the_lower_edge_only():
+    # 0.5 * 0.09 = 4.5 % more delay at both edges: the half span keeps 24 %
+    figures = sweep_figures(read_sweep(sweep_text(curve=0.5)))
+    assert figures["reach_min_pct"] == pytest.approx(24.0, rel=1e-5)
+    assert figures["reach_down_min_pct"] == pytest.approx(19.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("narrow, wide", [(3, 28), (28, 3)])
+def test_reach_extremes_in_either_order(narrow, wide):
+    figures = sweep_figures(read_sweep(sweep_text(gains={narrow: 0.5, wide: 1.0})))
+    assert figures["reach_min_pct"] == pytest.approx(15.0, rel=1e-5)
+    assert figures["reach_max_pct"] == pytest.approx(30.0, rel=1e-5)
+    assert figures["reach_band%d_pct" % narrow] == pytest.approx(15.0, rel=1e-5)
+    assert figures["reach_down_min_pct"] == pytest.approx(15.0, rel=1e-5)
+
+
+# ---------------------------------------------------------------------------
 # Missing and garbled input
 # ---------------------------------------------------------------------------
+
+def test_missing_centre_fails():
+    text = "\n".join(line for line in sweep_text().splitlines() if line != "sweep 9 0 %.6e" % line_delay(9, 0.0))
+    with pytest.raises(ValueError, match="centre"):
+        sweep_figures(read_sweep(text))
+
 
 def test_missing_band_fails():
     with pytest.raises(ValueError, match="bands"):
@@ -158,3 +194,67 @@ def test_missing_tap_fails(tmp_path):
     np.savetxt(path, data, header="time v(rref) v(tap1) v(tap2) v(tap3) v(tap4)", comments="")
     with pytest.raises(ValueError):
         lock_figures(path, VDD)
+
+
+# ---------------------------------------------------------------------------
+# Offsets in the reference interval
+# ---------------------------------------------------------------------------
+
+from gemlin.line_post import offset_total
+from gemlin.spice_io import read_figures
+
+OFFSET_LOG = """offset_pd_ps = 1.5
+offset_pump_ps = -4.25
+offset_cmfb_ps = 0.5
+"""
+
+
+def test_offset_total_sums_the_parts():
+    assert offset_total(read_figures(OFFSET_LOG)) == pytest.approx(-2.25e-12, rel=1e-9)
+
+
+def test_missing_offset_fails():
+    text = "\n".join(line for line in OFFSET_LOG.splitlines() if not line.startswith("offset_cmfb"))
+    with pytest.raises(ValueError, match="offset_cmfb_ps"):
+        offset_total(read_figures(text))
+
+
+def test_garbled_offset_fails():
+    with pytest.raises(ValueError, match="offset_pump_ps"):
+        offset_total(read_figures(OFFSET_LOG.replace("-4.25", "-4.2.5")))
+
+
+def test_nan_offset_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        offset_total({"offset_pd_ps": 1.0, "offset_pump_ps": float("nan"), "offset_cmfb_ps": 0.0})
+
+
+@pytest.mark.parametrize("offset_ps", [5.0, -5.0])
+def test_offset_moves_both_reference_intervals(tmp_path, offset_ps):
+    quarter = PERIOD / 4
+    path = lock_file(tmp_path / "even.txt", [0, quarter, 2 * quarter, 3 * quarter, 4 * quarter], [PERIOD / 2] * 5)
+    figures = lock_figures(path, VDD, offset_ps * 1e-12)
+    assert figures["ref_interval_error_ps"] == pytest.approx(5.0, abs=0.05)
+    assert figures["ref_interval_line_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["spacing_error_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("offset_ps, expected_ps", [(5.0, 7.0), (-5.0, 17.0)])
+def test_late_tap3_with_offset(tmp_path, offset_ps, expected_ps):
+    # tap3 12 ps late shortens tap3 to tap4; a late tap4 gives 5 ps of it back
+    quarter = PERIOD / 4
+    path = lock_file(tmp_path / "late3.txt", [0, quarter, 2 * quarter, 3 * quarter + 12e-12, 4 * quarter],
+                     [PERIOD / 2] * 5)
+    figures = lock_figures(path, VDD, offset_ps * 1e-12)
+    assert figures["ref_interval_error_ps"] == pytest.approx(expected_ps, abs=0.05)
+    assert figures["ref_interval_line_ps"] == pytest.approx(12.0, abs=0.05)
+
+
+@pytest.mark.parametrize("offset_ps, expected_ps", [(-4.0, 13.0), (4.0, 5.0)])
+def test_late_tap1_with_offset(tmp_path, offset_ps, expected_ps):
+    # tap1 9 ps late lengthens the interval from tap4; an early tap4 adds to it
+    quarter = PERIOD / 4
+    path = lock_file(tmp_path / "late1.txt", [0, quarter + 9e-12, 2 * quarter, 3 * quarter, 4 * quarter],
+                     [PERIOD / 2] * 5)
+    figures = lock_figures(path, VDD, offset_ps * 1e-12)
+    assert figures["ref_interval_error_ps"] == pytest.approx(expected_ps, abs=0.05)
