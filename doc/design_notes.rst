@@ -283,9 +283,96 @@ process while its magnitude follows mobility.
 4.6 Common-mode drift at the slow corner
    In the closed loop at ss_125C_1v14 the mean of Vctrl+- fell from 0.35 V to
    0.21 V within 300 ns, because the common-mode loop (about 4.6 uS a side,
-   kept small so that its injection imbalance stays under 45 nA) cannot return
-   the pumps' common-mode charge. This is open; a slow integrating path beside
-   the present one is the planned fix.
+   kept small so that its injection imbalance stays under 45 nA) could not
+   return the pumps' common-mode charge. The loop is now a PI controller. The
+   sense pairs are degenerated (linear to +-0.2 V a pair) and drive the
+   integrator node pi directly, a 116 k resistor and 0.95 pF set the zero,
+   and pi drives cascoded PMOS sources into both sides against fixed NMOS
+   sinks of about 0.3 uA. The proportional gain is about 30 uS a side. Preset
+   holds pi at a rest level, so the integrator does not wind up while the
+   preset network fixes the mean.
+
+4.7 Preset held only vcm
+   With the controller in the loop, preset stays high through the bias start,
+   and preset pulled both sides to vcm, so the quarter-period start decayed to
+   Vdiff = 0 before release. A start pin now selects the preset level. A new
+   cell (preset_level) holds one rppd string across the supply with taps at
+   vcm and vcm +- 0.15 V, and NMOS switches connect each pump's preset switch
+   to vcm (start low) or to its outer tap (start high). The start level is
+   Vdiff = -vdd * 2 R2 / (R1 + R2 + R3 + R4), a resistor ratio that follows
+   the supply but not the process. It is re-set by moving equal lengths from
+   R1 and R4 into R2 and R3, which keeps vcm in place. The pump's 12 k preset
+   resistor was dropped, so the preset settles with a time constant of about
+   1.3 ns.
+
+4.8 vcm ratio at low supply
+   With vcm at 0.35 V at 1.2 V, the ratio put it at 0.333 V at 1.14 V, and
+   the start level took vctrl_p to 0.18 V, below the 0.20 V where the sinks
+   keep their margin. vcm is now 0.307 of the supply (0.35 V at 1.14 V,
+   0.368 V at 1.2 V and 0.387 V at 1.26 V), and the start level stays -0.30 V
+   at 1.2 V.
+
+4.9 Source cascode at the top of the window
+   The source's series PMOS, gate at 0 V in operation, acted as a cascode
+   that left saturation above Vctrl = 0.43 V at ss_125C_1v14. The cascode now
+   sits between the source and its switches with a bias (vcasp) that puts
+   the source's drain 0.3 V below vdd, and the out and dump switches are
+   transmission gates, so their common node follows out down to 0.2 V
+   instead of resting a PMOS threshold above ground. Preset no longer gates
+   the source, which is harmless because the preset switch holds the output.
+
+4.10 Sink slope
+   The weak-inversion sink changed by 10 % to 12 % over 0.2 to 0.5 V through
+   DIBL, even at 2 um length (icp_ratio_min 0.89 at tt_27C_1v20). A sink
+   cascode does not fit under 0.2 V at 125 C. A degenerated PMOS pair now
+   takes current out of the sink's bias diode as out rises, which cancels
+   the slope to first order. The pump bench gives icp_ratio_min of 0.96 at
+   the three corners.
+
+4.11 Source switch drive
+   Driving the source's PMOS switches through the preset gate moved them one
+   gate delay away from the sink's switches. With equal 120 ps pulses the
+   crossed pumps then left a differential current of 0.6 uA at Vdiff =
+   +-0.25 V, a static error of +-21 ps. The PMOS switches are driven
+   directly again, as in entry 4.4, and the NMOS halves of the transmission
+   gates through the one-gate logic. The same case gives +-1 ps.
+
+4.12 Injection imbalance from the fixed sinks
+   The common-mode loop's NMOS sinks differ between a side at 0.2 V and one
+   at 0.5 V through DIBL. At 0.5 uA and 4 um / 32 um the imbalance reached 42
+   nA at ss_125C_1v14. They are now 8 um / 64 um at about 0.3 uA, and the
+   PMOS sources are cascoded. The pump bench gives 18 to 24 nA at the three
+   corners.
+
+4.13 Integrator offset and gain
+   The first integrator node had the resistance of two uncascoded mirror
+   outputs (about 0.4 M), and its NMOS mirror ran at 0.45 V against a diode
+   at 0.2 V. The mean was then held 9 mV below vcm at Vdiff = 0 and 23 mV
+   below it at Vdiff = +-0.3 V at ss_125C_1v14. The sense pairs now feed pi
+   directly, and a weak-inversion V-to-I device rests pi near the reference
+   diode, so both mirrors run at the same drain voltage. The error fell to
+   2.3 mV.
+
+4.14 Common-mode load against drive waveform
+   A 120 ps pulse train whose complement led by one inverter made the crossed
+   pumps source 0.7 uA a side, beyond the common-mode loop's sinks, while the
+   detector's own pulses give -0.1 to +0.2 uA. The pump bench now takes the
+   load from pd_dyn driven by loaded tap buffers with coincident edges, and
+   the pulse bench drives up and dn with aligned complements. The sink
+   carries about 18 % more than the source, so that the load at the
+   detector's minimum pulse is a small sink at every corner, within the range
+   of the cascoded sources.
+
+4.15 Bench run time
+   With the detector, its inputs and a second pump pair toggling in every
+   transient, the pump bench took 15 minutes at tt_27C_1v20. The detector's
+   edges now stay flat outside the run that uses them, and the current,
+   static charge and preset time runs moved to a second bench (pump_pulse).
+
+4.16 Swept operating points at ss -40 C
+   A DC sweep of the compliance probes lost the reference (node nref) at the
+   second point at ss -40 C, 1.14 V. Each point of the compliance and
+   held-mean measurements is now its own operating point.
 
 5. Loop
 -------
@@ -301,7 +388,103 @@ process while its magnitude follows mobility.
    In the searched band (band 4 at tt_27C_1v20) the line reaches only about -22
    % at Vdiff = -0.30 V, so the loop run presets Vdiff to about -0.32 V to
    start a quarter period short. At ss_125C_1v14 the preset is clipped at -0.45
-   V and the line still starts only 0.13T short.
+   V and the line still starts only 0.13T short. Since the start pin, the run
+   takes its start from the preset's start level instead. With the controller
+   at tt_27C_1v20 (schematic, commit 50fc317) preset held Vdiff at -292 mV and
+   the last tap edge before release came 418 ps early (0.79T), short of the
+   quarter period by the reach of entry 2.2.
+
+5.3 Time reversal in the Icarus shim
+   The first loop run with the controller under d_cosim stopped on the line
+   "Error: time reversal (5.3653e-08->5.365040464e-08) in Icarus Shim VPI",
+   which the run's log check reads as a failure. d_cosim cannot take back a
+   digital step, so when ngspice rejects an analog step after Icarus has
+   advanced, the shim leaves Icarus up to one step ahead and reports it. The
+   loop run now accepts such a line when Icarus leads by at most the 10 ps
+   maximum step, fails on a larger lead, and prints the count and the largest
+   lead (cosim_slips, cosim_slip_ps). The tt_27C_1v20 run met four, the
+   largest 2.7 ps.
+
+5.4 Bias start shorter than the analog start-up
+   With a bias-start count of 4 (32 ns) the controller voted its guard while
+   the line was still starting and raised cal_fail, so preset was never
+   released (loop run with the controller, tt_27C_1v20, before the start pin
+   and the new ref_bias). The samples read the guard pattern only 86 ns after
+   en rose. With the ref_bias that sets its current from a quarter of vdd,
+   they read it 51 ns after en, and vcm came within 5 mV of its final value
+   after about 110 ns. The host writes a bias-start count of 8 (64 ns), so
+   the guard's first vote samples the taps about 80 ns after en, and the vote
+   tolerates three failed samples of eight.
+
+5.5 Lock judged on Vdiff alone
+   The first loop run reported lock on Vdiff and the static error while the
+   mean of Vctrl+- was still falling. The run now also requires the mean to
+   stay within 30 mV of the vcm node over the last 64 tap edges and to move
+   by at most 2 mV there, as Vdiff must. With the controller and the start
+   pin at tt_27C_1v20 (schematic, commit 50fc317) the phase error settled in
+   75 ns and the controller locked 128 ns after release, but the mean fell
+   from 0.33 V at release to 0.24 V at 500 ns, 111 mV below vcm and still
+   falling, so the run does not report lock (locked = 0). The cause is the
+   common-mode loop of entry 4.6.
+
+5.6 Run length with the controller
+   The plan expected about 100 reference cycles once the counts were short,
+   but the controller's own steps take longer. After reset the register
+   crossing takes about 4 logic cycles before bias start, the guard waits 4
+   and votes 8, and start is held for its count before release. The start
+   level settles with a time constant of about 7 ns (a start count of 2 left
+   Vdiff at -266 mV and the line 307 ps short at tt_27C_1v20), so the start
+   count is 5. With a bias-start count of 8, release falls 234 ns after reset
+   at 500 MHz. Settling and the 64 edges that judge lock need about 130
+   cycles more, so the run lasts 250 reference cycles (500 ns).
+
+5.7 Cost of a cycle under d_cosim
+   Over the first 150 cycles at tt_27C_1v20 a cycle cost 2.66 s with
+   gemlin_ctrl under d_cosim against 2.19 s with the same timeline from PWL
+   sources behind the same drivers (one core of a machine loaded with five
+   other runs). Most of the difference came from ngspice itself, which cuts
+   trtol from 7 to 1 in any deck with XSPICE devices. With set xtrtol=7 the
+   cycle cost 2.32 s, 6 % above the PWL deck, and the tap4 errors moved by
+   0.2 ps at most, so the loop run sets it. A small stand-in controller had
+   added 14 % at trtol 1 before the RTL existed. KLU ran the first 40 cycles
+   26 % faster but reported singular matrices at the operating point, which
+   is taken with en low (nodes xdut.xdet.mid and xdut.xcore.xline.xbias.g2),
+   so the run stays on the default solver. Before these changes (trtol 1,
+   start count 4, 250 cycles) the closed loop took 581 s at tt_27C_1v20, 528
+   s at ss_125C_1v14 and 819 s at ff_m40C_1v26, which with the 30 s band
+   search came within a minute of the 15-minute bound.
+
+5.8 Common mode at every corner
+   The loop run with the controller, the start pin, xtrtol=7 and the counts
+   of entries 5.4 and 5.6 was run at every corner (schematic, commit fe9a1fa
+   at tt_27C_1v20 and f7d665c at ss_125C_1v14 and ff_m40C_1v26). The table
+   gives its figures.
+
+   ============================  ===========  ============  ============
+   Figure                        tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26
+   ============================  ===========  ============  ============
+   band                          4            0             6
+   release_vdiff_mv              -295.0       -277.0        -312.4
+   release_error_ps              -416.9       -303.8        -594.7
+   settle_ns                     74.9         122.9         68.9
+   ctrl_locked                   1            1             1
+   ctrl_lock_ns                  127.9        127.9         127.9
+   static_error_ps               0.03         4.02          0.41
+   cm_offset_mv                  -116.4       -107.2        -109.6
+   cm_drift_mv                   32.8         33.3          30.3
+   locked                        0            0             0
+   search_seconds + run_seconds  35 + 606     37 + 656      35 + 589
+   ============================  ===========  ============  ============
+
+   The controller locked at the end of its settling and lock counts at every
+   corner, and the phase error settled within 123 ns. No run reports lock,
+   because the mean of Vctrl+- ends 107 mV to 116 mV below vcm and still
+   falls by 30 mV to 33 mV over the last 64 edges, the common-mode fault of
+   entry 4.6. An exponential fitted to the mean after release at
+   ss_125C_1v14 ends 170 mV below vcm with a time constant of 290 ns, which
+   on 0.9 pF is a common-mode conductance of about 3 uS against a net
+   common-mode current of about 0.5 uA a side. The start is short of a quarter period at tt_27C_1v20 and
+   ss_125C_1v14 because the bands' reach is short there (entry 2.2).
 
 6. Benches
 ----------
@@ -315,3 +498,141 @@ process while its magnitude follows mobility.
    With Icp following mobility, band 31 at ss_125C_1v14 outlasted the sweep's
    fixed window, a measurement failed and the run was void. The sweep's clock
    period is now scaled by the searched band's measured centre.
+
+7. Controller
+-------------
+
+7.1 Static nodes read as a short line
+   In the logic bench (gemlin_ctrl around the model with the plan's design
+   values, nodes static low beyond 1.6T, 560 MHz), a search that read 0000 as
+   a short line took the first trial (band 16, no tap edges) as too fast and
+   never locked. All-low static nodes and a line shorter than T/2 give the
+   same pattern. Only 0001 and 0011 now read as too fast, and 0000 reads as
+   too slow.
+
+7.2 Reference just below band 31
+   In the logic bench the case of a reference below every band first used a
+   period at which band 31 sits at 0.74T. Band 16 then sits at 0.47T and reads
+   0000, so the search ended at band 0 and cal_fail came from the guard rather
+   than from win_hi at band 31. cal_fail is right either way. The case now
+   takes a period at which band 16 stays above T/2, and a second case covers
+   a line below T/2 at every trial.
+
+7.3 Host reset alone
+   In the reset test a pulse on hrst_n alone sent the locked sequencer back
+   to bias start. The restart toggle is cleared on the host side only, so a
+   toggle that was high reads as a restart. This is left as it is, because a
+   host reset also returns every register to its reset value. rst_n alone can
+   set lost in the same way. The datasheet section of the controller says so.
+
+7.4 Output decode in Icarus
+   Icarus 13 rejects the inside operator, which the first sequencer used to
+   decode preset and start. The decode is written as plain comparisons.
+
+8. Model
+--------
+
+8.1 Forced control nodes misread the pumps
+   The first model bench took the detector and pump charge from the current
+   that ideal sources took while holding Vctrl+- at vcm +- Vdiff/2. Near lock
+   it read 86 uA a picosecond and balanced at -12 ps, where a run with free
+   control nodes read 58 uA and balanced within 0.2 ps (tt_27C_1v20, band 4,
+   500 MHz, model bench detector deck). Holding the mean at vcm makes the
+   common-mode loop inject a large current whose imbalance lands in Vdiff,
+   and the held nodes also absorb the switches' charge differently. The
+   control nodes are now free, with their own capacitors, pumps and
+   common-mode loop, and the line is stepped through the error by forcing
+   vbp and vbn. The charge comes from the change of Vdiff across each cycle.
+
+8.2 DC pump current against pulsed charge
+   A charge taken as the DC pump current (34 uA) times the detector's pulse
+   width moved Vdiff by 36 mV in the first cycle of the transistor loop run
+   (tt_27C_1v20, start error -480 ps), where the transistors moved it by 21
+   to 24 mV. Under long pulses the charge grows by about 25 uA a picosecond,
+   and near lock by about 57 uA, because the detector's gain is 1.18 there
+   and the switches' charge adds to each short pulse. The model now uses the
+   charge per cycle measured from -450 ps to +450 ps of error, scaled by the
+   DC current's droop across Vdiff.
+
+8.3 Slow line bias
+   In a Vdiff staircase the line's delay took four to six cycles to settle
+   after each step (model bench tuning deck, tt_27C_1v20). The pole of vbn
+   against Vdiff lies at 45 MHz (3.5 ns), below the 100 MHz the plan asks of
+   the bias stage. The tuning runs force vbp and vbn to the bias stage's DC
+   levels, and the model lets the line follow Vdiff through that pole. The
+   bias stage itself is not changed here.
+
+8.4 Floating band plates
+   After the operating point, or a band switch, the line's delay rose from
+   1975 ps to 2025 ps over about ten cycles (band 4, 500 MHz, tt_27C_1v20,
+   line on the analog top). The switched-off band capacitors' lower plates
+   settle as their junctions clamp. Every run of the model bench starts with
+   six or more cycles before it times the line. An isolated edge timed just
+   after the operating point reads up to 75 ps short, so a search on such
+   edges can pick a slower band than the sampler's search on a running line.
+
+8.5 Noise at a held node
+   The first .noise decks stopped without convergence. With one node of an
+   inverter chain held at mid-supply, the next inverter rested at its
+   switching point. The nodes after the held one are now forced to the level
+   that they take once the edge has passed.
+
+8.6 Kicks placed at the wrong edge
+   The impulse sensitivity of the fast nodes peaked at the end of its kick
+   window (tt_27C_1v20). The kicks were placed from node edges timed at Vdiff
+   = 0, but the line ran at its lock point, 90 ps longer at tap4. The kicks
+   are now placed from the lock point's own edges, and span two and a half
+   slew times before each crossing to two after it.
+
+8.7 Charge curve that changed sign
+   At ss_125C_1v14 the controller never locked around the model at 400 MHz
+   (model bench, lock time). The band at 500 MHz reached only -383 ps, so the
+   first three cycles of the detector run sat at that end, right after the
+   release, and their charges came out of order. The curve was extended
+   beyond its end along its first segment, whose slope was negative, so a
+   line a quarter period short drove Vdiff the wrong way. The trajectory now
+   stays within the band's reach, the cycles after the release are not
+   timed, the curve is made non-decreasing, and it is extended along a chord
+   of 50 ps with a slope of zero or more.
+
+8.8 Time step at the end of a run
+   The band table at ss_125C_1v14 stopped with the time step too small at its
+   last point, which fell on a falling edge of the reference source. Every
+   run now ends 0.3 periods past a cycle.
+
+8.9 Forcing that followed vcm
+   Control nodes forced to v(vcm) +- Vdiff/2 by behavioural sources stalled
+   the time step at ss_125C_1v14 once the preset network drove vcm through
+   rppd from its own divider. The forcing sources now sit about a fixed vcm,
+   taken from a quiescent run of the top.
+
+8.10 Band picked from the table against the running line
+   At ss_125C_1v14 and 400 MHz the band table (edges 5 ns apart) put band 3 at
+   2.50 ns, just short of the period, while the running line in band 3 at 400
+   MHz was longer than the period, so the model's search picked band 2. A band
+   that the running line shows long is now dropped from the picks, and the
+   band below is measured as well.
+
+8.11 Loop bandwidth above 15 MHz
+   The model bench gives 17.3 to 20.2 MHz at tt_27C_1v20, 6.3 to 6.6 MHz at
+   ss_125C_1v14 and 37.5 to 42.3 MHz at ff_m40C_1v26 (model from the
+   schematic's parameters at each corner, make model-cases at commit
+   742f8b7). Near lock the detector and pumps move 62 uA times the error on
+   each control node (45 uA at ss_125C_1v14, 78 uA at ff_m40C_1v26), not the
+   30 uA that the plan assumed: the pumps give 34.5 uA (28.8 uA and 42.4 uA),
+   the detector's gain is 1.18, and the switches add charge to each short
+   pulse. The control nodes carry 1.07 pF, and the line's gain in the picked
+   bands runs from 1.5 to 2.3 ns/V at tt_27C_1v20 and from 2.1 to 3.0 ns/V at
+   ff_m40C_1v26, where the bias reaches further. The spread of 6.7:1 between
+   the corners exceeds the 3:1 that the rows allow. This is open. The pump
+   current, the loop capacitors and the bias reach set the row, and none of
+   them is the model's.
+
+8.12 Charge curve taken away from the start level
+   The loop bench at ss_125C_1v14 first gave settling_error_pct = 33 %. The
+   detector run held start low, so preset pulled Vdiff to about -50 mV before
+   the release, and the pumps then moved half the charge for large errors
+   that they move from the start level in the loop (-3.2 fC against -6.0 fC
+   at -300 ps). The run now starts at the start level with start high, as
+   the loop does, and the loop bench gives 11 % there and 12 % at
+   tt_27C_1v20.

@@ -1,0 +1,471 @@
+# ---------------------------------------------------------------------------
+# model_bench.py    Model and loop benches at one corner
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+from gemlin import characterise, model
+from gemlin.model import Parameters
+from gemlin.ngspice import Deck, SimulationError
+
+FREQUENCIES  = (400e6, 500e6, 560e6)
+JITTER_AT    = 500e6
+GRID         = np.logspace(math.log10(model.JITTER_BAND[0]), math.log10(model.JITTER_BAND[1]), 400)
+STAGES       = 4
+
+# jitter groups of the printed breakdown, and the path each node's delay takes
+GROUPS = {"stage_a": "stage", "stage_b": "stage", "stage_mid": "stage", "stage_out": "stage",
+          "in_n1": "receiver", "in_n2": "receiver", "in_m3": "receiver", "in_out": "receiver",
+          "tap_out": "tap_buffer"}
+
+
+# ---------------------------------------------------------------------------
+# Characterisation
+# ---------------------------------------------------------------------------
+
+def provenance(deck, command):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                                check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit, dirty = "unknown", ""
+    return {"corner": deck.corner if deck else "", "commit": commit + ("+changes" if dirty else ""),
+            "command": command}
+
+
+def pick_band(band_delay, period):
+    """Slowest band whose line is not longer than the period at Vdiff = 0, as the search picks.
+
+    With every band longer, the search clears every bit and ends at band 0.
+    """
+    return max([band for band, delay in enumerate(band_delay) if delay <= period], default=0)
+
+
+def characterise_corner(deck, command):
+    """Every parameter of the model at this corner, and what the figures and the jitter estimate need."""
+    vcm = characterise.quiescent(deck)["vcm"]
+    nodes = characterise.loop_nodes(deck, vcm)
+    band_delay, fit_error = characterise.band_table(deck, vcm)
+
+    picks = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
+    curves, mismatches = [], 0
+    for frequency in FREQUENCIES:
+        # The table times edges 6 ns apart. A band that the running line
+        # shows longer than the period at Vdiff = 0 fails the search there,
+        # so the band below is measured and picked as well, and both curves
+        # are kept.
+        while True:
+            curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes,
+                                                   bias_steps=frequency == JITTER_AT)
+            curves.append(curve)
+            mismatches += run["mismatches"]
+            if picks[frequency] == 0 or np.interp(0.0, curve["vdiff"], curve["delay"]) <= 1 / frequency:
+                break
+            picks[frequency] -= 1
+        if frequency == JITTER_AT:
+            bias_gains = (run["vbn_gain"], run["vbp_gain"])
+
+    at = [curve for curve in curves if curve["frequency"] == JITTER_AT][-1]
+    preset = characterise.preset_network(deck)
+    detector = characterise.detector(deck, at, nodes, preset["start_vdiff"])
+    loss = characterise.edge_loss(deck, band_delay, vcm)
+
+    parameters = Parameters(
+        corner=deck.corner, run=provenance(deck, command), vdd=deck.vdd,
+        capacitance=nodes["capacitance"], pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"],
+        pump_down=nodes["pump_down"], charge_vdiff=detector["charge_vdiff"],
+        charge_error=detector["charge_error"], charge=detector["charge"],
+        band_delay=[float(d) for d in band_delay], tuning=curves, loss=loss,
+        flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
+        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
+    parameters.check()
+
+    for frequency in FREQUENCIES:
+        if model.search_band(parameters, 1 / frequency) != picks[frequency]:
+            raise SimulationError("the model's search picks band %d at %.0f MHz, the band table %d"
+                                  % (model.search_band(parameters, 1 / frequency), frequency / 1e6,
+                                     picks[frequency]))
+    extras = dict(nodes=nodes, detector=detector, preset=preset, picks=picks, bias_gains=bias_gains,
+                  band_fit_error=fit_error, pattern_mismatches=mismatches)
+    return parameters, extras
+
+
+# ---------------------------------------------------------------------------
+# Jitter
+# ---------------------------------------------------------------------------
+
+def jitter_by_source(deck, parameters, extras):
+    """Spectra (s^2/Hz on GRID) of the tap4 error by source at JITTER_AT, from device noise and sensitivities."""
+    period = 1 / JITTER_AT
+    band = extras["picks"][JITTER_AT]
+    gain = model.loop_gain(parameters, band, period)
+    shaping = model.loop_shaping(gain["beta"], JITTER_AT, GRID)
+
+    nodes = characterise.node_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"])
+    detector = extras["detector"]
+    kicks = characterise.impulse_sensitivity(deck, band, detector["lock_bias"], detector["edges"], period)
+    spectra = {"stage_thermal": 0, "stage_flicker": 0, "receiver": 0, "tap_buffer": 0}
+    isf = {}
+    for node, _, point, count, _, _ in characterise.KICK_NODES:
+        if not count:
+            continue
+        offsets, gamma = kicks[node][:, 0], kicks[node][:, 1]
+        integral, squared = np.trapezoid(gamma, offsets), np.trapezoid(gamma ** 2, offsets)
+        isf[point] = (integral, squared, np.max(np.abs(gamma)), max(abs(gamma[0]), abs(gamma[-1])))
+        white, flicker = model.split_noise(*nodes[point])
+        thermal = model.edge_white(white, squared, JITTER_AT) * np.ones_like(GRID)
+        slow = model.edge_flicker(model.log_interp(GRID, nodes[point][0], flicker), integral)
+
+        group = GROUPS[point]
+        if group == "stage":
+            spectra["stage_thermal"] = spectra["stage_thermal"] + STAGES * thermal * shaping["line"]
+            spectra["stage_flicker"] = spectra["stage_flicker"] + STAGES * slow * shaping["line"]
+        elif group == "receiver":
+            spectra["receiver"] = spectra["receiver"] + (thermal + slow) * shaping["direct"]
+        else:
+            # tap4's buffer and the replica's, which the detector sees as the reference
+            spectra["tap_buffer"] = (thermal + slow) * (shaping["line"] + shaping["reference"])
+
+    frequency, bias = characterise.bias_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"],
+                                              *extras["bias_gains"])
+    spectra["bias"] = model.bias_edge(model.log_interp(GRID, frequency, bias), GRID, JITTER_AT) * shaping["line"]
+
+    control = characterise.control_noise(deck, gain["vdiff"], extras["nodes"]["vcm"])
+    idle = model.log_interp(GRID, *control["idle"])
+    on = np.maximum(model.log_interp(GRID, *control["on"]) - idle, 0)
+    duty = extras["detector"]["detector_pulse"] / period
+    steps = {"cmfb": idle, "pumps": on * duty}
+    for name, current in steps.items():
+        spectra[name] = model.control_steps(current, parameters.capacitance, JITTER_AT) \
+            * gain["kdl"] ** 2 * shaping["control"]
+    return spectra, isf, gain
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def bandwidths(parameters, picks):
+    figures = {}
+    for frequency in FREQUENCIES:
+        gain = model.loop_gain(parameters, picks[frequency], 1 / frequency)
+        mhz = round(frequency / 1e6)
+        figures["band_%d" % mhz] = picks[frequency]
+        figures["lock_vdiff_%d_mv" % mhz] = gain["vdiff"] * 1e3
+        figures["kdl_%d_ns_per_v" % mhz] = gain["kdl"] * 1e9
+        figures["charge_gain_%d_ua" % mhz] = gain["charge_gain"] * 1e6
+        figures["beta_%d" % mhz] = gain["beta"]
+        figures["bandwidth_%d_mhz" % mhz] = model.bandwidth(gain["beta"], frequency) / 1e6
+    values = [figures["bandwidth_%d_mhz" % round(f / 1e6)] for f in FREQUENCIES]
+    figures["bandwidth_min_mhz"] = min(values)
+    figures["bandwidth_max_mhz"] = max(values)
+    return figures
+
+
+def lock_time(path):
+    """Slowest lock from reset over the three references, from the controller's RTL around the model."""
+    from gemlin.logic import LogicError, lock_time as logic_lock_time
+
+    try:
+        return max(logic_lock_time(str(path), frequency) for frequency in FREQUENCIES)
+    except LogicError as error:
+        raise SimulationError("lock time: %s" % error) from error
+
+
+def plot_phase_noise(path, spectra, run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    to_dbc = lambda spectrum: 10 * np.log10(np.maximum((2 * math.pi * JITTER_AT) ** 2 * spectrum / 2, 1e-30))
+    fig, axis = plt.subplots(figsize=(6, 3.6))
+    for name, spectrum in spectra.items():
+        axis.semilogx(GRID, to_dbc(spectrum), label=name.replace("_", " "), linewidth=1)
+    axis.semilogx(GRID, to_dbc(sum(spectra.values())), "k", label="total", linewidth=1.6)
+    axis.set_xlabel("offset frequency (Hz)")
+    axis.set_ylabel("L(f) at tap4 (dBc/Hz)")
+    axis.set_title("Gemlin added phase noise by source, %s, 500 MHz (estimate)" % run["corner"], fontsize=9)
+    axis.grid(True, which="both", linewidth=0.3)
+    axis.legend(fontsize=6, ncol=2)
+    fig.text(0.01, 0.01, "generated by gemlin/model_bench.py (model bench, %s, commit %s), an estimate "
+             "from .noise and kick sensitivities" % (run["corner"], run["commit"]), fontsize=5.5, color="grey")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    sys.stdout.flush()
+
+
+# ---------------------------------------------------------------------------
+# Settling against the transistors
+# ---------------------------------------------------------------------------
+
+SETTLE_HIGH = 0.8          # the fit starts once the excess error is within 80 % of its start
+SETTLE_LOW  = 0.1          # and ends once it is within 10 %
+SETTLE_TAIL = 16           # cycles averaged for the final error
+
+
+def settling_constant(errors):
+    """Settling time constant in cycles of an error trajectory.
+
+    A straight line is fitted to the log of the error's distance from its
+    final value (the mean of the last SETTLE_TAIL cycles), from the first
+    cycle within SETTLE_HIGH of the starting distance to the first within
+    SETTLE_LOW of it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or errors.size < SETTLE_TAIL + 8 or not np.all(np.isfinite(errors)):
+        raise ValueError("a settling trajectory needs %d finite errors, not %d" % (SETTLE_TAIL + 8, errors.size))
+    excess = np.abs(errors - np.mean(errors[-SETTLE_TAIL:]))
+    if not np.ptp(errors[-SETTLE_TAIL:]) < 0.02 * excess[0]:
+        raise ValueError("the trajectory has not settled, or starts where it ends")
+    first = int(np.argmax(excess <= SETTLE_HIGH * excess[0]))
+    last = int(np.argmax(excess <= SETTLE_LOW * excess[0]))
+    if last - first < 3:
+        raise ValueError("only %d cycles between %g and %g of the start" % (last - first, SETTLE_HIGH, SETTLE_LOW))
+    cycles = np.arange(first, last + 1)
+    slope = np.polyfit(cycles, np.log(excess[cycles]), 1)[0]
+    if not slope < 0:
+        raise ValueError("the error does not decay")
+    return -1.0 / slope
+
+
+def settling_error_pct(model_errors, transistor_errors):
+    """Error of the model's settling time constant against the transistors', in percent of the latter."""
+    model_tau, transistor_tau = settling_constant(model_errors), settling_constant(transistor_errors)
+    return 100.0 * abs(model_tau - transistor_tau) / transistor_tau, model_tau, transistor_tau
+
+
+def predict(parameters, band, period, start_vdiff, cycles):
+    """The model's tap4 error over the cycles after release, from the Vdiff held at release."""
+    plant = model.Plant(parameters, period)
+    plant.vdiff = start_vdiff
+    return np.array([plant.step(band, preset=0, start=0, en=1).error for _ in range(cycles)])
+
+
+def plot_settling(path, times, transistor, predicted, corner, source):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, axis = plt.subplots(figsize=(6, 3.2))
+    axis.plot(times * 1e9, transistor * 1e12, ".", markersize=3, label="transistors (schematic)")
+    axis.plot(times * 1e9, predicted * 1e12, "-", linewidth=1, label="model, parameters measured in the same run")
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlabel("time after release (ns)")
+    axis.set_ylabel("tap4 error (ps)")
+    axis.set_title("Gemlin settling from the quarter-period start, %s" % corner, fontsize=9)
+    axis.legend(fontsize=7)
+    fig.text(0.01, 0.01, "generated by gemlin/model_bench.py from %s" % source, fontsize=5.5, color="grey")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def model_bench():
+    started = time.time()
+    deck = Deck.from_environment(characterise.LEVELS)
+    parameters, extras = characterise_corner(deck, "python3 -m gemlin.model_bench model")
+    path = deck.folder / "parameters.json"
+    parameters.save(path)
+
+    nodes, detector, preset = extras["nodes"], extras["detector"], extras["preset"]
+    middle = int(np.argmin(np.abs(parameters.pump_vdiff)))
+    figures = {
+        "icp_up_ua": parameters.pump_up[middle] * 1e6,
+        "icp_down_ua": parameters.pump_down[middle] * 1e6,
+        "loop_cap_pf": parameters.capacitance * 1e12,
+        "detector_gain": detector["detector_gain"],
+        "detector_offset_ps": detector["detector_offset"] * 1e12,
+        "detector_dead_zone_ps": detector["detector_dead_zone"] * 1e12,
+        "detector_pulse_ps": detector["detector_pulse"] * 1e12,
+        "bias_tau_ns": parameters.bias_tau * 1e9,
+        "preset_tau_ns": parameters.preset_tau * 1e9,
+        "start_vdiff_mv": parameters.start_vdiff * 1e3,
+        "flag_high_mv": parameters.flag_high * 1e3,
+        "flag_low_mv": parameters.flag_low * 1e3,
+        "band0_ps": parameters.band_delay[0] * 1e12,
+        "band31_ps": parameters.band_delay[31] * 1e12,
+        "band_fit_error_ps": extras["band_fit_error"] * 1e12,
+        "pattern_mismatches": extras["pattern_mismatches"],
+    }
+    figures.update(bandwidths(parameters, extras["picks"]))
+    print_figures(figures)
+
+    print("jitter: an estimate from .noise at the cycle's bias points and kicked-charge sensitivities, "
+          "not from a transient, whose devices are silent")
+    spectra, isf, gain = jitter_by_source(deck, parameters, extras)
+    jitter = {name: model.rms_jitter(GRID, spectrum) for name, spectrum in spectra.items()}
+    figures = {"jitter_%s_ps" % name: value * 1e12 for name, value in jitter.items()}
+    figures["jitter_ps"] = model.rms_jitter(GRID, sum(spectra.values())) * 1e12
+    for point, (integral, squared, peak, edge) in isf.items():
+        figures["isf_%s_edge_share" % point] = edge / peak if peak else 0.0
+    print_figures(figures)
+    plot_phase_noise(deck.folder / "phase_noise.png", spectra, parameters.run)
+
+    simulated = time.time() - started
+    print_figures({"lock_time_us": lock_time(path) * 1e6})
+    print_figures({"model_seconds": simulated, "lock_time_seconds": time.time() - started - simulated})
+    return 0
+
+
+def settling_parameters(deck, command, frequency):
+    """The searched band and the parameters that its settling needs, measured in this run."""
+    vcm = characterise.quiescent(deck)["vcm"]
+    nodes = characterise.loop_nodes(deck, vcm)
+    band = characterise.search_band(deck, frequency, vcm)
+    curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
+    preset = characterise.preset_network(deck)
+    detector = characterise.detector(deck, curve, nodes, preset["start_vdiff"])
+    # only the searched band is measured; the others stay unknown
+    delays = [math.nan] * model.BANDS
+    delays[band] = float(np.interp(0.0, curve["vdiff"], curve["delay"]))
+    parameters = Parameters(
+        corner=deck.corner, run=provenance(deck, command), vdd=deck.vdd, capacitance=nodes["capacitance"],
+        pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"], pump_down=nodes["pump_down"],
+        charge_vdiff=detector["charge_vdiff"], charge_error=detector["charge_error"], charge=detector["charge"],
+        band_delay=delays, tuning=[curve], loss=[], flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
+        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
+    return band, parameters
+
+
+def compare(parameters, band, period, edges, errors, release_vdiff):
+    """settling_error_pct and both trajectories, edge by edge after release.
+
+    The transistor trace starts one period after release, at the second
+    comparison, so the model's first cycle is dropped to line the two up.
+    """
+    predicted = predict(parameters, band, period, release_vdiff, len(errors) + 1)[1:]
+    error_pct, model_tau, transistor_tau = settling_error_pct(predicted, errors)
+    figures = {"settling_error_pct": error_pct, "model_tau_cycles": model_tau,
+               "transistor_tau_cycles": transistor_tau}
+    return figures, predicted
+
+
+def loop_bench():
+    """The transistor loop at the corner, its figures, and the model's settling against it."""
+    from gemlin import loop
+
+    started = time.time()
+    deck = Deck.from_environment(characterise.LEVELS)
+    band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT)
+    parameters.save(deck.folder / "settling_parameters.json")
+    print_figures({"band": band, "search_seconds": time.time() - started})
+
+    figures, trace = loop.closed_loop(deck, band)
+    figures["settled"] = int(np.isfinite(figures["settle_ns"]))
+    print_figures({name: figures[name] for name in loop.PRINTED
+                   if name in figures and np.isfinite(figures[name])})
+    figures.update(corner=deck.corner, band=band)
+    loop.plot(deck.folder / "lock_transient.png", trace, figures)
+
+    edges, errors = np.asarray(trace["tap_edges"]), np.asarray(trace["errors"])
+    comparison, predicted = compare(parameters, band, 1 / JITTER_AT, edges, errors,
+                                    figures["release_vdiff_mv"] * 1e-3)
+    print_figures(comparison)
+    plot_settling(deck.folder / "settling.png", edges - float(trace["release"]), errors, predicted, deck.corner,
+                  "the loop bench at %s, commit %s (schematic)" % (deck.corner, parameters.run["commit"]))
+    print_figures({"loop_bench_seconds": time.time() - started})
+    return 0
+
+
+def loop_run(folder):
+    """figures and trace of a loop bench run folder, analysed again from its waveforms."""
+    from pathlib import Path
+
+    from gemlin import loop, spice_io
+
+    folder = Path(folder)
+    found = re.search(r"\.param\s+vdd\s*=\s*([\d.]+)", (folder / "header.spice").read_text())
+    if not found:
+        raise ValueError("%s names no supply" % (folder / "header.spice"))
+    figures = spice_io.require(spice_io.read_figures((folder / "command.log").read_text()), ["band"])
+    analysed, trace = loop.analyse(spice_io.read_wrdata(folder / "loop.txt", loop.WAVES), float(found.group(1)))
+    analysed["band"] = int(figures["band"])
+    return analysed, trace
+
+
+def compare_run(folder, output):
+    """settling_error_pct and the settling plot again from a loop bench run folder."""
+    from pathlib import Path
+
+    figures, trace = loop_run(folder)
+    parameters = Parameters.load(Path(folder) / "settling_parameters.json")
+    comparison, predicted = compare(parameters, figures["band"], 1 / JITTER_AT, trace["tap_edges"],
+                                    trace["errors"], figures["release_vdiff_mv"] * 1e-3)
+    print_figures(comparison)
+    plot_settling(output, trace["tap_edges"] - trace["release"], trace["errors"], predicted, parameters.corner,
+                  "the loop bench at %s, commit %s (schematic)" % (parameters.corner, parameters.run["commit"]))
+    return 0
+
+
+def write_trace(folder, path):
+    """Tap4 edges, errors and Vdiff after release of a loop bench run, as a small CSV for tests."""
+    from pathlib import Path
+
+    figures, trace = loop_run(folder)
+    run = Parameters.load(Path(folder) / "settling_parameters.json").run
+    lines = ["# generated by python3 -m gemlin.model_bench trace from the loop bench at %s, commit %s"
+             % (run["corner"], run["commit"]),
+             "# (transistor schematic, band %d, release Vdiff %.1f mV)" % (figures["band"], figures["release_vdiff_mv"]),
+             "edge_ns,error_ps,vdiff_mv"]
+    rows = zip(trace["tap_edges"] * 1e9, trace["errors"] * 1e12, trace["vdiff"] * 1e3)
+    lines += ["%.4f,%.4f,%.4f" % row for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return 0
+
+
+def read_trace(path):
+    """Rows of a trace CSV as arrays in SI units, and the band and preset Vdiff of its header."""
+    from pathlib import Path
+
+    text = Path(path).read_text().splitlines()
+    header = " ".join(line for line in text if line.startswith("#"))
+    found = re.search(r"band (\d+), release Vdiff (-?[\d.]+) mV", header)
+    if not found or "edge_ns,error_ps,vdiff_mv" not in text:
+        raise ValueError("%s is not a loop trace" % path)
+    rows = np.array([[float(field) for field in line.split(",")]
+                     for line in text[text.index("edge_ns,error_ps,vdiff_mv") + 1:] if line.strip()])
+    if rows.ndim != 2 or rows.shape[1] != 3 or not np.all(np.isfinite(rows)):
+        raise ValueError("%s holds a garbled row" % path)
+    return dict(band=int(found.group(1)), release_vdiff=float(found.group(2)) * 1e-3,
+                edges=rows[:, 0] * 1e-9, errors=rows[:, 1] * 1e-12, vdiff=rows[:, 2] * 1e-3)
+
+
+def main(argv):
+    if argv[1:] == ["model"]:
+        return model_bench()
+    if argv[1:] == ["loop"]:
+        return loop_bench()
+    if len(argv) == 4 and argv[1] == "compare":
+        return compare_run(*argv[2:])
+    if len(argv) == 4 and argv[1] == "trace":
+        return write_trace(*argv[2:])
+    print("usage: python3 -m gemlin.model_bench model | loop | compare LOOP_RUN PLOT | trace LOOP_RUN CSV",
+          file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (SimulationError, ValueError, OSError) as error:
+        print("model bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
