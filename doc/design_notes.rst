@@ -406,19 +406,19 @@ behavioural loop) or the single-block deck that showed it.
    band below is measured as well.
 
 8.11 Loop bandwidth above 15 MHz
-   The model bench gives 17.3 to 20.2 MHz at tt_27C_1v20, 6.3 to 6.6 MHz at
-   ss_125C_1v14 and 37.5 to 42.3 MHz at ff_m40C_1v26 (model from the
+   The model bench gives 28.0 to 35.9 MHz at tt_27C_1v20, 15.7 to 16.6 MHz
+   at ss_125C_1v14 and 38.8 to 43.6 MHz at ff_m40C_1v26 (model from the
    schematic's parameters at each corner, make model-cases at commit
-   742f8b7). Near lock the detector and pumps move 62 uA times the error on
-   each control node (45 uA at ss_125C_1v14, 78 uA at ff_m40C_1v26), not the
-   30 uA that the plan assumed: the pumps give 34.5 uA (28.8 uA and 42.4 uA),
-   the detector's gain is 1.18, and the switches add charge to each short
-   pulse. The control nodes carry 1.07 pF, and the line's gain in the picked
-   bands runs from 1.5 to 2.3 ns/V at tt_27C_1v20 and from 2.1 to 3.0 ns/V at
-   ff_m40C_1v26, where the bias reaches further. The spread of 6.7:1 between
-   the corners exceeds the 3:1 that the rows allow. This is open. The pump
-   current, the loop capacitors and the bias reach set the row, and none of
-   them is the model's.
+   29f1171). Near lock the detector and pumps move 122 uA times the error on
+   each control node (82 uA at ss_125C_1v14, 133 uA at ff_m40C_1v26), where
+   the plan assumed 30 uA: the pumps give 33.9 uA (28.4 uA and 41.5 uA), the
+   detector's gain is 1.45, and the switches add charge to each short pulse.
+   The control nodes carry 1.06 pF, and the line's gain in the picked bands
+   runs from 1.2 to 1.8 ns/V. The first model bench, on the pumps and bias
+   before commit 29f1171, gave 17.3 to 20.2 MHz at tt_27C_1v20 with 62 uA a
+   picosecond. This is open. The pump current, the detector, the loop
+   capacitors and the bias reach set the row, and none of them is the
+   model's.
 
 8.12 Charge curve taken away from the start level
    The loop bench at ss_125C_1v14 first gave settling_error_pct = 33 %. The

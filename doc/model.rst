@@ -167,7 +167,7 @@ pumps                  pumps on, times their duty at lock      low-pass
 
 The table gives the model bench's figures at each CI corner. They come from
 the model with parameters measured on the schematic at that corner, in the
-run of make model-cases at commit 742f8b7 (one run of the model bench a
+run of make model-cases at commit 29f1171 (one run of the model bench a
 corner, through signoff sim). The jitter figures are estimates from device
 noise and sensitivities. The bandwidth is taken in the band that the search
 picks at each reference.
@@ -175,38 +175,38 @@ picks at each reference.
 ===============================  ================  ================  ================
 Figure                           tt_27C_1v20       ss_125C_1v14      ff_m40C_1v26
 ===============================  ================  ================  ================
-Pump current each way (uA)       34.5              28.8              42.4
-Loop capacitance each node (pF)  1.068             1.163             0.978
-Detector gain                    1.182             1.179             1.186
-Detector offset (ps)             -0.17             -0.15             -0.13
+Pump current each way (uA)       33.9              28.4              41.5
+Loop capacitance each node (pF)  1.060             1.171             0.963
+Detector gain                    1.448             1.458             1.434
+Detector offset (ps)             1.09              1.79              0.64
 Detector dead zone (ps)          0                 0                 0
-Least detector pulse (ps)        132               187               98
-Bias time constant (ns)          3.51              4.52              2.89
-Preset time constant (ns)        7.07              9.02              5.63
-Start level (mV)                 -299              -283              -315
-win_hi trip (mV)                 270.7             256.2             283.8
-win_lo trip (mV)                 -270.7            -256.2            -283.8
-Bands at 400, 500, 560 MHz       7, 3, 2           2, 0, 0           16, 10, 7
-Kdl at 400, 500, 560 MHz (ns/V)  2.31, 1.77, 1.50  1.23, 1.01, 0.93  2.98, 2.33, 2.14
-dQ/de near lock (uA)             62.5              44.8              77.8
-beta at 500 MHz                  0.207             0.078             0.370
-Bandwidth at 400 MHz (MHz)       20.2              6.3               42.3
-Bandwidth at 500 MHz (MHz)       18.5              6.5               37.5
-Bandwidth at 560 MHz (MHz)       17.3              6.6               37.7
-Jitter, stage thermal (ps)       1.31              1.63              0.96
-Jitter, stage flicker (ps)       0.18              0.26              0.12
-Jitter, receiver (ps)            0.13              0.22              0.08
-Jitter, tap buffer (ps)          0.05              0.08              0.03
-Jitter, bias and reference (ps)  1.48              1.42              1.51
-Jitter, common-mode loop (ps)    0.13              0.08              0.18
-Jitter, pumps (ps)               0.21              0.22              0.20
-jitter_ps, estimate (ps)         2.01              2.20              1.82
+Least detector pulse (ps)        122               175               92
+Bias time constant (ns)          5.13              6.81              4.17
+Preset time constant (ns)        7.29              9.45              5.77
+Start level (mV)                 -299              -283              -314
+win_hi trip (mV)                 269.7             256.2             283.7
+win_lo trip (mV)                 -269.7            -256.2            -283.7
+Bands at 400, 500, 560 MHz       14, 8, 5          2, 0, 0           31, 25, 20
+Kdl at 400, 500, 560 MHz (ns/V)  1.84, 1.39, 1.17  1.61, 1.27, 1.21  1.76, 1.47, 1.27
+dQ/de near lock (uA)             121.7             82.1              132.6
+beta at 500 MHz                  0.318             0.178             0.404
+Bandwidth at 400 MHz (MHz)       35.9              16.4              43.6
+Bandwidth at 500 MHz (MHz)       30.9              15.7              42.2
+Bandwidth at 560 MHz (MHz)       28.0              16.6              38.8
+Jitter, stage thermal (ps)       0.83              1.22              0.55
+Jitter, stage flicker (ps)       0.12              0.19              0.08
+Jitter, receiver (ps)            0.14              0.23              0.09
+Jitter, tap buffer (ps)          0.04              0.06              0.02
+Jitter, bias and reference (ps)  1.86              1.80              1.74
+Jitter, common-mode loop (ps)    0.12              0.11              0.14
+Jitter, pumps (ps)               0.14              0.17              0.13
+jitter_ps, estimate (ps)         2.05              2.21              1.84
 lock_time_us (us)                1.68              1.68              1.68
 ===============================  ================  ================  ================
 
 The lock time is that of gemlin_ctrl with its default registers around the
 model, and is set by its counts, because the guard pattern holds from the
-quarter-period start on. The bench took 9.5 to 11 minutes a corner on one
+quarter-period start on. The bench took 10.5 to 11.5 minutes a corner on one
 core, lock time included, while one or two other simulations shared the
 machine.
 
