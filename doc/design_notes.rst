@@ -288,11 +288,12 @@ behavioural loop) or the single-block deck that showed it.
    (loop bench through the model bench, schematic, commit 56aacf0,
    tt_27C_1v20) the line started 540 ps short at Vdiff = -304 mV, the phase
    error settled in 107 ns to a static error of 1.7 ps, and the controller
-   locked 128 ns after release. The mean of Vctrl+- held within 8 mV of vcm
-   until the phase error had settled, then rose to 185 mV above vcm within
-   150 ns (Vctrl+ 0.58 V and Vctrl- 0.53 V, above the 0.50 V top of the
-   planned span) and was still moving by 29 mV over the last 64 edges, so
-   the run does not report lock. The closed loop took 694 s, and the model
+   locked 128 ns after release. The mean of Vctrl+- stayed within 14 mV of
+   vcm for the first 45 ns after release. As Vdiff crossed zero it began to
+   rise, and it reached 185 mV above vcm about 200 ns after release (Vctrl+
+   0.58 V and Vctrl- 0.53 V, above the 0.50 V top of the planned span). It
+   was still moving by 29 mV over the last 64 edges, so the run does not
+   report lock. The closed loop took 694 s, and the model
    bench's characterisation before it 397 s.
 
 6. Benches
