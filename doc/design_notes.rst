@@ -293,8 +293,30 @@ behavioural loop) or the single-block deck that showed it.
    rise, and it reached 185 mV above vcm about 200 ns after release (Vctrl+
    0.58 V and Vctrl- 0.53 V, above the 0.50 V top of the planned span). It
    was still moving by 29 mV over the last 64 edges, so the run does not
-   report lock. The closed loop took 694 s, and the model
-   bench's characterisation before it 397 s.
+   report lock. The closed loop took 694 s, and the model bench's
+   characterisation before it 397 s. The loop run alone (python3 -m
+   gemlin.loop, same commit) gave the same picture at the other corners, as
+   the table shows.
+
+   ============================  ============  ============
+   Figure                        ss_125C_1v14  ff_m40C_1v26
+   ============================  ============  ============
+   band                          0             11
+   release_vdiff_mv              -283.2        -321.9
+   release_error_ps              -309.1        -567.4
+   settle_ns                     170.9         104.9
+   ctrl_locked                   1             1
+   static_error_ps               0.93          0.25
+   cm_offset_mv                  154.9         153.4
+   cm_drift_mv                   89.8          9.8
+   locked                        0             0
+   search_seconds + run_seconds  49 + 709      31 + 733
+   ============================  ============  ============
+
+   At ss_125C_1v14 the phase error overshot by about 20 ps while the mean
+   rose, so it settled only 171 ns after release. If it stays that slow once
+   the common mode holds, the hold window of the last 64 edges will start
+   before the error has settled, and the run must grow by about 20 cycles.
 
 6. Benches
 ----------
