@@ -374,6 +374,16 @@ process while its magnitude follows mobility.
    second point at ss -40 C, 1.14 V. Each point of the compliance and
    held-mean measurements is now its own operating point.
 
+4.17 Loop bandwidth above 15 MHz
+   With 30 uA pumps the model bench gave a loop bandwidth of 28 to 36 MHz at
+   tt_27C_1v20, 16 MHz at ss_125C_1v14 and 39 to 44 MHz at ff_m40C_1v26
+   (schematic, model cases from commit 29f1171), above the 15 MHz limit at
+   every corner. The pump source and sink were cut to 11 uA at 0.35 V (M1
+   35 um against the 32 um diode, M6 36:32). The model bench then gave 6.56
+   to 6.94 MHz at ss_125C_1v14 and 6.93 to 7.20 MHz at ff_m40C_1v26 (commit
+   5912c3c), with jitter 2.48 and 2.36 ps and lock time 1.68 us. The loop
+   run and the tt_27C_1v20 model run have not been repeated at this commit.
+
 5. Loop
 -------
 
