@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 320 -180 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 320 -120 0 1 {name=l3 lab=src}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l4 lab=vdd}
-T {35 um against the 32 um diode, 11 uA: loop bandwidth 5 to 15 MHz} 420 -160 0 0 0.2 0.2 {}
+T {35 um against the 32 um diode, 11 uA for a 5 to 15 MHz loop} 420 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 20 0 0 {name=M3 l=0.26u w=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -10 0 1 {name=l5 lab=src}
 C {devices/lab_pin.sym} 280 20 0 0 {name=l6 lab=vcasp}

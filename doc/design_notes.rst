@@ -381,8 +381,9 @@ process while its magnitude follows mobility.
    every corner. The pump source and sink were cut to 11 uA at 0.35 V (M1
    35 um against the 32 um diode, M6 36:32). The model bench then gave 6.56
    to 6.94 MHz at ss_125C_1v14 and 6.93 to 7.20 MHz at ff_m40C_1v26 (commit
-   5912c3c), with jitter 2.48 and 2.36 ps and lock time 1.68 us. The loop
-   run and the tt_27C_1v20 model run have not been repeated at this commit.
+   5912c3c), with jitter 2.48 and 2.36 ps and lock time 1.68 us. At
+   tt_27C_1v20 the same commit gave 7.36 to 8.03 MHz before the bench reached
+   its time limit (entry 6.4). The loop run has not been repeated.
 
 5. Loop
 -------
@@ -543,6 +544,23 @@ process while its magnitude follows mobility.
    With Icp following mobility, band 31 at ss_125C_1v14 outlasted the sweep's
    fixed window, a measurement failed and the run was void. The sweep's clock
    period is now scaled by the searched band's measured centre.
+
+6.3 Line sweep beside the offsets circuits
+   The nominal line bench at tt_27C_1v20 (schematic, commit 5912c3c) did not
+   finish within its 30-minute limit. It had run 69 of its transients. The
+   range and slope sweep runs 112 transients, and each took about 20 s with
+   the detector, pumps, common-mode loop and preset network of the offsets
+   section in the deck, against about 13 s without them. The fix planned is a
+   command bench that runs the sweep in decks of its own, without those
+   circuits, beside the lock and offsets deck. It is not built yet.
+
+6.4 Model characterisation run in sequence
+   The model bench at tt_27C_1v20 (schematic, commit 5912c3c) reached its
+   20-minute limit in the impulse-sensitivity run. Its decks run one after
+   another, and the tuning curves (about 110 s each), the detector (211 s),
+   the band table (125 s) and the edge-loss run (108 s) took about 1100 s
+   before it. The fix planned is to run the independent decks side by side,
+   one ngspice thread each, with a fixed worker count. It is not built yet.
 
 7. Controller
 -------------

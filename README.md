@@ -32,10 +32,13 @@ quarter period apart on the ADC's sampling-switch gates.
 ## 2 Results
 
 The figures below come from one `signoff run signoff/gemlin.toml` of the
-transistor schematics at the three corners (tt_27C_1v20, ss_125C_1v14,
-ff_m40C_1v26) and the fixed-seed mismatch run of 20 samples at tt_27C_1v20.
-No layout has been extracted and the model is not built yet, so every figure
-is from the schematic and the model's rows are not measured. The run column
+transistor schematics at commit d839841, at the three corners (tt_27C_1v20,
+ss_125C_1v14, ff_m40C_1v26) and the fixed-seed mismatch run of 20 samples at
+tt_27C_1v20. That run predates the redesigned bias, pumps and common-mode
+loop, the controller and the phase-domain model, so the table describes the
+first loop and not the present design. The model's figures are in the
+results section of the phase-domain model document (schematic parameters,
+commit 29f1171), and the runs since then are in the design notes. The run column
 names the bench; the worst value is given with its corner.
 
 | Row | Limit | Worst (schematic) | Corner | Run |
