@@ -8,6 +8,7 @@ import re
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -19,6 +20,7 @@ FREQUENCIES  = (400e6, 500e6, 560e6)
 JITTER_AT    = 500e6
 GRID         = np.logspace(math.log10(model.JITTER_BAND[0]), math.log10(model.JITTER_BAND[1]), 400)
 STAGES       = 4
+WORKERS      = 4         # ngspice runs at once, one thread each
 
 # jitter groups of the printed breakdown, and the path each node's delay takes
 GROUPS = {"stage_a": "stage", "stage_b": "stage", "stage_mid": "stage", "stage_out": "stage",
@@ -50,34 +52,53 @@ def pick_band(band_delay, period):
     return max([band for band, delay in enumerate(band_delay) if delay <= period], default=0)
 
 
-def characterise_corner(deck, command):
-    """Every parameter of the model at this corner, and what the figures and the jitter estimate need."""
-    vcm = characterise.quiescent(deck)["vcm"]
-    nodes = characterise.loop_nodes(deck, vcm)
-    band_delay, fit_error = characterise.band_table(deck, vcm)
+def tuned_band(deck, frequency, pick, nodes):
+    """Tuning curves at one reference, from the picked band down to one whose line fits the period.
 
-    picks = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
-    curves, mismatches = [], 0
-    for frequency in FREQUENCIES:
-        # The table times edges 6 ns apart. A band that the running line
-        # shows longer than the period at Vdiff = 0 fails the search there,
-        # so the band below is measured and picked as well, and both curves
-        # are kept.
-        while True:
-            curve, run = characterise.tuning_curve(deck, picks[frequency], frequency, nodes,
-                                                   bias_steps=frequency == JITTER_AT)
-            curves.append(curve)
-            mismatches += run["mismatches"]
-            if picks[frequency] == 0 or np.interp(0.0, curve["vdiff"], curve["delay"]) <= 1 / frequency:
-                break
-            picks[frequency] -= 1
+    The table times edges 6 ns apart. A band that the running line shows
+    longer than the period at Vdiff = 0 fails the search there, so the band
+    below is measured and picked as well, and both curves are kept.
+    """
+    curves, mismatches, gains = [], 0, None
+    while True:
+        curve, run = characterise.tuning_curve(deck, pick, frequency, nodes, bias_steps=frequency == JITTER_AT)
+        curves.append(curve)
+        mismatches += run["mismatches"]
         if frequency == JITTER_AT:
-            bias_gains = (run["vbn_gain"], run["vbp_gain"])
+            gains = (run["vbn_gain"], run["vbp_gain"])
+        if pick == 0 or np.interp(0.0, curve["vdiff"], curve["delay"]) <= 1 / frequency:
+            return pick, curves, mismatches, gains
+        pick -= 1
 
-    at = [curve for curve in curves if curve["frequency"] == JITTER_AT][-1]
-    preset = characterise.preset_network(deck)
-    detector = characterise.detector(deck, at, nodes, preset["start_vdiff"])
-    loss = characterise.edge_loss(deck, band_delay, vcm)
+
+def characterise_corner(deck, command):
+    """Every parameter of the model at this corner, and what the figures and the jitter estimate need.
+
+    Decks that need nothing of each other run side by side, WORKERS at a
+    time, and each writes files of its own name.
+    """
+    with ThreadPoolExecutor(WORKERS) as pool:
+        preset_run = pool.submit(characterise.preset_network, deck)
+        vcm = characterise.quiescent(deck)["vcm"]
+        nodes_run = pool.submit(characterise.loop_nodes, deck, vcm)
+        band_delay, fit_error = characterise.band_table(deck, vcm)
+        loss_run = pool.submit(characterise.edge_loss, deck, band_delay, vcm)
+        nodes = nodes_run.result()
+
+        first = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
+        tuning_runs = {frequency: pool.submit(tuned_band, deck, frequency, first[frequency], nodes)
+                       for frequency in FREQUENCIES}
+        preset = preset_run.result()
+        at = tuning_runs[JITTER_AT].result()[1][-1]
+        detector_run = pool.submit(characterise.detector, deck, at, nodes, preset["start_vdiff"])
+        tuned = {frequency: run.result() for frequency, run in tuning_runs.items()}
+        detector = detector_run.result()
+        loss = loss_run.result()
+
+    picks = {frequency: tuned[frequency][0] for frequency in FREQUENCIES}
+    curves = [curve for frequency in FREQUENCIES for curve in tuned[frequency][1]]
+    mismatches = sum(tuned[frequency][2] for frequency in FREQUENCIES)
+    bias_gains = tuned[JITTER_AT][3]
 
     parameters = Parameters(
         corner=deck.corner, run=provenance(deck, command), vdd=deck.vdd,
@@ -110,9 +131,16 @@ def jitter_by_source(deck, parameters, extras):
     gain = model.loop_gain(parameters, band, period)
     shaping = model.loop_shaping(gain["beta"], JITTER_AT, GRID)
 
-    nodes = characterise.node_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"])
-    detector = extras["detector"]
-    kicks = characterise.impulse_sensitivity(deck, band, detector["lock_bias"], detector["edges"], period)
+    vcm, detector = extras["nodes"]["vcm"], extras["detector"]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        kicks_run = pool.submit(characterise.impulse_sensitivity, deck, band, detector["lock_bias"],
+                                detector["edges"], period)
+        nodes_run = pool.submit(characterise.node_noise, deck, band, gain["vdiff"], vcm)
+        bias_run = pool.submit(characterise.bias_noise, deck, band, gain["vdiff"], vcm, *extras["bias_gains"])
+        control_run = pool.submit(characterise.control_noise, deck, gain["vdiff"], vcm)
+        nodes, kicks = nodes_run.result(), kicks_run.result()
+        (frequency, bias), control = bias_run.result(), control_run.result()
+
     spectra = {"stage_thermal": 0, "stage_flicker": 0, "receiver": 0, "tap_buffer": 0}
     isf = {}
     for node, _, point, count, _, _ in characterise.KICK_NODES:
@@ -135,11 +163,8 @@ def jitter_by_source(deck, parameters, extras):
             # tap4's buffer and the replica's, which the detector sees as the reference
             spectra["tap_buffer"] = (thermal + slow) * (shaping["line"] + shaping["reference"])
 
-    frequency, bias = characterise.bias_noise(deck, band, gain["vdiff"], extras["nodes"]["vcm"],
-                                              *extras["bias_gains"])
     spectra["bias"] = model.bias_edge(model.log_interp(GRID, frequency, bias), GRID, JITTER_AT) * shaping["line"]
 
-    control = characterise.control_noise(deck, gain["vdiff"], extras["nodes"]["vcm"])
     idle = model.log_interp(GRID, *control["idle"])
     on = np.maximum(model.log_interp(GRID, *control["on"]) - idle, 0)
     duty = extras["detector"]["detector_pulse"] / period
@@ -328,11 +353,14 @@ def model_bench():
 
 def settling_parameters(deck, command, frequency):
     """The searched band and the parameters that its settling needs, measured in this run."""
-    vcm = characterise.quiescent(deck)["vcm"]
-    nodes = characterise.loop_nodes(deck, vcm)
-    band = characterise.search_band(deck, frequency, vcm)
-    curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
-    preset = characterise.preset_network(deck)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        preset_run = pool.submit(characterise.preset_network, deck)
+        vcm = characterise.quiescent(deck)["vcm"]
+        nodes_run = pool.submit(characterise.loop_nodes, deck, vcm)
+        band = characterise.search_band(deck, frequency, vcm)
+        nodes = nodes_run.result()
+        curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
+        preset = preset_run.result()
     detector = characterise.detector(deck, curve, nodes, preset["start_vdiff"])
     # only the searched band is measured; the others stay unknown
     delays = [math.nan] * model.BANDS

@@ -5,6 +5,8 @@
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 from gemlin import spice_io
@@ -39,6 +41,7 @@ class Deck:
             if not Path(path).is_file():
                 raise SimulationError("missing include %s" % path)
         self.includes = "\n".join(".include %s" % path for path in paths)
+        self._times_lock = threading.Lock()
         self._write_spiceinit()
 
     @classmethod
@@ -65,6 +68,7 @@ class Deck:
         """Run a deck; accept(line) may pass a known harmless line that looks like a failure."""
         deck = self.folder / (name + ".sp")
         deck.write_text(text)
+        started = time.time()
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
                                   text=True, timeout=TIMEOUT)
@@ -72,6 +76,8 @@ class Deck:
             raise SimulationError("%s ran over %d s" % (name, TIMEOUT)) from error
         log = done.stdout + done.stderr
         (self.folder / (name + ".log")).write_text(log)
+        with self._times_lock, open(self.folder / "run_times.txt", "a") as times:
+            times.write("%-24s %8.1f s\n" % (name, time.time() - started))
         failed = [line for line in log.splitlines()
                   if FAILURE.search(line) and not (accept and accept(line))]
         if done.returncode != 0 or failed:
