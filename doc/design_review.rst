@@ -155,3 +155,110 @@ is covered now.
        reference interval before it is judged.
      - Open: ref_interval_error stands in signoff/pending until the offsets
        are added.
+
+2. Review of the first loop
+---------------------------
+
+The first closed loop was reviewed on its bias, pump and loop runs at the
+three corners and at two crossings. The table below gives each finding, the
+case that failed, the fix and the row or run that covers it now. Figures of
+those rows are in the README's results and in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 27 35
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - L1
+     - slope_bias gave 22.7 %, 24.1 % and 30.8 % and slope_line 16 % to 24 %
+       over the corners, and band 0 reached only +-9 % at ss_125C_1v14. One
+       square-law current matched the reciprocal only to second order, and
+       the pair's normalised input tracked mu R.
+     - vcdl_bias redesigned with the constant near 75 % of Icp, and the pump
+       current taken from the same rppd-referenced current as the pair's
+       tail (design notes 2.1 to 2.13).
+     - slope_bias (bias bench) and slope_line (line bench) at every corner.
+       The reach of every band is still short of plan (band_reach in
+       signoff/pending), and make crossings has not been run to its end.
+   * - L2
+     - The mean of Vctrl+- fell from 0.35 V to 0.23 V and was still falling,
+       and the lock flag did not look at it.
+     - An integrating common-mode loop with fixed sinks and rest sources
+       (cmfb), a source cascode in the pumps, and a loop run whose locked
+       needs the mean within 30 mV of vcm and still to within 2 mV over the
+       last 64 edges.
+     - pump_cm_error and pump_cmfb_imbalance (pump bench) at every corner;
+       locked in the loop run (lock_typical, lock_corners), whose status is
+       given in signoff/pending.
+   * - L3
+     - ref_interval_error was judged without the detector, pump and
+       common-mode offsets (case S4).
+     - The line bench drives a detector, both pumps and the common-mode loop
+       of the same mismatch sample and adds their offsets, as time, to the
+       two reference intervals.
+     - ref_interval_error under the fixed-seed mismatch run (line bench).
+   * - L4
+     - Band and preset release came from Python, so the controller had never
+       acted on transistors.
+     - gemlin_ctrl runs in the transistor loop through d_cosim on Icarus and
+       drives band, en, preset and start itself.
+     - ctrl_lock (loop run at tt_27C_1v20 prints ctrl_locked).
+   * - L5
+     - Findings C1 to C5 of the changed plan had no run.
+     - See the next table.
+     - As listed there.
+
+3. Findings on the changed plan
+-------------------------------
+
+The changed plan was reviewed once more before the controller and the model
+were built. Each finding is covered as the table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 27 35
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - Preset held Vctrl+- at vcm through bias start, so the quarter-period
+       start decayed to Vdiff = 0 and was never exercised.
+     - A start pin selects what preset holds (Vdiff = 0 or the start level),
+       and the sequencer raises start before it releases preset.
+     - The loop run prints release_vdiff_mv and release_error_ps
+       (release_start row); the controller bench checks that start is held
+       before release and that the line is short by less than half a period
+       at release in every cold start.
+   * - C2
+     - Icp on a constant-gm reference against a reach held constant spread
+       the bandwidth past 3:1.
+     - Icp comes from the rppd-referenced current of the pair's tail.
+     - bandwidth_low and bandwidth_high at every corner over 400, 500 and
+       560 MHz (model bench); pump_flatness at every corner (pump bench).
+   * - C3
+     - Fixed counts made the loop run 10 to 16 minutes a corner before
+       d_cosim's own cost.
+     - Bias-start, settling, lock and start counts are registers, written
+       short by the loop run's host.
+     - The loop run prints run_seconds; CI's time is stated in the README.
+   * - C4
+     - A band-bit slip planted in a cell that the drawn line replaces would
+       reach no simulated row.
+     - The second circuit fault sits in the common-mode loop, which stays
+       schematic. The layout fault comes with the drawn line.
+     - fault_cmfb_pair_on_one_side (caught by pump_cm_error);
+       fault_layout_slip in signoff/pending until the line is drawn.
+   * - C5
+     - A reference above band 0's reach left the line near 2T, where the
+       guard decided by duty cycle and cal_fail never rose.
+     - The guard is applied to the chosen band before release, a lock
+       timeout follows release, and the model pairs detector edges as the
+       circuit does.
+     - Controller bench cases: a reference above and below every band, one
+       with band 0 between 1.6T and 2T, a line started near 2T, and the
+       lock timeout with and without automatic re-search.
