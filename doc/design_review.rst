@@ -177,9 +177,9 @@ those rows are in the README's results and in the design notes.
        over the corners, and band 0 reached only +-9 % at ss_125C_1v14. One
        square-law current matched the reciprocal only to second order, and
        the pair's normalised input tracked mu R.
-     - vcdl_bias redesigned with the constant near 75 % of Icp, and the pump
-       current taken from the same rppd-referenced current as the pair's
-       tail (design notes 2.1 to 2.13).
+     - vcdl_bias redesigned with a second square-law branch and a tail from
+       a reference that forces a quarter of vdd across rppd, and the pump
+       current taken from the same reference (design notes 2.1 to 2.13).
      - slope_bias (bias bench) and slope_line (line bench) at every corner.
        The reach of every band is still short of plan (band_reach in
        signoff/pending), and make crossings has not been run to its end.
