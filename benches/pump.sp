@@ -19,7 +19,7 @@ xp2 out   out_b vdd vdd sg13_lv_pmos w=2u l=0.13u
 xn2 out   out_b vss vss sg13_lv_nmos w=1u l=0.13u
 .ends
 
-* up and dn stay low here; pump_pulse.sp drives them
+* up and dn stay low here
 vup up_s 0 0
 rup up_s up_in 50
 xdru vdd 0 up_in up up_b pump_drive

@@ -368,6 +368,9 @@ process while its magnitude follows mobility.
    transient, the pump bench took 15 minutes at tt_27C_1v20. The detector's
    edges now stay flat outside the run that uses them, and the current,
    static charge and preset time runs moved to a second bench (pump_pulse).
+   That bench was removed once the model bench measured the pump current
+   and the preset time and the line bench the pumps' offset, because no row
+   used its figures.
 
 4.16 Swept operating points at ss -40 C
    A DC sweep of the compliance probes lost the reference (node nref) at the

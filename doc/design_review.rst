@@ -46,10 +46,10 @@ is covered now.
      - high
      - pd_dyn's reset is released last, retimed to the reference's falling
        edge (pd_release).
-     - benches/loop_behavioural.sp locks from D = 0.75T and 1.25T with the
-       retimed release and fails with the unretimed one; the loop run
-       releases preset between edges; the pd bench releases at several phases
-       (release_ok).
+     - The loop run releases preset between edges and settles from the
+       quarter-period start; the pd bench releases at several phases
+       (release_ok, make pd). The behavioural loop deck that first showed
+       the case was removed, because no row ran it.
    * - R3
      - Samplers behind the controller's clock tree see the line 11 % late on
        top of a 10 % band step, beyond the band's reach.

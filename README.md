@@ -102,7 +102,7 @@ prints that list.
 |---|---|
 | cells/ | leaf cells, xschem schematics |
 | spice/ | hand-written levels: vcdl, dll_core, gemlin_dll |
-| benches/ | ngspice benches: bias, line, pump, pd, support, loop_behavioural |
+| benches/ | ngspice benches: bias, line, pump, pd, support |
 | gemlin/ | measurements, the loop run and the line bench's figures (Python) |
 | tests/ | pytest tests of the measurements |
 | signoff/ | sign-off configuration, locked limits and the pending list |
