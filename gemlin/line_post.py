@@ -2,9 +2,7 @@
 # line_post.py    Line bench figures from its waveforms and sweep
 # ---------------------------------------------------------------------------
 
-import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -178,33 +176,19 @@ def plot_sweep(sweep, path, corner):
 
 
 # ---------------------------------------------------------------------------
-# Main
+# Figures of a run
 # ---------------------------------------------------------------------------
 
-def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER") if not os.environ.get(name)]
-    if missing:
-        raise ValueError("not started by signoff: %s unset" % ", ".join(missing))
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    log = (folder / "run.log").read_text()
+def figures(folder, vdd, corner, log):
+    """Every figure of a run folder holding line_lock.txt, from the lines the decks printed."""
+    folder = Path(folder)
     printed = spice_io.read_figures(log)
     spice_io.require(printed, ["mismatch_sample", "lock_band"])
 
-    figures = lock_figures(folder / "line_lock.txt", vdd, offset_total(printed))
+    found = lock_figures(folder / "line_lock.txt", vdd, offset_total(printed))
     if printed["mismatch_sample"] == 0:
         sweep = read_sweep(log)
-        figures.update(sweep_figures(sweep))
-        plot_sweep(sweep, folder / "tuning.png", os.environ["SIGNOFF_CORNER"])
+        found.update(sweep_figures(sweep))
+        plot_sweep(sweep, folder / "tuning.png", corner)
+    return found
 
-    for name, value in figures.items():
-        print("%s = %.6g" % (name, value))
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (OSError, ValueError) as error:
-        print("line figures failed: %s" % error, file=sys.stderr)
-        sys.exit(1)

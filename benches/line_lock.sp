@@ -1,9 +1,10 @@
-* gemlin line bench
+* gemlin line bench: lock point and offsets
 * ---------------------------------------------------------------------------
-* line.sp    Delay line: range, bands, slope, spacing, duty
+* line_lock.sp    Delay line at lock: spacing, duty, offsets
 * ---------------------------------------------------------------------------
 
-.include spice/vcdl.spice
+* The models, the cells and the line itself are included by the line bench's
+* driver (gemlin.line_bench), which runs this deck beside the sweep decks.
 .param code=0 vd=0 period=16n vcm=0.35
 
 * supply, reference and control
@@ -262,62 +263,5 @@ echo "offset_pd_ps = $&offset_pd_ps"
 echo "offset_pump_ps = $&offset_pump_ps"
 echo "offset_cmfb_ps = $&offset_cmfb_ps"
 echo "offset_total_ps = $&offset_total_ps"
-alter @voff_ref[pulse] = [ $off_supply $off_supply 1n 30p 30p 970p 2n ]
-alter @voff_fb[pulse] = [ $off_supply $off_supply 1n 30p 30p 970p 2n ]
-
-* ---------------------------------------------------------------------------
-* Range and slope sweep, nominal devices only
-* ---------------------------------------------------------------------------
-* No range or slope row is judged under mismatch, so a mismatch sample skips
-* the sweep, which takes most of the bench's time. The clock period follows
-* each band's expected delay, scaled by the searched band's centre so that a
-* slow corner still fits four edges in the run. The fourth edge after the
-* operating point is timed: the first ones are slower while the floating
-* plates of the band capacitors find their level. Each stage's edge is paired
-* with the first one after its input's, so the line may hold several edges.
-if $mismatch = 0
-  let pace = $centre / (3.3e-9 * (0.35 + 0.035 * $code))
-  set pace = "$&pace"
-  foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-    let per = 3.3e-9 * (0.35 + 0.035 * $band) * $pace
-    if per lt 2.5e-9
-      let per = 2.5e-9
-    end
-    let stop = 5.7 * per + 1.5e-9
-    set per = "$&per"
-    set stop = "$&stop"
-    alterparam code = $band
-    alterparam period = $per
-    set points = ( -0.3 0 0.3 )
-    if $band = 0 | $band = 10 | $band = 21 | $band = 31
-      set points = ( -0.3 -0.25 -0.125 0 0.125 0.25 0.3 )
-    end
-    foreach point $points
-      alterparam vd = $point
-      reset
-      tran 25p $stop
-      meas tran r0 when v(n0)={vdd/2} rise=4 > /dev/null
-      meas tran f0 when v(n0)={vdd/2} fall=4 > /dev/null
-      set r0 = "$&r0"
-      set f0 = "$&f0"
-      meas tran r1 when v(n1)={vdd/2} rise=1 td=$r0 > /dev/null
-      meas tran f1 when v(n1)={vdd/2} fall=1 td=$f0 > /dev/null
-      set r1 = "$&r1"
-      set f1 = "$&f1"
-      meas tran r2 when v(n2)={vdd/2} rise=1 td=$r1 > /dev/null
-      meas tran f2 when v(n2)={vdd/2} fall=1 td=$f1 > /dev/null
-      set r2 = "$&r2"
-      set f2 = "$&f2"
-      meas tran r3 when v(n3)={vdd/2} rise=1 td=$r2 > /dev/null
-      meas tran f3 when v(n3)={vdd/2} fall=1 td=$f2 > /dev/null
-      set r3 = "$&r3"
-      set f3 = "$&f3"
-      meas tran r4 when v(n4)={vdd/2} rise=1 td=$r3 > /dev/null
-      meas tran f4 when v(n4)={vdd/2} fall=1 td=$f3 > /dev/null
-      let delay = ((r4 - r0) + (f4 - f0)) / 2
-      echo "sweep $band $point $&delay"
-    end
-  end
-end
 .endc
 .end

@@ -1,0 +1,139 @@
+# ---------------------------------------------------------------------------
+# line_bench.py    Line bench: lock deck and parallel sweep decks
+# ---------------------------------------------------------------------------
+
+import os
+import re
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from gemlin import line_post, spice_io
+from gemlin.ngspice import Deck, SimulationError
+
+LEVELS       = ("spice/vcdl.spice",)
+LOCK_DECK    = "benches/line_lock.sp"
+SWEEP_DECK   = "benches/line_sweep.sp"
+BANDS        = 32
+SWEEP_DECKS  = 4
+CENTRE_SLACK = 0.5          # ps between the lock deck's centre and a sweep deck's
+BAND_LIST    = re.compile(r"^set bands = \(.*\)$", re.MULTILINE)
+
+
+# ---------------------------------------------------------------------------
+# Decks
+# ---------------------------------------------------------------------------
+
+def deal(bands=BANDS, decks=SWEEP_DECKS):
+    """Bands of each sweep deck, dealt in turn so that every deck gets slow and fast ones."""
+    return [list(range(first, bands, decks)) for first in range(decks)]
+
+
+def deck_text(template, includes, bands=None):
+    """A deck file with the corner's includes after its title line, and its own band list."""
+    title, _, body = template.partition("\n")
+    if bands is not None:
+        body, count = BAND_LIST.subn("set bands = ( %s )" % " ".join(str(band) for band in bands), body)
+        if count != 1:
+            raise SimulationError("the sweep deck holds %d band lists, not one" % count)
+    return "%s\n%s\n%s" % (title, includes, body)
+
+
+def run(deck, text, name):
+    """Run one deck and return the lines it printed."""
+    deck.run(text, name)
+    return (deck.folder / (name + ".log")).read_text()
+
+
+# ---------------------------------------------------------------------------
+# Merging the printed lines
+# ---------------------------------------------------------------------------
+
+def figure_lines(log):
+    return [line.strip() for line in log.splitlines() if spice_io.FIGURE.match(line)]
+
+
+def sweep_lines(log):
+    return [line.strip() for line in log.splitlines() if line_post.SWEEP.match(line)]
+
+
+def merge(lock_log, sweep_logs, bands=BANDS):
+    """The lock deck's figures, then every band's sweep lines in band order, as the single deck printed them."""
+    by_band = {}
+    for log in sweep_logs:
+        for line in sweep_lines(log):
+            band = int(line_post.SWEEP.match(line).group(1))
+            by_band.setdefault(band, []).append(line)
+    lines = figure_lines(lock_log)
+    if sweep_logs:
+        missing = [band for band in range(bands) if band not in by_band]
+        if missing:
+            raise SimulationError("the sweep printed no delay for bands %s" % missing)
+        for band in range(bands):
+            lines += by_band[band]
+    return "\n".join(lines) + "\n"
+
+
+def check_pace(lock, sweeps):
+    """Every sweep deck must have found the lock deck's band and, within CENTRE_SLACK, its centre."""
+    for index, printed in enumerate(sweeps):
+        if printed.get("mismatch_sample") != lock["mismatch_sample"]:
+            raise SimulationError("sweep deck %d and the lock deck disagree on mismatch" % index)
+        if lock["mismatch_sample"] != 0:
+            continue
+        spice_io.require(printed, ["lock_band", "centre_ps"])
+        if printed["lock_band"] != lock["lock_band"]:
+            raise SimulationError("sweep deck %d searched band %d, the lock deck band %d"
+                                  % (index, printed["lock_band"], lock["lock_band"]))
+        if abs(printed["centre_ps"] - lock["centre_ps"]) > CENTRE_SLACK:
+            raise SimulationError("sweep deck %d measured a centre of %.3f ps, the lock deck %.3f ps"
+                                  % (index, printed["centre_ps"], lock["centre_ps"]))
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def main():
+    started = time.time()
+    deck = Deck.from_environment(LEVELS)
+    root = Path.cwd()
+    lock_text = deck_text((root / LOCK_DECK).read_text(), deck.includes)
+    sweep_template = (root / SWEEP_DECK).read_text()
+    sweep_texts = [deck_text(sweep_template, deck.includes, bands) for bands in deal()]
+
+    # A mismatch sample runs the lock deck alone. The seed only tells which
+    # to expect: the lock deck's own mismatch_sample decides, and a sweep deck
+    # that finds mismatch skips its sweep.
+    expect_mismatch = bool(os.environ.get("SIGNOFF_SEED"))
+    with ThreadPoolExecutor(max_workers=1 + SWEEP_DECKS) as pool:
+        lock_job = pool.submit(run, deck, lock_text, "line_lock")
+        sweep_jobs = [] if expect_mismatch else \
+            [pool.submit(run, deck, text, "line_sweep_%d" % index) for index, text in enumerate(sweep_texts)]
+        lock_log = lock_job.result()
+        lock = spice_io.require(spice_io.read_figures(lock_log), ["mismatch_sample", "lock_band", "centre_ps"])
+        if not sweep_jobs and lock["mismatch_sample"] == 0:
+            sweep_jobs = [pool.submit(run, deck, text, "line_sweep_%d" % index)
+                          for index, text in enumerate(sweep_texts)]
+        sweep_logs = [job.result() for job in sweep_jobs]
+
+    check_pace(lock, [spice_io.read_figures(log) for log in sweep_logs])
+    decks = 1 + len(sweep_logs)
+    log = merge(lock_log, sweep_logs if lock["mismatch_sample"] == 0 else [])
+    (deck.folder / "line.log").write_text(log)
+    sys.stdout.write(log)
+
+    figures = line_post.figures(deck.folder, deck.vdd, deck.corner, log)
+    for name, value in figures.items():
+        print("%s = %.6g" % (name, value))
+    print("line bench: %d decks in %.0f s" % (decks, time.time() - started))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, OSError) as error:
+        print("line bench failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

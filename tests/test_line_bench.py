@@ -1,0 +1,153 @@
+# ---------------------------------------------------------------------------
+# test_line_bench.py    Tests of the line bench driver
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from gemlin import line_bench
+from gemlin.line_post import read_sweep
+from gemlin.ngspice import SimulationError
+from gemlin.spice_io import read_figures
+
+ROOT = Path(__file__).resolve().parents[1]
+
+LOCK_LOG = """Circuit: * gemlin line bench: lock point and offsets
+No. of Data Rows : 1
+mismatch_sample = 0
+lock_band = 8
+lock_vdiff_mv = 21.4
+centre_ps = 1969.58
+start_vdiff_mv = -358.9
+start_error_pct = 0.01
+offset_pd_ps = 1.5
+offset_pump_ps = -4.25
+offset_cmfb_ps = 0.5
+offset_total_ps = -2.25
+"""
+
+
+def sweep_log(bands, centre_ps=1969.58, mismatch=0):
+    lines = ["Circuit: * gemlin line bench: range and slope sweep", "mismatch_sample = %d" % mismatch]
+    if mismatch:
+        return "\n".join(lines) + "\n"
+    lines += ["lock_band = 8", "centre_ps = %g" % centre_ps]
+    for band in bands:
+        points = (-0.3, -0.25, -0.125, 0, 0.125, 0.25, 0.3) if band in (0, 10, 21, 31) else (-0.3, 0, 0.3)
+        for point in points:
+            lines.append("sweep %d %g %.6e" % (band, point, 1.5e-9 * (1 + 0.09 * band) * (1 + 0.8 * point)))
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Dealing the bands
+# ---------------------------------------------------------------------------
+
+def test_every_band_dealt_once():
+    dealt = line_bench.deal()
+    assert len(dealt) == 4
+    assert sorted(band for bands in dealt for band in bands) == list(range(32))
+    assert dealt[1] == [1, 5, 9, 13, 17, 21, 25, 29]
+
+
+def test_each_deck_gets_one_finely_swept_band():
+    for bands in line_bench.deal():
+        assert len(bands) == 8
+        assert len({0, 10, 21, 31} & set(bands)) == 1
+
+
+# ---------------------------------------------------------------------------
+# Deck text
+# ---------------------------------------------------------------------------
+
+def test_includes_follow_the_title():
+    text = line_bench.deck_text("* title\nvdd vdd 0 1.2\n", ".include header\n.include cells")
+    assert text.splitlines()[:3] == ["* title", ".include header", ".include cells"]
+
+
+def test_band_list_replaced():
+    template = (ROOT / line_bench.SWEEP_DECK).read_text()
+    text = line_bench.deck_text(template, ".include header", [2, 6, 10])
+    assert "set bands = ( 2 6 10 )" in text.splitlines()
+    assert text.count("set bands =") == 1
+
+
+def test_lock_deck_has_no_sweep_and_sweep_deck_no_offsets():
+    lock = (ROOT / line_bench.LOCK_DECK).read_text()
+    sweep = (ROOT / line_bench.SWEEP_DECK).read_text()
+    assert "echo \"sweep" not in lock and "wrdata line_lock.txt" in lock
+    assert "xoff_" not in sweep and "echo \"sweep" in sweep
+
+
+def test_deck_without_band_list_fails():
+    with pytest.raises(SimulationError, match="band lists"):
+        line_bench.deck_text("* title\nop\n", ".include header", [0])
+
+
+# ---------------------------------------------------------------------------
+# Merging
+# ---------------------------------------------------------------------------
+
+def test_merge_in_band_order():
+    logs = [sweep_log(bands) for bands in line_bench.deal()]
+    merged = line_bench.merge(LOCK_LOG, logs)
+    lines = merged.splitlines()
+    assert lines[0] == "mismatch_sample = 0"
+    assert "Circuit" not in merged and "lock_band = 8" in lines
+    bands = [int(line.split()[1]) for line in lines if line.startswith("sweep")]
+    assert bands == sorted(bands)
+    assert len(bands) == 28 * 4
+    assert sorted(read_sweep(merged)) == list(range(32))
+    assert read_figures(merged)["offset_total_ps"] == -2.25
+
+
+def test_merge_keeps_point_order():
+    merged = line_bench.merge(LOCK_LOG, [sweep_log(bands) for bands in line_bench.deal()])
+    points = [float(line.split()[2]) for line in merged.splitlines() if line.startswith("sweep 10 ")]
+    assert points == [-0.3, -0.25, -0.125, 0, 0.125, 0.25, 0.3]
+
+
+def test_missing_band_fails():
+    logs = [sweep_log(bands) for bands in line_bench.deal()]
+    logs[2] = sweep_log([band for band in line_bench.deal()[2] if band != 14])
+    with pytest.raises(SimulationError, match=r"\[14\]"):
+        line_bench.merge(LOCK_LOG, logs)
+
+
+def test_mismatch_sample_has_lock_lines_only():
+    merged = line_bench.merge(LOCK_LOG.replace("mismatch_sample = 0", "mismatch_sample = 1"), [])
+    assert "sweep" not in merged
+    assert len(merged.splitlines()) == 10
+
+
+# ---------------------------------------------------------------------------
+# Pace of the sweep decks
+# ---------------------------------------------------------------------------
+
+def test_pace_agrees():
+    lock = read_figures(LOCK_LOG)
+    line_bench.check_pace(lock, [read_figures(sweep_log([0], centre_ps=1969.61))])
+
+
+def test_other_band_fails():
+    lock = read_figures(LOCK_LOG)
+    with pytest.raises(SimulationError, match="band 9"):
+        line_bench.check_pace(lock, [read_figures(sweep_log([0]).replace("lock_band = 8", "lock_band = 9"))])
+
+
+def test_other_centre_fails():
+    lock = read_figures(LOCK_LOG)
+    with pytest.raises(SimulationError, match="centre"):
+        line_bench.check_pace(lock, [read_figures(sweep_log([0], centre_ps=1975.0))])
+
+
+def test_mismatch_disagreement_fails():
+    lock = read_figures(LOCK_LOG)
+    with pytest.raises(SimulationError, match="mismatch"):
+        line_bench.check_pace(lock, [read_figures(sweep_log([0], mismatch=1))])
+
+
+def test_mismatch_sweep_deck_skips_checks():
+    lock = read_figures(LOCK_LOG.replace("mismatch_sample = 0", "mismatch_sample = 1"))
+    line_bench.check_pace(lock, [read_figures(sweep_log([0], mismatch=1))])
