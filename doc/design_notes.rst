@@ -550,9 +550,29 @@ process while its magnitude follows mobility.
    finish within its 30-minute limit. It had run 69 of its transients. The
    range and slope sweep runs 112 transients, and each took about 20 s with
    the detector, pumps, common-mode loop and preset network of the offsets
-   section in the deck, against about 13 s without them. The fix planned is a
-   command bench that runs the sweep in decks of its own, without those
-   circuits, beside the lock and offsets deck. It is not built yet.
+   section in the deck, against about 13 s without them.
+
+   The line bench is now a command bench (gemlin.line_bench). The lock deck
+   keeps the band search, the lock point, the start level and the offsets
+   section. The sweep runs in four decks without the offsets circuits, each
+   with every fourth band, and each searches the band and measures the centre
+   again for its own clock pace. All five decks start together, one ngspice
+   thread each, and a mismatch sample runs the lock deck alone. The driver
+   fails a run whose sweep decks find another band than the lock deck, or a
+   centre more than 0.5 ps away.
+
+   At tt_27C_1v20 (schematic, nominal devices) the bench took 349 s and
+   375 s in two runs. The sweep decks ended after 150 s to 190 s, so the lock
+   deck sets the time. Every figure of the lock deck and of the lock point
+   came out as before. For comparison the old deck was run with the sweep cut
+   to bands 0, 1 and 31. Their delays moved by up to 2.5 ps (0.18 %), which
+   moved slope_error_pct of band 0 from 7.19 % to 6.33 %, first_step_pct from
+   6.89 % to 7.07 % and f_high_mhz from 959.2 MHz to 958.5 MHz. The cause is
+   the time grid, not a load: the idle pulse sources of the offsets section
+   set time points, and with only those sources added to a sweep deck,
+   bands 0 and 31 matched the old deck within 0.15 ps. The sweep's 25 ps
+   step is the limit here. At a 5 ps maximum step band 0 ran 5 ps to 7 ps
+   shorter and its slope error was 5.97 %.
 
 6.4 Model characterisation run in sequence
    The model bench at tt_27C_1v20 (schematic, commit 5912c3c) reached its

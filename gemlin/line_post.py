@@ -161,8 +161,8 @@ def plot_sweep(sweep, path, corner):
     for band in sorted(sweep):
         points = sorted(sweep[band])
         delay = [sweep[band][v] * 1e9 for v in points]
-        style = dict(linewidth=1.2, marker=".") if len(points) > 2 else dict(linewidth=0.5, color="grey")
-        axis.plot(points, delay, label="band %d" % band if len(points) > 2 else None, **style)
+        style = dict(linewidth=1.2, marker=".") if len(points) > 3 else dict(linewidth=0.5, color="grey")
+        axis.plot(points, delay, label="band %d" % band if len(points) > 3 else None, **style)
     for frequency in (400e6, 560e6):
         axis.axhline(1e9 / frequency, color="red", linewidth=0.6, linestyle="--")
     axis.set_xlabel("Vdiff (V)")

@@ -103,7 +103,7 @@ prints that list.
 | cells/ | leaf cells, xschem schematics |
 | spice/ | hand-written levels: vcdl, dll_core, gemlin_dll |
 | benches/ | ngspice benches: bias, line, pump, pd, support, loop_behavioural |
-| gemlin/ | measurements, the loop run and the line bench's figures (Python) |
+| gemlin/ | measurements, the loop run, and the line bench's driver and figures (Python) |
 | tests/ | pytest tests of the measurements |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | design review table and design notes |
