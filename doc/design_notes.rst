@@ -563,7 +563,8 @@ process while its magnitude follows mobility.
 
    At tt_27C_1v20 (schematic, nominal devices) the bench took 349 s and
    375 s in two runs. The sweep decks ended after 150 s to 190 s, so the lock
-   deck sets the time. Every figure of the lock deck and of the lock point
+   deck sets the time. A mismatch sample, with the lock deck alone, took
+   219 s and 235 s. Every figure of the lock deck and of the lock point
    came out as before. For comparison the old deck was run with the sweep cut
    to bands 0, 1 and 31. Their delays moved by up to 2.5 ps (0.18 %), which
    moved slope_error_pct of band 0 from 7.19 % to 6.33 %, first_step_pct from

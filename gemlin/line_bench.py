@@ -127,7 +127,8 @@ def main():
     figures = line_post.figures(deck.folder, deck.vdd, deck.corner, log)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
-    print("line bench: %d decks in %.0f s" % (decks, time.time() - started))
+    print("line bench: lock deck%s in %.0f s" % (" and %d sweep decks" % (decks - 1) if decks > 1 else "",
+                                                 time.time() - started))
     return 0
 
 
