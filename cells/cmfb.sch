@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} 280 530 0 0 {name=l16 lab=cas_bias}
 C {devices/lab_pin.sym} 320 560 0 1 {name=l17 lab=cas_bias}
 C {devices/lab_pin.sym} 320 530 0 1 {name=l18 lab=cas_top}
 T {20 cascode units at 0.5 uA, so M27 and M28 sources sit at cas_top} 420 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=M19 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 700 0 0 {name=M19 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 670 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 280 700 0 0 {name=l20 lab=pbias}
 C {devices/lab_pin.sym} 320 730 0 1 {name=l21 lab=sink_bias}
 C {devices/lab_pin.sym} 320 700 0 1 {name=l22 lab=vdd}
-T {an eighth of a pbias unit, 0.3 uA} 420 690 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 870 0 0 {name=M20 l=64u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one pbias unit, 2.5 uA into eight diodes, so sink_bias settles in about 100 ns} 420 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 870 0 0 {name=M20 l=8u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 840 0 1 {name=l23 lab=sink_bias}
 C {devices/lab_pin.sym} 280 870 0 0 {name=l24 lab=sink_bias}
 C {devices/lab_pin.sym} 320 900 0 1 {name=l25 lab=vss}
@@ -166,13 +166,13 @@ C {devices/lab_pin.sym} 2180 840 0 1 {name=l97 lab=out_nm}
 C {devices/lab_pin.sym} 2140 870 0 0 {name=l98 lab=cas_bias}
 C {devices/lab_pin.sym} 2180 900 0 1 {name=l99 lab=vctrl_n}
 C {devices/lab_pin.sym} 2180 870 0 1 {name=l100 lab=out_nm}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1040 0 0 {name=M25 l=64u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1040 0 0 {name=M25 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 1010 0 1 {name=l101 lab=vctrl_p}
 C {devices/lab_pin.sym} 2140 1040 0 0 {name=l102 lab=sink_bias}
 C {devices/lab_pin.sym} 2180 1070 0 1 {name=l103 lab=vss}
 C {devices/lab_pin.sym} 2180 1040 0 1 {name=l104 lab=vss}
-T {0.3 uA out of vctrl_p, long for low DIBL, so the sides match} 2280 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1210 0 0 {name=M26 l=64u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.3 uA out of vctrl_p, one diode unit, L = 8 um for matching and a fast sink_bias} 2280 1030 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1210 0 0 {name=M26 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 1180 0 1 {name=l105 lab=vctrl_n}
 C {devices/lab_pin.sym} 2140 1210 0 0 {name=l106 lab=sink_bias}
 C {devices/lab_pin.sym} 2180 1240 0 1 {name=l107 lab=vss}

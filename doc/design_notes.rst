@@ -583,8 +583,12 @@ process while its magnitude follows mobility.
    20-minute limit in the impulse-sensitivity run. Its decks run one after
    another, and the tuning curves (about 110 s each), the detector (211 s),
    the band table (125 s) and the edge-loss run (108 s) took about 1100 s
-   before it. The fix planned is to run the independent decks side by side,
-   one ngspice thread each, with a fixed worker count. It is not built yet.
+   before it. The decks that need nothing of each other now run side by
+   side, four at a time and one ngspice thread each, and each deck's run
+   time goes to run_times.txt in the run folder. The model bench at
+   tt_27C_1v20 (schematic, commit 8da6898) then took 360 s to its figures,
+   with the band table (65 s), the detector (96 s) and the kicks (122 s) on
+   its critical path, and the loop bench's characterisation took 289 s.
 
 7. Controller
 -------------

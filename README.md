@@ -31,52 +31,50 @@ quarter period apart on the ADC's sampling-switch gates.
 
 ## 2 Results
 
-The figures below come from one `signoff run signoff/gemlin.toml` of the
-transistor schematics at commit d839841, at the three corners (tt_27C_1v20,
-ss_125C_1v14, ff_m40C_1v26) and the fixed-seed mismatch run of 20 samples at
-tt_27C_1v20. That run predates the redesigned bias, pumps and common-mode
-loop, the controller and the phase-domain model, so the table describes the
-first loop and not the present design. The model's figures are in the
-results section of the phase-domain model document (schematic parameters,
-commit 29f1171), and the runs since then are in the design notes. The run column
-names the bench; the worst value is given with its corner.
+RESULTS_TABLE
 
-| Row | Limit | Worst (schematic) | Corner | Run |
-|---|---|---|---|---|
-| lowest reference spanned | at most 400 MHz | 153.8 MHz | ff_m40C_1v26 | line bench |
-| highest reference spanned | at least 560 MHz | 691.8 MHz | ss_125C_1v14 | line bench |
-| band overlap | at least 10 % | 63.2 % | ss_125C_1v14 | line bench |
-| static phase error, last tap | at most 40 ps | 0.83 ps | ss_125C_1v14 (not locked) | loop run |
-| spacing error, mismatch | at most 35 ps | 13.2 ps | tt_27C_1v20, sample 11 | line bench |
-| reference interval error, mismatch | at most 35 ps | 13.2 ps | tt_27C_1v20, sample 11 | line bench (offsets of detector and pumps not added) |
-| spacing error, corners | at most 35 ps | 8.6 ps | ff_m40C_1v26 | line bench |
-| duty error, mismatch | at most 4 % | 1.95 % | tt_27C_1v20, sample 1 | line bench |
-| duty error, corners | at most 4 % | 0.57 % | ff_m40C_1v26 | line bench |
-| bias slope error | at most 15 % | 30.8 % (missed) | ff_m40C_1v26 | bias bench |
-| line slope error | at most 15 % | 24.3 % (missed) | ff_m40C_1v26 | line bench |
-| random jitter | at most 4 ps | not measured | | model (not built) |
-| lock time | at most 2 us | not measured | | model (not built) |
-| power, 500 MHz, taps loaded | at most 7 mW | 1.87 mW | tt_27C_1v20 | loop run |
-| loop bandwidth | 5 to 15 MHz | not measured | | model (not built) |
-| lock at the typical corner | locked = 1 | 1 | tt_27C_1v20 | loop run |
-| lock at every corner | locked = 1 | 0 (missed) | ss_125C_1v14 | loop run |
-| model against transistors | at most 20 % | not measured | | model (not built) |
-| controller bench, reset, slack, routing | as specified | not measured | | controller (not built) |
-| guard pattern at lock (project row) | s1 low, s3 high | met | tt_27C_1v20 | loop run |
+## 3 Controller
 
-The loop run at tt_27C_1v20 searches band 4 as the controller would, presets
-Vdiff to -321 mV so that the line starts a quarter period short (start error
--480 ps), releases preset 0.8 ns after a reference edge, and locks within
-76 ns. It also locks at ff_m40C_1v26 (band 6, 62 ns). At ss_125C_1v14 the
-common-mode loop lets the mean of Vctrl+- drift, so the run does not report
-lock; signoff/pending gives the reasons of every row not met. The lock
-transient and the tuning curves of that run are in doc/plots/.
+gemlin_ctrl (rtl/) runs on the reference divided by four and holds the
+start-up sequencer, the band search, the tap guard, the lock flag and a
+register port on its own host clock. Its states, sample patterns and lock
+time are described in doc/controller.rst. The pins are listed below.
 
-The loop run took 7.9 minutes at tt_27C_1v20 on one core while the other
-benches shared the machine (run_seconds = 475), and the whole sign-off 11.5
-minutes on 8 cores (83 minutes of processor time).
+| Pin | Dir | Width | Description |
+|---|---|---|---|
+| ref_clk | in | 1 | reference clock from the analog receiver, divided by 4 inside |
+| rst_n | in | 1 | asynchronous reset of the ref/4 domain, active low |
+| ref_ok | in | 1 | reference present (ref_detect); low resets the ref/4 domain |
+| s | in | 4 | tap samples, s[0] = s1 to s[3] = s4, line-node levels |
+| win_hi | in | 1 | Vdiff above 90 % of its window |
+| win_lo | in | 1 | Vdiff below -90 % of its window |
+| en | out | 1 | bias and reference enable of the analog top |
+| preset | out | 1 | pumps off, detector in reset, Vctrl+- held |
+| start | out | 1 | with preset high, selects the start level (high) or Vdiff = 0 |
+| band | out | 5 | band code, 0 is the fastest band |
+| locked | out | 1 | lock flag |
+| hclk | in | 1 | host clock of the register port |
+| hrst_n | in | 1 | asynchronous host reset, active low |
+| addr | in | 4 | register address |
+| wdata | in | 16 | write data |
+| wr | in | 1 | write strobe, one hclk cycle |
+| rdata | out | 16 | read data of addr, combinational |
 
-## 3 Use
+The registers are given in the next table. Counts are in ref/4 cycles, and
+the reset values give the normal start-up. Unused bits and addresses read 0.
+
+| Addr | Name | Bits |
+|---|---|---|
+| 0 | control | [0] enable (reset 1), [1] restart (write 1, reads 0), [2] auto_research (reset 0), [3] band_override (reset 0), [4] clear_lost (write 1, reads 0) |
+| 1 | band_value | [4:0] override band (reset 0) |
+| 2 | bias_count | [7:0] bias-start cycles (reset 16) |
+| 3 | settle_count | [7:0] settling cycles after release (reset 20) |
+| 4 | lock_count | [7:0] clear cycles before lock (reset 32) |
+| 5 | timeout_count | [9:0] cycles after release before cal_fail or a new start (reset 256) |
+| 6 | status | read only: [0] locked, [1] lost (sticky), [2] cal_fail, [7:3] band, [11:8] state |
+| 7 | start_count | [7:0] cycles with start high before preset falls (reset 4) |
+
+## 4 Use
 
 Two commands set up and run everything on a fresh machine with the tools
 below:
@@ -88,22 +86,31 @@ below:
 held lock) and writes build/loop/lock_transient.png. `make signoff` runs the
 whole sign-off, which CI runs as `.ci/run`.
 
-The project needs these tools on the path: xschem, ngspice (with OSDI),
-Python 3 with numpy, scipy, matplotlib and pytest, the IHP SG13G2 kit under
-PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command. `signoff`
-judges every bench against the locked limits in signoff/gemlin.limits.toml;
-its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed
-off. Every row not met yet stands in signoff/pending with its reason, and CI
-prints that list.
+Other make targets run work outside CI: `make pd` (the detector bench),
+`make model-cases` (the model bench at the three corners, whose parameter
+sets it copies to tests/cases for the logic bench), `make synth` (the
+controller mapped to generic gates by Yosys) and `make crossings` (each
+block's shortest bench at the four crossing corners).
 
-## 4 Layout of the repository
+The project needs these tools on the path: xschem, ngspice (with OSDI and
+d_cosim), Icarus Verilog (iverilog and vvp, with ngspice's ivlng
+library), Yosys, Python 3 with numpy, scipy, matplotlib, pytest and cocotb
+(installed by `make setup` from the Python registry), the IHP SG13G2 kit
+under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command.
+`signoff` judges every bench against the locked limits in
+signoff/gemlin.limits.toml. Its last line is the verdict, and only a last
+line of `SIGNOFF PASS` is signed off. Every row not met yet stands in
+signoff/pending with its reason, and CI prints that list.
+
+## 5 Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells, xschem schematics |
 | spice/ | hand-written levels: vcdl, dll_core, gemlin_dll |
-| benches/ | ngspice benches: bias, line (lock and sweep decks), pump, pd, support |
-| gemlin/ | measurements, the loop run, and the line bench's driver and figures (Python) |
-| tests/ | pytest tests of the measurements |
+| rtl/ | the controller, gemlin_ctrl, in SystemVerilog |
+| benches/ | ngspice benches (bias, line lock and sweep decks, pump, pd, support), the controller's reset test and cocotb bench, and the d_cosim wrapper of the loop run |
+| gemlin/ | measurements, the model and its bench, the loop run, and the line bench's driver and figures (Python) |
+| tests/ | pytest tests, the cases they read (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review table and design notes |
+| doc/ | controller, model, design review and design notes; plots in doc/plots |
