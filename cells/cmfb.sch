@@ -106,13 +106,13 @@ C {sg13g2_pr/rppd.sym} 920 1380 0 0 {name=R2 w=0.5u l=207u model=rppd body=vss s
 C {devices/lab_pin.sym} 920 1350 0 1 {name=l61 lab=tail_na}
 C {devices/lab_pin.sym} 920 1410 0 1 {name=l62 lab=tail_nb}
 T {integrator} 1500 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -150 0 0 {name=M12 l=16u w=4u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -150 0 0 {name=M12 l=4u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -180 0 1 {name=l63 lab=reference}
 C {devices/lab_pin.sym} 1520 -150 0 0 {name=l64 lab=reference}
 C {devices/lab_pin.sym} 1560 -120 0 1 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 1560 -150 0 1 {name=l66 lab=vss}
-T {long, for a high resistance at pi} 1660 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 20 0 0 {name=M16 l=16u w=4u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
+T {4 um long, so the reference settles within 100 ns of en} 1660 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 20 0 0 {name=M16 l=4u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -10 0 1 {name=l67 lab=pi}
 C {devices/lab_pin.sym} 1520 20 0 0 {name=l68 lab=reference}
 C {devices/lab_pin.sym} 1560 50 0 1 {name=l69 lab=vss}

@@ -535,6 +535,27 @@ process while its magnitude follows mobility.
    the common mode holds, the hold window of the last 64 edges will start
    before the error has settled, and the run must grow by about 20 cycles.
 
+5.10 Common-mode loop biased too slowly after en
+   With 11 uA pumps the loop bench at tt_27C_1v20 (schematic, commit
+   8da6898) still ended with the mean of Vctrl+- 201 mV above vcm. A run of
+   the same deck with ammeters on every block at the control nodes showed
+   the pumps taking 0.5 uA a side from the nodes while Vdiff slewed, and the
+   common-mode loop putting 1 uA to 2 uA a side in, with its integrator
+   node pi rising after the release while the mean was above vcm. The fixed
+   sinks' bias (sink_bias) had reached only 45 mV 300 ns after en, and the
+   reference diode of the sensing pairs was still charging as well. Both
+   sat on gates of hundreds of square micrometres fed by a fraction of a
+   microampere, so they took microseconds to settle, and the loop bench
+   releases preset about 200 ns after en. The common-mode loop alone, started
+   from its operating point and driven with the loop run's control voltages,
+   sank 0.35 uA a side as it should. A start from en (common-mode loop alone,
+   control nodes held at vcm) showed the reference node at 0.18 V of its
+   0.24 V at the release and 2 uA a side sourced after it.
+   The fixed sinks now come from eight short diodes fed by a whole pbias unit
+   (1 um by 8 um each, 2.5 uA), and the reference diode and its copy are
+   4 um long, so both settle within 100 ns of en. The same start from en
+   now holds the output within 0.1 uA a side after the release.
+
 6. Benches
 ----------
 
