@@ -556,6 +556,28 @@ process while its magnitude follows mobility.
    4 um long, so both settle within 100 ns of en. The same start from en
    now holds the output within 0.1 uA a side after the release.
 
+   The loop bench (schematic, commit 393beea) then gave the table below.
+   The mean of Vctrl+- dipped 16 mV to 20 mV below vcm while Vdiff slewed,
+   because the pump sinks gave 14 % more than the sources (13.3 uA against
+   11.7 uA at tt_27C_1v20), and it was still recovering over the last 64
+   edges, so no run reports lock. The sinks are now 32:32 on their diode,
+   and the run is 280 cycles long.
+
+   ============================  ===========  ============  ============
+   Figure                        tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26
+   ============================  ===========  ============  ============
+   band                          8            0             25
+   release_error_ps              -447.2       -326.0        -486.7
+   settle_ns                     138.9        194.9         120.9
+   static_error_ps               0.38         0.32          0.24
+   cm_offset_mv                  5.1          -11.4         3.5
+   cm_drift_mv                   5.7          10.4          3.7
+   ctrl_locked                   1            1             1
+   locked                        0            0             0
+   settling_error_pct            2.4          3.2           12.2
+   run_seconds                   753          744           763
+   ============================  ===========  ============  ============
+
 6. Benches
 ----------
 

@@ -17,7 +17,7 @@ from gemlin.ngspice import Deck, SimulationError, band_sources
 
 PERIOD       = 2.0e-9      # 500 MHz reference
 VCM          = 0.35
-RUN_CYCLES   = 250         # release near cycle 117, then settling and the hold
+RUN_CYCLES   = 280         # release near cycle 117, then settling and the hold
 LOCK_CYCLES  = 64
 LOCK_BOUND   = 40e-12      # the specification's static-error limit
 LOCK_SPREAD  = 4e-12       # error may wander this much while locked
