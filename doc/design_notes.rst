@@ -578,6 +578,42 @@ process while its magnitude follows mobility.
    run_seconds                   753          744           763
    ============================  ===========  ============  ============
 
+5.11 Slow common-mode tail
+   With equal pump source and sink and a 280-cycle run, the loop bench
+   (schematic, commit f0babfa) reported ctrl_locked = 1 and a static error
+   under 1 ps at every corner, and the mean of Vctrl+- stayed within 7.3 mV
+   of vcm over the last 64 edges. No run reports lock. At tt_27C_1v20 the
+   mean still moved by 9.2 mV over those edges and at ff_m40C_1v26 by
+   3.6 mV, against the 2 mV that locked allows. At ss_125C_1v14 the mean
+   held within 0.7 mV, but the phase error was still settling from the
+   shorter start (-326 ps) and spread over 8.6 ps, against 4 ps.
+
+   ============================  ===========  ============  ============
+   Figure                        tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26
+   ============================  ===========  ============  ============
+   release_error_ps              -447.0       -325.9        -486.8
+   settle_ns                     154.9        210.9         138.9
+   static_error_ps               0.66         0.42          0.41
+   cm_offset_mv                  6.2          7.2           -2.4
+   cm_drift_mv                   9.2          0.7           3.6
+   ctrl_locked                   1            1             1
+   locked                        0            0             0
+   settling_error_pct            1.9          3.7           9.7
+   run_seconds                   840          805           826
+   ============================  ===========  ============  ============
+
+   A step deck of the pumps, the common-mode loop and the preset network
+   (tt_27C_1v20, detector pulses of 120 ps on both pumps, 1 uA taken from
+   each node for 20 ns) showed the cause. The mean fell 17 mV, overshot to
+   +14 mV about 150 ns later and was still 3 mV above vcm 430 ns after the
+   kick. Halving R3 or raising it by half, C1 at a sixth to twice its area,
+   and output and reference mirrors of a quarter of their gate area each
+   changed the overshoot by a few millivolts and left a tail of the same
+   length, or made the loop ring. The common-mode loop needs a
+   redesign of its output stage, which is open. The loop run was not
+   lengthened further, because the bound of 15 minutes a corner leaves no
+   room for the several hundred nanoseconds that the tail needs.
+
 6. Benches
 ----------
 
