@@ -167,7 +167,7 @@ pumps                  pumps on, times their duty at lock      low-pass
 
 The table gives the model bench's figures at each CI corner. They come from
 the model with parameters measured on the schematic at that corner, in the
-run of make model-cases at commit 29f1171 (one run of the model bench a
+run of make model-cases at commit 796591b (one run of the model bench a
 corner, through signoff sim). The jitter figures are estimates from device
 noise and sensitivities. The bandwidth is taken in the band that the search
 picks at each reference.
@@ -175,40 +175,40 @@ picks at each reference.
 ===============================  ================  ================  ================
 Figure                           tt_27C_1v20       ss_125C_1v14      ff_m40C_1v26
 ===============================  ================  ================  ================
-Pump current each way (uA)       33.9              28.4              41.5
-Loop capacitance each node (pF)  1.060             1.171             0.963
-Detector gain                    1.448             1.458             1.434
-Detector offset (ps)             1.09              1.79              0.64
+Pump current each way (uA)       11.7              9.8               14.4
+Loop capacitance each node (pF)  1.052             1.150             0.958
+Detector gain                    1.454             1.463             1.437
+Detector offset (ps)             0.02              0.17              0.09
 Detector dead zone (ps)          0                 0                 0
 Least detector pulse (ps)        122               175               92
 Bias time constant (ns)          5.13              6.81              4.17
-Preset time constant (ns)        7.29              9.45              5.77
-Start level (mV)                 -299              -283              -314
-win_hi trip (mV)                 269.7             256.2             283.7
-win_lo trip (mV)                 -269.7            -256.2            -283.7
-Bands at 400, 500, 560 MHz       14, 8, 5          2, 0, 0           31, 25, 20
-Kdl at 400, 500, 560 MHz (ns/V)  1.84, 1.39, 1.17  1.61, 1.27, 1.21  1.76, 1.47, 1.27
-dQ/de near lock (uA)             121.7             82.1              132.6
-beta at 500 MHz                  0.318             0.178             0.404
-Bandwidth at 400 MHz (MHz)       35.9              16.4              43.6
-Bandwidth at 500 MHz (MHz)       30.9              15.7              42.2
-Bandwidth at 560 MHz (MHz)       28.0              16.6              38.8
-Jitter, stage thermal (ps)       0.83              1.22              0.55
-Jitter, stage flicker (ps)       0.12              0.19              0.08
-Jitter, receiver (ps)            0.14              0.23              0.09
+Preset time constant (ns)        7.14              9.09              5.55
+Start level (mV)                 -300              -284              -315
+win_hi trip (mV)                 269.6             256.2             283.7
+win_lo trip (mV)                 -269.6            -256.2            -283.7
+Bands at 400, 500, 560 MHz       13, 8, 5          2, 0, 0           31, 25, 20
+Kdl at 400, 500, 560 MHz (ns/V)  1.75, 1.39, 1.17  1.62, 1.29, 1.22  1.75, 1.47, 1.27
+dQ/de near lock (uA)             32.6              32.7              24.3
+beta at 500 MHz                  0.086             0.073             0.075
+Bandwidth at 400 MHz (MHz)       7.33              6.16              5.93
+Bandwidth at 500 MHz (MHz)       7.19              6.05              6.17
+Bandwidth at 560 MHz (MHz)       6.73              6.40              5.94
+Jitter, stage thermal (ps)       0.77              1.16              0.49
+Jitter, stage flicker (ps)       0.13              0.19              0.09
+Jitter, receiver (ps)            0.12              0.18              0.08
 Jitter, tap buffer (ps)          0.04              0.06              0.02
-Jitter, bias and reference (ps)  1.86              1.80              1.74
-Jitter, common-mode loop (ps)    0.12              0.11              0.14
-Jitter, pumps (ps)               0.14              0.17              0.13
-jitter_ps, estimate (ps)         2.05              2.21              1.84
+Jitter, bias and reference (ps)  2.41              2.19              2.33
+Jitter, common-mode loop (ps)    0.13              0.12              0.14
+Jitter, pumps (ps)               0.13              0.14              0.15
+jitter_ps, estimate (ps)         2.54              2.50              2.39
 lock_time_us (us)                1.68              1.68              1.68
 ===============================  ================  ================  ================
 
 The lock time is that of gemlin_ctrl with its default registers around the
 model, and is set by its counts, because the guard pattern holds from the
-quarter-period start on. The bench took 10.5 to 11.5 minutes a corner on one
-core, lock time included, while one or two other simulations shared the
-machine.
+quarter-period start on. The bench took 402 s to 408 s a corner to its
+figures, with its decks four at a time and the three corners run together,
+and 10 s to 13 s more for the lock time.
 
 6. Settling against the transistors
 -----------------------------------
@@ -225,28 +225,25 @@ the log of the error's distance from its final value (the mean of the last
 16 cycles), over the cycles from the first within 80 % of the starting
 distance to the first within 10 % of it.
 
-The loop bench gave the following at commit dd198f8 (tt_27C_1v20 and
-ss_125C_1v14) and 742f8b7 (ff_m40C_1v26), which differ in no model or
-circuit file. Each figure comes from one run of the transistor schematic
-and of the model with parameters measured in the same run.
+The loop bench gave the following at commit f0babfa, the three corners run
+together. Each figure comes from one run of the transistor schematic and of
+the model with parameters measured in the same run.
 
 =================================  ===========  ============  ============
 Figure                             tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26
 =================================  ===========  ============  ============
-band searched at 500 MHz           3            0             10
-error at release (ps)              -521         -295          -604
-model time constant (cycles)       8.94         19.13         4.36
-transistor time constant (cycles)  7.97         17.19         3.68
-settling_error_pct (%)             12.2         11.3          18.5
-bench time (s)                     1030         1011          1300
+band searched at 500 MHz           8            0             25
+error at release (ps)              -447         -326          -487
+model time constant (cycles)       23.0         29.9          19.3
+transistor time constant (cycles)  22.6         31.0          17.6
+settling_error_pct (%)             1.9          3.7           9.7
+bench time (s)                     1103         1058          1096
 =================================  ===========  ============  ============
 
-doc/plots/settling.png shows both trajectories at tt_27C_1v20. From the
-third cycle after release on, the charge that each cycle moves agrees within
-a few per cent (tt_27C_1v20 and ff_m40C_1v26), but in the first cycles the
-transistors move up to a third more. The mean of Vctrl+- also drifts by
-about 100 mV from vcm in the transistor runs (cm_offset_mv), which the model
-does not follow.
+doc/plots/settling.png shows both trajectories at tt_27C_1v20. The mean of
+Vctrl+- stays within 7.3 mV of vcm in these runs (cm_offset_mv), but it still
+moves over the last 64 edges (design notes 5.11), which the model does not
+follow.
 
 7. Limits of the model
 ----------------------
