@@ -806,3 +806,17 @@ process while its magnitude follows mobility.
    at -300 ps). The run now starts at the start level with start high, as
    the loop does, and the loop bench gives 11 % there and 12 % at
    tt_27C_1v20.
+
+9. Crossings
+------------
+
+9.1 Crossing runs
+   make crossings (schematic, commit 1178740) ran the bias, pump, support,
+   pd and line benches once at the four crossings. Three cases fail and
+   stay open. At ss_m40C_1v14 the operating point of ref_bias does not
+   converge in the pump and line decks (timestep too small, node xref.top),
+   while the bias and support benches start it there. At ff_125C_1v14 the
+   held mean of the pump bench lies 42.7 mV from vcm, against 30 mV, and the
+   line's slope error in its worst band is 17.0 %, against 15 %. The cause
+   of each has not been found yet. doc/crossings.rst holds every figure.
+

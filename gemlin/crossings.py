@@ -4,6 +4,7 @@
 
 import argparse
 import csv
+import re
 import subprocess
 import sys
 import tomllib
@@ -13,6 +14,7 @@ from gemlin import spice_io
 from gemlin.ngspice import FAILURE
 
 LOGS = ("run.log", "command.log")
+CELL_BAR = re.compile(r"(?<!\\)\|")
 HEADER = """\
 .. ---------------------------------------------------------------------------
 .. crossings.rst    Block benches at the crossing corners
@@ -71,7 +73,8 @@ def rows(folder):
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
     if len(lines) < 2:
         raise ValueError(f"{path}: no table")
-    table = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    # a cell may hold an escaped bar, as in \|Vds\|
+    table = [[cell.strip().replace("\\|", "|") for cell in CELL_BAR.split(line.strip("|"))] for line in lines]
     header, body = table[0], [row for row in table[2:]]
     for number, row in enumerate(body, 3):
         if len(row) != len(header):

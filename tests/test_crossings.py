@@ -68,3 +68,13 @@ def test_missing_tables_fail(tmp_path):
     text, failed = crossings.summary(tmp_path, CONFIG, ["bias"], "0123456789ab")
     assert "No row table" in text
     assert failed == 2
+
+
+def test_escaped_bar_stays_in_its_cell(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text(
+        "| Row | Limit | Status |\n|---|---|---|\n"
+        "| least \\|Vds\\| - vdss | at least 30 | met |\n")
+    header, body = crossings.rows(tmp_path)
+    assert header == ["Row", "Limit", "Status"]
+    assert body == [["least |Vds| - vdss", "at least 30", "met"]]
