@@ -78,8 +78,8 @@ def test_recorded_trajectory_settles():
     trace = model_bench.read_trace(CASES / "loop_trace_tt_27C_1v20.csv")
     assert trace["errors"][0] < -400e-12
     tau = model_bench.settling_constant(trace["errors"])
-    # about 0.1 of the error goes each cycle at first, more near lock
-    assert 5 < tau < 12
+    # 11 uA pumps: about a twentieth of the error goes each cycle
+    assert 15 < tau < 30
 
 
 def test_model_against_recorded_trajectory():
