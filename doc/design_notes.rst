@@ -669,6 +669,16 @@ process while its magnitude follows mobility.
    with the band table (65 s), the detector (96 s) and the kicks (122 s) on
    its critical path, and the loop bench's characterisation took 289 s.
 
+6.5 No lock around a faulty model
+   In the CI run at commit e54de8e the planted fault fault_pump_mirror_ratio
+   cut the pumps to about 1.2 uA, and the model bench gave bandwidths of
+   0.12 to 0.25 MHz. At ss_125C_1v14 the controller then never locked around
+   the model, the bench stopped with an error before it ended, and signoff
+   counted the row as not run rather than failed, so the fault was reported
+   as not caught. A controller that never locks is now a result: the bench
+   says so, prints no lock time and ends normally, while a logic run that
+   cannot run at all still fails the bench.
+
 7. Controller
 -------------
 

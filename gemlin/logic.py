@@ -22,6 +22,10 @@ class LogicError(RuntimeError):
     pass
 
 
+class NoLock(LogicError):
+    """The controller ran around the model and never asserted lock."""
+
+
 def sources():
     files = sorted((ROOT / "rtl").glob("*.sv"))
     if not files:
@@ -179,7 +183,7 @@ def lock_time(parameters_path, frequency_hz):
     folder.mkdir(parents=True, exist_ok=True)
     results = run_bench(folder, [parameters_path], frequency_hz)
     if misses(results) or not results["lock_times"]:
-        raise LogicError("no lock at %.0f MHz with %s" % (frequency_hz / 1e6, parameters_path))
+        raise NoLock("no lock at %.0f MHz with %s" % (frequency_hz / 1e6, parameters_path))
     return results["lock_times"][0]["seconds"]
 
 

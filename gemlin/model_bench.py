@@ -197,11 +197,19 @@ def bandwidths(parameters, picks):
 
 
 def lock_time(path):
-    """Slowest lock from reset over the three references, from the controller's RTL around the model."""
-    from gemlin.logic import LogicError, lock_time as logic_lock_time
+    """Slowest lock from reset over the three references, from the controller's RTL around the model.
+
+    None when the controller never locks at one of them. That is a result of
+    the corner, not a failed simulation, so the bench prints no lock time
+    and its row is left without a value.
+    """
+    from gemlin.logic import LogicError, NoLock, lock_time as logic_lock_time
 
     try:
         return max(logic_lock_time(str(path), frequency) for frequency in FREQUENCIES)
+    except NoLock as error:
+        print("lock time: %s, so lock_time_us is not printed" % error)
+        return None
     except LogicError as error:
         raise SimulationError("lock time: %s" % error) from error
 
@@ -346,7 +354,9 @@ def model_bench():
     plot_phase_noise(deck.folder / "phase_noise.png", spectra, parameters.run)
 
     simulated = time.time() - started
-    print_figures({"lock_time_us": lock_time(path) * 1e6})
+    seconds = lock_time(path)
+    if seconds is not None:
+        print_figures({"lock_time_us": seconds * 1e6})
     print_figures({"model_seconds": simulated, "lock_time_seconds": time.time() - started - simulated})
     return 0
 

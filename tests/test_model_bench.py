@@ -101,3 +101,25 @@ def test_garbled_trace_fails(tmp_path):
     path.write_text("edge_ns,error_ps,vdiff_mv\n1,2,3\n")
     with pytest.raises(ValueError):
         model_bench.read_trace(path)
+
+
+def test_no_lock_leaves_lock_time_unprinted(monkeypatch, capsys):
+    from gemlin import logic
+
+    def never(path, frequency):
+        raise logic.NoLock("no lock at %.0f MHz with %s" % (frequency / 1e6, path))
+
+    monkeypatch.setattr(logic, "lock_time", never)
+    assert model_bench.lock_time("parameters.json") is None
+    assert "lock_time_us is not printed" in capsys.readouterr().out
+
+
+def test_failed_logic_run_fails_the_bench(monkeypatch):
+    from gemlin import logic
+
+    def broken(path, frequency):
+        raise logic.LogicError("iverilog: not found")
+
+    monkeypatch.setattr(logic, "lock_time", broken)
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.lock_time("parameters.json")

@@ -31,7 +31,57 @@ quarter period apart on the ADC's sampling-switch gates.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from one run of `bash .ci/run` (the whole
+`signoff run signoff/gemlin.toml`) in a clean clone at commit e54de8e, at the
+three corners (tt_27C_1v20, ss_125C_1v14, ff_m40C_1v26) and, for the mismatch
+rows, the fixed-seed run of 20 samples at tt_27C_1v20. The worst value over
+the corners is given with its corner. The source says whether the figure
+comes from the transistor schematics, from the phase-domain model with
+parameters measured on the schematics, or from the controller's RTL. No
+layout has been extracted yet.
+
+| Row | Limit | Worst | Corner | Source | Run |
+|---|---|---|---|---|---|
+| lowest reference spanned | at most 400 MHz | 361.1 MHz | ff_m40C_1v26 | schematic | line bench |
+| highest reference spanned | at least 560 MHz | 605.9 MHz | ss_125C_1v14 | schematic | line bench |
+| band overlap | at least 10 % | 83.3 % | ss_125C_1v14 | schematic | line bench |
+| static phase error, last tap | at most 40 ps | 0.66 ps | tt_27C_1v20 | schematic | loop bench |
+| spacing error, mismatch | at most 35 ps | 12.7 ps | tt_27C_1v20, sample 17 | schematic | line bench |
+| reference interval error, mismatch, offsets added | at most 35 ps | 12.0 ps | tt_27C_1v20, sample 18 | schematic | line bench |
+| spacing error, corners | at most 35 ps | 5.9 ps | tt_27C_1v20 | schematic | line bench |
+| duty error, mismatch | at most 4 % | 1.35 % | tt_27C_1v20, sample 13 | schematic | line bench |
+| duty error, corners | at most 4 % | 1.31 % | ss_125C_1v14 | schematic | line bench |
+| bias slope error | at most 15 % | 4.5 % | ff_m40C_1v26 | schematic | bias bench |
+| line slope error | at most 15 % | 9.4 % | ff_m40C_1v26 | schematic | line bench |
+| random jitter, estimate | at most 4 ps | 2.54 ps | tt_27C_1v20 | model | model bench |
+| lock time | at most 2 us | 1.68 us | every corner | model and RTL | model bench |
+| power, 500 MHz, taps loaded | at most 7 mW | 3.16 mW | tt_27C_1v20 | schematic | loop bench |
+| loop bandwidth, lowest | at least 5 MHz | 5.93 MHz | ff_m40C_1v26 | model | model bench |
+| loop bandwidth, highest | at most 15 MHz | 7.33 MHz | tt_27C_1v20 | model | model bench |
+| lock at the typical corner | locked = 1 | 0 (missed) | tt_27C_1v20 | schematic | loop bench |
+| lock at every corner | locked = 1 | 0 (missed) | every corner | schematic | loop bench |
+| model against transistors, settling | at most 20 % | 9.7 % | ff_m40C_1v26 | model and schematic | loop bench |
+| controller bench failures | 0 | 0 |  | RTL | logic bench |
+| unknown outputs after reset | 0 | 0 |  | RTL | logic bench |
+| setup and hold slack, route violations | as specified | not measured |  |  | flow not built |
+| guard pattern at lock (project row) | s1 low, s3 high | met | tt_27C_1v20 | schematic | loop bench |
+| held common mode of the pumps (project row) | at most 30 mV | 13.5 mV | ss_125C_1v14 | schematic | pump bench |
+| common-mode injection imbalance (project row) | at most 45 nA | 33.9 nA | ff_m40C_1v26 | schematic | pump bench |
+| pump headroom margin (project row) | at least 30 mV | 46.4 mV | ss_125C_1v14 | schematic | pump bench |
+| pump current flatness (project row) | at least 0.9 | 0.955 | ff_m40C_1v26 | schematic | pump bench |
+| controller's lock flag (project row) | 1 | 1 | tt_27C_1v20 | schematic and RTL | loop bench |
+| error at release (project row) | -600 to -400 ps | -325.9 ps (missed) | ss_125C_1v14 | schematic | loop bench |
+
+The loop bench releases preset with the line about a quarter period short
+and settles to a static error under 1 ps at every corner, and the
+controller asserts its lock flag in the transistor loop, but the bench's own
+locked stays 0, because the mean of Vctrl+- is still moving when the run ends
+(design notes 5.11). At ss_125C_1v14 the start is only 326 ps short, since
+band 0 reaches less than a quarter period there. Every row not met stands in
+signoff/pending with its reason. That CI run took 2298 s on 8 cores, of
+which the sign-off's rows took 1684 s and its planted faults 607 s. The
+lock transient, settling, tuning and phase-noise plots in doc/plots come
+from the runs named in doc/model.rst and from that CI run (tuning curves).
 
 ## 3 Controller
 
