@@ -32,7 +32,7 @@ quarter period apart on the ADC's sampling-switch gates.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` (the whole
-`signoff run signoff/gemlin.toml`) in a clean clone at commit e54de8e, at the
+`signoff run signoff/gemlin.toml`) in a clean clone at commit 1328536, at the
 three corners (tt_27C_1v20, ss_125C_1v14, ff_m40C_1v26) and, for the mismatch
 rows, the fixed-seed run of 20 samples at tt_27C_1v20. The worst value over
 the corners is given with its corner. The source says whether the figure
@@ -78,10 +78,12 @@ controller asserts its lock flag in the transistor loop, but the bench's own
 locked stays 0, because the mean of Vctrl+- is still moving when the run ends
 (design notes 5.11). At ss_125C_1v14 the start is only 326 ps short, since
 band 0 reaches less than a quarter period there. Every row not met stands in
-signoff/pending with its reason. That CI run took 2298 s on 8 cores, of
-which the sign-off's rows took 1684 s and its planted faults 607 s. The
-lock transient, settling, tuning and phase-noise plots in doc/plots come
-from the runs named in doc/model.rst and from that CI run (tuning curves).
+signoff/pending with its reason. That CI run ended SIGNOFF OPEN, with the
+three planted faults caught, and took 2323 s on 8 cores, of which the
+sign-off's rows took 1730 s and its planted faults 585 s. The lock
+transient, settling and phase-noise plots in doc/plots come from the runs
+named in doc/model.rst, and the tuning curves from the CI run at commit
+e54de8e, whose figures were the same.
 
 ## 3 Controller
 
