@@ -538,7 +538,8 @@ process while its magnitude follows mobility.
 5.10 Common-mode loop biased too slowly after en
    With 11 uA pumps the loop bench at tt_27C_1v20 (schematic, commit
    8da6898) still ended with the mean of Vctrl+- 201 mV above vcm. A run of
-   the same deck with ammeters on every block at the control nodes showed
+   the same deck with ammeters on every block at the control nodes (a
+   working copy of the deck, not kept in the project) showed
    the pumps taking 0.5 uA a side from the nodes while Vdiff slewed, and the
    common-mode loop putting 1 uA to 2 uA a side in, with its integrator
    node pi rising after the release while the mean was above vcm. The fixed
@@ -546,7 +547,9 @@ process while its magnitude follows mobility.
    reference diode of the sensing pairs was still charging as well. Both
    sat on gates of hundreds of square micrometres fed by a fraction of a
    microampere, so they took microseconds to settle, and the loop bench
-   releases preset about 200 ns after en. The common-mode loop alone, started
+   releases preset about 200 ns after en. Two more working decks, not kept
+   either, ran on the schematic netlists at tt_27C_1v20. The common-mode
+   loop alone, started
    from its operating point and driven with the loop run's control voltages,
    sank 0.35 uA a side as it should. A start from en (common-mode loop alone,
    control nodes held at vcm) showed the reference node at 0.18 V of its
@@ -554,7 +557,9 @@ process while its magnitude follows mobility.
    The fixed sinks now come from eight short diodes fed by a whole pbias unit
    (1 um by 8 um each, 2.5 uA), and the reference diode and its copy are
    4 um long, so both settle within 100 ns of en. The same start from en
-   now holds the output within 0.1 uA a side after the release.
+   (commit 393beea) now holds the output within 0.1 uA a side for 170 ns
+   after the release. With the control nodes held at vcm the integrator
+   then drifts, and the output reaches 0.2 uA 370 ns after the release.
 
    The loop bench (schematic, commit 393beea) then gave the table below.
    The mean of Vctrl+- dipped 16 mV to 20 mV below vcm while Vdiff slewed,
@@ -603,7 +608,8 @@ process while its magnitude follows mobility.
    ============================  ===========  ============  ============
 
    A step deck of the pumps, the common-mode loop and the preset network
-   (tt_27C_1v20, detector pulses of 120 ps on both pumps, 1 uA taken from
+   (a working deck not kept in the project, schematic netlists of commit
+   f0babfa, tt_27C_1v20, detector pulses of 120 ps on both pumps, 1 uA taken from
    each node for 20 ns) showed the cause. The mean fell 17 mV, overshot to
    +14 mV about 150 ns later and was still 3 mV above vcm 430 ns after the
    kick. Halving R3 or raising it by half, C1 at a sixth to twice its area,
