@@ -17,7 +17,7 @@ xs4 vdd vss n3 n4 vbp vbn a4 b4 vcdl_stage
 * stage 4 sees the input of a fifth stage, as every other stage does
 xs5 vdd vss n4 n5 vbp vbn a5 b5 vcdl_stage
 
-* band loads, one on each starved node
+* band loads, one on each starved node, the dummy stage's too
 xl1a vdd vss a1 band[4] band[3] band[2] band[1] band[0] band_load
 xl1b vdd vss b1 band[4] band[3] band[2] band[1] band[0] band_load
 xl2a vdd vss a2 band[4] band[3] band[2] band[1] band[0] band_load
@@ -26,6 +26,8 @@ xl3a vdd vss a3 band[4] band[3] band[2] band[1] band[0] band_load
 xl3b vdd vss b3 band[4] band[3] band[2] band[1] band[0] band_load
 xl4a vdd vss a4 band[4] band[3] band[2] band[1] band[0] band_load
 xl4b vdd vss b4 band[4] band[3] band[2] band[1] band[0] band_load
+xl5a vdd vss a5 band[4] band[3] band[2] band[1] band[0] band_load
+xl5b vdd vss b5 band[4] band[3] band[2] band[1] band[0] band_load
 
 * estimated wire loads
 cw_a1 a1 vss 1.5f
