@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlist loop test logic synth signoff crossings pd model-cases clean
+.PHONY: all setup netlist layout loop test logic synth signoff crossings pd model-cases clean
 
 all: netlist
 
@@ -28,7 +28,7 @@ setup:
 # Leaf netlists
 # ---------------------------------------------------------------------------
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/vcdl.spice
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/netlist/%.spice: cells/%.sch
@@ -39,6 +39,32 @@ build/netlist/%.spice: cells/%.sch
 	  -o $(CURDIR)/build/netlist -N $(@F) $< || { rm -f $@; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no subcircuit"; rm -f $@; exit 1; }
 	@! grep -n 'IS MISSING' $@ || { echo "netlist of $* has missing symbols"; rm -f $@; exit 1; }
+
+# The drawn line's schematic: its leaf cells and the level that joins them
+LINE_LEAVES := build/netlist/vcdl_bias.spice build/netlist/vcdl_stage.spice build/netlist/band_load.spice
+
+build/netlist/vcdl.spice: $(LINE_LEAVES) spice/vcdl.spice
+	cat $^ > $@
+
+# ---------------------------------------------------------------------------
+# Drawn line
+# ---------------------------------------------------------------------------
+
+MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: build/layout/vcdl.gds doc/plots/vcdl_layout.png
+
+# Magic keeps running on a Tcl error, so the fresh GDS decides
+build/layout/vcdl.gds: layout/vcdl.tcl layout/finish.py
+	@mkdir -p $(@D)
+	@rm -f $@ build/layout/vcdl_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/vcdl_magic.gds || { tail -n 20 build/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
+	$(LAYOUT_PYTHON) layout/finish.py build/layout/vcdl_magic.gds $@
+
+doc/plots/vcdl_layout.png: build/layout/vcdl.gds layout/plot.py
+	$(LAYOUT_PYTHON) layout/plot.py $< $@
 
 # ---------------------------------------------------------------------------
 # Controller
@@ -72,7 +98,7 @@ LOOP_RUN := build/signoff/gemlin.sim.loop/spec/loop/tt_27C_1v20
 
 # signoff sim exits 1 while a row of the loop bench is still open, so the
 # run's own plot and figures decide whether the loop ran
-loop: setup netlist
+loop: setup netlist layout
 	-signoff sim $(CONFIG) loop --corner tt_27C_1v20
 	@test -f $(LOOP_RUN)/lock_transient.png || { echo "the loop run wrote no plot"; exit 1; }
 	@mkdir -p build/loop && cp $(LOOP_RUN)/lock_transient.png build/loop/
@@ -92,7 +118,7 @@ space         := $(empty) $(empty)
 
 # signoff sim exits 1 while a row of the model bench is open, so each
 # corner's parameter file decides whether its run finished
-model-cases: setup netlist
+model-cases: setup netlist layout
 	-signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j $(MODEL_JOBS) --out $(MODEL_RUN)
 	@for corner in $(MODEL_CORNERS); do \
 	  run=$(MODEL_RUN)/spec/model/$$corner; \
@@ -102,13 +128,13 @@ model-cases: setup netlist
 	done
 	cp $(MODEL_RUN)/spec/model/tt_27C_1v20/phase_noise.png doc/plots/phase_noise.png
 
-pd: setup netlist
+pd: setup netlist layout
 	signoff sim benches/pd.toml pd --corner tt_27C_1v20
 
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	signoff run $(CONFIG)
 
 # Each block's shortest bench once at every crossing, outside CI. signoff sim
@@ -118,7 +144,7 @@ CROSSING_BENCHES  := bias pump support pd line
 CROSSING_CORNERS  := ss_m40C_1v14,ff_125C_1v14,ss_125C_1v14_bcs,ff_m40C_1v26_wcs
 CROSSING_JOBS     ?= 4
 
-crossings: setup netlist
+crossings: setup netlist layout
 	@mkdir -p build
 	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	  -j $(CROSSING_JOBS) --out build/crossings 2>&1 | tee build/crossings.log

@@ -12,7 +12,7 @@ from scipy.interpolate import PchipInterpolator
 from gemlin import measure, model, spice_io
 from gemlin.ngspice import SimulationError
 
-LEVELS      = ("spice/vcdl.spice", "spice/dll_core.spice", "spice/gemlin_dll.spice")
+LEVELS      = ("spice/dll_core.spice", "spice/gemlin_dll.spice")
 VCM         = "xdut.xcore.vcm"
 CORE        = "xdut.xcore."
 BIAS        = CORE + "xline."
@@ -630,7 +630,8 @@ def detector(deck, curve, nodes, start_vdiff):
         "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
     preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
     nodes_saved = LINE_NODES + [CORE + "up", CORE + "dn", "xdut.vctrl_p", "xdut.vctrl_n"]
-    nodes_saved += [node for node in KICK_NODE_NAMES if node not in nodes_saved]
+    kicked = kick_nodes(deck)
+    nodes_saved += [entry[0] for entry in kicked if entry[0] not in nodes_saved]
     control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata("detector", nodes_saved))
     text = top_deck(deck, "phase detector and pumps", control, period=period, bands=band_levels(curve["band"]),
                     preset=preset, start="{vdd}", extra=extra)
@@ -659,7 +660,7 @@ def detector(deck, curve, nodes, start_vdiff):
 
     # the cycle nearest lock, where the kicks will be placed
     nearest = DETECTOR_LEAD + int(np.argmin(np.abs(errors)))
-    figures["edges"] = node_edges(waves, deck.vdd, timed["starts"][nearest], period)
+    figures["edges"] = node_edges(waves, deck.vdd, timed["starts"][nearest], period, kicked)
     figures["lock_bias"] = dict(vdiff=lock, vbp=float(vbp[nearest]), vbn=float(vbn[nearest]), vcm=nodes["vcm"])
     return figures
 
@@ -747,19 +748,23 @@ NOISE_SWEEP = "dec 10 1k 10g"
 # forced to the level they take once the edge has passed, so that no
 # inverter downstream rests at its switching point. Inputs sit at the level
 # after the reference's rising edge, so the device that drives the held
-# node is on, as it is while that node slews.
+# node is on, as it is while that node slews. The stage cases each take a
+# whole line, because the drawn line is extracted as one block, and hold a
+# node of its first or fourth stage; the held fourth-stage output keeps the
+# dummy stage's input load, with that stage's first node forced.
+LINE_CASE = "x{case} vdd 0 nref vctrl_p vctrl_n b4 b3 b2 b1 b0 vdd {case}_n1 {case}_n2 {case}_n3 {case}_n4 vcdl"
 NOISE_NODES = {
-    "stage_a":   ("xsa vdd 0 vdd sa_out vbp vbn sa_a sa_b vcdl_stage", "sa_a", {"sa_b": "{vdd}"}),
-    "stage_b":   ("xsb vdd 0 vdd sb_out vbp vbn sb_a sb_b vcdl_stage", "sb_b", {"xsb.mid": "0"}),
-    "stage_mid": ("xsm vdd 0 vdd sm_out vbp vbn sm_a sm_b vcdl_stage", "xsm.mid", {"sm_out": "{vdd}"}),
-    "stage_out": ("xso vdd 0 vdd so_out vbp vbn so_a so_b vcdl_stage", "so_out", {}),
+    "stage_a":   (LINE_CASE.format(case="sa"), "xsa.a1", {"xsa.b1": "{vdd}"}),
+    "stage_b":   (LINE_CASE.format(case="sb"), "xsb.b1", {"{mid_sb}": "0"}),
+    "stage_mid": (LINE_CASE.format(case="sm"), "{mid_sm}", {"sm_n1": "{vdd}"}),
+    "stage_out": (LINE_CASE.format(case="so"), "so_n4", {"xso.a5": "0"}),
     "in_n1":     ("xi1 vdd 0 vdd i1_out i1_aux in_buf", "xi1.n1", {"xi1.n2": "{vdd}"}),
     "in_n2":     ("xi2 vdd 0 vdd i2_out i2_aux in_buf", "xi2.n2", {"xi2.m3": "0", "xi2.m5": "0"}),
     "in_m3":     ("xi3 vdd 0 vdd i3_out i3_aux in_buf", "xi3.m3", {"i3_out": "{vdd}"}),
     "in_out":    ("xi4 vdd 0 vdd i4_out i4_aux in_buf", "i4_out", {}),
     "tap_out":   ("xtb vdd 0 vdd tb_out tap_buf", "tb_out", {}),
 }
-BAND_LOADED = ("sa_a", "sa_b", "sb_a", "sb_b", "sm_a", "sm_b", "so_a", "so_b")
+LINE_CASES = ("sa", "sb", "sm", "so")
 
 NODE_NOISE_DECK = """\
 * gemlin model: device noise at bias points
@@ -769,10 +774,6 @@ xref vdd 0 vdd nref pref ref_bias
 vcp vctrl_p 0 {vctrl_p}
 vcn vctrl_n 0 {vctrl_n}
 {bands}
-xbias vdd 0 vctrl_p vctrl_n nref vbp vbn vcdl_bias
-* the bias noise is taken apart, so its outputs are shorted for AC here
-cbp vbp 0 1
-cbn vbn 0 1
 vnoise noise_in 0 dc 0 ac 1
 rnoise noise_in 0 1
 {cells}
@@ -786,10 +787,18 @@ echo "noise_done = 1"
 """
 
 
+def stage_mid(deck, case):
+    """Name of the first stage's inner node mid in one line instance."""
+    return "x%s.%s" % (case, "xs1_mid" if flat_line(deck) else "xs1.mid")
+
+
 def node_noise(deck, band, vdiff, vcm):
     """Noise current into each slewing node of a stage, the receiver and a tap buffer (A^2/Hz)."""
+    mids = {"mid_%s" % case: stage_mid(deck, case) for case in LINE_CASES}
     cells, holders, currents, runs = [], [], [], []
     for name, (instance, node, forced) in NOISE_NODES.items():
+        node = node.format(**mids)
+        forced = {after.format(**mids): level for after, level in forced.items()}
         cells.append(instance)
         cells += ["vf_%s_%d %s 0 %s" % (name, index, after, level)
                   for index, (after, level) in enumerate(forced.items())]
@@ -800,8 +809,11 @@ def node_noise(deck, band, vdiff, vcm):
         runs.append("noise v(%s) vnoise %s\nsetplot noise%d\nwrdata noise_%s.txt onoise_spectrum"
                     % (node, NOISE_SWEEP, 2 * len(runs) + 1, name))
         holders.append(name)
-    for node in BAND_LOADED:
-        cells.append("xl_%s vdd 0 %s b4 b3 b2 b1 b0 band_load" % (node, node))
+
+    # the bias noise is taken apart, so each line's bias outputs are shorted for AC here
+    for case in LINE_CASES:
+        cells.append("cbp_%s x%s.vbp 0 1\ncbn_%s x%s.vbn 0 1" % (case, case, case, case))
+
     text = NODE_NOISE_DECK.format(includes=deck.includes, vctrl_p=vcm + vdiff / 2, vctrl_n=vcm - vdiff / 2,
                                   bands=band_levels(band), cells="\n".join(cells),
                                   currents="\n".join(currents), runs="\n".join(runs))
@@ -907,7 +919,7 @@ KICK_NODES = [
     ("xdut.xcore.n1",            "rise", None,        0,  None,       None),
     ("xdut.xcore.xline.a2",      "fall", "stage_a",   8,  "line",     (1.2, 0.6)),
     ("xdut.xcore.xline.b2",      "rise", "stage_b",   8,  "line",     (1.2, 0.6)),
-    ("xdut.xcore.xline.xs2.mid", "fall", "stage_mid", 4,  "line",     (2.0, 1.5)),
+    ("xdut.xcore.xline.{mid}",   "fall", "stage_mid", 4,  "line",     (2.0, 1.5)),
     ("xdut.xcore.n2",            "rise", "stage_out", 4,  "line",     (2.0, 1.5)),
     ("xdut.xcore.n3",            "rise", None,        0,  None,       None),
     ("xdut.xcore.n4",            "rise", None,        0,  None,       None),
@@ -915,15 +927,30 @@ KICK_NODES = [
 ]
 KICK_GROUPS = {"receiver": (None, "xdut.xcore.n0"), "line": ("xdut.xcore.n0", "xdut.xcore.n4"),
                "tap": ("xdut.xcore.n4", "tap4")}
-KICK_NODE_NAMES = [node for node, _, _, _, _, _ in KICK_NODES]
 
 
-def node_edges(waves, vdd, start, period):
+def flat_line(deck):
+    """True when the line in the netlist is the drawn one, extracted flat.
+
+    Magic names a stage's inner net xs2/mid, which the flat netlist gives as
+    xs2_mid; the schematic keeps the hierarchy (xs2.mid).
+    """
+    text = deck.netlist.read_text()
+    return re.search(r"^\.subckt\s+vcdl_stage\b", text, re.MULTILINE | re.IGNORECASE) is None
+
+
+def kick_nodes(deck):
+    """KICK_NODES with stage 2's inner node named as the netlist names it."""
+    mid = "xs2_mid" if flat_line(deck) else "xs2.mid"
+    return [(node.format(mid=mid),) + tuple(rest) for node, *rest in KICK_NODES]
+
+
+def node_edges(waves, vdd, start, period, kicked):
     """Crossing time and 20 % to 80 % slew time of each kick node after one source edge."""
     t = waves["time"]
     reached = start
     edges = {}
-    for node, edge, _, _, _, _ in KICK_NODES:
+    for node, edge, _, _, _, _ in kicked:
         times = measure.crossings(t, waves[node], vdd / 2, edge)
         later = times[times >= reached]
         if later.size == 0 or later[0] - start > 2 * period:
@@ -940,13 +967,13 @@ def node_edges(waves, vdd, start, period):
     return edges
 
 
-def kick_schedule(edges):
+def kick_schedule(edges, kicked):
     """(cycle, node, group, offset from the node's crossing) of every kick.
 
     Every KICK_BASELINE-th cycle from KICK_LEAD on is left quiet.
     """
     queues = {group: [] for group in KICK_GROUPS}
-    for node, _, _, count, group, (before, after) in [entry for entry in KICK_NODES if entry[3]]:
+    for node, _, _, count, group, (before, after) in [entry for entry in kicked if entry[3]]:
         crossing, slew = edges[node]
         queues[group] += [(node, float(offset)) for offset in np.linspace(-before * slew, after * slew, count)]
     schedule = []
@@ -969,7 +996,7 @@ def impulse_sensitivity(deck, band, bias, edges, period):
     nodes. Quiet cycles give the baseline, which still drifts while the band
     capacitors' floating plates settle.
     """
-    schedule, cycles = kick_schedule(edges)
+    schedule, cycles = kick_schedule(edges, kick_nodes(deck))
     starts = source_edges(period, cycles)
     height = KICK_CHARGE / (KICK_WIDTH / 2)
     pulses = {}

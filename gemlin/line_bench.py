@@ -12,7 +12,7 @@ from pathlib import Path
 from gemlin import line_post, spice_io
 from gemlin.ngspice import Deck, SimulationError
 
-LEVELS       = ("spice/vcdl.spice",)
+LEVELS       = ()
 LOCK_DECK    = "benches/line_lock.sp"
 SWEEP_DECK   = "benches/line_sweep.sp"
 BANDS        = 32

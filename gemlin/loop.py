@@ -26,7 +26,7 @@ CM_BOUND     = 30e-3       # mean of Vctrl+- against the vcm node
 CM_DRIFT     = 2e-3        # the mean may move this much while locked
 SETTLE_BOUND = 5e-12       # settled: within this of the final error
 
-LEVELS = ("spice/vcdl.spice", "spice/dll_core.spice", "spice/gemlin_dll.spice")
+LEVELS = ("spice/dll_core.spice", "spice/gemlin_dll.spice")
 
 # controller registers written by the bench's host, in ref/4 cycles
 BIAS_COUNT   = 8           # samples show the line 51 ns after en at tt

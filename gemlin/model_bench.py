@@ -143,7 +143,7 @@ def jitter_by_source(deck, parameters, extras):
 
     spectra = {"stage_thermal": 0, "stage_flicker": 0, "receiver": 0, "tap_buffer": 0}
     isf = {}
-    for node, _, point, count, _, _ in characterise.KICK_NODES:
+    for node, _, point, count, _, _ in characterise.kick_nodes(deck):
         if not count:
             continue
         offsets, gamma = kicks[node][:, 0], kicks[node][:, 1]

@@ -36,6 +36,7 @@ class Deck:
         self.vdd = vdd
         self.corner = corner
         self.root = Path(root)
+        self.netlist = Path(netlist)
         paths = [header, netlist] + [self.root / level for level in levels]
         for path in paths:
             if not Path(path).is_file():

@@ -29,20 +29,4 @@ xl4b vdd vss b4 band[4] band[3] band[2] band[1] band[0] band_load
 xl5a vdd vss a5 band[4] band[3] band[2] band[1] band[0] band_load
 xl5b vdd vss b5 band[4] band[3] band[2] band[1] band[0] band_load
 
-* estimated wire loads
-cw_a1 a1 vss 1.5f
-cw_b1 b1 vss 1.5f
-cw_a2 a2 vss 1.5f
-cw_b2 b2 vss 1.5f
-cw_a3 a3 vss 1.5f
-cw_b3 b3 vss 1.5f
-cw_a4 a4 vss 1.5f
-cw_b4 b4 vss 1.5f
-cw_n1 n1 vss 4f
-cw_n2 n2 vss 4f
-cw_n3 n3 vss 4f
-cw_n4 n4 vss 4f
-cw_bp vbp vss 20f
-cw_bn vbn vss 20f
-
 .ends vcdl

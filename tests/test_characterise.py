@@ -219,21 +219,23 @@ def test_node_edges_follow_the_chain():
     start = 0.5e-9
     at = start
     expected = {}
-    for node, edge, *_ in ch.KICK_NODES:
+    kicked = [(node.format(mid="xs2_mid"),) + tuple(rest) for node, *rest in ch.KICK_NODES]
+    for node, edge, *_ in kicked:
         at += 50e-12
         slew = 30e-12 if node != "xdut.xcore.xline.a2" else 200e-12
         ramp = np.clip((t - at) / (slew / 0.6) + 0.5, 0, 1) * VDD
         waves[node] = ramp if edge == "rise" else VDD - ramp
         expected[node] = (at - start, slew)
-    edges = ch.node_edges(waves, VDD, start, PERIOD)
+    edges = ch.node_edges(waves, VDD, start, PERIOD, kicked)
     for node, (crossing, slew) in expected.items():
         assert edges[node][0] == pytest.approx(crossing, abs=0.5e-12)
         assert edges[node][1] == pytest.approx(slew, abs=1e-12)
 
 
 def test_kick_schedule_one_kick_a_group_each_cycle():
-    edges = {node: (100e-12 * index, 50e-12) for index, node in enumerate(ch.KICK_NODE_NAMES)}
-    schedule, cycles = ch.kick_schedule(edges)
+    kicked = [(node.format(mid="xs2.mid"),) + tuple(rest) for node, *rest in ch.KICK_NODES]
+    edges = {entry[0]: (100e-12 * index, 50e-12) for index, entry in enumerate(kicked)}
+    schedule, cycles = ch.kick_schedule(edges, kicked)
     total = sum(entry[3] for entry in ch.KICK_NODES)
     assert len(schedule) == total
     per_cycle = {}
