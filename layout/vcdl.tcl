@@ -1,0 +1,307 @@
+# ---------------------------------------------------------------------------
+# vcdl.tcl    Delay line, band loads and bias in Magic
+# ---------------------------------------------------------------------------
+
+# ---------------------------------------------------------------------------
+# Drawing helpers (um)
+# ---------------------------------------------------------------------------
+
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# One cut from metal n to metal n+1, with pads of side pad on both metals.
+# Metal1 under Via1 is kept narrow so that it fits a 0.26 um strip.
+proc via {n x y {pad 0.30}} {
+    set metals {- m1 m2 m3 m4 m5 m6}
+    rect via$n [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    set lower [lindex $metals $n]
+    set upper [lindex $metals [expr {$n + 1}]]
+    if {$n == 1} {
+        rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+    } else {
+        rect $lower [expr {$x - $pad / 2}] [expr {$y - $pad / 2}] [expr {$x + $pad / 2}] [expr {$y + $pad / 2}]
+    }
+    rect $upper [expr {$x - $pad / 2}] [expr {$y - $pad / 2}] [expr {$x + $pad / 2}] [expr {$y + $pad / 2}]
+}
+
+# Stacked cuts from metal low to metal high
+proc stack {low high x y} {
+    for {set n $low} {$n < $high} {incr n} {
+        via $n $x $y 0.40
+    }
+}
+
+# TopVia1 from Metal5 to TopMetal1
+proc topvia {x y} {
+    rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
+    rect m5 [expr {$x - 0.41}] [expr {$y - 0.41}] [expr {$x + 0.41}] [expr {$y + 0.41}]
+    rect m6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
+}
+
+proc pin {name layer x1 y1 x2 y2 {isport 1}} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $layer
+    if {$isport} {
+        port make
+    }
+}
+
+# Pad of 0.8 um on Metal2 centred at (x, y)
+proc pad {name x y {isport 1}} {
+    pin $name m2 [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}] $isport
+}
+
+# Place a kit cell with its own origin at (x, y)
+proc place {name x y generator args} {
+    box values 0 0 0 0
+    magic::gencell $generator $name {*}$args
+    select cell $name
+    set def [instance list celldef]
+    delete
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $def child 0 0
+    identify $name
+    select clear
+}
+
+proc save_gds {cell} {
+    load $cell
+    select top cell
+    gds write build/layout/$cell.gds
+}
+
+# ---------------------------------------------------------------------------
+# Transistor with its own geometry
+# ---------------------------------------------------------------------------
+
+# The kit's generator takes w per finger and centres the gate on the
+# origin; with the gate contacted on one side only, the diffusion moves
+# 0.095 um away from the contact. Vias are drawn here, not by the generator.
+proc mos {name type w l nf x y gate} {
+    set topc [expr {$gate eq "top"}]
+    set botc [expr {!$topc}]
+    set finger [expr {$w / $nf}]
+    place $name $x $y sg13g2::sg13_lv_$type w $finger l $l nf $nf m 1 guard 0 \
+        topc $topc botc $botc viasrc 0 viadrn 0 viagate 0 conn_gates 0
+
+    set pitch [expr {$l + 0.38}]
+    set centre [expr {$topc ? $y - 0.095 : $y + 0.095}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [snap [expr {$x + ($i - $nf / 2.0) * $pitch}]]
+    }
+    set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend gates [snap [expr {$x + ($i + 0.5 - $nf / 2.0) * $pitch}]]
+    }
+    set bottom [snap [expr {$centre - $finger / 2.0}]]
+    set top [snap [expr {$centre + $finger / 2.0}]]
+    set gatey [snap [expr {$topc ? $top + 0.22 : $bottom - 0.22}]]
+    set gatehalf [expr {max(0.13, ($l - 0.04) / 2.0)}]
+    return [dict create strips $strips gates $gates bottom $bottom top $top \
+        gatey $gatey gatehalf $gatehalf]
+}
+
+proc strip {device index} {
+    return [lindex [dict get $device strips] $index]
+}
+
+# Metal1 bar over every gate contact, stretched to reach x
+proc gatebar {device {reach {}}} {
+    set gates [dict get $device gates]
+    set half [dict get $device gatehalf]
+    set left [expr {[lindex $gates 0] - $half}]
+    set right [expr {[lindex $gates end] + $half}]
+    if {$reach ne ""} {
+        set left [expr {min($left, $reach - 0.1)}]
+        set right [expr {max($right, $reach + 0.1)}]
+    }
+    hwire m1 $left $right [dict get $device gatey] 0.16
+}
+
+# Metal1 strip of a diffusion contact carried on to y
+proc extend {device index y} {
+    set x [strip $device $index]
+    set edge [expr {$y > [dict get $device top] ? [dict get $device top] - 0.07 : [dict get $device bottom] + 0.07}]
+    vwire m1 $x $edge $y 0.26
+}
+
+# Via1 on a diffusion strip, near its low or high end or at y
+proc stripvia {device index where} {
+    set x [strip $device $index]
+    switch -- $where {
+        low     {set y [expr {[dict get $device bottom] + 0.22}]}
+        high    {set y [expr {[dict get $device top] - 0.22}]}
+        default {set y $where}
+    }
+    via 1 $x $y
+    return [list $x [snap $y]]
+}
+
+# ---------------------------------------------------------------------------
+# Rails and taps
+# ---------------------------------------------------------------------------
+
+proc vss_rail {width} {
+    pin vss m1 0 0 $width 1.0
+    rect psc 0.4 0.35 [expr {$width - 0.4}] 0.65
+    rect psd 0.33 0.28 [expr {$width - 0.33}] 0.72
+}
+
+proc vdd_rail {width y} {
+    pin vdd m1 0 $y $width [expr {$y + 1.0}]
+    rect nsc 0.4 [expr {$y + 0.35}] [expr {$width - 0.4}] [expr {$y + 0.65}]
+    rect nsd 0.33 [expr {$y + 0.28}] [expr {$width - 0.33}] [expr {$y + 0.72}]
+}
+
+# ---------------------------------------------------------------------------
+# Stage
+# ---------------------------------------------------------------------------
+
+# Columns from the left: MP1/MN1 (in), MPS1/MNS1, MPS2/MNS2, MP2/MN2,
+# MP3/MN3, MP4/MN4. The starving pairs sit side by side so that one gate
+# bar serves each bias. Rows: vss, nmos (gates up), channel at the in/out
+# height, pmos (gates down), vdd.
+proc draw_stage {width} {
+    load vcdl_stage
+    cellname delete vcdl_stage
+    load vcdl_stage
+
+    set nbottom 2.2
+    set ptop    19.4
+    set io      9.4
+    set strapn  2.6
+    set strapp  18.9
+
+    set xb 2.0
+    set xa [expr {$xb + 3.57}]
+    set xd [expr {$xa + 5.4}]
+    set xm [expr {($xa + $xd) / 2.0}]
+    set xc [expr {$xd + 3.3}]
+    set xe [expr {$xc + 2.5}]
+    set xf [expr {$xe + 2.6}]
+
+    # devices
+    set mp1  [mos xmp1  pmos 8  0.13 2 $xb [expr {$ptop - 4 / 2.0 - 0.095}] bottom]
+    set mps1 [mos xmps1 pmos 24 0.5  4 $xa [expr {$ptop - 6 / 2.0 - 0.095}] bottom]
+    set mps2 [mos xmps2 pmos 24 0.5  4 $xd [expr {$ptop - 6 / 2.0 - 0.095}] bottom]
+    set mp2  [mos xmp2  pmos 9  0.13 1 $xc [expr {$ptop - 9 / 2.0 - 0.095}] bottom]
+    set mp3  [mos xmp3  pmos 9  0.13 1 $xe [expr {$ptop - 9 / 2.0 - 0.095}] bottom]
+    set mp4  [mos xmp4  pmos 8  0.13 2 $xf [expr {$ptop - 4 / 2.0 - 0.095}] bottom]
+
+    set mn1  [mos xmn1  nmos 4  0.13 1 [expr {$xb + 0.255}] [expr {$nbottom + 2.0 + 0.095}] top]
+    set mns1 [mos xmns1 nmos 12 1.0  2 $xa [expr {$nbottom + 3.0 + 0.095}] top]
+    set mns2 [mos xmns2 nmos 12 1.0  2 $xd [expr {$nbottom + 3.0 + 0.095}] top]
+    set mn2  [mos xmn2  nmos 6  0.13 1 $xc [expr {$nbottom + 3.0 + 0.095}] top]
+    set mn3  [mos xmn3  nmos 6  0.13 1 $xe [expr {$nbottom + 3.0 + 0.095}] top]
+    set mn4  [mos xmn4  nmos 4  0.13 1 [expr {$xf - 0.255}] [expr {$nbottom + 2.0 + 0.095}] top]
+
+    # wells, taps and rails
+    rect nwell 0 9.8 $width 21.7
+    vss_rail $width
+    vdd_rail $width [expr {$ptop + 1.0}]
+    foreach {device strips} [list $mps1 {1 3} $mps2 {1 3} $mp3 {0} $mp4 {0 2}] {
+        foreach index $strips {
+            extend $device $index [expr {$ptop + 1.0}]
+        }
+    }
+    foreach {device strips} [list $mns1 {1} $mns2 {1} $mn3 {0} $mn4 {0}] {
+        foreach index $strips {
+            extend $device $index 1.0
+        }
+    }
+
+    # starved sources
+    foreach {strapy devices} [list $strapp [list $mp1 {0 2} $mps1 {0 2 4}] \
+                                   $strapp [list $mps2 {0 2 4} $mp2 {0}] \
+                                   $strapn [list $mn1 {1} $mns1 {0 2}] \
+                                   $strapn [list $mns2 {0 2} $mn2 {0}]] {
+        set xs {}
+        foreach {device strips} $devices {
+            foreach index $strips {
+                lappend xs [lindex [stripvia $device $index $strapy] 0]
+            }
+        }
+        hwire m2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $strapy 0.30
+    }
+
+    # bias gates
+    gatebar $mps1 $xd
+    gatebar $mps2 $xa
+    gatebar $mns1 $xd
+    gatebar $mns2 $xa
+    set bpx [expr {$xm - 0.6}]
+    set bnx [expr {$xm + 0.6}]
+    set bpy [expr {[dict get $mps1 gatey] - 0.15}]
+    set bny [expr {[dict get $mns1 gatey] + 0.15}]
+    via 1 $bpx $bpy
+    via 1 $bnx $bny
+    vwire m2 $bpx $bpy 0.5 0.3
+    vwire m2 $bnx $bny 0.5 0.3
+    pad vbp $bpx 0.5
+    pad vbn $bnx 0.5
+
+    # inverters: gate spine on Metal1, output on Metal2
+    set spines {}
+    foreach {pdev ndev outp outn spine} [list \
+            $mp1 $mn1 1 0 [expr {$xb - 0.75}] \
+            $mp2 $mn2 1 1 [expr {$xc - 0.8}] \
+            $mp3 $mn3 1 1 [expr {$xe - 0.8}] \
+            $mp4 $mn4 1 1 [expr {$xf - 1.0}]] {
+        gatebar $pdev $spine
+        gatebar $ndev $spine
+        vwire m1 $spine [dict get $ndev gatey] [dict get $pdev gatey] 0.2
+        set top [lindex [stripvia $pdev $outp low] 1]
+        set bottom [lindex [stripvia $ndev $outn high] 1]
+        set x [strip $pdev $outp]
+        vwire m2 $x $bottom $top 0.2
+        via 1 $x $io
+        lappend spines $spine $x
+    }
+    lassign $spines spine1 out1 spine2 out2 spine3 out3 spine4 out4
+
+    # load1 and load2 on to their pads
+    foreach {x ndev} [list $out1 $mn1 $out2 $mn2] {
+        vwire m2 $x 0.5 [dict get $ndev top] 0.2
+    }
+    pad load1 $out1 0.5
+    pad load2 $out2 0.5
+
+    # channel
+    hwire m1 0.4 $spine1 $io 0.3
+    hwire m1 $out1 $spine2 $io 0.3
+    hwire m1 $out2 $spine3 $io 0.3
+    hwire m1 $out3 $spine4 $io 0.3
+    hwire m1 $out4 [expr {$width - 0.4}] $io 0.3
+    via 1 0.4 $io
+    via 1 [expr {$width - 0.4}] $io
+    pad in 0.4 $io
+    pad out [expr {$width - 0.4}] $io
+}
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+set stage_width 53.0
+
+file mkdir build/layout
+draw_stage $stage_width
+save_gds vcdl_stage
