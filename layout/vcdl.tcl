@@ -297,11 +297,117 @@ proc draw_stage {width} {
 }
 
 # ---------------------------------------------------------------------------
+# Band load
+# ---------------------------------------------------------------------------
+
+# Capacitors in a row with their bottoms aligned and each switch under its
+# own capacitor. Bottom plates reach the switch drains through Metal2 to
+# Metal5 stacks. A Metal1 strip from a drain would pass too close to the
+# gate contact, so every drain leaves on Metal2. The top plates share one
+# TopMetal1 bar along the bottom of the capacitors, and the load stack
+# sits over band[1]'s capacitor, whose TopMetal1 is wide enough to carry
+# the bar up without a notch.
+proc band_load_columns {} {
+    set columns {}
+    set left 0.4
+    foreach {band size switch} {4 6.33 4 3 4.47 2 2 3.16 1 1 2.24 0.5 0 1.59 0.3} {
+        set centre [expr {$left + 0.6 + $size / 2.0}]
+        lappend columns [dict create band $band size $size switch $switch centre $centre]
+        set left [expr {$left + $size + 1.2 + 0.6}]
+    }
+    return $columns
+}
+
+proc band_load_width {} {
+    set last [lindex [band_load_columns] end]
+    return [snap [expr {[dict get $last centre] + [dict get $last size] / 2.0 + 0.6 + 0.4}]]
+}
+
+proc band_load_tap {} {
+    foreach column [band_load_columns] {
+        if {[dict get $column band] == 1} {
+            return [dict get $column centre]
+        }
+    }
+}
+
+proc draw_band_load {} {
+    load band_load
+    cellname delete band_load
+    load band_load
+
+    set width     [band_load_width]
+    set switchy   1.8
+    set stacky    6.7
+    set capbottom 7.1
+    set loady     11.2
+    set height    [expr {$capbottom + 6.33 + 0.6}]
+
+    vss_rail $width
+
+    set first {}
+    set last {}
+    foreach column [band_load_columns] {
+        set band [dict get $column band]
+        set size [dict get $column size]
+        set centre [dict get $column centre]
+        set w [dict get $column switch]
+
+        # switch
+        set device [mos xms$band nmos $w 0.13 1 $centre [expr {$switchy + $w / 2.0 + 0.095}] top]
+        extend $device 0 1.0
+        set gatex [expr {$centre - 0.905}]
+        gatebar $device $gatex
+        via 1 $gatex [dict get $device gatey]
+        vwire m2 $gatex [dict get $device gatey] 0.5 0.3
+        pad band\[$band\] $gatex 0.5
+
+        set drainx [strip $device 1]
+        if {$w >= 1} {
+            set drainy [lindex [stripvia $device 1 high] 1]
+        } else {
+            set drainy [snap [expr {([dict get $device bottom] + [dict get $device top]) / 2.0}]]
+            rect via1 [expr {$drainx - 0.1}] [expr {$drainy - 0.1}] [expr {$drainx + 0.1}] [expr {$drainy + 0.1}]
+            rect m1 [expr {$drainx - 0.15}] [expr {$drainy - 0.25}] [expr {$drainx + 0.15}] [expr {$drainy + 0.105}]
+            rect m2 [expr {$drainx - 0.15}] [expr {$drainy - 0.15}] [expr {$drainx + 0.15}] [expr {$drainy + 0.15}]
+        }
+        vwire m2 $drainx $drainy $stacky 0.3
+        stack 2 5 $drainx $stacky
+        vwire m5 $drainx [expr {$stacky - 0.2}] $capbottom 0.6
+
+        # capacitor
+        set args [list w $size l $size]
+        if {$size < 2.0} {
+            lappend args wmin 1.14 lmin 1.14
+        }
+        place xc$band $centre [expr {$capbottom + $size / 2.0}] sg13g2::cap_cmim {*}$args
+        if {$first eq ""} {
+            set first [expr {$centre - $size / 2.0 + 0.2}]
+        }
+        set last [expr {$centre + max($size / 2.0 - 0.2, 0.82)}]
+    }
+
+    # top plates and the load stack
+    rect m6 $first [expr {$capbottom + 0.2}] $last [expr {$capbottom + 1.84}]
+    set tapx [band_load_tap]
+    vwire m6 $tapx [expr {$capbottom + 0.2}] [expr {$loady + 0.82}] 1.64
+    topvia $tapx $loady
+    stack 2 5 $tapx $loady
+    pin load m2 [expr {$tapx - 0.4}] [expr {$loady - 0.4}] [expr {$tapx + 0.4}] [expr {$height + 1.0}]
+
+    # The schematic's vdd reaches no device; the rail keeps the port.
+    pin vdd m1 0 $height $width [expr {$height + 1.0}]
+}
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
-set stage_width 53.0
+set stage_width [expr {2 * [band_load_width]}]
 
 file mkdir build/layout
 draw_stage $stage_width
 save_gds vcdl_stage
+draw_band_load
+save_gds band_load
+quit -noprompt
