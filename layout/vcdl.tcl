@@ -179,7 +179,7 @@ proc vdd_rail {width y} {
 # MP3/MN3, MP4/MN4. The starving pairs sit side by side so that one gate
 # bar serves each bias. Rows: vss, nmos (gates up), channel at the in/out
 # height, pmos (gates down), vdd.
-proc draw_stage {width} {
+proc draw_stage {width load1x load2x} {
     load vcdl_stage
     cellname delete vcdl_stage
     load vcdl_stage
@@ -190,7 +190,7 @@ proc draw_stage {width} {
     set strapn  2.6
     set strapp  18.9
 
-    set xb 2.0
+    set xb $load1x
     set xa [expr {$xb + 3.57}]
     set xd [expr {$xa + 5.4}]
     set xm [expr {($xa + $xd) / 2.0}]
@@ -279,10 +279,11 @@ proc draw_stage {width} {
 
     # load1 and load2 on to their pads
     foreach {x ndev} [list $out1 $mn1 $out2 $mn2] {
-        vwire m2 $x 0.5 [dict get $ndev top] 0.2
+        vwire m2 $x 0.35 [dict get $ndev top] 0.2
     }
+    hwire m2 [expr {$out2 + 0.1}] $load2x 0.5 0.3
     pad load1 $out1 0.5
-    pad load2 $out2 0.5
+    pad load2 $load2x 0.5
 
     # channel
     hwire m1 0.4 $spine1 $io 0.3
@@ -400,14 +401,164 @@ proc draw_band_load {} {
 }
 
 # ---------------------------------------------------------------------------
+# Line
+# ---------------------------------------------------------------------------
+
+proc label_at {name layer x1 y1 x2 y2 {isport 1}} {
+    pin $name $layer $x1 $y1 $x2 $y2 $isport
+}
+
+proc put {cell name x y {orientation {}}} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    if {$orientation eq ""} {
+        getcell $cell child 0 0
+    } else {
+        getcell $cell $orientation child 0 0
+    }
+    identify $name
+    select clear
+}
+
+# Port position of a placed instance, read from the cell's own label
+proc port_box {cell name dx dy {mirror {}}} {
+    load $cell
+    select top cell
+    findlabel $name
+    set values [box values]
+    select clear
+    load vcdl
+    select top cell
+    lassign $values x1 y1 x2 y2
+    if {$mirror ne ""} {
+        return [list [expr {$dx - $x2}] [expr {$dy + $y1}] [expr {$dx - $x1}] [expr {$dy + $y2}]]
+    }
+    return [list [expr {$dx + $x1}] [expr {$dy + $y1}] [expr {$dx + $x2}] [expr {$dy + $y2}]]
+}
+
+proc box_centre {values} {
+    lassign $values x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Rows from the bottom: band buses, band loads, vbp/vbn buses, stages, tap
+# labels. The b load of every stage is mirrored so that both load pads fall
+# under the stage's load1 and load2 pads.
+proc draw_line {origin} {
+    load vcdl
+    cellname delete vcdl
+    load vcdl
+    units microns
+
+    set loadwidth [band_load_width]
+    set pitch     [expr {2 * $loadwidth}]
+    load band_load
+    select top cell
+    lassign [box values] - - - loadheight
+    load vcdl_stage
+    select top cell
+    lassign [box values] - - - stageheight
+    load vcdl
+
+    set busy   {4 0.5 3 1.3 2 2.1 1 2.9 0 3.7}
+    set loady  4.6
+    set biasy  [list vbp [expr {$loady + $loadheight + 0.8}] vbn [expr {$loady + $loadheight + 1.6}]]
+    set stagey [expr {$loady + $loadheight + 2.4}]
+    set right  [expr {$origin + 5 * $pitch}]
+
+    # cells
+    for {set k 1} {$k <= 5} {incr k} {
+        set x [expr {$origin + ($k - 1) * $pitch}]
+        put vcdl_stage xs$k $x $stagey
+        put band_load xl${k}a $x $loady
+        put band_load xl${k}b [expr {$x + $pitch}] $loady h
+    }
+
+    # band buses
+    foreach {band y} $busy {
+        hwire m3 [expr {$origin - 2.0}] $right $y 0.4
+        label_at band\[$band\] m3 [expr {$origin - 2.0}] [expr {$y - 0.2}] [expr {$origin - 1.2}] [expr {$y + 0.2}]
+    }
+    for {set k 1} {$k <= 5} {incr k} {
+        set x [expr {$origin + ($k - 1) * $pitch}]
+        foreach {side dx mirror} [list a $x {} b [expr {$x + $pitch}] h] {
+            foreach column [band_load_columns] {
+                set band [dict get $column band]
+                set gatex [expr {[dict get $column centre] - 0.905}]
+                set px [expr {$mirror eq "" ? $dx + $gatex : $dx - $gatex}]
+                set y [dict get $busy $band]
+                vwire m2 $px [expr {$loady + 0.5}] $y 0.4
+                via 2 $px $y 0.4
+            }
+        }
+    }
+
+    # vbp and vbn buses
+    foreach {net y} $biasy {
+        hwire m3 [expr {$origin - 2.0}] $right $y 0.4
+        for {set k 1} {$k <= 5} {incr k} {
+            set x [expr {$origin + ($k - 1) * $pitch}]
+            lassign [box_centre [port_box vcdl_stage $net $x $stagey]] px py
+            vwire m2 $px $py $y 0.4
+            via 2 $px $y 0.4
+        }
+    }
+
+    # starved nodes down to their loads
+    for {set k 1} {$k <= 5} {incr k} {
+        set x [expr {$origin + ($k - 1) * $pitch}]
+        foreach {pin side dx mirror} [list load1 a $x {} load2 b [expr {$x + $pitch}] h] {
+            lassign [box_centre [port_box vcdl_stage $pin $x $stagey]] px py
+            lassign [port_box band_load load $dx $loady $mirror] - - - top
+            vwire m2 $px [expr {$top - 0.5}] $py 0.4
+            set name [expr {$side eq "a" ? "a$k" : "b$k"}]
+            label_at $name m2 [expr {$px - 0.2}] [expr {$top + 0.2}] [expr {$px + 0.2}] [expr {$top + 0.6}] 0
+        }
+    }
+
+    # taps: equal stubs on Metal3 up to the labels over the stages
+    set io [lindex [box_centre [port_box vcdl_stage in $origin $stagey]] 1]
+    set labely [expr {$stagey + $stageheight + 1.0}]
+    set names {in n1 n2 n3 n4}
+    for {set k 0} {$k <= 4} {incr k} {
+        set x [expr {$origin + $k * $pitch + ($k == 0 ? 0.4 : -0.4)}]
+        via 2 $x $io 0.4
+        vwire m3 $x $io $labely 0.4
+        label_at [lindex $names $k] m3 [expr {$x - 0.4}] $labely [expr {$x + 0.4}] [expr {$labely + 0.8}]
+    }
+    set x [expr {$right - 0.4}]
+    label_at n5 m2 [expr {$x - 0.4}] [expr {$io - 0.4}] [expr {$x + 0.4}] [expr {$io + 0.4}] 0
+
+    # supplies: band-load vss on the left, band-load vdd on the right
+    set stagevss [expr {$stagey + 0.5}]
+    set stagevdd [expr {$stagey + $stageheight - 0.8}]
+    set loadvdd  [expr {$loady + $loadheight - 0.5}]
+    rect m1 [expr {$origin - 1.6}] $loady $origin [expr {$loady + 1.0}]
+    rect m1 [expr {$origin - 1.6}] $stagey $origin [expr {$stagey + 1.0}]
+    rect m1 [expr {$origin - 1.6}] $loady [expr {$origin - 0.6}] [expr {$stagey + 1.0}]
+    rect m1 $right [expr {$loadvdd - 0.5}] [expr {$right + 1.6}] [expr {$loadvdd + 0.5}]
+    rect m1 $right [expr {$stagevdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
+    rect m1 [expr {$right + 0.6}] [expr {$loadvdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
+    label_at vss m1 [expr {$origin - 1.6}] $stagey [expr {$origin - 0.6}] [expr {$stagey + 1.0}]
+    label_at vdd m1 [expr {$right + 0.6}] [expr {$stagevdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
+
+    return [dict create biasy $biasy stagey $stagey]
+}
+
+# ---------------------------------------------------------------------------
 # Main
 # ---------------------------------------------------------------------------
 
 set stage_width [expr {2 * [band_load_width]}]
+set load1x      [band_load_tap]
 
 file mkdir build/layout
-draw_stage $stage_width
-save_gds vcdl_stage
 draw_band_load
 save_gds band_load
+draw_stage $stage_width $load1x [expr {$stage_width - $load1x}]
+save_gds vcdl_stage
+set line [draw_line 40.0]
+foreach {net y} [dict get $line biasy] {
+    label_at $net m3 38.0 [expr {$y - 0.2}] 38.8 [expr {$y + 0.2}]
+}
+save_gds vcdl
 quit -noprompt
