@@ -401,6 +401,502 @@ proc draw_band_load {} {
 }
 
 # ---------------------------------------------------------------------------
+# Bias
+# ---------------------------------------------------------------------------
+
+# Rows of the cell, bottom to top: vss rail over a substrate tap, NMOS row
+# with the rppd block, routing channel, PMOS row, vdd rail over a well tap.
+# Sources on a rail reach it in Metal1 and every other terminal climbs on a
+# Metal2 riser to a Metal1 track of the channel. Risers never share an x,
+# so the channel needs no doglegs.
+
+# ---------------------------------------------------------------------------
+# Bias geometry helpers
+# ---------------------------------------------------------------------------
+
+proc bias_grid {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc bias_rect {layer x0 y0 x1 y1} {
+    box values [bias_grid $x0]um [bias_grid $y0]um [bias_grid $x1]um [bias_grid $y1]um
+    paint $layer
+}
+
+# Via1 with a 0.3 um landing on both metals; cuts are painted last
+proc bias_via {x y} {
+    bias_rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    bias_rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    lappend ::bias_cuts [list $x $y]
+}
+
+proc bias_port {name layer x0 y0 x1 y1} {
+    bias_rect $layer $x0 $y0 $x1 $y1
+    box values [bias_grid $x0]um [bias_grid $y0]um [bias_grid $x1]um [bias_grid $y1]um
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Generator cell with its lower-left corner at (x, y); checks where it landed
+proc bias_place {device name x y params} {
+    box values [bias_grid $x]um [bias_grid $y]um [bias_grid $x]um [bias_grid $y]um
+    magic::gencell sg13g2::$device $name {*}$params
+    select cell $name
+    set found [select bbox]
+    select clear
+    if {abs([lindex $found 0] - [bias_grid $x]) > 0.001 || abs([lindex $found 1] - [bias_grid $y]) > 0.001} {
+        error "$name placed at $found, expected $x $y"
+    }
+    return $found
+}
+
+# ---------------------------------------------------------------------------
+# MOS geometry
+# ---------------------------------------------------------------------------
+
+# The kit's generator draws fingers at a pitch of l + 0.38 um with contact
+# strips 0.15 um inside the diffusion ends; a PMOS cell carries 0.31 um of
+# well beyond its diffusion. Gate contacts are on the channel side only.
+proc bias_mos_shape {type width length fingers x0} {
+    set pitch [expr {$length + 0.38}]
+    set margin [expr {$type eq "p" ? 0.31 : 0.0}]
+    set left [expr {$x0 + $margin}]
+    set strips {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend strips [expr {$left + 0.15 + $k * $pitch}]
+    }
+    set right [expr {$left + $fingers * $pitch + 0.3}]
+    return [dict create type $type w $width l $length nf $fingers pitch $pitch \
+                x0 $x0 left $left right $right cell_right [expr {$right + $margin}] \
+                strips $strips]
+}
+
+# x ranges where the drain and gate risers can leave the device
+proc bias_mos_ranges {shape} {
+    set strips [dict get $shape strips]
+    set fingers [dict get $shape nf]
+    set first [lindex $strips 0]
+    if {$fingers == 1} {
+        set gate [expr {$first + [dict get $shape pitch] / 2.0}]
+        return [list [list $first $first] [list $gate $gate]]
+    }
+    set last_drain [lindex $strips [expr {$fingers % 2 ? $fingers - 1 : $fingers}]]
+    return [list [list $first $last_drain] [list $first [lindex $strips end]]]
+}
+
+# ---------------------------------------------------------------------------
+# Riser placement
+# ---------------------------------------------------------------------------
+
+# Picks the free x nearest to the preferred one inside a range, keeping
+# 0.6 um from every riser already taken
+proc bias_pick {range preferred} {
+    lassign $range low high
+    set candidates [list [bias_grid $low] [bias_grid $high]]
+    for {set x [expr {$low + 0.05}]} {$x < $high} {set x [expr {$x + 0.05}]} {
+        lappend candidates [bias_grid $x]
+    }
+    set candidates [lsort -command [list apply {{preferred a b} {
+        expr {abs($a - $preferred) < abs($b - $preferred) ? -1 : 1}
+    }} $preferred] $candidates]
+    foreach x $candidates {
+        set free 1
+        foreach taken $::bias_taken {
+            if {abs($taken - $x) < 0.6 - 1e-6} { set free 0; break }
+        }
+        if {$free} {
+            lappend ::bias_taken $x
+            return $x
+        }
+    }
+    error "no riser position in $range"
+}
+
+# ---------------------------------------------------------------------------
+# Cell vcdl_bias
+# ---------------------------------------------------------------------------
+
+proc draw_bias {} {
+    load vcdl_bias
+    set ::bias_cuts {}
+    set ::bias_taken {}
+
+    # Devices: name, type, finger width, length, fingers, drain, gate, source
+    set pmos_row {
+        {MD1 p 5    0.5 12 d1  vctrl_p s1}
+        {MD2 p 5    0.5 12 d2  vctrl_n s2}
+        {MT1 p 8    2   8  s1  pb      vdd}
+        {MT2 p 8    2   8  s2  pb      vdd}
+        {MP0 p 8    2   8  pb  pb      vdd}
+        {MPC p 8    2   8  gc  pb      vdd}
+        {MQ1 p 8    2   2  q1  q1      vdd}
+        {MQ2 p 8    2   2  q2  q2      vdd}
+        {MP1 p 8    2   2  g1  q1      vdd}
+        {MP2 p 8    2   2  g2  q2      vdd}
+        {MK1 p 8    2   2  gb  q1      vdd}
+        {MK2 p 8    2   2  gn  q2      vdd}
+        {MPS p 5.99 0.5 9  sq  sq      vdd}
+        {MPM p 6    0.5 8  vbn sq      vdd}
+        {MPB p 6    0.5 4  vbp vbp     vdd}
+    }
+    set nmos_row {
+        {MN0 n 4    2   1  pb  nref    vss}
+        {MOF n 5.79 2   1  gb  nref    vss}
+        {MA1 n 8    2   2  d1  d1      vss}
+        {MA2 n 8    2   2  d2  d2      vss}
+        {MF1 n 8    2   2  q1  d1      vss}
+        {MF2 n 8    2   2  q2  d2      vss}
+        {MB  n 2    1   38 gn  gn      vss}
+        {MS  n 2    1   6  sq  g1      vss}
+        {M2  n 2    1   12 sq  gb      vss}
+        {MC  n 2    1   1  sq  gc      vss}
+        {RES}
+        {MNB n 6    1   2  vbn vbn     vss}
+        {MNP n 6    1   2  vbp vbn     vss}
+    }
+
+    # Resistors: name, length, row, offset in the block, left and right nets
+    set resistors {
+        {RDEG 50.97 0 0.0  s1 s2}
+        {RC   49.22 1 0.9  gc gn}
+        {RB   34.30 2 1.8  gb gn}
+        {RL1  15.52 2 38.0 g1 gn}
+        {RL2  15.52 3 38.9 g2 gn}
+    }
+    set resistor_pitch 1.4
+    set resistor_base  2.0
+
+    # Fixed heights
+    set rail      1.0
+    set nmos_foot 1.5
+    set edge      2.0
+
+    # ---------------------------------------------------------------
+    # Horizontal placement
+    # ---------------------------------------------------------------
+
+    # Spacing after each device: pairs sit close, wells of MD1 and MD2
+    # keep the 1.8 um between n-wells of different nets (NW.b1)
+    set x $edge
+    set pmos {}
+    set previous ""
+    foreach device $pmos_row {
+        lassign $device name type width length fingers drain gate source
+        if {$name in {MD1 MD2}} {
+            set x [expr {$x + 0.75}]
+        }
+        set shape [bias_mos_shape $type $width $length $fingers $x]
+        dict set shape name $name
+        dict set shape nets [list $drain $gate $source]
+        lappend pmos $shape
+        set x [dict get $shape cell_right]
+        set x [expr {$x + ($name in {MD1 MD2} ? 1.8 : 0.6)}]
+    }
+    set pmos_end $x
+
+    # NMOS row starts clear of the MD1 source riser
+    set x [expr {$edge + 1.2}]
+    set nmos {}
+    foreach device $nmos_row {
+        lassign $device name type width length fingers drain gate source
+        if {$name eq "RES"} {
+            set block_left [expr {$x + 0.5}]
+            set block_right $block_left
+            foreach resistor $resistors {
+                lassign $resistor rname rlength row offset
+                set block_right [expr {max($block_right, $block_left + $offset + $rlength + 0.86)}]
+            }
+            set x [expr {$block_right + 1.5}]
+            continue
+        }
+        set shape [bias_mos_shape $type $width $length $fingers $x]
+        dict set shape name $name
+        dict set shape nets [list $drain $gate $source]
+        lappend nmos $shape
+        set x [expr {[dict get $shape cell_right] + 1.0}]
+    }
+    set nmos_end $x
+
+    set width [bias_grid [expr {max($pmos_end, $nmos_end) + $edge - 0.6}]]
+
+    # ---------------------------------------------------------------
+    # Risers
+    # ---------------------------------------------------------------
+
+    # Each riser: net, x, kind, device; resistor ends are fixed first
+    set risers {}
+    foreach resistor $resistors {
+        lassign $resistor rname rlength row offset left_net right_net
+        set start [expr {$block_left + $offset}]
+        set ends [list [expr {$start + 0.15}] [expr {$start + $rlength + 0.86 - 0.15}]]
+        foreach end $ends net [list $left_net $right_net] {
+            lappend ::bias_taken [bias_grid $end]
+            lappend risers [list $net [bias_grid $end] res [list $row]]
+        }
+    }
+
+    # MD sources leave on their left side, outside the drain strap
+    foreach shape $pmos {
+        if {[dict get $shape name] in {MD1 MD2}} {
+            set x [bias_grid [expr {[dict get $shape left] - 0.6}]]
+            lappend ::bias_taken $x
+            lappend risers [list [lindex [dict get $shape nets] 2] $x well [dict get $shape name]]
+        }
+    }
+
+    # Single-finger devices first, they have no choice
+    set ordered {}
+    foreach shape [concat $nmos $pmos] {
+        if {[dict get $shape nf] == 1} { set ordered [linsert $ordered 0 $shape] } else { lappend ordered $shape }
+    }
+    foreach shape $ordered {
+        lassign [bias_mos_ranges $shape] drain_range gate_range
+        lassign [dict get $shape nets] drain gate
+        set middle [expr {([dict get $shape left] + [dict get $shape right]) / 2.0}]
+        set x [bias_pick $drain_range [expr {$middle - 0.3}]]
+        lappend risers [list $drain $x drain [dict get $shape name]]
+        set x [bias_pick $gate_range [expr {$middle + 0.3}]]
+        lappend risers [list $gate $x gate [dict get $shape name]]
+    }
+
+    # ---------------------------------------------------------------
+    # Channel tracks
+    # ---------------------------------------------------------------
+
+    set left_ports  {nref vctrl_p vctrl_n}
+    set right_ports {vbn vbp}
+    set spans [dict create]
+    foreach riser $risers {
+        lassign $riser net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            dict set spans $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    foreach net $left_ports {
+        dict set spans $net [list 0.4 [lindex [dict get $spans $net] 1]]
+    }
+    foreach net $right_ports {
+        dict set spans $net [list [lindex [dict get $spans $net] 0] [expr {$width - 0.4}]]
+    }
+
+    # Left-edge packing; port nets take even tracks so their 0.8 um pads
+    # on one edge stay apart
+    set tracks [dict create]
+    set used {}
+    set others {}
+    foreach net [lsort [dict keys $spans]] {
+        if {$net ni [concat $left_ports $right_ports]} { lappend others $net }
+    }
+    set others [lsort -command [list apply {{spans a b} {
+        expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}
+    }} $spans] $others]
+    foreach net [concat $left_ports $right_ports $others] {
+        lassign [dict get $spans $net] low high
+        set port_side [expr {$net in $left_ports ? "left" : ($net in $right_ports ? "right" : "")}]
+        for {set track 0} {1} {incr track} {
+            if {$port_side ne "" && $track % 2} continue
+            set free 1
+            foreach entry $used {
+                lassign $entry other_track other_low other_high other_side
+                if {$other_track == $track && $low < $other_high + 0.6 && $high > $other_low - 0.6} {
+                    set free 0
+                }
+                if {$port_side ne "" && $other_side eq $port_side && abs($other_track - $track) < 2} {
+                    set free 0
+                }
+            }
+            if {$free} break
+        }
+        dict set tracks $net $track
+        lappend used [list $track $low $high $port_side]
+    }
+    set track_count 0
+    foreach net [dict keys $tracks] {
+        set track_count [expr {max($track_count, [dict get $tracks $net] + 1)}]
+    }
+
+    # ---------------------------------------------------------------
+    # Vertical placement
+    # ---------------------------------------------------------------
+
+    set nmos_top 0.0
+    foreach shape $nmos {
+        set nmos_top [expr {max($nmos_top, $nmos_foot + [dict get $shape w] + 0.44)}]
+    }
+    set resistor_top [expr {$resistor_base + 3 * $resistor_pitch + 0.45}]
+    set nmos_top [expr {max($nmos_top, $resistor_top)}]
+    set channel [expr {$nmos_top + 0.3}]
+    set track_y {}
+    for {set track 0} {$track < $track_count} {incr track} {
+        lappend track_y [bias_grid [expr {$channel + 0.15 + $track * 0.55}]]
+    }
+    set channel_top [expr {[lindex $track_y end] + 0.15}]
+
+    # PMOS diffusions hang 1.5 um under the top edge, MD1 and MD2 2.1 um
+    # to leave room for their own well taps
+    set pmos_depth 0.0
+    foreach shape $pmos {
+        set drop [expr {[dict get $shape name] in {MD1 MD2} ? 2.1 : 1.5}]
+        set pmos_depth [expr {max($pmos_depth, $drop + [dict get $shape w] + 0.44)}]
+    }
+    set height [bias_grid [expr {$channel_top + 0.3 + $pmos_depth}]]
+
+    # ---------------------------------------------------------------
+    # Rails and taps
+    # ---------------------------------------------------------------
+
+    bias_rect psd 0.3 0.25 [expr {$width - 0.3}] 0.75
+    bias_rect m1  0 0 $width $rail
+    bias_rect psc 0.4 0.42 [expr {$width - 0.4}] 0.58
+
+    # vdd well starts 1.8 um after the MD2 well
+    set md2 [lindex $pmos 1]
+    set well_left [expr {[dict get $md2 right] + 0.31 + 1.8}]
+    set well_bottom [expr {$height - $pmos_depth + 0.44 - 0.31}]
+    bias_rect nwell $well_left $well_bottom [expr {$width - 0.6}] $height
+    bias_rect nsd [expr {$well_left + 0.3}] [expr {$height - 0.75}] [expr {$width - 0.9}] [expr {$height - 0.25}]
+    bias_rect m1  0 [expr {$height - $rail}] $width $height
+    bias_rect nsc [expr {$well_left + 0.4}] [expr {$height - 0.58}] [expr {$width - 1.0}] [expr {$height - 0.42}]
+
+    # ---------------------------------------------------------------
+    # Transistors
+    # ---------------------------------------------------------------
+
+    set starts [dict create]
+    foreach shape [concat $nmos $pmos] {
+        set name [dict get $shape name]
+        set type [dict get $shape type]
+        set strips [dict get $shape strips]
+        set fingers [dict get $shape nf]
+        set finger_width [dict get $shape w]
+        set source [lindex [dict get $shape nets] 2]
+        if {$type eq "n"} {
+            set bottom $nmos_foot
+            set cell_y [expr {$bottom - 0.18}]
+            set contacts {topc 1 botc 0}
+            set gate_y [expr {$bottom + $finger_width + 0.29}]
+        } else {
+            set drop [expr {$name in {MD1 MD2} ? 2.1 : 1.5}]
+            set bottom [expr {$height - $drop - $finger_width}]
+            set cell_y [expr {$bottom - 0.37}]
+            set contacts {topc 0 botc 1}
+            set gate_y [expr {$bottom - 0.29}]
+        }
+        set top [expr {$bottom + $finger_width}]
+        set device [expr {$type eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+        bias_place $device $name [dict get $shape x0] $cell_y [concat \
+            [list w $finger_width l [dict get $shape l] nf $fingers m 1] \
+            {guard 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1 doports 0} $contacts]
+
+        # Drain strap across the drain strips
+        set strap_y [expr {($bottom + $top) / 2.0}]
+        set drains {}
+        for {set k 0} {$k <= $fingers} {incr k 2} { lappend drains [lindex $strips $k] }
+        bias_rect m2 [expr {[lindex $drains 0] - 0.15}] [expr {$strap_y - 0.15}] \
+            [expr {[lindex $drains end] + 0.15}] [expr {$strap_y + 0.15}]
+        foreach x $drains { bias_via $x $strap_y }
+        dict set starts $name drain $strap_y
+        dict set starts $name gate $gate_y
+
+        # Sources to their rail, or to the well tap of MD1 and MD2
+        set sources {}
+        for {set k 1} {$k <= $fingers} {incr k 2} { lappend sources [lindex $strips $k] }
+        foreach x $sources {
+            if {$source eq "vss"} {
+                bias_rect m1 [expr {$x - 0.13}] $rail [expr {$x + 0.13}] [expr {$bottom + 0.2}]
+            } elseif {$source eq "vdd"} {
+                bias_rect m1 [expr {$x - 0.13}] [expr {$top - 0.2}] [expr {$x + 0.13}] [expr {$height - $rail}]
+            } else {
+                bias_rect m1 [expr {$x - 0.13}] [expr {$top - 0.2}] [expr {$x + 0.13}] [expr {$top + 0.5}]
+            }
+        }
+        if {$source ni {vss vdd}} {
+            set riser_x [expr {[dict get $shape left] - 0.6}]
+            set tap_y [expr {$top + 0.6}]
+            set well_right [expr {[dict get $shape right] + 0.31}]
+            bias_rect nwell [expr {[dict get $shape left] - 0.31}] [expr {$bottom - 0.31}] $well_right [expr {$top + 1.1}]
+            bias_rect nsd [lindex $sources 0] [expr {$top + 0.4}] [lindex $sources end] [expr {$top + 0.8}]
+            bias_rect m1 [expr {$riser_x - 0.15}] [expr {$top + 0.45}] [expr {[lindex $sources end] + 0.13}] [expr {$top + 0.75}]
+            bias_rect nsc [expr {[lindex $sources 0] + 0.07}] [expr {$tap_y - 0.08}] [expr {[lindex $sources end] - 0.07}] [expr {$tap_y + 0.08}]
+            bias_via $riser_x $tap_y
+            dict set starts $name well $tap_y
+        }
+    }
+
+    # ---------------------------------------------------------------
+    # Resistors
+    # ---------------------------------------------------------------
+
+    # Drawn upright by the generator, turned to lie along the row
+    foreach resistor $resistors {
+        lassign $resistor rname rlength row offset
+        set center_y [expr {$resistor_base + $row * $resistor_pitch}]
+        set x0 [expr {$block_left + $offset}]
+        box values 0 0 0 0
+        magic::gencell sg13g2::rppd $rname w 0.5 l $rlength m 1 bar 0 guard 0 vias 0 doports 0
+        select cell $rname
+        rotate 90
+        set found [select bbox]
+        move e [bias_grid [expr {$x0 - [lindex $found 0]}]]um
+        move n [bias_grid [expr {$center_y - 0.25 - [lindex $found 1]}]]um
+        select clear
+    }
+
+    # ---------------------------------------------------------------
+    # Risers and tracks
+    # ---------------------------------------------------------------
+
+    foreach riser $risers {
+        lassign $riser net x kind owner
+        set y_track [lindex $track_y [dict get $tracks $net]]
+        switch $kind {
+            res     { set y_start [expr {$resistor_base + $owner * $resistor_pitch}] }
+            default { set y_start [dict get $starts $owner $kind] }
+        }
+        if {$kind in {res gate}} { bias_via $x $y_start }
+        bias_rect m2 [expr {$x - 0.15}] [expr {min($y_start, $y_track) - 0.15}] \
+            [expr {$x + 0.15}] [expr {max($y_start, $y_track) + 0.15}]
+        bias_via $x $y_track
+    }
+    foreach net [dict keys $spans] {
+        lassign [dict get $spans $net] low high
+        set y [lindex $track_y [dict get $tracks $net]]
+        bias_rect m1 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+    }
+
+    # ---------------------------------------------------------------
+    # Ports
+    # ---------------------------------------------------------------
+
+    bias_port vdd m1 0 [expr {$height - $rail}] $width $height
+    bias_port vss m1 0 0 $width $rail
+    foreach net {vctrl_p vctrl_n nref} {
+        set y [lindex $track_y [dict get $tracks $net]]
+        bias_via 0.4 $y
+        bias_port $net m2 0 [expr {$y - 0.4}] 0.8 [expr {$y + 0.4}]
+    }
+    foreach net {vbp vbn} {
+        set y [lindex $track_y [dict get $tracks $net]]
+        bias_via [expr {$width - 0.4}] $y
+        bias_port $net m2 [expr {$width - 0.8}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]
+    }
+
+    # Via cuts last, so no later paint lands on them
+    foreach cut $::bias_cuts {
+        lassign $cut x y
+        bias_rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
+
+    puts "vcdl_bias: $width x $height um, $track_count tracks"
+    select top cell
+}
+
+# ---------------------------------------------------------------------------
 # Line
 # ---------------------------------------------------------------------------
 
@@ -441,9 +937,10 @@ proc box_centre {values} {
 }
 
 # Rows from the bottom: band buses, band loads, vbp/vbn buses, stages, tap
-# labels. The b load of every stage is mirrored so that both load pads fall
-# under the stage's load1 and load2 pads.
-proc draw_line {origin} {
+# labels, with the bias at the left on the stages' rails. The b load of
+# every stage is mirrored so that both load pads fall under the stage's
+# load1 and load2 pads.
+proc draw_line {} {
     load vcdl
     cellname delete vcdl
     load vcdl
@@ -457,8 +954,12 @@ proc draw_line {origin} {
     load vcdl_stage
     select top cell
     lassign [box values] - - - stageheight
+    load vcdl_bias
+    select top cell
+    lassign [box values] - - biaswidth biasheight
     load vcdl
 
+    set origin [expr {$biaswidth + 1.6}]
     set busy   {4 0.5 3 1.3 2 2.1 1 2.9 0 3.7}
     set loady  4.6
     set biasy  [list vbp [expr {$loady + $loadheight + 0.8}] vbn [expr {$loady + $loadheight + 1.6}]]
@@ -466,6 +967,7 @@ proc draw_line {origin} {
     set right  [expr {$origin + 5 * $pitch}]
 
     # cells
+    put vcdl_bias xbias 0 $stagey
     for {set k 1} {$k <= 5} {incr k} {
         set x [expr {$origin + ($k - 1) * $pitch}]
         put vcdl_stage xs$k $x $stagey
@@ -492,15 +994,27 @@ proc draw_line {origin} {
         }
     }
 
-    # vbp and vbn buses
+    # vbp and vbn buses, fed from the bias pads on separate Metal3 drops
+    set drops [list vbp [expr {$origin - 1.2}] vbn [expr {$origin - 0.4}]]
     foreach {net y} $biasy {
-        hwire m3 [expr {$origin - 2.0}] $right $y 0.4
+        set drop [dict get $drops $net]
+        lassign [box_centre [port_box vcdl_bias $net 0 $stagey]] px py
+        hwire m2 $px $drop $py 0.4
+        via 2 $drop $py 0.4
+        vwire m3 $drop $py $y 0.4
+        hwire m3 [expr {$drop - 0.2}] $right $y 0.4
+        label_at $net m3 $drop [expr {$y - 0.2}] [expr {$drop + 0.8}] [expr {$y + 0.2}] 0
         for {set k 1} {$k <= 5} {incr k} {
             set x [expr {$origin + ($k - 1) * $pitch}]
             lassign [box_centre [port_box vcdl_stage $net $x $stagey]] px py
             vwire m2 $px $py $y 0.4
             via 2 $px $y 0.4
         }
+    }
+
+    # bias inputs
+    foreach net {nref vctrl_p vctrl_n} {
+        label_at $net m2 {*}[port_box vcdl_bias $net 0 $stagey]
     }
 
     # starved nodes down to their loads
@@ -528,20 +1042,22 @@ proc draw_line {origin} {
     set x [expr {$right - 0.4}]
     label_at n5 m2 [expr {$x - 0.4}] [expr {$io - 0.4}] [expr {$x + 0.4}] [expr {$io + 0.4}] 0
 
-    # supplies: band-load vss on the left, band-load vdd on the right
-    set stagevss [expr {$stagey + 0.5}]
+    # supplies: band-load vss and the bias rails on the left, band-load
+    # vdd on the right
     set stagevdd [expr {$stagey + $stageheight - 0.8}]
     set loadvdd  [expr {$loady + $loadheight - 0.5}]
-    rect m1 [expr {$origin - 1.6}] $loady $origin [expr {$loady + 1.0}]
-    rect m1 [expr {$origin - 1.6}] $stagey $origin [expr {$stagey + 1.0}]
-    rect m1 [expr {$origin - 1.6}] $loady [expr {$origin - 0.6}] [expr {$stagey + 1.0}]
+    set strap    [expr {$origin - 1.6}]
+    rect m1 $strap $loady $origin [expr {$loady + 1.0}]
+    rect m1 $strap $stagey $origin [expr {$stagey + 1.0}]
+    rect m1 $strap $loady [expr {$strap + 1.0}] [expr {$stagey + 1.0}]
+    rect m1 $strap [expr {$stagevdd - 0.5}] $origin [expr {$stagevdd + 0.5}]
+    rect m1 $strap [expr {$stagevdd - 0.5}] [expr {$strap + 1.0}] [expr {$stagey + $biasheight}]
     rect m1 $right [expr {$loadvdd - 0.5}] [expr {$right + 1.6}] [expr {$loadvdd + 0.5}]
     rect m1 $right [expr {$stagevdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
     rect m1 [expr {$right + 0.6}] [expr {$loadvdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
-    label_at vss m1 [expr {$origin - 1.6}] $stagey [expr {$origin - 0.6}] [expr {$stagey + 1.0}]
+    label_at vss m1 $strap $stagey [expr {$strap + 1.0}] [expr {$stagey + 1.0}]
     label_at vdd m1 [expr {$right + 0.6}] [expr {$stagevdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
 
-    return [dict create biasy $biasy stagey $stagey]
 }
 
 # ---------------------------------------------------------------------------
@@ -551,14 +1067,28 @@ proc draw_line {origin} {
 set stage_width [expr {2 * [band_load_width]}]
 set load1x      [band_load_tap]
 
+# Magic writes rppd without EXTBlock, so finish.py adds it to each GDS
+# that holds the bias
+proc finish_gds {cell} {
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set gds build/layout/$cell.gds
+    puts [exec $python layout/finish.py $gds $gds]
+}
+
 file mkdir build/layout
 draw_band_load
 save_gds band_load
 draw_stage $stage_width $load1x [expr {$stage_width - $load1x}]
 save_gds vcdl_stage
-set line [draw_line 40.0]
-foreach {net y} [dict get $line biasy] {
-    label_at $net m3 38.0 [expr {$y - 0.2}] 38.8 [expr {$y + 0.2}]
-}
+draw_bias
+save_gds vcdl_bias
+finish_gds vcdl_bias
+
+# A second GDS write of the same rppd cells comes out without their pSD,
+# so the line gets a bias drawn afresh
+cellname delete vcdl_bias
+draw_bias
+draw_line
 save_gds vcdl
+finish_gds vcdl
 quit -noprompt
