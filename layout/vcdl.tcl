@@ -87,6 +87,14 @@ proc save_gds {cell} {
     gds write build/layout/$cell.gds
 }
 
+# Magic writes rppd without EXTBlock, so finish.py adds it to each GDS
+# that holds the bias
+proc finish_gds {cell} {
+    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
+    set gds build/layout/$cell.gds
+    puts [exec $python layout/finish.py $gds $gds]
+}
+
 # ---------------------------------------------------------------------------
 # Transistor with its own geometry
 # ---------------------------------------------------------------------------
@@ -187,31 +195,31 @@ proc draw_stage {width load1x load2x} {
     set nbottom 2.2
     set ptop    19.4
     set io      9.4
-    set strapn  2.6
-    set strapp  18.9
+    set nstrap  2.6
+    set pstrap  18.9
 
-    set xb $load1x
-    set xa [expr {$xb + 3.57}]
-    set xd [expr {$xa + 5.4}]
-    set xm [expr {($xa + $xd) / 2.0}]
-    set xc [expr {$xd + 3.3}]
-    set xe [expr {$xc + 2.5}]
-    set xf [expr {$xe + 2.6}]
+    set first   $load1x
+    set starve1 [expr {$first + 3.57}]
+    set starve2 [expr {$starve1 + 5.4}]
+    set between [expr {($starve1 + $starve2) / 2.0}]
+    set second  [expr {$starve2 + 3.3}]
+    set third   [expr {$second + 2.5}]
+    set fourth  [expr {$third + 2.6}]
 
     # devices
-    set mp1  [mos xmp1  pmos 8  0.13 2 $xb [expr {$ptop - 4 / 2.0 - 0.095}] bottom]
-    set mps1 [mos xmps1 pmos 24 0.5  4 $xa [expr {$ptop - 6 / 2.0 - 0.095}] bottom]
-    set mps2 [mos xmps2 pmos 24 0.5  4 $xd [expr {$ptop - 6 / 2.0 - 0.095}] bottom]
-    set mp2  [mos xmp2  pmos 9  0.13 1 $xc [expr {$ptop - 9 / 2.0 - 0.095}] bottom]
-    set mp3  [mos xmp3  pmos 9  0.13 1 $xe [expr {$ptop - 9 / 2.0 - 0.095}] bottom]
-    set mp4  [mos xmp4  pmos 8  0.13 2 $xf [expr {$ptop - 4 / 2.0 - 0.095}] bottom]
+    set mp1  [mos xmp1  pmos 8  0.13 2 $first [expr {$ptop - 4 / 2.0 - 0.095}] bottom]
+    set mps1 [mos xmps1 pmos 24 0.5  4 $starve1 [expr {$ptop - 6 / 2.0 - 0.095}] bottom]
+    set mps2 [mos xmps2 pmos 24 0.5  4 $starve2 [expr {$ptop - 6 / 2.0 - 0.095}] bottom]
+    set mp2  [mos xmp2  pmos 9  0.13 1 $second [expr {$ptop - 9 / 2.0 - 0.095}] bottom]
+    set mp3  [mos xmp3  pmos 9  0.13 1 $third [expr {$ptop - 9 / 2.0 - 0.095}] bottom]
+    set mp4  [mos xmp4  pmos 8  0.13 2 $fourth [expr {$ptop - 4 / 2.0 - 0.095}] bottom]
 
-    set mn1  [mos xmn1  nmos 4  0.13 1 [expr {$xb + 0.255}] [expr {$nbottom + 2.0 + 0.095}] top]
-    set mns1 [mos xmns1 nmos 12 1.0  2 $xa [expr {$nbottom + 3.0 + 0.095}] top]
-    set mns2 [mos xmns2 nmos 12 1.0  2 $xd [expr {$nbottom + 3.0 + 0.095}] top]
-    set mn2  [mos xmn2  nmos 6  0.13 1 $xc [expr {$nbottom + 3.0 + 0.095}] top]
-    set mn3  [mos xmn3  nmos 6  0.13 1 $xe [expr {$nbottom + 3.0 + 0.095}] top]
-    set mn4  [mos xmn4  nmos 4  0.13 1 [expr {$xf - 0.255}] [expr {$nbottom + 2.0 + 0.095}] top]
+    set mn1  [mos xmn1  nmos 4  0.13 1 [expr {$first + 0.255}] [expr {$nbottom + 2.0 + 0.095}] top]
+    set mns1 [mos xmns1 nmos 12 1.0  2 $starve1 [expr {$nbottom + 3.0 + 0.095}] top]
+    set mns2 [mos xmns2 nmos 12 1.0  2 $starve2 [expr {$nbottom + 3.0 + 0.095}] top]
+    set mn2  [mos xmn2  nmos 6  0.13 1 $second [expr {$nbottom + 3.0 + 0.095}] top]
+    set mn3  [mos xmn3  nmos 6  0.13 1 $third [expr {$nbottom + 3.0 + 0.095}] top]
+    set mn4  [mos xmn4  nmos 4  0.13 1 [expr {$fourth - 0.255}] [expr {$nbottom + 2.0 + 0.095}] top]
 
     # wells, taps and rails
     rect nwell 0 9.8 $width 21.7
@@ -229,10 +237,10 @@ proc draw_stage {width load1x load2x} {
     }
 
     # starved sources
-    foreach {strapy devices} [list $strapp [list $mp1 {0 2} $mps1 {0 2 4}] \
-                                   $strapp [list $mps2 {0 2 4} $mp2 {0}] \
-                                   $strapn [list $mn1 {1} $mns1 {0 2}] \
-                                   $strapn [list $mns2 {0 2} $mn2 {0}]] {
+    foreach {strapy devices} [list $pstrap [list $mp1 {0 2} $mps1 {0 2 4}] \
+                                   $pstrap [list $mps2 {0 2 4} $mp2 {0}] \
+                                   $nstrap [list $mn1 {1} $mns1 {0 2}] \
+                                   $nstrap [list $mns2 {0 2} $mn2 {0}]] {
         set xs {}
         foreach {device strips} $devices {
             foreach index $strips {
@@ -243,34 +251,34 @@ proc draw_stage {width load1x load2x} {
     }
 
     # bias gates
-    gatebar $mps1 $xd
-    gatebar $mps2 $xa
-    gatebar $mns1 $xd
-    gatebar $mns2 $xa
-    set bpx [expr {$xm - 0.6}]
-    set bnx [expr {$xm + 0.6}]
-    set bpy [expr {[dict get $mps1 gatey] - 0.15}]
-    set bny [expr {[dict get $mns1 gatey] + 0.15}]
-    via 1 $bpx $bpy
-    via 1 $bnx $bny
-    vwire m2 $bpx $bpy 0.5 0.3
-    vwire m2 $bnx $bny 0.5 0.3
-    pad vbp $bpx 0.5
-    pad vbn $bnx 0.5
+    gatebar $mps1 $starve2
+    gatebar $mps2 $starve1
+    gatebar $mns1 $starve2
+    gatebar $mns2 $starve1
+    set vbpx [expr {$between - 0.6}]
+    set vbnx [expr {$between + 0.6}]
+    set vbpy [expr {[dict get $mps1 gatey] - 0.15}]
+    set vbny [expr {[dict get $mns1 gatey] + 0.15}]
+    via 1 $vbpx $vbpy
+    via 1 $vbnx $vbny
+    vwire m2 $vbpx $vbpy 0.5 0.3
+    vwire m2 $vbnx $vbny 0.5 0.3
+    pad vbp $vbpx 0.5
+    pad vbn $vbnx 0.5
 
     # inverters: gate spine on Metal1, output on Metal2
     set spines {}
-    foreach {pdev ndev outp outn spine} [list \
-            $mp1 $mn1 1 0 [expr {$xb - 0.75}] \
-            $mp2 $mn2 1 1 [expr {$xc - 0.8}] \
-            $mp3 $mn3 1 1 [expr {$xe - 0.8}] \
-            $mp4 $mn4 1 1 [expr {$xf - 1.0}]] {
-        gatebar $pdev $spine
-        gatebar $ndev $spine
-        vwire m1 $spine [dict get $ndev gatey] [dict get $pdev gatey] 0.2
-        set top [lindex [stripvia $pdev $outp low] 1]
-        set bottom [lindex [stripvia $ndev $outn high] 1]
-        set x [strip $pdev $outp]
+    foreach {pdevice ndevice pstrip nstrip spine} [list \
+            $mp1 $mn1 1 0 [expr {$first - 0.75}] \
+            $mp2 $mn2 1 1 [expr {$second - 0.8}] \
+            $mp3 $mn3 1 1 [expr {$third - 0.8}] \
+            $mp4 $mn4 1 1 [expr {$fourth - 1.0}]] {
+        gatebar $pdevice $spine
+        gatebar $ndevice $spine
+        vwire m1 $spine [dict get $ndevice gatey] [dict get $pdevice gatey] 0.2
+        set top [lindex [stripvia $pdevice $pstrip low] 1]
+        set bottom [lindex [stripvia $ndevice $nstrip high] 1]
+        set x [strip $pdevice $pstrip]
         vwire m2 $x $bottom $top 0.2
         via 1 $x $io
         lappend spines $spine $x
@@ -278,8 +286,8 @@ proc draw_stage {width load1x load2x} {
     lassign $spines spine1 out1 spine2 out2 spine3 out3 spine4 out4
 
     # load1 and load2 on to their pads
-    foreach {x ndev} [list $out1 $mn1 $out2 $mn2] {
-        vwire m2 $x 0.35 [dict get $ndev top] 0.2
+    foreach {x ndevice} [list $out1 $mn1 $out2 $mn2] {
+        vwire m2 $x 0.35 [dict get $ndevice top] 0.2
     }
     hwire m2 [expr {$out2 + 0.1}] $load2x 0.5 0.3
     pad load1 $out1 0.5
@@ -900,10 +908,6 @@ proc draw_bias {} {
 # Line
 # ---------------------------------------------------------------------------
 
-proc label_at {name layer x1 y1 x2 y2 {isport 1}} {
-    pin $name $layer $x1 $y1 $x2 $y2 $isport
-}
-
 proc put {cell name x y {orientation {}}} {
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
     if {$orientation eq ""} {
@@ -978,7 +982,7 @@ proc draw_line {} {
     # band buses
     foreach {band y} $busy {
         hwire m3 [expr {$origin - 2.0}] $right $y 0.4
-        label_at band\[$band\] m3 [expr {$origin - 2.0}] [expr {$y - 0.2}] [expr {$origin - 1.2}] [expr {$y + 0.2}]
+        pin band\[$band\] m3 [expr {$origin - 2.0}] [expr {$y - 0.2}] [expr {$origin - 1.2}] [expr {$y + 0.2}]
     }
     for {set k 1} {$k <= 5} {incr k} {
         set x [expr {$origin + ($k - 1) * $pitch}]
@@ -1003,7 +1007,7 @@ proc draw_line {} {
         via 2 $drop $py 0.4
         vwire m3 $drop $py $y 0.4
         hwire m3 [expr {$drop - 0.2}] $right $y 0.4
-        label_at $net m3 $drop [expr {$y - 0.2}] [expr {$drop + 0.8}] [expr {$y + 0.2}] 0
+        pin $net m3 $drop [expr {$y - 0.2}] [expr {$drop + 0.8}] [expr {$y + 0.2}] 0
         for {set k 1} {$k <= 5} {incr k} {
             set x [expr {$origin + ($k - 1) * $pitch}]
             lassign [box_centre [port_box vcdl_stage $net $x $stagey]] px py
@@ -1014,7 +1018,7 @@ proc draw_line {} {
 
     # bias inputs
     foreach net {nref vctrl_p vctrl_n} {
-        label_at $net m2 {*}[port_box vcdl_bias $net 0 $stagey]
+        pin $net m2 {*}[port_box vcdl_bias $net 0 $stagey]
     }
 
     # starved nodes down to their loads
@@ -1025,7 +1029,7 @@ proc draw_line {} {
             lassign [port_box band_load load $dx $loady $mirror] - - - top
             vwire m2 $px [expr {$top - 0.5}] $py 0.4
             set name [expr {$side eq "a" ? "a$k" : "b$k"}]
-            label_at $name m2 [expr {$px - 0.2}] [expr {$top + 0.2}] [expr {$px + 0.2}] [expr {$top + 0.6}] 0
+            pin $name m2 [expr {$px - 0.2}] [expr {$top + 0.2}] [expr {$px + 0.2}] [expr {$top + 0.6}] 0
         }
     }
 
@@ -1037,10 +1041,10 @@ proc draw_line {} {
         set x [expr {$origin + $k * $pitch + ($k == 0 ? 0.4 : -0.4)}]
         via 2 $x $io 0.4
         vwire m3 $x $io $labely 0.4
-        label_at [lindex $names $k] m3 [expr {$x - 0.4}] $labely [expr {$x + 0.4}] [expr {$labely + 0.8}]
+        pin [lindex $names $k] m3 [expr {$x - 0.4}] $labely [expr {$x + 0.4}] [expr {$labely + 0.8}]
     }
     set x [expr {$right - 0.4}]
-    label_at n5 m2 [expr {$x - 0.4}] [expr {$io - 0.4}] [expr {$x + 0.4}] [expr {$io + 0.4}] 0
+    pin n5 m2 [expr {$x - 0.4}] [expr {$io - 0.4}] [expr {$x + 0.4}] [expr {$io + 0.4}] 0
 
     # supplies: band-load vss and the bias rails on the left, band-load
     # vdd on the right
@@ -1055,8 +1059,8 @@ proc draw_line {} {
     rect m1 $right [expr {$loadvdd - 0.5}] [expr {$right + 1.6}] [expr {$loadvdd + 0.5}]
     rect m1 $right [expr {$stagevdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
     rect m1 [expr {$right + 0.6}] [expr {$loadvdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
-    label_at vss m1 $strap $stagey [expr {$strap + 1.0}] [expr {$stagey + 1.0}]
-    label_at vdd m1 [expr {$right + 0.6}] [expr {$stagevdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
+    pin vss m1 $strap $stagey [expr {$strap + 1.0}] [expr {$stagey + 1.0}]
+    pin vdd m1 [expr {$right + 0.6}] [expr {$stagevdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
 
 }
 
@@ -1066,14 +1070,6 @@ proc draw_line {} {
 
 set stage_width [expr {2 * [band_load_width]}]
 set load1x      [band_load_tap]
-
-# Magic writes rppd without EXTBlock, so finish.py adds it to each GDS
-# that holds the bias
-proc finish_gds {cell} {
-    set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
-    set gds build/layout/$cell.gds
-    puts [exec $python layout/finish.py $gds $gds]
-}
 
 file mkdir build/layout
 draw_band_load
