@@ -66,6 +66,15 @@ behavioural loop) or the single-block deck that showed it.
    is now 361 MHz at ff_m40C_1v26, f_high_mhz 604 MHz at ss_125C_1v14 and the
    first step 8.0 % at ss_125C_1v14.
 
+1.7 Bias resistors missing from the drawn line
+   The first LVS of the top cell vcdl (Magic and netgen through signoff run)
+   found none of the five rppd resistors, although vcdl_bias matched on its
+   own. The layout script wrote vcdl_bias.gds before vcdl.gds, and Magic's
+   second GDS write of the same rppd cells left out their pSD, without which
+   the kit's extraction does not see a resistor. The script now deletes
+   vcdl_bias and draws it again before the line, which regenerates its
+   resistor cells, and vcdl matches with all 192 devices.
+
 2. Square-law bias
 ------------------
 
