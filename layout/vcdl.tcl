@@ -1024,8 +1024,8 @@ proc draw_line {} {
     # starved nodes down to their loads
     for {set k 1} {$k <= 5} {incr k} {
         set x [expr {$origin + ($k - 1) * $pitch}]
-        foreach {pin side dx mirror} [list load1 a $x {} load2 b [expr {$x + $pitch}] h] {
-            lassign [box_centre [port_box vcdl_stage $pin $x $stagey]] px py
+        foreach {port side dx mirror} [list load1 a $x {} load2 b [expr {$x + $pitch}] h] {
+            lassign [box_centre [port_box vcdl_stage $port $x $stagey]] px py
             lassign [port_box band_load load $dx $loady $mirror] - - - top
             vwire m2 $px [expr {$top - 0.5}] $py 0.4
             set name [expr {$side eq "a" ? "a$k" : "b$k"}]
@@ -1061,7 +1061,6 @@ proc draw_line {} {
     rect m1 [expr {$right + 0.6}] [expr {$loadvdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
     pin vss m1 $strap $stagey [expr {$strap + 1.0}] [expr {$stagey + 1.0}]
     pin vdd m1 [expr {$right + 0.6}] [expr {$stagevdd - 0.5}] [expr {$right + 1.6}] [expr {$stagevdd + 0.5}]
-
 }
 
 # ---------------------------------------------------------------------------
