@@ -412,12 +412,6 @@ proc draw_band_load {} {
 # Bias
 # ---------------------------------------------------------------------------
 
-# Rows of the cell, bottom to top: vss rail over a substrate tap, NMOS row
-# with the rppd block, routing channel, PMOS row, vdd rail over a well tap.
-# Sources on a rail reach it in Metal1 and every other terminal climbs on a
-# Metal2 riser to a Metal1 track of the channel. Risers never share an x,
-# so the channel needs no doglegs.
-
 # ---------------------------------------------------------------------------
 # Bias geometry helpers
 # ---------------------------------------------------------------------------
@@ -431,7 +425,7 @@ proc bias_rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Via1 with a 0.3 um landing on both metals; cuts are painted last
+# Via1 landing of 0.3 um on both metals, cut painted at the end
 proc bias_via {x y} {
     bias_rect m1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     bias_rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
@@ -498,8 +492,9 @@ proc bias_mos_ranges {shape} {
 # Riser placement
 # ---------------------------------------------------------------------------
 
-# Picks the free x nearest to the preferred one inside a range, keeping
-# 0.6 um from every riser already taken
+# Risers run in Metal2 from a terminal to its Metal1 track in the channel.
+# No two risers share an x (0.6 um apart at least), so the channel needs
+# no doglegs and rows above and below never meet.
 proc bias_pick {range preferred} {
     lassign $range low high
     set candidates [list [bias_grid $low] [bias_grid $high]]
@@ -526,12 +521,16 @@ proc bias_pick {range preferred} {
 # Cell vcdl_bias
 # ---------------------------------------------------------------------------
 
+# NMOS row on the vss rail with the rppd block over its short devices,
+# channel, PMOS row under the vdd rail
 proc draw_bias {} {
     load vcdl_bias
     set ::bias_cuts {}
     set ::bias_taken {}
 
-    # Devices: name, type, finger width, length, fingers, drain, gate, source
+    # Devices: name, type, finger width, length, fingers, drain, gate, source.
+    # The generator takes w per finger. MPS is 53.9 um in 9 fingers, drawn
+    # as 5.99 um on the grid (0.02% wide).
     set pmos_row {
         {MD1 p 5    0.5 12 d1  vctrl_p s1}
         {MD2 p 5    0.5 12 d2  vctrl_n s2}
@@ -556,11 +555,11 @@ proc draw_bias {} {
         {MA2 n 8    2   2  d2  d2      vss}
         {MF1 n 8    2   2  q1  d1      vss}
         {MF2 n 8    2   2  q2  d2      vss}
+        {RES}
         {MB  n 2    1   38 gn  gn      vss}
         {MS  n 2    1   6  sq  g1      vss}
         {M2  n 2    1   12 sq  gb      vss}
         {MC  n 2    1   1  sq  gc      vss}
-        {RES}
         {MNB n 6    1   2  vbn vbn     vss}
         {MNP n 6    1   2  vbp vbn     vss}
     }
@@ -574,7 +573,7 @@ proc draw_bias {} {
         {RL2  15.52 3 38.9 g2 gn}
     }
     set resistor_pitch 1.4
-    set resistor_base  2.0
+    set resistor_base  4.7
 
     # Fixed heights
     set rail      1.0
@@ -585,11 +584,10 @@ proc draw_bias {} {
     # Horizontal placement
     # ---------------------------------------------------------------
 
-    # Spacing after each device: pairs sit close, wells of MD1 and MD2
-    # keep the 1.8 um between n-wells of different nets (NW.b1)
+    # MD1 and MD2 sit in wells of their own, 1.8 um from any other well
+    # (NW.b1), with room on their left for the source riser
     set x $edge
     set pmos {}
-    set previous ""
     foreach device $pmos_row {
         lassign $device name type width length fingers drain gate source
         if {$name in {MD1 MD2}} {
@@ -610,13 +608,7 @@ proc draw_bias {} {
     foreach device $nmos_row {
         lassign $device name type width length fingers drain gate source
         if {$name eq "RES"} {
-            set block_left [expr {$x + 0.5}]
-            set block_right $block_left
-            foreach resistor $resistors {
-                lassign $resistor rname rlength row offset
-                set block_right [expr {max($block_right, $block_left + $offset + $rlength + 0.86)}]
-            }
-            set x [expr {$block_right + 1.5}]
+            set block_left $x
             continue
         }
         set shape [bias_mos_shape $type $width $length $fingers $x]
@@ -633,7 +625,8 @@ proc draw_bias {} {
     # Risers
     # ---------------------------------------------------------------
 
-    # Each riser: net, x, kind, device; resistor ends are fixed first
+    # Each riser is net, x, kind and owner. Resistor ends come first
+    # because they cannot move.
     set risers {}
     foreach resistor $resistors {
         lassign $resistor rname rlength row offset left_net right_net
@@ -650,11 +643,11 @@ proc draw_bias {} {
         if {[dict get $shape name] in {MD1 MD2}} {
             set x [bias_grid [expr {[dict get $shape left] - 0.6}]]
             lappend ::bias_taken $x
-            lappend risers [list [lindex [dict get $shape nets] 2] $x well [dict get $shape name]]
+            lappend risers [list [lindex [dict get $shape nets] 2] $x source [dict get $shape name]]
         }
     }
 
-    # Single-finger devices first, they have no choice
+    # Single-finger devices pick first, as each has one place only
     set ordered {}
     foreach shape [concat $nmos $pmos] {
         if {[dict get $shape nf] == 1} { set ordered [linsert $ordered 0 $shape] } else { lappend ordered $shape }
@@ -692,8 +685,8 @@ proc draw_bias {} {
         dict set spans $net [list [lindex [dict get $spans $net] 0] [expr {$width - 0.4}]]
     }
 
-    # Left-edge packing; port nets take even tracks so their 0.8 um pads
-    # on one edge stay apart
+    # Left-edge packing. Port nets take even tracks, which keeps their
+    # 0.8 um pads on one edge apart.
     set tracks [dict create]
     set used {}
     set others {}
@@ -832,7 +825,7 @@ proc draw_bias {} {
             bias_rect m1 [expr {$riser_x - 0.15}] [expr {$top + 0.45}] [expr {[lindex $sources end] + 0.13}] [expr {$top + 0.75}]
             bias_rect nsc [expr {[lindex $sources 0] + 0.07}] [expr {$tap_y - 0.08}] [expr {[lindex $sources end] - 0.07}] [expr {$tap_y + 0.08}]
             bias_via $riser_x $tap_y
-            dict set starts $name well $tap_y
+            dict set starts $name source $tap_y
         }
     }
 
@@ -900,8 +893,8 @@ proc draw_bias {} {
         bias_rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
 
+    select clear
     puts "vcdl_bias: $width x $height um, $track_count tracks"
-    select top cell
 }
 
 # ---------------------------------------------------------------------------
