@@ -55,13 +55,13 @@ LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
 layout: build/layout/vcdl.gds doc/plots/vcdl_layout.png
 
-# Magic keeps running on a Tcl error, so the fresh GDS decides
+# Magic keeps running on a Tcl error, so the fresh GDS decides. The script
+# runs finish.py on each GDS that holds the bias.
 build/layout/vcdl.gds: layout/vcdl.tcl layout/finish.py
 	@mkdir -p $(@D)
-	@rm -f $@ build/layout/vcdl_magic.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/vcdl_magic.gds || { tail -n 20 build/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
-	$(LAYOUT_PYTHON) layout/finish.py build/layout/vcdl_magic.gds $@
+	@rm -f build/layout/*.gds
+	PYTHON_EXE=$(LAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null > build/layout/magic.log 2>&1
+	@grep -q "vcdl.gds: EXTBlock in" build/layout/magic.log || { tail -n 20 build/layout/magic.log; echo "Magic wrote no finished GDS"; rm -f $@; exit 1; }
 
 doc/plots/vcdl_layout.png: build/layout/vcdl.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
