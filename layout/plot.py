@@ -11,7 +11,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 WIDTH  = 1400
-HEIGHT = 700
+MARGIN = 40
 
 # drawing layers of the kit, back to front
 # (layer, datatype), colour, KLayout stipple
@@ -45,7 +45,9 @@ def main(gds, png):
         props.dither_pattern = stipple
         view.insert_layer(view.end_layers(), props)
     view.zoom_fit()
-    view.save_image(png, WIDTH, HEIGHT)
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = int(WIDTH * box.height() / box.width()) + 2 * MARGIN
+    view.save_image(png, WIDTH, height)
 
 
 if __name__ == "__main__":
