@@ -75,6 +75,41 @@ behavioural loop) or the single-block deck that showed it.
    vcdl_bias and draws it again before the line, which regenerates its
    resistor cells, and vcdl matches with all 192 devices.
 
+1.8 Band capacitor under the generator's minimum
+   Magic's cap_cmim generator clamps both sides to 2 um, so the 1.59 um
+   capacitor of band bit 0 came out larger than the schematic's and LVS
+   would have refused it. The kit's rule minimum is 1.14 um (MIM.a), and the
+   layout script passes that minimum to the generator with the size.
+
+1.9 Transistor width per finger
+   The kit's MOS generator in Magic takes w for each finger, not the total
+   width of the schematic. The layout script divides the schematic's w by
+   its ng, and LVS of vcdl compares the totals (192 devices matched, make
+   layout and signoff run at commit b401257).
+
+1.10 Resistors without EXTBlock
+   Magic writes rppd without the EXTBlock layer, and the first LVS of
+   vcdl_bias found no resistor. layout/finish.py adds EXTBlock, 0.18 um
+   round the resistor's poly (Rppd.d), in each resistor's own cell, which
+   the layout script runs on every GDS that holds the bias.
+
+1.11 Extracted wiring of the starved nodes
+   The schematic line carried estimated wire loads of 1.5 fF on each starved
+   node and 4 fF on each tap. The extraction of the drawn line (signoff
+   extract at commit b401257) gives 10.5 fF to 11.3 fF on the starved nodes,
+   8.9 fF on each tap and about 98 fF on vbp and vbn. A working deck on the
+   schematic line, not kept in the project, moved one starved node's
+   interval by about 3 ps per fF. Because every stage and band load is
+   drawn alike, the four intervals see the same load, and the line bench on
+   the extracted line at tt_27C_1v20 (same commit) gave a spacing error of 8.7 ps. The
+   drawn line is slightly faster than the schematic all the same. Its
+   extracted devices carry their drawn diffusion areas with pre_layout=0,
+   where the schematic's devices take the kit's pre-layout estimate, and
+   the multi-finger devices share their diffusions. At tt_27C_1v20 the bands
+   span 211.6 MHz to 978.2 MHz (schematic, CI run at commit 1328536:
+   205.1 MHz to 958.5 MHz) with 84.8 % overlap, and the band that the line
+   bench searches at 500 MHz moved from 8 to 9. No band was moved.
+
 2. Square-law bias
 ------------------
 
