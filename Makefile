@@ -22,7 +22,7 @@ all: netlist
 # ---------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib cocotb
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib cocotb klayout
 
 # ---------------------------------------------------------------------------
 # Leaf netlists
