@@ -135,6 +135,7 @@ test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlist layout
+	signoff run signoff/vcdl.toml
 	signoff run $(CONFIG)
 
 # Each block's shortest bench once at every crossing, outside CI. signoff sim

@@ -12,8 +12,8 @@ through the plan against the specification. Every finding was accepted. The
 table below gives the failing case, its severity, the fix and the test or run
 that covers it; "pending" names the part still to be built, which is listed
 in signoff/pending. Figures quoted in the table come from runs of the
-schematic netlists (the named bench or loop run at tt_27C_1v20); nothing has
-been extracted from layout.
+schematic netlists (the named bench or loop run at tt_27C_1v20), except
+where a row names the drawn line.
 
 1. Findings
 -----------
@@ -146,15 +146,21 @@ is covered now.
      - high
      - The whole vcdl with vcdl_bias is drawn and extracted as one analog
        configuration, and the line and loop benches run on it.
-     - Pending: drawn line.
+     - layout/vcdl.tcl draws the block; signoff/vcdl.toml checks its DRC and
+       LVS and runs spacing_error_drawn on the extracted line at every
+       corner, and every row of signoff/gemlin.toml runs on the extraction.
+       The extraction puts 8.9 fF on each of the four taps and 10.5 fF to
+       11.3 fF on every starved node (design notes 1.11).
+       fault_layout_slip, about 200 um of Metal3 on one starved node, which
+       LVS does not see, is caught by spacing_error_drawn.
    * - S4
      - Detector, pump, CMFB and replica offsets are random and absent from a
        nominal loop run, yet they move the closing interval.
      - high
      - Their fixed-seed offsets, converted to time, are added to the
        reference interval before it is judged.
-     - Open: ref_interval_error stands in signoff/pending until the offsets
-       are added.
+     - ref_interval_error under the fixed-seed mismatch run (line bench),
+       as in L3 below.
 
 2. Review of the first loop
 ---------------------------
@@ -182,7 +188,8 @@ those rows are in the README's results and in the design notes.
        current taken from the same reference (design notes 2.1 to 2.13).
      - slope_bias (bias bench) and slope_line (line bench) at every corner.
        The reach of every band is still short of plan (band_reach in
-       signoff/pending), and make crossings has not been run to its end.
+       signoff/pending), and the crossings that make crossings found out of
+       reach are listed there (doc/crossings.rst).
    * - L2
      - The mean of Vctrl+- fell from 0.35 V to 0.23 V and was still falling,
        and the lock flag did not look at it.
@@ -252,7 +259,8 @@ were built. Each finding is covered as the table gives.
      - The second circuit fault sits in the common-mode loop, which stays
        schematic. The layout fault comes with the drawn line.
      - fault_cmfb_pair_on_one_side (caught by pump_cm_error);
-       fault_layout_slip in signoff/pending until the line is drawn.
+       fault_layout_slip (caught by spacing_error_drawn on the extracted
+       line).
    * - C5
      - A reference above band 0's reach left the line near 2T, where the
        guard decided by duty cycle and cal_fail never rose.

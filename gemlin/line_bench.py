@@ -95,7 +95,15 @@ def check_pace(lock, sweeps):
 # Bench
 # ---------------------------------------------------------------------------
 
-def main():
+def main(argv):
+    """Run the line bench; with the argument lock, the lock deck alone.
+
+    The drawn line's own configuration judges only the spacing, which the
+    lock deck measures, so it leaves the band sweeps to the models run.
+    """
+    if argv not in ([], ["lock"]):
+        raise SimulationError("usage: python3 -m gemlin.line_bench [lock]")
+    lock_only = argv == ["lock"]
     started = time.time()
     deck = Deck.from_environment(LEVELS)
     root = Path.cwd()
@@ -109,22 +117,22 @@ def main():
     expect_mismatch = bool(os.environ.get("SIGNOFF_SEED"))
     with ThreadPoolExecutor(max_workers=1 + SWEEP_DECKS) as pool:
         lock_job = pool.submit(run, deck, lock_text, "line_lock")
-        sweep_jobs = [] if expect_mismatch else \
+        sweep_jobs = [] if expect_mismatch or lock_only else \
             [pool.submit(run, deck, text, "line_sweep_%d" % index) for index, text in enumerate(sweep_texts)]
         lock_log = lock_job.result()
         lock = spice_io.require(spice_io.read_figures(lock_log), ["mismatch_sample", "lock_band", "centre_ps"])
-        if not sweep_jobs and lock["mismatch_sample"] == 0:
+        if not sweep_jobs and lock["mismatch_sample"] == 0 and not lock_only:
             sweep_jobs = [pool.submit(run, deck, text, "line_sweep_%d" % index)
                           for index, text in enumerate(sweep_texts)]
         sweep_logs = [job.result() for job in sweep_jobs]
 
     check_pace(lock, [spice_io.read_figures(log) for log in sweep_logs])
     decks = 1 + len(sweep_logs)
-    log = merge(lock_log, sweep_logs if lock["mismatch_sample"] == 0 else [])
+    log = merge(lock_log, sweep_logs if lock["mismatch_sample"] == 0 and not lock_only else [])
     (deck.folder / "line.log").write_text(log)
     sys.stdout.write(log)
 
-    figures = line_post.figures(deck.folder, deck.vdd, deck.corner, log)
+    figures = line_post.figures(deck.folder, deck.vdd, deck.corner, log, sweeps=not lock_only)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     print("line bench: lock deck%s in %.0f s" % (" and %d sweep decks" % (decks - 1) if decks > 1 else "",
@@ -134,7 +142,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv[1:]))
     except (SimulationError, ValueError, OSError) as error:
         print("line bench failed: %s" % error, file=sys.stderr)
         sys.exit(1)

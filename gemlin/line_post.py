@@ -179,14 +179,17 @@ def plot_sweep(sweep, path, corner):
 # Figures of a run
 # ---------------------------------------------------------------------------
 
-def figures(folder, vdd, corner, log):
-    """Every figure of a run folder holding line_lock.txt, from the lines the decks printed."""
+def figures(folder, vdd, corner, log, sweeps=True):
+    """Every figure of a run folder holding line_lock.txt, from the lines the decks printed.
+
+    Without sweeps, only the lock deck's figures.
+    """
     folder = Path(folder)
     printed = spice_io.read_figures(log)
     spice_io.require(printed, ["mismatch_sample", "lock_band"])
 
     found = lock_figures(folder / "line_lock.txt", vdd, offset_total(printed))
-    if printed["mismatch_sample"] == 0:
+    if printed["mismatch_sample"] == 0 and sweeps:
         sweep = read_sweep(log)
         found.update(sweep_figures(sweep))
         plot_sweep(sweep, folder / "tuning.png", corner)

@@ -126,7 +126,40 @@ the reset values give the normal start-up. Unused bits and addresses read 0.
 | 6 | status | read only: [0] locked, [1] lost (sticky), [2] cal_fail, [7:3] band, [11:8] state |
 | 7 | start_count | [7:0] cycles with start high before preset falls (reset 4) |
 
-## 4 Use
+## 4 Drawn line
+
+The delay line with its bias (vcdl: vcdl_bias, four stages and the dummy
+fifth, and ten band loads) is drawn as one block by layout/vcdl.tcl, a Magic
+script that uses the kit's device generators. `make layout` writes
+build/layout/vcdl.gds and the plot below, which layout/plot.py makes with
+KLayout from that GDS. Every other block stays schematic.
+
+![vcdl layout](doc/plots/vcdl_layout.png)
+
+The stages sit in one row at a pitch of 53.98 um, with each stage's two band
+loads under it and the bias at the left. Every stage and band load is drawn
+alike, so that the four intervals see the same wiring. The band bits run on
+Metal3 under the band loads, and vbp and vbn on Metal3 between the loads and
+the stages. The block measures 447.5 um by 47.5 um (21239 um2). Its cells
+are listed below.
+
+| Cell | Size (um) | Devices |
+|---|---|---|
+| vcdl_stage | 53.98 x 21.7 | 12 MOS |
+| band_load | 26.99 x 15.03 | 5 MOS, 5 cap_cmim |
+| vcdl_bias | 174.42 x 25.73 | 27 MOS, 5 rppd |
+| vcdl | 447.5 x 47.5 | 192 |
+
+`signoff run signoff/vcdl.toml` checks the block with the kit's KLayout DRC
+deck, matches Magic's extraction against build/netlist/vcdl.spice with
+netgen, and runs the line bench on the extracted netlist at the three
+corners (row spacing_error_drawn). In signoff/gemlin.toml the drawn vcdl
+takes the place of its three cells, so every row of the DLL runs on the
+extracted line. The extraction gives 10.5 fF to 11.3 fF on each starved
+node and 8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic
+line carried as estimates (design notes 1.11).
+
+## 5 Use
 
 Two commands set up and run everything on a fresh machine with the tools
 below:
@@ -141,25 +174,28 @@ whole sign-off, which CI runs as `.ci/run`.
 Other make targets run work outside CI: `make pd` (the detector bench),
 `make model-cases` (the model bench at the three corners, whose parameter
 sets it copies to tests/cases for the logic bench), `make synth` (the
-controller mapped to generic gates by Yosys) and `make crossings` (each
-block's shortest bench at the four crossing corners).
+controller mapped to generic gates by Yosys), `make layout` (the drawn
+line's GDS and plot) and `make crossings` (each block's shortest bench at
+the four crossing corners).
 
 The project needs these tools on the path: xschem, ngspice (with OSDI and
-d_cosim), Icarus Verilog (iverilog and vvp, with ngspice's ivlng
-library), Yosys, Python 3 with numpy, scipy, matplotlib, pytest and cocotb
-(installed by `make setup` from the Python registry), the IHP SG13G2 kit
-under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command.
+d_cosim), Icarus Verilog (iverilog and vvp, with ngspice's ivlng library),
+Yosys, Magic, Python 3 with numpy, scipy, matplotlib, pytest, cocotb and
+klayout (installed by `make setup` from the Python registry), the IHP SG13G2
+kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command.
 `signoff` judges every bench against the locked limits in
-signoff/gemlin.limits.toml. Its last line is the verdict, and only a last
-line of `SIGNOFF PASS` is signed off. Every row not met yet stands in
-signoff/pending with its reason, and CI prints that list.
+signoff/gemlin.limits.toml and signoff/vcdl.limits.toml. Its last line is
+the verdict, and only a last line of `SIGNOFF PASS` is signed off. Every row
+not met yet stands in signoff/pending with its reason, and CI prints that
+list.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Path | Contents |
 |---|---|
 | cells/ | leaf cells, xschem schematics |
 | spice/ | hand-written levels: vcdl, dll_core, gemlin_dll |
+| layout/ | the drawn line's Magic script, its GDS finishing step and the layout plot (KLayout) |
 | rtl/ | the controller, gemlin_ctrl, in SystemVerilog |
 | benches/ | ngspice benches (bias, line lock and sweep decks, pump, pd, support), the controller's reset test and cocotb bench, and the d_cosim wrapper of the loop run |
 | gemlin/ | measurements, the model and its bench, the loop run, and the line bench's driver and figures (Python) |
