@@ -110,6 +110,20 @@ behavioural loop) or the single-block deck that showed it.
    205.1 MHz to 958.5 MHz) with 84.8 % overlap, and the band that the line
    bench searches at 500 MHz moved from 8 to 9. No band was moved.
 
+1.12 Slope of band 0 at the fast corner on the drawn line
+   On the extracted line the line bench (CI run at commit bcb6ee9) gave a
+   slope error of 15.6 % at ff_m40C_1v26, against the 15 % limit and the
+   9.4 % that the schematic gave there (CI run at commit 1328536). The worst
+   band is band 0, the fastest. Over the central +-0.25 V its delay slope
+   is 0.84 of the mean between -0.25 V and -0.125 V and 1.10 of it between
+   0.125 V and 0.25 V, so the delay flattens where the starving current is
+   largest. At tt_27C_1v20 and ss_125C_1v14 the row holds (5.9 % and
+   8.8 %). The likely cause is the headroom of the starving device in
+   series with the minimum-length switch at the highest current, which the
+   extracted devices (drawn diffusions, pre_layout=0) show more than the
+   schematic's; this has not been tested yet. No fix has been tried, and
+   slope_line stands in signoff/pending with this figure.
+
 2. Square-law bias
 ------------------
 
