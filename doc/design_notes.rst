@@ -111,7 +111,7 @@ behavioural loop) or the single-block deck that showed it.
    bench searches at 500 MHz moved from 8 to 9. No band was moved.
 
 1.12 Slope of band 0 at the fast corner on the drawn line
-   On the extracted line the line bench (CI run at commit bcb6ee9) gave a
+   On the extracted line the line bench (CI run at commit 36752ac) gave a
    slope error of 15.6 % at ff_m40C_1v26, against the 15 % limit and the
    9.4 % that the schematic gave there (CI run at commit 1328536). The worst
    band is band 0, the fastest. Over the central +-0.25 V its delay slope

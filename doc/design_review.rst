@@ -152,7 +152,8 @@ is covered now.
        The extraction puts 8.9 fF on each of the four taps and 10.5 fF to
        11.3 fF on every starved node (design notes 1.11).
        fault_layout_slip, about 200 um of Metal3 on one starved node, which
-       LVS does not see, is caught by spacing_error_drawn.
+       LVS does not see, is caught by spacing_error_drawn (CI run at commit
+       36752ac).
    * - S4
      - Detector, pump, CMFB and replica offsets are random and absent from a
        nominal loop run, yet they move the closing interval.

@@ -31,59 +31,70 @@ quarter period apart on the ADC's sampling-switch gates.
 
 ## 2 Results
 
-The figures below come from one run of `bash .ci/run` (the whole
-`signoff run signoff/gemlin.toml`) in a clean clone at commit 1328536, at the
-three corners (tt_27C_1v20, ss_125C_1v14, ff_m40C_1v26) and, for the mismatch
-rows, the fixed-seed run of 20 samples at tt_27C_1v20. The worst value over
-the corners is given with its corner. The source says whether the figure
-comes from the transistor schematics, from the phase-domain model with
-parameters measured on the schematics, or from the controller's RTL. No
-layout has been extracted yet.
+The figures below come from one run of `bash .ci/run` in a clean clone at
+commit 36752ac, which runs `signoff run signoff/vcdl.toml` and
+`signoff run signoff/gemlin.toml`, at the three corners (tt_27C_1v20,
+ss_125C_1v14, ff_m40C_1v26) and, for the mismatch rows, the fixed-seed run of
+20 samples at tt_27C_1v20. The worst value over the corners is given with its
+corner. Every bench that holds the delay line runs on the line's extraction
+(section 4), with the blocks round it as schematics. The source says
+whether a figure comes from such a run (extracted line), from a bench with
+no part of the line (schematic), from the phase-domain model with parameters
+measured on the extracted line, or from the controller's RTL.
 
 | Row | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
-| lowest reference spanned | at most 400 MHz | 361.1 MHz | ff_m40C_1v26 | schematic | line bench |
-| highest reference spanned | at least 560 MHz | 605.9 MHz | ss_125C_1v14 | schematic | line bench |
-| band overlap | at least 10 % | 83.3 % | ss_125C_1v14 | schematic | line bench |
-| static phase error, last tap | at most 40 ps | 0.66 ps | tt_27C_1v20 | schematic | loop bench |
-| spacing error, mismatch | at most 35 ps | 12.7 ps | tt_27C_1v20, sample 17 | schematic | line bench |
-| reference interval error, mismatch, offsets added | at most 35 ps | 12.0 ps | tt_27C_1v20, sample 18 | schematic | line bench |
-| spacing error, corners | at most 35 ps | 5.9 ps | tt_27C_1v20 | schematic | line bench |
-| duty error, mismatch | at most 4 % | 1.35 % | tt_27C_1v20, sample 13 | schematic | line bench |
-| duty error, corners | at most 4 % | 1.31 % | ss_125C_1v14 | schematic | line bench |
-| bias slope error | at most 15 % | 4.5 % | ff_m40C_1v26 | schematic | bias bench |
-| line slope error | at most 15 % | 9.4 % | ff_m40C_1v26 | schematic | line bench |
-| random jitter, estimate | at most 4 ps | 2.54 ps | tt_27C_1v20 | model | model bench |
+| lowest reference spanned | at most 400 MHz | 374.4 MHz | ff_m40C_1v26 | extracted line | line bench |
+| highest reference spanned | at least 560 MHz | 609.9 MHz | ss_125C_1v14 | extracted line | line bench |
+| band overlap | at least 10 % | 83.5 % | ss_125C_1v14 | extracted line | line bench |
+| static phase error, last tap | at most 40 ps | 1.78 ps | tt_27C_1v20 | extracted line | loop bench |
+| spacing error, mismatch | at most 35 ps | 14.7 ps | tt_27C_1v20, sample 18 | extracted line | line bench |
+| reference interval error, mismatch, offsets added | at most 35 ps | 21.3 ps | tt_27C_1v20, sample 2 | extracted line | line bench |
+| spacing error, corners | at most 35 ps | 9.1 ps | ff_m40C_1v26 | extracted line | line bench |
+| spacing error of the drawn line | at most 35 ps | 9.1 ps | ff_m40C_1v26 | extracted line | line bench, vcdl sign-off |
+| duty error, mismatch | at most 4 % | 1.60 % | tt_27C_1v20, sample 1 | extracted line | line bench |
+| duty error, corners | at most 4 % | 0.73 % | ff_m40C_1v26 | extracted line | line bench |
+| bias slope error | at most 15 % | 4.5 % | ff_m40C_1v26 | extracted line | bias bench |
+| line slope error | at most 15 % | 15.6 % (missed) | ff_m40C_1v26 | extracted line | line bench |
+| random jitter, estimate | at most 4 ps | 2.36 ps | ss_125C_1v14 | model | model bench |
 | lock time | at most 2 us | 1.68 us | every corner | model and RTL | model bench |
-| power, 500 MHz, taps loaded | at most 7 mW | 3.16 mW | tt_27C_1v20 | schematic | loop bench |
-| loop bandwidth, lowest | at least 5 MHz | 5.93 MHz | ff_m40C_1v26 | model | model bench |
-| loop bandwidth, highest | at most 15 MHz | 7.33 MHz | tt_27C_1v20 | model | model bench |
-| lock at the typical corner | locked = 1 | 0 (missed) | tt_27C_1v20 | schematic | loop bench |
-| lock at every corner | locked = 1 | 0 (missed) | every corner | schematic | loop bench |
-| model against transistors, settling | at most 20 % | 9.7 % | ff_m40C_1v26 | model and schematic | loop bench |
+| power, 500 MHz, taps loaded | at most 7 mW | 4.93 mW | ff_m40C_1v26 | extracted line | loop bench |
+| loop bandwidth, lowest | at least 5 MHz | 5.82 MHz | ss_125C_1v14 | model | model bench |
+| loop bandwidth, highest | at most 15 MHz | 7.32 MHz | tt_27C_1v20 | model | model bench |
+| lock at the typical corner | locked = 1 | 0 (missed) | tt_27C_1v20 | extracted line | loop bench |
+| lock at every corner | locked = 1 | 0 (missed) | every corner | extracted line | loop bench |
+| model against transistors, settling | at most 20 % | 11.4 % | ff_m40C_1v26 | model and extracted line | loop bench |
 | controller bench failures | 0 | 0 |  | RTL | logic bench |
 | unknown outputs after reset | 0 | 0 |  | RTL | logic bench |
 | setup and hold slack, route violations | as specified | not measured |  |  | flow not built |
-| guard pattern at lock (project row) | s1 low, s3 high | met | tt_27C_1v20 | schematic | loop bench |
+| guard pattern at lock (project row) | s1 low, s3 high | met | tt_27C_1v20 | extracted line | loop bench |
 | held common mode of the pumps (project row) | at most 30 mV | 13.5 mV | ss_125C_1v14 | schematic | pump bench |
 | common-mode injection imbalance (project row) | at most 45 nA | 33.9 nA | ff_m40C_1v26 | schematic | pump bench |
 | pump headroom margin (project row) | at least 30 mV | 46.4 mV | ss_125C_1v14 | schematic | pump bench |
 | pump current flatness (project row) | at least 0.9 | 0.955 | ff_m40C_1v26 | schematic | pump bench |
-| controller's lock flag (project row) | 1 | 1 | tt_27C_1v20 | schematic and RTL | loop bench |
-| error at release (project row) | -600 to -400 ps | -325.9 ps (missed) | ss_125C_1v14 | schematic | loop bench |
+| controller's lock flag (project row) | 1 | 1 | tt_27C_1v20 | extracted line and RTL | loop bench |
+| error at release (project row) | -600 to -400 ps | -325.6 ps (missed) | ss_125C_1v14 | extracted line | loop bench |
 
 The loop bench releases preset with the line about a quarter period short
-and settles to a static error under 1 ps at every corner, and the
-controller asserts its lock flag in the transistor loop, but the bench's own
-locked stays 0, because the mean of Vctrl+- is still moving when the run ends
-(design notes 5.11). At ss_125C_1v14 the start is only 326 ps short, since
-band 0 reaches less than a quarter period there. Every row not met stands in
-signoff/pending with its reason. That CI run ended SIGNOFF OPEN, with the
-three planted faults caught, and took 2323 s on 8 cores, of which the
-sign-off's rows took 1730 s and its planted faults 585 s. The lock
-transient, settling and phase-noise plots in doc/plots come from the runs
-named in doc/model.rst, and the tuning curves from the CI run at commit
-e54de8e, whose figures were the same.
+and settles to a static error under 2 ps at every corner, and the
+controller asserts its lock flag in the transistor loop at every corner, but
+the bench's own locked stays 0. At tt_27C_1v20 and ff_m40C_1v26 the mean of
+Vctrl+- is still moving when the run ends (design notes 5.11). At
+ss_125C_1v14 the start is only 326 ps short, since band 0 reaches less than a
+quarter period there, and the phase error is still settling over the last 64
+edges. Under CI's load the loop run itself took 1227 s to 1298 s a corner,
+above the 15 minutes that the plan allows it on one core.
+
+The drawn line passes the kit's DRC deck and LVS, and its spacing row is
+met at every corner. The only row that the extraction moved past its limit
+is the line's slope error in band 0 at ff_m40C_1v26 (design notes 1.12).
+Every row not met stands in signoff/pending with its reason. That CI run
+took 3989 s on 8 cores, with the two sign-offs side by side. The DLL's ended
+SIGNOFF OPEN (rows 3110 s, planted faults 869 s) and the drawn line's
+SIGNOFF PASS, and all four planted faults were caught. The tuning curves in
+doc/plots come from the same run's line bench at tt_27C_1v20, and the layout
+plot from make layout at the same commit. The lock transient, settling and
+phase-noise plots are from the schematic runs named in doc/model.rst.
 
 ## 3 Controller
 
@@ -152,8 +163,8 @@ are listed below.
 
 `signoff run signoff/vcdl.toml` checks the block with the kit's KLayout DRC
 deck, matches Magic's extraction against build/netlist/vcdl.spice with
-netgen, and runs the line bench on the extracted netlist at the three
-corners (row spacing_error_drawn). In signoff/gemlin.toml the drawn vcdl
+netgen, and runs the line bench's lock deck on the extracted netlist at the
+three corners (row spacing_error_drawn). In signoff/gemlin.toml the drawn vcdl
 takes the place of its three cells, so every row of the DLL runs on the
 extracted line. The extraction gives 10.5 fF to 11.3 fF on each starved
 node and 8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic
