@@ -71,9 +71,9 @@ behavioural loop) or the single-block deck that showed it.
    found none of the five rppd resistors, although vcdl_bias matched on its
    own. The layout script wrote vcdl_bias.gds before vcdl.gds, and Magic's
    second GDS write of the same rppd cells left out their pSD, without which
-   the kit's extraction does not see a resistor. The script now deletes
-   vcdl_bias and draws it again before the line, which regenerates its
-   resistor cells, and vcdl matches with all 192 devices.
+   the kit's extraction does not see a resistor. The script now writes
+   the line alone, which no check needed the cells' own GDS for, and vcdl
+   matches with all 192 devices.
 
 1.8 Band capacitor under the generator's minimum
    Magic's cap_cmim generator clamps both sides to 2 um, so the 1.59 um

@@ -787,14 +787,9 @@ echo "noise_done = 1"
 """
 
 
-def stage_mid(deck, case):
-    """Name of the first stage's inner node mid in one line instance."""
-    return "x%s.%s" % (case, "xs1_mid" if flat_line(deck) else "xs1.mid")
-
-
 def node_noise(deck, band, vdiff, vcm):
     """Noise current into each slewing node of a stage, the receiver and a tap buffer (A^2/Hz)."""
-    mids = {"mid_%s" % case: stage_mid(deck, case) for case in LINE_CASES}
+    mids = {"mid_%s" % case: "x%s.%s" % (case, stage_mid(deck, 1)) for case in LINE_CASES}
     cells, holders, currents, runs = [], [], [], []
     for name, (instance, node, forced) in NOISE_NODES.items():
         node = node.format(**mids)
@@ -939,9 +934,14 @@ def flat_line(deck):
     return re.search(r"^\.subckt\s+vcdl_stage\b", text, re.MULTILINE | re.IGNORECASE) is None
 
 
+def stage_mid(deck, stage):
+    """Stage's inner node mid inside a line instance, as the netlist names it."""
+    return ("xs%d_mid" if flat_line(deck) else "xs%d.mid") % stage
+
+
 def kick_nodes(deck):
     """KICK_NODES with stage 2's inner node named as the netlist names it."""
-    mid = "xs2_mid" if flat_line(deck) else "xs2.mid"
+    mid = stage_mid(deck, 2)
     return [(node.format(mid=mid),) + tuple(rest) for node, *rest in KICK_NODES]
 
 

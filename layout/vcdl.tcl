@@ -1063,18 +1063,11 @@ proc draw_line {} {
 set stage_width [expr {2 * [band_load_width]}]
 set load1x      [band_load_tap]
 
+# Only the line is written: a second GDS write of the same rppd cells
+# comes out without their pSD
 file mkdir build/layout
 draw_band_load
-save_gds band_load
 draw_stage $stage_width $load1x [expr {$stage_width - $load1x}]
-save_gds vcdl_stage
-draw_bias
-save_gds vcdl_bias
-finish_gds vcdl_bias
-
-# A second GDS write of the same rppd cells comes out without their pSD,
-# so the line gets a bias drawn afresh
-cellname delete vcdl_bias
 draw_bias
 draw_line
 save_gds vcdl

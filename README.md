@@ -151,8 +151,8 @@ The stages sit in one row at a pitch of 53.98 um, with each stage's two band
 loads under it and the bias at the left. Every stage and band load is drawn
 alike, so that the four intervals see the same wiring. The band bits run on
 Metal3 under the band loads, and vbp and vbn on Metal3 between the loads and
-the stages. The block measures 447.5 um by 47.5 um (21239 um2). Its cells
-are listed below.
+the stages. The block measures 447.5 um by 47.5 um (21239 um2, make layout
+at commit 36752ac). Its cells are listed below.
 
 | Cell | Size (um) | Devices |
 |---|---|---|
