@@ -1,6 +1,6 @@
-* gemlin line bench: lock point and offsets
+* gemlin line bench: lock point, spacing and duty
 * ---------------------------------------------------------------------------
-* line_lock.sp    Delay line at lock: spacing, duty, offsets
+* line_lock.sp    Delay line at lock: spacing, duty, start level
 * ---------------------------------------------------------------------------
 
 * The models, the cells and the line itself are included by the line bench's
@@ -50,35 +50,9 @@ vmb mb 0 0.6
 xma ma vin 0 0 sg13_lv_nmos w=1u l=0.13u
 xmb mb vin 0 0 sg13_lv_nmos w=1u l=0.13u
 
-* ---------------------------------------------------------------------------
-* Detector, pump and common-mode offsets
-* ---------------------------------------------------------------------------
-* The edges stay flat, and both pump outputs sit at vcm, until the offsets
-* section of the control block runs. The detector's reset falls before the
-* first edge, because it can rest with a pulse held in its operating point.
-voff_ref off_ref_s 0 pulse({vdd} {vdd} 1n 30p 30p 970p 2n)
-roff_ref off_ref_s off_ref 50
-voff_fb off_fb_s 0 pulse({vdd} {vdd} 1n 30p 30p 970p 2n)
-roff_fb off_fb_s off_fb 50
-voff_rst off_rst 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0)
-xoff_pd vdd 0 off_ref off_fb off_rst off_up off_up_b off_dn off_dn_b pd_dyn
-xoff_cpp vdd 0 off_dn off_dn_b off_up off_up_b nref pref 0 off_vcm off_vcm off_pump_p cp_half
-xoff_cpn vdd 0 off_up off_up_b off_dn off_dn_b nref pref 0 off_vcm off_vcm off_pump_n cp_half
-xoff_cm vdd 0 off_cmfb_p off_cmfb_n nref off_vcm vdd cmfb
-xoff_lev vdd 0 0 off_vcm off_hold_p off_hold_n preset_level
-voff_pump_p off_pump_p off_p 0
-voff_pump_n off_pump_n off_n 0
-voff_cmfb_p off_cmfb_p off_p 0
-voff_cmfb_n off_cmfb_n off_n 0
-voff_p off_p 0 {vcm}
-voff_n off_n 0 {vcm}
-cw_off_up off_up 0 3f
-cw_off_dn off_dn 0 3f
-cw_off_upb off_up_b 0 3f
-cw_off_dnb off_dn_b 0 3f
-
 .control
 set noaskquit
+set start_level = 1
 
 * ---------------------------------------------------------------------------
 * Mismatch sample or nominal devices
@@ -153,6 +127,11 @@ repeat 5
   set last_line = "$&line_now"
   let next = $vdiff + (2e-9 - line_now) / $slope
   set vdiff = "$&next"
+  * stop once the line is within 0.05 ps of the period
+  if abs(2e-9 - line_now) lt 5e-14
+    set vdiff = $last_vdiff
+    break
+  end
 end
 alterparam vd = $vdiff
 reset
@@ -170,7 +149,7 @@ echo "centre_ps = $&centre_ps"
 * ---------------------------------------------------------------------------
 * The same secant search, started at the window edge. Edges pair as above,
 * since the short line still ends more than half a period after its edge.
-if $mismatch = 0
+if $mismatch = 0 & $start_level = 1
   let goal = 0.75 * $centre
   set goal = "$&goal"
   set start = -0.3
@@ -206,6 +185,9 @@ if $mismatch = 0
       let next = -0.6
     end
     set start = "$&next"
+    if abs($goal - line_now) lt 5e-14
+      break
+    end
   end
   let start_vdiff_mv = $last_start * 1000
   let start_error_pct = ($last_line / $goal - 1) * 100
@@ -213,55 +195,5 @@ if $mismatch = 0
   echo "start_error_pct = $&start_error_pct"
 end
 
-* ---------------------------------------------------------------------------
-* Detector, pump and common-mode offsets
-* ---------------------------------------------------------------------------
-* The loop settles at the skew (tap4 after the replica) where the detector's
-* pulses give a net differential pump current that cancels the common-mode
-* loop's imbalance, so each offset in time is its current over the slope of
-* that current against skew. The slope comes from a second run with tap4
-* 20 ps late. The detector's own part is the skew at which up and dn are
-* equally wide, and the pumps' part is the rest of the zero-skew current.
-* The common-mode loop is held at rest (preset), where its fixed sinks set
-* the imbalance.
-let off_supply = v(vdd)[0]
-let off_half = off_supply/2
-set off_supply = "$&off_supply"
-set off_half = "$&off_half"
-let off_side_p = 0.35 + $vdiff/2
-let off_side_n = 0.35 - $vdiff/2
-alter voff_p = $&off_side_p
-alter voff_n = $&off_side_n
-alter @voff_ref[pulse] = [ $off_supply 0 1n 30p 30p 970p 2n ]
-alter @voff_fb[pulse] = [ $off_supply 0 1n 30p 30p 970p 2n ]
-tran 2p 24n 0 10p
-meas tran off_d0 avg i(voff_pump_p) from=8n to=24n > /dev/null
-meas tran off_dn0 avg i(voff_pump_n) from=8n to=24n > /dev/null
-meas tran off_c0 avg i(voff_cmfb_p) from=8n to=24n > /dev/null
-meas tran off_cn0 avg i(voff_cmfb_n) from=8n to=24n > /dev/null
-meas tran off_wu0 trig v(off_up) val=$off_half rise=6 targ v(off_up) val=$off_half fall=6 > /dev/null
-meas tran off_wd0 trig v(off_dn) val=$off_half rise=6 targ v(off_dn) val=$off_half fall=6 > /dev/null
-let off_pumps0 = off_d0 - off_dn0
-let off_cmfb = off_c0 - off_cn0
-let off_width0 = off_wu0 - off_wd0
-set off_pumps0 = "$&off_pumps0"
-set off_cmfb = "$&off_cmfb"
-set off_width0 = "$&off_width0"
-alter @voff_fb[pulse] = [ $off_supply 0 1.02n 30p 30p 970p 2n ]
-tran 2p 24n 0 10p
-meas tran off_d1 avg i(voff_pump_p) from=8n to=24n > /dev/null
-meas tran off_dn1 avg i(voff_pump_n) from=8n to=24n > /dev/null
-meas tran off_wu1 trig v(off_up) val=$off_half rise=6 targ v(off_up) val=$off_half fall=6 > /dev/null
-meas tran off_wd1 trig v(off_dn) val=$off_half rise=6 targ v(off_dn) val=$off_half fall=6 > /dev/null
-let off_slope = ((off_d1 - off_dn1) - $off_pumps0)/20p
-let off_gain = ((off_wu1 - off_wd1) - $off_width0)/20p
-let offset_total_ps = -($off_pumps0 + $off_cmfb)/off_slope*1e12
-let offset_cmfb_ps = -$off_cmfb/off_slope*1e12
-let offset_pd_ps = -$off_width0/off_gain*1e12
-let offset_pump_ps = offset_total_ps - offset_cmfb_ps - offset_pd_ps
-echo "offset_pd_ps = $&offset_pd_ps"
-echo "offset_pump_ps = $&offset_pump_ps"
-echo "offset_cmfb_ps = $&offset_cmfb_ps"
-echo "offset_total_ps = $&offset_total_ps"
 .endc
 .end

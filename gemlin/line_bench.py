@@ -14,11 +14,14 @@ from gemlin.ngspice import Deck, SimulationError
 
 LEVELS       = ()
 LOCK_DECK    = "benches/line_lock.sp"
+OFFSET_DECK  = "benches/line_offsets.sp"
 SWEEP_DECK   = "benches/line_sweep.sp"
 BANDS        = 32
 SWEEP_DECKS  = 4
 CENTRE_SLACK = 0.5          # ps between the lock deck's centre and a sweep deck's
 BAND_LIST    = re.compile(r"^set bands = \(.*\)$", re.MULTILINE)
+LOCK_VDIFF   = re.compile(r"^(\.param vd=)0( .*)$", re.MULTILINE)
+START_LEVEL  = "set start_level = 1\n"
 
 
 # ---------------------------------------------------------------------------
@@ -40,6 +43,14 @@ def deck_text(template, includes, bands=None):
     return "%s\n%s\n%s" % (title, includes, body)
 
 
+def offset_text(template, includes, vdiff_mv):
+    """The offsets deck held at the Vdiff that the lock deck found."""
+    text, count = LOCK_VDIFF.subn(r"\g<1>%.6e\g<2>" % (vdiff_mv * 1e-3), template)
+    if count != 1:
+        raise SimulationError("the offsets deck holds %d vd parameters, not one" % count)
+    return deck_text(text, includes)
+
+
 def run(deck, text, name):
     """Run one deck and return the lines it printed."""
     deck.run(text, name)
@@ -58,14 +69,14 @@ def sweep_lines(log):
     return [line.strip() for line in log.splitlines() if line_post.SWEEP.match(line)]
 
 
-def merge(lock_log, sweep_logs, bands=BANDS):
-    """The lock deck's figures, then every band's sweep lines in band order, as the single deck printed them."""
+def merge(lock_log, offset_log, sweep_logs, bands=BANDS):
+    """The lock and offsets decks' figures, then every band's sweep lines in band order."""
     by_band = {}
     for log in sweep_logs:
         for line in sweep_lines(log):
             band = int(line_post.SWEEP.match(line).group(1))
             by_band.setdefault(band, []).append(line)
-    lines = figure_lines(lock_log)
+    lines = figure_lines(lock_log) + figure_lines(offset_log)
     if sweep_logs:
         missing = [band for band in range(bands) if band not in by_band]
         if missing:
@@ -96,10 +107,11 @@ def check_pace(lock, sweeps):
 # ---------------------------------------------------------------------------
 
 def main(argv):
-    """Run the line bench; with the argument lock, the lock deck alone.
+    """Run the line bench; with the argument lock, the lock point alone.
 
     The drawn line's own configuration judges only the spacing, which the
-    lock deck measures, so it leaves the band sweeps to the models run.
+    lock point gives, so it leaves the start level, the offsets and the band
+    sweeps to the models run.
     """
     if argv not in ([], ["lock"]):
         raise SimulationError("usage: python3 -m gemlin.line_bench [lock]")
@@ -108,6 +120,11 @@ def main(argv):
     deck = Deck.from_environment(LEVELS)
     root = Path.cwd()
     lock_text = deck_text((root / LOCK_DECK).read_text(), deck.includes)
+    if lock_only:
+        if lock_text.count(START_LEVEL) != 1:
+            raise SimulationError("the lock deck holds no single start-level switch")
+        lock_text = lock_text.replace(START_LEVEL, "set start_level = 0\n")
+    offset_template = (root / OFFSET_DECK).read_text()
     sweep_template = (root / SWEEP_DECK).read_text()
     sweep_texts = [deck_text(sweep_template, deck.includes, bands) for bands in deal()]
 
@@ -120,23 +137,26 @@ def main(argv):
         sweep_jobs = [] if expect_mismatch or lock_only else \
             [pool.submit(run, deck, text, "line_sweep_%d" % index) for index, text in enumerate(sweep_texts)]
         lock_log = lock_job.result()
-        lock = spice_io.require(spice_io.read_figures(lock_log), ["mismatch_sample", "lock_band", "centre_ps"])
+        lock = spice_io.require(spice_io.read_figures(lock_log),
+                                ["mismatch_sample", "lock_band", "centre_ps", "lock_vdiff_mv"])
         if not sweep_jobs and lock["mismatch_sample"] == 0 and not lock_only:
             sweep_jobs = [pool.submit(run, deck, text, "line_sweep_%d" % index)
                           for index, text in enumerate(sweep_texts)]
+        offset_log = "" if lock_only else \
+            run(deck, offset_text(offset_template, deck.includes, lock["lock_vdiff_mv"]), "line_offsets")
         sweep_logs = [job.result() for job in sweep_jobs]
 
     check_pace(lock, [spice_io.read_figures(log) for log in sweep_logs])
-    decks = 1 + len(sweep_logs)
-    log = merge(lock_log, sweep_logs if lock["mismatch_sample"] == 0 and not lock_only else [])
+    decks = (1 if lock_only else 2) + len(sweep_logs)
+    log = merge(lock_log, offset_log, sweep_logs if lock["mismatch_sample"] == 0 and not lock_only else [])
     (deck.folder / "line.log").write_text(log)
     sys.stdout.write(log)
 
-    figures = line_post.figures(deck.folder, deck.vdd, deck.corner, log, sweeps=not lock_only)
+    figures = line_post.figures(deck.folder, deck.vdd, deck.corner, log, sweeps=not lock_only,
+                                offsets=not lock_only)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
-    print("line bench: lock deck%s in %.0f s" % (" and %d sweep decks" % (decks - 1) if decks > 1 else "",
-                                                 time.time() - started))
+    print("line bench: %d decks in %.0f s" % (decks, time.time() - started))
     return 0
 
 

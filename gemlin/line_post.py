@@ -179,16 +179,21 @@ def plot_sweep(sweep, path, corner):
 # Figures of a run
 # ---------------------------------------------------------------------------
 
-def figures(folder, vdd, corner, log, sweeps=True):
+def figures(folder, vdd, corner, log, sweeps=True, offsets=True):
     """Every figure of a run folder holding line_lock.txt, from the lines the decks printed.
 
-    Without sweeps, only the lock deck's figures.
+    Without sweeps, only the lock point's figures; without offsets, no
+    reference interval.
     """
     folder = Path(folder)
     printed = spice_io.read_figures(log)
     spice_io.require(printed, ["mismatch_sample", "lock_band"])
 
-    found = lock_figures(folder / "line_lock.txt", vdd, offset_total(printed))
+    if offsets:
+        found = lock_figures(folder / "line_lock.txt", vdd, offset_total(printed))
+    else:
+        found = lock_figures(folder / "line_lock.txt", vdd)
+        del found["ref_interval_error_ps"]
     if printed["mismatch_sample"] == 0 and sweeps:
         sweep = read_sweep(log)
         found.update(sweep_figures(sweep))

@@ -361,13 +361,19 @@ def model_bench():
     return 0
 
 
-def settling_parameters(deck, command, frequency):
-    """The searched band and the parameters that its settling needs, measured in this run."""
+def settling_parameters(deck, command, frequency, searched=None):
+    """The searched band and the parameters that its settling needs, measured in this run.
+
+    searched(band), when given, is called as soon as the band is known, so
+    that the closed loop can run beside the rest of the characterisation.
+    """
     with ThreadPoolExecutor(WORKERS) as pool:
         preset_run = pool.submit(characterise.preset_network, deck)
         vcm = characterise.quiescent(deck)["vcm"]
         nodes_run = pool.submit(characterise.loop_nodes, deck, vcm)
         band = characterise.search_band(deck, frequency, vcm)
+        if searched:
+            searched(band)
         nodes = nodes_run.result()
         curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
         preset = preset_run.result()
@@ -403,11 +409,13 @@ def loop_bench():
 
     started = time.time()
     deck = Deck.from_environment(characterise.LEVELS)
-    band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT)
-    parameters.save(deck.folder / "settling_parameters.json")
-    print_figures({"band": band, "search_seconds": time.time() - started})
-
-    figures, trace = loop.closed_loop(deck, band)
+    with ThreadPoolExecutor(1) as pool:
+        closed = []
+        band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT,
+                                               lambda band: closed.append(pool.submit(loop.closed_loop, deck, band)))
+        parameters.save(deck.folder / "settling_parameters.json")
+        print_figures({"band": band, "characterise_seconds": time.time() - started})
+        figures, trace = closed[0].result()
     figures["settled"] = int(np.isfinite(figures["settle_ns"]))
     print_figures({name: figures[name] for name in loop.PRINTED
                    if name in figures and np.isfinite(figures[name])})

@@ -13,7 +13,7 @@ from gemlin.spice_io import read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 
-LOCK_LOG = """Circuit: * gemlin line bench: lock point and offsets
+LOCK_LOG = """Circuit: * gemlin line bench: lock point, spacing and duty
 No. of Data Rows : 1
 mismatch_sample = 0
 lock_band = 8
@@ -21,6 +21,9 @@ lock_vdiff_mv = 21.4
 centre_ps = 1969.58
 start_vdiff_mv = -358.9
 start_error_pct = 0.01
+"""
+
+OFFSET_LOG = """Circuit: * gemlin line bench: detector, pump and common-mode offsets
 offset_pd_ps = 1.5
 offset_pump_ps = -4.25
 offset_cmfb_ps = 0.5
@@ -73,11 +76,24 @@ def test_band_list_replaced():
     assert text.count("set bands =") == 1
 
 
-def test_lock_deck_has_no_sweep_and_sweep_deck_no_offsets():
+def test_offsets_only_in_their_own_deck():
     lock = (ROOT / line_bench.LOCK_DECK).read_text()
     sweep = (ROOT / line_bench.SWEEP_DECK).read_text()
+    offsets = (ROOT / line_bench.OFFSET_DECK).read_text()
     assert "echo \"sweep" not in lock and "wrdata line_lock.txt" in lock
     assert "xoff_" not in sweep and "echo \"sweep" in sweep
+    assert "xoff_" not in lock and "xline" not in offsets and "offset_total_ps" in offsets
+
+
+def test_offsets_deck_held_at_lock_vdiff():
+    template = (ROOT / line_bench.OFFSET_DECK).read_text()
+    text = line_bench.offset_text(template, ".include header", 21.4)
+    assert ".param vd=2.140000e-02 vcm=0.35 skew=0" in text.splitlines()
+
+
+def test_offsets_deck_without_vd_fails():
+    with pytest.raises(SimulationError, match="vd parameters"):
+        line_bench.offset_text("* title\n.param vcm=0.35\n", ".include header", 1.0)
 
 
 def test_deck_without_band_list_fails():
@@ -91,7 +107,7 @@ def test_deck_without_band_list_fails():
 
 def test_merge_in_band_order():
     logs = [sweep_log(bands) for bands in line_bench.deal()]
-    merged = line_bench.merge(LOCK_LOG, logs)
+    merged = line_bench.merge(LOCK_LOG, OFFSET_LOG, logs)
     lines = merged.splitlines()
     assert lines[0] == "mismatch_sample = 0"
     assert "Circuit" not in merged and "lock_band = 8" in lines
@@ -103,7 +119,7 @@ def test_merge_in_band_order():
 
 
 def test_merge_keeps_point_order():
-    merged = line_bench.merge(LOCK_LOG, [sweep_log(bands) for bands in line_bench.deal()])
+    merged = line_bench.merge(LOCK_LOG, OFFSET_LOG, [sweep_log(bands) for bands in line_bench.deal()])
     points = [float(line.split()[2]) for line in merged.splitlines() if line.startswith("sweep 10 ")]
     assert points == [-0.3, -0.25, -0.125, 0, 0.125, 0.25, 0.3]
 
@@ -112,11 +128,11 @@ def test_missing_band_fails():
     logs = [sweep_log(bands) for bands in line_bench.deal()]
     logs[2] = sweep_log([band for band in line_bench.deal()[2] if band != 14])
     with pytest.raises(SimulationError, match=r"\[14\]"):
-        line_bench.merge(LOCK_LOG, logs)
+        line_bench.merge(LOCK_LOG, OFFSET_LOG, logs)
 
 
 def test_mismatch_sample_has_lock_lines_only():
-    merged = line_bench.merge(LOCK_LOG.replace("mismatch_sample = 0", "mismatch_sample = 1"), [])
+    merged = line_bench.merge(LOCK_LOG.replace("mismatch_sample = 0", "mismatch_sample = 1"), OFFSET_LOG, [])
     assert "sweep" not in merged
     assert len(merged.splitlines()) == 10
 
@@ -151,3 +167,9 @@ def test_mismatch_disagreement_fails():
 def test_mismatch_sweep_deck_skips_checks():
     lock = read_figures(LOCK_LOG.replace("mismatch_sample = 0", "mismatch_sample = 1"))
     line_bench.check_pace(lock, [read_figures(sweep_log([0], mismatch=1))])
+
+
+def test_lock_deck_has_one_start_level_switch():
+    lock = (ROOT / line_bench.LOCK_DECK).read_text()
+    assert lock.count(line_bench.START_LEVEL) == 1
+    assert "$start_level = 1" in lock
