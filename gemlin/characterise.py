@@ -930,8 +930,7 @@ def flat_line(deck):
     Magic names a stage's inner net xs2/mid, which the flat netlist gives as
     xs2_mid; the schematic keeps the hierarchy (xs2.mid).
     """
-    text = deck.netlist.read_text()
-    return re.search(r"^\.subckt\s+vcdl_stage\b", text, re.MULTILINE | re.IGNORECASE) is None
+    return deck.source == "extracted line"
 
 
 def stage_mid(deck, stage):

@@ -153,7 +153,7 @@ def main(argv):
     sys.stdout.write(log)
 
     figures = line_post.figures(deck.folder, deck.vdd, deck.corner, log, sweeps=not lock_only,
-                                offsets=not lock_only)
+                                offsets=not lock_only, source=deck.source)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     print("line bench: %d decks in %.0f s" % (decks, time.time() - started))

@@ -28,6 +28,16 @@ def band_sources(code):
     return "\n".join(lines)
 
 
+def line_source(netlist):
+    """'extracted line' when the netlist holds the drawn line flat, else 'schematic'.
+
+    The extraction keeps the vcdl subcircuit but none of its children.
+    """
+    text = Path(netlist).read_text()
+    flat = re.search(r"^\.subckt\s+vcdl_stage\b", text, re.MULTILINE | re.IGNORECASE) is None
+    return "extracted line" if flat else "schematic"
+
+
 class Deck:
     """Includes of one corner and a run folder; every run checked for errors."""
 
@@ -37,6 +47,7 @@ class Deck:
         self.corner = corner
         self.root = Path(root)
         self.netlist = Path(netlist)
+        self.source = line_source(netlist) if Path(netlist).is_file() else None
         paths = [header, netlist] + [self.root / level for level in levels]
         for path in paths:
             if not Path(path).is_file():

@@ -173,3 +173,18 @@ def test_lock_deck_has_one_start_level_switch():
     lock = (ROOT / line_bench.LOCK_DECK).read_text()
     assert lock.count(line_bench.START_LEVEL) == 1
     assert "$start_level = 1" in lock
+
+
+# ---------------------------------------------------------------------------
+# Source of the line
+# ---------------------------------------------------------------------------
+
+def test_line_source_tells_extraction_from_schematic(tmp_path):
+    from gemlin.ngspice import line_source
+
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt vcdl_stage vdd vss in out\n.ends\n.subckt vcdl vdd vss in n4\n.ends\n")
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(".subckt vcdl vdd vss in n4\nCw0 a1 b1 3.1e-16\n.ends\n")
+    assert line_source(schematic) == "schematic"
+    assert line_source(extracted) == "extracted line"

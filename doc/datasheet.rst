@@ -1,0 +1,303 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst    Gemlin four-phase DLL datasheet
+.. ---------------------------------------------------------------------------
+
+Gemlin four-phase DLL
+=====================
+
+1. Description
+--------------
+
+Gemlin is a four-phase analog delay-locked loop in IHP SG13G2 (1.2 V, sg13_lv
+devices, rppd and cap_cmim) that clocks a four-way time-interleaved ADC at
+2 GS/s from a 500 MHz reference, and accepts any reference from 400 MHz to
+560 MHz. There is no divider. At lock the delay line spans one reference
+period, so its four taps fall a quarter period apart on the ADC's
+sampling-switch gates.
+
+The delay line has four current-starved stages and a dummy fifth. A
+square-law bias stage, fed from an rppd-referenced current, makes the
+starving current close to the reciprocal of a linear function of the
+differential control voltage Vdiff = Vctrl+ - Vctrl-, so the stage delay is
+linear in Vdiff over the central +-0.25 V. A 5-bit switched load on every
+starved node selects one of 32 bands. Two cross-connected charge pumps set
+Vctrl+ and Vctrl-, a common-mode loop holds their mean at vcm, and a dynamic
+phase detector compares the reference with the last tap through a matched
+replica buffer. The controller gemlin_ctrl, in SystemVerilog, runs on the
+reference divided by four. It sequences the start-up, searches the band at
+Vdiff = 0, guards against harmonic and stuck lock by sampling the taps,
+releases the loop a quarter period short of lock and flags lock and loss of
+lock. A register port runs on the host clock.
+
+The block diagram is given below.
+
+::
+
+   ref -> in_buf -+-> stage1 -> stage2 -> stage3 -> stage4 -> dummy stage      band[4:0]
+                  |     |          |          |         |
+                  |  tap_buf    tap_buf    tap_buf   tap_buf -> tap1..tap4 (ADC switch gates)
+                  |                                     |
+                  +-> tap_buf (replica) ------> pd_dyn <-+
+                  +-> tap_buf (sampler clock) -> tap_sampler <- tap1..tap4 -> s1..s4
+                  +-> ref_detect -> ref_ok
+       up/dn -> cp_half x2 (crossed) -> Vctrl+, Vctrl- <- cmfb, preset, ctrl_window
+                 vcdl_bias <- Vctrl+- ;  ref_bias -> every bias current
+       gemlin_ctrl (ref/4) <- s1..s4, win_hi, win_lo, ref_ok ; -> en, preset, start, band[4:0], locked
+
+2. Pins
+-------
+
+The analog top gemlin_dll has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 60
+
+   * - Pin
+     - Dir
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.2 V supply and ground
+   * - ref
+     - in
+     - reference clock, 400 MHz to 560 MHz, from a 50 ohm source
+   * - tap1 to tap4
+     - out
+     - the four phases, each driving one ADC sampling switch and its hold
+       capacitor; every timing figure is taken on the falling edge at the gate
+   * - band[4:0]
+     - in
+     - band code, 0 is the fastest band
+   * - en
+     - in
+     - bias and reference enable
+   * - preset
+     - in
+     - pumps off, detector held in reset, Vctrl+- held by the preset network
+   * - start
+     - in
+     - with preset high, low holds Vdiff = 0 and high holds the start level,
+       a quarter period short of the band centre
+   * - s1 to s4
+     - out
+     - tap samples taken on the replica's edge, for the band search and guard
+   * - win_hi, win_lo
+     - out
+     - Vdiff above or below 90 % of its window
+   * - ref_ok
+     - out
+     - reference present
+
+The controller gemlin_ctrl has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 6 54
+
+   * - Pin
+     - Dir
+     - Width
+     - Description
+   * - ref_clk
+     - in
+     - 1
+     - reference clock from the analog receiver, divided by 4 inside
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset of the ref/4 domain, active low
+   * - ref_ok
+     - in
+     - 1
+     - reference present; low resets the ref/4 domain
+   * - s
+     - in
+     - 4
+     - tap samples, s[0] = s1 to s[3] = s4
+   * - win_hi, win_lo
+     - in
+     - 1 each
+     - window flags of the analog top
+   * - en, preset, start
+     - out
+     - 1 each
+     - sequence outputs to the analog top
+   * - band
+     - out
+     - 5
+     - band code
+   * - locked
+     - out
+     - 1
+     - lock flag
+   * - hclk, hrst_n
+     - in
+     - 1 each
+     - host clock and its asynchronous reset, active low
+   * - addr, wdata, wr
+     - in
+     - 4, 16, 1
+     - register address, write data and a one-cycle write strobe
+   * - rdata
+     - out
+     - 16
+     - read data of addr
+
+3. Operating conditions
+-----------------------
+
+The DLL is specified over the conditions below. Every row of section 4 is
+judged at the three corners, and the mismatch rows at 20 fixed-seed samples
+at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 50
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.14 V to 1.26 V (1.2 V +- 5 %)
+   * - Temperature
+     - -40 C to 125 C
+   * - Reference
+     - 400 MHz to 560 MHz, 50 % duty
+   * - Load on each tap
+     - one ADC sampling switch with its hold capacitor
+   * - Corners
+     - tt_27C_1v20 (typical), ss_125C_1v14 (slow, hot, low supply),
+       ff_m40C_1v26 (fast, cold, high supply)
+
+4. Performance
+--------------
+
+The table gives every row of the specification with its limit, the worst
+figure over the corners (and the mismatch samples where the row has them),
+that corner, and the source of the figure. "Extracted line" is a bench that
+holds the drawn delay line's extraction, with the blocks round it as
+schematics. "Schematic" is a bench with no part of the line. "Model" is the
+phase-domain model with parameters measured on the extracted line at that
+corner, and "RTL" the controller's own benches. Random jitter is an estimate
+from device noise and simulated sensitivities, because ngspice has no
+periodic noise analysis and its devices are silent in a transient.
+
+.. performance table: generated by python3 -m gemlin.datasheet, do not edit by hand
+
+.. performance table ends
+
+5. Start-up and control
+-----------------------
+
+After reset the controller raises en with preset high and start low, which
+holds Vdiff at 0 while the bias starts. It then searches band[4:0] at
+Vdiff = 0 from the most significant bit, voting over 8 samples of s1 to s4
+each step, and ends at the highest band whose line is shorter than the
+period. The guard is applied to that band before release, so that a line
+outside 0.67T to 1.33T raises cal_fail instead of releasing the loop. start
+then goes high for start_count cycles, so that the preset network reaches the
+start level a quarter period short of the band centre, and preset falls. The
+pumps are released at once and the detector's reset on the next falling edge
+of the receiver. After settle_count cycles, locked is asserted once win_hi,
+win_lo and the guard have stayed clear for lock_count cycles. A window flag or
+a guard failure held for 4 cycles, or ref_ok low, clears locked and sets the
+sticky lost bit, and with auto_research set the sequence starts again. A
+reference outside every band raises cal_fail, and lock is then never
+asserted until a restart, a disable or a reset.
+
+The registers are given in the table below. Counts are in ref/4 cycles, and
+the reset values give the normal start-up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 60
+
+   * - Addr
+     - Name
+     - Bits
+   * - 0
+     - control
+     - [0] enable (reset 1), [1] restart (write 1, reads 0), [2]
+       auto_research (reset 0), [3] band_override (reset 0), [4] clear_lost
+       (write 1, reads 0)
+   * - 1
+     - band_value
+     - [4:0] override band (reset 0)
+   * - 2
+     - bias_count
+     - [7:0] bias-start cycles (reset 16)
+   * - 3
+     - settle_count
+     - [7:0] settling cycles after release (reset 20)
+   * - 4
+     - lock_count
+     - [7:0] clear cycles before lock (reset 32)
+   * - 5
+     - timeout_count
+     - [9:0] cycles after release before cal_fail or a new start (reset 256)
+   * - 6
+     - status
+     - read only: [0] locked, [1] lost (sticky), [2] cal_fail, [7:3] band,
+       [11:8] state
+   * - 7
+     - start_count
+     - [7:0] cycles with start high before preset falls (reset 4)
+
+Every signal between hclk and ref/4 passes a two-flop synchroniser, and
+counts and the override band should be written while the sequencer is idle,
+held in reset or about to be restarted. rst_n and hrst_n should be asserted
+together at power-up.
+
+6. Jitter by source
+-------------------
+
+The table gives the random jitter that the DLL adds at tap4 against the
+reference, 10 kHz to 250 MHz at 500 MHz, by source and corner. It is an
+estimate: each slewing node's noise comes from .noise at its bias point, and
+its effect on the edge from the impulse sensitivity measured with small
+charge kicks in one transient, shaped by the sampled loop. The bias stage and
+reference move every transition together, so they set most of the figure.
+
+.. jitter table: generated by python3 -m gemlin.datasheet, do not edit by hand
+
+.. jitter table ends
+
+7. Layout
+---------
+
+The delay line with its bias (vcdl: vcdl_bias, four stages and the dummy
+fifth, and ten band loads) is drawn as one block with the kit's device
+generators. The stages sit in one row at a pitch of 53.98 um with each
+stage's two band loads under it and the bias at the left, and every stage and
+band load is drawn alike so that the four intervals see the same wiring. The
+block measures 447.5 um by 47.5 um (21239 um2). It passes the kit's DRC deck
+and LVS (192 devices, 15 ports), and its extraction gives 10.5 fF to 11.3 fF
+on each starved node and 8.9 fF on each tap. Every other analog block is
+simulated from its schematic with estimated wire loads.
+
+.. figure:: plots/vcdl_layout.png
+
+   The drawn delay line (make layout).
+
+.. flow section: the controller's routed block
+
+8. Plots
+--------
+
+The plots below come from the runs named in their captions.
+
+.. figure:: plots/tuning.png
+
+   Tuning curves of the 32 bands at tt_27C_1v20, extracted line.
+
+.. figure:: plots/lock_transient.png
+
+   Lock transient of the transistor loop with the controller in d_cosim.
+
+.. figure:: plots/phase_noise.png
+
+   Phase noise at tap4 by source at tt_27C_1v20, an estimate.
+
+.. figure:: plots/settling.png
+
+   Settling after the quarter-period start, transistors against the model.
