@@ -743,6 +743,46 @@ process while its magnitude follows mobility.
    says so, prints no lock time and ends normally, while a logic run that
    cannot run at all still fails the bench.
 
+6.6 CI past its time bound
+   The CI run at commit 36752ac took 3989 s on 8 cores, over the 45 minutes
+   that CI must stay under. Its processes used 450 minutes of CPU, so the
+   machine was full for the whole run. The line bench held most of it. Each
+   of the 20 mismatch samples ran the lock deck for 350 s to 500 s under
+   that load, the nominal lock deck took 1340 s to 1355 s a corner, and the
+   drawn line's own sign-off ran the same lock deck again at every corner and
+   under its planted fault. The offsets circuits sat in the lock deck through
+   every transient, although only two of its runs use them, and they slow a
+   transient by about half (6.3). The lock point's secant always made five
+   passes.
+
+   The offsets now run in a deck of their own (benches/line_offsets.sp),
+   after the lock deck and held at the Vdiff that the lock deck found. Both
+   secants stop once the line is within 0.05 ps of its goal. The drawn
+   line's configuration skips the start level and the offsets, which no row
+   of it reads. The loop bench starts the closed loop as soon as the band is
+   searched, beside the tuning and detector runs that the settling
+   comparison needs.
+
+   Without the line beside them, three of the 20 samples started the
+   offsets deck's operating point with a singular matrix at the inner node
+   of a pump's compensation resistor, which carries no DC current. ngspice
+   recovered by gmin stepping, but the bench treats the warning as a failed
+   run. A 1 Tohm shunt on every node of that deck avoids it, and moved the
+   offsets of sample 8 by less than 0.001 ps.
+
+   The offsets deck draws its own mismatch under the sample's seed, so its
+   detector, pumps and common-mode loop are another draw than those of the
+   old single deck. They share no device with the line apart from the
+   reference bias, whose error scales the pump current and the slope of that
+   current against skew alike and so cancels in the offset in time. At
+   tt_27C_1v20 (signoff sim of the line bench on the extracted line, on the
+   tree of commit db7a2e3 before the shunt went in) the nominal figures came
+   out as before within 0.01 ps (spacing 8.697 ps, offsets -0.183 ps in
+   all). Of the 17 samples that ran, the worst spacing error was 14.64 ps
+   (sample 18, 14.66 ps before) and the worst reference interval error
+   22.70 ps (sample 11). The lock deck took 201 s alone at tt_27C_1v20, and
+   148 s at ff_m40C_1v26 in the drawn line's lock mode.
+
 7. Controller
 -------------
 
