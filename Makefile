@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlist layout loop test logic synth signoff crossings pd model-cases clean
+.PHONY: all setup netlist layout loop test logic synth flow signoff crossings pd model-cases clean
 
 all: netlist
 
@@ -89,6 +89,10 @@ build/synth/gemlin_ctrl.v: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l build/synth/yosys.log -p '$(SYNTH)' || { rm -f $@; exit 1; }
 	@grep -E "cells$$|_DFF" build/synth/stat.txt
+
+# The stock OpenROAD flow at the kit's slow and fast corners, on one core
+flow:
+	$(PYTHON) -m gemlin.flow_bench
 
 # ---------------------------------------------------------------------------
 # Main job, tests and sign-off
