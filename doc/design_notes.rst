@@ -894,3 +894,40 @@ process while its magnitude follows mobility.
    line's slope error in its worst band is 17.0 %, against 15 %. The cause
    of each has not been found yet. doc/crossings.rst holds every figure.
 
+
+10. Controller flow
+-------------------
+
+10.1 Tree builder crash at the divider
+   The first run of the stock OpenROAD flow on gemlin_ctrl stopped in
+   clock-tree synthesis with a segmentation fault, just after the trees of
+   ref_clk and hclk had been found. clk4 was a generated clock on the Q pin
+   of the prescaler's register prescale[1], and the tree builder crashes on
+   a generated clock at a divider's own output. A hook after synthesis
+   (flow/clock_root.tcl) now inserts a buffer, clk4_root1, between that
+   register and the clock pins it drives, and the SDC creates clk4 on the
+   buffer's output.
+
+10.2 No tree on the divided clock
+   With the buffer in place the flow ran to the end, but the tree builder
+   skipped the clk4 net (CTS-0105, the net already has a clock buffer). One
+   sg13g2_buf_1 drove 169 clock pins with a 4 ns slew, and setup slack was
+   -2.73 ns at the slow corner. insert_buffer marks its buffer as a
+   timing-repair cell, and the tree builder leaves any net that such a cell
+   drives. The hook now marks the buffer as part of the netlist. It also
+   moves only the register clock pins to the buffer, because the
+   prescaler's own feedback had followed them and become a clock-as-data
+   path.
+
+10.3 Removal at the fast corner
+   Once clk4 had its tree, removal at the ref/4 registers missed by 0.76 ns
+   at the fast corner (ref_rst_n from u_ref_reset into u_seq), and the
+   flow's hold repair does not act on removal checks. STA checked the
+   release on a ref_clk edge against a clk4 edge at the same instant, which
+   arrives about 0.8 ns later behind the prescaler and the clk4 tree. That
+   clk4 edge never occurs. The prescaler is reset with the ref/4 domain, so
+   clk4 last rose at least two ref_clk cycles before the release and rises
+   again two cycles after it at the earliest. A hold multicycle of 2 from
+   ref_clk to clk4, counted in ref_clk cycles, now checks removal against
+   the earlier edge. Recovery keeps its single ref_clk cycle, because the
+   two reset synchronisers can release one cycle apart.

@@ -37,10 +37,12 @@ commit 36752ac, which runs `signoff run signoff/vcdl.toml` and
 ss_125C_1v14, ff_m40C_1v26) and, for the mismatch rows, the fixed-seed run of
 20 samples at tt_27C_1v20. The worst value over the corners is given with its
 corner. Every bench that holds the delay line runs on the line's extraction
-(section 4), with the blocks round it as schematics. The source says
+(section 5), with the blocks round it as schematics. The source says
 whether a figure comes from such a run (extracted line), from a bench with
 no part of the line (schematic), from the phase-domain model with parameters
-measured on the extracted line, or from the controller's RTL.
+measured on the extracted line, or from the controller's RTL. The three rows
+of the routed controller come from a later run of the flow bench alone
+(section 4).
 
 | Row | Limit | Worst | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -66,7 +68,9 @@ measured on the extracted line, or from the controller's RTL.
 | model against transistors, settling | at most 20 % | 11.4 % | ff_m40C_1v26 | model and extracted line | loop bench |
 | controller bench failures | 0 | 0 |  | RTL | logic bench |
 | unknown outputs after reset | 0 | 0 |  | RTL | logic bench |
-| setup and hold slack, route violations | as specified | not measured |  |  | flow not built |
+| setup slack, 5 % derate | at least 0 ns | 0.836 ns | slow Liberty | routed controller | flow bench (section 4) |
+| hold slack, 5 % derate | at least 0 ns | 0.106 ns | fast Liberty | routed controller | flow bench (section 4) |
+| detailed-route violations | 0 | 0 |  | routed controller | flow bench (section 4) |
 | guard pattern at lock (project row) | s1 low, s3 high | met | tt_27C_1v20 | extracted line | loop bench |
 | held common mode of the pumps (project row) | at most 30 mV | 13.5 mV | ss_125C_1v14 | schematic | pump bench |
 | common-mode injection imbalance (project row) | at most 45 nA | 33.9 nA | ff_m40C_1v26 | schematic | pump bench |
@@ -137,7 +141,47 @@ the reset values give the normal start-up. Unused bits and addresses read 0.
 | 6 | status | read only: [0] locked, [1] lost (sticky), [2] cal_fail, [7:3] band, [11:8] state |
 | 7 | start_count | [7:0] cycles with start high before preset falls (reset 4) |
 
-## 4 Drawn line
+## 4 Controller flow
+
+`make flow` takes the controller's RTL (rtl/*.sv) through the stock
+OpenROAD flow scripts for ihp-sg13g2 at $FLOW_HOME on one core, from Yosys
+with its built-in read_slang to a routed and filled block. flow/run.sh runs
+the flow in build/flow with the settings of flow/config.mk and the
+constraints of flow/constraint.sdc, and gemlin/flow_bench.py reads the
+figures from the flow's reports. The same bench runs as `flow` in
+signoff/gemlin.toml. A failed flow, a missing report or an unread section
+fails the bench.
+
+The flow loads the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+standard-cell Liberty as two corners, so that placement, clock-tree and
+routing repair see both. Every delay is derated by 5 % (0.95 early, 1.05
+late). The clocks are listed below. No host clock frequency is specified,
+so hclk is held to the fastest ref/4 clock, well above the 50 MHz of the
+controller's benches. The ref_clk and clk4 group is asynchronous to hclk.
+rst_n and ref_ok are false paths, because they enter through synchronisers,
+and every other port takes 20 % of its clock's period outside the block.
+
+| Clock | Source | Period |
+|---|---|---|
+| ref_clk | port ref_clk, 560 MHz | 1.786 ns |
+| clk4 | ref_clk divided by 4 in the prescaler, from buffer clk4_root1 | 7.143 ns |
+| hclk | port hclk, 140 MHz | 7.143 ns |
+
+The figures below come from `signoff sim signoff/gemlin.toml flow --corner
+tt_27C_1v20` at commit 7e10a87, which ran the flow in 288 s. Each
+slack is the worst path of both clock groups, recovery and removal included.
+
+| Figure | Limit | slow | fast | Worst |
+|---|---|---|---|---|
+| setup slack (ns) | at least 0 | 0.836 | 1.412 | 0.836 |
+| hold slack (ns) | at least 0 | 0.255 | 0.106 | 0.106 |
+| detailed-route violations | 0 |  |  | 0 |
+
+The routed block holds 1186 cells in 22785 um2, 45 % of its 50206 um2 core.
+Detailed routing takes about 200 s of the run. The block is not used
+further yet, so its GDS and netlist stay in build/flow.
+
+## 5 Drawn line
 
 The delay line with its bias (vcdl: vcdl_bias, four stages and the dummy
 fifth, and ten band loads) is drawn as one block by layout/vcdl.tcl, a Magic
@@ -170,7 +214,7 @@ extracted line. The extraction gives 10.5 fF to 11.3 fF on each starved
 node and 8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic
 line carried as estimates (design notes 1.11).
 
-## 5 Use
+## 6 Use
 
 Two commands set up and run everything on a fresh machine with the tools
 below:
@@ -185,13 +229,14 @@ whole sign-off, which CI runs as `.ci/run`.
 Other make targets run work outside CI: `make pd` (the detector bench),
 `make model-cases` (the model bench at the three corners, whose parameter
 sets it copies to tests/cases for the logic bench), `make synth` (the
-controller mapped to generic gates by Yosys), `make layout` (the drawn
+controller mapped to generic gates by Yosys), `make flow` (the controller
+routed by the OpenROAD flow, section 4), `make layout` (the drawn
 line's GDS and plot) and `make crossings` (each block's shortest bench at
 the four crossing corners).
 
 The project needs these tools on the path: xschem, ngspice (with OSDI and
 d_cosim), Icarus Verilog (iverilog and vvp, with ngspice's ivlng library),
-Yosys, Magic, Python 3 with numpy, scipy, matplotlib, pytest, cocotb and
+Yosys, OpenROAD with OpenROAD-flow-scripts at FLOW_HOME, Magic, Python 3 with numpy, scipy, matplotlib, pytest, cocotb and
 klayout (installed by `make setup` from the Python registry), the IHP SG13G2
 kit under PDK_ROOT (default /opt/pdk), and `signoff`, the sign-off command.
 `signoff` judges every bench against the locked limits in
@@ -200,7 +245,7 @@ the verdict, and only a last line of `SIGNOFF PASS` is signed off. Every row
 not met yet stands in signoff/pending with its reason, and CI prints that
 list.
 
-## 6 Layout of the repository
+## 7 Layout of the repository
 
 | Path | Contents |
 |---|---|
@@ -208,8 +253,9 @@ list.
 | spice/ | hand-written levels: vcdl, dll_core, gemlin_dll |
 | layout/ | the drawn line's Magic script, its GDS finishing step and the layout plot (KLayout) |
 | rtl/ | the controller, gemlin_ctrl, in SystemVerilog |
+| flow/ | the controller's OpenROAD flow: run script, settings, SDC and hooks |
 | benches/ | ngspice benches (bias, line lock and sweep decks, pump, pd, support), the controller's reset test and cocotb bench, and the d_cosim wrapper of the loop run |
-| gemlin/ | measurements, the model and its bench, the loop run, and the line bench's driver and figures (Python) |
+| gemlin/ | measurements, the model and its bench, the loop run, the line bench's driver and figures, and the flow bench (Python) |
 | tests/ | pytest tests, the cases they read (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | controller, model, design review and design notes; plots in doc/plots |
