@@ -187,7 +187,9 @@ def run_flow(work):
         raise FlowError("flow did not finish: %s" % error) from error
     seconds = time.monotonic() - start
     if done.returncode != 0:
-        raise FlowError("flow failed (exit %d):\n%s" % (done.returncode, (done.stdout + done.stderr).strip()[-3000:]))
+        # Indented, so that no line of the flow's output reads as a figure
+        output = (done.stdout + done.stderr).strip()[-3000:]
+        raise FlowError("flow failed (exit %d):\n%s" % (done.returncode, "\n".join("  " + line for line in output.splitlines())))
     return seconds
 
 

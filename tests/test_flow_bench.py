@@ -4,8 +4,9 @@
 
 import pytest
 
+import gemlin.flow_bench as flow_bench
 from gemlin.flow_bench import (FlowError, count_route_violations, figures, read_corner_report,
-                               read_finish_report, stage_folders)
+                               read_finish_report, run_flow, stage_folders)
 
 CORNER_REPORT = """\
 corner   check  slack_ns
@@ -181,3 +182,12 @@ def test_figures_reports_disagree(tmp_path):
     work = work_folder(tmp_path, finish=finish_report(setup="0.52"))
     with pytest.raises(FlowError, match="differs"):
         figures(work)
+
+
+def test_failed_flow(tmp_path, monkeypatch):
+    script = tmp_path / "run.sh"
+    script.write_text("echo route_violations = 0\necho detailed routing stopped\nexit 3\n")
+    monkeypatch.setattr(flow_bench, "RUN_SCRIPT", script)
+    with pytest.raises(FlowError, match="exit 3") as error:
+        run_flow(tmp_path / "work")
+    assert "\nroute_violations = 0" not in str(error.value)
