@@ -1,0 +1,146 @@
+# ---------------------------------------------------------------------------
+# datasheet.py    Datasheet tables from a sign-off run
+# ---------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+from gemlin import spice_io
+
+LIMITS  = ("signoff/gemlin.limits.toml", "signoff/vcdl.limits.toml")
+CORNERS = ("tt_27C_1v20", "ss_125C_1v14", "ff_m40C_1v26")
+
+# where each bench's figures come from
+SOURCES = {"line":  "extracted line",
+           "loop":  "extracted line",
+           "bias":  "extracted line",
+           "pump":  "schematic",
+           "model": "model, parameters from the extracted line",
+           "logic": "RTL",
+           "flow":  "routed controller"}
+
+JITTER = (("jitter_stage_thermal_ps", "stage thermal"),
+          ("jitter_stage_flicker_ps", "stage flicker"),
+          ("jitter_receiver_ps",      "receiver"),
+          ("jitter_tap_buffer_ps",    "tap buffer"),
+          ("jitter_bias_ps",          "bias and reference"),
+          ("jitter_cmfb_ps",          "common-mode loop"),
+          ("jitter_pumps_ps",         "pumps"),
+          ("jitter_ps",               "total, estimate"))
+
+TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
+
+
+# ---------------------------------------------------------------------------
+# Inputs
+# ---------------------------------------------------------------------------
+
+def read_rows(root):
+    """Every [[spec]] row of the locked limits, in file order, with its bench."""
+    rows = []
+    for name in LIMITS:
+        data = tomllib.loads((Path(root) / name).read_text())
+        for row in data.get("spec", []):
+            bench = row["figure"].split(".")[0]
+            if bench not in SOURCES:
+                raise ValueError("row %s reads bench %s, which has no source" % (row["name"], bench))
+            rows.append(dict(row, bench=bench, about=row.get("about", row["name"])))
+    return rows
+
+
+def read_table(path):
+    """The rows of a sign-off run's spec/table.md, keyed by their first column."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
+    if len(lines) < 2:
+        raise ValueError("%s holds no table" % path)
+    header = tuple(cell.strip() for cell in lines[0].strip("|").split("|"))
+    if header != TABLE_COLUMNS:
+        raise ValueError("%s has columns %s" % (path, ", ".join(header)))
+    table = {}
+    for line in lines[2:]:
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        if len(cells) != len(TABLE_COLUMNS):
+            raise ValueError("%s: unreadable row %r" % (path, line))
+        table[cells[0]] = dict(zip(TABLE_COLUMNS, cells))
+    return table
+
+
+def read_jitter(folder):
+    """Jitter by source at each corner, from the model bench's printed figures."""
+    found = {}
+    for corner in CORNERS:
+        printed = spice_io.read_figures((Path(folder) / corner / "command.log").read_text())
+        found[corner] = spice_io.require(printed, [name for name, _ in JITTER])
+    return found
+
+
+# ---------------------------------------------------------------------------
+# Tables
+# ---------------------------------------------------------------------------
+
+def list_table(header, body, widths):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: %s" % " ".join(str(w) for w in widths), ""]
+    for row in [header] + body:
+        lines.append("   * - %s" % row[0])
+        lines += ["     - %s" % cell for cell in row[1:]]
+    return "\n".join(lines)
+
+
+def performance(rows, tables, run):
+    """Every row with its limit, worst figure, where, source and status."""
+    body = []
+    for row in rows:
+        found = [table[row["about"]] for table in tables if row["about"] in table]
+        if len(found) != 1:
+            raise ValueError("row %s is in %d of the run's tables" % (row["name"], len(found)))
+        entry = found[0]
+        worst = "%s %s" % (entry["Worst"], entry["Unit"]) if entry["Worst"] else "none"
+        kind = " (stretch)" if row.get("stretch") else ""
+        body.append([row["about"] + kind, "%s %s" % (entry["Limit"], entry["Unit"]), worst.strip(),
+                     entry["Where"] or "", SOURCES[row["bench"]], entry["Status"]])
+    header = ["Row", "Limit", "Worst", "Where", "Source", "Status (%s)" % run]
+    return list_table(header, body, (34, 10, 10, 14, 14, 18))
+
+
+def jitter(found, run):
+    header = ["Source"] + ["%s (ps)" % corner for corner in CORNERS]
+    body = [[label] + ["%.2f" % found[corner][name] for corner in CORNERS] for name, label in JITTER]
+    note = "Model bench of the %s, model with parameters from the extracted line." % run
+    return note + "\n\n" + list_table(header, body, (30, 16, 16, 16))
+
+
+def fill(text, marker, table):
+    """Put a table between a marker comment and its end marker."""
+    pattern = re.compile(r"(^\.\. %s: [^\n]*\n)(.*?)(^\.\. %s ends$)" % (marker, marker), re.MULTILINE | re.DOTALL)
+    filled, count = pattern.subn(lambda match: match.group(1) + "\n" + table + "\n\n" + match.group(3), text)
+    if count != 1:
+        raise ValueError("the datasheet holds %d %s markers, not one" % (count, marker))
+    return filled
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m gemlin.datasheet")
+    parser.add_argument("run", help="the run that made the figures, as it is named in the datasheet")
+    parser.add_argument("--signoff", default="build/signoff", help="folder holding gemlin/ and vcdl/")
+    parser.add_argument("--sheet", default="doc/datasheet.rst")
+    args = parser.parse_args(argv)
+
+    signoff = Path(args.signoff)
+    rows = read_rows(".")
+    tables = [read_table(signoff / name / "spec" / "table.md") for name in ("gemlin", "vcdl")]
+    sheet = Path(args.sheet)
+    text = fill(sheet.read_text(), "performance table", performance(rows, tables, args.run))
+    text = fill(text, "jitter table", jitter(read_jitter(signoff / "gemlin" / "spec" / "model"), args.run))
+    sheet.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (OSError, ValueError, KeyError) as error:
+        print("datasheet failed: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,72 @@
+# ---------------------------------------------------------------------------
+# test_datasheet.py    Tests of the datasheet tables
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from gemlin import datasheet
+
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def table_file(tmp_path, rows, name="table.md"):
+    path = tmp_path / name
+    path.write_text(HEADER + "".join("| %s |\n" % " | ".join(row) for row in rows))
+    return path
+
+
+ROWS = [dict(name="range_low", figure="line.f_low_mhz", about="lowest reference", bench="line"),
+        dict(name="jitter", figure="model.jitter_ps", about="random jitter", bench="model")]
+
+
+def test_rows_take_source_from_bench(tmp_path):
+    table = datasheet.read_table(table_file(tmp_path, [
+        ["lowest reference", "at most 400", "374.4", "MHz", "ff_m40C_1v26", "211", "374.4", "met"],
+        ["random jitter", "at most 4", "2.36", "ps", "ss_125C_1v14", "2.3", "2.36", "met"]]))
+    text = datasheet.performance(ROWS, [table], "CI run at commit abc1234")
+    assert "     - 374.4 MHz" in text and "     - extracted line" in text
+    assert "     - model, parameters from the extracted line" in text
+    assert "Status (CI run at commit abc1234)" in text
+
+
+def test_missing_row_fails(tmp_path):
+    table = datasheet.read_table(table_file(tmp_path, [
+        ["lowest reference", "at most 400", "374.4", "MHz", "ff_m40C_1v26", "211", "374.4", "met"]]))
+    with pytest.raises(ValueError, match="jitter is in 0"):
+        datasheet.performance(ROWS, [table], "run")
+
+
+def test_row_in_two_tables_fails(tmp_path):
+    row = ["lowest reference", "at most 400", "374.4", "MHz", "ff_m40C_1v26", "211", "374.4", "met"]
+    one = datasheet.read_table(table_file(tmp_path, [row], "one.md"))
+    two = datasheet.read_table(table_file(tmp_path, [row], "two.md"))
+    with pytest.raises(ValueError, match="range_low is in 2"):
+        datasheet.performance(ROWS[:1], [one, two], "run")
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit |\n|---|---|\n| a | b |\n")
+    with pytest.raises(ValueError, match="columns"):
+        datasheet.read_table(path)
+    path.write_text(HEADER + "| lowest reference | at most 400 |\n")
+    with pytest.raises(ValueError, match="unreadable"):
+        datasheet.read_table(path)
+
+
+def test_fill_replaces_between_markers():
+    text = "a\n.. jitter table: generated\n\nold\n\n.. jitter table ends\nb\n"
+    filled = datasheet.fill(text, "jitter table", "new")
+    assert "old" not in filled and "\nnew\n" in filled and filled.endswith("ends\nb\n")
+    assert datasheet.fill(filled, "jitter table", "newer").count("new") == 1
+
+
+def test_fill_without_marker_fails():
+    with pytest.raises(ValueError, match="0 jitter table markers"):
+        datasheet.fill("no markers\n", "jitter table", "new")
+
+
+def test_locked_rows_all_have_a_source():
+    rows = datasheet.read_rows(datasheet.__file__.rsplit("/gemlin/", 1)[0])
+    assert {row["bench"] for row in rows} <= set(datasheet.SOURCES)
+    assert any(row["name"] == "spacing_error_drawn" for row in rows)
