@@ -446,6 +446,20 @@ process while its magnitude follows mobility.
    tt_27C_1v20 the same commit gave 7.36 to 8.03 MHz before the bench reached
    its time limit (entry 6.4). The loop run has not been repeated.
 
+4.18 Headroom of the source switch
+   Before entry 4.9 the source's series PMOS, gate at 0 V, acted as a
+   cascode, left saturation above Vctrl = 0.43 V and gave a margin of -54 mV
+   at 0.5 V (ss_125C_1v14), short of the 30 mV budget. Since 4.9 the
+   cascode sits between the source and its switches, and the out and dump
+   switches are transmission gates, which work in triode when on. Their
+   drop is not a saturation margin, and shows only as a change of current
+   across the window. The pump bench's margin row covers the devices that set
+   the current (source, cascode and sink, switch on, 46.4 mV at
+   ss_125C_1v14), and its flatness row holds the current within 0.955 of
+   its value at 0.35 V over 0.2 V to 0.5 V at every corner (CI run at commit
+   36752ac), so the switches cost no more than that. The open budget item is
+   closed on those two rows.
+
 5. Loop
 -------
 
