@@ -797,6 +797,16 @@ process while its magnitude follows mobility.
    22.70 ps (sample 11). The lock deck took 201 s alone at tt_27C_1v20, and
    148 s at ff_m40C_1v26 in the drawn line's lock mode.
 
+   A CI run at commit e7486a7, on a machine that also ran the crossing corners
+   and other line benches (load about 30 on 8 cores), lost the loop bench at
+   every corner. Its characterisation took 52 minutes, and the loop deck then
+   reached the 1800 s that the bench driver allowed any one ngspice run. That
+   limit in seconds only measured the machine's load. It was removed, and a
+   run that hangs is now stopped by the bench's own bound in the sign-off
+   configuration. The line benches, the drawn line's sign-off (SIGNOFF PASS,
+   its planted fault caught) and the bias bench ran to their figures in that
+   run.
+
 7. Controller
 -------------
 

@@ -13,7 +13,6 @@ from gemlin import spice_io
 
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
-TIMEOUT = 1800
 
 
 class SimulationError(RuntimeError):
@@ -80,12 +79,10 @@ class Deck:
         """Run a deck; accept(line) may pass a known harmless line that looks like a failure."""
         deck = self.folder / (name + ".sp")
         deck.write_text(text)
+        # no time limit of its own: the bench's bound in the sign-off
+        # configuration stops a run that hangs, whatever the machine's load
         started = time.time()
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True,
-                                  text=True, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired as error:
-            raise SimulationError("%s ran over %d s" % (name, TIMEOUT)) from error
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / (name + ".log")).write_text(log)
         with self._times_lock, open(self.folder / "run_times.txt", "a") as times:
