@@ -797,7 +797,7 @@ process while its magnitude follows mobility.
    22.70 ps (sample 11). The lock deck took 201 s alone at tt_27C_1v20, and
    148 s at ff_m40C_1v26 in the drawn line's lock mode.
 
-   A CI run at commit e7486a7, on a machine that also ran the crossing corners
+   A CI run at commit db7a2e3, on a machine that also ran the crossing corners
    and other line benches (load about 30 on 8 cores), lost the loop bench at
    every corner. Its characterisation took 52 minutes, and the loop deck then
    reached the 1800 s that the bench driver allowed any one ngspice run. That
