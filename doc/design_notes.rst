@@ -114,15 +114,84 @@ behavioural loop) or the single-block deck that showed it.
    On the extracted line the line bench (CI run at commit 36752ac) gave a
    slope error of 15.6 % at ff_m40C_1v26, against the 15 % limit and the
    9.4 % that the schematic gave there (CI run at commit 1328536). The worst
-   band is band 0, the fastest. Over the central +-0.25 V its delay slope
-   is 0.84 of the mean between -0.25 V and -0.125 V and 1.10 of it between
-   0.125 V and 0.25 V, so the delay flattens where the starving current is
-   largest. At tt_27C_1v20 and ss_125C_1v14 the row holds (5.9 % and
-   8.8 %). The likely cause is the headroom of the starving device in
-   series with the minimum-length switch at the highest current, which the
-   extracted devices (drawn diffusions, pre_layout=0) show more than the
-   schematic's; this has not been tested yet. No fix has been tried, and
-   slope_line stands in signoff/pending with this figure.
+   band was band 0, the fastest. Over the central +-0.25 V its delay slope
+   was 0.84 of the mean between -0.25 V and -0.125 V and 1.10 of it between
+   0.125 V and 0.25 V. At tt_27C_1v20 and ss_125C_1v14 the row held (5.9 %
+   and 8.8 %).
+
+   Most of that error came from the sweep deck's time step, not from the
+   line. The deck let ngspice take steps of up to 25 ps, while band 0's
+   points at ff_m40C_1v26 lie only 50 to 60 ps of line delay apart and its
+   buffers switch in about 20 ps. Working decks of band 0 alone, copied
+   from the sweep deck with its stimulus and timing and not kept in the
+   project, were run on the extraction at commit ffaed75 with a shorter
+   longest step. The table gives what they measured.
+
+   ============  ===========  ===============
+   Longest step  Slope error  Delay at -0.3 V
+   ============  ===========  ===============
+   25 ps         15.6 %       659.5 ps
+   10 ps         9.6 %        649.8 ps
+   5 ps          9.4 %        647.8 ps
+   2 ps          9.4 %        647.3 ps
+   1 ps          9.4 %        647.2 ps
+   ============  ===========  ===============
+
+   At 25 ps every delay came out 4 to 12 ps long, by an amount that
+   changed from point to point, which is enough to move a segment by 10 %
+   of the mean slope. From 5 ps down the figure holds. Band 31 at the same
+   corner, whose points lie 70 to 215 ps apart, moved only from 8.3 % to
+   8.7 %. The schematic line gives 16.5 % with 25 ps steps and 10.3 % with
+   5 ps steps, so the drawn line was never worse than the schematic.
+
+   The 9.4 % that remains is the stage's own. 1/Icp, read from copies of
+   the starving devices on vbp and vbn, stays within 4 % of a straight line
+   over the same points, while band 0's delay slope is still 0.91 of the
+   mean in the first segment and 1.09 in the last. With the switches MP1,
+   MN1, MP2 and MN2 twice as wide the same deck gives 3.7 %, so the
+   flattening comes from the minimum-length switch in series with the
+   starving device at the highest current. The charge on the starved
+   sources is not the cause: with their junctions removed from the
+   extraction the deck gives 9.2 %. Wider switches would cost band 0 about
+   a quarter of its speed, more than the margin of f_high_mhz at
+   ss_125C_1v14, and the row is met without them.
+
+   Three changes were tried, each with the same working deck at
+   ff_m40C_1v26 unless a run is named:
+
+   a. The starved sources moved to the inner diffusion strips of the
+      starving devices and of MP1, with the rails on the outer strips
+      (layout only), to shrink the charge stored on them between edges.
+      It gave 14.1 % with 25 ps steps but 9.1 % with 2 ps steps, against
+      9.4 %, and band 0 became 2 % slower. The gain was within the error of
+      the step, so the layout was left as it was.
+   b. The truncation tolerance of the trap method tightened from 7 to 1
+      (trtol), with 25 ps steps. It gave 9.1 %, not the 9.4 % that short
+      steps settle on, in 2.6 times the run time, about what 5 ps steps
+      cost, so it was not used.
+   c. A longest step of 5 ps in the sweep deck for the four bands that give
+      the slope (0, 10, 21 and 31), at commit 783f0f7. The other bands,
+      which give only range and overlap, keep 25 ps. The line bench
+      (signoff sim of the line bench with --samples 0, one corner at a
+      time, at that commit) gives the figures in the table.
+
+      ========================  ===========  ============  ============
+      Figure                    tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26
+      ========================  ===========  ============  ============
+      slope error, band 0 (%)   4.52         2.23          9.38
+      slope error, band 10 (%)  4.45         5.37          6.46
+      slope error, band 21 (%)  4.03         8.79          5.88
+      slope error, band 31 (%)  6.02         8.73          8.73
+      f_low_mhz                 211.6        118.3         374.5
+      f_high_mhz                985.1        612.1         1543.6
+      band_overlap_pct          84.8         83.5          84.3
+      spacing_error_ps          8.70         5.72          9.13
+      duty_error_pct            0.30         0.53          0.73
+      ========================  ===========  ============  ============
+
+      On a loaded machine the slowest sweep deck took 1400 s at
+      ff_m40C_1v26 and 1394 s at ss_125C_1v14, and the lock deck beside it
+      1570 s and 1198 s, within the bench's 30 minutes.
 
 2. Square-law bias
 ------------------

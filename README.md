@@ -55,7 +55,7 @@ measured on the extracted line, or from the controller's RTL.
 | duty error, mismatch | at most 4 % | 1.60 % | tt_27C_1v20, sample 1 | extracted line | line bench |
 | duty error, corners | at most 4 % | 0.73 % | ff_m40C_1v26 | extracted line | line bench |
 | bias slope error | at most 15 % | 4.5 % | ff_m40C_1v26 | extracted line | bias bench |
-| line slope error | at most 15 % | 15.6 % (missed) | ff_m40C_1v26 | extracted line | line bench |
+| line slope error | at most 15 % | 9.38 % | ff_m40C_1v26 | extracted line | line bench at commit 783f0f7 |
 | random jitter, estimate | at most 4 ps | 2.36 ps | ss_125C_1v14 | model | model bench |
 | lock time | at most 2 us | 1.68 us | every corner | model and RTL | model bench |
 | power, 500 MHz, taps loaded | at most 7 mW | 4.93 mW | ff_m40C_1v26 | extracted line | loop bench |
@@ -86,8 +86,11 @@ edges. Under CI's load the loop run itself took 1227 s to 1298 s a corner,
 above the 15 minutes that the plan allows it on one core.
 
 The drawn line passes the kit's DRC deck and LVS, and its spacing row is
-met at every corner. The only row that the extraction moved past its limit
-is the line's slope error in band 0 at ff_m40C_1v26 (design notes 1.12).
+met at every corner. The CI run gave a line slope error of 15.6 % in band 0
+at ff_m40C_1v26, which came from the sweep deck's 25 ps time step rather
+than from the line. With 5 ps steps in the bands that give the slope, the
+line bench alone (signoff sim at commit 783f0f7, one corner at a time) gives
+9.38 % there, and that row's figure is from this run (design notes 1.12).
 Every row not met stands in signoff/pending with its reason. That CI run
 took 3989 s on 8 cores, with the two sign-offs side by side. The DLL's ended
 SIGNOFF OPEN (rows 3110 s, planted faults 869 s) and the drawn line's
