@@ -4,6 +4,14 @@ Gemlin charge pump bench
 * ---------------------------------------------------------------------------
 
 .option method=trap
+
+* At ss -40 C, 1.14 V, gmin and source stepping fail on this deck and
+* ngspice falls back on its transient operating point, which can stop with
+* too small a time step at xref.top. A 1 Tohm shunt on every node lets
+* dynamic gmin stepping find the point. It only aids the solver, because
+* ref_bias starts there from its off state and settles where it does alone.
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 
 * ---------------------------------------------------------------------------
