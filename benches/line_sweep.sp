@@ -119,7 +119,9 @@ if $mismatch = 0
 * fourth edge after the operating point is timed: the first ones are slower
 * while the floating plates of the band capacitors find their level. Each
 * stage's edge is paired with the first one after its input's, so the line
-* may hold several edges.
+* may hold several edges. The bands that give the slope take steps of 5 ps
+* at most, because with 25 ps steps band 0's delay at the fast corner moved
+* by up to 12 ps against about 50 ps between its points.
   let pace = $centre / (3.3e-9 * (0.35 + 0.035 * $code))
   set pace = "$&pace"
   foreach band $bands
@@ -133,13 +135,15 @@ if $mismatch = 0
     alterparam code = $band
     alterparam period = $per
     set points = ( -0.3 0 0.3 )
+    set longest = 25p
     if $band = 0 | $band = 10 | $band = 21 | $band = 31
       set points = ( -0.3 -0.25 -0.125 0 0.125 0.25 0.3 )
+      set longest = 5p
     end
     foreach point $points
       alterparam vd = $point
       reset
-      tran 25p $stop
+      tran 25p $stop 0 $longest
       meas tran r0 when v(n0)={vdd/2} rise=4 > /dev/null
       meas tran f0 when v(n0)={vdd/2} fall=4 > /dev/null
       set r0 = "$&r0"
