@@ -137,12 +137,12 @@ C {sg13g2_pr/rppd.sym} 2160 20 0 0 {name=R4 w=0.5u l=19.4u model=rppd body=vss s
 C {devices/lab_pin.sym} 2160 -10 0 1 {name=l79 lab=drive_s}
 C {devices/lab_pin.sym} 2160 50 0 1 {name=l80 lab=vss}
 T {10 k degeneration} 2280 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 190 0 0 {name=M18 l=4u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 190 0 0 {name=M18 l=4u w=2u ng=1 m=10 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 160 0 1 {name=l81 lab=vdd}
 C {devices/lab_pin.sym} 2140 190 0 0 {name=l82 lab=drive}
 C {devices/lab_pin.sym} 2180 220 0 1 {name=l83 lab=drive}
 C {devices/lab_pin.sym} 2180 190 0 1 {name=l84 lab=vdd}
-T {five units, each output gets one fifth} 2280 180 0 0 0.2 0.2 {}
+T {ten units, each output gets one tenth, so the held point stays near pi at rest} 2280 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2160 360 0 0 {name=M23 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2180 330 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 2140 360 0 0 {name=l86 lab=drive}
