@@ -931,8 +931,132 @@ process while its magnitude follows mobility.
    converge in the pump and line decks (timestep too small, node xref.top),
    while the bias and support benches start it there. At ff_125C_1v14 the
    held mean of the pump bench lies 42.7 mV from vcm, against 30 mV, and the
-   line's slope error in its worst band is 17.0 %, against 15 %. The cause
-   of each has not been found yet. doc/crossings.rst holds every figure.
+   line's slope error in its worst band is 17.0 %, against 15 %. Entries
+   9.2 to 9.4 give the causes. doc/crossings.rst holds every figure.
+
+9.2 Operating point at ss -40 C
+   The failure at ss_m40C_1v14 is a convergence matter of the decks, not a
+   start-up fault of ref_bias. Working decks at that crossing, not kept in
+   the project, ran on the tree of commit 1669532. ref_bias alone with en
+   high finds its operating point by dynamic gmin stepping, at nref
+   0.501 V and pref 0.516 V. Started by a transient from its off state
+   (nref at 0 V, pref and the kick node at the supply, en high), it reaches
+   nref = 0.45 V within 3.5 ns and settles at the same point. In the pump
+   deck with the supply ramped from 0 V over 500 ns, nref passes 0.45 V at
+   364 ns, with the supply at 0.83 V. The decks load nref and pref with
+   gates only, so their DC solution is the cell's own.
+
+   The pump deck's operating point fails gmin and source stepping even with
+   ref_bias held off (en low), with singular-matrix warnings at the
+   compensation node of a detector-driven pump (xdet_n.zero), which carries
+   no DC current. ngspice then falls back on its transient operating point,
+   which took minutes for a single operating point of the deck's 83 and
+   can stop with too small a time step. The node it names, xref.top, is only
+   the first that failed to converge. The pump deck now carries the same
+   1 Tohm shunt on every node as the offsets deck (6.6). With it, dynamic
+   gmin stepping finds each operating point at once, and nref and pref come
+   out within 0.01 mV of the cell's own point. The pump bench at
+   ss_m40C_1v14 (signoff sim, commit ee5eee9) then ran without a failure
+   line and without falling back on the transient operating point, with
+   cm_error 12.6 mV and cmfb_imbalance 26.9 nA.
+
+   The line decks no longer hold the pumps since the offsets moved to their
+   own deck (6.6), and the offsets deck already had the shunt. In the
+   crossing run of 9.5 the line bench's lock and offsets decks found their
+   operating points at ss_m40C_1v14 without a failure line.
+
+9.3 Held mean at ff 125 C
+   A working deck of the pump bench at ff_125C_1v14 (tree of commit
+   1669532, not kept) gave the held mean 26.2 mV above vcm at Vdiff = 0,
+   where the detector-driven pumps load each side with 45.3 nA, and 42.7 mV
+   above it at Vdiff = +-0.3 V, where they return 24.9 nA. A DC deck of the
+   common-mode loop alone showed why. With the mean at vcm, pi rests at the
+   reference diode's level, and M17 on its 10 k degeneration then sets the
+   drive. That current is a difference of two gate voltages over a
+   resistor, so it grows with temperature and with low resistance. At
+   ff_125C_1v14 the sources put 710 nA a side into the nodes at that rest
+   point, against 500 nA at tt_27C_1v20, and pi had to fall to about 0.09 V
+   to cut the injection to the load. There M16 leaves saturation and the
+   loop's DC transconductance drops from about 65 uS near the rest point to
+   7 uS.
+
+   The drive diode M18 now has ten units instead of five, so each source
+   carries a tenth of the drive current. The held point then sits closer
+   to the rest level at every corner. Because the drive current, and with
+   it M17's transconductance, is higher at the same injection, the loop's
+   gain at the held point falls only from about 77 uS to 57 uS at
+   tt_27C_1v20, and rises at ss_125C_1v14 (19 uS to 34 uS). The table
+   below gives the same DC deck before and after the change (M18 as a
+   parameter, tree of commit 1669532). The rest injection is taken with
+   the mean at vcm and Vdiff = 0, and the error is the held mean's distance
+   from vcm when the load is zero at Vdiff = 0.3 V.
+
+   ==================  ===========  ===========  ===========  ===========
+   Corner              Rest, 5      Rest, 10     Error, 5     Error, 10
+                       units (nA)   units (nA)   units (mV)   units (mV)
+   ==================  ===========  ===========  ===========  ===========
+   tt_27C_1v20         501          98           5.1          1.7
+   ss_125C_1v14        476          122          8.3          2.9
+   ff_m40C_1v26        530          73           4.1          0.9
+   ss_m40C_1v14        278          13           3.1          0.3
+   ff_125C_1v14        710          213          37.7         7.9
+   ss_125C_1v14_bcs    572          157          8.1          3.0
+   ff_m40C_1v26_wcs    420          49           4.1          0.7
+   ==================  ===========  ===========  ===========  ===========
+
+   The least injection, set by the fixed sinks, does not change. The pump
+   bench with the change (signoff sim, commit ee5eee9) gave the figures
+   below. The crossings before it are from make crossings at commit
+   1178740, whose run at ss_m40C_1v14 had fallen back on the transient
+   operating point (9.2).
+
+   ==================  ===========  ===========  ===========  ===========
+   Corner              cm_error     cm_error     Imbalance    Imbalance
+                       before (mV)  after (mV)   before (nA)  after (nA)
+   ==================  ===========  ===========  ===========  ===========
+   tt_27C_1v20                      3.0                       26.8
+   ss_125C_1v14                     6.1                       21.7
+   ff_m40C_1v26                     2.0                       34.2
+   ss_m40C_1v14        10.8         12.6         26.7         26.9
+   ff_125C_1v14        42.7         10.0         23.6         26.2
+   ss_125C_1v14_bcs    13.3         6.4          24.1         25.1
+   ff_m40C_1v26_wcs    4.7          1.7          29.9         30.2
+   ==================  ===========  ===========  ===========  ===========
+
+   The CI run at commit 36752ac had given at most 13.5 mV and 33.9 nA at
+   the three CI corners. The pump margin and the current flatness rows
+   hold at every corner above. Neither the loop bench nor the model bench
+   has been run with the change, for want of time beside CI.
+
+9.4 Slope of band 0 at ff 125 C
+   The worst band at ff_125C_1v14 is band 0, as at ff_m40C_1v26 on the
+   drawn line (1.12). The line's sweep stepped its transients by up to
+   25 ps, and at ff_m40C_1v26 that moved band 0's delay by up to 12 ps
+   against about 50 ps between its points. The sweep now limits the step
+   to 5 ps in the four bands that give the slope (commit 4a247d2). A
+   working deck of band 0 alone on the extracted line at ff_125C_1v14,
+   with that limit (tree of commit 1669532, not kept), gave delays of
+   1095.4, 1199.0, 1318.3, 1448.7 and 1591.1 ps at Vdiff = -0.25, -0.125,
+   0, 0.125 and 0.25 V. The four slopes are 0.84, 0.96, 1.05 and 1.15 of
+   their mean, a slope error of 16.4 % against 15 %, so the step was not
+   the cause here. The bias bench alone gives 11.8 % at this crossing
+   (commit 1178740), and the line flattens where the starving current is
+   largest, as in 1.12. A fix would lie in the line's bias or stage,
+   inside the drawn line, and would need the layout too. No circuit fix
+   has been tried, because slope_line at ff_m40C_1v26 has the same cause
+   and one fix should serve both. The case stays open after this one
+   attempt.
+
+9.5 Crossing runs beside CI
+   make crossings at commit 4a247d2 ran beside a full CI run, with
+   CROSSING_JOBS=2. At ss_m40C_1v14 and ff_125C_1v14 the line bench's lock
+   deck took 1506 s and 1309 s and its offsets deck 78 s and 81 s, both
+   without a failure line, but every sweep deck ran over the bench's own
+   limit of 1800 s for one deck, so the line bench printed no figure there.
+   The run was stopped at that point, and doc/crossings.rst still holds the
+   run at commit 1178740. The lock deck found band 4 and band 8 at those
+   crossings, with Vdiff at lock of 48.2 mV and 28.9 mV, and the loop
+   offsets came to -0.41 ps and -0.06 ps in all.
 
 
 10. Controller flow
