@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlist layout loop test logic synth flow signoff crossings pd model-cases clean
+.PHONY: all setup netlist layout loop test logic synth flow signoff crossings pd model-cases datasheet clean
 
 all: netlist
 
@@ -154,6 +154,11 @@ crossings: setup netlist layout
 	-signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0 \
 	  -j $(CROSSING_JOBS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) -m gemlin.crossings build/crossings $(CROSSINGS) doc/crossings.rst $(CROSSING_BENCHES)
+
+# Tables of doc/datasheet.rst from the sign-off run in build/signoff
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=\"CI run at commit ...\""; exit 1; }
+	$(PYTHON) -m gemlin.datasheet "$(RUN)"
 
 clean:
 	rm -rf build

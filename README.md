@@ -234,8 +234,10 @@ Other make targets run work outside CI: `make pd` (the detector bench),
 sets it copies to tests/cases for the logic bench), `make synth` (the
 controller mapped to generic gates by Yosys), `make flow` (the controller
 routed by the OpenROAD flow, section 4), `make layout` (the drawn
-line's GDS and plot) and `make crossings` (each block's shortest bench at
-the four crossing corners).
+line's GDS and plot), `make crossings` (each block's shortest bench at
+the four crossing corners) and `make datasheet RUN="..."` (the datasheet's
+performance and jitter tables from the sign-off run in build/signoff, named
+as RUN).
 
 The project needs these tools on the path: xschem, ngspice (with OSDI and
 d_cosim), Icarus Verilog (iverilog and vvp, with ngspice's ivlng library),
@@ -257,8 +259,8 @@ list.
 | layout/ | the drawn line's Magic script, its GDS finishing step and the layout plot (KLayout) |
 | rtl/ | the controller, gemlin_ctrl, in SystemVerilog |
 | flow/ | the controller's OpenROAD flow: run script, settings, SDC and hooks |
-| benches/ | ngspice benches (bias, line lock and sweep decks, pump, pd, support), the controller's reset test and cocotb bench, and the d_cosim wrapper of the loop run |
-| gemlin/ | measurements, the model and its bench, the loop run, the line bench's driver and figures, and the flow bench (Python) |
+| benches/ | ngspice benches (bias, line lock, offsets and sweep decks, pump, pd, support), the controller's reset test and cocotb bench, and the d_cosim wrapper of the loop run |
+| gemlin/ | measurements, the model and its bench, the loop run, the line bench's driver and figures, the flow bench and the datasheet's tables (Python) |
 | tests/ | pytest tests, the cases they read (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | controller, model, design review and design notes; plots in doc/plots |
+| doc/ | datasheet, controller, model, crossings, design review and design notes; plots in doc/plots |
