@@ -16,7 +16,6 @@ PLATFORM   = "ihp-sg13g2"
 DESIGN     = "gemlin_ctrl"
 CORNERS    = ("slow", "fast")
 CHECKS     = ("setup", "hold")
-TIMEOUT    = 1500
 NUMBER     = r"[-+]?(?:\d+\.?\d*|\.\d+)"
 RULE       = re.compile(r"^=+$")
 SLACK_LINE = re.compile(rf"^\s*({NUMBER})\s+slack \((?:MET|VIOLATED)\)\s*$")
@@ -180,10 +179,11 @@ def figures(work):
 def run_flow(work):
     environment = dict(os.environ, FLOW_WORK=str(work))
     start = time.monotonic()
+    # no time limit of its own: the bench's bound in the sign-off configuration applies
     try:
         done = subprocess.run(["bash", str(RUN_SCRIPT)], cwd=ROOT, env=environment,
-                              capture_output=True, text=True, timeout=TIMEOUT)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                              capture_output=True, text=True)
+    except OSError as error:
         raise FlowError("flow did not finish: %s" % error) from error
     seconds = time.monotonic() - start
     if done.returncode != 0:
