@@ -279,7 +279,13 @@ simulated from its schematic with estimated wire loads.
 
    The drawn delay line (make layout).
 
-.. flow section: the controller's routed block
+The controller gemlin_ctrl is taken through the kit's stock OpenROAD flow
+(make flow) with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+standard-cell corners and a 5 % derate on every delay. The clocks are
+ref_clk at 560 MHz, its divided clock clk4 (ref/4) and hclk at 140 MHz, since
+no host clock frequency is specified. The routed block holds 1186 cells in
+22785 um2, 45 % of its core. Its timing and routing figures are the rows
+setup_slack, hold_slack and route_violations of section 4.
 
 8. Plots
 --------
