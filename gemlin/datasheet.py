@@ -105,6 +105,22 @@ def performance(rows, tables, run):
     return list_table(header, body, (34, 10, 10, 14, 14, 18))
 
 
+def results(rows, tables):
+    """The same rows as a Markdown table for the README."""
+    lines = ["| Row | Limit | Worst | Where | Source | Status |", "|---|---|---|---|---|---|"]
+    for row in rows:
+        found = [table[row["about"]] for table in tables if row["about"] in table]
+        if len(found) != 1:
+            raise ValueError("row %s is in %d of the run's tables" % (row["name"], len(found)))
+        entry = found[0]
+        worst = ("%s %s" % (entry["Worst"], entry["Unit"])).strip() if entry["Worst"] else "none"
+        kind = " (stretch)" if row.get("stretch") else ""
+        lines.append("| %s%s | %s %s | %s | %s | %s | %s |" % (row["name"], kind, entry["Limit"], entry["Unit"],
+                                                            worst, entry["Where"], SOURCES[row["bench"]],
+                                                            entry["Status"]))
+    return "\n".join(lines)
+
+
 def jitter(found, run):
     header = ["Source"] + ["%s (ps)" % corner for corner in CORNERS]
     body = [[label] + ["%.2f" % found[corner][name] for corner in CORNERS] for name, label in JITTER]
@@ -112,9 +128,11 @@ def jitter(found, run):
     return note + "\n\n" + list_table(header, body, (30, 16, 16, 16))
 
 
-def fill(text, marker, table):
+def fill(text, marker, table, comment=(r"\.\. ", "")):
     """Put a table between a marker comment and its end marker."""
-    pattern = re.compile(r"(^\.\. %s: [^\n]*\n)(.*?)(^\.\. %s ends$)" % (marker, marker), re.MULTILINE | re.DOTALL)
+    start, end = comment
+    pattern = re.compile(r"(^%s%s: [^\n]*\n)(.*?)(^%s%s ends%s$)" % (start, marker, start, marker, end),
+                         re.MULTILINE | re.DOTALL)
     filled, count = pattern.subn(lambda match: match.group(1) + "\n" + table + "\n\n" + match.group(3), text)
     if count != 1:
         raise ValueError("the datasheet holds %d %s markers, not one" % (count, marker))
@@ -126,6 +144,7 @@ def main(argv):
     parser.add_argument("run", help="the run that made the figures, as it is named in the datasheet")
     parser.add_argument("--signoff", default="build/signoff", help="folder holding gemlin/ and vcdl/")
     parser.add_argument("--sheet", default="doc/datasheet.rst")
+    parser.add_argument("--readme", default="README.md")
     args = parser.parse_args(argv)
 
     signoff = Path(args.signoff)
@@ -135,6 +154,8 @@ def main(argv):
     text = fill(sheet.read_text(), "performance table", performance(rows, tables, args.run))
     text = fill(text, "jitter table", jitter(read_jitter(signoff / "gemlin" / "spec" / "model"), args.run))
     sheet.write_text(text)
+    readme = Path(args.readme)
+    readme.write_text(fill(readme.read_text(), "results table", results(rows, tables), ("<!-- ", " -->")))
     return 0
 
 

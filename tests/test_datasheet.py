@@ -70,3 +70,15 @@ def test_locked_rows_all_have_a_source():
     rows = datasheet.read_rows(datasheet.__file__.rsplit("/gemlin/", 1)[0])
     assert {row["bench"] for row in rows} <= set(datasheet.SOURCES)
     assert any(row["name"] == "spacing_error_drawn" for row in rows)
+
+
+def test_readme_table_between_html_markers(tmp_path):
+    table = datasheet.read_table(table_file(tmp_path, [
+        ["lowest reference", "at most 400", "374.4", "MHz", "ff_m40C_1v26", "211", "374.4", "met"],
+        ["random jitter", "at most 4", "", "ps", "", "", "", "not measured"]]))
+    text = datasheet.results(ROWS, [table])
+    assert "| range_low | at most 400 MHz | 374.4 MHz | ff_m40C_1v26 | extracted line | met |" in text
+    assert "| jitter | at most 4 ps | none |" in text
+    readme = "# R\n<!-- results table: generated -->\nold\n<!-- results table ends -->\n"
+    filled = datasheet.fill(readme, "results table", text, ("<!-- ", " -->"))
+    assert "old" not in filled and "| range_low |" in filled
