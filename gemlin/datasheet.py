@@ -10,7 +10,7 @@ from pathlib import Path
 
 from gemlin import spice_io
 
-LIMITS  = ("signoff/gemlin.limits.toml", "signoff/vcdl.limits.toml")
+LIMITS  = ("signoff/gemlin.limits.toml", "signoff/vcdl.limits.toml", "signoff/gemlin.toml")
 CORNERS = ("tt_27C_1v20", "ss_125C_1v14", "ff_m40C_1v26")
 
 # where each bench's figures come from
@@ -39,7 +39,7 @@ TABLE_COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", 
 # ---------------------------------------------------------------------------
 
 def read_rows(root):
-    """Every [[spec]] row of the locked limits, in file order, with its bench."""
+    """Every [[spec]] row of the locked limits and the project rows, in file order, with its bench."""
     rows = []
     for name in LIMITS:
         data = tomllib.loads((Path(root) / name).read_text())
