@@ -51,17 +51,23 @@ def read_rows(root):
     return rows
 
 
+def cells_of(line):
+    """Cells of a Markdown table line, where a cell may hold an escaped bar."""
+    inner = line.strip()[1:-1] if line.strip().endswith("|") else line.strip()[1:]
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", inner)]
+
+
 def read_table(path):
     """The rows of a sign-off run's spec/table.md, keyed by their first column."""
     lines = [line for line in Path(path).read_text().splitlines() if line.startswith("|")]
     if len(lines) < 2:
         raise ValueError("%s holds no table" % path)
-    header = tuple(cell.strip() for cell in lines[0].strip("|").split("|"))
+    header = tuple(cells_of(lines[0]))
     if header != TABLE_COLUMNS:
         raise ValueError("%s has columns %s" % (path, ", ".join(header)))
     table = {}
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = cells_of(line)
         if len(cells) != len(TABLE_COLUMNS):
             raise ValueError("%s: unreadable row %r" % (path, line))
         table[cells[0]] = dict(zip(TABLE_COLUMNS, cells))
@@ -84,6 +90,7 @@ def read_jitter(folder):
 def list_table(header, body, widths):
     lines = [".. list-table::", "   :header-rows: 1", "   :widths: %s" % " ".join(str(w) for w in widths), ""]
     for row in [header] + body:
+        row = [str(cell).replace("|", "\\|") for cell in row]
         lines.append("   * - %s" % row[0])
         lines += ["     - %s" % cell for cell in row[1:]]
     return "\n".join(lines)
@@ -99,7 +106,7 @@ def performance(rows, tables, run):
         entry = found[0]
         worst = "%s %s" % (entry["Worst"], entry["Unit"]) if entry["Worst"] else "none"
         kind = " (stretch)" if row.get("stretch") else ""
-        body.append([row["about"] + kind, "%s %s" % (entry["Limit"], entry["Unit"]), worst.strip(),
+        body.append([row["about"] + kind, ("%s %s" % (entry["Limit"], entry["Unit"])).strip(), worst.strip(),
                      entry["Where"] or "", SOURCES[row["bench"]], entry["Status"]])
     header = ["Row", "Limit", "Worst", "Where", "Source", "Status (%s)" % run]
     return list_table(header, body, (34, 10, 10, 14, 14, 18))
@@ -115,9 +122,9 @@ def results(rows, tables):
         entry = found[0]
         worst = ("%s %s" % (entry["Worst"], entry["Unit"])).strip() if entry["Worst"] else "none"
         kind = " (stretch)" if row.get("stretch") else ""
-        lines.append("| %s%s | %s %s | %s | %s | %s | %s |" % (row["name"], kind, entry["Limit"], entry["Unit"],
-                                                            worst, entry["Where"], SOURCES[row["bench"]],
-                                                            entry["Status"]))
+        cells = [row["name"] + kind, ("%s %s" % (entry["Limit"], entry["Unit"])).strip(), worst, entry["Where"],
+                 SOURCES[row["bench"]], entry["Status"]]
+        lines.append("| %s |" % " | ".join(cell.replace("|", "\\|") for cell in cells))
     return "\n".join(lines)
 
 

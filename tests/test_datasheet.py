@@ -82,3 +82,12 @@ def test_readme_table_between_html_markers(tmp_path):
     readme = "# R\n<!-- results table: generated -->\nold\n<!-- results table ends -->\n"
     filled = datasheet.fill(readme, "results table", text, ("<!-- ", " -->"))
     assert "old" not in filled and "| range_low |" in filled
+
+
+def test_escaped_bar_stays_in_its_cell(tmp_path):
+    table = datasheet.read_table(table_file(tmp_path, [
+        ["least \\|Vds\\| - vdss", "at least 30", "46.39", "mV", "ss_125C_1v14", "46.39", "102.76", "met"]]))
+    assert table["least |Vds| - vdss"]["Worst"] == "46.39"
+    rows = [dict(name="pump_margin", about="least |Vds| - vdss", bench="pump")]
+    assert "least \\|Vds\\| - vdss" in datasheet.performance(rows, [table], "run")
+    assert "| pump_margin | at least 30 mV | 46.39 mV |" in datasheet.results(rows, [table])
