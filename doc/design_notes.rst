@@ -876,6 +876,19 @@ process while its magnitude follows mobility.
    its planted fault caught) and the bias bench ran to their figures in that
    run.
 
+   The next CI run, at commit d697e38 on a machine with nothing else running,
+   passed in 4013 s, still over the bound. Its processes used 423 minutes of
+   CPU, against 450 before, although the line sweep now takes 5 ps steps in
+   the four bands that give the slope (1.12). The DLL's rows took 2861 s and
+   its planted faults 1141 s after them, most of it the model bench run again
+   at every corner under fault_pump_mirror_ratio. The loop bench took 2440 s
+   to 2470 s a corner, 1814 s to 1827 s of it the closed loop, and the
+   nominal line bench's sweep decks up to 1469 s. The lock deck took 509 s to
+   520 s a corner in the drawn line's sign-off, against 1340 s before. The
+   bound is not met. Cutting it further needs less simulated time in the
+   loop run, the line sweep and the model bench, none of which has been
+   tried.
+
 7. Controller
 -------------
 
