@@ -96,14 +96,19 @@ def list_table(header, body, widths):
     return "\n".join(lines)
 
 
+def entry_of(row, tables):
+    """The run's table line of a row, which must stand in exactly one table."""
+    found = [table[row["about"]] for table in tables if row["about"] in table]
+    if len(found) != 1:
+        raise ValueError("row %s is in %d of the run's tables" % (row["name"], len(found)))
+    return found[0]
+
+
 def performance(rows, tables, run):
     """Every row with its limit, worst figure, where, source and status."""
     body = []
     for row in rows:
-        found = [table[row["about"]] for table in tables if row["about"] in table]
-        if len(found) != 1:
-            raise ValueError("row %s is in %d of the run's tables" % (row["name"], len(found)))
-        entry = found[0]
+        entry = entry_of(row, tables)
         worst = "%s %s" % (entry["Worst"], entry["Unit"]) if entry["Worst"] else "none"
         kind = " (stretch)" if row.get("stretch") else ""
         body.append([row["about"] + kind, ("%s %s" % (entry["Limit"], entry["Unit"])).strip(), worst.strip(),
@@ -116,10 +121,7 @@ def results(rows, tables):
     """The same rows as a Markdown table for the README."""
     lines = ["| Row | Limit | Worst | Where | Source | Status |", "|---|---|---|---|---|---|"]
     for row in rows:
-        found = [table[row["about"]] for table in tables if row["about"] in table]
-        if len(found) != 1:
-            raise ValueError("row %s is in %d of the run's tables" % (row["name"], len(found)))
-        entry = found[0]
+        entry = entry_of(row, tables)
         worst = ("%s %s" % (entry["Worst"], entry["Unit"])).strip() if entry["Worst"] else "none"
         kind = " (stretch)" if row.get("stretch") else ""
         cells = [row["name"] + kind, ("%s %s" % (entry["Limit"], entry["Unit"])).strip(), worst, entry["Where"],
