@@ -1164,6 +1164,22 @@ process while its magnitude follows mobility.
    crossings, with Vdiff at lock of 48.2 mV and 28.9 mV, and the loop
    offsets came to -0.41 ps and -0.06 ps in all.
 
+9.6 Crossings on the drawn line
+   make crossings at commit c917fe0 (CROSSING_JOBS=4, nothing else running;
+   the report was written from that run at commit dd06119, which changed
+   only its heading) ran every bench at every crossing without a failure
+   line. The bias and line benches held the extracted line. Every row that
+   the benches print is met there except slope_line, which gives 20.9 % at
+   ss_m40C_1v14 (band 21) and 16.4 % at ff_125C_1v14 (band 0), against
+   15 %. slope_bias is 15.0 % and 11.8 % at those crossings, so the bias
+   carries most of it, and the rest is the flattening of the starving
+   current through the series switch at high current (1.12). The pump
+   bench's held mean is 12.6 mV at the worst (ss_m40C_1v14), and the duty
+   error 2.4 % (ff_125C_1v14). Three attempts on the slope at the crossings
+   are recorded in 2.13 (a to c), and the sweep's time step in 9.4. Wider
+   switches would flatten band 0 less (1.12) but slow it by about 24 %,
+   beyond the margin of range_high at ss_125C_1v14, so the case stays open.
+
 
 10. Controller flow
 -------------------
