@@ -1165,9 +1165,10 @@ process while its magnitude follows mobility.
    offsets came to -0.41 ps and -0.06 ps in all.
 
 9.6 Crossings on the drawn line
-   make crossings at commit c917fe0 (CROSSING_JOBS=4, nothing else running;
-   the report was written from that run at commit dd06119, which changed
-   only its heading) ran every bench at every crossing without a failure
+   make crossings, started at commit 509d7db (CROSSING_JOBS=4, nothing else
+   running; the report was written from that run at commit dd06119, whose
+   circuits and benches are the same) ran every bench at every crossing
+   without a failure
    line. The bias and line benches held the extracted line. Every row that
    the benches print is met there except slope_line, which gives 20.9 % at
    ss_m40C_1v14 (band 21) and 16.4 % at ff_125C_1v14 (band 0), against
