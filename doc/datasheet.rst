@@ -169,6 +169,13 @@ at the typical corner.
      - tt_27C_1v20 (typical), ss_125C_1v14 (slow, hot, low supply),
        ff_m40C_1v26 (fast, cold, high supply)
 
+Outside CI, each block's shortest bench was run once at the crossings that
+these ranges allow (slow and cold at low supply, fast and hot at low supply,
+and passives against transistors both ways). Every block works there, and
+every row that those benches print is met except the line's slope error,
+which reaches 20.9 % at ss_m40C_1v14 and 16.4 % at ff_125C_1v14 against 15 %
+(make crossings, started at commit 509d7db).
+
 4. Performance
 --------------
 
