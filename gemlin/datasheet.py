@@ -104,28 +104,28 @@ def entry_of(row, tables):
     return found[0]
 
 
-def performance(rows, tables, run):
-    """Every row with its limit, worst figure, where, source and status."""
+def row_cells(rows, tables, title):
+    """Title, limit, worst, where, source and status of every row; title is "name" or "about"."""
     body = []
     for row in rows:
         entry = entry_of(row, tables)
-        worst = "%s %s" % (entry["Worst"], entry["Unit"]) if entry["Worst"] else "none"
+        worst = ("%s %s" % (entry["Worst"], entry["Unit"])).strip() if entry["Worst"] else "none"
         kind = " (stretch)" if row.get("stretch") else ""
-        body.append([row["about"] + kind, ("%s %s" % (entry["Limit"], entry["Unit"])).strip(), worst.strip(),
-                     entry["Where"] or "", SOURCES[row["bench"]], entry["Status"]])
+        body.append([row[title] + kind, ("%s %s" % (entry["Limit"], entry["Unit"])).strip(), worst,
+                     entry["Where"], SOURCES[row["bench"]], entry["Status"]])
+    return body
+
+
+def performance(rows, tables, run):
+    """Every row with its limit, worst figure, where, source and status."""
     header = ["Row", "Limit", "Worst", "Where", "Source", "Status (%s)" % run]
-    return list_table(header, body, (34, 10, 10, 14, 14, 18))
+    return list_table(header, row_cells(rows, tables, "about"), (34, 10, 10, 14, 14, 18))
 
 
 def results(rows, tables):
     """The same rows as a Markdown table for the README."""
     lines = ["| Row | Limit | Worst | Where | Source | Status |", "|---|---|---|---|---|---|"]
-    for row in rows:
-        entry = entry_of(row, tables)
-        worst = ("%s %s" % (entry["Worst"], entry["Unit"])).strip() if entry["Worst"] else "none"
-        kind = " (stretch)" if row.get("stretch") else ""
-        cells = [row["name"] + kind, ("%s %s" % (entry["Limit"], entry["Unit"])).strip(), worst, entry["Where"],
-                 SOURCES[row["bench"]], entry["Status"]]
+    for cells in row_cells(rows, tables, "name"):
         lines.append("| %s |" % " | ".join(cell.replace("|", "\\|") for cell in cells))
     return "\n".join(lines)
 

@@ -46,11 +46,11 @@ class Deck:
         self.corner = corner
         self.root = Path(root)
         self.netlist = Path(netlist)
-        self.source = line_source(netlist) if Path(netlist).is_file() else None
         paths = [header, netlist] + [self.root / level for level in levels]
         for path in paths:
             if not Path(path).is_file():
                 raise SimulationError("missing include %s" % path)
+        self.source = line_source(netlist)
         self.includes = "\n".join(".include %s" % path for path in paths)
         self._times_lock = threading.Lock()
         self._write_spiceinit()
