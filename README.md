@@ -187,7 +187,8 @@ slack is the worst path of both clock groups, recovery and removal included.
 | hold slack (ns) | at least 0 | 0.255 | 0.106 | 0.106 |
 | detailed-route violations | 0 |  |  | 0 |
 
-The routed block holds 1186 cells in 22785 um2, 45 % of its 50206 um2 core.
+In the run at commit 7e10a87 the routed block held 1186 cells in 22785 um2,
+45 % of its 50206 um2 core.
 Detailed routing takes about 200 s of the run. The block is not used
 further yet, so its GDS and netlist stay in build/flow.
 
@@ -220,9 +221,11 @@ deck, matches Magic's extraction against build/netlist/vcdl.spice with
 netgen, and runs the line bench's lock deck on the extracted netlist at the
 three corners (row spacing_error_drawn). In signoff/gemlin.toml the drawn vcdl
 takes the place of its three cells, so every row of the DLL runs on the
-extracted line. The extraction gives 10.5 fF to 11.3 fF on each starved
-node and 8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic
-line carried as estimates (design notes 1.11).
+extracted line. The extraction of the CI run at commit 36752ac, from the
+same drawing as now, gives 10.5 fF to 11.3 fF on each starved node and
+8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic line
+carried as estimates (design notes 1.11). In the CI run at commit d697e38
+the block passed DRC and LVS and the spacing row at every corner.
 
 ## 6 Use
 
