@@ -4,7 +4,8 @@
 * ---------------------------------------------------------------------------
 
 * The models, the cells and the line itself are included by the line bench's
-* driver (gemlin.line_bench), which runs this deck beside the sweep decks.
+* driver (gemlin.line_bench), which runs this deck beside the sweep decks once
+* the search deck has found the band and its centre.
 .param code=0 vd=0 period=16n vcm=0.35
 
 * supply, reference and control
@@ -55,34 +56,13 @@ set noaskquit
 set start_level = 1
 
 * ---------------------------------------------------------------------------
-* Mismatch sample or nominal devices
+* Band, centre and mismatch flag from the search deck
 * ---------------------------------------------------------------------------
-op
-let mismatch = abs(i(vma) - i(vmb)) / abs(i(vma)) gt 1e-9
-set mismatch = "$&mismatch"
-echo "mismatch_sample = $mismatch"
-
-* ---------------------------------------------------------------------------
-* Band for 500 MHz, searched as the controller does at Vdiff = 0
-* ---------------------------------------------------------------------------
-* State is kept in shell variables, because every run starts a new plot and
-* vectors of the old one are out of reach.
+* The driver replaces each of these three lines with what the search deck
+* printed, so that the search runs once a corner.
+set mismatch = 0
 set code = 0
-foreach bit 16 8 4 2 1
-  let trial = $code + $bit
-  set trial = "$&trial"
-  alterparam code = $trial
-  alterparam vd = 0
-  alterparam period = 16n
-  reset
-  tran 20p 30n
-  meas tran t_ref when v(rref)={vdd/2} fall=2 > /dev/null
-  meas tran t_tap when v(tap4)={vdd/2} fall=2 > /dev/null
-  if (t_tap - t_ref) le 2e-9
-    set code = $trial
-  end
-end
-echo "lock_band = $code"
+set centre = 0
 alterparam code = $code
 
 * ---------------------------------------------------------------------------
@@ -91,46 +71,49 @@ alterparam code = $code
 * Each reference edge is paired with the first tap4 edge half a period after
 * it, as the detector pairs them once released.
 alterparam period = 2n
-set vdiff = 0
+* The search deck's centre is the first point, at Vdiff = 0, and the secant
+* starts from the slope guess.
 set last_vdiff = 0
-set last_line = 0
+set last_line = $centre
 set slope = 1.5e-9
-set centre = 0
-repeat 5
-  alterparam vd = $vdiff
-  reset
-  tran 10p 24n
-  meas tran r8 when v(rref)={vdd/2} fall=8 > /dev/null
-  meas tran r9 when v(rref)={vdd/2} fall=9 > /dev/null
-  meas tran r10 when v(rref)={vdd/2} fall=10 > /dev/null
-  let w8 = r8 + 1e-9
-  let w9 = r9 + 1e-9
-  let w10 = r10 + 1e-9
-  set w8 = "$&w8"
-  set w9 = "$&w9"
-  set w10 = "$&w10"
-  meas tran q8 when v(tap4)={vdd/2} fall=1 td=$w8 > /dev/null
-  meas tran q9 when v(tap4)={vdd/2} fall=1 td=$w9 > /dev/null
-  meas tran q10 when v(tap4)={vdd/2} fall=1 td=$w10 > /dev/null
-  let line_now = ((q8 - r8) + (q9 - r9) + (q10 - r10)) / 3
-  * the first pass, at Vdiff = 0, gives the band centre
-  if $centre = 0
-    set centre = "$&line_now"
-  end
-  * secant slope once two points differ enough
-  let moved = $vdiff - $last_vdiff
-  if abs(moved) gt 2e-3
-    let fresh = (line_now - $last_line) / moved
-    set slope = "$&fresh"
-  end
-  set last_vdiff = $vdiff
-  set last_line = "$&line_now"
-  let next = $vdiff + (2e-9 - line_now) / $slope
-  set vdiff = "$&next"
-  * stop once the line is within 0.05 ps of the period
-  if abs(2e-9 - line_now) lt 5e-14
-    set vdiff = $last_vdiff
-    break
+let next = (2e-9 - $centre) / $slope
+set vdiff = "$&next"
+if abs(2e-9 - $centre) lt 5e-14
+  set vdiff = 0
+end
+if $vdiff ne 0
+  repeat 4
+    alterparam vd = $vdiff
+    reset
+    tran 10p 24n
+    meas tran r8 when v(rref)={vdd/2} fall=8 > /dev/null
+    meas tran r9 when v(rref)={vdd/2} fall=9 > /dev/null
+    meas tran r10 when v(rref)={vdd/2} fall=10 > /dev/null
+    let w8 = r8 + 1e-9
+    let w9 = r9 + 1e-9
+    let w10 = r10 + 1e-9
+    set w8 = "$&w8"
+    set w9 = "$&w9"
+    set w10 = "$&w10"
+    meas tran q8 when v(tap4)={vdd/2} fall=1 td=$w8 > /dev/null
+    meas tran q9 when v(tap4)={vdd/2} fall=1 td=$w9 > /dev/null
+    meas tran q10 when v(tap4)={vdd/2} fall=1 td=$w10 > /dev/null
+    let line_now = ((q8 - r8) + (q9 - r9) + (q10 - r10)) / 3
+    * secant slope once two points differ enough
+    let moved = $vdiff - $last_vdiff
+    if abs(moved) gt 2e-3
+      let fresh = (line_now - $last_line) / moved
+      set slope = "$&fresh"
+    end
+    set last_vdiff = $vdiff
+    set last_line = "$&line_now"
+    let next = $vdiff + (2e-9 - line_now) / $slope
+    set vdiff = "$&next"
+    * stop once the line is within 0.05 ps of the period
+    if abs(2e-9 - line_now) lt 5e-14
+      set vdiff = $last_vdiff
+      break
+    end
   end
 end
 alterparam vd = $vdiff
@@ -140,9 +123,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata line_lock.txt v(rref) v(tap1) v(tap2) v(tap3) v(tap4)
 let lock_vdiff_mv = $vdiff * 1000
-let centre_ps = $centre * 1e12
 echo "lock_vdiff_mv = $&lock_vdiff_mv"
-echo "centre_ps = $&centre_ps"
 
 * ---------------------------------------------------------------------------
 * Start level: the searched band at three quarters of its centre, 500 MHz

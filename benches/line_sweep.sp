@@ -58,113 +58,72 @@ set noaskquit
 set bands = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 )
 
 * ---------------------------------------------------------------------------
-* Mismatch sample or nominal devices
+* Band and centre from the search deck
 * ---------------------------------------------------------------------------
-* No range or slope row is judged under mismatch, so a mismatch sample
-* stops here, whatever the driver expected.
-op
-let mismatch = abs(i(vma) - i(vmb)) / abs(i(vma)) gt 1e-9
-set mismatch = "$&mismatch"
-echo "mismatch_sample = $mismatch"
-
-if $mismatch = 0
-
-* ---------------------------------------------------------------------------
-* Band for 500 MHz and its centre, as in the lock deck
-* ---------------------------------------------------------------------------
-  set code = 0
-  foreach bit 16 8 4 2 1
-    let trial = $code + $bit
-    set trial = "$&trial"
-    alterparam code = $trial
-    alterparam vd = 0
-    alterparam period = 16n
-    reset
-    tran 20p 30n
-    meas tran t_ref when v(rref)={vdd/2} fall=2 > /dev/null
-    meas tran t_tap when v(tap4)={vdd/2} fall=2 > /dev/null
-    if (t_tap - t_ref) le 2e-9
-      set code = $trial
-    end
-  end
-  echo "lock_band = $code"
-
-  alterparam code = $code
-  alterparam period = 2n
-  alterparam vd = 0
-  reset
-  tran 10p 24n
-  meas tran r8 when v(rref)={vdd/2} fall=8 > /dev/null
-  meas tran r9 when v(rref)={vdd/2} fall=9 > /dev/null
-  meas tran r10 when v(rref)={vdd/2} fall=10 > /dev/null
-  let w8 = r8 + 1e-9
-  let w9 = r9 + 1e-9
-  let w10 = r10 + 1e-9
-  set w8 = "$&w8"
-  set w9 = "$&w9"
-  set w10 = "$&w10"
-  meas tran q8 when v(tap4)={vdd/2} fall=1 td=$w8 > /dev/null
-  meas tran q9 when v(tap4)={vdd/2} fall=1 td=$w9 > /dev/null
-  meas tran q10 when v(tap4)={vdd/2} fall=1 td=$w10 > /dev/null
-  let line_now = ((q8 - r8) + (q9 - r9) + (q10 - r10)) / 3
-  set centre = "$&line_now"
-  let centre_ps = $centre * 1e12
-  echo "centre_ps = $&centre_ps"
+* The driver replaces both lines with what the search deck printed. No range
+* or slope row is judged under mismatch, so the driver runs no sweep deck for
+* a mismatch sample.
+set code = 0
+set centre = 0
 
 * ---------------------------------------------------------------------------
 * Range and slope sweep
 * ---------------------------------------------------------------------------
 * The clock period follows each band's expected delay, scaled by the searched
-* band's centre so that a slow corner still fits four edges in the run. The
-* fourth edge after the operating point is timed: the first ones are slower
-* while the floating plates of the band capacitors find their level. Each
-* stage's edge is paired with the first one after its input's, so the line
-* may hold several edges. The bands that give the slope take steps of 5 ps
-* at most, because with 25 ps steps band 0's delay at the fast corner moved
-* by up to 12 ps against about 50 ps between its points.
-  let pace = $centre / (3.3e-9 * (0.35 + 0.035 * $code))
-  set pace = "$&pace"
-  foreach band $bands
-    let per = 3.3e-9 * (0.35 + 0.035 * $band) * $pace
-    if per lt 2.5e-9
-      let per = 2.5e-9
-    end
-    let stop = 5.7 * per + 1.5e-9
-    set per = "$&per"
-    set stop = "$&stop"
-    alterparam code = $band
-    alterparam period = $per
-    set points = ( -0.3 0 0.3 )
-    set longest = 25p
-    if $band = 0 | $band = 10 | $band = 21 | $band = 31
-      set points = ( -0.3 -0.25 -0.125 0 0.125 0.25 0.3 )
-      set longest = 5p
-    end
-    foreach point $points
-      alterparam vd = $point
-      reset
-      tran 25p $stop 0 $longest
-      meas tran r0 when v(n0)={vdd/2} rise=4 > /dev/null
-      meas tran f0 when v(n0)={vdd/2} fall=4 > /dev/null
-      set r0 = "$&r0"
-      set f0 = "$&f0"
-      meas tran r1 when v(n1)={vdd/2} rise=1 td=$r0 > /dev/null
-      meas tran f1 when v(n1)={vdd/2} fall=1 td=$f0 > /dev/null
-      set r1 = "$&r1"
-      set f1 = "$&f1"
-      meas tran r2 when v(n2)={vdd/2} rise=1 td=$r1 > /dev/null
-      meas tran f2 when v(n2)={vdd/2} fall=1 td=$f1 > /dev/null
-      set r2 = "$&r2"
-      set f2 = "$&f2"
-      meas tran r3 when v(n3)={vdd/2} rise=1 td=$r2 > /dev/null
-      meas tran f3 when v(n3)={vdd/2} fall=1 td=$f2 > /dev/null
-      set r3 = "$&r3"
-      set f3 = "$&f3"
-      meas tran r4 when v(n4)={vdd/2} rise=1 td=$r3 > /dev/null
-      meas tran f4 when v(n4)={vdd/2} fall=1 td=$f3 > /dev/null
-      let delay = ((r4 - r0) + (f4 - f0)) / 2
-      echo "sweep $band $point $&delay"
-    end
+* band's centre so that a slow corner still fits the edges in the run. The
+* third edge after the operating point is timed: the first ones are slower
+* while the floating plates of the band capacitors find their level. The
+* third read within 0.5 ps of the fourth in band 0 (tt_27C_1v20 and
+* ff_m40C_1v26) and band 21 (ff_m40C_1v26), and in band 31 at tt_27C_1v20
+* up to 4 ps short of it at +0.3 V, 0.1 % of the delay (design notes 6.7).
+* Each stage's edge is paired with the first one after its input's, so the
+* line may hold several edges. The bands that give the slope take steps of
+* 10 ps at most: with 25 ps steps band 0's delay at the fast corner moved by
+* up to 12 ps against about 50 ps between its points; with 10 ps it read
+* 0.6 ps to 2.0 ps longer than with 5 ps, and the difference changed by at
+* most 0.4 ps from one point to the next, which moves a slope by under 1 %.
+let pace = $centre / (3.3e-9 * (0.35 + 0.035 * $code))
+set pace = "$&pace"
+foreach band $bands
+  let per = 3.3e-9 * (0.35 + 0.035 * $band) * $pace
+  if per lt 2.5e-9
+    let per = 2.5e-9
+  end
+  let stop = 4.7 * per + 1.5e-9
+  set per = "$&per"
+  set stop = "$&stop"
+  alterparam code = $band
+  alterparam period = $per
+  set points = ( -0.3 0 0.3 )
+  set longest = 25p
+  if $band = 0 | $band = 10 | $band = 21 | $band = 31
+    set points = ( -0.3 -0.25 -0.125 0 0.125 0.25 0.3 )
+    set longest = 10p
+  end
+  foreach point $points
+    alterparam vd = $point
+    reset
+    tran 25p $stop 0 $longest
+    meas tran r0 when v(n0)={vdd/2} rise=3 > /dev/null
+    meas tran f0 when v(n0)={vdd/2} fall=3 > /dev/null
+    set r0 = "$&r0"
+    set f0 = "$&f0"
+    meas tran r1 when v(n1)={vdd/2} rise=1 td=$r0 > /dev/null
+    meas tran f1 when v(n1)={vdd/2} fall=1 td=$f0 > /dev/null
+    set r1 = "$&r1"
+    set f1 = "$&f1"
+    meas tran r2 when v(n2)={vdd/2} rise=1 td=$r1 > /dev/null
+    meas tran f2 when v(n2)={vdd/2} fall=1 td=$f1 > /dev/null
+    set r2 = "$&r2"
+    set f2 = "$&f2"
+    meas tran r3 when v(n3)={vdd/2} rise=1 td=$r2 > /dev/null
+    meas tran f3 when v(n3)={vdd/2} fall=1 td=$f2 > /dev/null
+    set r3 = "$&r3"
+    set f3 = "$&f3"
+    meas tran r4 when v(n4)={vdd/2} rise=1 td=$r3 > /dev/null
+    meas tran f4 when v(n4)={vdd/2} fall=1 td=$f3 > /dev/null
+    let delay = ((r4 - r0) + (f4 - f0)) / 2
+    echo "sweep $band $point $&delay"
   end
 end
 .endc

@@ -2,7 +2,6 @@
 # line_bench.py    Line bench: lock deck and parallel sweep decks
 # ---------------------------------------------------------------------------
 
-import os
 import re
 import sys
 import time
@@ -13,13 +12,14 @@ from gemlin import line_post, spice_io
 from gemlin.ngspice import Deck, SimulationError
 
 LEVELS       = ()
+SEARCH_DECK  = "benches/line_search.sp"
 LOCK_DECK    = "benches/line_lock.sp"
 OFFSET_DECK  = "benches/line_offsets.sp"
 SWEEP_DECK   = "benches/line_sweep.sp"
 BANDS        = 32
 SWEEP_DECKS  = 4
-CENTRE_SLACK = 0.5          # ps between the lock deck's centre and a sweep deck's
 BAND_LIST    = re.compile(r"^set bands = \(.*\)$", re.MULTILINE)
+SEARCHED     = {"mismatch": "mismatch_sample", "code": "lock_band", "centre": "centre_ps"}
 LOCK_VDIFF   = re.compile(r"^(\.param vd=)0( .*)$", re.MULTILINE)
 START_LEVEL  = "set start_level = 1\n"
 
@@ -41,6 +41,22 @@ def deck_text(template, includes, bands=None):
         if count != 1:
             raise SimulationError("the sweep deck holds %d band lists, not one" % count)
     return "%s\n%s\n%s" % (title, includes, body)
+
+
+def searched_text(template, found, names):
+    """A lock or sweep deck given the search deck's band, centre and mismatch flag.
+
+    Each of the named shell variables stands in the template as one line
+    "set NAME = 0", which is replaced by the search deck's figure.
+    """
+    text = template
+    for name in names:
+        value = found[SEARCHED[name]]
+        value = "%.6e" % (value * 1e-12) if name == "centre" else "%d" % value
+        text, count = re.subn(r"^set %s = 0$" % name, "set %s = %s" % (name, value), text, flags=re.MULTILINE)
+        if count != 1:
+            raise SimulationError("the deck holds %d lines 'set %s = 0', not one" % (count, name))
+    return text
 
 
 def offset_text(template, includes, vdiff_mv):
@@ -69,14 +85,14 @@ def sweep_lines(log):
     return [line.strip() for line in log.splitlines() if line_post.SWEEP.match(line)]
 
 
-def merge(lock_log, offset_log, sweep_logs, bands=BANDS):
-    """The lock and offsets decks' figures, then every band's sweep lines in band order."""
+def merge(search_log, lock_log, offset_log, sweep_logs, bands=BANDS):
+    """The search, lock and offsets decks' figures, then every band's sweep lines in band order."""
     by_band = {}
     for log in sweep_logs:
         for line in sweep_lines(log):
             band = int(line_post.SWEEP.match(line).group(1))
             by_band.setdefault(band, []).append(line)
-    lines = figure_lines(lock_log) + figure_lines(offset_log)
+    lines = figure_lines(search_log) + figure_lines(lock_log) + figure_lines(offset_log)
     if sweep_logs:
         missing = [band for band in range(bands) if band not in by_band]
         if missing:
@@ -84,22 +100,6 @@ def merge(lock_log, offset_log, sweep_logs, bands=BANDS):
         for band in range(bands):
             lines += by_band[band]
     return "\n".join(lines) + "\n"
-
-
-def check_pace(lock, sweeps):
-    """Every sweep deck must have found the lock deck's band and, within CENTRE_SLACK, its centre."""
-    for index, printed in enumerate(sweeps):
-        if printed.get("mismatch_sample") != lock["mismatch_sample"]:
-            raise SimulationError("sweep deck %d and the lock deck disagree on mismatch" % index)
-        if lock["mismatch_sample"] != 0:
-            continue
-        spice_io.require(printed, ["lock_band", "centre_ps"])
-        if printed["lock_band"] != lock["lock_band"]:
-            raise SimulationError("sweep deck %d searched band %d, the lock deck band %d"
-                                  % (index, printed["lock_band"], lock["lock_band"]))
-        if abs(printed["centre_ps"] - lock["centre_ps"]) > CENTRE_SLACK:
-            raise SimulationError("sweep deck %d measured a centre of %.3f ps, the lock deck %.3f ps"
-                                  % (index, printed["centre_ps"], lock["centre_ps"]))
 
 
 # ---------------------------------------------------------------------------
@@ -119,36 +119,35 @@ def main(argv):
     started = time.time()
     deck = Deck.from_environment(LEVELS)
     root = Path.cwd()
-    lock_text = deck_text((root / LOCK_DECK).read_text(), deck.includes)
+
+    # The band search and the centre run once; the lock deck and the sweep
+    # decks start from what they found. A mismatch sample runs no sweep.
+    search_log = run(deck, deck_text((root / SEARCH_DECK).read_text(), deck.includes), "line_search")
+    found = spice_io.require(spice_io.read_figures(search_log), list(SEARCHED.values()))
+    nominal = found["mismatch_sample"] == 0
+
+    lock_text = deck_text(searched_text((root / LOCK_DECK).read_text(), found, ["mismatch", "code", "centre"]),
+                          deck.includes)
     if lock_only:
         if lock_text.count(START_LEVEL) != 1:
             raise SimulationError("the lock deck holds no single start-level switch")
         lock_text = lock_text.replace(START_LEVEL, "set start_level = 0\n")
     offset_template = (root / OFFSET_DECK).read_text()
-    sweep_template = (root / SWEEP_DECK).read_text()
-    sweep_texts = [deck_text(sweep_template, deck.includes, bands) for bands in deal()]
+    sweep_template = searched_text((root / SWEEP_DECK).read_text(), found, ["code", "centre"])
+    sweep_texts = [deck_text(sweep_template, deck.includes, bands) for bands in deal()] \
+        if nominal and not lock_only else []
 
-    # A mismatch sample runs the lock deck alone. The seed only tells which
-    # to expect: the lock deck's own mismatch_sample decides, and a sweep deck
-    # that finds mismatch skips its sweep.
-    expect_mismatch = bool(os.environ.get("SIGNOFF_SEED"))
     with ThreadPoolExecutor(max_workers=1 + SWEEP_DECKS) as pool:
         lock_job = pool.submit(run, deck, lock_text, "line_lock")
-        sweep_jobs = [] if expect_mismatch or lock_only else \
-            [pool.submit(run, deck, text, "line_sweep_%d" % index) for index, text in enumerate(sweep_texts)]
+        sweep_jobs = [pool.submit(run, deck, text, "line_sweep_%d" % index) for index, text in enumerate(sweep_texts)]
         lock_log = lock_job.result()
-        lock = spice_io.require(spice_io.read_figures(lock_log),
-                                ["mismatch_sample", "lock_band", "centre_ps", "lock_vdiff_mv"])
-        if not sweep_jobs and lock["mismatch_sample"] == 0 and not lock_only:
-            sweep_jobs = [pool.submit(run, deck, text, "line_sweep_%d" % index)
-                          for index, text in enumerate(sweep_texts)]
+        lock = spice_io.require(spice_io.read_figures(lock_log), ["lock_vdiff_mv"])
         offset_log = "" if lock_only else \
             run(deck, offset_text(offset_template, deck.includes, lock["lock_vdiff_mv"]), "line_offsets")
         sweep_logs = [job.result() for job in sweep_jobs]
 
-    check_pace(lock, [spice_io.read_figures(log) for log in sweep_logs])
-    decks = (1 if lock_only else 2) + len(sweep_logs)
-    log = merge(lock_log, offset_log, sweep_logs if lock["mismatch_sample"] == 0 and not lock_only else [])
+    decks = (2 if lock_only else 3) + len(sweep_logs)
+    log = merge(search_log, lock_log, offset_log, sweep_logs)
     (deck.folder / "line.log").write_text(log)
     sys.stdout.write(log)
 

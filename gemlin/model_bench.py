@@ -53,16 +53,20 @@ def pick_band(band_delay, period):
     return max([band for band, delay in enumerate(band_delay) if delay <= period], default=0)
 
 
-def tuned_band(deck, frequency, pick, nodes):
+def tuned_band(deck, frequency, pick, nodes, started=None):
     """Tuning curves at one reference, from the picked band down to one whose line fits the period.
 
     The table times edges 6 ns apart. A band that the running line shows
     longer than the period at Vdiff = 0 fails the search there, so the band
-    below is measured and picked as well, and both curves are kept.
+    below is measured and picked as well, and both curves are kept. started
+    maps a band to a run already under way for it.
     """
+    started = dict(started or {})
     curves, mismatches, gains = [], 0, None
     while True:
-        curve, run = characterise.tuning_curve(deck, pick, frequency, nodes, bias_steps=frequency == JITTER_AT)
+        run_of = started.pop(pick, None)
+        curve, run = run_of.result() if run_of else \
+            characterise.tuning_curve(deck, pick, frequency, nodes, bias_steps=frequency == JITTER_AT)
         curves.append(curve)
         mismatches += run["mismatches"]
         if frequency == JITTER_AT:
@@ -86,13 +90,21 @@ def characterise_corner(deck, command):
         loss_run = pool.submit(characterise.edge_loss, deck, band_delay, vcm)
         nodes = nodes_run.result()
 
+        # The detector waits for the curve at JITTER_AT. The band table's
+        # pick can be one whose running line is too long there (band 9 at
+        # tt_27C_1v20, signoff sim of this bench at commit d3a03eb, so band
+        # 8 was measured after it), so the band below starts beside the
+        # pick. Its curve is used only if tuned_band asks for it.
         first = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
+        started = {band: pool.submit(characterise.tuning_curve, deck, band, JITTER_AT, nodes, bias_steps=True)
+                   for band in sorted({first[JITTER_AT], max(first[JITTER_AT] - 1, 0)}, reverse=True)}
         tuning_runs = {frequency: pool.submit(tuned_band, deck, frequency, first[frequency], nodes)
-                       for frequency in FREQUENCIES}
+                       for frequency in FREQUENCIES if frequency != JITTER_AT}
         preset = preset_run.result()
-        at = tuning_runs[JITTER_AT].result()[1][-1]
+        tuned = {JITTER_AT: tuned_band(deck, JITTER_AT, first[JITTER_AT], nodes, started)}
+        at = tuned[JITTER_AT][1][-1]
         detector_run = pool.submit(characterise.detector, deck, at, nodes, preset["start_vdiff"])
-        tuned = {frequency: run.result() for frequency, run in tuning_runs.items()}
+        tuned.update({frequency: run.result() for frequency, run in tuning_runs.items()})
         detector = detector_run.result()
         loss = loss_run.result()
 

@@ -252,3 +252,27 @@ def test_monotonic_pools_violators():
     assert ch.monotonic([1, 3, 2, 4]) == pytest.approx([1, 2.5, 2.5, 4])
     assert ch.monotonic([-3.2, -3.9, -2.2, -4.2, -4.0]) == pytest.approx([-3.55, -3.55] + [-10.4 / 3] * 3)
     assert ch.monotonic([1, 2, 3]) == [1, 2, 3]
+
+
+# ---------------------------------------------------------------------------
+# Band search, two bits a round
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slowest_fit", [-1, 0, 1, 5, 8, 9, 15, 16, 17, 30, 31])
+def test_search_rounds_pick_the_band_of_the_sequence(monkeypatch, slowest_fit):
+    period = 2e-9
+    delays = {trial: period if trial <= slowest_fit else 1.2 * period for trial in range(32)}
+    delays[31] = math.nan if slowest_fit < 31 else period    # band 31 loses its edges
+    tried = []
+
+    def trial_delay(deck, frequency, vcm, trial):
+        tried.append(trial)
+        return delays[trial]
+
+    monkeypatch.setattr(ch, "search_trial", trial_delay)
+    code = 0
+    for bit in (16, 8, 4, 2, 1):
+        if np.isfinite(delays[code | bit]) and delays[code | bit] <= period:
+            code |= bit
+    assert ch.search_band(None, 1 / period, 0.35) == code
+    assert len(tried) == 7 and len(set(tried)) == 7

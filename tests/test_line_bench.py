@@ -13,12 +13,15 @@ from gemlin.spice_io import read_figures
 
 ROOT = Path(__file__).resolve().parents[1]
 
-LOCK_LOG = """Circuit: * gemlin line bench: lock point, spacing and duty
-No. of Data Rows : 1
+SEARCH_LOG = """Circuit: * gemlin line bench: band search and centre
 mismatch_sample = 0
 lock_band = 8
-lock_vdiff_mv = 21.4
 centre_ps = 1969.58
+"""
+
+LOCK_LOG = """Circuit: * gemlin line bench: lock point, spacing and duty
+No. of Data Rows : 1
+lock_vdiff_mv = 21.4
 start_vdiff_mv = -358.9
 start_error_pct = 0.01
 """
@@ -31,11 +34,8 @@ offset_total_ps = -2.25
 """
 
 
-def sweep_log(bands, centre_ps=1969.58, mismatch=0):
-    lines = ["Circuit: * gemlin line bench: range and slope sweep", "mismatch_sample = %d" % mismatch]
-    if mismatch:
-        return "\n".join(lines) + "\n"
-    lines += ["lock_band = 8", "centre_ps = %g" % centre_ps]
+def sweep_log(bands):
+    lines = ["Circuit: * gemlin line bench: range and slope sweep"]
     for band in bands:
         points = (-0.3, -0.25, -0.125, 0, 0.125, 0.25, 0.3) if band in (0, 10, 21, 31) else (-0.3, 0, 0.3)
         for point in points:
@@ -77,6 +77,8 @@ def test_band_list_replaced():
 
 
 def test_offsets_only_in_their_own_deck():
+    search = (ROOT / line_bench.SEARCH_DECK).read_text()
+    assert "echo \"sweep" not in search and "xoff_" not in search and "lock_band" in search
     lock = (ROOT / line_bench.LOCK_DECK).read_text()
     sweep = (ROOT / line_bench.SWEEP_DECK).read_text()
     offsets = (ROOT / line_bench.OFFSET_DECK).read_text()
@@ -96,6 +98,34 @@ def test_offsets_deck_without_vd_fails():
         line_bench.offset_text("* title\n.param vcm=0.35\n", ".include header", 1.0)
 
 
+def test_search_runs_in_the_search_deck_alone():
+    search = (ROOT / line_bench.SEARCH_DECK).read_text()
+    assert "foreach bit 16 8 4 2 1" in search
+    for name in (line_bench.LOCK_DECK, line_bench.SWEEP_DECK):
+        assert "foreach bit" not in (ROOT / name).read_text()
+
+
+def test_searched_values_replace_their_lines():
+    found = read_figures(SEARCH_LOG)
+    lock = line_bench.searched_text((ROOT / line_bench.LOCK_DECK).read_text(), found,
+                                    ["mismatch", "code", "centre"])
+    lines = lock.splitlines()
+    assert "set code = 8" in lines and "set centre = 1.969580e-09" in lines and "set mismatch = 0" in lines
+    sweep = line_bench.searched_text((ROOT / line_bench.SWEEP_DECK).read_text(), found, ["code", "centre"])
+    assert "set code = 8" in sweep.splitlines() and "set code = 0" not in sweep.splitlines()
+
+
+def test_mismatch_flag_reaches_the_lock_deck():
+    found = read_figures(SEARCH_LOG.replace("mismatch_sample = 0", "mismatch_sample = 1"))
+    lock = line_bench.searched_text((ROOT / line_bench.LOCK_DECK).read_text(), found, ["mismatch"])
+    assert "set mismatch = 1" in lock.splitlines()
+
+
+def test_deck_without_searched_line_fails():
+    with pytest.raises(SimulationError, match="set centre = 0"):
+        line_bench.searched_text("* title\nset code = 0\n", read_figures(SEARCH_LOG), ["code", "centre"])
+
+
 def test_deck_without_band_list_fails():
     with pytest.raises(SimulationError, match="band lists"):
         line_bench.deck_text("* title\nop\n", ".include header", [0])
@@ -107,7 +137,7 @@ def test_deck_without_band_list_fails():
 
 def test_merge_in_band_order():
     logs = [sweep_log(bands) for bands in line_bench.deal()]
-    merged = line_bench.merge(LOCK_LOG, OFFSET_LOG, logs)
+    merged = line_bench.merge(SEARCH_LOG, LOCK_LOG, OFFSET_LOG, logs)
     lines = merged.splitlines()
     assert lines[0] == "mismatch_sample = 0"
     assert "Circuit" not in merged and "lock_band = 8" in lines
@@ -119,7 +149,7 @@ def test_merge_in_band_order():
 
 
 def test_merge_keeps_point_order():
-    merged = line_bench.merge(LOCK_LOG, OFFSET_LOG, [sweep_log(bands) for bands in line_bench.deal()])
+    merged = line_bench.merge(SEARCH_LOG, LOCK_LOG, OFFSET_LOG, [sweep_log(bands) for bands in line_bench.deal()])
     points = [float(line.split()[2]) for line in merged.splitlines() if line.startswith("sweep 10 ")]
     assert points == [-0.3, -0.25, -0.125, 0, 0.125, 0.25, 0.3]
 
@@ -128,46 +158,19 @@ def test_missing_band_fails():
     logs = [sweep_log(bands) for bands in line_bench.deal()]
     logs[2] = sweep_log([band for band in line_bench.deal()[2] if band != 14])
     with pytest.raises(SimulationError, match=r"\[14\]"):
-        line_bench.merge(LOCK_LOG, OFFSET_LOG, logs)
+        line_bench.merge(SEARCH_LOG, LOCK_LOG, OFFSET_LOG, logs)
 
 
 def test_mismatch_sample_has_lock_lines_only():
-    merged = line_bench.merge(LOCK_LOG.replace("mismatch_sample = 0", "mismatch_sample = 1"), OFFSET_LOG, [])
+    merged = line_bench.merge(SEARCH_LOG.replace("mismatch_sample = 0", "mismatch_sample = 1"), LOCK_LOG,
+                              OFFSET_LOG, [])
     assert "sweep" not in merged
     assert len(merged.splitlines()) == 10
 
 
 # ---------------------------------------------------------------------------
-# Pace of the sweep decks
+# Start level
 # ---------------------------------------------------------------------------
-
-def test_pace_agrees():
-    lock = read_figures(LOCK_LOG)
-    line_bench.check_pace(lock, [read_figures(sweep_log([0], centre_ps=1969.61))])
-
-
-def test_other_band_fails():
-    lock = read_figures(LOCK_LOG)
-    with pytest.raises(SimulationError, match="band 9"):
-        line_bench.check_pace(lock, [read_figures(sweep_log([0]).replace("lock_band = 8", "lock_band = 9"))])
-
-
-def test_other_centre_fails():
-    lock = read_figures(LOCK_LOG)
-    with pytest.raises(SimulationError, match="centre"):
-        line_bench.check_pace(lock, [read_figures(sweep_log([0], centre_ps=1975.0))])
-
-
-def test_mismatch_disagreement_fails():
-    lock = read_figures(LOCK_LOG)
-    with pytest.raises(SimulationError, match="mismatch"):
-        line_bench.check_pace(lock, [read_figures(sweep_log([0], mismatch=1))])
-
-
-def test_mismatch_sweep_deck_skips_checks():
-    lock = read_figures(LOCK_LOG.replace("mismatch_sample = 0", "mismatch_sample = 1"))
-    line_bench.check_pace(lock, [read_figures(sweep_log([0], mismatch=1))])
-
 
 def test_lock_deck_has_one_start_level_switch():
     lock = (ROOT / line_bench.LOCK_DECK).read_text()
