@@ -889,6 +889,84 @@ process while its magnitude follows mobility.
    loop run, the line sweep and the model bench, none of which has been
    tried.
 
+6.7 CI time, second round
+   The project's CI run of commit d3a03eb failed after 3674 s: the nominal
+   line bench at ss_125C_1v14 had not finished within its 30 minutes, so six
+   rows got no value there. The loop bench, the line sweep and the model
+   bench, run again under every corner of fault_pump_mirror_ratio, held the
+   time (6.6).
+
+   Line bench. Each of the four sweep decks searched the band and measured
+   the centre again for its clock pace, about 75 s of simulated work each. A
+   search deck (benches/line_search.sp) now runs first and once a corner, and
+   the lock deck and the sweep decks get its band, centre and mismatch flag
+   in place of their own search; the lock deck's secant starts from the
+   centre as its first point, which gives the same sequence of points as
+   before. The sweep times the third edge after the operating point instead
+   of the fourth, and the bands that give the slope take steps of 10 ps
+   instead of 5 ps. Band 0 was swept alone in a copy of the sweep deck, by
+   hand, on the extracted line of the loop bench's run folder at commit
+   d3a03eb, at tt_27C_1v20 and ff_m40C_1v26: the third edge read 0.02 ps to
+   0.5 ps longer than the fourth, the fourth within 0.06 ps of the fifth;
+   with 10 ps steps the delays read 0.6 ps to 2.0 ps longer than with 5 ps,
+   and over the seven points of band 0 the slope error moved from 13.62 % to
+   13.60 % (tt) and from 21.55 % to 21.99 % (ff), taken over the whole
+   window of +-0.30 V. Band 31 at tt_27C_1v20 read up to 4.0 ps shorter at
+   the third edge than at the fourth (+0.3 V, 0.1 % of its delay) and band
+   21 at ff_m40C_1v26 within 0.1 ps. The line bench at ss_125C_1v14
+   (signoff sim on the tree of commit 34d647e, before its comments were
+   final) gave range_high 612.36 MHz (612.09 MHz in the CI run at commit
+   d697e38), band_overlap 82.49 % (83.48 %), slope_line 8.62 % (band 31),
+   spacing 5.72 ps and duty 0.53 %. Its search deck took 253 s, the lock deck
+   698 s and the sweep decks 1034 s to 1317 s, with the 20 mismatch samples,
+   the loop bench and the model bench running beside it (load about 14 on 8
+   cores).
+
+   A search at an 8 ns period and 18 ns runs, instead of 16 ns and 30 ns,
+   was tried and dropped: at tt_27C_1v20 band 9 read 2001.6 ps against
+   1985.9 ps, since the floating plates had half the time to settle, and the
+   search would have fallen to band 8.
+
+   Loop bench. Its band search ran five trials of the whole top one after
+   another, each eight cycles long, before the closed loop could start. In
+   the loop bench at tt_27C_1v20 (signoff sim at commit d3a03eb) the fifth
+   cycle read within 0.7 ps of the eighth in all five trials, against 65 ps
+   to 100 ps between neighbouring bands, so five cycles are timed now. The
+   search decides two bits a round: the trial of the first bit runs beside
+   both trials that the second may need, which takes three rounds and seven
+   trials instead of five trials in sequence, and gives the same band (a
+   test checks it against the sequence on made-up delays).
+
+   A closed loop with a 20 ps maximum step instead of 10 ps was tried on a
+   copy of the tree at commit d3a03eb (loop bench at tt_27C_1v20, signoff
+   sim) and dropped. The static error moved from 1.85 ps to 1.84 ps, but
+   the common mode's drift over the last 64 edges fell from 3.74 mV to
+   2.12 mV, its offset from -10.2 mV to -8.2 mV, the settling time rose
+   from 164.9 ns to 176.9 ns and the release error moved by 4.1 ps. The
+   drift is the figure that keeps lock_typical open, so a step that moves
+   it by 1.6 mV cannot judge it. Whether 10 ps is itself close enough to
+   converged for the common mode has not been run. The closed loop took
+   2698 s at 10 ps and 1494 s at 20 ps, under different loads. Saving only
+   the written vectors (.save) was tried on one search trial: 84.6 s against
+   85.6 s and the same file, so it was not kept.
+
+   Model bench. The detector waits for the tuning curve at 500 MHz. At
+   tt_27C_1v20 (signoff sim at commit d3a03eb) the band table's pick there
+   (band 9) ran too long and band 8 was measured after it, 204 s and 175 s
+   in sequence on the bench's critical path of about 1460 s, with the
+   detector (347 s) and the kicks (504 s) after them. The band below the
+   pick now starts beside it, and its curve is used only when the sequence
+   asks for it. The kicks stay in one transient, as the plan asks.
+
+   The benches are listed longest first in the sign-off configuration. The
+   line bench's bound there is now 60 minutes and the loop bench's 90. A CI
+   run of commit 34d647e (bounds of 45 and 60 minutes), started on a quiet
+   machine, ran the line benches, the loop benches and two mismatch samples
+   at once at a load of about 25 on 8 cores; 30 minutes in, the nominal line
+   sweeps had not ended, and the line bench at ss_125C_1v14 and the closed
+   loops were on course to reach those bounds. The bounds only stop a hung
+   run, so they were raised rather than let the machine's load decide a row.
+
 7. Controller
 -------------
 
