@@ -961,11 +961,17 @@ process while its magnitude follows mobility.
    The benches are listed longest first in the sign-off configuration. The
    line bench's bound there is now 60 minutes and the loop bench's 90. A CI
    run of commit 34d647e (bounds of 45 and 60 minutes), started on a quiet
-   machine, ran the line benches, the loop benches and two mismatch samples
-   at once at a load of about 25 on 8 cores; 30 minutes in, the nominal line
-   sweeps had not ended, and the line bench at ss_125C_1v14 and the closed
-   loops were on course to reach those bounds. The bounds only stop a hung
-   run, so they were raised rather than let the machine's load decide a row.
+   machine, ran the line benches, the loop benches and the mismatch samples
+   at once at a load of about 25 on 8 cores. The nominal line bench took
+   2008 s, 2436 s and 2138 s (tt, ss, ff), a mismatch sample 287 s to
+   1013 s, and the loop bench's characterisation about 17 minutes before
+   its closed loop, which had run more than 50 minutes at every corner when
+   this note was written; the model bench started only after the line
+   samples, about 50 minutes into the run. The bounds only stop a hung run,
+   so they were raised rather than let the machine's load decide a row. CI
+   is still well over 45 minutes: the closed loop of the loop bench, one
+   ngspice thread of 280 cycles at a 10 ps step, is the longest single run,
+   and the next cut has to come from it.
 
 7. Controller
 -------------

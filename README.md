@@ -106,7 +106,15 @@ signoff/pending with its reason and attempts. The DLL's sign-off ended
 SIGNOFF OPEN (rows 2861 s, planted faults 1141 s) and the drawn line's
 SIGNOFF PASS, and all four planted faults were caught. The whole CI run
 took 4013 s on 8 cores, over the 45 minutes that it must stay under
-(design notes 6.6). The plots in doc/plots come from the same run at
+(design notes 6.6). The project's CI run of commit d3a03eb then failed
+because the line bench at ss_125C_1v14 ran past its 30-minute bound. The
+benches were cut since (design notes 6.7): the line bench searches once a
+corner, the loop bench's search takes three rounds, and the model bench
+starts a second tuning curve early. In a CI run of commit 34d647e the line
+bench took 2008 s to 2436 s a corner and the closed loops ran past 50
+minutes under a load of about 25 on 8 cores, so CI still runs well over
+45 minutes; the bounds of the line and loop benches are now 60 and 90
+minutes, and the table above stays that of the run at commit d697e38. The plots in doc/plots come from the same run at
 tt_27C_1v20, and the layout plot from make layout at the same commit.
 
 ## 3 Controller
