@@ -964,10 +964,15 @@ process while its magnitude follows mobility.
    machine, ran the line benches, the loop benches and the mismatch samples
    at once at a load of about 25 on 8 cores. The nominal line bench took
    2008 s, 2436 s and 2138 s (tt, ss, ff), a mismatch sample 287 s to
-   1013 s, and the loop bench's characterisation about 17 minutes before
-   its closed loop, which had run more than 50 minutes at every corner when
-   this note was written; the model bench started only after the line
-   samples, about 50 minutes into the run. The bounds only stop a hung run,
+   1013 s, and the loop bench's characterisation about 7 minutes before
+   its closed loop started. The closed loops had not ended when the loop
+   bench reached its 60-minute bound at every corner, so that run loses the
+   loop rows; in the CI run at commit d697e38 the closed loop took 1814 s to
+   1827 s. The model bench started only after the line samples, about 50
+   minutes into the run. Which of the changes made the closed loop slower
+   under this load (more ngspice threads at once early in the run, from the
+   loop search's rounds and the line's sweep decks starting together) has
+   not been run apart. The bounds only stop a hung run,
    so they were raised rather than let the machine's load decide a row. CI
    is still well over 45 minutes: the closed loop of the loop bench, one
    ngspice thread of 280 cycles at a 10 ps step, is the longest single run,

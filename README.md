@@ -111,10 +111,12 @@ because the line bench at ss_125C_1v14 ran past its 30-minute bound. The
 benches were cut since (design notes 6.7): the line bench searches once a
 corner, the loop bench's search takes three rounds, and the model bench
 starts a second tuning curve early. In a CI run of commit 34d647e the line
-bench took 2008 s to 2436 s a corner and the closed loops ran past 50
-minutes under a load of about 25 on 8 cores, so CI still runs well over
-45 minutes; the bounds of the line and loop benches are now 60 and 90
-minutes, and the table above stays that of the run at commit d697e38. The plots in doc/plots come from the same run at
+bench took 2008 s to 2436 s a corner, but the closed loops had not ended
+when the loop bench reached its 60-minute bound, under a load of about 25
+on 8 cores, so that run lost the loop rows. The bounds of the line and
+loop benches are now 60 and 90 minutes; CI with them has not been run, and
+it runs well over 45 minutes. The table above stays that of the run at
+commit d697e38. The plots in doc/plots come from the same run at
 tt_27C_1v20, and the layout plot from make layout at the same commit.
 
 ## 3 Controller
