@@ -45,7 +45,9 @@ xd3 vdd 0 tap3 tap3 tap_dummy
 xd4 vdd 0 tap4 tap4 tap_dummy
 vvin vin 0 0.6
 
-* matched pair that tells a mismatch sample from nominal devices
+* the search deck's matched pair, which tells it a mismatch sample from
+* nominal devices; nothing here reads it, and it stays so that the lock deck
+* holds the search deck's circuit device for device
 vma ma 0 0.6
 vmb mb 0 0.6
 xma ma vin 0 0 sg13_lv_nmos w=1u l=0.13u

@@ -913,9 +913,9 @@ process while its magnitude follows mobility.
    13.60 % (tt) and from 21.55 % to 21.99 % (ff), taken over the whole
    window of +-0.30 V. Band 31 at tt_27C_1v20 read up to 4.0 ps shorter at
    the third edge than at the fourth (+0.3 V, 0.1 % of its delay) and band
-   21 at ff_m40C_1v26 within 0.1 ps. The line bench at ss_125C_1v14
-   (signoff sim on the tree of commit 34d647e, before its comments were
-   final) gave range_high 612.36 MHz (612.09 MHz in the CI run at commit
+   21 at ff_m40C_1v26 within 0.1 ps. The line bench at ss_125C_1v14 on the
+   extracted line (signoff sim on the tree of commit 34d647e, before its
+   comments were final) gave range_high 612.36 MHz (612.09 MHz in the CI run at commit
    d697e38), band_overlap 82.49 % (83.48 %), slope_line 8.62 % (band 31),
    spacing 5.72 ps and duty 0.53 %. Its search deck took 253 s, the lock deck
    698 s and the sweep decks 1034 s to 1317 s, with the 20 mismatch samples,
@@ -938,8 +938,8 @@ process while its magnitude follows mobility.
    test checks it against the sequence on made-up delays).
 
    A closed loop with a 20 ps maximum step instead of 10 ps was tried on a
-   copy of the tree at commit d3a03eb (loop bench at tt_27C_1v20, signoff
-   sim) and dropped. The static error moved from 1.85 ps to 1.84 ps, but
+   copy of the tree at commit d3a03eb (loop bench at tt_27C_1v20 on the
+   extracted line, signoff sim) and dropped. The static error moved from 1.85 ps to 1.84 ps, but
    the common mode's drift over the last 64 edges fell from 3.74 mV to
    2.12 mV, its offset from -10.2 mV to -8.2 mV, the settling time rose
    from 164.9 ns to 176.9 ns and the release error moved by 4.1 ps. The

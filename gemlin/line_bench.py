@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# line_bench.py    Line bench: lock deck and parallel sweep decks
+# line_bench.py    Line bench: search deck, then lock and parallel sweep decks
 # ---------------------------------------------------------------------------
 
 import re

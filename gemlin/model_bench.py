@@ -53,6 +53,11 @@ def pick_band(band_delay, period):
     return max([band for band, delay in enumerate(band_delay) if delay <= period], default=0)
 
 
+def tuning(deck, frequency, band, nodes):
+    """Tuning curve of one band at one reference; the bias steps are taken at JITTER_AT only."""
+    return characterise.tuning_curve(deck, band, frequency, nodes, bias_steps=frequency == JITTER_AT)
+
+
 def tuned_band(deck, frequency, pick, nodes, started=None):
     """Tuning curves at one reference, from the picked band down to one whose line fits the period.
 
@@ -65,8 +70,7 @@ def tuned_band(deck, frequency, pick, nodes, started=None):
     curves, mismatches, gains = [], 0, None
     while True:
         run_of = started.pop(pick, None)
-        curve, run = run_of.result() if run_of else \
-            characterise.tuning_curve(deck, pick, frequency, nodes, bias_steps=frequency == JITTER_AT)
+        curve, run = run_of.result() if run_of else tuning(deck, frequency, pick, nodes)
         curves.append(curve)
         mismatches += run["mismatches"]
         if frequency == JITTER_AT:
@@ -96,7 +100,7 @@ def characterise_corner(deck, command):
         # 8 was measured after it), so the band below starts beside the
         # pick. Its curve is used only if tuned_band asks for it.
         first = {frequency: pick_band(band_delay, 1 / frequency) for frequency in FREQUENCIES}
-        started = {band: pool.submit(characterise.tuning_curve, deck, band, JITTER_AT, nodes, bias_steps=True)
+        started = {band: pool.submit(tuning, deck, JITTER_AT, band, nodes)
                    for band in sorted({first[JITTER_AT], max(first[JITTER_AT] - 1, 0)}, reverse=True)}
         tuning_runs = {frequency: pool.submit(tuned_band, deck, frequency, first[frequency], nodes)
                        for frequency in FREQUENCIES if frequency != JITTER_AT}
