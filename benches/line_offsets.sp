@@ -34,7 +34,7 @@ cw_off_dnb off_dn_b 0 3f
 * pumps and common-mode loop held at the lock point's Vctrl
 xoff_cpp vdd 0 off_dn off_dn_b off_up off_up_b nref pref 0 off_vcm off_vcm off_pump_p cp_half
 xoff_cpn vdd 0 off_up off_up_b off_dn off_dn_b nref pref 0 off_vcm off_vcm off_pump_n cp_half
-xoff_cm vdd 0 off_cmfb_p off_cmfb_n nref off_vcm vdd cmfb
+xoff_cm vdd 0 off_cmfb_p off_cmfb_n off_cmfb_p off_cmfb_n nref off_vcm cmfb
 xoff_lev vdd 0 0 off_vcm off_hold_p off_hold_n preset_level
 voff_pump_p off_pump_p off_p 0
 voff_pump_n off_pump_n off_n 0

@@ -57,7 +57,7 @@ vpump_n pump_n vctrl_n 0
 xcap_p vctrl_p 0 cap_cmim w=24.44u l=24.44u
 xcap_n vctrl_n 0 cap_cmim w=24.44u l=24.44u
 
-xcmfb vdd 0 cmfb_p cmfb_n nref vcm preset cmfb
+xcmfb vdd 0 cmfb_p cmfb_n cmfb_p cmfb_n nref vcm cmfb
 xlevel vdd 0 start vcm hold_p hold_n preset_level
 vcmfb_p cmfb_p vctrl_p 0
 vcmfb_n cmfb_n vctrl_n 0
@@ -70,7 +70,7 @@ vprobe_src sweep probe_src 0
 vprobe_snk sweep probe_snk 0
 
 * common-mode probe, each input half of Vdiff from one swept source
-xcmfb_probe vdd 0 cm_probe_p cm_probe_n nref vcm 0 cmfb
+xcmfb_probe vdd 0 cm_probe_p cm_probe_n cm_probe_p cm_probe_n nref vcm cmfb
 vcommon common 0 0.35
 vhalf_p common cm_probe_p 0
 vhalf_n common cm_probe_n 0

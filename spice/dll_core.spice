@@ -35,7 +35,7 @@ xpd vdd vss rref tap4 pd_rst up up_b dn dn_b pd_dyn
 * crossed pumps: up shortens the line
 xcpp vdd vss dn dn_b up up_b nref pref preset hold_p vcm vctrl_p cp_half
 xcpn vdd vss up up_b dn dn_b nref pref preset hold_n vcm vctrl_n cp_half
-xcm vdd vss vctrl_p vctrl_n nref vcm preset cmfb
+xcm vdd vss vctrl_p vctrl_n vctrl_p vctrl_n nref vcm cmfb
 
 * preset levels: vcm, or the start level with start high
 xlev vdd vss start vcm hold_p hold_n preset_level
