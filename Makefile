@@ -145,7 +145,7 @@ signoff: netlist layout
 # Each block's shortest bench once at every crossing, outside CI. signoff sim
 # exits 1 while a row is missed there, so the summary reports what it found.
 CROSSINGS         := benches/crossings.toml
-CROSSING_BENCHES  := bias pump support pd line
+CROSSING_BENCHES  := bias pump cm support pd line
 CROSSING_CORNERS  := ss_m40C_1v14,ff_125C_1v14,ss_125C_1v14_bcs,ff_m40C_1v26_wcs
 CROSSING_JOBS     ?= 4
 

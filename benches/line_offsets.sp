@@ -55,8 +55,8 @@ set noaskquit
 * that current against skew. The slope comes from a second run with the
 * feedback edge 20 ps late. The detector's own part is the skew at which up
 * and dn are equally wide, and the pumps' part is the rest of the zero-skew
-* current. The common-mode loop is held at rest (preset), where its fixed
-* sinks set the imbalance.
+* current. The common-mode loop sees both nodes at the forced mean, where
+* its output mirrors, cascodes and fixed sinks set the imbalance.
 tran 2p 24n 0 10p
 let off_half = v(vdd)[0]/2
 set off_half = "$&off_half"

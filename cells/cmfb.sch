@@ -76,64 +76,64 @@ C {devices/lab_pin.sym} 320 1410 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 320 1380 0 1 {name=l38 lab=vss}
 T {one unit of M14, so fold sits at the sense level} 420 1370 0 0 0.2 0.2 {}
 T {sense} 880 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -150 0 0 {name=M5 l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -150 0 0 {name=M5 l=2u w=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 -180 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 900 -150 0 0 {name=l40 lab=pbias}
 C {devices/lab_pin.sym} 940 -120 0 1 {name=l41 lab=tail_pa}
 C {devices/lab_pin.sym} 940 -150 0 1 {name=l42 lab=vdd}
-T {10 uA tails, four alike} 1040 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 20 0 0 {name=M8 l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA tails, four alike} 1040 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 20 0 0 {name=M8 l=2u w=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 -10 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 900 20 0 0 {name=l44 lab=pbias}
 C {devices/lab_pin.sym} 940 50 0 1 {name=l45 lab=tail_pb}
 C {devices/lab_pin.sym} 940 20 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 190 0 0 {name=M6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 190 0 0 {name=M6 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 160 0 1 {name=l47 lab=tail_pa}
 C {devices/lab_pin.sym} 900 190 0 0 {name=l48 lab=vctrl_p}
 C {devices/lab_pin.sym} 940 220 0 1 {name=l49 lab=sense}
 C {devices/lab_pin.sym} 940 190 0 1 {name=l50 lab=tail_pa}
 T {short, for a fast sense node} 1040 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 360 0 0 {name=M7 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 360 0 0 {name=M7 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 330 0 1 {name=l51 lab=tail_pb}
 C {devices/lab_pin.sym} 900 360 0 0 {name=l52 lab=vcm}
 C {devices/lab_pin.sym} 940 390 0 1 {name=l53 lab=fold}
 C {devices/lab_pin.sym} 940 360 0 1 {name=l54 lab=tail_pb}
-C {sg13g2_pr/rppd.sym} 920 530 0 0 {name=R1 w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 530 0 0 {name=R1 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 500 0 1 {name=l55 lab=tail_pa}
 C {devices/lab_pin.sym} 920 560 0 1 {name=l56 lab=tail_pb}
-T {12 k, the pair stays linear over +-0.15 V a side} 1040 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 700 0 0 {name=M21 l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {4.4 k, light, so Kp is about 35 uS a side and the pair stays linear over +-0.15 V} 1040 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 700 0 0 {name=M21 l=2u w=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 670 0 1 {name=l57 lab=vdd}
 C {devices/lab_pin.sym} 900 700 0 0 {name=l58 lab=pbias}
 C {devices/lab_pin.sym} 940 730 0 1 {name=l59 lab=tail_na}
 C {devices/lab_pin.sym} 940 700 0 1 {name=l60 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 870 0 0 {name=M22 l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 870 0 0 {name=M22 l=2u w=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 840 0 1 {name=l61 lab=vdd}
 C {devices/lab_pin.sym} 900 870 0 0 {name=l62 lab=pbias}
 C {devices/lab_pin.sym} 940 900 0 1 {name=l63 lab=tail_nb}
 C {devices/lab_pin.sym} 940 870 0 1 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 1040 0 0 {name=M9 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 1040 0 0 {name=M9 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 1010 0 1 {name=l65 lab=tail_na}
 C {devices/lab_pin.sym} 900 1040 0 0 {name=l66 lab=vctrl_n}
 C {devices/lab_pin.sym} 940 1070 0 1 {name=l67 lab=sense}
 C {devices/lab_pin.sym} 940 1040 0 1 {name=l68 lab=tail_na}
 T {second pair, the sides add in sense} 1040 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 1210 0 0 {name=M10 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 1210 0 0 {name=M10 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 940 1180 0 1 {name=l69 lab=tail_nb}
 C {devices/lab_pin.sym} 900 1210 0 0 {name=l70 lab=vcm}
 C {devices/lab_pin.sym} 940 1240 0 1 {name=l71 lab=fold}
 C {devices/lab_pin.sym} 940 1210 0 1 {name=l72 lab=tail_nb}
-C {sg13g2_pr/rppd.sym} 920 1380 0 0 {name=R2 w=0.5u l=24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 920 1380 0 0 {name=R2 w=0.5u l=8u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 920 1350 0 1 {name=l73 lab=tail_na}
 C {devices/lab_pin.sym} 920 1410 0 1 {name=l74 lab=tail_nb}
 T {fold} 1500 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -150 0 0 {name=M14 l=1u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -150 0 0 {name=M14 l=1u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -180 0 1 {name=l75 lab=sense}
 C {devices/lab_pin.sym} 1520 -150 0 0 {name=l76 lab=sense}
 C {devices/lab_pin.sym} 1560 -120 0 1 {name=l77 lab=vss}
 C {devices/lab_pin.sym} 1560 -150 0 1 {name=l78 lab=vss}
-T {takes the control sides, 20 uA} 1660 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 20 0 0 {name=M16 l=1u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {takes the control sides, 40 uA} 1660 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 20 0 0 {name=M16 l=1u w=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -10 0 1 {name=l79 lab=fold}
 C {devices/lab_pin.sym} 1520 20 0 0 {name=l80 lab=sense}
 C {devices/lab_pin.sym} 1560 50 0 1 {name=l81 lab=vss}

@@ -17,8 +17,11 @@ from gemlin.ngspice import Deck, SimulationError, band_sources
 
 PERIOD       = 2.0e-9      # 500 MHz reference
 VCM          = 0.35
-RUN_CYCLES   = 280         # release near cycle 117, then settling and the hold
+RUN_CYCLES   = 310         # release near cycle 117, settling, the hold and the step
+STEP_EDGE    = 280         # last reference edge before the periods lengthen
+STEP         = 20e-12      # each period from there on is this much longer
 LOCK_CYCLES  = 64
+STEP_CYCLES  = 24          # least tap4 edges after the step
 LOCK_BOUND   = 40e-12      # the specification's static-error limit
 LOCK_SPREAD  = 4e-12       # error may wander this much while locked
 LOCK_DRIFT   = 2e-3        # Vdiff may move this much while locked
@@ -153,7 +156,7 @@ LOOP_DECK = """\
 {includes}
 .include {stdcells}
 vdd vdd 0 {{vdd}}
-vclk src 0 pulse(0 {{vdd}} 0.5n 50p 50p 0.95n 2n)
+vclk src 0 pwl({reference})
 rs src ref 50
 vrst reset 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vdd}})
 
@@ -227,12 +230,31 @@ def harmless(line):
     return slip is not None and 0 <= slip <= MAX_STEP
 
 
+def reference_edges(cycles, step_edge=STEP_EDGE, step=STEP, first=0.5e-9):
+    """Rising edges of the reference, every period after step_edge longer by step."""
+    edges = first + PERIOD * np.arange(cycles, dtype=float)
+    later = np.arange(cycles) > step_edge
+    edges[later] += step * (np.arange(cycles)[later] - step_edge)
+    return edges
+
+
+def reference_pwl(edges, vdd="{vdd}", ramp=50e-12, high=1.0e-9):
+    """PWL corners of a reference whose rising edges start at edges, each high for a fixed time."""
+    points = ["0 0"]
+    for edge in edges:
+        points.append("%.6gp 0 %.6gp %s %.6gp %s %.6gp 0" % (edge * 1e12, (edge + ramp) * 1e12, vdd,
+                      (edge + high) * 1e12, vdd, (edge + high + ramp) * 1e12))
+    return "\n+ ".join(points)
+
+
 def run_loop(deck, band, cycles=RUN_CYCLES):
     compile_controller(deck, band)
+    edges = reference_edges(cycles)
     text = LOOP_DECK.format(includes=deck.includes, stdcells=stdcell_library(),
+                            reference=reference_pwl(edges),
                             reset_end="%gn" % (RESET_END * 1e9),
                             reset_rise="%gn" % (RESET_END * 1e9 + 0.05),
-                            stop="%gn" % (cycles * PERIOD * 1e9), step="%gp" % (MAX_STEP * 1e12),
+                            stop="%gn" % ((edges[-1] + 1.5e-9) * 1e9), step="%gp" % (MAX_STEP * 1e12),
                             vectors=" ".join(probe for _, probe in PROBES))
     figures = deck.run(text, "loop", accept=harmless)
     spice_io.require(figures, ["loop_done"])
@@ -266,7 +288,22 @@ def check_waves(waves):
             raise ValueError("loop wave %s holds NaN or infinite values" % name)
 
 
-def analyse(waves, vdd):
+def step_split(ref_edges, step):
+    """First reference edge after a period lengthened by step, or None where step is 0."""
+    if not step:
+        return None
+    late = np.flatnonzero(np.diff(ref_edges) > PERIOD + step / 2)
+    if late.size == 0:
+        raise SimulationError("no reference period was lengthened by %.3g s" % step)
+    return float(ref_edges[late[0] + 1])
+
+
+def analyse(waves, vdd, step=0.0):
+    """Lock figures over the LOCK_CYCLES edges before the reference step, and the recovery after it.
+
+    step is the lengthening of every reference period from the step on (0
+    for a run without one), so the detector sees a tap4 error step of -step.
+    """
     check_waves(waves)
     t = waves["time"]
     level = vdd / 2
@@ -274,12 +311,17 @@ def analyse(waves, vdd):
 
     ref_edges = measure.crossings(t, waves["rref"], level, "fall")
     all_edges = measure.crossings(t, waves["tap4"], level, "fall")
+    step_at = step_split(ref_edges, step)
+    split = step_at - PERIOD / 2 if step_at is not None else np.inf
     held = all_edges[all_edges < release]
-    tap_edges = all_edges[all_edges > release + PERIOD]
+    tap_edges = all_edges[(all_edges > release + PERIOD) & (all_edges < split)]
+    step_edges = all_edges[all_edges >= split]
     if held.size == 0:
         raise SimulationError("the last tap gave no edge before release")
     if tap_edges.size < LOCK_CYCLES + 8:
-        raise SimulationError("the last tap gave %d edges after release" % tap_edges.size)
+        raise SimulationError("the last tap gave %d edges between release and the step" % tap_edges.size)
+    if step_at is not None and step_edges.size < STEP_CYCLES:
+        raise SimulationError("the last tap gave %d edges after the step" % step_edges.size)
 
     vdiff_wave = waves["vctrl_p"] - waves["vctrl_n"]
     errors = measure.static_error(ref_edges, tap_edges, PERIOD)
@@ -317,9 +359,12 @@ def analyse(waves, vdd):
     samples = {name: int(waves[name][-1] > level) for name in ("s1", "s2", "s3", "s4")}
     guard = int(samples["s1"] == 0 and samples["s3"] == 1)
 
-    spacing = measure.spacing_errors(
-        [measure.crossings(t, waves[name], level, "fall")[-33:] for name in ("tap1", "tap2", "tap3", "tap4")],
-        PERIOD)
+    # each tap's last 33 edges before the step
+    falls = []
+    for index, name in enumerate(("tap1", "tap2", "tap3", "tap4")):
+        edges = measure.crossings(t, waves[name], level, "fall")
+        falls.append(edges[edges < split - (3 - index) * PERIOD / 4][-33:])
+    spacing = measure.spacing_errors(falls, PERIOD)
 
     ctrl_band = sum(int(waves["b%d" % bit][-1] > level) << bit for bit in range(5))
 
@@ -338,13 +383,17 @@ def analyse(waves, vdd):
     # tap4 sampling edges after release and, at each, the error (s), Vdiff and
     # the mean of Vctrl+- less vcm (V); release is preset's fall at the pin
     trace = dict(tap_edges=tap_edges, errors=errors, vdiff=vdiff, common=common, release=release)
+    if step_at is not None:
+        trace.update(step_at=step_at, step_edges=step_edges,
+                     step_errors=measure.static_error(ref_edges, step_edges, PERIOD + step),
+                     step_vdiff=np.interp(step_edges, t, vdiff_wave))
     return figures, trace
 
 
 def closed_loop(deck, band):
     started = time.time()
     waves, slips = run_loop(deck, band)
-    figures, trace = analyse(waves, deck.vdd)
+    figures, trace = analyse(waves, deck.vdd, STEP)
     if figures["ctrl_band"] != band:
         raise SimulationError("the controller drove band %d, not the override %d"
                               % (figures["ctrl_band"], band))

@@ -35,18 +35,20 @@ def step(t, at, before, after):
     return np.where(t < at, before, after).astype(float)
 
 
-def synthetic(errors, current=2e-3, common=0.0, locked=True, band=4):
+def synthetic(errors, current=2e-3, common=0.0, locked=True, band=4, lengthen=0.0, step_edge=CYCLES):
     """Loop waves whose tap4 edge n is late by errors[n]; Vdiff follows the error.
 
     common is the mean of Vctrl+- against the vcm node, a number or a
-    function of time.
+    function of time. Every reference period after edge step_edge is longer
+    by lengthen.
     """
     ref = FIRST + PERIOD * np.arange(CYCLES)
+    ref[step_edge + 1:] += lengthen * np.arange(1, CYCLES - step_edge)
     stop = ref[-1] + 2 * PERIOD
     t, rref = wave(ref, stop)
     taps = {}
     for index, share in enumerate((0.25, 0.5, 0.75, 1.0)):
-        edges = ref[:-1] + share * PERIOD + share * errors[: CYCLES - 1]
+        edges = ref[:-1] + share * (np.diff(ref) + errors[: CYCLES - 1])
         taps["tap%d" % (index + 1)] = wave(edges, stop)[1]
     vdiff = np.interp(t, ref[:-1] + PERIOD, errors[: CYCLES - 1] * 1e9)
     mean = VCM + (common(t) if callable(common) else common)
@@ -67,8 +69,8 @@ def run_from(start, factor, final):
     return np.concatenate([np.full(HELD, start), settling])
 
 
-def analyse(waves):
-    return loop.analyse(waves, VDD)[0]
+def analyse(waves, step=0.0):
+    return loop.analyse(waves, VDD, step)[0]
 
 
 # ---------------------------------------------------------------------------
@@ -175,8 +177,16 @@ def test_common_mode_worst_is_taken_in_either_order():
 # Interface for the model bench
 # ---------------------------------------------------------------------------
 
+def stepped(errors, at, size, factor, final):
+    """errors until edge at, then a step of -size decaying by factor a cycle to final."""
+    after = final + (-size) * factor ** np.arange(CYCLES - at)
+    return np.concatenate([errors[:at], after])
+
+
 def test_closed_loop_returns_figures_and_trace(monkeypatch):
-    waves = synthetic(run_from(-500 * PS, 0.88, 2 * PS))
+    at = 150
+    errors = stepped(run_from(-500 * PS, 0.88, 2 * PS), at, loop.STEP, 0.8, 2 * PS)
+    waves = synthetic(errors, lengthen=loop.STEP, step_edge=at)
     monkeypatch.setattr(loop, "run_loop", lambda deck, band: (waves, [2.6e-12]))
 
     class Deck:
@@ -195,10 +205,36 @@ def test_closed_loop_returns_figures_and_trace(monkeypatch):
     assert trace["errors"][-1] == pytest.approx(2 * PS, abs=0.2 * PS)
     assert trace["vdiff"][-1] == pytest.approx(2e-3, abs=0.2e-3)
     assert np.all(np.abs(trace["common"]) < 1e-9)
+    assert trace["step_errors"][0] == pytest.approx(2 * PS - loop.STEP, abs=0.3 * PS)
+    assert trace["step_errors"][1] == pytest.approx(2 * PS - 0.8 * loop.STEP, abs=0.3 * PS)
+    assert np.all(trace["step_edges"] > trace["tap_edges"][-1])
+    assert figures["locked"] == 1
+
+
+def test_step_is_kept_out_of_the_lock_window():
+    at = 150
+    quiet = run_from(-500 * PS, 0.88, 2 * PS)
+    figures = analyse(synthetic(stepped(quiet, at, 40 * PS, 0.95, 2 * PS), lengthen=40 * PS, step_edge=at), 40 * PS)
+    assert figures["locked"] == 1
+    assert figures["static_error_ps"] == pytest.approx(2, abs=0.3)
+
+
+def test_missing_step_fails():
+    with pytest.raises(loop.SimulationError, match="lengthened"):
+        analyse(synthetic(run_from(-500 * PS, 0.88, 2 * PS)), loop.STEP)
+
+
+def test_step_too_late_fails():
+    at = CYCLES - 10
+    errors = stepped(run_from(-500 * PS, 0.88, 2 * PS), at, loop.STEP, 0.8, 2 * PS)
+    with pytest.raises(loop.SimulationError, match="after the step"):
+        analyse(synthetic(errors, lengthen=loop.STEP, step_edge=at), loop.STEP)
 
 
 def test_band_not_taken_fails(monkeypatch):
-    waves = synthetic(run_from(-500 * PS, 0.88, 2 * PS), band=6)
+    at = 150
+    errors = stepped(run_from(-500 * PS, 0.88, 2 * PS), at, loop.STEP, 0.8, 2 * PS)
+    waves = synthetic(errors, band=6, lengthen=loop.STEP, step_edge=at)
     monkeypatch.setattr(loop, "run_loop", lambda deck, band: (waves, []))
 
     class Deck:

@@ -41,6 +41,19 @@ def test_settling_needs_a_settled_trajectory():
         model_bench.settling_constant(np.zeros(100))
 
 
+def test_time_constant_with_a_given_final():
+    recovery = trajectory(8.0, start=-18e-12, final=2e-12, cycles=30)
+    assert model_bench.settling_constant(recovery, 2e-12) == pytest.approx(8.0, rel=1e-3)
+    # a final of the wrong sign reads a different, wrong constant
+    assert abs(model_bench.settling_constant(recovery, -2e-12) - 8.0) > 0.5
+    with pytest.raises(ValueError):
+        model_bench.settling_constant(recovery[:6], 2e-12)
+    with pytest.raises(ValueError):
+        model_bench.settling_constant(recovery, math.nan)
+    with pytest.raises(ValueError):
+        model_bench.settling_constant(trajectory(80.0, start=-18e-12, final=2e-12, cycles=30), 2e-12)
+
+
 def test_model_prediction_settles_at_beta():
     plan = Parameters.plan()
     plan.bias_tau = 1e-15
@@ -88,7 +101,7 @@ def test_model_against_recorded_trajectory():
     figures, predicted = model_bench.compare(Parameters.load(path), trace["band"], 2e-9, trace["edges"],
                                              trace["errors"], trace["release_vdiff"])
     assert len(predicted) == len(trace["errors"])
-    assert math.isfinite(figures["settling_error_pct"])
+    assert math.isfinite(figures["settling_start_error_pct"])
 
 
 def test_garbled_trace_fails(tmp_path):
