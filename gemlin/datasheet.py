@@ -18,6 +18,7 @@ SOURCES = {"line":  "extracted line",
            "loop":  "extracted line",
            "bias":  "extracted line",
            "pump":  "schematic",
+           "cm":    "extracted line",
            "model": "model, parameters from the extracted line",
            "logic": "RTL",
            "flow":  "routed controller"}
