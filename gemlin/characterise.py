@@ -590,6 +590,79 @@ DETECTOR_RISE    = [e * 1e-12 for e in (1, 3, 8, 20, 60, 150, 400)]
 DETECTOR_LEAD    = 3
 DETECTOR_REACH   = 60e-12   # least error the band must reach either way
 
+# Small-signal trajectories: the error shrinks by SMALL_PACE a cycle, the
+# plan's beta, from SMALL_START late or early down to SMALL_STOP. The slope
+# is fitted to the errors of both within SMALL_SPAN.
+SMALL_SIDES      = (20e-12, -20e-12)
+SMALL_STOP       = 1e-12
+SMALL_PACE       = 0.1
+SMALL_SPAN       = 10e-12
+
+
+def paced(start, stop=SMALL_STOP, pace=SMALL_PACE):
+    """Tap4 errors that shrink by pace each cycle from start down to stop."""
+    errors = [start]
+    while abs(errors[-1]) * (1 - pace) >= stop:
+        errors.append(errors[-1] * (1 - pace))
+    return errors
+
+
+def error_map(curve):
+    """Vdiff on a fine grid over a tuning curve, and the line's error from one period there."""
+    shape = PchipInterpolator(curve["vdiff"], curve["delay"])
+    vdiff = np.linspace(curve["vdiff"][0], curve["vdiff"][-1], 4001)
+    return vdiff, shape(vdiff) - 1.0 / curve["frequency"]
+
+
+def stepped_line(deck, curve, nodes, points, held, start, name, title, saved):
+    """Top with free control nodes while forced vbp and vbn step the line to a new Vdiff each cycle.
+
+    The control nodes start at held, preset falls after the first cycle, so
+    the detector wakes on its own release edge, and start stays at the level
+    given. Each point takes effect halfway before its cycle's reference edge.
+    Returns the waves, the line's cycles and the forced levels.
+    """
+    period = 1.0 / curve["frequency"]
+    times = [0.0] + [FIRST + index * period - period / 2 for index in range(1, len(points))]
+    cycles = len(points)
+    vbp = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbp"])
+    vbn = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbn"])
+    release = FIRST + 1.2 * period
+    extra = "\n".join([
+        ".ic v(xdut.vctrl_p)=%.5f v(xdut.vctrl_n)=%.5f" % (nodes["vcm"] + held / 2, nodes["vcm"] - held / 2),
+        "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
+        "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
+    preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata(name, saved))
+    text = top_deck(deck, title, control, period=period, bands=band_levels(curve["band"]),
+                    preset=preset, start=start, extra=extra)
+    waves = transient(deck, name, text, saved)
+    return waves, line_cycles(waves, deck.vdd, period, cycles), (vbp, vbn)
+
+
+def cycle_charges(waves, timed, vdd, period, capacitance, cycles):
+    """Error, up and dn widths, charge on each node and the Vdiff held, for each of cycles.
+
+    Each cycle's tap4 edge meets the next replica edge, and the charge is
+    the change of Vdiff from a quarter period before that edge to three
+    quarters after it.
+    """
+    t = waves["time"]
+    control_vdiff = waves["xdut.vctrl_p"] - waves["xdut.vctrl_n"]
+    errors, up, down, charge, held = [], [], [], [], []
+    for cycle in cycles:
+        edge = timed["replica"][cycle + 1]
+        window = (t >= edge - period / 4) & (t < edge + 3 * period / 4)
+        errors.append(timed["delay"][cycle] - period)
+        up.append(np.trapezoid(waves[CORE + "up"][window], t[window]) / vdd)
+        down.append(np.trapezoid(waves[CORE + "dn"][window], t[window]) / vdd)
+        before, after = np.interp([edge - period / 4, edge + 3 * period / 4], t, control_vdiff)
+        charge.append(-(after - before) * capacitance / 2)
+        held.append(before)
+    if not np.all(np.isfinite(errors)):
+        raise SimulationError("the run lost tap4 edges")
+    return tuple(np.array(values) for values in (errors, up, down, charge, held))
+
 
 def detector(deck, curve, nodes, start_vdiff):
     """Charge that the detector and pumps move in one cycle against tap4 error.
@@ -598,17 +671,14 @@ def detector(deck, curve, nodes, start_vdiff):
     common-mode loop, while the line is set to a new error each cycle
     through forced vbp and vbn levels (nodes holds the bias transfer and the
     capacitance). The error changes from cycle to cycle about as the loop's
-    does, because the pumps keep some charge from one pulse to the next. The
-    change of Vdiff across each cycle gives the charge. The control nodes
-    start at the start level with start high, as the loop does, and preset
-    falls after the first cycle, so the detector wakes on its own release
-    edge. The cycle nearest lock gives the slewing nodes' edges for the
+    does in a large step, because the pumps keep some charge from one pulse
+    to the next. The change of Vdiff across each cycle gives the charge. The
+    control nodes start at the start level with start high, as the loop
+    does. The cycle nearest lock gives the slewing nodes' edges for the
     kicks.
     """
     period = 1.0 / curve["frequency"]
-    shape = PchipInterpolator(curve["vdiff"], curve["delay"])
-    vdiff = np.linspace(curve["vdiff"][0], curve["vdiff"][-1], 4001)
-    error = shape(vdiff) - period
+    vdiff, error = error_map(curve)
     # the trajectory stays within what the band reaches over the tuning curve
     if not (error[0] < -DETECTOR_REACH and error[-1] > DETECTOR_REACH):
         raise SimulationError("band %d reaches only %.0f to %.0f ps of one period"
@@ -619,44 +689,14 @@ def detector(deck, curve, nodes, start_vdiff):
                              np.interp(wanted, error, vdiff)])
     lock = float(np.interp(0.0, error, vdiff))
 
-    start = start_vdiff
-    times = [0.0] + [FIRST + index * period - period / 2 for index in range(1, len(points))]
-    cycles = len(points)
-    vbp = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbp"])
-    vbn = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbn"])
-    release = FIRST + 1.2 * period
-    extra = "\n".join([
-        ".ic v(xdut.vctrl_p)=%.5f v(xdut.vctrl_n)=%.5f" % (nodes["vcm"] + start / 2, nodes["vcm"] - start / 2),
-        "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
-        "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
-    preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
-    nodes_saved = LINE_NODES + [CORE + "up", CORE + "dn", "xdut.vctrl_p", "xdut.vctrl_n"]
+    saved = LINE_NODES + [CORE + "up", CORE + "dn", "xdut.vctrl_p", "xdut.vctrl_n"]
     kicked = kick_nodes(deck)
-    nodes_saved += [entry[0] for entry in kicked if entry[0] not in nodes_saved]
-    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata("detector", nodes_saved))
-    text = top_deck(deck, "phase detector and pumps", control, period=period, bands=band_levels(curve["band"]),
-                    preset=preset, start="{vdd}", extra=extra)
-    waves = transient(deck, "detector", text, nodes_saved)
-
-    timed = line_cycles(waves, deck.vdd, period, cycles)
-    t = waves["time"]
-    control_vdiff = waves["xdut.vctrl_p"] - waves["xdut.vctrl_n"]
-    errors, up, down, charge, held = [], [], [], [], []
-    for cycle in range(DETECTOR_LEAD, cycles - 1):
-        # this cycle's tap4 edge against the next replica edge
-        edge = timed["replica"][cycle + 1]
-        window = (t >= edge - period / 4) & (t < edge + 3 * period / 4)
-        errors.append(timed["delay"][cycle] - period)
-        up.append(np.trapezoid(waves[CORE + "up"][window], t[window]) / deck.vdd)
-        down.append(np.trapezoid(waves[CORE + "dn"][window], t[window]) / deck.vdd)
-        before, after = np.interp([edge - period / 4, edge + 3 * period / 4], t, control_vdiff)
-        charge.append(-(after - before) * nodes["capacitance"] / 2)
-        held.append(before)
-    if not np.all(np.isfinite(errors)):
-        raise SimulationError("the detector run lost tap4 edges")
-
-    errors, charge, held = np.array(errors), np.array(charge), np.array(held)
-    figures = detector_figures(errors, np.array(up), np.array(down))
+    saved += [entry[0] for entry in kicked if entry[0] not in saved]
+    waves, timed, (vbp, vbn) = stepped_line(deck, curve, nodes, points, start_vdiff, "{vdd}", "detector",
+                                            "phase detector and pumps", saved)
+    errors, up, down, charge, held = cycle_charges(waves, timed, deck.vdd, period, nodes["capacitance"],
+                                                   range(DETECTOR_LEAD, len(points) - 1))
+    figures = detector_figures(errors, up, down)
     figures.update(charge_curve(errors, charge, held, nodes))
 
     # the cycle nearest lock, where the kicks will be placed
@@ -664,6 +704,63 @@ def detector(deck, curve, nodes, start_vdiff):
     figures["edges"] = node_edges(waves, deck.vdd, timed["starts"][nearest], period, kicked)
     figures["lock_bias"] = dict(vdiff=lock, vbp=float(vbp[nearest]), vbn=float(vbn[nearest]), vcm=nodes["vcm"])
     return figures
+
+
+def small_signal(deck, curve, nodes, start):
+    """Charge against tap4 error while the error shrinks from start at the loop's own pace near lock.
+
+    The deck is the detector's, with start low, the control nodes starting
+    at Vdiff = 0 where preset then holds them, and the line stepped through
+    paced(start). The first error is held DETECTOR_LEAD cycles more, and the
+    last one more cycle, whose replica edge closes it. Returns each cycle's
+    error, charge and the Vdiff held at its start.
+    """
+    period = 1.0 / curve["frequency"]
+    vdiff, error = error_map(curve)
+    wanted = np.array(paced(start))
+    if not (error[0] < -abs(start) / 0.95 and error[-1] > abs(start) / 0.95):
+        raise SimulationError("band %d reaches only %.0f to %.0f ps of one period"
+                              % (curve["band"], error[0] * 1e12, error[-1] * 1e12))
+    steps = np.interp(wanted, error, vdiff)
+    points = np.concatenate([np.full(DETECTOR_LEAD, steps[0]), steps, steps[-1:]])
+
+    name = "small_signal_%s" % ("late" if start > 0 else "early")
+    saved = LINE_NODES + [CORE + "up", CORE + "dn", "xdut.vctrl_p", "xdut.vctrl_n"]
+    waves, timed, _ = stepped_line(deck, curve, nodes, points, 0.0, "0", name,
+                                   "small-signal charge gain, %s side" % name.split("_")[-1], saved)
+    errors, _, _, charge, held = cycle_charges(waves, timed, deck.vdd, period, nodes["capacitance"],
+                                               range(DETECTOR_LEAD, len(points) - 1))
+    return errors, charge, held
+
+
+def small_signal_gain(errors, charge, held, nodes, reference, span=SMALL_SPAN):
+    """Least-squares slope and offset of charge against error within span of zero, at Vdiff = reference.
+
+    Each point is first scaled by the pumps' DC droop (the mean of both
+    directions) from the Vdiff where it was taken. Each sign of error needs
+    three points or more within span.
+    """
+    errors, charge, held = (np.asarray(values, dtype=float) for values in (errors, charge, held))
+    if not (errors.ndim == 1 and errors.shape == charge.shape == held.shape):
+        raise ValueError("errors, charge and held Vdiff must be lists of one length")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charge)) and np.all(np.isfinite(held))):
+        raise ValueError("the small-signal run holds unfinished values")
+
+    droop = [np.interp(reference, nodes["pump_vdiff"], nodes[table])
+             / np.interp(held, nodes["pump_vdiff"], nodes[table]) for table in ("pump_up", "pump_down")]
+    scaled = charge * (droop[0] + droop[1]) / 2
+    near = np.abs(errors) <= span
+    late, early = np.count_nonzero(near & (errors > 0)), np.count_nonzero(near & (errors < 0))
+    if late < 3 or early < 3:
+        raise ValueError("%d late and %d early errors within %.0f ps, three of each needed"
+                         % (late, early, span * 1e12))
+    slope, intercept = np.polyfit(errors[near], scaled[near], 1)
+    if not slope > 0:
+        raise ValueError("small-signal charge gain %.3g A is not positive" % slope)
+    residual = scaled[near] - (slope * errors[near] + intercept)
+    return dict(small_signal_gain=float(slope), small_signal_offset=float(-intercept / slope),
+                small_signal_residual=float(np.sqrt(np.mean(residual ** 2))),
+                small_signal_points=int(late + early), small_signal_vdiff=float(np.mean(held)))
 
 
 def charge_curve(errors, charge, held, nodes):

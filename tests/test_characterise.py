@@ -213,6 +213,83 @@ def test_charge_curve_removes_droop():
                                              30e-6 * 10e-12 * 35 / 35, 30e-6 * 30e-12 * 25 / 25])
 
 
+def test_paced_errors_shrink_at_the_plan_pace():
+    for start in ch.SMALL_SIDES:
+        errors = np.array(ch.paced(start))
+        assert errors.size == 29
+        assert errors[0] == pytest.approx(start)
+        assert errors[1:] / errors[:-1] == pytest.approx(np.full(28, 0.9))
+        assert 1e-12 <= abs(errors[-1]) < 1e-12 / 0.9
+        assert np.all(np.sign(errors) == np.sign(start))
+    assert sorted(np.sign(ch.SMALL_SIDES)) == [-1, 1]
+
+
+PUMPS = {"pump_vdiff": [-0.6, 0.6], "pump_up": [40e-6, 20e-6], "pump_down": [20e-6, 40e-6]}
+
+
+def paced_charge(gain, offset=0.0, vdiff=0.0):
+    errors = np.concatenate([ch.paced(start) for start in ch.SMALL_SIDES])
+    held = np.full(errors.size, vdiff)
+    return errors, gain * (errors - offset), held
+
+
+def test_small_signal_gain_of_a_known_slope():
+    figures = ch.small_signal_gain(*paced_charge(45e-6, 0.4e-12), PUMPS, 0.0)
+    assert figures["small_signal_gain"] == pytest.approx(45e-6, rel=1e-6)
+    assert figures["small_signal_offset"] == pytest.approx(0.4e-12, abs=1e-16)
+    assert figures["small_signal_points"] == 44
+    assert figures["small_signal_residual"] < 1e-22
+
+
+def test_small_signal_gain_removes_droop():
+    # taken at 0.3 V (25 uA up, 35 uA down) and referred to -0.3 V (35 uA up, 25 uA down)
+    errors, charge, held = paced_charge(45e-6, vdiff=0.3)
+    figures = ch.small_signal_gain(errors, charge, held, PUMPS, -0.3)
+    assert figures["small_signal_gain"] == pytest.approx(45e-6 * (35 / 25 + 25 / 35) / 2, rel=1e-6)
+    assert figures["small_signal_vdiff"] == pytest.approx(0.3)
+
+
+def test_small_signal_gain_ignores_large_errors():
+    errors, charge, held = paced_charge(45e-6)
+    large = np.abs(errors) > ch.SMALL_SPAN
+    charge[large] *= 0.5
+    assert ch.small_signal_gain(errors, charge, held, PUMPS, 0.0)["small_signal_gain"] \
+        == pytest.approx(45e-6, rel=1e-6)
+
+
+def test_small_signal_gain_bad_runs_fail():
+    errors, charge, held = paced_charge(45e-6)
+    with pytest.raises(ValueError):
+        ch.small_signal_gain(errors, -charge, held, PUMPS, 0.0)
+    with pytest.raises(ValueError):
+        late = errors > 0
+        ch.small_signal_gain(errors[late], charge[late], held[late], PUMPS, 0.0)
+    broken = charge.copy()
+    broken[40] = math.nan
+    with pytest.raises(ValueError):
+        ch.small_signal_gain(errors, broken, held, PUMPS, 0.0)
+    with pytest.raises(ValueError):
+        ch.small_signal_gain(errors, charge[:-1], held, PUMPS, 0.0)
+
+
+def test_cycle_charges_from_vdiff_steps():
+    # Vdiff falls 2 mV in each cycle's window while a 1 pF node takes 1 fC
+    delays = [PERIOD + 10e-12, PERIOD - 5e-12, PERIOD + 2e-12, PERIOD, PERIOD]
+    waves = line_waves(delays)
+    timed = ch.line_cycles(waves, VDD, PERIOD, len(delays))
+    t = waves["time"]
+    steps = timed["replica"][1:4]
+    vdiff = -2e-3 * sum(np.clip((t - edge) / 50e-12 + 0.5, 0, 1) for edge in steps)
+    waves["xdut.vctrl_p"], waves["xdut.vctrl_n"] = 0.35 + vdiff / 2, 0.35 - vdiff / 2
+    waves[ch.CORE + "up"] = square(t, steps - 50e-12, steps + 50e-12)
+    waves[ch.CORE + "dn"] = np.zeros_like(t)
+    errors, up, down, charge, held = ch.cycle_charges(waves, timed, VDD, PERIOD, 1e-12, range(3))
+    assert errors == pytest.approx([10e-12, -5e-12, 2e-12], abs=0.1e-12)
+    assert charge == pytest.approx([1e-15] * 3, rel=1e-6)
+    assert held == pytest.approx([0.0, -2e-3, -4e-3], abs=1e-9)
+    assert up == pytest.approx([100e-12] * 3, rel=0.01) and down == pytest.approx([0.0] * 3)
+
+
 def test_node_edges_follow_the_chain():
     t = np.arange(0, 3e-9, 1e-12)
     waves = {"time": t}
