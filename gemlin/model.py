@@ -14,6 +14,10 @@ BANDS    = 32
 TAPS     = 4
 WINDOW   = 0.30        # Vdiff reach of the control window (V)
 
+# The charge follows the small-signal gain near balance and the measured
+# curve beyond a few times this error.
+SMALL_SIGNAL_REACH = 10e-12
+
 # Patterns the search takes as a line shorter than the period. 0000 is left
 # out, because static nodes read it too.
 FAST_PATTERNS = ((0, 0, 0, 1), (0, 0, 1, 1))
@@ -31,30 +35,33 @@ class Parameters:
     the line, pump_down while a dn pulse lengthens it, both against Vdiff.
     charge is what the detector and pumps put on each control node in one
     cycle (shortening positive) against the tap4 error in charge_error,
-    measured at charge_vdiff. Each tuning curve is a dict of band, frequency
-    (Hz), vdiff (V) and delay (s). Each loss row is a dict of ratio (line
-    delay over period) and levels, the node level of s1 to s4 from that ratio
-    on, or None where the node still toggles.
+    measured at charge_vdiff. small_signal_gain is the slope of that charge
+    near zero error while the error shrinks at the loop's own pace, also at
+    charge_vdiff. Each tuning curve is a dict of band, frequency (Hz), vdiff
+    (V) and delay (s). Each loss row is a dict of ratio (line delay over
+    period) and levels, the node level of s1 to s4 from that ratio on, or
+    None where the node still toggles.
     """
 
-    corner:        str
-    run:           dict
-    vdd:           float
-    capacitance:   float
-    pump_vdiff:    list
-    pump_up:       list
-    pump_down:     list
-    charge_vdiff:  float
-    charge_error:  list
-    charge:        list
-    band_delay:    list
-    tuning:        list
-    loss:          list
-    flag_high:     float
-    flag_low:      float
-    start_vdiff:   float
-    preset_tau:    float
-    bias_tau:      float
+    corner:            str
+    run:               dict
+    vdd:               float
+    capacitance:       float
+    pump_vdiff:        list
+    pump_up:           list
+    pump_down:         list
+    charge_vdiff:      float
+    charge_error:      list
+    charge:            list
+    small_signal_gain: float
+    band_delay:        list
+    tuning:            list
+    loss:              list
+    flag_high:         float
+    flag_low:          float
+    start_vdiff:       float
+    preset_tau:        float
+    bias_tau:          float
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -77,13 +84,13 @@ class Parameters:
         return parameters
 
     def check(self):
-        scalars = ("vdd", "capacitance", "charge_vdiff", "flag_high", "flag_low",
+        scalars = ("vdd", "capacitance", "charge_vdiff", "small_signal_gain", "flag_high", "flag_low",
                    "start_vdiff", "preset_tau", "bias_tau")
         for name in scalars:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError("%s must be a finite number, not %r" % (name, value))
-        for name in ("vdd", "capacitance", "preset_tau", "bias_tau"):
+        for name in ("vdd", "capacitance", "small_signal_gain", "preset_tau", "bias_tau"):
             if getattr(self, name) <= 0:
                 raise ValueError("%s must be positive" % name)
         if not isinstance(self.run, dict) or not {"corner", "commit", "command"} <= set(self.run):
@@ -140,8 +147,8 @@ class Parameters:
 
         The plan gives no edge loss, preset time constant or pump dynamics:
         the loss rows, preset_tau and a charge that is exactly the pump
-        current times the error here are round values that keep the tests'
-        cases apart.
+        current times the error (small_signal_gain the pump current) here
+        are round values that keep the tests' cases apart.
         """
         bands = [1.4e-9 * (1 + 0.1 * band) for band in range(BANDS)]
         vdiff = [-0.6, -0.3, 0.0, 0.3, 0.6]
@@ -156,6 +163,7 @@ class Parameters:
             charge_vdiff=0.0,
             charge_error=[step * 50e-12 for step in range(-2, 3)],
             charge=[step * 50e-12 * 30e-6 for step in range(-2, 3)],
+            small_signal_gain=30e-6,
             band_delay=bands,
             tuning=[{"band": 4, "frequency": 500e6, "vdiff": vdiff,
                      "delay": [bands[4] * (1 + v * 0.25 / WINDOW) for v in vdiff]}],
@@ -213,13 +221,16 @@ def pump_current(parameters, vdiff, up):
 def charge(parameters, error, vdiff, period, reach=50e-12):
     """Charge that the detector and pumps put on each control node in one cycle.
 
-    The measured curve is scaled by the pump current at this Vdiff against
-    that where it was measured, extended beyond its ends along the chord to
-    the point reach inside each end, and held below what the pumps give in a
-    whole period.
+    The measured curve is extended beyond its ends along the chord to the
+    point reach inside each end. Near the error at which it balances the
+    charge follows small_signal_gain instead, and joins the curve over
+    SMALL_SIGNAL_REACH. The result is scaled by the pump current at this
+    Vdiff against that where the curve was measured, and held below what the
+    pumps give in a whole period.
     """
     errors, charges = np.asarray(parameters.charge_error), np.asarray(parameters.charge)
-    up = error > np.interp(0.0, charges, errors)
+    balance = float(np.interp(0.0, charges, errors))
+    up = error > balance
     if error < errors[0]:
         slope = (float(np.interp(errors[0] + reach, errors, charges)) - charges[0]) / reach
         measured = charges[0] + max(slope, 0.0) * (error - errors[0])
@@ -228,6 +239,11 @@ def charge(parameters, error, vdiff, period, reach=50e-12):
         measured = charges[-1] + max(slope, 0.0) * (error - errors[-1])
     else:
         measured = float(np.interp(error, errors, charges))
+
+    # near lock the curve's descent runs faster than the loop
+    weight = math.exp(-abs(error - balance) / SMALL_SIGNAL_REACH)
+    measured = weight * parameters.small_signal_gain * (error - balance) + (1 - weight) * measured
+
     current = pump_current(parameters, vdiff, up)
     scale = current / pump_current(parameters, parameters.charge_vdiff, up)
     return float(np.clip(measured * scale, -current * period, current * period))
@@ -392,37 +408,74 @@ def lock_vdiff(parameters, band, period):
 
 
 def loop_gain(parameters, band, period, span=10e-12):
-    """beta = 2 (dQ/de) Kdl / C at the lock point.
+    """beta = 2 g Kdl / C at the lock point, and the pole of the line's bias.
 
-    dQ/de is the least-squares slope of the charge curve's points within
-    span of the error at which it balances (four points at least), scaled to
-    the lock point's pump current.
+    g is small_signal_gain scaled by the pumps' droop from charge_vdiff to
+    the lock point. curve_slope is the charge curve's least-squares slope
+    within span of the error at which it balances (four points at least),
+    scaled alike, for comparison.
     """
     vdiff = lock_vdiff(parameters, band, period)
     kdl = Line(parameters).gain(band, vdiff, 1.0 / period)
+    droop = sum(pump_current(parameters, vdiff, up) / pump_current(parameters, parameters.charge_vdiff, up)
+                for up in (True, False)) / 2
+
     errors, charges = np.asarray(parameters.charge_error), np.asarray(parameters.charge)
     balance = float(np.interp(0.0, charges, errors))
     distance = np.abs(errors - balance)
     near = distance <= max(span, np.sort(distance)[3])
-    slope = np.polyfit(errors[near], charges[near], 1)[0]
-    droop = [pump_current(parameters, vdiff, up) / pump_current(parameters, parameters.charge_vdiff, up)
-             for up in (True, False)]
-    slope *= sum(droop) / 2
-    beta = 2 * slope * kdl / parameters.capacitance
-    return dict(vdiff=vdiff, kdl=kdl, charge_gain=slope, static_error=balance, beta=beta)
+    slope = np.polyfit(errors[near], charges[near], 1)[0] * droop
+
+    gain = parameters.small_signal_gain * droop
+    beta = 2 * gain * kdl / parameters.capacitance
+    return dict(vdiff=vdiff, kdl=kdl, small_signal_gain=gain, curve_slope=slope, static_error=balance,
+                beta=beta, pole=math.exp(-period / parameters.bias_tau))
 
 
-def bandwidth(beta, frequency):
-    """-3 dB frequency of the sampled first-order loop beta z^-1 / (1 - (1 - beta) z^-1).
+def closed_loop(beta, pole, z):
+    """Line delay against reference period in the sampled loop, at z.
 
-    For small beta this is close to beta fref / 2 pi.
+    In each cycle the pumps put g e on each node for a tap4 error e, Vdiff
+    moves by -2 g e / C, the bias follows Vdiff through its pole
+    a = exp(-T / bias_tau), and the next cycle's delay moves by Kdl times
+    the bias, which gives
+
+        H(z) = beta (1 - a) z / ((z - 1) (z - a) + beta (1 - a) z)
+
+    with beta = 2 g Kdl / C. The tap4 error against the period is H - 1.
     """
-    if not 0 < beta < 1:
-        raise ValueError("beta %.4g is outside the first-order loop's stable range" % beta)
-    cosine = (1 + (1 - beta) ** 2 - 2 * beta ** 2) / (2 * (1 - beta))
-    if cosine <= -1:
+    z = np.asarray(z, dtype=complex)
+    return beta * (1 - pole) * z / ((z - 1) * (z - pole) + beta * (1 - pole) * z)
+
+
+def closed_loop_poles(beta, pole):
+    return np.roots([1.0, -(1 + pole - beta * (1 - pole)), pole])
+
+
+def settling_cycles(beta, pole):
+    """Time constant in cycles of the slower closed-loop pole, or of the pair's envelope."""
+    return -1.0 / math.log(float(np.max(np.abs(closed_loop_poles(beta, pole)))))
+
+
+def bandwidth(beta, frequency, bias_tau=0.0):
+    """Frequency at which |H| of closed_loop first falls to 1/sqrt(2) of its DC value.
+
+    The closed loop can peak above its DC value before it falls. Without the
+    bias pole (bias_tau = 0) the loop is the first-order
+    beta z^-1 / (1 - (1 - beta) z^-1), close to beta fref / 2 pi.
+    """
+    from scipy.optimize import brentq
+
+    pole = math.exp(-1.0 / (frequency * bias_tau)) if bias_tau > 0 else 0.0
+    if not beta > 0 or np.max(np.abs(closed_loop_poles(beta, pole))) >= 1:
+        raise ValueError("beta %.4g with the bias pole at z = %.4g is not a stable loop" % (beta, pole))
+    level = lambda f: np.abs(closed_loop(beta, pole, np.exp(2j * np.pi * f / frequency))) - 1 / math.sqrt(2)
+    grid = np.linspace(0.0, frequency / 2, 4001)
+    below = np.flatnonzero(level(grid) < 0)
+    if below.size == 0:
         return frequency / 2
-    return math.acos(cosine) * frequency / (2 * math.pi)
+    k = below[0]
+    return brentq(lambda f: float(level(f)), grid[k - 1], grid[k], xtol=1e-9 * frequency)
 
 
 # ---------------------------------------------------------------------------

@@ -80,6 +80,12 @@ def tuned_band(deck, frequency, pick, nodes, started=None):
         pick -= 1
 
 
+def small_signal_figures(sides, nodes, detector):
+    """Small-signal charge gain from the runs of both sides, referred to the detector's charge_vdiff."""
+    errors, charge, held = (np.concatenate(part) for part in zip(*sides))
+    return characterise.small_signal_gain(errors, charge, held, nodes, detector["charge_vdiff"])
+
+
 def characterise_corner(deck, command):
     """Every parameter of the model at this corner, and what the figures and the jitter estimate need.
 
@@ -108,8 +114,11 @@ def characterise_corner(deck, command):
         tuned = {JITTER_AT: tuned_band(deck, JITTER_AT, first[JITTER_AT], nodes, started)}
         at = tuned[JITTER_AT][1][-1]
         detector_run = pool.submit(characterise.detector, deck, at, nodes, preset["start_vdiff"])
+        small_runs = [pool.submit(characterise.small_signal, deck, at, nodes, start)
+                      for start in characterise.SMALL_SIDES]
         tuned.update({frequency: run.result() for frequency, run in tuning_runs.items()})
         detector = detector_run.result()
+        small = small_signal_figures([run.result() for run in small_runs], nodes, detector)
         loss = loss_run.result()
 
     picks = {frequency: tuned[frequency][0] for frequency in FREQUENCIES}
@@ -122,6 +131,7 @@ def characterise_corner(deck, command):
         capacitance=nodes["capacitance"], pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"],
         pump_down=nodes["pump_down"], charge_vdiff=detector["charge_vdiff"],
         charge_error=detector["charge_error"], charge=detector["charge"],
+        small_signal_gain=small["small_signal_gain"],
         band_delay=[float(d) for d in band_delay], tuning=curves, loss=loss,
         flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
         start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
@@ -132,8 +142,8 @@ def characterise_corner(deck, command):
             raise SimulationError("the model's search picks band %d at %.0f MHz, the band table %d"
                                   % (model.search_band(parameters, 1 / frequency), frequency / 1e6,
                                      picks[frequency]))
-    extras = dict(nodes=nodes, detector=detector, preset=preset, picks=picks, bias_gains=bias_gains,
-                  band_fit_error=fit_error, pattern_mismatches=mismatches)
+    extras = dict(nodes=nodes, detector=detector, small_signal=small, preset=preset, picks=picks,
+                  bias_gains=bias_gains, band_fit_error=fit_error, pattern_mismatches=mismatches)
     return parameters, extras
 
 
@@ -197,16 +207,20 @@ def jitter_by_source(deck, parameters, extras):
 # ---------------------------------------------------------------------------
 
 def bandwidths(parameters, picks):
+    """Loop figures in each picked band, the bandwidth from the small-signal transfer with the bias pole."""
     figures = {}
     for frequency in FREQUENCIES:
         gain = model.loop_gain(parameters, picks[frequency], 1 / frequency)
+        bandwidth = model.bandwidth(gain["beta"], frequency, parameters.bias_tau)
         mhz = round(frequency / 1e6)
         figures["band_%d" % mhz] = picks[frequency]
         figures["lock_vdiff_%d_mv" % mhz] = gain["vdiff"] * 1e3
         figures["kdl_%d_ns_per_v" % mhz] = gain["kdl"] * 1e9
-        figures["charge_gain_%d_ua" % mhz] = gain["charge_gain"] * 1e6
+        figures["charge_gain_%d_ua" % mhz] = gain["curve_slope"] * 1e6
+        figures["small_signal_gain_%d_ua" % mhz] = gain["small_signal_gain"] * 1e6
         figures["beta_%d" % mhz] = gain["beta"]
-        figures["bandwidth_%d_mhz" % mhz] = model.bandwidth(gain["beta"], frequency) / 1e6
+        figures["tau_%d_cycles" % mhz] = model.settling_cycles(gain["beta"], gain["pole"])
+        figures["bandwidth_%d_mhz" % mhz] = bandwidth / 1e6
     values = [figures["bandwidth_%d_mhz" % round(f / 1e6)] for f in FREQUENCIES]
     figures["bandwidth_min_mhz"] = min(values)
     figures["bandwidth_max_mhz"] = max(values)
@@ -306,6 +320,17 @@ def predict(parameters, band, period, start_vdiff, cycles):
     return np.array([plant.step(band, preset=0, start=0, en=1).error for _ in range(cycles)])
 
 
+def predict_step(parameters, band, period, step, vdiff, cycles):
+    """The model's tap4 error over the cycles after every period from one edge on grows by step.
+
+    The line starts from vdiff with its bias there, and the first error is
+    that of the first lengthened period.
+    """
+    plant = model.Plant(parameters, period + step)
+    plant.vdiff = vdiff
+    return np.array([plant.step(band, preset=0, start=0, en=1).error for _ in range(cycles)])
+
+
 def plot_settling(path, times, transistor, predicted, corner, source, line="schematic"):
     import matplotlib
     matplotlib.use("Agg")
@@ -346,6 +371,8 @@ def model_bench():
         "detector_offset_ps": detector["detector_offset"] * 1e12,
         "detector_dead_zone_ps": detector["detector_dead_zone"] * 1e12,
         "detector_pulse_ps": detector["detector_pulse"] * 1e12,
+        "small_signal_offset_ps": extras["small_signal"]["small_signal_offset"] * 1e12,
+        "small_signal_residual_fc": extras["small_signal"]["small_signal_residual"] * 1e15,
         "bias_tau_ns": parameters.bias_tau * 1e9,
         "preset_tau_ns": parameters.preset_tau * 1e9,
         "start_vdiff_mv": parameters.start_vdiff * 1e3,
@@ -395,6 +422,8 @@ def settling_parameters(deck, command, frequency, searched=None):
         curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
         preset = preset_run.result()
     detector = characterise.detector(deck, curve, nodes, preset["start_vdiff"])
+    small = small_signal_figures([characterise.small_signal(deck, curve, nodes, start)
+                                  for start in characterise.SMALL_SIDES], nodes, detector)
     # only the searched band is measured; the others stay unknown
     delays = [math.nan] * model.BANDS
     delays[band] = float(np.interp(0.0, curve["vdiff"], curve["delay"]))
@@ -402,7 +431,8 @@ def settling_parameters(deck, command, frequency, searched=None):
         corner=deck.corner, run=provenance(deck, command), vdd=deck.vdd, capacitance=nodes["capacitance"],
         pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"], pump_down=nodes["pump_down"],
         charge_vdiff=detector["charge_vdiff"], charge_error=detector["charge_error"], charge=detector["charge"],
-        band_delay=delays, tuning=[curve], loss=[], flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
+        small_signal_gain=small["small_signal_gain"], band_delay=delays, tuning=[curve], loss=[],
+        flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
         start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
     return band, parameters
 

@@ -80,12 +80,85 @@ def test_charge_beyond_the_curve(plan):
     assert model.charge(plan, 50e-12, -0.525, PERIOD) == pytest.approx(15e-6 * 50e-12)
 
 
+def test_charge_follows_small_signal_gain_near_balance(plan):
+    plan.small_signal_gain = 60e-6
+    assert model.charge(plan, 0.1e-12, 0.0, PERIOD) == pytest.approx(60e-6 * 0.1e-12, rel=0.01)
+    assert model.charge(plan, -0.1e-12, 0.0, PERIOD) == pytest.approx(-60e-6 * 0.1e-12, rel=0.01)
+    assert model.charge(plan, 80e-12, 0.0, PERIOD) == pytest.approx(30e-6 * 80e-12, rel=0.01)
+    assert model.charge(plan, -80e-12, 0.0, PERIOD) == pytest.approx(-30e-6 * 80e-12, rel=0.01)
+    # scaled by the pump current where it droops, as the curve is
+    assert model.charge(plan, 0.1e-12, -0.525, PERIOD) == pytest.approx(30e-6 * 0.1e-12, rel=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Small-signal transfer
+# ---------------------------------------------------------------------------
+
+def first_order_bandwidth(beta, frequency):
+    cosine = (1 + (1 - beta) ** 2 - 2 * beta ** 2) / (2 * (1 - beta))
+    return math.acos(cosine) * frequency / (2 * math.pi)
+
+
 def test_bandwidth_of_sampled_loop():
     assert model.bandwidth(0.01, 500e6) == pytest.approx(0.01 * 500e6 / (2 * math.pi), rel=0.01)
     assert model.bandwidth(0.107, 500e6) == pytest.approx(9.09e6, rel=0.01)
     assert model.bandwidth(0.2, 500e6) > 2 * model.bandwidth(0.1, 500e6)
     with pytest.raises(ValueError):
         model.bandwidth(0.0, 500e6)
+    with pytest.raises(ValueError):
+        model.bandwidth(-0.1, 500e6, 5e-9)
+
+
+def test_first_order_loop_without_bias_pole():
+    for beta in (0.02, 0.107, 0.3):
+        expected = first_order_bandwidth(beta, 500e6)
+        assert model.bandwidth(beta, 500e6, 0.0) == pytest.approx(expected, rel=1e-6)
+        assert model.bandwidth(beta, 500e6, 1e-15) == pytest.approx(expected, rel=1e-6)
+        assert model.bandwidth(beta, 500e6, 1e-12) == pytest.approx(expected, rel=1e-3)
+        assert model.settling_cycles(beta, 0.0) == pytest.approx(-1 / math.log(1 - beta))
+
+
+def test_bias_pole_peaks_the_loop():
+    # beta 0.3 with a = exp(-2 ns / 7 ns): complex poles, |z| = sqrt(a)
+    pole = math.exp(-2 / 7)
+    f = np.linspace(1e5, 250e6, 2000)
+    gain = np.abs(model.closed_loop(0.3, pole, np.exp(2j * np.pi * f / 500e6)))
+    assert 1.1 < gain.max() < 1.3
+    assert abs(model.closed_loop(0.3, pole, 1.0)) == pytest.approx(1.0)
+    assert model.settling_cycles(0.3, pole) == pytest.approx(7.0)
+    # the plan's beta with a 5 ns bias pole is faster than the first-order loop
+    assert model.bandwidth(0.1, 500e6, 5e-9) == pytest.approx(1.23 * first_order_bandwidth(0.1, 500e6), rel=0.01)
+
+
+def modulated(plan, band, amplitude, frequency, cycles=1500):
+    """Line delay of the Plant, cycle by cycle, with the reference period modulated by a cosine."""
+    plant = Plant(plan, PERIOD)
+    plant.vdiff = model.lock_vdiff(plan, band, PERIOD)
+    periods = PERIOD + amplitude * np.cos(2 * np.pi * frequency * PERIOD * np.arange(cycles))
+    delays = []
+    for period in periods:
+        plant.period = float(period)
+        delays.append(plant.delay(band))
+        plant.step(band, preset=0, start=0, en=1)
+    return periods, np.array(delays)
+
+
+@pytest.mark.parametrize("frequency", [2e6, 9e6, 25e6])
+def test_transfer_matches_the_plant(plan, frequency):
+    # a 0.05 ps period swing keeps the Plant on its small-signal gain
+    plan.small_signal_gain = 45e-6
+    gain = model.loop_gain(plan, 4, PERIOD)
+    periods, delays = modulated(plan, 4, 0.05e-12, frequency)
+    tail = slice(500, None)
+    k = np.arange(len(periods))[tail]
+    probe = np.exp(-2j * np.pi * frequency * PERIOD * k)
+    measured = np.sum((delays[tail] - np.mean(delays[tail])) * probe) / np.sum((periods[tail] - PERIOD) * probe)
+
+    z = np.exp(2j * np.pi * frequency * PERIOD)
+    assert measured == pytest.approx(model.closed_loop(gain["beta"], gain["pole"], z), rel=0.01)
+    # a factor of two or a swapped sign in the loop gain reads far off
+    for wrong in (2 * gain["beta"], gain["beta"] / 2, -gain["beta"]):
+        assert abs(measured - model.closed_loop(wrong, gain["pole"], z)) > 0.05 * abs(measured)
 
 
 # ---------------------------------------------------------------------------
@@ -138,12 +211,14 @@ def test_detector_offset_sets_static_error(plan):
 
 
 def test_dead_zone_holds_small_error(plan):
+    # a dead zone leaves next to no small-signal gain either
     detector_charge(plan, dead_zone=20e-12)
+    plan.small_signal_gain = 1e-12
     plant = Plant(plan, PERIOD)
     plant.vdiff = model.lock_vdiff(plan, 4, PERIOD) + 0.005
     before = plant.vdiff
     assert 0 < plant.step(4, 0, 0, 1).error < 10e-12
-    assert plant.vdiff == before
+    assert plant.vdiff == pytest.approx(before, abs=1e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -279,6 +354,20 @@ def test_parameters_bad_value_fails(plan, tmp_path):
     plan.band_delay = plan.band_delay[:31]
     plan.save(path)
     with pytest.raises(ValueError, match="band_delay"):
+        Parameters.load(path)
+
+
+@pytest.mark.parametrize("value", [None, -30e-6, 0.0, math.nan, "30e-6"])
+def test_parameters_need_a_small_signal_gain(plan, tmp_path, value):
+    path = tmp_path / "set.json"
+    plan.save(path)
+    data = json.loads(path.read_text())
+    if value is None:
+        del data["small_signal_gain"]
+    else:
+        data["small_signal_gain"] = value
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="small_signal_gain"):
         Parameters.load(path)
 
 

@@ -56,8 +56,49 @@ def test_bandwidths_pick_both_ends():
     values = [figures["bandwidth_%d_mhz" % round(f / 1e6)] for f in model_bench.FREQUENCIES]
     assert figures["bandwidth_min_mhz"] == min(values) and figures["bandwidth_max_mhz"] == max(values)
     assert len(set(values)) == 3
-    # the plan's loop: beta near 0.1 gives about 8 to 9 MHz at 500 MHz
-    assert 7.5 < figures["bandwidth_500_mhz"] < 10
+    # the plan's loop: beta near 0.1 and its 1.6 ns bias pole give about 9.6 MHz at 500 MHz
+    assert figures["beta_500"] == pytest.approx(2 * 30e-6 * 1.633e-9 / 0.9e-12, rel=1e-3)
+    assert figures["bandwidth_500_mhz"] == pytest.approx(9.62, abs=0.02)
+    assert figures["small_signal_gain_500_ua"] == pytest.approx(30.0)
+
+
+def test_bandwidths_use_the_small_signal_gain():
+    plan = Parameters.plan()
+    picks = {frequency: model.search_band(plan, 1 / frequency) for frequency in model_bench.FREQUENCIES}
+    before = model_bench.bandwidths(plan, picks)
+    plan.small_signal_gain *= 2
+    after = model_bench.bandwidths(plan, picks)
+    assert after["beta_500"] == pytest.approx(2 * before["beta_500"])
+    assert after["charge_gain_500_ua"] == pytest.approx(before["charge_gain_500_ua"])
+    assert after["bandwidth_500_mhz"] > 1.8 * before["bandwidth_500_mhz"]
+
+
+@pytest.mark.parametrize("gain, bias_tau", [(30e-6, 1e-15), (30e-6, 1.6e-9), (60e-6, 1.6e-9)])
+def test_step_decays_with_the_small_signal_time_constant(gain, bias_tau):
+    # the curve stays at 30 uA, so a gain of 60 uA must show in the decay
+    plan = Parameters.plan()
+    plan.small_signal_gain, plan.bias_tau = gain, bias_tau
+    loop = model.loop_gain(plan, 4, 2e-9)
+    errors = model_bench.predict_step(plan, 4, 2e-9, 0.2e-12, loop["vdiff"], 200)
+    assert errors[0] == pytest.approx(-0.2e-12, rel=1e-3)
+    assert abs(errors[-1]) < 1e-17
+    tau = model.settling_cycles(loop["beta"], loop["pole"])
+    assert model_bench.settling_constant(errors) == pytest.approx(tau, rel=0.05)
+
+    # cycle by cycle, the step response of the tap4 error, H - 1
+    from scipy.signal import lfilter
+
+    beta, a = loop["beta"], loop["pole"]
+    expected = lfilter([-1, 1 + a, -a], [1, -(1 + a - beta * (1 - a)), a], np.full(200, 0.2e-12))
+    assert errors == pytest.approx(expected, abs=0.002e-12)
+
+
+def test_step_settles_at_the_static_error():
+    plan = Parameters.plan()
+    plan.charge = [q - 30e-6 * 4e-12 for q in plan.charge]
+    errors = model_bench.predict_step(plan, 4, 2e-9, 20e-12, model.lock_vdiff(plan, 4, 2e-9), 300)
+    assert errors[0] == pytest.approx(-20e-12, rel=1e-3)
+    assert errors[-1] == pytest.approx(4e-12, abs=1e-15)
 
 
 def test_pick_band():
