@@ -590,10 +590,12 @@ DETECTOR_RISE    = [e * 1e-12 for e in (1, 3, 8, 20, 60, 150, 400)]
 DETECTOR_LEAD    = 3
 DETECTOR_REACH   = 60e-12   # least error the band must reach either way
 
-# Small-signal trajectories: the error shrinks by SMALL_PACE a cycle, the
-# plan's beta, from SMALL_START late or early down to SMALL_STOP. The slope
-# is fitted to the errors of both within SMALL_SPAN.
+# Small-signal trajectories: after SMALL_LEAD cycles at lock the error
+# steps to SMALL_SIDES late or early and shrinks by SMALL_PACE a cycle, the
+# plan's beta, down to SMALL_STOP. The slope is fitted to the errors of both
+# within SMALL_SPAN.
 SMALL_SIDES      = (20e-12, -20e-12)
+SMALL_LEAD       = 5
 SMALL_STOP       = 1e-12
 SMALL_PACE       = 0.1
 SMALL_SPAN       = 10e-12
@@ -614,20 +616,21 @@ def error_map(curve):
     return vdiff, shape(vdiff) - 1.0 / curve["frequency"]
 
 
-def stepped_line(deck, curve, nodes, points, held, start, name, title, saved):
+def stepped_line(deck, curve, nodes, points, held, start, name, title, saved, preset_cycles=1):
     """Top with free control nodes while forced vbp and vbn step the line to a new Vdiff each cycle.
 
-    The control nodes start at held, preset falls after the first cycle, so
-    the detector wakes on its own release edge, and start stays at the level
-    given. Each point takes effect halfway before its cycle's reference edge.
-    Returns the waves, the line's cycles and the forced levels.
+    The control nodes start at held, preset falls after preset_cycles
+    cycles, so the detector wakes on its own release edge, and start stays
+    at the level given. Each point takes effect halfway before its cycle's
+    reference edge. Returns the waves, the line's cycles and the forced
+    levels.
     """
     period = 1.0 / curve["frequency"]
     times = [0.0] + [FIRST + index * period - period / 2 for index in range(1, len(points))]
     cycles = len(points)
     vbp = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbp"])
     vbn = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbn"])
-    release = FIRST + 1.2 * period
+    release = FIRST + (preset_cycles + 0.2) * period
     extra = "\n".join([
         ".ic v(xdut.vctrl_p)=%.5f v(xdut.vctrl_n)=%.5f" % (nodes["vcm"] + held / 2, nodes["vcm"] - held / 2),
         "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
@@ -709,11 +712,13 @@ def detector(deck, curve, nodes, start_vdiff):
 def small_signal(deck, curve, nodes, start):
     """Charge against tap4 error while the error shrinks from start at the loop's own pace near lock.
 
-    The deck is the detector's, with start low, the control nodes starting
-    at Vdiff = 0 where preset then holds them, and the line stepped through
-    paced(start). The first error is held DETECTOR_LEAD cycles more, and the
-    last one more cycle, whose replica edge closes it. Returns each cycle's
-    error, charge and the Vdiff held at its start.
+    The deck is the detector's, with start low and the control nodes from
+    Vdiff = 0, where preset holds them. Preset falls after LEAD cycles, once
+    the band capacitors' floating plates have settled, and the line then
+    runs SMALL_LEAD cycles at its lock point before it steps to start and
+    through paced(start). The last error is held one more cycle, whose
+    replica edge closes it. Returns each cycle's error, charge and the Vdiff
+    held at its start.
     """
     period = 1.0 / curve["frequency"]
     vdiff, error = error_map(curve)
@@ -722,14 +727,16 @@ def small_signal(deck, curve, nodes, start):
         raise SimulationError("band %d reaches only %.0f to %.0f ps of one period"
                               % (curve["band"], error[0] * 1e12, error[-1] * 1e12))
     steps = np.interp(wanted, error, vdiff)
-    points = np.concatenate([np.full(DETECTOR_LEAD, steps[0]), steps, steps[-1:]])
+    lead = LEAD + SMALL_LEAD
+    points = np.concatenate([np.full(lead, np.interp(0.0, error, vdiff)), steps, steps[-1:]])
 
     name = "small_signal_%s" % ("late" if start > 0 else "early")
     saved = LINE_NODES + [CORE + "up", CORE + "dn", "xdut.vctrl_p", "xdut.vctrl_n"]
     waves, timed, _ = stepped_line(deck, curve, nodes, points, 0.0, "0", name,
-                                   "small-signal charge gain, %s side" % name.split("_")[-1], saved)
+                                   "small-signal charge gain, %s side" % name.split("_")[-1], saved,
+                                   preset_cycles=LEAD)
     errors, _, _, charge, held = cycle_charges(waves, timed, deck.vdd, period, nodes["capacitance"],
-                                               range(DETECTOR_LEAD, len(points) - 1))
+                                               range(lead, len(points) - 1))
     return errors, charge, held
 
 

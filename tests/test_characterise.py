@@ -224,6 +224,29 @@ def test_paced_errors_shrink_at_the_plan_pace():
     assert sorted(np.sign(ch.SMALL_SIDES)) == [-1, 1]
 
 
+def test_small_signal_deck_steps_from_lock(monkeypatch):
+    curve = {"band": 8, "frequency": 500e6, "vdiff": [-0.3, 0.0, 0.3], "delay": [1.7e-9, 1.9e-9, 2.1e-9]}
+    taken = {}
+
+    class Taken(Exception):
+        pass
+
+    def stepped(deck, curve, nodes, points, held, start, name, title, saved, preset_cycles=1):
+        taken.update(points=np.asarray(points), held=held, start=start, preset_cycles=preset_cycles)
+        raise Taken
+
+    monkeypatch.setattr(ch, "stepped_line", stepped)
+    with pytest.raises(Taken):
+        ch.small_signal(None, curve, {}, -20e-12)
+    lead = ch.LEAD + ch.SMALL_LEAD
+    points = taken["points"]
+    # 1.9 ns at Vdiff = 0, 0.2 ns/0.3 V around it: lock at +0.15 V, -20 ps at +0.12 V
+    assert points[:lead] == pytest.approx(np.full(lead, 0.15), rel=1e-3)
+    assert points[lead] == pytest.approx(0.15 - 0.03, rel=1e-2)
+    assert points.size == lead + 29 + 1 and points[-1] == points[-2]
+    assert taken["preset_cycles"] == ch.LEAD and taken["held"] == 0.0 and taken["start"] == "0"
+
+
 PUMPS = {"pump_vdiff": [-0.6, 0.6], "pump_up": [40e-6, 20e-6], "pump_down": [20e-6, 40e-6]}
 
 
