@@ -13,18 +13,37 @@ the line's delay D follows the band and the line's bias, the phase detector
 compares one reference edge with one tap4 edge, and the crossed pumps put a
 charge Q(e) on each control node for the tap4 error e. Vdiff then moves by
 2Q/C, where C is the capacitance on each control node, and the line's bias
-follows Vdiff through the pole of the bias stage. Near lock the error
-shrinks each cycle by beta = 2 (dQ/de) Kdl / C, where Kdl is the line's delay
-gain at the lock point. The loop bandwidth is the -3 dB frequency of the
-sampled first-order loop beta z^-1 / (1 - (1 - beta) z^-1), which is close to
-beta fref / 2 pi.
+follows Vdiff through the pole of the bias stage, by 1 - a of the way in
+each cycle with a = exp(-T/bias_tau).
 
 Q(e) is measured on the transistors along a settling trajectory and holds
 the detector's gain, offset and dead zone, the pumps' switching charge and
-the charge that the pumps carry from one pulse to the next. It is scaled
-across Vdiff by the pumps' DC current, which falls to zero at the ends of
-the pump table, where a control node nears its rail. No pulse outlasts a
-period.
+the charge that the pumps carry from one pulse to the next. Because of that
+carried charge the slope of Q near zero error depends on the pace at which
+the error shrinks, and the settling trajectory shrinks it by 0.65 a cycle
+there, far faster than the loop. The slope near zero is therefore measured
+again as the small-signal charge gain g, while the error shrinks by a tenth
+a cycle. Within a few picoseconds of the error e0 at which Q(e) balances the
+model's charge follows g (e - e0), and it joins the measured curve with the
+weight exp(-|e - e0| / 10 ps). The charge is scaled across Vdiff by the
+pumps' DC current, which falls to zero at the ends of the pump table, where
+a control node nears its rail. No pulse outlasts a period.
+
+Near lock the loop is linear, with beta = 2 g Kdl / C, where Kdl is the
+line's delay gain at the lock point. Taken in the order of the model's cycle
+(the pumps' charge, the step of Vdiff, the move of the bias, the next
+cycle's delay), the transfer from the reference period to the line's delay,
+which is tap4's phase against the reference edge that launched it, is
+
+    H(z) = beta (1 - a) z / ((z - 1)(z - a) + beta (1 - a) z)
+
+and the tap4 error follows H - 1. The loop bandwidth is the frequency at
+which |H| first falls to 1/sqrt(2) of its DC value. Without the bias pole
+(a = 0) H is the first-order loop beta z^-1 / (1 - (1 - beta) z^-1), whose
+bandwidth is close to beta fref / 2 pi. With it the two closed-loop poles
+move together and a small step decays with the time constant of the slower
+one. At 500 MHz and the CI corners the bias pole raises the bandwidth by
+16 % to 19 % over the first-order figure of the same beta (section 5).
 
 The detector is released halfway between sampling edges, so it pairs the
 first reference and tap4 edges after the release. The error is then D less
@@ -72,7 +91,8 @@ pump_vdiff          Vdiff points of the pump tables
 pump_up, pump_down  DC pump current on each node, shortening and lengthening
 charge_error        tap4 errors of the charge curve
 charge              charge on each node in one cycle at each error
-charge_vdiff        Vdiff at which the charge curve holds
+charge_vdiff        Vdiff at which the charge curve and small_signal_gain hold
+small_signal_gain   slope of the charge near zero error at the loop's pace (A)
 band_delay          line delay of each band at Vdiff = 0
 tuning              line delay against Vdiff in the bands picked at 400, 500, 560 MHz
 loss                line delay over period from which nodes hold a static level
@@ -111,6 +131,11 @@ tuning          delay against Vdiff in the picked band at 400, 500 and 560
 detector        Q(e) from the change of Vdiff across each cycle, free control
                 nodes from the start level, line stepped through a settling
                 trajectory
+small signal    g, the detector's circuit with start low, preset held for
+                five cycles, then five cycles at lock and a step of the
+                line's error to +20 ps (and in a second run -20 ps) that
+                shrinks by 0.1 a cycle to 1 ps; g is the least-squares slope
+                of the charge over the errors within 10 ps of both runs
 loss            nodes that stop toggling, bands 6 to 31 at 560 MHz, preset
                 high and Vdiff = 0
 preset          start level and time constant of the preset network
@@ -125,8 +150,11 @@ The band that the search picks at each reference is the slowest band whose
 delay at Vdiff = 0 is not longer than the period, as the controller's search
 finds it. The bench checks that the model's own search picks the same band.
 The bench then prints the loop figures at 400, 500 and 560 MHz in those
-bands, and lock_time_us, the slowest lock from reset over the three
-references, from gemlin_ctrl around the model (gemlin.logic.lock_time).
+bands (among them small_signal_gain_*_ua, the curve's own slope
+charge_gain_*_ua for comparison, beta_*, the slower closed-loop pole's time
+constant tau_*_cycles and bandwidth_*_mhz), and lock_time_us, the slowest
+lock from reset over the three references, from gemlin_ctrl around the
+model (gemlin.logic.lock_time).
 It writes the parameter set (parameters.json) and the phase-noise plot
 (phase_noise.png) in its run folder.
 
@@ -166,58 +194,83 @@ pumps                  pumps on, times their duty at lock      low-pass
 ----------
 
 The table gives the model bench's figures at each CI corner. They come from
-the model with parameters measured on the schematic at that corner, in the
-run of make model-cases at commit 796591b (one run of the model bench a
-corner, through signoff sim). The jitter figures are estimates from device
-noise and sensitivities. The bandwidth is taken in the band that the search
-picks at each reference.
+the model with parameters measured at that corner (the line extracted from
+its layout, every other cell from its schematic), in one run of
+signoff sim signoff/gemlin.toml model --corner
+tt_27C_1v20,ss_125C_1v14,ff_m40C_1v26 -j 3 at commit d0847a0. The jitter
+figures are estimates from device noise and sensitivities. The loop figures
+are taken in the band that the search picks at each reference, and each
+bandwidth is the -3 dB frequency of H(z) of section 1 with g scaled to that
+band's lock point and the bias pole. g and the curve slope are given at the
+lock point of the 500 MHz band.
 
-===============================  ================  ================  ================
-Figure                           tt_27C_1v20       ss_125C_1v14      ff_m40C_1v26
-===============================  ================  ================  ================
-Pump current each way (uA)       11.7              9.8               14.4
-Loop capacitance each node (pF)  1.052             1.150             0.958
-Detector gain                    1.454             1.463             1.437
-Detector offset (ps)             0.02              0.17              0.09
-Detector dead zone (ps)          0                 0                 0
-Least detector pulse (ps)        122               175               92
-Bias time constant (ns)          5.13              6.81              4.17
-Preset time constant (ns)        7.14              9.09              5.55
-Start level (mV)                 -300              -284              -315
-win_hi trip (mV)                 269.6             256.2             283.7
-win_lo trip (mV)                 -269.6            -256.2            -283.7
-Bands at 400, 500, 560 MHz       13, 8, 5          2, 0, 0           31, 25, 20
-Kdl at 400, 500, 560 MHz (ns/V)  1.75, 1.39, 1.17  1.62, 1.29, 1.22  1.75, 1.47, 1.27
-dQ/de near lock (uA)             32.6              32.7              24.3
-beta at 500 MHz                  0.086             0.073             0.075
-Bandwidth at 400 MHz (MHz)       7.33              6.16              5.93
-Bandwidth at 500 MHz (MHz)       7.19              6.05              6.17
-Bandwidth at 560 MHz (MHz)       6.73              6.40              5.94
-Jitter, stage thermal (ps)       0.77              1.16              0.49
-Jitter, stage flicker (ps)       0.13              0.19              0.09
-Jitter, receiver (ps)            0.12              0.18              0.08
-Jitter, tap buffer (ps)          0.04              0.06              0.02
-Jitter, bias and reference (ps)  2.41              2.19              2.33
-Jitter, common-mode loop (ps)    0.13              0.12              0.14
-Jitter, pumps (ps)               0.13              0.14              0.15
-jitter_ps, estimate (ps)         2.54              2.50              2.39
-lock_time_us (us)                1.68              1.68              1.68
-===============================  ================  ================  ================
+=================================  ================  ================  ================
+Figure                             tt_27C_1v20       ss_125C_1v14      ff_m40C_1v26
+=================================  ================  ================  ================
+Pump current each way (uA)         11.7              9.8               14.4
+Loop capacitance each node (pF)    1.049             1.148             0.954
+Detector gain                      1.454             1.463             1.436
+Detector offset (ps)               0.44              0.43              0.47
+Detector dead zone (ps)            0                 0                 0
+Least detector pulse (ps)          122               175               92
+Bias time constant (ns)            5.90              7.69              4.86
+Preset time constant (ns)          7.07              9.09              5.55
+Start level (mV)                   -299              -283              -315
+win_hi trip (mV)                   269.7             256.2             283.7
+win_lo trip (mV)                   -269.7            -256.2            -283.7
+Bands at 400, 500, 560 MHz         14, 8, 6          3, 0, 0           31, 27, 22
+Kdl at 400, 500, 560 MHz (ns/V)    1.77, 1.34, 1.20  1.66, 1.24, 1.19  1.74, 1.49, 1.31
+Charge curve slope near lock (uA)  31.9              32.5              24.2
+Small-signal charge gain g (uA)    25.6              20.0              23.5
+Offset of the g fit (ps)           0.15              0.11              0.24
+beta at 500 MHz                    0.065             0.043             0.074
+Time constant at 500 MHz (cycles)  11.3              18.3              10.3
+Bandwidth at 400 MHz (MHz)         6.80              4.45              6.52
+Bandwidth at 500 MHz (MHz)         6.37              4.09              7.11
+Bandwidth at 560 MHz (MHz)         6.41              4.47              6.95
+Jitter, stage thermal (ps)         0.77              1.15              0.49
+Jitter, stage flicker (ps)         0.13              0.19              0.09
+Jitter, receiver (ps)              0.12              0.18              0.08
+Jitter, tap buffer (ps)            0.03              0.06              0.02
+Jitter, bias and reference (ps)    2.28              2.18              2.26
+Jitter, common-mode loop (ps)      0.12              0.12              0.14
+Jitter, pumps (ps)                 0.14              0.17              0.15
+jitter_ps, estimate (ps)           2.42              2.48              2.33
+lock_time_us (us)                  1.68              1.68              1.68
+=================================  ================  ================  ================
+
+The small-signal charge gain lies below the charge curve's slope near lock
+at every corner, by 20 % at tt_27C_1v20 and 38 % at ss_125C_1v14. At
+ss_125C_1v14 the bandwidth is 4.09 to 4.47 MHz, below the 5 MHz of
+bandwidth_low by up to 0.91 MHz, and the row is open there. The first-order
+figure from the curve's slope, without the bias pole, gave 5.78 to 6.29 MHz
+there in the same command run before the change (commit 4481a02).
+
+The recorded transistor settling at tt_27C_1v20
+(tests/cases/loop_trace_tt_27C_1v20.csv, loop bench at commit 796591b)
+shrinks by about 0.81 a cycle from 10 ps to 1 ps of error, where the
+model's slower small-signal pole at that corner gives 0.915 a cycle (11.3
+cycles). A small phase step after lock has not yet been run on the
+transistors, so the small-signal figures are not yet checked against them.
 
 The lock time is that of gemlin_ctrl with its default registers around the
 model, and is set by its counts, because the guard pattern holds from the
-quarter-period start on. The bench took 402 s to 408 s a corner to its
-figures, with its decks four at a time and the three corners run together,
-and 10 s to 13 s more for the lock time.
+quarter-period start on. The two small-signal runs start beside the detector
+run. With the three corners run together on three cores they ended 36 s to
+78 s after it, and the bench took 1247 s to 1308 s a corner to its figures,
+against 949 s to 977 s before the change (commit 4481a02, the same command,
+three cores, other jobs on the machine), and 9 s to 11 s more for the lock
+time. At tt_27C_1v20 alone on three cores (-j 1) they ended 5 s after the
+detector run, and the bench took 524 s, against 527 s before the change.
 
 6. Settling against the transistors
 -----------------------------------
 
 The loop bench (python3 -m gemlin.model_bench loop) measures the pumps, the
-capacitance, the searched band's tuning curve, the preset network and Q(e)
-at the corner, runs the transistor loop through gemlin.loop.closed_loop with
-gemlin_ctrl acting in it, and runs the model from the Vdiff held at release
-for as many cycles. The transistor trace starts at the second comparison
+capacitance, the searched band's tuning curve, the preset network, Q(e)
+and g at the corner, runs the transistor loop through
+gemlin.loop.closed_loop with gemlin_ctrl acting in it, and runs the model
+from the Vdiff held at release for as many cycles. The transistor trace starts at the second comparison
 after release, so the model's first cycle is dropped. settling_error_pct is
 the error of the model's settling time constant against the transistors', in
 percent of the latter. Each time constant comes from a straight-line fit of
@@ -260,3 +313,8 @@ are timed on the running line. The loss rows come from 560 MHz and are used
 at any reference by the ratio of line delay to period. In the jitter
 estimate stage 2 stands for all four stages, the replica's tap buffer is
 taken to equal tap4's, and the bias noise is taken at the line's lock point.
+Near balance the charge follows one slope, g, measured at one pace and at
+the lock point of the band picked at 500 MHz, so a dead zone or a bend
+within about 10 ps of balance shows only through that slope. The jitter
+estimate shapes each source with the first-order loop of beta and leaves
+the bias pole out.
