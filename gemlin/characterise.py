@@ -460,7 +460,8 @@ def loop_nodes(deck, vcm, span=PUMP_SPAN, step=0.05):
                 pump_up=pump_direction(up, idle, shortening=True),
                 pump_down=pump_direction(down, idle, shortening=False),
                 capacitance=capacitance, vcm=vcm, vcm_node=figures["vcm_node"], flag_high=flags[0], flag_low=flags[1],
-                bias_tau=bias_time_constant(ac), bias_vdiff=vdiff, bias_vbp=idle["vbp"], bias_vbn=idle["vbn"])
+                bias_tau=bias_time_constant(ac), bias_delay=bias_delay(ac), bias_vdiff=vdiff,
+                bias_vbp=idle["vbp"], bias_vbn=idle["vbn"])
 
 
 def read_complex(path, names):
@@ -498,6 +499,21 @@ def bias_time_constant(ac):
     corner = np.exp(np.interp(-0.5 * math.log(2), np.log(gain[k - 1:k + 1][::-1] / low),
                               np.log(ac["frequency"][k - 1:k + 1][::-1])))
     return float(1 / (2 * math.pi * corner))
+
+
+def bias_delay(ac):
+    """Delay of the line bias beyond its pole, from the phase of vbn and vbp at the -3 dB point.
+
+    vbp follows vbn through a further mirror, so both lag more than one
+    pole would. The delay takes up the phase of their mean beyond the 45
+    degrees of the pole at the -3 dB point of vbn.
+    """
+    tau = bias_time_constant(ac)
+    corner = 1 / (2 * math.pi * tau)
+    mean = (ac["vbn"] / ac["vbn"][0] + ac["vbp"] / ac["vbp"][0]) / 2
+    phase = np.unwrap(np.angle(mean))
+    lag = -float(np.interp(corner, ac["frequency"], phase))
+    return max(0.0, (lag - math.pi / 4) / (2 * math.pi * corner))
 
 
 def pump_direction(on, idle, shortening):

@@ -40,7 +40,8 @@ class Parameters:
     charge_vdiff. Each tuning curve is a dict of band, frequency (Hz), vdiff
     (V) and delay (s). Each loss row is a dict of ratio (line delay over
     period) and levels, the node level of s1 to s4 from that ratio on, or
-    None where the node still toggles.
+    None where the node still toggles. The line's bias follows Vdiff after
+    bias_delay through one pole of time constant bias_tau.
     """
 
     corner:            str
@@ -62,6 +63,7 @@ class Parameters:
     start_vdiff:       float
     preset_tau:        float
     bias_tau:          float
+    bias_delay:        float
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -85,11 +87,13 @@ class Parameters:
 
     def check(self):
         scalars = ("vdd", "capacitance", "charge_vdiff", "small_signal_gain", "flag_high", "flag_low",
-                   "start_vdiff", "preset_tau", "bias_tau")
+                   "start_vdiff", "preset_tau", "bias_tau", "bias_delay")
         for name in scalars:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError("%s must be a finite number, not %r" % (name, value))
+        if not 0 <= self.bias_delay < 20e-9:
+            raise ValueError("bias_delay must lie between 0 and 20 ns, not %r" % self.bias_delay)
         for name in ("vdd", "capacitance", "small_signal_gain", "preset_tau", "bias_tau"):
             if getattr(self, name) <= 0:
                 raise ValueError("%s must be positive" % name)
@@ -174,7 +178,8 @@ class Parameters:
             flag_low=-0.9 * WINDOW,
             start_vdiff=-WINDOW,
             preset_tau=12e-9,
-            bias_tau=1.6e-9)
+            bias_tau=1.6e-9,
+            bias_delay=0.0)
 
 
 # ---------------------------------------------------------------------------
@@ -296,6 +301,7 @@ class Plant:
         self.stuck_delay = None
         self.line = Line(parameters)
         self._vdiff = self._bias = 0.0
+        self._history = [0.0]
         self._pairing = None
         self._samples = (0, 0, 0, 0)
         self._last_period = period
@@ -307,6 +313,16 @@ class Plant:
     @vdiff.setter
     def vdiff(self, value):
         self._vdiff = self._bias = float(value)
+        self._history = [self._vdiff]
+
+    def _delayed(self, period):
+        """Vdiff bias_delay ago, between the values left at the ends of past cycles."""
+        cycles = self.parameters.bias_delay / period
+        whole = int(cycles)
+        self._history = (self._history + [self._vdiff])[-(whole + 2):]
+        padded = [self._history[0]] * (whole + 2 - len(self._history)) + self._history
+        part = cycles - whole
+        return (1 - part) * padded[-1 - whole] + part * padded[-2 - whole]
 
     def delay(self, band):
         if self.stuck_delay is not None:
@@ -350,7 +366,7 @@ class Plant:
             else:
                 self._pump(charge(p, error, self._vdiff, period))
 
-        self._bias += (self._vdiff - self._bias) * (1 - math.exp(-period / p.bias_tau))
+        self._bias += (self._delayed(period) - self._bias) * (1 - math.exp(-period / p.bias_tau))
         return self._observe(1, error, en)
 
     def _pump(self, charge_on_node):
@@ -362,7 +378,7 @@ class Plant:
         self._pairing = None
         if preset and self._last_period:
             self._hold(start, self._last_period)
-            self._bias = self._vdiff
+            self.vdiff = self._vdiff
         return self._observe(0, math.nan, True)
 
     def _hold(self, start, period):
@@ -429,35 +445,44 @@ def loop_gain(parameters, band, period, span=10e-12):
     gain = parameters.small_signal_gain * droop
     beta = 2 * gain * kdl / parameters.capacitance
     return dict(vdiff=vdiff, kdl=kdl, small_signal_gain=gain, curve_slope=slope, static_error=balance,
-                beta=beta, pole=math.exp(-period / parameters.bias_tau))
+                beta=beta, pole=math.exp(-period / parameters.bias_tau), delay=parameters.bias_delay / period)
 
 
-def closed_loop(beta, pole, z):
+def closed_loop(beta, pole, z, delay=0.0):
     """Line delay against reference period in the sampled loop, at z.
 
     In each cycle the pumps put g e on each node for a tap4 error e, Vdiff
-    moves by -2 g e / C, the bias follows Vdiff through its pole
-    a = exp(-T / bias_tau), and the next cycle's delay moves by Kdl times
-    the bias, which gives
+    moves by -2 g e / C, the bias follows Vdiff from delay cycles before
+    (interpolated between whole cycles, D(z) = z^-n ((1 - f) + f z^-1) for
+    delay = n + f) through its pole a = exp(-T / bias_tau), and the next
+    cycle's delay moves by Kdl times the bias. The loop gain is
 
-        H(z) = beta (1 - a) z / ((z - 1) (z - a) + beta (1 - a) z)
+        L(z) = beta (1 - a) z D(z) / ((z - 1) (z - a))
 
-    with beta = 2 g Kdl / C. The tap4 error against the period is H - 1.
+    with beta = 2 g Kdl / C, and H = L / (1 + L). The tap4 error against
+    the period is H - 1.
     """
     z = np.asarray(z, dtype=complex)
-    return beta * (1 - pole) * z / ((z - 1) * (z - pole) + beta * (1 - pole) * z)
+    whole, part = int(delay), delay - int(delay)
+    lag = z ** -whole * ((1 - part) + part / z)
+    forward = beta * (1 - pole) * z * lag
+    return forward / ((z - 1) * (z - pole) + forward)
 
 
-def closed_loop_poles(beta, pole):
-    return np.roots([1.0, -(1 + pole - beta * (1 - pole)), pole])
+def closed_loop_poles(beta, pole, delay=0.0):
+    """Roots of z^(n+1) (z - 1) (z - a) + beta (1 - a) ((1 - f) z^2 + f z)."""
+    whole, part = int(delay), delay - int(delay)
+    characteristic = np.polymul(np.poly1d([1.0] + [0.0] * (whole + 1)), np.poly1d([1.0, -(1 + pole), pole]))
+    characteristic = characteristic + np.poly1d([beta * (1 - pole) * (1 - part), beta * (1 - pole) * part, 0.0])
+    return np.roots(characteristic.coeffs)
 
 
-def settling_cycles(beta, pole):
-    """Time constant in cycles of the slower closed-loop pole, or of the pair's envelope."""
-    return -1.0 / math.log(float(np.max(np.abs(closed_loop_poles(beta, pole)))))
+def settling_cycles(beta, pole, delay=0.0):
+    """Time constant in cycles of the slowest closed-loop pole, or of a pair's envelope."""
+    return -1.0 / math.log(float(np.max(np.abs(closed_loop_poles(beta, pole, delay)))))
 
 
-def bandwidth(beta, frequency, bias_tau=0.0):
+def bandwidth(beta, frequency, bias_tau=0.0, bias_delay=0.0):
     """Frequency at which |H| of closed_loop first falls to 1/sqrt(2) of its DC value.
 
     The closed loop can peak above its DC value before it falls. Without the
@@ -467,9 +492,11 @@ def bandwidth(beta, frequency, bias_tau=0.0):
     from scipy.optimize import brentq
 
     pole = math.exp(-1.0 / (frequency * bias_tau)) if bias_tau > 0 else 0.0
-    if not beta > 0 or np.max(np.abs(closed_loop_poles(beta, pole))) >= 1:
-        raise ValueError("beta %.4g with the bias pole at z = %.4g is not a stable loop" % (beta, pole))
-    level = lambda f: np.abs(closed_loop(beta, pole, np.exp(2j * np.pi * f / frequency))) - 1 / math.sqrt(2)
+    delay = bias_delay * frequency
+    if not beta > 0 or np.max(np.abs(closed_loop_poles(beta, pole, delay))) >= 1:
+        raise ValueError("beta %.4g with the bias pole at z = %.4g and %.3g cycles of delay is not a stable loop"
+                         % (beta, pole, delay))
+    level = lambda f: np.abs(closed_loop(beta, pole, np.exp(2j * np.pi * f / frequency), delay)) - 1 / math.sqrt(2)
     grid = np.linspace(0.0, frequency / 2, 4001)
     below = np.flatnonzero(level(grid) < 0)
     if below.size == 0:

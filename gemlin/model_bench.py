@@ -134,7 +134,8 @@ def characterise_corner(deck, command):
         small_signal_gain=small["small_signal_gain"],
         band_delay=[float(d) for d in band_delay], tuning=curves, loss=loss,
         flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
-        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
+        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"],
+        bias_delay=nodes["bias_delay"])
     parameters.check()
 
     for frequency in FREQUENCIES:
@@ -211,7 +212,7 @@ def bandwidths(parameters, picks):
     figures = {}
     for frequency in FREQUENCIES:
         gain = model.loop_gain(parameters, picks[frequency], 1 / frequency)
-        bandwidth = model.bandwidth(gain["beta"], frequency, parameters.bias_tau)
+        bandwidth = model.bandwidth(gain["beta"], frequency, parameters.bias_tau, parameters.bias_delay)
         mhz = round(frequency / 1e6)
         figures["band_%d" % mhz] = picks[frequency]
         figures["lock_vdiff_%d_mv" % mhz] = gain["vdiff"] * 1e3
@@ -219,7 +220,7 @@ def bandwidths(parameters, picks):
         figures["charge_gain_%d_ua" % mhz] = gain["curve_slope"] * 1e6
         figures["small_signal_gain_%d_ua" % mhz] = gain["small_signal_gain"] * 1e6
         figures["beta_%d" % mhz] = gain["beta"]
-        figures["tau_%d_cycles" % mhz] = model.settling_cycles(gain["beta"], gain["pole"])
+        figures["tau_%d_cycles" % mhz] = model.settling_cycles(gain["beta"], gain["pole"], gain["delay"])
         figures["bandwidth_%d_mhz" % mhz] = bandwidth / 1e6
     values = [figures["bandwidth_%d_mhz" % round(f / 1e6)] for f in FREQUENCIES]
     figures["bandwidth_min_mhz"] = min(values)
@@ -391,6 +392,7 @@ def model_bench():
         "small_signal_offset_ps": extras["small_signal"]["small_signal_offset"] * 1e12,
         "small_signal_residual_fc": extras["small_signal"]["small_signal_residual"] * 1e15,
         "bias_tau_ns": parameters.bias_tau * 1e9,
+        "bias_delay_ns": parameters.bias_delay * 1e9,
         "preset_tau_ns": parameters.preset_tau * 1e9,
         "start_vdiff_mv": parameters.start_vdiff * 1e3,
         "flag_high_mv": parameters.flag_high * 1e3,
@@ -450,7 +452,8 @@ def settling_parameters(deck, command, frequency, searched=None):
         charge_vdiff=detector["charge_vdiff"], charge_error=detector["charge_error"], charge=detector["charge"],
         small_signal_gain=small["small_signal_gain"], band_delay=delays, tuning=[curve], loss=[],
         flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
-        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"])
+        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"],
+        bias_delay=nodes["bias_delay"])
     return band, parameters
 
 

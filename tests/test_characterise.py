@@ -143,6 +143,21 @@ def test_bias_pole():
     assert ch.bias_time_constant(ac) == pytest.approx(1 / (2 * math.pi * 100e6), rel=0.01)
 
 
+def test_bias_delay_beyond_the_pole():
+    frequency = np.logspace(5, 9, 161)
+    pole = 1 / (1 + 1j * frequency / 27e6)
+    ac = {"frequency": frequency, "vbn": 0.8 * pole * np.exp(-2j * np.pi * frequency * 4e-9),
+          "vbp": -0.5 * pole * np.exp(-2j * np.pi * frequency * 5e-9)}
+    assert ch.bias_delay(ac) == pytest.approx(4.5e-9, rel=0.02)
+    ac["vbn"], ac["vbp"] = 0.8 * pole, -0.5 * pole
+    assert ch.bias_delay(ac) == pytest.approx(0.0, abs=0.05e-9)
+    # a lead is no delay
+    ac["vbn"] = ac["vbp"] = pole * np.exp(2j * np.pi * frequency * 2e-9)
+    assert ch.bias_delay(ac) == 0.0
+    with pytest.raises(SimulationError):
+        ch.bias_delay({"frequency": frequency, "vbn": 0 * frequency, "vbp": pole})
+
+
 def test_window_trip_points():
     vdiff = np.linspace(-0.4, 0.4, 81)
     high = np.where(vdiff > 0.27, VDD, 0.0)

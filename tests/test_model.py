@@ -161,6 +161,44 @@ def test_transfer_matches_the_plant(plan, frequency):
         assert abs(measured - model.closed_loop(wrong, gain["pole"], z)) > 0.05 * abs(measured)
 
 
+@pytest.mark.parametrize("frequency", [2e6, 9e6, 25e6])
+def test_transfer_with_bias_delay_matches_the_plant(plan, frequency):
+    plan.small_signal_gain = 45e-6
+    plan.bias_delay = 4.6e-9
+    gain = model.loop_gain(plan, 4, PERIOD)
+    assert gain["delay"] == pytest.approx(2.3)
+    periods, delays = modulated(plan, 4, 0.05e-12, frequency)
+    tail = slice(500, None)
+    k = np.arange(len(periods))[tail]
+    probe = np.exp(-2j * np.pi * frequency * PERIOD * k)
+    measured = np.sum((delays[tail] - np.mean(delays[tail])) * probe) / np.sum((periods[tail] - PERIOD) * probe)
+
+    z = np.exp(2j * np.pi * frequency * PERIOD)
+    assert measured == pytest.approx(model.closed_loop(gain["beta"], gain["pole"], z, gain["delay"]), rel=0.01)
+    # the same loop without its delay, or with a whole cycle more, reads off
+    # where the loop has gain to spare
+    if frequency > 5e6:
+        for wrong in (0.0, gain["delay"] + 1):
+            assert abs(measured - model.closed_loop(gain["beta"], gain["pole"], z, wrong)) > 0.03 * abs(measured)
+
+
+def test_bias_delay_holds_the_first_cycles(plan):
+    # a step of the period: the delayed bias leaves the first errors where they were
+    plain = [Plant(plan, PERIOD + 20e-12) for _ in range(2)]
+    plan_delayed = Parameters.plan()
+    plan_delayed.bias_delay = 6e-9
+    plain[1] = Plant(plan_delayed, PERIOD + 20e-12)
+    for plant in plain:
+        plant.vdiff = model.lock_vdiff(plan, 4, PERIOD)
+    errors = [np.array([plant.step(4, preset=0, start=0, en=1).error for _ in range(6)]) for plant in plain]
+    assert abs(errors[1][3] - errors[1][0]) < 0.5 * abs(errors[0][3] - errors[0][0])
+    pole = math.exp(-2 / 6)
+    assert model.settling_cycles(0.1, pole, 0.0) == pytest.approx(model.settling_cycles(0.1, pole))
+    assert model.settling_cycles(0.1, pole, 3.0) != pytest.approx(model.settling_cycles(0.1, pole), rel=0.05)
+    # the delay peaks the closed loop, so its -3 dB point moves out
+    assert model.bandwidth(0.1, 500e6, 6e-9, 4.6e-9) > model.bandwidth(0.1, 500e6, 6e-9)
+
+
 # ---------------------------------------------------------------------------
 # Detector pairing and harmonic lock
 # ---------------------------------------------------------------------------
