@@ -20,12 +20,12 @@ C {devices/ipin.sym} -240 90 0 0 {name=p10 lab=hold}
 C {devices/ipin.sym} -240 120 0 0 {name=p11 lab=vcm}
 C {devices/opin.sym} -240 150 0 0 {name=p12 lab=out}
 T {source} 260 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M1 l=2u w=5u ng=1 m=9 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M1 l=2u w=5u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 280 -150 0 0 {name=l2 lab=pbias}
 C {devices/lab_pin.sym} 320 -120 0 1 {name=l3 lab=src}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l4 lab=vdd}
-T {45 um against the 32 um diode, 15 uA, so the small-signal loop stays above 5 MHz at the slow corner} 420 -160 0 0 0.2 0.2 {}
+T {35 um against the 32 um diode, 11 uA for a 5 to 15 MHz loop} 420 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 20 0 0 {name=M3 l=0.26u w=2u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 320 -10 0 1 {name=l5 lab=src}
 C {devices/lab_pin.sym} 280 20 0 0 {name=l6 lab=vcasp}
@@ -74,12 +74,12 @@ C {devices/lab_pin.sym} 940 220 0 1 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 940 190 0 1 {name=l34 lab=vss}
 T {one nref unit, 10 uA} 1040 180 0 0 0.2 0.2 {}
 T {sink and bias} 1500 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -150 0 0 {name=M6 l=2u w=2u ng=1 m=41 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -150 0 0 {name=M6 l=2u w=2u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -180 0 1 {name=l35 lab=snk}
 C {devices/lab_pin.sym} 1520 -150 0 0 {name=l36 lab=nbias}
 C {devices/lab_pin.sym} 1560 -120 0 1 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1560 -150 0 1 {name=l38 lab=vss}
-T {41:32 on the diode, equal to the source at out = 0.35 V} 1660 -160 0 0 0.2 0.2 {}
+T {32:32 on the diode, equal to the source at out = 0.35 V} 1660 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 20 0 0 {name=M7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1560 -10 0 1 {name=l39 lab=out}
 C {devices/lab_pin.sym} 1520 20 0 0 {name=l40 lab=snk_on}

@@ -529,6 +529,22 @@ process while its magnitude follows mobility.
    36752ac), so the switches cost no more than that. The open budget item is
    closed on those two rows.
 
+4.19 Pump current for the small-signal loop
+   With the bandwidth taken from the small-signal transfer (entry 8.13),
+   the pumps were raised from 35 um of source and 32 sink units to 45 um
+   and 41 units, about 15 uA each way, to lift the slow corner's figure.
+   The pump bench kept its rows at the three corners (signoff sim of the
+   pump and cm benches at commit ccc688d), but the model bench at the same
+   commit gave 15.7 to 16.8 MHz at tt_27C_1v20 and 16.2 to 17.7 MHz at
+   ff_m40C_1v26, above the 15 MHz row, with 8.9 to 9.8 MHz at ss_125C_1v14.
+   The small-signal charge gain rose from 25.6 uA to 42.2 uA at tt, more
+   than the current, and the bias delay peaks the closed loop, so its -3 dB
+   point moves out quickly with beta. The pumps went back to 35 um and 32
+   units. The spread of beta over the corners (0.061 at ss_125C_1v14 in band
+   0 against 0.144 at ff_m40C_1v26 in band 31, with the raised pumps) is
+   the line's gain spread of the starving current, which the reference
+   referred starving current is to narrow.
+
 5. Loop
 -------
 

@@ -356,7 +356,8 @@ def plot_settling(path, trace, predicted, predicted_step, corner, source, line="
     after = trace["step_edges"] - trace["step_at"]
     final = np.mean(trace["errors"][-32:])
     step.plot(after * 1e9, (trace["step_errors"] - final) * 1e12, ".", markersize=3)
-    step.plot(after * 1e9, predicted_step * 1e12, "-", linewidth=1)
+    if predicted_step is not None:
+        step.plot(after * 1e9, predicted_step * 1e12, "-", linewidth=1)
     step.set_xlabel("time after the step (ns)")
     step.set_ylabel("tap4 error from its final (ps)")
     step.set_title("after a %.0f ps period step" % (loop.STEP * 1e12), fontsize=9)
@@ -492,11 +493,21 @@ def compare_step(parameters, band, period, step, errors, final):
 
 
 def comparisons(parameters, band, period, trace, figures):
-    """Both comparisons with the model; settling_error_pct is the worse."""
+    """Both comparisons with the model; settling_error_pct is the worse.
+
+    A transistor recovery that has not come within SETTLE_LOW of its start
+    by the end of the run leaves the step comparison, and so
+    settling_error_pct, without a value. That is a figure of the corner,
+    so it is reported and the other figures are kept.
+    """
     start, predicted = compare(parameters, band, period, trace["tap_edges"], trace["errors"],
                                figures["release_vdiff_mv"] * 1e-3)
-    step, predicted_step = compare_step(parameters, band, period, loop.STEP, trace["step_errors"],
-                                        figures["static_signed_ps"] * 1e-12)
+    try:
+        step, predicted_step = compare_step(parameters, band, period, loop.STEP, trace["step_errors"],
+                                            figures["static_signed_ps"] * 1e-12)
+    except ValueError as error:
+        print("step comparison: %s, so settling_error_pct is not printed" % error)
+        return dict(start), predicted, None
     figures = dict(start, **step)
     figures["settling_error_pct"] = max(start["settling_start_error_pct"], step["settling_step_error_pct"])
     return figures, predicted, predicted_step

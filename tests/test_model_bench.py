@@ -177,3 +177,25 @@ def test_failed_logic_run_fails_the_bench(monkeypatch):
     monkeypatch.setattr(logic, "lock_time", broken)
     with pytest.raises(model_bench.SimulationError):
         model_bench.lock_time("parameters.json")
+
+
+def test_unfinished_step_recovery_leaves_agreement_unprinted(capsys):
+    plan = Parameters.plan()
+    band, period = 4, 2e-9
+    lock = model.lock_vdiff(plan, band, period)
+    errors = model_bench.predict(plan, band, period, lock - 0.2, 150)[1:]
+    trace = dict(tap_edges=2e-9 * np.arange(errors.size), errors=errors,
+                 step_errors=-20e-12 * 0.99 ** np.arange(30))
+    figures, _, predicted_step = model_bench.comparisons(plan, band, period, trace,
+                                                         dict(release_vdiff_mv=(lock - 0.2) * 1e3,
+                                                              static_signed_ps=0.0))
+    assert "settling_error_pct" not in figures and predicted_step is None
+    assert "settling_start_error_pct" in figures
+    assert "not printed" in capsys.readouterr().out
+
+    trace["step_errors"] = -20e-12 * 0.8 ** np.arange(30)
+    figures, _, predicted_step = model_bench.comparisons(plan, band, period, trace,
+                                                         dict(release_vdiff_mv=(lock - 0.2) * 1e3,
+                                                              static_signed_ps=0.0))
+    assert figures["settling_error_pct"] == max(figures["settling_start_error_pct"],
+                                                figures["settling_step_error_pct"])
