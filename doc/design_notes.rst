@@ -777,6 +777,93 @@ process while its magnitude follows mobility.
    lengthened further, because the bound of 15 minutes a corner leaves no
    room for the several hundred nanoseconds that the tail needs.
 
+5.12 Proportional common-mode loop
+   The proportional-integral loop of entries 5.9 to 5.11 crossed over at
+   1.1 MHz to 2.5 MHz, barely above its zero, with 37 to 40 degrees of
+   margin, so its tail outlasted the lock window at every corner. cmfb is
+   now proportional. Two PMOS pairs on 20 uA tails with 4.4 k between their
+   sources compare each control node with vcm. The control sides enter a
+   diode whose copy takes their current out of the fold node, where the vcm
+   sides enter, so the error current is folded by an NMOS cascode into a
+   small PMOS drive diode. Two cascoded thirds of that diode's current feed
+   the nodes against fixed long sinks of the same rest current, 0.31 uA.
+   The outputs have pins of their own, which dll_core ties to the sensed
+   nodes, so the cm bench can take the loop gain from the returned current.
+   The first sizing (10 uA tails, 12 k) gave 2.6 MHz at ss_125C_1v14 and
+   left the mean moving over the lock window (entry 5.13), so the tails and
+   pairs were doubled and the degeneration cut. The cm bench gave the
+   figures below (signoff sim of the cm and pump benches at commit
+   b154c27, and of the cm bench through benches/crossings.toml at the
+   crossings, same netlists).
+
+   ====================  ===========  ============  ============  ============  ============  ================  ================
+   Figure                tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26  ss_m40C_1v14  ff_125C_1v14  ss_125C_1v14_bcs  ff_m40C_1v26_wcs
+   ====================  ===========  ============  ============  ============  ============  ================  ================
+   crossover_mhz         6.22         4.03          9.17          5.72          5.87          5.54              6.67
+   phase_margin_deg      81.2         82.5          79.8          81.8          80.8          80.9              81.6
+   pole_mhz              37.1         28.5          47.0          38.0          32.9          31.5              42.4
+   kick_ns               75           111           56            80            83            87                70
+   ====================  ===========  ============  ============  ============  ============  ================  ================
+
+   The small output mirrors match less well than the 8 um2 devices they
+   replace. An operating point of cmfb alone with its pins held at vcm +-25
+   mV, the kit's mismatch models and seeds 1 to 20 (a working deck not kept,
+   commit b03d277) gave an injection imbalance of 40 nA rms and 88 nA at
+   worst, against 9 nA rms for the old loop, which the line bench's
+   offsets deck carries into ref_interval_error as up to about 7 ps. The
+   loop draws about 110 uA more than before, about 0.13 mW. The pump
+   bench's rows held (cm_error 4.2 mV at ss_125C_1v14, imbalance 35.2 nA
+   at ff_m40C_1v26, margin 46.4 mV, flatness 0.955).
+
+5.13 Common-mode load of the pumps at lock
+   With the first sizing of entry 5.12 the loop locked at ff_m40C_1v26 but
+   not at tt_27C_1v20 or ss_125C_1v14, where the mean of Vctrl+- still
+   moved 3.3 mV and 3.2 mV over the last 64 edges (loop bench at commit
+   4481a02, the 280-cycle run). Ammeters on the pump and common-mode loop
+   outputs in a working copy of dll_core (not kept, tt_27C_1v20, same
+   commit) showed why. While the line slews the pumps give the nodes up to
+   170 nA of common-mode current, and at lock they take 154 nA from each
+   node, about 0.31 fC a cycle of switching charge that the long and short
+   pulses leave behind. The loop follows that change with its own time
+   constant of about 45 ns, so the mean was still 0.7 mV to 2 mV a 16-edge
+   group from its final value when the window began. The pump bench, whose
+   outputs are held by sources while the detector sees coincident edges,
+   gives only 4 nA to 8 nA there, and its cause was not found. The
+   common-mode offset is therefore judged in the loop run (cm_offset, the
+   mean over the lock window within 10 mV of vcm), not on the pump bench.
+   With the doubled pairs the mean moved 0.94 mV at tt_27C_1v20 and
+   0.01 mV at ff_m40C_1v26 over the window, and both corners locked (loop
+   bench at commit b154c27 with the model of model-ss merged, three corners
+   side by side).
+
+5.14 Loop run with a reference step
+   A DLL compares each tap4 edge with the next reference edge, so a single
+   period lengthened by 20 ps gives the detector one cycle of -20 ps and
+   leaves a recovery that starts at beta times 20 ps, about 1.5 ps, too
+   small to time. From edge 280 on every reference period is 20 ps longer,
+   which the line must take up as a 20 ps step of tap4 error. The lock
+   figures (locked, static error, spacing, power, the common mode) come from
+   the 64 edges before the step, and the recovery after it is compared with
+   the model (settling_step_error_pct). The transistors' recovery returns
+   to the static error held before the step. The run is 310 cycles against
+   280 before, because the lock window cannot start earlier at
+   ss_125C_1v14. Three runs side by side took 1077 s to 1109 s a corner
+   (commit b154c27), against 1052 s to 1072 s for the 280-cycle run of
+   commit 4481a02 under a similar load, so the closed loop got about 3 %
+   longer. KLU, tried to win the time back, ended the run at tt_27C_1v20
+   with a singular-matrix warning at the detector (commit b154c27) and is
+   not used. At ss_125C_1v14 the recovery, in band 0, is still 25 % of the
+   step from its final value at the end of the run, so settling_step_error_pct
+   and settling_error_pct are not printed there.
+
+5.15 vmax warnings of the rppd model
+   The tt_27C_1v20 loop run of commit c9eda73 printed 144 vmax warnings of
+   r3_cmc. All of them come before the initial transient solution, on every
+   rppd of the deck (four to eight each, xcpp.xr2 and xcpn.xr2 among them),
+   while dynamic gmin stepping tries node voltages far outside the supply.
+   None comes during the transient, and the operating point that the run
+   starts from has every node within the supply, so they are harmless.
+
 6. Benches
 ----------
 
@@ -1131,6 +1218,28 @@ process while its magnitude follows mobility.
    at -300 ps). The run now starts at the start level with start high, as
    the loop does, and the loop bench gives 11 % there and 12 % at
    tt_27C_1v20.
+
+8.13 Small-signal loop and the bias delay
+   The bandwidth rows used beta = 2 (dQ/de) Kdl / C with the slope of a
+   charge curve taken on a descent that moved by 0.65 a cycle near zero.
+   The small-signal charge gain is now measured on two decks whose error
+   shrinks by a tenth a cycle from 20 ps late and early (25.6 uA at
+   tt_27C_1v20 against 31.9 uA of the old slope). With it the model was
+   still slower than the transistors after the reference step: 9.9 cycles
+   against 7.4 at tt_27C_1v20 and 10.3 against 6.7 at ff_m40C_1v26 (loop
+   bench at commit b154c27 with the model of model-ss merged). The
+   transistors held their error for four cycles after the step while the
+   pumps moved Vdiff at once, at 26 uA per unit error. The line's bias is
+   no single pole: vbn falls to -3 dB at 27 MHz with 85 degrees of lag at
+   tt_27C_1v20, and vbp lags 96 degrees there. The model now lets the bias
+   follow Vdiff after a delay, taken from the mean phase of vbn and vbp
+   beyond the pole's 45 degrees at the -3 dB point (4.7 ns at tt_27C_1v20,
+   6.6 ns at ss_125C_1v14 and 3.5 ns at ff_m40C_1v26), in the plant and in
+   the closed-loop transfer. On the same runs this gives step time
+   constants of 7.2 against 7.4 cycles (tt) and 8.0 against 6.7 (ff), and
+   start time constants within 4.3 %. The delay peaks the closed loop, so
+   its -3 dB point lies well above the first-order figure for the same
+   beta (entry 4.19).
 
 9. Crossings
 ------------

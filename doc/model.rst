@@ -13,8 +13,12 @@ the line's delay D follows the band and the line's bias, the phase detector
 compares one reference edge with one tap4 edge, and the crossed pumps put a
 charge Q(e) on each control node for the tap4 error e. Vdiff then moves by
 2Q/C, where C is the capacitance on each control node, and the line's bias
-follows Vdiff through the pole of the bias stage, by 1 - a of the way in
-each cycle with a = exp(-T/bias_tau).
+follows the Vdiff of bias_delay before through the pole of the bias stage,
+by 1 - a of the way in each cycle with a = exp(-T/bias_tau). The delay is
+taken between the values of Vdiff at the ends of past cycles. The bias
+stage lags more than one pole would (vbp follows vbn through one more
+mirror), so bias_delay is the mean phase lag of vbn and vbp beyond the
+pole's 45 degrees at vbn's -3 dB point.
 
 Q(e) is measured on the transistors along a settling trajectory and holds
 the detector's gain, offset and dead zone, the pumps' switching charge and
@@ -35,15 +39,18 @@ line's delay gain at the lock point. Taken in the order of the model's cycle
 cycle's delay), the transfer from the reference period to the line's delay,
 which is tap4's phase against the reference edge that launched it, is
 
-    H(z) = beta (1 - a) z / ((z - 1)(z - a) + beta (1 - a) z)
+    H(z) = beta (1 - a) z L(z) / ((z - 1)(z - a) + beta (1 - a) z L(z))
 
+with L(z) = z^-n ((1 - f) + f z^-1) for a bias delay of n + f cycles,
 and the tap4 error follows H - 1. The loop bandwidth is the frequency at
 which |H| first falls to 1/sqrt(2) of its DC value. Without the bias pole
 (a = 0) H is the first-order loop beta z^-1 / (1 - (1 - beta) z^-1), whose
 bandwidth is close to beta fref / 2 pi. With it the two closed-loop poles
 move together and a small step decays with the time constant of the slower
-one. At 500 MHz and the CI corners the bias pole raises the bandwidth by
-16 % to 19 % over the first-order figure of the same beta (section 5).
+one. The bias pole alone raises the bandwidth by 16 % to 19 % over the
+first-order figure of the same beta at 500 MHz and the CI corners (model
+bench at commit d0847a0, before the delay). The delay peaks the closed
+loop further, so its -3 dB point moves out faster with beta.
 
 The detector is released halfway between sampling edges, so it pairs the
 first reference and tap4 edges after the release. The error is then D less
