@@ -29,7 +29,7 @@ there, far faster than the loop. The slope near zero is therefore measured
 again as the small-signal charge gain g, while the error shrinks by a tenth
 a cycle. Within a few picoseconds of the error e0 at which Q(e) balances the
 model's charge follows g (e - e0), and it joins the measured curve with the
-weight exp(-|e - e0| / 10 ps). The charge is scaled across Vdiff by the
+weight exp(-abs(e - e0) / 10 ps). The charge is scaled across Vdiff by the
 pumps' DC current, which falls to zero at the ends of the pump table, where
 a control node nears its rail. No pulse outlasts a period.
 
@@ -43,7 +43,7 @@ which is tap4's phase against the reference edge that launched it, is
 
 with L(z) = z^-n ((1 - f) + f z^-1) for a bias delay of n + f cycles,
 and the tap4 error follows H - 1. The loop bandwidth is the frequency at
-which |H| first falls to 1/sqrt(2) of its DC value. Without the bias pole
+which the magnitude of H first falls to 1/sqrt(2) of its DC value. Without the bias pole
 (a = 0) H is the first-order loop beta z^-1 / (1 - (1 - beta) z^-1), whose
 bandwidth is close to beta fref / 2 pi. With it the two closed-loop poles
 move together and a small step decays with the time constant of the slower

@@ -143,16 +143,21 @@ def modulated(plan, band, amplitude, frequency, cycles=1500):
     return periods, np.array(delays)
 
 
+def plant_transfer(plan, frequency):
+    """Line delay against period of the Plant at one modulation frequency, after its start has died away."""
+    periods, delays = modulated(plan, 4, 0.05e-12, frequency)
+    tail = slice(500, None)
+    k = np.arange(len(periods))[tail]
+    probe = np.exp(-2j * np.pi * frequency * PERIOD * k)
+    return np.sum((delays[tail] - np.mean(delays[tail])) * probe) / np.sum((periods[tail] - PERIOD) * probe)
+
+
 @pytest.mark.parametrize("frequency", [2e6, 9e6, 25e6])
 def test_transfer_matches_the_plant(plan, frequency):
     # a 0.05 ps period swing keeps the Plant on its small-signal gain
     plan.small_signal_gain = 45e-6
     gain = model.loop_gain(plan, 4, PERIOD)
-    periods, delays = modulated(plan, 4, 0.05e-12, frequency)
-    tail = slice(500, None)
-    k = np.arange(len(periods))[tail]
-    probe = np.exp(-2j * np.pi * frequency * PERIOD * k)
-    measured = np.sum((delays[tail] - np.mean(delays[tail])) * probe) / np.sum((periods[tail] - PERIOD) * probe)
+    measured = plant_transfer(plan, frequency)
 
     z = np.exp(2j * np.pi * frequency * PERIOD)
     assert measured == pytest.approx(model.closed_loop(gain["beta"], gain["pole"], z), rel=0.01)
@@ -167,11 +172,7 @@ def test_transfer_with_bias_delay_matches_the_plant(plan, frequency):
     plan.bias_delay = 4.6e-9
     gain = model.loop_gain(plan, 4, PERIOD)
     assert gain["delay"] == pytest.approx(2.3)
-    periods, delays = modulated(plan, 4, 0.05e-12, frequency)
-    tail = slice(500, None)
-    k = np.arange(len(periods))[tail]
-    probe = np.exp(-2j * np.pi * frequency * PERIOD * k)
-    measured = np.sum((delays[tail] - np.mean(delays[tail])) * probe) / np.sum((periods[tail] - PERIOD) * probe)
+    measured = plant_transfer(plan, frequency)
 
     z = np.exp(2j * np.pi * frequency * PERIOD)
     assert measured == pytest.approx(model.closed_loop(gain["beta"], gain["pole"], z, gain["delay"]), rel=0.01)
