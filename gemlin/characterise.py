@@ -756,6 +756,14 @@ def small_signal(deck, curve, nodes, start):
     return errors, charge, held
 
 
+class NoRestoringGain(ValueError):
+    """The detector and pumps give no charge that grows with the error near zero."""
+
+    def __init__(self, slope):
+        super().__init__("small-signal charge gain %.3g A is not positive" % slope)
+        self.slope = slope
+
+
 def small_signal_gain(errors, charge, held, nodes, reference, span=SMALL_SPAN):
     """Least-squares slope and offset of charge against error within span of zero, at Vdiff = reference.
 
@@ -779,7 +787,7 @@ def small_signal_gain(errors, charge, held, nodes, reference, span=SMALL_SPAN):
                          % (late, early, span * 1e12))
     slope, intercept = np.polyfit(errors[near], scaled[near], 1)
     if not slope > 0:
-        raise ValueError("small-signal charge gain %.3g A is not positive" % slope)
+        raise NoRestoringGain(float(slope))
     residual = scaled[near] - (slope * errors[near] + intercept)
     return dict(small_signal_gain=float(slope), small_signal_offset=float(-intercept / slope),
                 small_signal_residual=float(np.sqrt(np.mean(residual ** 2))),

@@ -376,7 +376,15 @@ def plot_settling(path, trace, predicted, predicted_step, corner, source, line="
 def model_bench():
     started = time.time()
     deck = Deck.from_environment(characterise.LEVELS)
-    parameters, extras = characterise_corner(deck, "python3 -m gemlin.model_bench model")
+    try:
+        parameters, extras = characterise_corner(deck, "python3 -m gemlin.model_bench model")
+    except characterise.NoRestoringGain as error:
+        # a measured result of the corner: without a restoring charge near
+        # zero error the loop has no small-signal gain, and so no bandwidth
+        print("small-signal loop: %s, so the loop has no bandwidth and the model is not run" % error)
+        print_figures({"small_signal_gain_ua": error.slope * 1e6, "bandwidth_min_mhz": 0.0,
+                       "bandwidth_max_mhz": 0.0})
+        return 0
     path = deck.folder / "parameters.json"
     parameters.save(path)
 

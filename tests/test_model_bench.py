@@ -199,3 +199,24 @@ def test_unfinished_step_recovery_leaves_agreement_unprinted(capsys):
                                                               static_signed_ps=0.0))
     assert figures["settling_error_pct"] == max(figures["settling_start_error_pct"],
                                                 figures["settling_step_error_pct"])
+
+
+def test_no_restoring_gain_reads_as_no_bandwidth(monkeypatch, capsys):
+    from gemlin import characterise
+
+    def weak(deck, command):
+        raise characterise.NoRestoringGain(-8.6e-6)
+
+    monkeypatch.setattr(model_bench.Deck, "from_environment", classmethod(lambda cls, levels: None))
+    monkeypatch.setattr(model_bench, "characterise_corner", weak)
+    assert model_bench.model_bench() == 0
+    out = capsys.readouterr().out
+    assert "bandwidth_min_mhz = 0" in out and "bandwidth_max_mhz = 0" in out
+    assert "small_signal_gain_ua = -8.6" in out
+
+    def broken(deck, command):
+        raise model_bench.SimulationError("detector failed")
+
+    monkeypatch.setattr(model_bench, "characterise_corner", broken)
+    with pytest.raises(model_bench.SimulationError):
+        model_bench.model_bench()
