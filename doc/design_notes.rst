@@ -293,8 +293,8 @@ process while its magnitude follows mobility.
    2.5:1 over the corners against 1.6:1 with the first cut, and the bands were
    re-centred (1.6). At ss_125C_1v14 the searched band at 500 MHz is band 0,
    whose centre is near 2 ns, so the quarter-period start needs Vdiff of -0.42 V
-   (line bench), beyond the window. Holding Icp to the reference current would need a current
-   divider after the square-law sum; it is not built.
+   (line bench), beyond the window. Entry 2.14 records a bias that refers Icp
+   to the reference current, tried and set aside.
 
 2.12 Settling of vbp and vbn
    After a 50 mV step of Vdiff, vbn reaches 63 % of its step in 9.5 ns and vbp
@@ -325,6 +325,85 @@ process while its magnitude follows mobility.
    c. 16 um load diodes and a 26.1 k degeneration (the present design): slope
       error 10.4 %, 8.7 % and 8.7 %, band 0 reach 19.5 %, 19.5 % and 17.8 %,
       and the crossing figures above.
+
+2.14 Icp referred to the reference current, set aside
+   A bias was built, drawn and run in which the square-law sum sets only the
+   shape of Icp(Vdiff). A quarter-scale replica of the sum at Vdiff = 0 (g1r
+   held where g1 sits at Vdiff = 0, copies of MS and MC; the second branch,
+   nearly off there, left out) fed a PMOS steering pair whose keep half,
+   diode-connected, carried a target copied from nref, while the other half
+   took the rest to vss. The main sum's copy fed a steering pair four times
+   as wide on the same gates, so the line kept the same share: Icp was about
+   four times the target whatever the mobility, and followed nref, which is
+   vdd/(4R). The square-law devices were doubled so that the slowest corner
+   kept under 0.8 of the sum, and the waste gates' level hung from vdd
+   through a PMOS diode and 15 k, so that the pair's common source sat about
+   0.3 V under vdd. The drawn bias passed DRC and LVS (261 um by 28.5 um, 39
+   MOS and 7 rppd).
+
+   In the bias bench Icp at Vdiff = 0 came to 237 uA, 195 uA and 310 uA
+   (tt_27C_1v20 extracted, ss_125C_1v14 and ff_m40C_1v26 schematic) against
+   246, 137 and 435 uA, a spread of 1.59:1 against 3.17:1, the rest being the
+   reference current itself (10.1, 8.3 and 12.3 uA). The slow corner then
+   picked band 3 at 500 MHz, but on the extracted line at ss_125C_1v14 (line
+   and loop benches through signoff sim, no mismatch samples) every band
+   reached less than before, 15.1 % (band 0) to 20.8 % (band 31), the slope
+   error rose to 14.97 % against 15, release_start was -296 ps, and the loop
+   still did not lock: its phase settled, but the mean of Vctrl+- moved 4.3
+   mV over the 64 edges. The higher starving current at the slow corner, at
+   its low mobility, runs the starving devices at about 0.4 V of overdrive,
+   and the starved nodes leave their saturation before the next stage
+   switches, so the line follows only about 0.65 of the bias's change in Icp
+   at ss_125C_1v14 against 0.8 at the other corners (sweeps of the schematic
+   line at bands 0, 10 and 31). Trials on the way, all in decks of the
+   schematic bias with the line as load:
+
+   a. vw from a small PMOS diode on vdd: with 1 um it left the keep device
+      0.1 V at Vdiff = -0.3 V at ss_125C_1v14, and with 2 um the common
+      source rose to 0.98 V at ss_m40C_1v14, where the copy of the sum left
+      saturation and the slope error reached 18.6 %.
+   b. Steering pairs of 96 um to 768 um at 0.13 um to 0.5 um: wider pairs
+      gave more slope error at ss_125C_1v14 (6.1 % at 96 um, 11.6 % at 384
+      um and 0.26 um), and 0.5 um gave 14.3 % at ff_m40C_1v26. The kept share
+      falls from 0.59 to 0.52 across the window at ss_125C_1v14, because the
+      pair runs in moderate inversion and the keep drain follows vbn.
+   c. The waste halves into a diode matched to MNB: the reach at
+      ff_m40C_1v26 rose to 37 % and the slope error to 10.6 %.
+   d. Starving devices and the bias's output diodes twice as wide: with this
+      bias the slow corner's reach rose by 1 to 2 points at the same target
+      (19.4 % in band 10, 23.1 % in band 31), still under 25 %, and band 0's
+      delay fell by about a fifth at every corner; with the present bias band
+      0 and band 4 at ss_125C_1v14 moved by under a point.
+   e. Receivers MP2 and MN2 twice as wide: band 0's reach at ss_125C_1v14
+      rose from 17.5 % to 21.2 %, but its delay at tt_27C_1v20 from 1.25 ns
+      to 1.78 ns.
+
+   Referring Icp to the reference therefore moves the slow corner out of
+   band 0 but costs it reach, slope margin and start, since that corner's
+   stages, not its band, limit the reach. The present bias was restored; the
+   slow corner needs a stage whose starved ramps stay current-limited at
+   higher current before the reference can set the magnitude.
+
+2.15 Line delay against the supply
+   The line bench's supply deck holds Vdiff at the lock point and moves vdd
+   by +-20 mV under the reference, the line and the receiver together. With
+   the present bias the whole line's delay falls 3.80 ps/mV at tt_27C_1v20
+   (deck of the extracted line of the CI run at commit b8bcfe7, band 9),
+   against at most 1 ps/mV. The reference adds about 1.7 ps/mV of it: with
+   ref_bias on a fixed supply the line gave about 2.2 ps/mV. With the bias of
+   2.14 the figure was 2.60 ps/mV at tt_27C_1v20 and 2.76 ps/mV at
+   ss_125C_1v14 (line bench through signoff sim). Two decks of the schematic
+   line at band 8 and Vdiff = 0, tt_27C_1v20, with that bias, separate the
+   parts: with the reference on a fixed 1.2 V the delay fell 1.70 ps/mV while
+   Icp rose 3.8 % across the 40 mV, and with the reference on vdd 2.39 ps/mV.
+   The stage's delay at a fixed starving current thus barely follows vdd: the
+   starved ramps end at the next stage's threshold, which sits a threshold
+   voltage and an overdrive from a rail rather than at a fraction of vdd, so
+   C Vsw/I does not hold with I proportional to vdd. A starving current that
+   does not follow the supply, from a supply-independent reference and a
+   bias whose copies do not move with the supply (the steering pair at 0.5
+   um cut the bias's own coefficient from 1.16 to 0.76, trial b of 2.14), is
+   what the row needs.
 
 3. Reference, window and detector
 ---------------------------------

@@ -314,9 +314,14 @@ built and listed in signoff/pending under the key in the last column.
    * - D4
      - Every square-law current follows mobility, so the slow corner picks
        band 0 and starts short, and the delay follows the supply.
-     - Starving current referred to the rppd current, bands re-centred.
-     - release_start and band_reach (signoff/pending); the supply
-       sensitivity row is still to be built (supply_sensitivity).
+     - Starving current referred to the rppd current, bands re-centred:
+       built, drawn and run, then set aside, because the slow corner's
+       stages lost reach at the higher current (design notes 2.14); the
+       stage's delay at a fixed current barely follows vdd, so the supply
+       row needs a supply-independent starving current (design notes 2.15).
+     - The line bench's supply deck prints supply_sensitivity at every
+       corner; release_start, band_reach and supply_sensitivity stand in
+       signoff/pending.
    * - D5
      - The drawn line's Metal1 rails drop about 7 mV a stage pitch.
      - Upper-metal straps fed from both ends, a bias feed of its own.

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# line_bench.py    Line bench: search deck, then lock and parallel sweep decks
+# line_bench.py    Line bench: search deck, then lock, offsets, supply and sweep decks
 # ---------------------------------------------------------------------------
 
 import re
@@ -15,6 +15,7 @@ LEVELS       = ()
 SEARCH_DECK  = "benches/line_search.sp"
 LOCK_DECK    = "benches/line_lock.sp"
 OFFSET_DECK  = "benches/line_offsets.sp"
+SUPPLY_DECK  = "benches/line_supply.sp"
 SWEEP_DECK   = "benches/line_sweep.sp"
 BANDS        = 32
 SWEEP_DECKS  = 4
@@ -59,11 +60,11 @@ def searched_text(template, found, names):
     return text
 
 
-def offset_text(template, includes, vdiff_mv):
-    """The offsets deck held at the Vdiff that the lock deck found."""
+def offset_text(template, includes, vdiff_mv, deck="offsets"):
+    """The offsets or supply deck held at the Vdiff that the lock deck found."""
     text, count = LOCK_VDIFF.subn(r"\g<1>%.6e\g<2>" % (vdiff_mv * 1e-3), template)
     if count != 1:
-        raise SimulationError("the offsets deck holds %d vd parameters, not one" % count)
+        raise SimulationError("the %s deck holds %d vd parameters, not one" % (deck, count))
     return deck_text(text, includes)
 
 
@@ -85,14 +86,14 @@ def sweep_lines(log):
     return [line.strip() for line in log.splitlines() if line_post.SWEEP.match(line)]
 
 
-def merge(search_log, lock_log, offset_log, sweep_logs, bands=BANDS):
-    """The search, lock and offsets decks' figures, then every band's sweep lines in band order."""
+def merge(search_log, lock_log, offset_log, supply_log, sweep_logs, bands=BANDS):
+    """The search, lock, offsets and supply decks' figures, then every band's sweep lines in band order."""
     by_band = {}
     for log in sweep_logs:
         for line in sweep_lines(log):
             band = int(line_post.SWEEP.match(line).group(1))
             by_band.setdefault(band, []).append(line)
-    lines = figure_lines(search_log) + figure_lines(lock_log) + figure_lines(offset_log)
+    lines = [line for log in (search_log, lock_log, offset_log, supply_log) for line in figure_lines(log)]
     if sweep_logs:
         missing = [band for band in range(bands) if band not in by_band]
         if missing:
@@ -110,8 +111,8 @@ def main(argv):
     """Run the line bench; with the argument lock, the lock point alone.
 
     The drawn line's own configuration judges only the spacing, which the
-    lock point gives, so it leaves the start level, the offsets and the band
-    sweeps to the models run.
+    lock point gives, so it leaves the start level, the offsets, the supply
+    sensitivity and the band sweeps to the models run.
     """
     if argv not in ([], ["lock"]):
         raise SimulationError("usage: python3 -m gemlin.line_bench [lock]")
@@ -121,7 +122,8 @@ def main(argv):
     root = Path.cwd()
 
     # The band search and the centre run once; the lock deck and the sweep
-    # decks start from what they found. A mismatch sample runs no sweep.
+    # decks start from what they found. A mismatch sample runs no sweep and
+    # no supply deck, since no row judges their figures under mismatch.
     search_log = run(deck, deck_text((root / SEARCH_DECK).read_text(), deck.includes), "line_search")
     found = spice_io.require(spice_io.read_figures(search_log), list(SEARCHED.values()))
     nominal = found["mismatch_sample"] == 0
@@ -133,26 +135,33 @@ def main(argv):
             raise SimulationError("the lock deck holds no single start-level switch")
         lock_text = lock_text.replace(START_LEVEL, "set start_level = 0\n")
     offset_template = (root / OFFSET_DECK).read_text()
+    supply_template = searched_text((root / SUPPLY_DECK).read_text(), found, ["code"]) \
+        if nominal and not lock_only else None
     sweep_template = searched_text((root / SWEEP_DECK).read_text(), found, ["code", "centre"])
     sweep_texts = [deck_text(sweep_template, deck.includes, bands) for bands in deal()] \
         if nominal and not lock_only else []
 
+    # The supply deck takes the lock deck's worker, beside the offsets deck.
     with ThreadPoolExecutor(max_workers=1 + SWEEP_DECKS) as pool:
         lock_job = pool.submit(run, deck, lock_text, "line_lock")
         sweep_jobs = [pool.submit(run, deck, text, "line_sweep_%d" % index) for index, text in enumerate(sweep_texts)]
         lock_log = lock_job.result()
         lock = spice_io.require(spice_io.read_figures(lock_log), ["lock_vdiff_mv"])
+        supply_job = None if supply_template is None else \
+            pool.submit(run, deck, offset_text(supply_template, deck.includes, lock["lock_vdiff_mv"], "supply"),
+                        "line_supply")
         offset_log = "" if lock_only else \
             run(deck, offset_text(offset_template, deck.includes, lock["lock_vdiff_mv"]), "line_offsets")
+        supply_log = "" if supply_job is None else supply_job.result()
         sweep_logs = [job.result() for job in sweep_jobs]
 
-    decks = (2 if lock_only else 3) + len(sweep_logs)
-    log = merge(search_log, lock_log, offset_log, sweep_logs)
+    decks = (2 if lock_only else 3) + (supply_job is not None) + len(sweep_logs)
+    log = merge(search_log, lock_log, offset_log, supply_log, sweep_logs)
     (deck.folder / "line.log").write_text(log)
     sys.stdout.write(log)
 
     figures = line_post.figures(deck.folder, deck.vdd, deck.corner, log, sweeps=not lock_only,
-                                offsets=not lock_only, source=deck.source)
+                                offsets=not lock_only, supply=not lock_only, source=deck.source)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
     print("line bench: %d decks in %.0f s" % (decks, time.time() - started))

@@ -15,6 +15,7 @@ CENTRAL   = 0.25
 LOCK_RUNS = 8           # periods averaged at the lock point
 SWEEP     = re.compile(r"^sweep\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
 OFFSETS   = ("offset_pd_ps", "offset_pump_ps", "offset_cmfb_ps")
+SUPPLY    = ("supply_sensitivity_ps_mv", "supply_slope_ps_mv")
 
 
 # ---------------------------------------------------------------------------
@@ -77,6 +78,22 @@ def reference_intervals(errors, offset):
     tap3 to tap4 and shortens tap4 to the next tap1 by the same time.
     """
     return np.array([errors[0] - offset, errors[3] + offset])
+
+
+# ---------------------------------------------------------------------------
+# Supply sensitivity
+# ---------------------------------------------------------------------------
+
+def supply_figures(printed):
+    """The supply deck's two figures, which must both be numbers and agree in size."""
+    parts = spice_io.require(printed, SUPPLY)
+    for name, value in parts.items():
+        if not np.isfinite(value):
+            raise ValueError(f"supply figure {name} is not a number")
+    magnitude, slope = parts["supply_sensitivity_ps_mv"], parts["supply_slope_ps_mv"]
+    if not np.isclose(magnitude, abs(slope), rtol=1e-4, atol=1e-6):
+        raise ValueError(f"supply sensitivity {magnitude} is not the size of the slope {slope}")
+    return parts
 
 
 # ---------------------------------------------------------------------------
@@ -179,11 +196,12 @@ def plot_sweep(sweep, path, corner, source):
 # Figures of a run
 # ---------------------------------------------------------------------------
 
-def figures(folder, vdd, corner, log, sweeps=True, offsets=True, source="schematic"):
+def figures(folder, vdd, corner, log, sweeps=True, offsets=True, supply=True, source="schematic"):
     """Every figure of a run folder holding line_lock.txt, from the lines the decks printed.
 
     Without sweeps, only the lock point's figures; without offsets, no
-    reference interval.
+    reference interval. With supply, a nominal run must hold the supply
+    deck's figures, which its printed lines already carry.
     """
     folder = Path(folder)
     printed = spice_io.read_figures(log)
@@ -194,6 +212,8 @@ def figures(folder, vdd, corner, log, sweeps=True, offsets=True, source="schemat
     else:
         found = lock_figures(folder / "line_lock.txt", vdd)
         del found["ref_interval_error_ps"]
+    if printed["mismatch_sample"] == 0 and supply:
+        supply_figures(printed)
     if printed["mismatch_sample"] == 0 and sweeps:
         sweep = read_sweep(log)
         found.update(sweep_figures(sweep))

@@ -33,6 +33,11 @@ offset_cmfb_ps = 0.5
 offset_total_ps = -2.25
 """
 
+SUPPLY_LOG = """Circuit: * gemlin line bench: supply sensitivity at the lock point
+supply_sensitivity_ps_mv = 3.80075
+supply_slope_ps_mv = -3.80075
+"""
+
 
 def sweep_log(bands):
     lines = ["Circuit: * gemlin line bench: range and slope sweep"]
@@ -82,9 +87,11 @@ def test_offsets_only_in_their_own_deck():
     lock = (ROOT / line_bench.LOCK_DECK).read_text()
     sweep = (ROOT / line_bench.SWEEP_DECK).read_text()
     offsets = (ROOT / line_bench.OFFSET_DECK).read_text()
+    supply = (ROOT / line_bench.SUPPLY_DECK).read_text()
     assert "echo \"sweep" not in lock and "wrdata line_lock.txt" in lock
     assert "xoff_" not in sweep and "echo \"sweep" in sweep
     assert "xoff_" not in lock and "xline" not in offsets and "offset_total_ps" in offsets
+    assert "xoff_" not in supply and "echo \"sweep" not in supply and "wrdata" not in supply
 
 
 def test_offsets_deck_held_at_lock_vdiff():
@@ -98,10 +105,36 @@ def test_offsets_deck_without_vd_fails():
         line_bench.offset_text("* title\n.param vcm=0.35\n", ".include header", 1.0)
 
 
+def test_supply_deck_held_at_lock_vdiff_in_the_searched_band():
+    template = line_bench.searched_text((ROOT / line_bench.SUPPLY_DECK).read_text(), read_figures(SEARCH_LOG),
+                                        ["code"])
+    lines = line_bench.offset_text(template, ".include header", -12.0834, "supply").splitlines()
+    assert lines[1] == ".include header"
+    assert ".param vd=-1.208340e-02 code=0 dvdd=0 period=2n vcm=0.35" in lines
+    assert "set code = 8" in lines and "set code = 0" not in lines
+
+
+def test_supply_deck_without_vd_fails():
+    with pytest.raises(SimulationError, match="supply deck holds 0 vd"):
+        line_bench.offset_text("* title\n.param vcm=0.35\n", ".include header", 1.0, "supply")
+
+
+def test_supply_deck_moves_supply_and_bands_only():
+    supply = (ROOT / line_bench.SUPPLY_DECK).read_text()
+    lines = supply.splitlines()
+    assert "vdd vdd 0 {vdd+dvdd}" in lines
+    assert sum(line.startswith("vb") and "{(vdd+dvdd)*" in line for line in lines) == 5
+    # the control and the off-chip reference keep their levels
+    assert "vcp vctrl_p 0 {vcm+vd/2}" in lines and "vcn vctrl_n 0 {vcm-vd/2}" in lines
+    assert "vclk src 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})" in lines
+    assert "echo \"supply_sensitivity_ps_mv = $&supply_sensitivity_ps_mv\"" in lines
+    assert "echo \"supply_slope_ps_mv = $&supply_slope_ps_mv\"" in lines
+
+
 def test_search_runs_in_the_search_deck_alone():
     search = (ROOT / line_bench.SEARCH_DECK).read_text()
     assert "foreach bit 16 8 4 2 1" in search
-    for name in (line_bench.LOCK_DECK, line_bench.SWEEP_DECK):
+    for name in (line_bench.LOCK_DECK, line_bench.SWEEP_DECK, line_bench.SUPPLY_DECK):
         assert "foreach bit" not in (ROOT / name).read_text()
 
 
@@ -137,7 +170,7 @@ def test_deck_without_band_list_fails():
 
 def test_merge_in_band_order():
     logs = [sweep_log(bands) for bands in line_bench.deal()]
-    merged = line_bench.merge(SEARCH_LOG, LOCK_LOG, OFFSET_LOG, logs)
+    merged = line_bench.merge(SEARCH_LOG, LOCK_LOG, OFFSET_LOG, SUPPLY_LOG, logs)
     lines = merged.splitlines()
     assert lines[0] == "mismatch_sample = 0"
     assert "Circuit" not in merged and "lock_band = 8" in lines
@@ -146,10 +179,13 @@ def test_merge_in_band_order():
     assert len(bands) == 28 * 4
     assert sorted(read_sweep(merged)) == list(range(32))
     assert read_figures(merged)["offset_total_ps"] == -2.25
+    assert read_figures(merged)["supply_sensitivity_ps_mv"] == 3.80075
+    assert "supply_slope_ps_mv = -3.80075" in lines
 
 
 def test_merge_keeps_point_order():
-    merged = line_bench.merge(SEARCH_LOG, LOCK_LOG, OFFSET_LOG, [sweep_log(bands) for bands in line_bench.deal()])
+    merged = line_bench.merge(SEARCH_LOG, LOCK_LOG, OFFSET_LOG, SUPPLY_LOG,
+                              [sweep_log(bands) for bands in line_bench.deal()])
     points = [float(line.split()[2]) for line in merged.splitlines() if line.startswith("sweep 10 ")]
     assert points == [-0.3, -0.25, -0.125, 0, 0.125, 0.25, 0.3]
 
@@ -158,13 +194,14 @@ def test_missing_band_fails():
     logs = [sweep_log(bands) for bands in line_bench.deal()]
     logs[2] = sweep_log([band for band in line_bench.deal()[2] if band != 14])
     with pytest.raises(SimulationError, match=r"\[14\]"):
-        line_bench.merge(SEARCH_LOG, LOCK_LOG, OFFSET_LOG, logs)
+        line_bench.merge(SEARCH_LOG, LOCK_LOG, OFFSET_LOG, SUPPLY_LOG, logs)
 
 
 def test_mismatch_sample_has_lock_lines_only():
+    # a mismatch sample runs neither the sweep decks nor the supply deck
     merged = line_bench.merge(SEARCH_LOG.replace("mismatch_sample = 0", "mismatch_sample = 1"), LOCK_LOG,
-                              OFFSET_LOG, [])
-    assert "sweep" not in merged
+                              OFFSET_LOG, "", [])
+    assert "sweep" not in merged and "supply" not in merged
     assert len(merged.splitlines()) == 10
 
 
