@@ -1474,6 +1474,17 @@ process while its magnitude follows mobility.
    switches would flatten band 0 less (1.12) but slow it by about 24 %,
    beyond the margin of range_high at ss_125C_1v14, so the case stays open.
 
+9.7 Crossings after the common-mode loop and the supply deck
+   make crossings at commit 9ff357e (CROSSING_JOBS=4, nothing else running,
+   about 25 minutes) ran the bias, pump, cm, support, pd and line benches at
+   the four crossings without a failure. The circuits of the line are those
+   of 9.6, and its figures moved by less than 0.2 %: slope_line is 20.9 % at
+   ss_m40C_1v14 and 15.5 % at ff_125C_1v14, against 15 %. The proportional
+   common-mode loop holds the pump bench's mean within 9.1 mV (12.6 mV
+   before) and meets every cm row there. The new supply deck gives 2.77
+   ps/mV (ff_125C_1v14) to 5.35 ps/mV (ss_m40C_1v14), against at most 1
+   (entry 2.15).
+
 
 10. Controller flow
 -------------------
