@@ -190,7 +190,7 @@ from device noise and simulated sensitivities, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. The
 status is the sign-off's own. It reads "on the schematic" for every row of
 the DLL's configuration, because the blocks round the drawn line stay
-schematics there. Every figure comes from the CI run at commit d697e38
+schematics there. Every figure comes from the CI run at commit aba413f
 (bash .ci/run in a clean clone), and a row that is missed stands in the
 project's pending list with its reason and the attempts made on it.
 
@@ -205,52 +205,52 @@ project's pending list with its reason and the attempts made on it.
      - Worst
      - Where
      - Source
-     - Status (CI run at commit d697e38)
+     - Status (CI run at commit aba413f)
    * - lowest reference that a band spans within the control window
      - at most 400 MHz
-     - 374.55 MHz
+     - 375.03 MHz
      - ff_m40C_1v26
      - extracted line
      - met on the schematic
    * - highest reference that a band spans within the control window
      - at least 560 MHz
-     - 612.09 MHz
+     - 612.36 MHz
      - ss_125C_1v14
      - extracted line
      - met on the schematic
    * - least overlap of adjacent bands, as a share of the narrower band
      - at least 10 %
-     - 83.483 %
+     - 82.488 %
      - ss_125C_1v14
      - extracted line
      - met on the schematic
    * - magnitude of the last tap's static phase error, untrimmed, transistor loop
      - at most 40 ps
-     - 1.8502 ps
+     - 1.8357 ps
      - tt_27C_1v20
      - extracted line
      - met on the schematic
    * - worst adjacent-tap interval error over four intervals, untrimmed, mismatch
      - at most 35 ps
-     - 14.639 ps
+     - 14.64 ps
      - tt_27C_1v20 sample 18
      - extracted line
      - met on the schematic
    * - error of the interval that the loop's static error moves, mismatch
      - at most 35 ps
-     - 22.613 ps
+     - 19.588 ps
      - tt_27C_1v20 sample 11
      - extracted line
      - met on the schematic
    * - worst adjacent-tap interval error at every corner, nominal devices
      - at most 35 ps
-     - 9.1128 ps
+     - 9.1119 ps
      - ff_m40C_1v26
      - extracted line
      - met on the schematic
    * - worst tap duty-cycle departure from 50%, mismatch
      - at most 4 %
-     - 1.5977 %
+     - 1.5976 %
      - tt_27C_1v20 sample 1
      - extracted line
      - met on the schematic
@@ -268,14 +268,14 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - departure of the delay slope from its mean over the central +-0.25 V, every band
      - at most 15 %
-     - 9.3754 %
+     - 9.6955 %
      - ff_m40C_1v26
      - extracted line
      - met on the schematic
    * - random jitter added at the last tap, 10 kHz to 250 MHz, 500 MHz, estimated from .noise and sensitivities
      - at most 4 ps
-     - 2.3776 ps
-     - tt_27C_1v20
+     - 2.4847 ps
+     - ss_125C_1v14
      - model, parameters from the extracted line
      - met on the schematic
    * - reset to lock with band search, worst of 400, 500 and 560 MHz
@@ -286,52 +286,52 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - supply power of the locked loop at 500 MHz with every tap loaded
      - at most 7 mW
-     - 3.1955 mW
+     - 3.2859 mW
      - tt_27C_1v20
      - extracted line
      - met on the schematic
    * - lowest loop bandwidth over 400 to 560 MHz in the band chosen
      - at least 5 MHz
-     - 5.4826 MHz
-     - ff_m40C_1v26
+     - 5.0802 MHz
+     - ss_125C_1v14
      - model, parameters from the extracted line
      - met on the schematic
    * - highest loop bandwidth over 400 to 560 MHz in the band chosen
      - at most 15 MHz
-     - 6.6863 MHz
+     - 8.798 MHz
      - tt_27C_1v20
      - model, parameters from the extracted line
      - met on the schematic
    * - transistor loop reaches and holds lock from preset codes and a quarter-period error
      - at least 1
-     - 0
+     - 1
      - tt_27C_1v20
      - extracted line
-     - missed on the schematic
+     - met on the schematic
    * - transistor loop reaches and holds lock at every corner
      - at least 1
      - 0
-     - tt_27C_1v20
+     - ss_125C_1v14
      - extracted line
      - missed on the schematic
    * - jitter_stretch (stretch)
      - at most 2.5 ps
-     - 2.3776 ps
-     - tt_27C_1v20
+     - 2.4847 ps
+     - ss_125C_1v14
      - model, parameters from the extracted line
      - met on the schematic (stretch)
    * - spacing_stretch (stretch)
      - at most 15 ps
-     - 14.639 ps
+     - 14.64 ps
      - tt_27C_1v20 sample 18
      - extracted line
      - met on the schematic (stretch)
    * - model against transistors on settling after the phase step
      - at most 20 %
-     - 11.989 %
-     - ff_m40C_1v26
+     - none
+     - 
      - extracted line
-     - met on the schematic
+     - not measured
    * - failed cases of the self-checking bench, out-of-band reference included
      - at most 0
      - 0
@@ -364,7 +364,7 @@ project's pending list with its reason and the attempts made on it.
      - met
    * - worst adjacent-tap interval error of the extracted line and bias at every corner, nominal devices
      - at most 35 ps
-     - 9.1128 ps
+     - 9.1119 ps
      - ff_m40C_1v26
      - extracted line
      - met
@@ -376,27 +376,57 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - held mean of Vctrl+- from vcm, detector-driven pumps as load, Vdiff 0, +-0.25 and +-0.3 V
      - at most 30 mV
-     - 6.097 mV
+     - 4.23 mV
      - ss_125C_1v14
      - schematic
      - met on the schematic
    * - difference of the common-mode loop's injection into the two sides at the held mean
      - at most 45 nA
-     - 34.196 nA
+     - 35.183 nA
      - ff_m40C_1v26
      - schematic
      - met on the schematic
    * - least \|Vds\| - vdss of pump source, cascode and sink over Vctrl 0.2 to 0.5 V, switch on
      - at least 30 mV
-     - 46.39 mV
+     - 46.371 mV
      - ss_125C_1v14
      - schematic
      - met on the schematic
    * - least pump source or sink current over Vctrl 0.2 to 0.5 V, against its value at 0.35 V
      - at least 0.9
-     - 0.95519
+     - 0.95505
      - ff_m40C_1v26
      - schematic
+     - met on the schematic
+   * - mean of Vctrl+- from vcm over the lock window of the transistor loop, where the pumps load it as in use
+     - at least -10, at most 10 mV
+     - -3.5743 mV
+     - tt_27C_1v20
+     - extracted line
+     - met on the schematic
+   * - unity-gain frequency of the common-mode loop, Vdiff 0 and +-0.25 V
+     - at least 2 MHz
+     - 4.0291 MHz
+     - ss_125C_1v14
+     - extracted line
+     - met on the schematic
+   * - phase margin of the common-mode loop, Vdiff 0 and +-0.25 V
+     - at least 60 deg
+     - 79.78 deg
+     - ff_m40C_1v26
+     - extracted line
+     - met on the schematic
+   * - frequency at which the common-mode loop gain lags 135 degrees, the lowest internal pole
+     - at least 25 MHz
+     - 28.494 MHz
+     - ss_125C_1v14
+     - extracted line
+     - met on the schematic
+   * - time from a 1 uA, 20 ns kick out of both control nodes until the mean stays within 1 mV
+     - at most 250 ns
+     - 110.79 ns
+     - ss_125C_1v14
+     - extracted line
      - met on the schematic
    * - the controller's own lock flag at the end of the transistor loop run
      - at least 1
@@ -406,7 +436,13 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - last tap's error when preset falls, about a quarter period short at 500 MHz
      - at least -600, at most -400 ps
-     - -324.93 ps
+     - -327.28 ps
+     - ss_125C_1v14
+     - extracted line
+     - missed on the schematic
+   * - whole line's delay change per mV of vdd at fixed Vdiff, in the band and at the Vdiff of lock at 500 MHz
+     - at most 1 ps/mV
+     - 3.8915 ps/mV
      - ss_125C_1v14
      - extracted line
      - missed on the schematic
@@ -487,7 +523,7 @@ reference move every transition together, so they set most of the figure.
 
 .. jitter table: generated by python3 -m gemlin.datasheet, do not edit by hand
 
-Model bench of the CI run at commit d697e38, model with parameters from the extracted line.
+Model bench of the CI run at commit aba413f, model with parameters from the extracted line.
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +534,7 @@ Model bench of the CI run at commit d697e38, model with parameters from the extr
      - ss_125C_1v14 (ps)
      - ff_m40C_1v26 (ps)
    * - stage thermal
-     - 0.78
+     - 0.77
      - 1.15
      - 0.49
    * - stage flicker
@@ -514,20 +550,20 @@ Model bench of the CI run at commit d697e38, model with parameters from the extr
      - 0.06
      - 0.02
    * - bias and reference
-     - 2.23
-     - 2.05
      - 2.27
+     - 2.18
+     - 2.26
    * - common-mode loop
      - 0.12
-     - 0.11
-     - 0.15
+     - 0.12
+     - 0.14
    * - pumps
-     - 0.13
-     - 0.13
+     - 0.14
+     - 0.17
      - 0.15
    * - total, estimate
-     - 2.38
-     - 2.37
+     - 2.42
+     - 2.48
      - 2.33
 
 .. jitter table ends
@@ -541,7 +577,7 @@ generators. The stages sit in one row at a pitch of 53.98 um with each
 stage's two band loads under it and the bias at the left, and every stage and
 band load is drawn alike so that the four intervals see the same wiring. The
 block measures 447.5 um by 47.5 um (21239 um2). In the CI run at commit
-d697e38 it passed the kit's DRC deck and LVS (192 devices, 15 ports). Its
+aba413f it passed the kit's DRC deck and LVS (192 devices, 15 ports). Its
 extraction gives 10.5 fF to 11.3 fF on each starved node and 8.9 fF on each
 tap (extraction of the CI run at commit 36752ac, from the same drawing). Every other analog block is
 simulated from its schematic with estimated wire loads.

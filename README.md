@@ -32,7 +32,7 @@ quarter period apart on the ADC's sampling-switch gates.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` in a clean clone with
-an empty HOME at commit d697e38, which runs `signoff run signoff/vcdl.toml`
+an empty HOME at commit aba413f, which runs `signoff run signoff/vcdl.toml`
 and `signoff run signoff/gemlin.toml`, at the three corners (tt_27C_1v20,
 ss_125C_1v14, ff_m40C_1v26) and, for the mismatch rows, the fixed-seed run of
 20 samples at tt_27C_1v20. The table is written by `make datasheet` from
@@ -51,73 +51,88 @@ datasheet's other sections.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| range_low | at most 400 MHz | 374.55 MHz | ff_m40C_1v26 | extracted line | met on the schematic |
-| range_high | at least 560 MHz | 612.09 MHz | ss_125C_1v14 | extracted line | met on the schematic |
-| band_overlap | at least 10 % | 83.483 % | ss_125C_1v14 | extracted line | met on the schematic |
-| static_error | at most 40 ps | 1.8502 ps | tt_27C_1v20 | extracted line | met on the schematic |
-| spacing_error | at most 35 ps | 14.639 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic |
-| ref_interval_error | at most 35 ps | 22.613 ps | tt_27C_1v20 sample 11 | extracted line | met on the schematic |
-| spacing_error_corners | at most 35 ps | 9.1128 ps | ff_m40C_1v26 | extracted line | met on the schematic |
-| duty_error | at most 4 % | 1.5977 % | tt_27C_1v20 sample 1 | extracted line | met on the schematic |
+| range_low | at most 400 MHz | 375.03 MHz | ff_m40C_1v26 | extracted line | met on the schematic |
+| range_high | at least 560 MHz | 612.36 MHz | ss_125C_1v14 | extracted line | met on the schematic |
+| band_overlap | at least 10 % | 82.488 % | ss_125C_1v14 | extracted line | met on the schematic |
+| static_error | at most 40 ps | 1.8357 ps | tt_27C_1v20 | extracted line | met on the schematic |
+| spacing_error | at most 35 ps | 14.64 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic |
+| ref_interval_error | at most 35 ps | 19.588 ps | tt_27C_1v20 sample 11 | extracted line | met on the schematic |
+| spacing_error_corners | at most 35 ps | 9.1119 ps | ff_m40C_1v26 | extracted line | met on the schematic |
+| duty_error | at most 4 % | 1.5976 % | tt_27C_1v20 sample 1 | extracted line | met on the schematic |
 | duty_error_corners | at most 4 % | 0.73261 % | ff_m40C_1v26 | extracted line | met on the schematic |
 | slope_bias | at most 15 % | 4.5079 % | ff_m40C_1v26 | extracted line | met on the schematic |
-| slope_line | at most 15 % | 9.3754 % | ff_m40C_1v26 | extracted line | met on the schematic |
-| jitter | at most 4 ps | 2.3776 ps | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
+| slope_line | at most 15 % | 9.6955 % | ff_m40C_1v26 | extracted line | met on the schematic |
+| jitter | at most 4 ps | 2.4847 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
 | lock_time | at most 2 us | 1.6825 us | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
-| power | at most 7 mW | 3.1955 mW | tt_27C_1v20 | extracted line | met on the schematic |
-| bandwidth_low | at least 5 MHz | 5.4826 MHz | ff_m40C_1v26 | model, parameters from the extracted line | met on the schematic |
-| bandwidth_high | at most 15 MHz | 6.6863 MHz | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
-| lock_typical | at least 1 | 0 | tt_27C_1v20 | extracted line | missed on the schematic |
-| lock_corners | at least 1 | 0 | tt_27C_1v20 | extracted line | missed on the schematic |
-| jitter_stretch (stretch) | at most 2.5 ps | 2.3776 ps | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic (stretch) |
-| spacing_stretch (stretch) | at most 15 ps | 14.639 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic (stretch) |
-| model_agreement | at most 20 % | 11.989 % | ff_m40C_1v26 | extracted line | met on the schematic |
+| power | at most 7 mW | 3.2859 mW | tt_27C_1v20 | extracted line | met on the schematic |
+| bandwidth_low | at least 5 MHz | 5.0802 MHz | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
+| bandwidth_high | at most 15 MHz | 8.798 MHz | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
+| lock_typical | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
+| lock_corners | at least 1 | 0 | ss_125C_1v14 | extracted line | missed on the schematic |
+| jitter_stretch (stretch) | at most 2.5 ps | 2.4847 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic (stretch) |
+| spacing_stretch (stretch) | at most 15 ps | 14.64 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic (stretch) |
+| model_agreement | at most 20 % | none |  | extracted line | not measured |
 | logic_bench | at most 0 | 0 | tt_27C_1v20 | RTL | met |
 | reset_unknowns | at most 0 | 0 | tt_27C_1v20 | RTL | met |
 | setup_slack | at least 0 ns | 0.836 ns | tt_27C_1v20 | routed controller | met |
 | hold_slack | at least 0 ns | 0.106 ns | tt_27C_1v20 | routed controller | met |
 | route_violations | at most 0 | 0 | tt_27C_1v20 | routed controller | met |
-| spacing_error_drawn | at most 35 ps | 9.1128 ps | ff_m40C_1v26 | extracted line | met |
+| spacing_error_drawn | at most 35 ps | 9.1119 ps | ff_m40C_1v26 | extracted line | met |
 | guard_polarity | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
-| pump_cm_error | at most 30 mV | 6.097 mV | ss_125C_1v14 | schematic | met on the schematic |
-| pump_cmfb_imbalance | at most 45 nA | 34.196 nA | ff_m40C_1v26 | schematic | met on the schematic |
-| pump_margin | at least 30 mV | 46.39 mV | ss_125C_1v14 | schematic | met on the schematic |
-| pump_flatness | at least 0.9 | 0.95519 | ff_m40C_1v26 | schematic | met on the schematic |
+| pump_cm_error | at most 30 mV | 4.23 mV | ss_125C_1v14 | schematic | met on the schematic |
+| pump_cmfb_imbalance | at most 45 nA | 35.183 nA | ff_m40C_1v26 | schematic | met on the schematic |
+| pump_margin | at least 30 mV | 46.371 mV | ss_125C_1v14 | schematic | met on the schematic |
+| pump_flatness | at least 0.9 | 0.95505 | ff_m40C_1v26 | schematic | met on the schematic |
+| cm_offset | at least -10, at most 10 mV | -3.5743 mV | tt_27C_1v20 | extracted line | met on the schematic |
+| cm_crossover | at least 2 MHz | 4.0291 MHz | ss_125C_1v14 | extracted line | met on the schematic |
+| cm_phase_margin | at least 60 deg | 79.78 deg | ff_m40C_1v26 | extracted line | met on the schematic |
+| cm_pole | at least 25 MHz | 28.494 MHz | ss_125C_1v14 | extracted line | met on the schematic |
+| cm_kick | at most 250 ns | 110.79 ns | ss_125C_1v14 | extracted line | met on the schematic |
 | ctrl_lock | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
-| release_start | at least -600, at most -400 ps | -324.93 ps | ss_125C_1v14 | extracted line | missed on the schematic |
+| release_start | at least -600, at most -400 ps | -327.28 ps | ss_125C_1v14 | extracted line | missed on the schematic |
+| supply_sensitivity | at most 1 ps/mV | 3.8915 ps/mV | ss_125C_1v14 | extracted line | missed on the schematic |
 
 <!-- results table ends -->
 
-The loop bench releases preset with the line about a quarter period short
-and settles to a static error under 2 ps at every corner, and the
-controller asserts its lock flag in the transistor loop at every corner, but
-the bench's own locked stays 0. At every corner the mean of Vctrl+- is
-still moving over the last 64 edges, by 2.5 mV to 6.9 mV against the 2 mV
-that locked allows (design notes 5.11). At ss_125C_1v14 the start is only
-325 ps short, since band 0 reaches less than a quarter period there, and
-the phase error still spreads 15.7 ps over those edges. The loop run took
-1814 s to 1827 s a corner under CI's load, above the 15 minutes that the
-plan allows it on one core.
+The loop bench releases preset with the line about a quarter period short,
+settles, holds lock over 64 edges, and then lengthens every reference period
+by 20 ps, a 20 ps step of tap4 error, whose recovery it compares with the
+model (design notes 5.14). The common-mode loop is proportional (design
+notes 5.12), and the loop locks at tt_27C_1v20 and ff_m40C_1v26 with the
+mean of Vctrl+- within 3.6 mV of vcm and moving at most 0.94 mV over the
+window. At ss_125C_1v14 the search picks band 0, which reaches less than a
+quarter period, so the line starts 327 ps short and its small-signal loop is
+slow. The phase is still settling there over the window, and the step's
+recovery has not ended when the run does, so lock_corners, release_start and
+model_agreement stay open at that corner. The model's bandwidth is the -3 dB
+point of its small-signal transfer, with the bias pole and the bias delay
+measured at the corner (design notes 8.13), 5.1 MHz to 8.8 MHz. The step
+comparison gives 1.5 % at tt_27C_1v20 and 20.1 % at ff_m40C_1v26.
+
+The line bench also moves vdd by +-20 mV at the lock point, with Vdiff held,
+and the whole line's delay falls 3.80 ps/mV (tt_27C_1v20), 3.89 ps/mV
+(ss_125C_1v14) and 3.39 ps/mV (ff_m40C_1v26), against the 1 ps/mV of row
+supply_sensitivity. A bias that refers the starving current to the
+reference current was built, drawn and run: it took the slow corner out of
+band 0 and brought the supply figure to 2.6 ps/mV at tt_27C_1v20, but the
+slow corner's stages then reached less, started 296 ps short and still did
+not lock, so it was set aside (design notes 2.14). At a fixed starving
+current the stage's delay barely follows vdd, so the row needs a starving
+current that does not follow the supply (design notes 2.15).
 
 The drawn line passes the kit's DRC deck and LVS, its spacing row is met at
-every corner, and the line's slope error is 9.4 % at the worst, in band 0
-at ff_m40C_1v26 (design notes 1.12). Every row not met stands in
-signoff/pending with its reason and attempts. The DLL's sign-off ended
-SIGNOFF OPEN (rows 2861 s, planted faults 1141 s) and the drawn line's
-SIGNOFF PASS, and all four planted faults were caught. The whole CI run
-took 4013 s on 8 cores, over the 45 minutes that it must stay under
-(design notes 6.6). The project's CI run of commit d3a03eb then failed
-because the line bench at ss_125C_1v14 ran past its 30-minute bound. The
-benches were cut since (design notes 6.7): the line bench searches once a
-corner, the loop bench's search takes three rounds, and the model bench
-starts a second tuning curve early. In a CI run of commit 34d647e the line
-bench took 2008 s to 2436 s a corner, but the closed loops had not ended
-when the loop bench reached its 60-minute bound, under a load of about 25
-on 8 cores, so that run lost the loop rows. The bounds of the line and
-loop benches are now 60 and 90 minutes; CI with them has not been run, and
-it runs well over 45 minutes. The table above stays that of the run at
-commit d697e38. The plots in doc/plots come from the same run at
-tt_27C_1v20, and the layout plot from make layout at the same commit.
+every corner, and the line's slope error is 9.7 % at the worst, in band 0
+at ff_m40C_1v26. Every row not met stands in signoff/pending with its reason
+and attempts, beside the parts of the design review still to be built. In
+the CI run named above the DLL's sign-off ended SIGNOFF OPEN and the drawn
+line's SIGNOFF PASS, and all four planted faults were caught. The whole CI
+run took 3020 s on 8 cores: the DLL's rows 2367 s and its planted faults
+642 s, the drawn line's rows 398 s and its planted fault 525 s. The loop
+run took 1918 s to 1949 s a corner under CI's load, above the 15 minutes
+that the plan allows it on one core, and the closed loop is about 3 %
+longer than the 280-cycle run before the step was added (design notes 5.14).
+The plots in doc/plots come from the model and loop benches at tt_27C_1v20
+in the runs named on them, and the layout plot from make layout.
 
 ## 3 Controller
 
@@ -186,7 +201,7 @@ and every other port takes 20 % of its clock's period outside the block.
 | clk4 | ref_clk divided by 4 in the prescaler, from buffer clk4_root1 | 7.143 ns |
 | hclk | port hclk, 140 MHz | 7.143 ns |
 
-The figures below come from the flow bench in the CI run at commit d697e38,
+The figures below come from the flow bench in the CI run at commit aba413f,
 and `signoff sim signoff/gemlin.toml flow --corner tt_27C_1v20` at commit
 7e10a87 gave the same, with the flow run in 288 s. Each
 slack is the worst path of both clock groups, recovery and removal included.
@@ -234,7 +249,7 @@ takes the place of its three cells, so every row of the DLL runs on the
 extracted line. The extraction of the CI run at commit 36752ac, from the
 same drawing as now, gives 10.5 fF to 11.3 fF on each starved node and
 8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic line
-carried as estimates (design notes 1.11). In the CI run at commit d697e38
+carried as estimates (design notes 1.11). In the CI run at commit aba413f
 the block passed DRC and LVS and the spacing row at every corner.
 
 ## 6 Use
