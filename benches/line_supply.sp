@@ -109,10 +109,9 @@ foreach step -0.02 0.02
   end
 end
 
-* the two supplies lie 40 mV apart
+* the two supplies lie 40 mV apart; the line bench takes the row's
+* magnitude from this signed slope
 let supply_slope_ps_mv = ($line_high - $line_low) * 1e12 / 40
-let supply_sensitivity_ps_mv = abs(supply_slope_ps_mv)
-echo "supply_sensitivity_ps_mv = $&supply_sensitivity_ps_mv"
 echo "supply_slope_ps_mv = $&supply_slope_ps_mv"
 
 .endc

@@ -339,7 +339,11 @@ process while its magnitude follows mobility.
    kept under 0.8 of the sum, and the waste gates' level hung from vdd
    through a PMOS diode and 15 k, so that the pair's common source sat about
    0.3 V under vdd. The drawn bias passed DRC and LVS (261 um by 28.5 um, 39
-   MOS and 7 rppd).
+   MOS and 7 rppd) once the bias generator in layout/vcdl.tcl had two fixes:
+   single-finger devices whose only riser place fell under another riser
+   were moved along the row, and the waste halves' vss drains, which first
+   ended on a channel track with no way to the rail (LVS found them apart
+   from vss), reached the rail through an NMOS source strip.
 
    In the bias bench Icp at Vdiff = 0 came to 237 uA, 195 uA and 310 uA
    (tt_27C_1v20 extracted, ss_125C_1v14 and ff_m40C_1v26 schematic) against
@@ -389,10 +393,12 @@ process while its magnitude follows mobility.
    by +-20 mV under the reference, the line and the receiver together. With
    the present bias the whole line's delay falls 3.80 ps/mV at tt_27C_1v20
    (deck of the extracted line of the CI run at commit b8bcfe7, band 9),
-   against at most 1 ps/mV. The reference adds about 1.7 ps/mV of it: with
+   against at most 1 ps/mV; the CI run at commit aba413f gives 3.80, 3.89
+   and 3.39 ps/mV at tt_27C_1v20, ss_125C_1v14 and ff_m40C_1v26 (line
+   bench, extracted line). The reference adds about 1.7 ps/mV of it: with
    ref_bias on a fixed supply the line gave about 2.2 ps/mV. With the bias of
    2.14 the figure was 2.60 ps/mV at tt_27C_1v20 and 2.76 ps/mV at
-   ss_125C_1v14 (line bench through signoff sim). Two decks of the schematic
+   ss_125C_1v14 (line bench on its extracted line through signoff sim). Two decks of the schematic
    line at band 8 and Vdiff = 0, tt_27C_1v20, with that bias, separate the
    parts: with the reference on a fixed 1.2 V the delay fell 1.70 ps/mV while
    Icp rose 3.8 % across the 40 mV, and with the reference on vdd 2.39 ps/mV.

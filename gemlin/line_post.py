@@ -15,7 +15,7 @@ CENTRAL   = 0.25
 LOCK_RUNS = 8           # periods averaged at the lock point
 SWEEP     = re.compile(r"^sweep\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
 OFFSETS   = ("offset_pd_ps", "offset_pump_ps", "offset_cmfb_ps")
-SUPPLY    = ("supply_sensitivity_ps_mv", "supply_slope_ps_mv")
+SUPPLY    = "supply_slope_ps_mv"
 
 
 # ---------------------------------------------------------------------------
@@ -85,15 +85,11 @@ def reference_intervals(errors, offset):
 # ---------------------------------------------------------------------------
 
 def supply_figures(printed):
-    """The supply deck's two figures, which must both be numbers and agree in size."""
-    parts = spice_io.require(printed, SUPPLY)
-    for name, value in parts.items():
-        if not np.isfinite(value):
-            raise ValueError(f"supply figure {name} is not a number")
-    magnitude, slope = parts["supply_sensitivity_ps_mv"], parts["supply_slope_ps_mv"]
-    if not np.isclose(magnitude, abs(slope), rtol=1e-4, atol=1e-6):
-        raise ValueError(f"supply sensitivity {magnitude} is not the size of the slope {slope}")
-    return parts
+    """The row's magnitude of the supply deck's signed slope, which must be a number."""
+    slope = spice_io.require(printed, [SUPPLY])[SUPPLY]
+    if not np.isfinite(slope):
+        raise ValueError(f"supply figure {SUPPLY} is not a number")
+    return {"supply_sensitivity_ps_mv": abs(slope)}
 
 
 # ---------------------------------------------------------------------------
@@ -201,7 +197,7 @@ def figures(folder, vdd, corner, log, sweeps=True, offsets=True, supply=True, so
 
     Without sweeps, only the lock point's figures; without offsets, no
     reference interval. With supply, a nominal run must hold the supply
-    deck's figures, which its printed lines already carry.
+    deck's slope, whose magnitude is the supply row's figure.
     """
     folder = Path(folder)
     printed = spice_io.read_figures(log)
@@ -213,7 +209,7 @@ def figures(folder, vdd, corner, log, sweeps=True, offsets=True, supply=True, so
         found = lock_figures(folder / "line_lock.txt", vdd)
         del found["ref_interval_error_ps"]
     if printed["mismatch_sample"] == 0 and supply:
-        supply_figures(printed)
+        found.update(supply_figures(printed))
     if printed["mismatch_sample"] == 0 and sweeps:
         sweep = read_sweep(log)
         found.update(sweep_figures(sweep))

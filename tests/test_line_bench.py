@@ -34,7 +34,6 @@ offset_total_ps = -2.25
 """
 
 SUPPLY_LOG = """Circuit: * gemlin line bench: supply sensitivity at the lock point
-supply_sensitivity_ps_mv = 3.80075
 supply_slope_ps_mv = -3.80075
 """
 
@@ -127,7 +126,6 @@ def test_supply_deck_moves_supply_and_bands_only():
     # the control and the off-chip reference keep their levels
     assert "vcp vctrl_p 0 {vcm+vd/2}" in lines and "vcn vctrl_n 0 {vcm-vd/2}" in lines
     assert "vclk src 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})" in lines
-    assert "echo \"supply_sensitivity_ps_mv = $&supply_sensitivity_ps_mv\"" in lines
     assert "echo \"supply_slope_ps_mv = $&supply_slope_ps_mv\"" in lines
 
 
@@ -179,7 +177,6 @@ def test_merge_in_band_order():
     assert len(bands) == 28 * 4
     assert sorted(read_sweep(merged)) == list(range(32))
     assert read_figures(merged)["offset_total_ps"] == -2.25
-    assert read_figures(merged)["supply_sensitivity_ps_mv"] == 3.80075
     assert "supply_slope_ps_mv = -3.80075" in lines
 
 

@@ -264,52 +264,41 @@ def test_late_tap1_with_offset(tmp_path, offset_ps, expected_ps):
 # Supply sensitivity
 # ---------------------------------------------------------------------------
 
-from gemlin.line_post import supply_figures
+from gemlin.line_post import figures, supply_figures
 
-SUPPLY_LOG = """supply_sensitivity_ps_mv = 3.80075
-supply_slope_ps_mv = -3.80075
-"""
+SUPPLY_LOG = "supply_slope_ps_mv = -3.80075\n"
 
 
-def test_supply_figures_read():
-    assert supply_figures(read_figures(SUPPLY_LOG)) == {"supply_sensitivity_ps_mv": 3.80075,
-                                                         "supply_slope_ps_mv": -3.80075}
+def test_supply_row_is_the_slope_magnitude():
+    assert supply_figures(read_figures(SUPPLY_LOG)) == {"supply_sensitivity_ps_mv": 3.80075}
 
 
-@pytest.mark.parametrize("name", ["supply_sensitivity_ps_mv", "supply_slope_ps_mv"])
-def test_missing_supply_figure_fails(name):
-    text = "\n".join(line for line in SUPPLY_LOG.splitlines() if not line.startswith(name))
-    with pytest.raises(ValueError, match=name):
-        supply_figures(read_figures(text))
+def test_missing_supply_slope_fails():
+    with pytest.raises(ValueError, match="supply_slope_ps_mv"):
+        supply_figures(read_figures("supply_other = 1\n"))
 
 
-def test_failed_supply_figure_fails():
+def test_failed_supply_slope_fails():
     # a failed meas leaves the deck's let undefined, and echo prints no number
     with pytest.raises(ValueError, match="supply_slope_ps_mv"):
         supply_figures(read_figures(SUPPLY_LOG.replace("-3.80075", "$&supply_slope_ps_mv")))
 
 
-def test_nan_supply_figure_fails():
+def test_nan_supply_slope_fails():
     with pytest.raises(ValueError, match="not a number"):
-        supply_figures({"supply_sensitivity_ps_mv": float("nan"), "supply_slope_ps_mv": 1.0})
+        supply_figures({"supply_slope_ps_mv": float("nan")})
 
 
-def test_supply_magnitude_must_match_slope():
-    with pytest.raises(ValueError, match="size of the slope"):
-        supply_figures({"supply_sensitivity_ps_mv": 2.0, "supply_slope_ps_mv": -3.8})
-
-
-def test_nominal_run_without_supply_figures_fails(tmp_path):
-    from gemlin.line_post import figures
-
+def test_nominal_run_needs_the_supply_slope(tmp_path):
     quarter = PERIOD / 4
     lock_file(tmp_path / "line_lock.txt", [0, quarter, 2 * quarter, 3 * quarter, 4 * quarter], [PERIOD / 2] * 5)
     log = "mismatch_sample = 0\nlock_band = 9\n"
-    with pytest.raises(ValueError, match="supply_sensitivity_ps_mv"):
+    with pytest.raises(ValueError, match="supply_slope_ps_mv"):
         figures(tmp_path, VDD, "tt", log, sweeps=False, offsets=False)
     # the drawn line's lock-only run and a mismatch sample run no supply deck
-    assert "spacing_error_ps" in figures(tmp_path, VDD, "tt", log, sweeps=False, offsets=False, supply=False)
+    assert "supply_sensitivity_ps_mv" not in figures(tmp_path, VDD, "tt", log, sweeps=False, offsets=False,
+                                                     supply=False)
     sample = log.replace("mismatch_sample = 0", "mismatch_sample = 1")
-    assert "spacing_error_ps" in figures(tmp_path, VDD, "tt", sample, sweeps=False, offsets=False)
-    assert "supply_sensitivity_ps_mv" not in figures(tmp_path, VDD, "tt", log + SUPPLY_LOG, sweeps=False,
-                                                     offsets=False)
+    assert "supply_sensitivity_ps_mv" not in figures(tmp_path, VDD, "tt", sample, sweeps=False, offsets=False)
+    found = figures(tmp_path, VDD, "tt", log + SUPPLY_LOG, sweeps=False, offsets=False)
+    assert found["supply_sensitivity_ps_mv"] == pytest.approx(3.80075)

@@ -113,10 +113,11 @@ The line bench also moves vdd by +-20 mV at the lock point, with Vdiff held,
 and the whole line's delay falls 3.80 ps/mV (tt_27C_1v20), 3.89 ps/mV
 (ss_125C_1v14) and 3.39 ps/mV (ff_m40C_1v26), against the 1 ps/mV of row
 supply_sensitivity. A bias that refers the starving current to the
-reference current was built, drawn and run: it took the slow corner out of
-band 0 and brought the supply figure to 2.6 ps/mV at tt_27C_1v20, but the
-slow corner's stages then reached less, started 296 ps short and still did
-not lock, so it was set aside (design notes 2.14). At a fixed starving
+reference current was built, drawn and run (line and loop benches on its
+extracted line through signoff sim, no mismatch samples): it took the slow
+corner out of band 0 and brought the supply figure to 2.6 ps/mV at
+tt_27C_1v20, but the slow corner's stages then reached less, started 296 ps
+short and still did not lock, so it was set aside (design notes 2.14). At a fixed starving
 current the stage's delay barely follows vdd, so the row needs a starving
 current that does not follow the supply (design notes 2.15).
 
