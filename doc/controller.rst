@@ -37,9 +37,12 @@ edge of the receiver's second output. With band_override set, the search is
 skipped and band_value goes through the same guard, start and release.
 
 After settle_count cycles the lock detector counts cycles in which win_hi and
-win_lo are low and the guard pattern holds. locked is asserted after
-lock_count such cycles in a row. A window flag or a guard failure held for 4
-cycles is a loss of lock. It clears locked, sets the sticky lost bit and,
+win_lo are low, the guard pattern holds and near is high. near comes from
+tap_sampler and is high while tap4's edge lies within about 25 ps of the
+reference's sampling edge, so the count waits for the phase and not only for
+the line's length. locked is asserted after lock_count such cycles in a row.
+A window flag, a guard failure or near low held for 4 cycles is a loss of
+lock. It clears locked, sets the sticky lost bit and,
 with auto_research set, starts again from bias start, or else returns to the
 lock count with the loop still running. No lock within timeout_count cycles of
 the release raises cal_fail, or starts again with auto_research set. A
@@ -54,7 +57,9 @@ stopped. A gap too short for hclk to see is reported by the ref/4 domain on its
 first cycle after the reset, when lock had been held before it. When the
 reference returns, the sequencer starts again from bias start.
 
-rst_n and hrst_n should be asserted together at power-up. The toggles that
+hrst_n is asserted at once and released through a two-flop reset
+synchroniser on hclk, so a register write must wait two hclk cycles after its
+release. rst_n and hrst_n should be asserted together at power-up. The toggles that
 cross between the domains are cleared on one side only by a one-sided reset, so
 rst_n alone can set lost and hrst_n alone can restart the sequencer (and
 returns every register to its reset value).
@@ -73,13 +78,14 @@ ref_ok        in     1      reference present (ref_detect); low resets the ref/4
 s             in     4      tap samples, s[0] = s1 to s[3] = s4, line-node levels
 win_hi        in     1      Vdiff above 90 % of its window
 win_lo        in     1      Vdiff below -90 % of its window
+near          in     1      tap4 within the near window of the sampling edge (tap_sampler)
 en            out    1      bias and reference enable of the analog top
 preset        out    1      pumps off, detector in reset, Vctrl+- held
 start         out    1      with preset high, selects the start level (high) or Vdiff = 0
 band          out    5      band code, 0 is the fastest band
 locked        out    1      lock flag
 hclk          in     1      host clock of the register port
-hrst_n        in     1      asynchronous host reset, active low
+hrst_n        in     1      host reset, active low, released through a synchroniser on hclk
 addr          in     4      register address
 wdata         in     16     write data
 wr            in     1      write strobe, one hclk cycle
@@ -103,7 +109,7 @@ Addr  Name           Bits
 4     lock_count     [7:0] clear cycles before lock (reset 32)
 5     timeout_count  [9:0] cycles after release before cal_fail or a new start (reset 256)
 6     status         read only: [0] locked, [1] lost (sticky), [2] cal_fail, [7:3] band,
-                     [11:8] state
+                     [11:8] state, [12] near
 7     start_count    [7:0] cycles with start high before preset falls (reset 4)
 ====  =============  =========================================================================
 
@@ -123,7 +129,7 @@ Code  State    en  preset  start  Leaves
 4     START    1   1       1      after start_count cycles
 5     SETTLE   1   0       1      after settle_count cycles
 6     ACQUIRE  1   0       1      after lock_count clear cycles, a timeout or 4 cycles at a band end
-7     LOCKED   1   0       1      after 4 cycles of a window flag or guard failure
+7     LOCKED   1   0       1      after 4 cycles of a window flag, guard failure or near low
 8     FAIL     1   1       0      on restart
 ====  =======  ==  ======  =====  =========================================================
 

@@ -42,7 +42,7 @@ The block diagram is given below.
                   +-> ref_detect -> ref_ok
        up/dn -> cp_half x2 (crossed) -> Vctrl+, Vctrl- <- cmfb, preset, ctrl_window
                  vcdl_bias <- Vctrl+- ;  ref_bias -> every bias current
-       gemlin_ctrl (ref/4) <- s1..s4, win_hi, win_lo, ref_ok ; -> en, preset, start, band[4:0], locked
+       gemlin_ctrl (ref/4) <- s1..s4, near, win_hi, win_lo, ref_ok ; -> en, preset, start, band[4:0], locked
 
 2. Pins
 -------
@@ -88,6 +88,9 @@ The analog top gemlin_dll has the pins below.
    * - ref_ok
      - out
      - reference present
+   * - near
+     - out
+     - tap4's edge within the near window of the sampling edge
 
 The controller gemlin_ctrl has the pins below.
 
@@ -119,6 +122,10 @@ The controller gemlin_ctrl has the pins below.
      - in
      - 1 each
      - window flags of the analog top
+   * - near
+     - in
+     - 1
+     - tap4 within the near window of the sampling edge
    * - en, preset, start
      - out
      - 1 each
@@ -462,8 +469,9 @@ then goes high for start_count cycles, so that the preset network reaches the
 start level a quarter period short of the band centre, and preset falls. The
 pumps are released at once and the detector's reset on the next falling edge
 of the receiver. After settle_count cycles, locked is asserted once win_hi,
-win_lo and the guard have stayed clear for lock_count cycles. A window flag or
-a guard failure held for 4 cycles, or ref_ok low, clears locked and sets the
+win_lo and the guard have stayed clear and near high for lock_count cycles. A
+window flag, a guard failure or near low held for 4 cycles, or ref_ok low,
+clears locked and sets the
 sticky lost bit, and with auto_research set the sequence starts again. A
 reference outside every band raises cal_fail, and lock is then never
 asserted until a restart, a disable or a reset.
@@ -501,7 +509,7 @@ the reset values give the normal start-up.
    * - 6
      - status
      - read only: [0] locked, [1] lost (sticky), [2] cal_fail, [7:3] band,
-       [11:8] state
+       [11:8] state, [12] near
    * - 7
      - start_count
      - [7:0] cycles with start high before preset falls (reset 4)

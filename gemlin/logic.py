@@ -117,9 +117,17 @@ def reset_test(folder):
     done = run(["vvp", "-n", str(image)], folder, "reset_test.log")
     if done.returncode != 0:
         raise LogicError("reset test failed:\n%s" % (done.stdout + done.stderr).strip()[-2000:])
-    figures = parse_figures(done.stdout, ("reset_unknowns", "states_covered"))
+    return reset_figures(done.stdout)
+
+
+def reset_figures(text):
+    """Figures of the reset test, with each step that missed and a short state coverage as misses."""
+    figures = parse_figures(text, ("reset_unknowns", "states_covered", "reset_misses"))
+    figures["misses"] = [line.strip() for line in text.splitlines() if line.strip().startswith("miss: ")]
+    if len(figures["misses"]) != figures["reset_misses"]:
+        raise LogicError("reset test counts %d misses but lists %d" % (figures["reset_misses"], len(figures["misses"])))
     if figures["states_covered"] < STATES:
-        raise LogicError("reset test covers %d of %d states" % (figures["states_covered"], STATES))
+        figures["misses"].append("miss: reset test covers %d of %d states" % (figures["states_covered"], STATES))
     return figures
 
 
@@ -194,11 +202,15 @@ def lock_time(parameters_path, frequency_hz):
 def main():
     folder = work_folder()
     ok = True
+    reset_misses = []
 
     try:
         figures = reset_test(folder)
         print("states_covered = %d" % figures["states_covered"])
         print("reset_unknowns = %d" % figures["reset_unknowns"])
+        reset_misses = figures["misses"]
+        for line in reset_misses:
+            print("reset test %s" % line)
     except LogicError as error:
         print("reset test could not run: %s" % error)
         ok = False
@@ -215,8 +227,9 @@ def main():
         for check in misses(results):
             detail = " (%s)" % check["detail"] if check.get("detail") else ""
             print("miss: %s: %s%s" % (check["case"], check["check"], detail))
-        print("checks = %d" % len(results["checks"]))
-        print("failures = %d" % len(misses(results)))
+        print("checks = %d" % (len(results["checks"]) + len(reset_misses)))
+        if ok:
+            print("failures = %d" % (len(misses(results)) + len(reset_misses)))
     except LogicError as error:
         print("cocotb bench could not run: %s" % error)
         ok = False

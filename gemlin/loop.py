@@ -161,9 +161,9 @@ rs src ref 50
 vrst reset 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vdd}})
 
 * controller
-abridge_in [reset xdut.aux ref_ok win_hi win_lo s4 s3 s2 s1]
-+ [reset_d ref_d ok_d hi_d lo_d s4_d s3_d s2_d s1_d] bridge_in
-actrl [reset_d ref_d ok_d hi_d lo_d s4_d s3_d s2_d s1_d]
+abridge_in [reset xdut.aux ref_ok win_hi win_lo near s4 s3 s2 s1]
++ [reset_d ref_d ok_d hi_d lo_d near_d s4_d s3_d s2_d s1_d] bridge_in
+actrl [reset_d ref_d ok_d hi_d lo_d near_d s4_d s3_d s2_d s1_d]
 + [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d] ctrl
 abridge_out [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d]
 + [en_l preset_l start_l b4_l b3_l b2_l b1_l b0_l ctrl_locked] bridge_out
@@ -183,7 +183,7 @@ xdb0 b0 b0_l vdd 0 sg13g2_buf_2
 
 * macro and ADC loads
 xdut vdd 0 ref tap1 tap2 tap3 tap4 b4 b3 b2 b1 b0 preset start en
-+ s1 s2 s3 s4 win_hi win_lo ref_ok gemlin_dll
++ s1 s2 s3 s4 win_hi win_lo ref_ok near gemlin_dll
 xs1 vdd 0 tap1 vin hold_1 sample_load
 xs2 vdd 0 tap2 vin hold_2 sample_load
 xs3 vdd 0 tap3 vin hold_3 sample_load
@@ -205,7 +205,7 @@ echo "loop_done = 1"
 PROBES = [("rref", "v(xdut.rref)"), ("tap1", "v(tap1)"), ("tap2", "v(tap2)"),
           ("tap3", "v(tap3)"), ("tap4", "v(tap4)"), ("vctrl_p", "v(xdut.vctrl_p)"),
           ("vctrl_n", "v(xdut.vctrl_n)"), ("vcm", "v(xdut.xcore.vcm)"), ("idd", "i(vdd)"),
-          ("s1", "v(s1)"), ("s2", "v(s2)"), ("s3", "v(s3)"), ("s4", "v(s4)"),
+          ("s1", "v(s1)"), ("s2", "v(s2)"), ("s3", "v(s3)"), ("s4", "v(s4)"), ("near", "v(near)"),
           ("en", "v(en)"), ("preset", "v(preset)"), ("start", "v(start)"),
           ("ctrl_locked", "v(ctrl_locked)"), ("b4", "v(b4)"), ("b3", "v(b3)"), ("b2", "v(b2)"),
           ("b1", "v(b1)"), ("b0", "v(b0)")]
@@ -350,6 +350,10 @@ def analyse(waves, vdd, step=0.0):
     lock_rises = lock_rises[lock_rises > release]
     ctrl_lock = lock_rises[0] - release if lock_rises.size else float("nan")
 
+    # tap4's error at its last edge before the controller's lock
+    before = np.flatnonzero(tap_edges < lock_rises[0]) if lock_rises.size else np.array([], dtype=int)
+    ctrl_lock_error = errors[before[-1]] if before.size else float("nan")
+
     window = (t >= tap_edges[-32]) & (t <= tap_edges[-1])
     power = -float(np.mean(waves["idd"][window])) * vdd
 
@@ -373,6 +377,7 @@ def analyse(waves, vdd, step=0.0):
                    static_error_ps=abs(final) * 1e12, static_signed_ps=final * 1e12,
                    release_error_ps=release_error * 1e12, release_vdiff_mv=release_vdiff * 1e3,
                    release_ns=release * 1e9, settle_ns=settle * 1e9, ctrl_lock_ns=ctrl_lock * 1e9,
+                   ctrl_lock_error_ps=ctrl_lock_error * 1e12,
                    power_mw=power * 1e3,
                    lock_vdiff_mv=float(np.mean(vdiff[-32:])) * 1e3,
                    cm_offset_mv=cm_offset * 1e3, cm_drift_mv=cm_drift * 1e3,
@@ -434,7 +439,7 @@ def plot(path, trace, figures):
 # Main
 # ---------------------------------------------------------------------------
 
-PRINTED = ["locked", "ctrl_locked", "ctrl_lock_ns", "static_error_ps", "static_signed_ps", "release_error_ps",
+PRINTED = ["locked", "ctrl_locked", "ctrl_lock_ns", "ctrl_lock_error_ps", "static_error_ps", "static_signed_ps", "release_error_ps",
            "release_vdiff_mv", "release_ns", "settled", "settle_ns", "cm_offset_mv", "cm_drift_mv",
            "power_mw", "lock_vdiff_mv", "loop_spacing_ps", "sampled_s1", "sampled_s2",
            "sampled_s3", "sampled_s4", "guard_polarity_ok", "cosim_slips", "cosim_slip_ps",

@@ -18,6 +18,9 @@ WINDOW   = 0.30        # Vdiff reach of the control window (V)
 # curve beyond a few times this error.
 SMALL_SIGNAL_REACH = 10e-12
 
+# Half-width of tap_sampler's near window around the sampling edge
+NEAR_WINDOW = 25e-12
+
 # Patterns the search takes as a line shorter than the period. 0000 is left
 # out, because static nodes read it too.
 FAST_PATTERNS = ((0, 0, 0, 1), (0, 0, 1, 1))
@@ -282,6 +285,7 @@ class Observation:
     win_hi: int
     win_lo: int
     ref_ok: int
+    near:   int
     error:  float
     vdiff:  float
 
@@ -304,6 +308,7 @@ class Plant:
         self._history = [0.0]
         self._pairing = None
         self._samples = (0, 0, 0, 0)
+        self._near = 0
         self._last_period = period
 
     @property
@@ -341,6 +346,7 @@ class Plant:
         toggling = pattern(delay, period)
         self._samples = tuple(toggling[k] if levels[k] is None else levels[k] for k in range(TAPS))
         edges = en and levels[TAPS - 1] is None
+        self._near = int(bool(edges) and abs(self._wrapped(delay, period)) <= NEAR_WINDOW)
 
         # preset network, or detector and pumps
         if preset or not en:
@@ -394,7 +400,7 @@ class Plant:
         return Observation(s=self._samples,
                            win_hi=int(bool(en) and self._vdiff > p.flag_high),
                            win_lo=int(bool(en) and self._vdiff < p.flag_low),
-                           ref_ok=ref_ok, error=error, vdiff=self._vdiff)
+                           ref_ok=ref_ok, near=self._near, error=error, vdiff=self._vdiff)
 
 
 # ---------------------------------------------------------------------------

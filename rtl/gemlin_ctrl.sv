@@ -11,6 +11,7 @@ module gemlin_ctrl (
   input  logic [3:0]  s,
   input  logic        win_hi,
   input  logic        win_lo,
+  input  logic        near,
   output logic        en,
   output logic        preset,
   output logic        start,
@@ -60,6 +61,14 @@ module gemlin_ctrl (
   // Register port
   // -------------------------------------------------------------------------
 
+  logic host_rst_n;
+
+  gemlin_reset_sync u_host_reset (
+    .clk    (hclk),
+    .arst_n (hrst_n),
+    .rst_n  (host_rst_n)
+  );
+
   logic       enable_h;
   logic       auto_research_h;
   logic       band_override_h;
@@ -73,10 +82,11 @@ module gemlin_ctrl (
   logic       loss_toggle;
   logic       cal_fail;
   logic [3:0] state;
+  logic       near_q;
 
   gemlin_ctrl_regs u_regs (
     .hclk           (hclk),
-    .hrst_n         (hrst_n),
+    .hrst_n         (host_rst_n),
     .addr           (addr),
     .wdata          (wdata),
     .wr             (wr),
@@ -95,6 +105,7 @@ module gemlin_ctrl (
     .cal_fail       (cal_fail),
     .band           (band),
     .state          (state),
+    .near           (near_q),
     .loss_toggle    (loss_toggle),
     .ref_ok         (ref_ok)
   );
@@ -146,6 +157,8 @@ module gemlin_ctrl (
     .s             (s),
     .win_hi        (win_hi),
     .win_lo        (win_lo),
+    .near          (near),
+    .near_q        (near_q),
     .en            (en),
     .preset        (preset),
     .start         (start),

@@ -29,6 +29,7 @@ module gemlin_ctrl_regs (
   input  logic        cal_fail,
   input  logic [4:0]  band,
   input  logic [3:0]  state,
+  input  logic        near,
   input  logic        loss_toggle,
   input  logic        ref_ok
 );
@@ -54,16 +55,17 @@ module gemlin_ctrl_regs (
   logic       cal_fail_h;
   logic [4:0] band_h;
   logic [3:0] state_h;
+  logic       near_h;
   logic       ref_ok_h;
   logic       ref_ok_last;
   logic       loss_pulse;
   logic       lost;
 
-  gemlin_sync #(.WIDTH(12)) u_status (
+  gemlin_sync #(.WIDTH(13)) u_status (
     .clk   (hclk),
     .rst_n (hrst_n),
-    .d     ({locked, cal_fail, band, state, ref_ok}),
-    .q     ({locked_h, cal_fail_h, band_h, state_h, ref_ok_h})
+    .d     ({locked, cal_fail, band, state, near, ref_ok}),
+    .q     ({locked_h, cal_fail_h, band_h, state_h, near_h, ref_ok_h})
   );
 
   gemlin_toggle_sync u_loss (
@@ -144,7 +146,7 @@ module gemlin_ctrl_regs (
       SETTLE:     rdata[7:0] = settle_count;
       LOCK:       rdata[7:0] = lock_count;
       TIMEOUT:    rdata[9:0] = timeout_count;
-      STATUS:     rdata[11:0] = {state_h, band_h, cal_fail_h, lost, locked_h};
+      STATUS:     rdata[12:0] = {near_h, state_h, band_h, cal_fail_h, lost, locked_h};
       START:      rdata[7:0] = start_count;
       default: ;
     endcase

@@ -12,6 +12,8 @@ module gemlin_ctrl_seq (
   input  logic [3:0] s,
   input  logic       win_hi,
   input  logic       win_lo,
+  input  logic       near,
+  output logic       near_q,
   output logic       en,
   output logic       preset,
   output logic       start,
@@ -66,16 +68,16 @@ module gemlin_ctrl_seq (
   logic       win_hi_q;
   logic       win_lo_q;
 
-  gemlin_sync #(.WIDTH(6)) u_inputs (
+  gemlin_sync #(.WIDTH(7)) u_inputs (
     .clk   (clk),
     .rst_n (rst_n),
-    .d     ({win_hi, win_lo, s}),
-    .q     ({win_hi_q, win_lo_q, s_q})
+    .d     ({near, win_hi, win_lo, s}),
+    .q     ({near_q, win_hi_q, win_lo_q, s_q})
   );
 
   // Samples are line-node levels, s_q[0] = s1. Only 0001 and 0011 read as a
   // short line. Nodes that have lost their edges can read 0000, so 0000 reads
-  // as too slow.
+  // as too slow. Lock also needs tap4 within the near window.
   logic too_fast;
   logic guard_ok;
   logic clear;
@@ -83,7 +85,7 @@ module gemlin_ctrl_seq (
 
   assign too_fast = !s_q[0] && !s_q[1] && s_q[3];
   assign guard_ok = !s_q[0] && s_q[2];
-  assign clear    = guard_ok && !win_hi_q && !win_lo_q;
+  assign clear    = guard_ok && near_q && !win_hi_q && !win_lo_q;
   assign at_edge  = (band == 5'd0 && win_lo_q) || (band == 5'd31 && win_hi_q);
 
   // -------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import json
 import pytest
 
 from gemlin.logic import (LogicError, corner_parameters, lock_time, lock_time_name, misses, parse_figures,
-                          read_results)
+                          read_results, reset_figures)
 
 NAMES = ("reset_unknowns", "states_covered")
 
@@ -55,6 +55,29 @@ def test_figures_printed_twice():
 def test_figures_garbled(value):
     with pytest.raises(LogicError, match="not a count"):
         parse_figures("states_covered = 9\nreset_unknowns = %s\n" % value, NAMES)
+
+
+def test_reset_misses_counted():
+    text = ("miss: stuck line: state 8 not reached\nstates_covered = 8\nreset_unknowns = 0\n"
+            "reset_misses = 1\n")
+    figures = reset_figures(text)
+    assert figures["reset_unknowns"] == 0
+    assert figures["misses"] == ["miss: stuck line: state 8 not reached", "miss: reset test covers 8 of 9 states"]
+
+
+def test_reset_clean():
+    figures = reset_figures("states_covered = 9\nreset_unknowns = 0\nreset_misses = 0\n")
+    assert figures["misses"] == []
+
+
+def test_reset_miss_count_disagrees():
+    with pytest.raises(LogicError, match="lists 0"):
+        reset_figures("states_covered = 9\nreset_unknowns = 0\nreset_misses = 2\n")
+
+
+def test_reset_without_miss_count():
+    with pytest.raises(LogicError, match="reset_misses"):
+        reset_figures("states_covered = 9\nreset_unknowns = 0\n")
 
 
 # ---------------------------------------------------------------------------

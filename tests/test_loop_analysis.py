@@ -35,12 +35,14 @@ def step(t, at, before, after):
     return np.where(t < at, before, after).astype(float)
 
 
-def synthetic(errors, current=2e-3, common=0.0, locked=True, band=4, lengthen=0.0, step_edge=CYCLES):
+def synthetic(errors, current=2e-3, common=0.0, locked=True, band=4, lengthen=0.0, step_edge=CYCLES,
+              lock_edge=None):
     """Loop waves whose tap4 edge n is late by errors[n]; Vdiff follows the error.
 
     common is the mean of Vctrl+- against the vcm node, a number or a
     function of time. Every reference period after edge step_edge is longer
-    by lengthen.
+    by lengthen. The controller's lock rises 40 periods before the end, or
+    just after reference edge lock_edge.
     """
     ref = FIRST + PERIOD * np.arange(CYCLES)
     ref[step_edge + 1:] += lengthen * np.arange(1, CYCLES - step_edge)
@@ -52,14 +54,15 @@ def synthetic(errors, current=2e-3, common=0.0, locked=True, band=4, lengthen=0.
         taps["tap%d" % (index + 1)] = wave(edges, stop)[1]
     vdiff = np.interp(t, ref[:-1] + PERIOD, errors[: CYCLES - 1] * 1e9)
     mean = VCM + (common(t) if callable(common) else common)
-    levels = {"s1": 0.0, "s2": VDD, "s3": VDD, "s4": 0.0}
+    levels = {"s1": 0.0, "s2": VDD, "s3": VDD, "s4": 0.0, "near": VDD}
     samples = {name: np.full(t.size, level) for name, level in levels.items()}
     samples.update({"b%d" % bit: np.full(t.size, VDD * ((band >> bit) & 1)) for bit in range(5)})
     return dict(time=t, rref=rref, vctrl_p=mean + vdiff / 2, vctrl_n=mean - vdiff / 2,
                 vcm=np.full(t.size, VCM), idd=np.full(t.size, -current),
                 en=step(t, 2e-9, 0.0, VDD), preset=step(t, RELEASE, VDD, 0.0),
                 start=step(t, 5e-9, 0.0, VDD),
-                ctrl_locked=step(t, stop - 40 * PERIOD, 0.0, VDD if locked else 0.0),
+                ctrl_locked=step(t, stop - 40 * PERIOD if lock_edge is None else ref[lock_edge] + PERIOD / 2,
+                                 0.0, VDD if locked else 0.0),
                 **taps, **samples)
 
 
@@ -131,7 +134,19 @@ def test_controller_lock_is_reported_apart():
     figures = analyse(synthetic(run_from(-500 * PS, 0.88, 0.0), locked=False))
     assert figures["ctrl_locked"] == 0
     assert np.isnan(figures["ctrl_lock_ns"])
+    assert np.isnan(figures["ctrl_lock_error_ps"])
     assert figures["locked"] == 1
+
+
+def test_phase_error_at_controller_lock():
+    errors = run_from(-500 * PS, 0.9, 0.0)
+    settled = analyse(synthetic(errors))
+    assert abs(settled["ctrl_lock_error_ps"]) < 0.1
+
+    # lock asserted while tap4 is still early: the error of the last tap4 edge before it
+    early = analyse(synthetic(errors, lock_edge=HELD + 10))
+    assert early["ctrl_lock_error_ps"] == pytest.approx(errors[HELD + 9] * 1e12, abs=1)
+    assert early["ctrl_lock_error_ps"] < -100
 
 
 # ---------------------------------------------------------------------------

@@ -13,6 +13,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
+from gemlin import loop
 from gemlin.model import Parameters, Plant
 
 HOST_PERIOD_NS = 20
@@ -50,10 +51,12 @@ class Status:
     cal_fail: int
     band:     int
     state:    int
+    near:     int
 
     @classmethod
     def decode(cls, word):
-        return cls(word & 1, (word >> 1) & 1, (word >> 2) & 1, (word >> 3) & 31, (word >> 8) & 15)
+        return cls(word & 1, (word >> 1) & 1, (word >> 2) & 1, (word >> 3) & 31, (word >> 8) & 15,
+                   (word >> 12) & 1)
 
 
 # ---------------------------------------------------------------------------
@@ -153,6 +156,7 @@ class Bench:
             dut.win_hi.value = observation.win_hi
             dut.win_lo.value = observation.win_lo
             dut.ref_ok.value = observation.ref_ok
+            dut.near.value = observation.near
             await Timer(whole - whole // 2, unit="ps")
 
     async def cycles(self, count):
@@ -213,6 +217,7 @@ class Bench:
         dut.s.value = 0
         dut.win_hi.value = 0
         dut.win_lo.value = 0
+        dut.near.value = 0
         dut.wr.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
@@ -223,6 +228,10 @@ class Bench:
         self.task = cocotb.start_soon(self.reference())
         await self.cycles(4)
         dut.hrst_n.value = 1
+
+        # hrst_n is released through a two-flop synchroniser on hclk
+        for _ in range(3):
+            await FallingEdge(dut.hclk)
         for addr, value in writes:
             await self.write(addr, value)
         await self.cycles(2)
@@ -267,29 +276,63 @@ def release_checks(bench, period, start_count=DEFAULTS["start"]):
                 "states %s" % sorted(set(bench.states(0, release))))
 
 
+def lock_cycle(bench):
+    """First cycle after which locked stays high to the end of the history, or None."""
+    index = len(bench.history)
+    while index and bench.history[index - 1][0].locked:
+        index -= 1
+    return index if index < len(bench.history) else None
+
+
+def phase_at_lock(bench, index):
+    error = bench.history[index][1].error
+    bench.check("phase error at lock", abs(error) <= STATIC_LIMIT, "%.2f ps" % (error * 1e12))
+
+
 async def cold_start(bench, corner, parameters, frequency):
     name = "cold start %s %d MHz" % (corner, round(frequency / 1e6))
     period = 1.0 / frequency
-    locked = await lock_from_reset(bench, name, parameters, frequency)
-    if not bench.check("locked", locked is not None):
+    first = await lock_from_reset(bench, name, parameters, frequency)
+    if not bench.check("locked", first is not None):
+        return
+    await bench.cycles(400)
+    bench.check("lock held", all(entry[0].locked for entry in bench.history[first:]))
+    locked = lock_cycle(bench)
+    if not bench.check("locked at the end", locked is not None):
         return
     seconds = bench.since_reset(locked)
     bench.lock_times.append(dict(corner=corner, frequency_hz=frequency, seconds=seconds))
     bench.check("lock time within the limit", seconds <= LOCK_LIMIT, "%.3f us" % (seconds * 1e6))
+    phase_at_lock(bench, locked)
 
     want = expected_band(parameters, period)
     band = bench.history[locked][0].band
     bench.check("band of the search", band_fits(parameters, band, period), "band %d, expected %d" % (band, want))
     release_checks(bench, period)
 
-    await bench.cycles(400)
-    tail = bench.history[locked:]
-    bench.check("lock held", all(entry[0].locked for entry in tail))
     error = bench.history[-1][1].error
     bench.check("static error", abs(error) <= STATIC_LIMIT, "%.2f ps" % (error * 1e12))
     status = await bench.status()
-    bench.check("status", status.locked and not status.lost and not status.cal_fail and status.band == band,
-                status)
+    bench.check("status", status.locked and not status.lost and not status.cal_fail and status.band == band
+                and status.near, status)
+
+
+async def slow_loop(bench, parameters):
+    """Ten times the loop capacitance: the counts end long before the phase settles."""
+    slow = replace(parameters, capacitance=10 * parameters.capacitance)
+    writes = [(TIMEOUT_COUNT, 1023)]
+    first = await lock_from_reset(bench, "slow loop, ten times the capacitance", slow, 500e6, writes)
+    if not bench.check("locked", first is not None):
+        return
+    await bench.cycles(400)
+    locked = lock_cycle(bench)
+    if not bench.check("locked at the end", locked is not None):
+        return
+    phase_at_lock(bench, locked)
+    released = next(i for i, entry in enumerate(bench.history) if not entry[0].preset)
+    counts = 4 * (DEFAULTS["settle"] + DEFAULTS["lock"])
+    bench.check("lock waits for the phase", locked - released > 2 * counts,
+                "%d reference cycles after release, counts %d" % (locked - released, counts))
 
 
 async def out_of_band(bench, name, parameters, period, cal_fail_cycles=6000):
@@ -527,19 +570,23 @@ async def register_port(bench, parameters):
     relocked = await bench.until(lambda c: c.locked, 4000)
     bench.check("lock after enable", relocked is not None)
 
-    # short counts, as the transistor loop run uses them
-    writes = [(BAND_VALUE, band), (CONTROL, ENABLE | BAND_OVERRIDE), (BIAS_COUNT, 2),
-              (START_COUNT, 2), (SETTLE_COUNT, 6), (LOCK_COUNT, 8)]
-    locked = await lock_from_reset(bench, "band override from reset, short counts", parameters, 500e6, writes)
+    # the transistor loop run's counts: lock must come before that run's lock window
+    counts = dict(bias=loop.BIAS_COUNT, start=loop.START_COUNT, settle=loop.SETTLE_COUNT, lock=loop.LOCK_COUNT)
+    writes = [(BAND_VALUE, band), (CONTROL, ENABLE | BAND_OVERRIDE), (BIAS_COUNT, counts["bias"]),
+              (START_COUNT, counts["start"]), (SETTLE_COUNT, counts["settle"]), (LOCK_COUNT, counts["lock"])]
+    locked = await lock_from_reset(bench, "band override from reset, loop run counts", parameters, 500e6, writes)
     if bench.check("locked", locked is not None):
-        cycles = (locked - bench.release) / 4
-        bench.check("override start within 40 ref/4 cycles", cycles <= 40, "%.0f cycles" % cycles)
+        cycles = locked - bench.release
+        window = loop.STEP_EDGE - loop.LOCK_CYCLES
+        bench.check("lock before the loop run's lock window", cycles <= window,
+                    "%d reference cycles, window from %d" % (cycles, window))
         bench.check("no search", SEARCH not in bench.states())
-        release_checks(bench, period, start_count=2)
+        release_checks(bench, period, start_count=counts["start"])
     status = await bench.status()
     registers = [await bench.read(addr) for addr in range(8)]
-    bench.check("registers read back", registers[:6] == [ENABLE | BAND_OVERRIDE, band, 2, 6, 8, 256]
-                and registers[7] == 2, registers)
+    bench.check("registers read back",
+                registers[:6] == [ENABLE | BAND_OVERRIDE, band, counts["bias"], counts["settle"], counts["lock"], 256]
+                and registers[7] == counts["start"], registers)
 
 
 async def lock_timeout(bench, parameters, research):
@@ -573,8 +620,13 @@ async def lock_timeout(bench, parameters, research):
 
 
 async def lock_time_only(bench, parameters, frequency):
-    locked = await lock_from_reset(bench, "lock time", parameters, frequency)
-    if bench.check("locked", locked is not None):
+    first = await lock_from_reset(bench, "lock time", parameters, frequency)
+    if not bench.check("locked", first is not None):
+        return
+    await bench.cycles(400)
+    locked = lock_cycle(bench)
+    if bench.check("locked at the end", locked is not None):
+        phase_at_lock(bench, locked)
         bench.lock_times.append(dict(corner=parameters.corner, frequency_hz=frequency,
                                      seconds=bench.since_reset(locked)))
 
@@ -593,7 +645,8 @@ def plan():
     typical = sets[0][1]
     cases += [(reference_stops, typical), (short_dropout, typical), (start_near_2t, typical),
               (stuck_minimum, typical), (window_loss, typical, True), (window_loss, typical, False),
-              (register_port, typical), (lock_timeout, typical, False), (lock_timeout, typical, True)]
+              (register_port, typical), (lock_timeout, typical, False), (lock_timeout, typical, True),
+              (slow_loop, typical)]
     return sets, cases
 
 

@@ -11,17 +11,17 @@ module loop_cosim #(
     parameter int LOCK_COUNT   = 32,
     parameter int START_COUNT  = 4
 ) (
-    input  logic [8:0] pins_in,
+    input  logic [9:0] pins_in,
     output logic [8:0] pins_out
 );
 
-    logic       reset_n, ref_clk, ref_ok, win_hi, win_lo;
+    logic       reset_n, ref_clk, ref_ok, win_hi, win_lo, near;
     logic [3:0] s;
     logic       en, preset, start, locked;
     logic [4:0] band;
 
     // pin vectors, MSB first as d_cosim maps them
-    assign {reset_n, ref_clk, ref_ok, win_hi, win_lo, s} = pins_in;
+    assign {reset_n, ref_clk, ref_ok, win_hi, win_lo, near, s} = pins_in;
     assign pins_out = {en, preset, start, band, locked};
 
     // host port
@@ -54,6 +54,7 @@ module loop_cosim #(
         .s       (s),
         .win_hi  (win_hi),
         .win_lo  (win_lo),
+        .near    (near),
         .en      (en),
         .preset  (preset),
         .start   (start),

@@ -150,13 +150,14 @@ time are described in doc/controller.rst. The pins are listed below.
 | s | in | 4 | tap samples, s[0] = s1 to s[3] = s4, line-node levels |
 | win_hi | in | 1 | Vdiff above 90 % of its window |
 | win_lo | in | 1 | Vdiff below -90 % of its window |
+| near | in | 1 | tap4 within the near window of the sampling edge (tap_sampler) |
 | en | out | 1 | bias and reference enable of the analog top |
 | preset | out | 1 | pumps off, detector in reset, Vctrl+- held |
 | start | out | 1 | with preset high, selects the start level (high) or Vdiff = 0 |
 | band | out | 5 | band code, 0 is the fastest band |
 | locked | out | 1 | lock flag |
 | hclk | in | 1 | host clock of the register port |
-| hrst_n | in | 1 | asynchronous host reset, active low |
+| hrst_n | in | 1 | host reset, active low, released through a synchroniser on hclk |
 | addr | in | 4 | register address |
 | wdata | in | 16 | write data |
 | wr | in | 1 | write strobe, one hclk cycle |
@@ -173,7 +174,7 @@ the reset values give the normal start-up. Unused bits and addresses read 0.
 | 3 | settle_count | [7:0] settling cycles after release (reset 20) |
 | 4 | lock_count | [7:0] clear cycles before lock (reset 32) |
 | 5 | timeout_count | [9:0] cycles after release before cal_fail or a new start (reset 256) |
-| 6 | status | read only: [0] locked, [1] lost (sticky), [2] cal_fail, [7:3] band, [11:8] state |
+| 6 | status | read only: [0] locked, [1] lost (sticky), [2] cal_fail, [7:3] band, [11:8] state, [12] near |
 | 7 | start_count | [7:0] cycles with start high before preset falls (reset 4) |
 
 ## 4 Controller flow
