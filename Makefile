@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlist layout loop test logic synth flow signoff crossings pd model-cases datasheet clean
+.PHONY: all setup netlist layout loop test logic synth cdc flow signoff crossings pd model-cases datasheet clean
 
 all: netlist
 
@@ -89,6 +89,10 @@ build/synth/gemlin_ctrl.v: $(RTL)
 	@mkdir -p $(@D)
 	yosys -q -l build/synth/yosys.log -p '$(SYNTH)' || { rm -f $@; exit 1; }
 	@grep -E "cells$$|_DFF" build/synth/stat.txt
+
+# Every crossing between hclk and the ref_clk family through a synchroniser
+cdc:
+	$(PYTHON) -m gemlin.cdc
 
 # The stock OpenROAD flow at the kit's slow and fast corners, on one core
 flow:

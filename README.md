@@ -263,7 +263,10 @@ below:
 
 `make loop` prints the loop's figures (`locked = 1` when the last tap has
 held lock) and writes build/loop/lock_transient.png. `make signoff` runs the
-whole sign-off, which CI runs as `.ci/run`.
+whole sign-off, which CI runs as `.ci/run`. CI also runs `make cdc`, a
+structural check of the controller's RTL by Yosys that every signal and
+asynchronous reset between hclk and the ref_clk family passes a
+synchroniser; it lists each crossing and ends with `cdc_violations = N`.
 
 Other make targets run work outside CI: `make pd` (the detector bench),
 `make model-cases` (the model bench at the three corners, whose parameter
