@@ -17,7 +17,14 @@ cross bit by bit, so counts and the override band should be written while the
 sequencer is idle, held in reset or about to be restarted. Status returns the
 same way, so its band and state fields can mix old and new bits for one hclk
 cycle while they change. Restart crosses as a toggle, and loss of lock returns
-as a toggle, so neither can be lost.
+as a toggle, so neither can be lost. The analog samples and flags (s1 to s4, near, win_hi,
+win_lo) also cross bit by bit. They change together once a reference cycle,
+so a mixed pattern can reach the sequencer for one cycle, which the 8-sample
+votes and the 4-cycle loss run absorb. make cdc checks the crossings in the
+RTL and fails on any signal that passes between hclk and the ref_clk family,
+or enters from the analog side, other than through a two-flop synchroniser,
+and on any asynchronous reset that is not released by a synchroniser of its
+own domain.
 
 After reset the sequencer raises en with preset high and start low (bias
 start) for bias_count cycles, which holds Vdiff at 0. It then searches band[4:0]

@@ -11,9 +11,7 @@ from gemlin import cdc
 CASES = Path(__file__).parent / "cases" / "cdc"
 RTL   = sorted((Path(__file__).parents[1] / "rtl").glob("*.sv"))
 
-# hrst_n reaches the register port's flops with no reset synchroniser. Once
-# gemlin_ctrl releases it through gemlin_reset_sync on hclk, this list is empty.
-RTL_VIOLATIONS = [("reset", "hrst_n", "hclk")]
+RTL_VIOLATIONS = []
 
 
 def case(top):
@@ -71,9 +69,9 @@ def test_controller_rtl(capsys):
     assert [crossing[2:] for crossing in report.crossings] == [
         ("u_levels.meta",             "u_levels.q",             50, "levels, bit by bit"),
         ("u_regs.u_loss.u_sync.meta", "u_regs.u_loss.u_sync.q", 1,  "toggle"),
-        ("u_regs.u_status.meta",      "u_regs.u_status.q",      12, "levels, bit by bit"),
+        ("u_regs.u_status.meta",      "u_regs.u_status.q",      13, "levels, bit by bit"),
         ("u_restart.u_sync.meta",     "u_restart.u_sync.q",     1,  "toggle"),
-        ("u_seq.u_inputs.meta",       "u_seq.u_inputs.q",       6,  "levels, bit by bit"),
+        ("u_seq.u_inputs.meta",       "u_seq.u_inputs.q",       7,  "levels, bit by bit"),
     ]
 
 
