@@ -42,16 +42,16 @@ set_clock_groups -name domains -asynchronous -group {ref_clk clk4} -group {hclk}
 # came at least two cycles before the release, so removal is checked there.
 set_multicycle_path -hold -start 2 -from [get_clocks ref_clk] -to [get_clocks clk4]
 
-# rst_n and ref_ok assert their resets at once and release them through reset
-# synchronisers. ref_ok also reaches the host side through a two-flop
-# synchroniser.
-set_false_path -from [get_ports {rst_n ref_ok}]
+# rst_n, ref_ok and hrst_n assert their resets at once and release them
+# through reset synchronisers. ref_ok also reaches the host side through a
+# two-flop synchroniser.
+set_false_path -from [get_ports {rst_n ref_ok hrst_n}]
 
 # ---------------------------------------------------------------------------
 # Ports
 # ---------------------------------------------------------------------------
 
-set_input_delay  [expr {$io_fraction * $clk4_period}] -clock clk4 [get_ports {s[*] win_hi win_lo}]
+set_input_delay  [expr {$io_fraction * $clk4_period}] -clock clk4 [get_ports {s[*] win_hi win_lo near}]
 set_output_delay [expr {$io_fraction * $clk4_period}] -clock clk4 [get_ports {en preset start band[*] locked}]
-set_input_delay  [expr {$io_fraction * $host_period}] -clock hclk [get_ports {addr[*] wdata[*] wr hrst_n}]
+set_input_delay  [expr {$io_fraction * $host_period}] -clock hclk [get_ports {addr[*] wdata[*] wr}]
 set_output_delay [expr {$io_fraction * $host_period}] -clock hclk [get_ports {rdata[*]}]

@@ -194,8 +194,9 @@ routing repair see both. Every delay is derated by 5 % (0.95 early, 1.05
 late). The clocks are listed below. No host clock frequency is specified,
 so hclk is held to the fastest ref/4 clock, well above the 50 MHz of the
 controller's benches. The ref_clk and clk4 group is asynchronous to hclk.
-rst_n and ref_ok are false paths, because they enter through synchronisers,
-and every other port takes 20 % of its clock's period outside the block.
+rst_n, ref_ok and hrst_n are false paths, because they enter through
+synchronisers, and every other port takes 20 % of its clock's period outside
+the block.
 
 | Clock | Source | Period |
 |---|---|---|
