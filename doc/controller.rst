@@ -203,5 +203,22 @@ nine states are covered. The cocotb bench (benches/logic/ctrl_bench.py) closes
 the controller around the phase-domain model, one model step a reference
 cycle, and counts failed checks (failures). It takes the corner parameter
 sets from tests/cases/, and uses the plan's design values until those exist.
+
+Every case adds 3 ps rms of seeded timing noise to the delay that the sampler
+sees: the largest jitter estimate at tap4, 2.48 ps at ss_125C_1v14 (Gemlin loop
+model, section 5, model bench at commit d0847a0), rounded up for the sampler's
+aperture, which has not been measured. The bench checks every search step and
+guard against a majority of 5 of the 8 samples it drove into the vote window.
+At each corner a trial band's line at the period and an override band's line
+at 4T/3 split the votes, and together they must show a 4:4 and a 5:3 vote
+(split_votes counts all split votes). Scripted samples, periodic so that any
+eight ref/4 cycles hold exactly 4 or 5 of one pattern, check the first search
+bit and the guard at the threshold. A reference outside every band, with
+auto_research off and on, must raise cal_fail within 42 cycles of the end of
+the search (guard, start level, settling, 4 cycles at the band end and the
+flag's synchroniser). After a loss of lock with auto_research set the new
+search must start within 22 cycles of locked falling (the loss run, bias start
+and a synchroniser).
+
 `make synth` maps the RTL to generic gates with Yosys and fails on a latch, an
 unknown cell or a missing module.

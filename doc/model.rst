@@ -82,6 +82,12 @@ constant to 0 (start low) or to the start level (start high). The window
 flags rise where the window comparators trip, and ref_ok falls while the
 reference is stopped, when the samples hold.
 
+Plant can add a Gaussian timing error of a given rms to the delay that the
+sampler sees, drawn once a cycle from numpy's Generator with a given seed, so
+that a line near an edge of the table splits the votes. It moves s1 to s4 and
+near but leaves the detector's error and the loop alone, and with no noise the
+samples are those of the table.
+
 2. Parameters
 -------------
 

@@ -15,6 +15,7 @@ CASES      = ROOT / "tests" / "cases"
 TOP        = "gemlin_ctrl"
 STATES     = 9
 TIMEOUT    = 1800
+VOTES      = 8
 FIGURE     = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 
 
@@ -82,11 +83,31 @@ def read_results(path):
         seconds = entry.get("seconds") if isinstance(entry, dict) else None
         if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) or not seconds > 0:
             raise LogicError("garbled lock time %r" % (entry,))
+    votes = data.get("votes")
+    if not isinstance(votes, list):
+        raise LogicError("bench results in %s hold no votes" % path)
+    for vote in votes:
+        count = vote.get("count") if isinstance(vote, dict) else None
+        if isinstance(count, bool) or not isinstance(count, int) or not 0 <= count <= VOTES \
+                or vote.get("kind") not in ("search", "guard") or not isinstance(vote.get("decision"), bool):
+            raise LogicError("garbled vote %r" % (vote,))
     return data
 
 
 def misses(results):
     return [check for check in results["checks"] if not check["passed"]]
+
+
+def vote_counts(results):
+    """Number of votes by how many of their eight samples read too fast or passed the guard."""
+    counts = [0] * (VOTES + 1)
+    for vote in results["votes"]:
+        counts[vote["count"]] += 1
+    return counts
+
+
+def split_votes(results):
+    return sum(vote_counts(results)[1:VOTES])
 
 
 def lock_time_name(entry):
@@ -224,6 +245,10 @@ def main():
             print("parameters %s: %s" % (entry["name"], entry["run"]))
         for entry in results["lock_times"]:
             print("%s = %.3f" % (lock_time_name(entry), entry["seconds"] * 1e6))
+        counts = vote_counts(results)
+        print("split_votes = %d" % split_votes(results))
+        print("votes %d, by samples for and against: %s" % (
+            sum(counts), ", ".join("%d:%d %d" % (k, VOTES - k, n) for k, n in reversed(list(enumerate(counts))))))
         for check in misses(results):
             detail = " (%s)" % check["detail"] if check.get("detail") else ""
             print("miss: %s: %s%s" % (check["case"], check["check"], detail))

@@ -297,11 +297,19 @@ class Plant:
     the detector and pumps (or the preset network) move Vdiff, which the
     line's bias follows with its own time constant. error is NaN while tap4
     has no edges. Writing vdiff sets the line's bias to it as well.
+
+    noise is the rms of a Gaussian timing error (s) added each cycle to the
+    delay that the sampler sees, drawn from numpy's Generator seeded with
+    seed. It moves s1 to s4 and near but not the detector's error.
     """
 
-    def __init__(self, parameters, period):
+    def __init__(self, parameters, period, noise=0.0, seed=None):
+        if isinstance(noise, bool) or not isinstance(noise, (int, float)) or not 0 <= noise < math.inf:
+            raise ValueError("sample noise must be a finite rms of 0 s or more, not %r" % (noise,))
         self.parameters = parameters
         self.period = period
+        self.noise = float(noise)
+        self.random = np.random.default_rng(seed)
         self.stuck_delay = None
         self.line = Line(parameters)
         self._vdiff = self._bias = 0.0
@@ -340,13 +348,14 @@ class Plant:
             return self._stopped(preset, start)
         period = self._last_period = self.period
 
-        # edge pair of this cycle
+        # edge pair of this cycle, and the delay that the sampler sees
         delay = self.delay(band)
+        seen = delay + self.noise * self.random.standard_normal() if self.noise else delay
         levels = lost_levels(p, delay, period) if en else [0] * TAPS
-        toggling = pattern(delay, period)
+        toggling = pattern(seen, period)
         self._samples = tuple(toggling[k] if levels[k] is None else levels[k] for k in range(TAPS))
         edges = en and levels[TAPS - 1] is None
-        self._near = int(bool(edges) and abs(self._wrapped(delay, period)) <= NEAR_WINDOW)
+        self._near = int(bool(edges) and abs(self._wrapped(seen, period)) <= NEAR_WINDOW)
 
         # preset network, or detector and pumps
         if preset or not en:

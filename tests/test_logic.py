@@ -7,18 +7,21 @@ import json
 import pytest
 
 from gemlin.logic import (LogicError, corner_parameters, lock_time, lock_time_name, misses, parse_figures,
-                          read_results, reset_figures)
+                          read_results, reset_figures, split_votes, vote_counts)
 
 NAMES = ("reset_unknowns", "states_covered")
 
 
-def results(checks=None, times=None, complete=True):
+def results(checks=None, times=None, votes=None, complete=True):
     if checks is None:
         checks = [dict(case="cold start", check="locked", passed=True, detail=""),
                   dict(case="cold start", check="band", passed=False, detail="band 3, expected 4")]
     if times is None:
         times = [dict(corner="tt_27C_1v20", frequency_hz=400e6, seconds=1.682e-6)]
-    return dict(parameters=[], checks=checks, lock_times=times, complete=complete)
+    if votes is None:
+        votes = [dict(case="split votes", kind="search", band=16, count=count, decision=count >= 5)
+                 for count in (0, 4, 5, 8, 4)]
+    return dict(parameters=[], checks=checks, lock_times=times, votes=votes, complete=complete)
 
 
 def write(tmp_path, data):
@@ -133,6 +136,37 @@ def test_results_garbled_lock_time(tmp_path, seconds):
     times = [dict(corner="tt_27C_1v20", frequency_hz=400e6, seconds=seconds)]
     with pytest.raises(LogicError, match="garbled lock time"):
         read_results(write(tmp_path, results(times=times)))
+
+
+def test_votes_counted(tmp_path):
+    data = read_results(write(tmp_path, results()))
+    assert vote_counts(data) == [1, 0, 0, 0, 2, 1, 0, 0, 1]
+    assert split_votes(data) == 3
+
+
+def test_votes_unanimous(tmp_path):
+    votes = [dict(case="cold start", kind="guard", band=4, count=8, decision=True)]
+    assert split_votes(read_results(write(tmp_path, results(votes=votes)))) == 0
+
+
+def test_results_without_votes(tmp_path):
+    data = results()
+    del data["votes"]
+    with pytest.raises(LogicError, match="no votes"):
+        read_results(write(tmp_path, data))
+
+
+@pytest.mark.parametrize("vote", [
+    dict(kind="search", count=9, decision=True),
+    dict(kind="search", count=-1, decision=False),
+    dict(kind="search", count=True, decision=False),
+    dict(kind="lock", count=4, decision=False),
+    dict(kind="guard", count=4, decision="no"),
+    4,
+])
+def test_results_garbled_vote(tmp_path, vote):
+    with pytest.raises(LogicError, match="garbled vote"):
+        read_results(write(tmp_path, results(votes=[vote])))
 
 
 # ---------------------------------------------------------------------------

@@ -287,6 +287,63 @@ def test_search_picks_slowest_short_band(plan):
 
 
 # ---------------------------------------------------------------------------
+# Sample noise
+# ---------------------------------------------------------------------------
+
+def noisy_run(plan, noise, seed, cycles=64, ratio=1.0):
+    plant = Plant(plan, PERIOD, noise=noise, seed=seed)
+    plant.stuck_delay = ratio * PERIOD
+    return [plant.step(0, 1, 0, 1) for _ in range(cycles)]
+
+
+def test_sample_noise_repeats_with_its_seed(plan):
+    first = noisy_run(plan, 3e-12, 11)
+    again = noisy_run(plan, 3e-12, 11)
+    other = noisy_run(plan, 3e-12, 12)
+    assert [obs.s for obs in first] == [obs.s for obs in again]
+    assert [obs.near for obs in first] == [obs.near for obs in again]
+    assert [obs.s for obs in first] != [obs.s for obs in other]
+
+
+def test_zero_noise_gives_the_noiseless_pattern(plan):
+    for ratio in (0.6, 0.8, 1.0 - 1e-6, 1.1, 1.7):
+        quiet = noisy_run(plan, 0.0, 5, cycles=4, ratio=ratio)
+        assert all(obs.s == model.pattern(ratio * PERIOD, PERIOD) for obs in quiet)
+        assert [obs.s for obs in quiet] == [obs.s for obs in noisy_run(plan, 0.0, 6, cycles=4, ratio=ratio)]
+
+
+def test_noise_splits_the_samples_at_the_period(plan):
+    # a line at T reads 0011 or 0110 with even odds, and near stays high
+    samples = noisy_run(plan, 3e-12, 3, cycles=400)
+    fast = sum(obs.s == (0, 0, 1, 1) for obs in samples)
+    assert {obs.s for obs in samples} == {(0, 0, 1, 1), (0, 1, 1, 0)}
+    assert 150 < fast < 250
+    assert all(obs.near for obs in samples)
+
+
+def test_noise_leaves_the_loop_alone(plan):
+    quiet = Plant(plan, PERIOD)
+    noisy = Plant(plan, PERIOD, noise=20e-12, seed=1)
+    for plant in (quiet, noisy):
+        plant.vdiff = model.lock_vdiff(plan, 4, PERIOD) + 0.05
+    for _ in range(40):
+        expected, observed = quiet.step(4, 0, 0, 1), noisy.step(4, 0, 0, 1)
+        assert observed.error == expected.error and observed.vdiff == expected.vdiff
+
+
+def test_noise_near_the_window_edge(plan):
+    samples = noisy_run(plan, 5e-12, 8, cycles=400, ratio=1 + model.NEAR_WINDOW / PERIOD)
+    near = sum(obs.near for obs in samples)
+    assert 120 < near < 280
+
+
+@pytest.mark.parametrize("noise", [-1e-12, math.nan, math.inf, "3e-12", True])
+def test_bad_noise_fails(plan, noise):
+    with pytest.raises(ValueError, match="sample noise"):
+        Plant(plan, PERIOD, noise=noise)
+
+
+# ---------------------------------------------------------------------------
 # Edge loss, window, preset, stopped reference
 # ---------------------------------------------------------------------------
 

@@ -6,6 +6,7 @@ import json
 import math
 import os
 import traceback
+import zlib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -14,7 +15,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from gemlin import loop
-from gemlin.model import Parameters, Plant
+from gemlin.model import FAST_PATTERNS, Parameters, Plant
 
 HOST_PERIOD_NS = 20
 LOCK_LIMIT     = 2e-6        # the specification's lock time
@@ -22,6 +23,21 @@ STATIC_LIMIT   = 40e-12      # the specification's static phase error
 FREQUENCIES    = (400e6, 500e6, 560e6)
 GUARD_LOW      = 2 / 3
 GUARD_HIGH     = 4 / 3
+
+# Sample noise of every case: the largest jitter estimate at tap4 (2.48 ps
+# rms) rounded up to 3 ps for the sampler's aperture, which no run has
+# measured yet.
+SAMPLE_NOISE   = 3e-12
+
+# controller timing, in ref/4 cycles
+SYNC           = 2           # flops of every synchroniser
+SEARCH_STEP    = 16
+SEARCH_WAIT    = 8
+GUARD_CYCLES   = 12
+GUARD_WAIT     = 4
+VOTES          = 8
+MAJORITY       = 5
+LOSS_RUN       = 4
 
 # register addresses and control bits
 CONTROL, BAND_VALUE, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT, TIMEOUT_COUNT, STATUS, START_COUNT = range(8)
@@ -32,6 +48,20 @@ IDLE, BIAS, SEARCH, GUARD, START, SETTLE, ACQUIRE, LOCKED, FAIL = range(9)
 
 # reset values of the counts, in ref/4 cycles
 DEFAULTS = dict(bias=16, settle=20, lock=32, timeout=256, start=4)
+
+# Bounds in ref/4 cycles. cal_fail at a band end comes after the guard, the
+# start level, settling, the run at the band end and the flag's synchroniser;
+# a new search after a loss needs the loss run, bias start and a synchroniser.
+OUT_OF_BAND_CYCLES = GUARD_CYCLES + DEFAULTS["start"] + DEFAULTS["settle"] + LOSS_RUN + SYNC
+RESEARCH_CYCLES    = LOSS_RUN + DEFAULTS["bias"] + SYNC
+
+# scripted samples, one value a ref/4 cycle
+SEARCH_FAST  = (0, 0, 1, 1)  # 2T/3 to T
+SEARCH_SLOW  = (0, 1, 1, 0)  # T to 4T/3
+GUARD_PASS   = (0, 1, 1, 0)  # T to 4T/3
+GUARD_FAIL   = (0, 1, 0, 1)  # 1.5T to 2T
+SCRIPTS      = {4: (1, 0, 1, 0, 1, 0, 1, 0), 5: (1, 1, 0, 1, 0, 1, 0, 1)}
+SPLIT_RUNS   = 12
 
 
 @dataclass
@@ -96,6 +126,30 @@ def static_low(parameters, ratio):
     return replace(parameters, loss=[{"ratio": ratio, "levels": [0, 0, 0, 0]}])
 
 
+def period_at(parameters, band, ratio):
+    """Period at which the band's line is ratio periods long at Vdiff = 0."""
+    period = 2e-9
+    for _ in range(4):
+        period = line_delay(parameters, band, 0.0, period) / ratio
+    return period
+
+
+def too_fast(samples):
+    return tuple(samples) in FAST_PATTERNS
+
+
+def guard_ok(samples):
+    return not samples[0] and samples[2]
+
+
+def case_seed(case):
+    return zlib.crc32(case.encode())
+
+
+def after(cycles):
+    return "none" if cycles is None else "after %g ref/4 cycles" % cycles
+
+
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
@@ -109,8 +163,13 @@ class Bench:
         self.case = None
         self.plant = None
         self.history = []
+        self.history_case = None
+        self.edges = []
+        self.shown = []
+        self.windows = []
         self.release = 0
         self.hook = None
+        self.script = None
         self.tick = Event()
         self.task = None
 
@@ -140,9 +199,17 @@ class Bench:
             if running:
                 period = self.plant.period
             controls = self.controls()
+            index = len(self.history)
+            prescale = dut.prescale.value
+            if running and prescale.is_resolvable and int(prescale) == 1:
+                self.edges.append(index)
             if self.hook:
-                self.hook(len(self.history), controls)
+                self.hook(index, controls)
             observation = self.plant.step(controls.band, controls.preset, controls.start, controls.en)
+            samples = observation.s
+            if self.script:
+                samples = self.script(index, controls) or samples
+            self.shown.append(samples)
             self.history.append((controls, observation, period))
             self.tick.set()
             self.tick.clear()
@@ -152,7 +219,7 @@ class Bench:
                 dut.ref_clk.value = 1
             await Timer(whole // 2, unit="ps")
             dut.ref_clk.value = 0
-            dut.s.value = sum(level << k for k, level in enumerate(observation.s))
+            dut.s.value = sum(level << k for k, level in enumerate(samples))
             dut.win_hi.value = observation.win_hi
             dut.win_lo.value = observation.win_lo
             dut.ref_ok.value = observation.ref_ok
@@ -206,10 +273,12 @@ class Bench:
     async def start(self, case, parameters, frequency, writes=()):
         """Both resets, the given register writes, then rst_n released."""
         dut = self.dut
+        self.finish()
         self.case = case
         if self.task:
             self.task.cancel()
         self.hook = None
+        self.script = None
         dut.rst_n.value = 0
         dut.hrst_n.value = 0
         dut.ref_clk.value = 0
@@ -223,8 +292,11 @@ class Bench:
         dut.wdata.value = 0
         await Timer(5, unit="ns")
 
-        self.plant = Plant(parameters, 1.0 / frequency)
+        self.plant = Plant(parameters, 1.0 / frequency, noise=SAMPLE_NOISE, seed=case_seed(case))
         self.history = []
+        self.history_case = case
+        self.edges = []
+        self.shown = []
         self.task = cocotb.start_soon(self.reference())
         await self.cycles(4)
         dut.hrst_n.value = 1
@@ -246,6 +318,69 @@ class Bench:
 
     def never_locked(self, first=0):
         return not any(entry[0].locked for entry in self.history[first:])
+
+    def first(self, condition, start=0):
+        """First history index from start whose controls meet condition, or None."""
+        return next((i for i in range(start, len(self.history)) if condition(self.history[i][0])), None)
+
+    # -- votes ---------------------------------------------------------------
+
+    def vote_windows(self):
+        """Every complete search step and guard of the history, with the count its vote was shown.
+
+        A vote at a ref/4 edge takes the synchronised sample, which is what the
+        bench drove SYNC edges before. The decision is the trial bit after the
+        step, or the state after the guard.
+        """
+        edges = self.edges
+        states = [self.history[i][0].state for i in edges]
+        bands = [self.history[i][0].band for i in edges]
+
+        def count(first, reading):
+            return sum(bool(reading(self.shown[edges[m - SYNC] - 1])) for m in range(first, first + VOTES))
+
+        windows = []
+        for m in range(SYNC, len(edges)):
+            if states[m] == SEARCH and states[m - 1] == BIAS:
+                for step in range(5):
+                    first = m + step * SEARCH_STEP
+                    decision = first + SEARCH_STEP
+                    if decision >= len(edges) or any(state != SEARCH for state in states[first:decision]) \
+                            or states[decision] != (SEARCH if step < 4 else GUARD):
+                        break
+                    windows.append(dict(case=self.history_case, kind="search", band=bands[first],
+                                        count=count(first + SEARCH_WAIT, too_fast),
+                                        decision=bool(bands[decision] >> (4 - step) & 1)))
+            elif states[m] == GUARD and states[m - 1] in (BIAS, SEARCH):
+                decision = m + GUARD_CYCLES
+                if decision < len(edges) and all(state == GUARD for state in states[m:decision]) \
+                        and states[decision] in (START, FAIL):
+                    windows.append(dict(case=self.history_case, kind="guard", band=bands[m],
+                                        count=count(m + GUARD_WAIT, guard_ok),
+                                        decision=states[decision] == START))
+        return windows
+
+    def finish(self):
+        """Checks every vote of the history's case against the samples it was shown."""
+        if not self.history_case:
+            return
+        case, self.case = self.case, self.history_case
+        windows = self.vote_windows()
+        self.windows += windows
+        self.check("votes seen", windows, "%d votes" % len(windows))
+        rules = (("search", "5 of 8 too fast keep the bit", ("cleared", "kept")),
+                 ("guard", "5 of 8 guard patterns pass", ("failed", "passed")))
+        for kind, rule, outcomes in rules:
+            votes = [window for window in windows if window["kind"] == kind]
+            if not votes:
+                continue
+            wrong = ["band %d shown %d of 8, %s" % (window["band"], window["count"], outcomes[window["decision"]])
+                     for window in votes if window["decision"] != (window["count"] >= MAJORITY)]
+            split = sum(0 < window["count"] < VOTES for window in votes)
+            self.check("%s votes, %s" % (kind, rule), not wrong,
+                       "%d votes, %d split%s" % (len(votes), split, "; " + ", ".join(wrong) if wrong else ""))
+        self.case = case
+        self.history_case = None
 
 
 # ---------------------------------------------------------------------------
@@ -274,6 +409,16 @@ def release_checks(bench, period, start_count=DEFAULTS["start"]):
                 "error %.1f ps, period %.1f ps" % (error * 1e12, period * 1e12))
     bench.check("guard passed before release", GUARD in bench.states(0, release),
                 "states %s" % sorted(set(bench.states(0, release))))
+
+
+def same_search(bench, first, second):
+    """Two searches agree, or part at a trial whose votes the sample noise split."""
+    if first == second:
+        return True
+    bit = (first ^ second).bit_length() - 1
+    trial = first >> (bit + 1) << (bit + 1) | 1 << bit
+    return any(window["kind"] == "search" and window["band"] == trial and 0 < window["count"] < VOTES
+               for window in bench.vote_windows())
 
 
 def lock_cycle(bench):
@@ -335,19 +480,35 @@ async def slow_loop(bench, parameters):
                 "%d reference cycles after release, counts %d" % (locked - released, counts))
 
 
-async def out_of_band(bench, name, parameters, period, cal_fail_cycles=6000):
-    await bench.start(name, parameters, 1.0 / period)
+def research_name(research):
+    return "re-search %s" % ("on" if research else "off")
+
+
+async def out_of_band(bench, name, parameters, period, research, cal_fail_cycles=6000):
+    control = ENABLE | (AUTO_RESEARCH if research else 0)
+    await bench.start(name, parameters, 1.0 / period, [(CONTROL, control)])
     failed = await bench.until(lambda c: c.state == FAIL, cal_fail_cycles)
     bench.check("cal_fail", failed is not None)
+
+    # a band end or the guard raises cal_fail long before the timeout would
+    searched = bench.first(lambda c: c.state == SEARCH)
+    ended = None if searched is None else bench.first(lambda c: c.state != SEARCH, searched)
+    cycles = None if failed is None or ended is None else (failed - ended) / 4
+    bench.check("cal_fail within %d cycles of the search's end" % OUT_OF_BAND_CYCLES,
+                cycles is not None and cycles <= OUT_OF_BAND_CYCLES, after(cycles))
+
     await bench.cycles(400)
     bench.check("lock never asserted", bench.never_locked())
+    if failed is not None:
+        bench.check("cal_fail held", all(state == FAIL for state in bench.states(failed)))
     status = await bench.status()
     bench.check("status", status.cal_fail and not status.locked, status)
     return bench.history[failed][0].band if failed is not None else None
 
 
-async def below_every_band(bench, corner, parameters):
+async def below_every_band(bench, corner, parameters, research=False):
     """Band 31 reads short; the loop pins beyond win_hi, or the guard fails."""
+    suffix = "%s, %s" % (corner, research_name(research))
     top = line_delay(parameters, 31, 0.0, 1 / 400e6)
     at_flag = line_delay(parameters, 31, parameters.flag_high, 1 / 400e6)
     first = line_delay(parameters, 16, 0.0, 1 / 400e6)
@@ -356,37 +517,39 @@ async def below_every_band(bench, corner, parameters):
     longest = min(top / GUARD_LOW, 2 * first)
     if at_flag < longest:
         period = math.sqrt(at_flag * longest)
-        band = await out_of_band(bench, "below every band, window flag %s" % corner, parameters, period)
+        band = await out_of_band(bench, "below every band, window flag %s" % suffix, parameters, period, research)
         bench.check("search ends at band 31", band == 31, "band %s" % band)
     else:
-        bench.case = "below every band, window flag %s" % corner
+        bench.case = "below every band, window flag %s" % suffix
         bench.check("case possible", False, "no period between band 31 at win_hi and the guard or T/2 at band 16")
 
     period = top / 0.4
-    await out_of_band(bench, "below every band, line under half a period %s" % corner, parameters, period)
+    await out_of_band(bench, "below every band, line under half a period %s" % suffix, parameters, period, research)
 
     # after cal_fail an in-band reference does not lock until restart
     bench.plant.period = 1 / 500e6
     await bench.cycles(1500)
     bench.check("no lock before restart", bench.never_locked())
-    await bench.write(CONTROL, ENABLE | RESTART)
+    await bench.write(CONTROL, ENABLE | RESTART | (AUTO_RESEARCH if research else 0))
     locked = await bench.until(lambda c: c.locked, 4000)
     bench.check("lock after restart", locked is not None)
 
 
-async def above_every_band(bench, corner, parameters):
+async def above_every_band(bench, corner, parameters, research=False):
     """Band 0 reads long: within the guard but beyond win_lo, and between 1.6T and 2T."""
+    suffix = "%s, %s" % (corner, research_name(research))
     bottom = line_delay(parameters, 0, 0.0, 1 / 560e6)
     at_flag = line_delay(parameters, 0, parameters.flag_low, 1 / 560e6)
     if at_flag > bottom / GUARD_HIGH:
         period = math.sqrt(at_flag * bottom / GUARD_HIGH)
-        band = await out_of_band(bench, "above every band, window flag %s" % corner, parameters, period)
+        band = await out_of_band(bench, "above every band, window flag %s" % suffix, parameters, period, research)
         bench.check("search ends at band 0", band == 0, "band %s" % band)
     else:
-        bench.case = "above every band, window flag %s" % corner
+        bench.case = "above every band, window flag %s" % suffix
         bench.check("case possible", False, "band 0 reaches the guard's edge within the window")
 
-    band = await out_of_band(bench, "above every band, band 0 at 1.8T %s" % corner, parameters, bottom / 1.8)
+    band = await out_of_band(bench, "above every band, band 0 at 1.8T %s" % suffix, parameters, bottom / 1.8,
+                             research)
     bench.check("search ends at band 0", band == 0, "band %s" % band)
     bench.check("never released", all(entry[0].preset for entry in bench.history[bench.release:]))
 
@@ -523,6 +686,10 @@ async def window_loss(bench, parameters, research):
     if research:
         relocked = await bench.until(lambda c: c.locked, 4000)
         bench.check("new search", SEARCH in bench.states(lost))
+        searched = bench.first(lambda c: c.state == SEARCH, lost)
+        cycles = None if searched is None else (searched - lost) / 4
+        bench.check("new search within %d cycles of the loss" % RESEARCH_CYCLES,
+                    cycles is not None and cycles <= RESEARCH_CYCLES, after(cycles))
         if bench.check("lock after the new search", relocked is not None):
             new = bench.history[relocked][0].band
             want = expected_band(parameters, period)
@@ -561,7 +728,7 @@ async def register_port(bench, parameters):
     bench.check("search after restart", SEARCH in bench.states(mark))
     if bench.check("lock after restart", relocked is not None):
         new = bench.history[relocked][0].band
-        bench.check("band of the search", new == band, "band %d, expected %d" % (new, band))
+        bench.check("band of the search", same_search(bench, band, new), "band %d, expected %d" % (new, band))
 
     await bench.write(CONTROL, 0)
     idle = await bench.until(lambda c: c.state == IDLE and not c.en, 200)
@@ -631,6 +798,103 @@ async def lock_time_only(bench, parameters, frequency):
                                      seconds=bench.since_reset(locked)))
 
 
+async def restarts(bench, control, runs):
+    """Restarts after each decision of the guard; the number of runs that came back to bias start."""
+    for run in range(runs):
+        if await bench.until(lambda c: c.state == GUARD, 2000) is None:
+            return run
+        if await bench.until(lambda c: c.state != GUARD, 200) is None:
+            return run
+        await bench.write(CONTROL, control | RESTART)
+        if await bench.until(lambda c: c.state == BIAS, 200) is None:
+            return run
+    return runs
+
+
+async def split_search(bench, corner, parameters):
+    """A trial band's line at the period, so that the sample noise splits that trial's votes."""
+    band = max(expected_band(parameters, 1 / 500e6), 1)
+    period = period_at(parameters, band, 1.0)
+    name = "split votes, search with band %d at the period %s" % (band, corner)
+    await bench.start(name, parameters, 1 / period)
+    offset = line_delay(parameters, band, 0.0, period) - period
+    bench.check("line at the period", abs(offset) < SAMPLE_NOISE / 10, "%.3f ps" % (offset * 1e12))
+    runs = await restarts(bench, ENABLE, SPLIT_RUNS)
+    bench.check("searches", runs == SPLIT_RUNS, "%d of %d" % (runs, SPLIT_RUNS))
+
+
+async def split_guard(bench, corner, parameters):
+    """An override band whose line lies at 4T/3, the guard's edge, so that the noise splits its votes."""
+    band = min(range(32), key=lambda b: abs(period_at(parameters, b, GUARD_HIGH) - 2e-9))
+    period = period_at(parameters, band, GUARD_HIGH)
+    name = "split votes, guard with band %d at 4T/3 %s" % (band, corner)
+    control = ENABLE | BAND_OVERRIDE
+    await bench.start(name, parameters, 1 / period, [(BAND_VALUE, band), (CONTROL, control)])
+    offset = line_delay(parameters, band, 0.0, period) - GUARD_HIGH * period
+    bench.check("line at 4T/3", abs(offset) < SAMPLE_NOISE / 10, "%.3f ps" % (offset * 1e12))
+    runs = await restarts(bench, control, SPLIT_RUNS)
+    bench.check("guards", runs == SPLIT_RUNS, "%d of %d" % (runs, SPLIT_RUNS))
+
+
+def scripted(sequence, state, first, second, band=None):
+    """Samples of a periodic sequence, one value a ref/4 cycle, while the controller is in state."""
+    def samples(index, controls):
+        if controls.state != state or (band is not None and controls.band != band):
+            return None
+        return first if sequence[index // 4 % len(sequence)] else second
+    return samples
+
+
+async def threshold_search(bench, parameters, fast):
+    """The first trial shown exactly fast of any eight ref/4 samples as too fast."""
+    name = "search vote at %d of 8 too fast" % fast
+    await bench.start(name, parameters, 500e6)
+    bench.script = scripted(SCRIPTS[fast], SEARCH, SEARCH_FAST, SEARCH_SLOW, band=16)
+    stepped = await bench.until(lambda c: c.state == SEARCH and c.band != 16, 1000)
+    if not bench.check("first step ended", stepped is not None):
+        return
+    await bench.cycles(8)
+    band = bench.history[stepped][0].band
+    window = next((window for window in bench.vote_windows() if window["kind"] == "search"), None)
+    shown = window and window["band"] == 16 and window["count"]
+    bench.check("first trial shown %d of 8" % fast, shown == fast, "shown %s" % shown)
+    if fast >= MAJORITY:
+        bench.check("bit kept at %d of 8" % fast, band >> 4 & 1, "band %d after the first step" % band)
+    else:
+        bench.check("bit cleared at %d of 8" % fast, not band >> 4 & 1, "band %d after the first step" % band)
+
+
+async def threshold_guard(bench, parameters, passing):
+    """The guard shown exactly passing of any eight ref/4 samples as its pattern."""
+    name = "guard vote at %d of 8 passing" % passing
+    band = expected_band(parameters, 1 / 500e6)
+    await bench.start(name, parameters, 500e6, [(BAND_VALUE, band), (CONTROL, ENABLE | BAND_OVERRIDE)])
+    bench.script = scripted(SCRIPTS[passing], GUARD, GUARD_PASS, GUARD_FAIL)
+    decided = await bench.until(lambda c: c.state not in (IDLE, BIAS, GUARD), 1000)
+    if not bench.check("guard decided", decided is not None):
+        return
+    await bench.cycles(8)
+    state = bench.history[decided][0].state
+    window = next((window for window in bench.vote_windows() if window["kind"] == "guard"), None)
+    shown = window and window["count"]
+    bench.check("guard shown %d of 8" % passing, shown == passing, "shown %s" % shown)
+    if passing >= MAJORITY:
+        bench.check("guard passes at %d of 8" % passing, state == START, "state %d" % state)
+    else:
+        bench.check("cal_fail at %d of 8" % passing, state == FAIL, "state %d" % state)
+        status = await bench.status()
+        bench.check("status", status.cal_fail and not status.locked, status)
+
+
+def split_checks(bench):
+    """The split cases must have shown the controller a 4:4 and a 5:3 vote."""
+    bench.case = "split votes, all corners"
+    counts = [window["count"] for window in bench.windows if window["case"].startswith("split votes")]
+    seen = {count: counts.count(count) for count in range(VOTES + 1) if count in counts}
+    bench.check("a 4:4 vote", 4 in seen, "counts %s" % seen)
+    bench.check("a 5:3 vote", 5 in seen, "counts %s" % seen)
+
+
 # ---------------------------------------------------------------------------
 # Test
 # ---------------------------------------------------------------------------
@@ -640,13 +904,17 @@ def plan():
     cases = []
     for corner, parameters in sets:
         cases += [(cold_start, corner, parameters, frequency) for frequency in FREQUENCIES]
-        cases += [(below_every_band, corner, parameters), (above_every_band, corner, parameters),
-                  (lost_edges, corner, parameters)]
+        cases += [(below_every_band, corner, parameters, research) for research in (False, True)]
+        cases += [(above_every_band, corner, parameters, research) for research in (False, True)]
+        cases += [(lost_edges, corner, parameters), (split_search, corner, parameters),
+                  (split_guard, corner, parameters)]
     typical = sets[0][1]
     cases += [(reference_stops, typical), (short_dropout, typical), (start_near_2t, typical),
               (stuck_minimum, typical), (window_loss, typical, True), (window_loss, typical, False),
               (register_port, typical), (lock_timeout, typical, False), (lock_timeout, typical, True),
               (slow_loop, typical)]
+    cases += [(threshold_search, typical, fast) for fast in sorted(SCRIPTS)]
+    cases += [(threshold_guard, typical, passing) for passing in sorted(SCRIPTS)]
     return sets, cases
 
 
@@ -671,11 +939,15 @@ async def closed_loop(dut):
         except Exception as error:
             bench.check("case ran", False, "%s: %s" % (type(error).__name__, error))
             dut._log.error(traceback.format_exc())
+    bench.finish()
     if bench.task:
         bench.task.cancel()
+    if not frequency:
+        split_checks(bench)
 
     results.write_text(json.dumps(dict(
         parameters=[dict(name=name, corner=parameters.corner, run=parameters.run) for name, parameters in sets],
         checks=bench.checks,
         lock_times=bench.lock_times,
+        votes=bench.windows,
         complete=True), indent=1) + "\n")
