@@ -177,10 +177,14 @@ at 2T the edges of nodes 2 and 4 fall on the sampling instants.
 ------------
 
 Lock time from the release of rst_n adds up as below at the default counts,
-when the loop has settled within settle_count. It is 168 ref/4 cycles, 1.68 us
-at 400 MHz, against the specification's 2 us. The logic bench measures 1.682 us
-at 400 MHz, 1.346 us at 500 MHz and 1.202 us at 560 MHz, with the RTL around
-the model at the plan's design values.
+when the loop has brought tap4 into the near window within settle_count. It is
+168 ref/4 cycles, 1.68 us at 400 MHz, against the specification's 2 us. A
+slower loop holds the lock count back until near is high, so the lock time is
+the first cycle after which locked stays high, with the phase error checked
+there. With the RTL around the model and the corner parameter sets of
+tests/cases, the logic bench at commit d51363f measured 1.682 us to 1.712 us
+at 400 MHz, 1.346 us to 1.370 us at 500 MHz and 1.202 us at 560 MHz, and a
+phase error at lock within 3.3 ps.
 
 ================================================  ======
 Step                                              Cycles
@@ -194,8 +198,9 @@ settling                                          20
 lock count                                        32
 ================================================  ======
 
-With band_override set and short counts (bias 2, start 2, settle 6, lock 8),
-preset falls 20 cycles and locked rises 34 cycles after rst_n.
+The transistor loop run sets band_override and short counts (bias 8, start 5,
+settle 8, lock 8). The logic bench runs the same sequence and checks that
+locked rises before that run's lock window, 216 reference cycles after rst_n.
 
 7. Verification
 ---------------
@@ -205,8 +210,9 @@ configuration) runs two tests in Icarus. The reset test (benches/logic/
 reset_test.sv) drives the controller through every state around a simple line
 stand-in, with a reference that stops, a one-sided reset of each side and
 register writes, and counts every unknown output bit on every ref_clk and hclk
-edge after the first reset (reset_unknowns). It fails when fewer than the
-nine states are covered. The cocotb bench (benches/logic/ctrl_bench.py) closes
+edge after the first reset (reset_unknowns). A step whose state is never
+reached, or fewer than the nine states covered, counts as a failure of the
+bench, and the run goes on, so that both rows stay measured. The cocotb bench (benches/logic/ctrl_bench.py) closes
 the controller around the phase-domain model, one model step a reference
 cycle, and counts failed checks (failures). It takes the corner parameter
 sets from tests/cases/, and uses the plan's design values until those exist.
@@ -225,7 +231,9 @@ auto_research off and on, must raise cal_fail within 42 cycles of the end of
 the search (guard, start level, settling, 4 cycles at the band end and the
 flag's synchroniser). After a loss of lock with auto_research set the new
 search must start within 22 cycles of locked falling (the loss run, bias start
-and a synchroniser).
+and a synchroniser). Every lock is checked for a phase error within 40 ps at
+the cycle from which locked stays high, and a case with ten times the loop
+capacitance checks that locked waits for the phase.
 
 `make synth` maps the RTL to generic gates with Yosys and fails on a latch, an
 unknown cell or a missing module.

@@ -1196,6 +1196,50 @@ process while its magnitude follows mobility.
    Icarus 13 rejects the inside operator, which the first sequencer used to
    decode preset and start. The decode is written as plain comparisons.
 
+7.5 Lock counted without the phase
+   Closed around the model with ten times the loop capacitance, the first
+   controller asserted locked at 1.68 us with tap4 347 ps early (tt) and
+   415 ps early (ss), because its count needed only the guard and clear
+   window flags. tap_sampler now gives near, and the lock count needs it,
+   while near low held for the loss run is a loss of lock. In the logic
+   bench at commit d51363f the same slow loop locked 736 reference cycles
+   after release, against 208 for the counts alone, with tap4 8.6 ps early.
+
+7.6 Lock after the loop run's window
+   With near in the count, the logic bench's override case with short counts
+   (bias 2, start 2, settle 6, lock 8) locked 43 ref/4 cycles after rst_n,
+   past the 40 cycles that it checked. Those counts were not the loop run's
+   (bias 8, start 5, settle 8, lock 8), and the bound was not tied to that
+   run. The case now writes the loop run's own counts and checks that locked
+   rises before the loop run's lock window.
+
+7.7 Reset test stopped by a fatal error
+   A controller that ignored the automatic re-search bit after a loss never
+   reached bias start in the reset test, whose wait ended in $fatal. Neither
+   reset_unknowns nor failures was printed, so both logic rows went
+   unmeasured. A wait that runs out now prints a miss and the test goes on,
+   and the logic bench adds each miss, and a short state coverage, to its
+   failures.
+
+7.8 Votes that never split
+   The model was noiseless, so each of the eight samples of a vote agreed,
+   and a majority of 4 or 6 instead of 5 passed the bench. The model's
+   sampler now takes 3 ps rms of seeded timing noise, cases place a trial
+   band at the period and an override band at 4T/3 so that votes split, and
+   scripted samples test the threshold itself. A reference outside every
+   band reached cal_fail only through the 256-cycle timeout when the band
+   end's window-flag term was removed, and the bench did not bound it. It
+   now requires cal_fail within 42 cycles of the end of the search, with
+   automatic re-search off and on, and a new search within 22 cycles of a
+   loss.
+
+7.9 Host reset released without a synchroniser
+   hrst_n reached the register port's asynchronous resets straight from the
+   pin, so its release could land close to an hclk edge. It now passes a
+   two-flop reset synchroniser on hclk, and a register write must wait two
+   hclk cycles after the release. make cdc checks every crossing of the RTL
+   structurally, and flagged this reset before the change.
+
 8. Model
 --------
 
