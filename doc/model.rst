@@ -80,7 +80,9 @@ transistors. While tap4 has no edges the detector holds up for the whole
 cycle. With preset high Vdiff relaxes with the preset network's time
 constant to 0 (start low) or to the start level (start high). The window
 flags rise where the window comparators trip, and ref_ok falls while the
-reference is stopped, when the samples hold.
+reference is stopped, when the samples hold. near is high while tap4's edge,
+wrapped into half a period of the sampling edge, lies within NEAR_WINDOW
+(25 ps, the stated half-width of tap_sampler's window).
 
 Plant can add a Gaussian timing error of a given rms to the delay that the
 sampler sees, drawn once a cycle from numpy's Generator with a given seed, so
@@ -267,8 +269,10 @@ cycles). A small phase step after lock has not yet been run on the
 transistors, so the small-signal figures are not yet checked against them.
 
 The lock time is that of gemlin_ctrl with its default registers around the
-model, and is set by its counts, because the guard pattern holds from the
-quarter-period start on. The two small-signal runs start beside the detector
+model, taken at the first cycle after which locked stays high. The lock count
+needs near, tap4 within 25 ps of the sampling edge (NEAR_WINDOW), as well as
+the guard, and the model's loop brings tap4 there within the settling count
+at each corner, so the lock time is still set by the counts. The two small-signal runs start beside the detector
 run. With the three corners run together on three cores they ended 36 s to
 78 s after it, and the bench took 1247 s to 1308 s a corner to its figures,
 against 949 s to 977 s before the change (commit 4481a02, the same command,
