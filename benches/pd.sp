@@ -93,7 +93,7 @@ xpren   preset pre_g 0   0   sg13_lv_nmos w=0.5u l=0.13u
 
 xrel    vdd 0 preset ref_in rst pd_release
 xpd     vdd 0 ref fb rst up up_b dn dn_b pd_dyn
-xsmp    vdd 0 clk tap1 tap2 tap3 fb s1 s2 s3 s4 tap_sampler
+xsmp    vdd 0 clk tap1 tap2 tap3 fb s1 s2 s3 s4 near tap_sampler
 
 * ---------------------------------------------------------------------------
 * Crossed pumps as the detector load

@@ -37,7 +37,7 @@ BAND_LEAD   = 3            # more cycles for the first code, whose plates start 
 # ---------------------------------------------------------------------------
 
 TOP_NETS = {"vdd": "vdd", "vss": "0", "ref": "ref", "preset": "preset", "start": "start", "en": "en",
-            "win_hi": "win_hi", "win_lo": "win_lo", "ref_ok": "ref_ok"}
+            "win_hi": "win_hi", "win_lo": "win_lo", "ref_ok": "ref_ok", "near": "near"}
 TOP_NETS.update({"tap%d" % k: "tap%d" % k for k in range(1, 5)})
 TOP_NETS.update({"s%d" % k: "s%d" % k for k in range(1, 5)})
 TOP_NETS.update({"band[%d]" % k: "b%d" % k for k in range(5)})

@@ -19,6 +19,7 @@ SOURCES = {"line":  "extracted line",
            "bias":  "extracted line",
            "pump":  "schematic",
            "cm":    "extracted line",
+           "near":  "extracted line",
            "model": "model, parameters from the extracted line",
            "logic": "RTL",
            "flow":  "routed controller"}

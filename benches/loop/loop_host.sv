@@ -21,7 +21,7 @@ module loop_host #(
 );
 
     localparam realtime HALF_PERIOD = 2.0;
-    localparam int      EDGES       = 44;
+    localparam int      EDGES       = 52;
 
     // register map
     localparam logic [3:0] CONTROL    = 4'd0;
@@ -68,6 +68,10 @@ module loop_host #(
             begin
                 @(negedge hclk);
                 hrst_n = 1'b1;
+
+                // hrst_n leaves the controller's reset synchroniser two
+                // hclk edges later
+                repeat (2) @(negedge hclk);
 
                 // the override and the bias-start count first, as the
                 // sequencer needs them before bias start ends
