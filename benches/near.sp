@@ -56,11 +56,10 @@ cw_rref rref     0  6f
 * ---------------------------------------------------------------------------
 * tap4 comes from a second receiver, whose output stage is the line's own
 * (the last stage's output inverter), through a tap buffer loaded as in the
-* loop. Behavioural source,
-* since a pulse source cannot move its edges cycle by cycle; cycle k starts
-* a quarter period ahead of its edge, where the source is flat. tap1 to tap3
-* stay high: in the loop they switch a quarter period or more away from the
-* sampling edge.
+* loop. The source is behavioural, since a pulse source cannot move its
+* edges cycle by cycle; cycle k starts a quarter period ahead of its edge,
+* where the source is flat. tap1 to tap3 stay high: in the loop they switch
+* a quarter period or more away from the sampling edge.
 
 .func tap_offset(k) {k < lead ? first_offset : k < lead + first_count ? first_offset + (k - lead) * first_step : second_offset + (k - lead - first_count) * second_step}
 .func tap_cycle(u) {floor((u + period/4) / period)}
@@ -192,7 +191,7 @@ while $pass le 2
   set pass = "$&pass"
 end
 
-* each edge halfway between the two cycles around it; 999 where none
+* each edge halfway between the two cycles around it; 999 marks none found
 let near_early_ps = 999
 let near_late_ps = 999
 if $pass eq 3
@@ -212,8 +211,17 @@ if $pass eq 3
   end
 end
 
-echo "near_early_ps = $&near_early_ps"
-echo "near_late_ps = $&near_late_ps"
-echo "near_clean = $near_clean"
+* A window edge not found, or near changing between sampling edges, prints
+* no figure, so the rows read unmeasured.
+if $near_clean eq 1
+  if near_early_ps ne 999
+    echo "near_early_ps = $&near_early_ps"
+  end
+  if near_late_ps ne 999
+    echo "near_late_ps = $&near_late_ps"
+  end
+else
+  echo "near changes between sampling edges"
+end
 .endc
 .end

@@ -1240,6 +1240,25 @@ process while its magnitude follows mobility.
    hclk cycles after the release. make cdc checks every crossing of the RTL
    structurally, and flagged this reset before the change.
 
+7.10 Register writes lost after the host reset synchroniser
+   The first transistor loop run after hrst_n gained its synchroniser (tt,
+   schematic tap_sampler of the same day, outside CI) failed with "register
+   1 reads 0000 after 0008 was written". loop_host wrote on the first hclk
+   edge after releasing hrst_n, while the register port was still held in
+   reset for two more edges, so the band override was lost and preset was
+   never released. loop_host now waits two hclk cycles after the release
+   and runs its clock for eight more edges. The loop run has not been
+   repeated since.
+
+7.11 Near window off centre
+   In development decks of the near bench at tt_27C_1v20 an early sizing of
+   tap_sampler's delay cells gave a window from -49.0 ps to -14.1 ps, about
+   31 ps early, because the reference side reaches the sampler through a
+   different path (aux and sclk) from the one that times the error (n0 and
+   rref). The delay cells were resized, and the last development deck at
+   ss_125C_1v14 gave -28.8 ps to +27.7 ps. The committed near bench has not
+   yet been run at any corner.
+
 8. Model
 --------
 
