@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from gemlin import measure, spice_io
-from gemlin.ngspice import Deck, SimulationError, band_sources
+from gemlin.ngspice import NICE_LOOP, Deck, SimulationError, band_sources
 
 PERIOD       = 2.0e-9      # 500 MHz reference
 VCM          = 0.35
@@ -256,7 +256,7 @@ def run_loop(deck, band, cycles=RUN_CYCLES):
                             reset_rise="%gn" % (RESET_END * 1e9 + 0.05),
                             stop="%gn" % ((edges[-1] + 1.5e-9) * 1e9), step="%gp" % (MAX_STEP * 1e12),
                             vectors=" ".join(probe for _, probe in PROBES))
-    figures = deck.run(text, "loop", accept=harmless)
+    figures = deck.run(text, "loop", accept=harmless, nice=NICE_LOOP)
     spice_io.require(figures, ["loop_done"])
     log = (deck.folder / "loop.log").read_text()
     slips = [slip for slip in map(cosim_slip, log.splitlines()) if slip is not None]

@@ -15,7 +15,7 @@ import numpy as np
 
 from gemlin import characterise, loop, model
 from gemlin.model import Parameters
-from gemlin.ngspice import Deck, SimulationError, line_source
+from gemlin.ngspice import NICE_BESIDE_LOOP, Deck, SimulationError, line_source
 
 FREQUENCIES  = (400e6, 500e6, 560e6)
 JITTER_AT    = 500e6
@@ -525,6 +525,7 @@ def loop_bench():
     """The transistor loop at the corner, its figures, and the model's settling against it."""
     started = time.time()
     deck = Deck.from_environment(characterise.LEVELS)
+    deck.nice = NICE_BESIDE_LOOP
     with ThreadPoolExecutor(1) as pool:
         closed = []
         band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT,

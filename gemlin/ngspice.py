@@ -14,6 +14,16 @@ from gemlin import spice_io
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
 
+# Under CI every corner's benches run at once, with more ngspice runs than
+# cores. The closed transistor loop is the longest single run and cannot be
+# split, so it runs at normal priority (NICE_LOOP), the loop bench's own
+# characterisation below it (NICE_BESIDE_LOOP), and every other deck below
+# that (NICE_DECK). The priority moves no result, only the order in which a
+# loaded machine serves the runs.
+NICE_LOOP        = 0
+NICE_BESIDE_LOOP = 5
+NICE_DECK        = 10
+
 
 class SimulationError(RuntimeError):
     pass
@@ -53,6 +63,7 @@ class Deck:
         self.source = line_source(netlist)
         self.includes = "\n".join(".include %s" % path for path in paths)
         self._times_lock = threading.Lock()
+        self.nice = NICE_DECK
         self._write_spiceinit()
 
     @classmethod
@@ -75,14 +86,21 @@ class Deck:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
-    def run(self, text, name, accept=None):
-        """Run a deck; accept(line) may pass a known harmless line that looks like a failure."""
+    def run(self, text, name, accept=None, nice=None):
+        """Run a deck; accept(line) may pass a known harmless line that looks like a failure.
+
+        nice, when given, replaces the deck's priority (self.nice).
+        """
         deck = self.folder / (name + ".sp")
         deck.write_text(text)
         # no time limit of its own: the bench's bound in the sign-off
         # configuration stops a run that hangs, whatever the machine's load
         started = time.time()
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
+        level = self.nice if nice is None else nice
+        command = ["ngspice", "-b", deck.name]
+        if level:
+            command = ["nice", "-n", str(level)] + command
+        done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / (name + ".log")).write_text(log)
         with self._times_lock, open(self.folder / "run_times.txt", "a") as times:
