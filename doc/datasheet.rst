@@ -197,7 +197,7 @@ from device noise and simulated sensitivities, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. The
 status is the sign-off's own. It reads "on the schematic" for every row of
 the DLL's configuration, because the blocks round the drawn line stay
-schematics there. Every figure comes from the CI run at commit aba413f
+schematics there. Every figure comes from the CI run at commit 29018f5
 (bash .ci/run in a clean clone), and a row that is missed stands in the
 project's pending list with its reason and the attempts made on it.
 
@@ -212,7 +212,7 @@ project's pending list with its reason and the attempts made on it.
      - Worst
      - Where
      - Source
-     - Status (CI run at commit aba413f)
+     - Status (CI run at commit 29018f5)
    * - lowest reference that a band spans within the control window
      - at most 400 MHz
      - 375.03 MHz
@@ -233,7 +233,7 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - magnitude of the last tap's static phase error, untrimmed, transistor loop
      - at most 40 ps
-     - 1.8357 ps
+     - 1.9607 ps
      - tt_27C_1v20
      - extracted line
      - met on the schematic
@@ -281,31 +281,31 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - random jitter added at the last tap, 10 kHz to 250 MHz, 500 MHz, estimated from .noise and sensitivities
      - at most 4 ps
-     - 2.4847 ps
+     - 2.4816 ps
      - ss_125C_1v14
      - model, parameters from the extracted line
      - met on the schematic
    * - reset to lock with band search, worst of 400, 500 and 560 MHz
      - at most 2 us
-     - 1.6825 us
-     - tt_27C_1v20
+     - 1.7125 us
+     - ss_125C_1v14
      - model, parameters from the extracted line
      - met on the schematic
    * - supply power of the locked loop at 500 MHz with every tap loaded
      - at most 7 mW
-     - 3.2859 mW
+     - 3.3811 mW
      - tt_27C_1v20
      - extracted line
      - met on the schematic
    * - lowest loop bandwidth over 400 to 560 MHz in the band chosen
      - at least 5 MHz
-     - 5.0802 MHz
+     - 5.1594 MHz
      - ss_125C_1v14
      - model, parameters from the extracted line
      - met on the schematic
    * - highest loop bandwidth over 400 to 560 MHz in the band chosen
      - at most 15 MHz
-     - 8.798 MHz
+     - 8.8039 MHz
      - tt_27C_1v20
      - model, parameters from the extracted line
      - met on the schematic
@@ -323,7 +323,7 @@ project's pending list with its reason and the attempts made on it.
      - missed on the schematic
    * - jitter_stretch (stretch)
      - at most 2.5 ps
-     - 2.4847 ps
+     - 2.4816 ps
      - ss_125C_1v14
      - model, parameters from the extracted line
      - met on the schematic (stretch)
@@ -353,13 +353,13 @@ project's pending list with its reason and the attempts made on it.
      - met
    * - worst setup slack of the routed logic at the slow and fast corners
      - at least 0 ns
-     - 0.836 ns
+     - 0.512 ns
      - tt_27C_1v20
      - routed controller
      - met
    * - worst hold slack of the routed logic at the slow and fast corners
      - at least 0 ns
-     - 0.106 ns
+     - 0.108 ns
      - tt_27C_1v20
      - routed controller
      - met
@@ -405,9 +405,21 @@ project's pending list with its reason and the attempts made on it.
      - ff_m40C_1v26
      - schematic
      - met on the schematic
+   * - DC pump source current at Vctrl+- 0.35 V, switch on
+     - at least 8.5, at most 16 uA
+     - 9.6777 uA
+     - ss_125C_1v14
+     - schematic
+     - met on the schematic
+   * - DC pump sink current at Vctrl+- 0.35 V, switch on
+     - at least 8.5, at most 16 uA
+     - 9.9734 uA
+     - ss_125C_1v14
+     - schematic
+     - met on the schematic
    * - mean of Vctrl+- from vcm over the lock window of the transistor loop, where the pumps load it as in use
      - at least -10, at most 10 mV
-     - -3.5743 mV
+     - -3.5703 mV
      - tt_27C_1v20
      - extracted line
      - met on the schematic
@@ -441,9 +453,27 @@ project's pending list with its reason and the attempts made on it.
      - tt_27C_1v20
      - extracted line
      - met on the schematic
+   * - tap4 error at which near rises, tap4 early; above the static error and jitter, inside the 40 ps row
+     - at least -35, at most -15 ps
+     - -29.775 ps
+     - ss_125C_1v14
+     - extracted line
+     - met on the schematic
+   * - tap4 error at which near falls, tap4 late
+     - at least 15, at most 35 ps
+     - 20.44 ps
+     - ff_m40C_1v26
+     - extracted line
+     - met on the schematic
+   * - tap4 error at its last edge before the controller asserts lock in the transistor loop run
+     - at least -40, at most 40 ps
+     - 2.1945 ps
+     - tt_27C_1v20
+     - extracted line
+     - met on the schematic
    * - last tap's error when preset falls, about a quarter period short at 500 MHz
      - at least -600, at most -400 ps
-     - -327.28 ps
+     - -327.24 ps
      - ss_125C_1v14
      - extracted line
      - missed on the schematic
@@ -531,7 +561,7 @@ reference move every transition together, so they set most of the figure.
 
 .. jitter table: generated by python3 -m gemlin.datasheet, do not edit by hand
 
-Model bench of the CI run at commit aba413f, model with parameters from the extracted line.
+Model bench of the CI run at commit 29018f5, model with parameters from the extracted line.
 
 .. list-table::
    :header-rows: 1
@@ -559,7 +589,7 @@ Model bench of the CI run at commit aba413f, model with parameters from the extr
      - 0.02
    * - bias and reference
      - 2.27
-     - 2.18
+     - 2.17
      - 2.26
    * - common-mode loop
      - 0.12
@@ -585,7 +615,7 @@ generators. The stages sit in one row at a pitch of 53.98 um with each
 stage's two band loads under it and the bias at the left, and every stage and
 band load is drawn alike so that the four intervals see the same wiring. The
 block measures 447.5 um by 47.5 um (21239 um2). In the CI run at commit
-aba413f it passed the kit's DRC deck and LVS (192 devices, 15 ports). Its
+29018f5 it passed the kit's DRC deck and LVS (192 devices, 15 ports). Its
 extraction gives 10.5 fF to 11.3 fF on each starved node and 8.9 fF on each
 tap (extraction of the CI run at commit 36752ac, from the same drawing). Every other analog block is
 simulated from its schematic with estimated wire loads.

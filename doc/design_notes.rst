@@ -1256,8 +1256,40 @@ process while its magnitude follows mobility.
    31 ps early, because the reference side reaches the sampler through a
    different path (aux and sclk) from the one that times the error (n0 and
    rref). The delay cells were resized, and the last development deck at
-   ss_125C_1v14 gave -28.8 ps to +27.7 ps. The committed near bench has not
-   yet been run at any corner.
+   ss_125C_1v14 gave -28.8 ps to +27.7 ps. In the CI run at commit 29018f5
+   the near bench gave -26.0 ps to +24.2 ps at tt_27C_1v20, -29.8 ps to
+   +26.8 ps at ss_125C_1v14 and -23.4 ps to +20.4 ps at ff_m40C_1v26, so the
+   window stays within about 3 ps of centre at every corner.
+
+7.12 CI run lost the loop rows after the near output
+   The CI run of commit 77430e9 ended at CI's 120-minute bound. The loop
+   bench had not finished at its 90-minute bound at any corner, and the
+   model bench at tt_27C_1v20 not at its 30-minute bound, so every loop row
+   read unmeasured. Every deck that holds the analog top gained about 100
+   devices with the near output, which cost 6 % on a tuning deck at
+   tt_27C_1v20 (179 s against 168 s, both run beside the same load, outside
+   CI), but the larger cause was the machine's load: every corner's benches
+   start at once, with several ngspice runs each, and the closed loop, one
+   run of about 2400 s on a quiet core (signoff sim at commit 77430e9,
+   tt_27C_1v20), got a small share of a core. Three changes followed. The
+   closed loop runs at normal priority and every other deck at a lower one
+   (nice), the loop bench's and model bench's characterisation above the
+   rest. The planted pump-mirror fault, which ran the whole model bench
+   again at every corner, is caught by two new rows of the pump bench on the
+   pump's DC current (8.5 uA to 16 uA, typical 11.7 uA), which the fault
+   cuts to about a tenth. The bounds of the loop, model, line and flow
+   benches, which only stop a hung run, were widened. KLU was tried on a
+   tuning deck and on the closed loop: the tuning deck ran 12 % faster (125 s
+   against 143 s, side by side) and the closed loop no faster over its first
+   100 ns (376 s against 379 s), and tap4's edges moved by up to 9.7 ps at
+   start-up, where KLU took a different route to the operating point, so it
+   was not kept. A maximum time step of 20 ps in place of 10 ps moved the
+   tuning deck's edges by up to 6.5 ps, so the step stays. The CI run at
+   commit 29018f5 then ended SIGNOFF OPEN in 7157 s on 8 cores, with every
+   loop and model row measured, the closed loops taking about 2900 s each.
+   It used 49256 s of processor time, so on 8 cores no order of the runs
+   brings CI under about 103 minutes; the 45 minutes of finding D10 need
+   less simulation, which is still open (pending item ci_time).
 
 8. Model
 --------

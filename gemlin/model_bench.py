@@ -375,7 +375,9 @@ def plot_settling(path, trace, predicted, predicted_step, corner, source, line="
 
 def model_bench():
     started = time.time()
-    deck = Deck.from_environment(characterise.LEVELS)
+    # the rows' order starts this bench late, so its decks go ahead of
+    # the line bench's (gemlin/ngspice.py)
+    deck = Deck.from_environment(characterise.LEVELS, nice=NICE_BESIDE_LOOP)
     try:
         parameters, extras = characterise_corner(deck, "python3 -m gemlin.model_bench model")
     except characterise.NoRestoringGain as error:
@@ -524,8 +526,7 @@ def comparisons(parameters, band, period, trace, figures):
 def loop_bench():
     """The transistor loop at the corner, its figures, and the model's settling against it."""
     started = time.time()
-    deck = Deck.from_environment(characterise.LEVELS)
-    deck.nice = NICE_BESIDE_LOOP
+    deck = Deck.from_environment(characterise.LEVELS, nice=NICE_BESIDE_LOOP)
     with ThreadPoolExecutor(1) as pool:
         closed = []
         band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT,

@@ -17,8 +17,8 @@ FAILURE = re.compile(r"\berror\b|aborted|timestep too small|singular matrix", re
 # Under CI every corner's benches run at once, with more ngspice runs than
 # cores. The closed transistor loop is the longest single run and cannot be
 # split, so it runs at normal priority (NICE_LOOP), the loop bench's own
-# characterisation below it (NICE_BESIDE_LOOP), and every other deck below
-# that (NICE_DECK). The priority moves no result, only the order in which a
+# characterisation and the model bench, which the rows' order starts late,
+# below it (NICE_BESIDE_LOOP), and every other deck below that (NICE_DECK). The priority moves no result, only the order in which a
 # loaded machine serves the runs.
 NICE_LOOP        = 0
 NICE_BESIDE_LOOP = 5
@@ -67,14 +67,16 @@ class Deck:
         self._write_spiceinit()
 
     @classmethod
-    def from_environment(cls, levels):
+    def from_environment(cls, levels, nice=NICE_DECK):
         names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")
         missing = [name for name in names if not os.environ.get(name)]
         if missing:
             raise SimulationError("not started by signoff: %s unset" % ", ".join(missing))
         env = os.environ
-        return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
+        deck = cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
                    float(env["SIGNOFF_VDD"]), env["SIGNOFF_CORNER"], levels, Path.cwd())
+        deck.nice = nice
+        return deck
 
     def _write_spiceinit(self):
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"

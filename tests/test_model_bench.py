@@ -207,7 +207,7 @@ def test_no_restoring_gain_reads_as_no_bandwidth(monkeypatch, capsys):
     def weak(deck, command):
         raise characterise.NoRestoringGain(-8.6e-6)
 
-    monkeypatch.setattr(model_bench.Deck, "from_environment", classmethod(lambda cls, levels: None))
+    monkeypatch.setattr(model_bench.Deck, "from_environment", classmethod(lambda cls, levels, nice=None: None))
     monkeypatch.setattr(model_bench, "characterise_corner", weak)
     assert model_bench.model_bench() == 0
     out = capsys.readouterr().out

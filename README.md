@@ -32,7 +32,7 @@ quarter period apart on the ADC's sampling-switch gates.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` in a clean clone with
-an empty HOME at commit aba413f, which runs `signoff run signoff/vcdl.toml`
+an empty HOME at commit 29018f5, which runs `signoff run signoff/vcdl.toml`
 and `signoff run signoff/gemlin.toml`, at the three corners (tt_27C_1v20,
 ss_125C_1v14, ff_m40C_1v26) and, for the mismatch rows, the fixed-seed run of
 20 samples at tt_27C_1v20. The table is written by `make datasheet` from
@@ -54,7 +54,7 @@ datasheet's other sections.
 | range_low | at most 400 MHz | 375.03 MHz | ff_m40C_1v26 | extracted line | met on the schematic |
 | range_high | at least 560 MHz | 612.36 MHz | ss_125C_1v14 | extracted line | met on the schematic |
 | band_overlap | at least 10 % | 82.488 % | ss_125C_1v14 | extracted line | met on the schematic |
-| static_error | at most 40 ps | 1.8357 ps | tt_27C_1v20 | extracted line | met on the schematic |
+| static_error | at most 40 ps | 1.9607 ps | tt_27C_1v20 | extracted line | met on the schematic |
 | spacing_error | at most 35 ps | 14.64 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic |
 | ref_interval_error | at most 35 ps | 19.588 ps | tt_27C_1v20 sample 11 | extracted line | met on the schematic |
 | spacing_error_corners | at most 35 ps | 9.1119 ps | ff_m40C_1v26 | extracted line | met on the schematic |
@@ -62,20 +62,20 @@ datasheet's other sections.
 | duty_error_corners | at most 4 % | 0.73261 % | ff_m40C_1v26 | extracted line | met on the schematic |
 | slope_bias | at most 15 % | 4.5079 % | ff_m40C_1v26 | extracted line | met on the schematic |
 | slope_line | at most 15 % | 9.6955 % | ff_m40C_1v26 | extracted line | met on the schematic |
-| jitter | at most 4 ps | 2.4847 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
-| lock_time | at most 2 us | 1.6825 us | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
-| power | at most 7 mW | 3.2859 mW | tt_27C_1v20 | extracted line | met on the schematic |
-| bandwidth_low | at least 5 MHz | 5.0802 MHz | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
-| bandwidth_high | at most 15 MHz | 8.798 MHz | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
+| jitter | at most 4 ps | 2.4816 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
+| lock_time | at most 2 us | 1.7125 us | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
+| power | at most 7 mW | 3.3811 mW | tt_27C_1v20 | extracted line | met on the schematic |
+| bandwidth_low | at least 5 MHz | 5.1594 MHz | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
+| bandwidth_high | at most 15 MHz | 8.8039 MHz | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
 | lock_typical | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
 | lock_corners | at least 1 | 0 | ss_125C_1v14 | extracted line | missed on the schematic |
-| jitter_stretch (stretch) | at most 2.5 ps | 2.4847 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic (stretch) |
+| jitter_stretch (stretch) | at most 2.5 ps | 2.4816 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic (stretch) |
 | spacing_stretch (stretch) | at most 15 ps | 14.64 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic (stretch) |
 | model_agreement | at most 20 % | none |  | extracted line | not measured |
 | logic_bench | at most 0 | 0 | tt_27C_1v20 | RTL | met |
 | reset_unknowns | at most 0 | 0 | tt_27C_1v20 | RTL | met |
-| setup_slack | at least 0 ns | 0.836 ns | tt_27C_1v20 | routed controller | met |
-| hold_slack | at least 0 ns | 0.106 ns | tt_27C_1v20 | routed controller | met |
+| setup_slack | at least 0 ns | 0.512 ns | tt_27C_1v20 | routed controller | met |
+| hold_slack | at least 0 ns | 0.108 ns | tt_27C_1v20 | routed controller | met |
 | route_violations | at most 0 | 0 | tt_27C_1v20 | routed controller | met |
 | spacing_error_drawn | at most 35 ps | 9.1119 ps | ff_m40C_1v26 | extracted line | met |
 | guard_polarity | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
@@ -83,13 +83,18 @@ datasheet's other sections.
 | pump_cmfb_imbalance | at most 45 nA | 35.183 nA | ff_m40C_1v26 | schematic | met on the schematic |
 | pump_margin | at least 30 mV | 46.371 mV | ss_125C_1v14 | schematic | met on the schematic |
 | pump_flatness | at least 0.9 | 0.95505 | ff_m40C_1v26 | schematic | met on the schematic |
-| cm_offset | at least -10, at most 10 mV | -3.5743 mV | tt_27C_1v20 | extracted line | met on the schematic |
+| pump_source_current | at least 8.5, at most 16 uA | 9.6777 uA | ss_125C_1v14 | schematic | met on the schematic |
+| pump_sink_current | at least 8.5, at most 16 uA | 9.9734 uA | ss_125C_1v14 | schematic | met on the schematic |
+| cm_offset | at least -10, at most 10 mV | -3.5703 mV | tt_27C_1v20 | extracted line | met on the schematic |
 | cm_crossover | at least 2 MHz | 4.0291 MHz | ss_125C_1v14 | extracted line | met on the schematic |
 | cm_phase_margin | at least 60 deg | 79.78 deg | ff_m40C_1v26 | extracted line | met on the schematic |
 | cm_pole | at least 25 MHz | 28.494 MHz | ss_125C_1v14 | extracted line | met on the schematic |
 | cm_kick | at most 250 ns | 110.79 ns | ss_125C_1v14 | extracted line | met on the schematic |
 | ctrl_lock | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
-| release_start | at least -600, at most -400 ps | -327.28 ps | ss_125C_1v14 | extracted line | missed on the schematic |
+| near_early | at least -35, at most -15 ps | -29.775 ps | ss_125C_1v14 | extracted line | met on the schematic |
+| near_late | at least 15, at most 35 ps | 20.44 ps | ff_m40C_1v26 | extracted line | met on the schematic |
+| ctrl_lock_error | at least -40, at most 40 ps | 2.1945 ps | tt_27C_1v20 | extracted line | met on the schematic |
+| release_start | at least -600, at most -400 ps | -327.24 ps | ss_125C_1v14 | extracted line | missed on the schematic |
 | supply_sensitivity | at most 1 ps/mV | 3.8915 ps/mV | ss_125C_1v14 | extracted line | missed on the schematic |
 
 <!-- results table ends -->
@@ -100,14 +105,24 @@ by 20 ps, a 20 ps step of tap4 error, whose recovery it compares with the
 model (design notes 5.14). The common-mode loop is proportional (design
 notes 5.12), and the loop locks at tt_27C_1v20 and ff_m40C_1v26 with the
 mean of Vctrl+- within 3.6 mV of vcm and moving at most 0.94 mV over the
-window. At ss_125C_1v14 the search picks band 0, which reaches less than a
+window (CI run at commit 29018f5). At ss_125C_1v14 the search picks band 0, which reaches less than a
 quarter period, so the line starts 327 ps short and its small-signal loop is
 slow. The phase is still settling there over the window, and the step's
 recovery has not ended when the run does, so lock_corners, release_start and
 model_agreement stay open at that corner. The model's bandwidth is the -3 dB
 point of its small-signal transfer, with the bias pole and the bias delay
 measured at the corner (design notes 8.13), 5.1 MHz to 8.8 MHz. The step
-comparison gives 1.5 % at tt_27C_1v20 and 20.1 % at ff_m40C_1v26.
+comparison gives 1.7 % at tt_27C_1v20 and 22.0 % at ff_m40C_1v26.
+
+The controller's lock needs the phase: tap_sampler's near output is high
+while tap4 lies within a window about the sampling edge, which the near
+bench measures from -26.0 ps to +24.2 ps at tt_27C_1v20, -29.8 ps to +26.8 ps
+at ss_125C_1v14 and -23.4 ps to +20.4 ps at ff_m40C_1v26. In the loop run the
+controller asserted lock 216 ns, 256 ns and 192 ns after release (tt, ss,
+ff) with tap4 2.19 ps, -0.08 ps and 0.72 ps from the reference's edge, and
+the model's lock time, the first cycle after which locked stays high, is
+1.68 us to 1.71 us. Both the near rows and ctrl_lock_error come from the CI
+run at commit 29018f5.
 
 The line bench also moves vdd by +-20 mV at the lock point, with Vdiff held,
 and the whole line's delay falls 3.80 ps/mV (tt_27C_1v20), 3.89 ps/mV
@@ -127,11 +142,16 @@ at ff_m40C_1v26. Every row not met stands in signoff/pending with its reason
 and attempts, beside the parts of the design review still to be built. In
 the CI run named above the DLL's sign-off ended SIGNOFF OPEN and the drawn
 line's SIGNOFF PASS, and all four planted faults were caught. The whole CI
-run took 3020 s on 8 cores: the DLL's rows 2367 s and its planted faults
-642 s, the drawn line's rows 398 s and its planted fault 525 s. The loop
-run took 1918 s to 1949 s a corner under CI's load, above the 15 minutes
-that the plan allows it on one core, and the closed loop is about 3 %
-longer than the 280-cycle run before the step was added (design notes 5.14).
+run took 7157 s on 8 cores (49256 s of processor time), inside the 120
+minutes that CI allows but well over the 45 minutes that the design review
+asks for (finding D10, still open): the DLL's rows took 6061 s and its
+planted faults 1070 s, the drawn line's sign-off ran beside them. The closed
+loops run at normal priority and every other deck below them (design notes
+7.12); each took about 2900 s, and the loop bench 3230 s a corner. The
+model bench, which the rows' order places behind the twenty mismatch
+samples, started after them and ended the rows alone. .ci/run now starts
+half again as many runs as cores and runs the model bench's decks ahead of
+the line bench's; no whole CI run has timed that change yet.
 The plots in doc/plots come from the model and loop benches at tt_27C_1v20
 in the runs named on them, and the layout plot from make layout.
 
@@ -204,15 +224,14 @@ the block.
 | clk4 | ref_clk divided by 4 in the prescaler, from buffer clk4_root1 | 7.143 ns |
 | hclk | port hclk, 140 MHz | 7.143 ns |
 
-The figures below come from the flow bench in the CI run at commit aba413f,
-and `signoff sim signoff/gemlin.toml flow --corner tt_27C_1v20` at commit
-7e10a87 gave the same, with the flow run in 288 s. Each
+The figures below come from the flow bench in the CI run at commit 29018f5,
+where the flow took 585 s beside the loaded benches. Each
 slack is the worst path of both clock groups, recovery and removal included.
 
 | Figure | Limit | slow | fast | Worst |
 |---|---|---|---|---|
-| setup slack (ns) | at least 0 | 0.836 | 1.412 | 0.836 |
-| hold slack (ns) | at least 0 | 0.255 | 0.106 | 0.106 |
+| setup slack (ns) | at least 0 | 0.512 | 1.430 | 0.512 |
+| hold slack (ns) | at least 0 | 0.255 | 0.108 | 0.108 |
 | detailed-route violations | 0 |  |  | 0 |
 
 In the run at commit 7e10a87 the routed block held 1186 cells in 22785 um2,
@@ -252,7 +271,7 @@ takes the place of its three cells, so every row of the DLL runs on the
 extracted line. The extraction of the CI run at commit 36752ac, from the
 same drawing as now, gives 10.5 fF to 11.3 fF on each starved node and
 8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic line
-carried as estimates (design notes 1.11). In the CI run at commit aba413f
+carried as estimates (design notes 1.11). In the CI run at commit 29018f5
 the block passed DRC and LVS and the spacing row at every corner.
 
 ## 6 Use
