@@ -1289,7 +1289,13 @@ process while its magnitude follows mobility.
    loop and model row measured, the closed loops taking about 2900 s each.
    It used 49256 s of processor time, so on 8 cores no order of the runs
    brings CI under about 103 minutes; the 45 minutes of finding D10 need
-   less simulation, which is still open (pending item ci_time).
+   less simulation, which is still open (pending item ci_time). The model
+   bench, which the rows' order places behind the twenty mismatch samples,
+   started only after them and ended the rows with few runs beside it, so
+   its decks now run ahead of the line bench's. Starting half again as many
+   runs as cores did not bring it forward: in a CI run of commit 4611e6d 6
+   of the 20 samples had ended after 64 minutes, against 11 after 67 minutes
+   before, and that run was stopped unfinished, so the change was undone.
 
 8. Model
 --------

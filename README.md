@@ -149,9 +149,11 @@ planted faults 1070 s, the drawn line's sign-off ran beside them. The closed
 loops run at normal priority and every other deck below them (design notes
 7.12); each took about 2900 s, and the loop bench 3230 s a corner. The
 model bench, which the rows' order places behind the twenty mismatch
-samples, started after them and ended the rows alone. .ci/run now starts
-half again as many runs as cores and runs the model bench's decks ahead of
-the line bench's; no whole CI run has timed that change yet.
+samples, started after them and ended the rows alone. Its decks now run
+ahead of the line bench's; no whole CI run has timed that change yet. A CI
+run of commit 4611e6d with half again as many runs as cores had finished 6
+of the 20 samples after 64 minutes, against 11 after 67 minutes in the run
+above, so that change was undone.
 The plots in doc/plots come from the model and loop benches at tt_27C_1v20
 in the runs named on them, and the layout plot from make layout.
 
