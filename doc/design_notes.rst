@@ -1263,13 +1263,14 @@ process while its magnitude follows mobility.
 
 7.12 CI run lost the loop rows after the near output
    The CI run of commit 77430e9 ended at CI's 120-minute bound. The loop
-   bench had not finished at its 90-minute bound at any corner, and the
-   model bench at tt_27C_1v20 not at its 30-minute bound, so every loop row
-   read unmeasured. Every deck that holds the analog top gained about 100
+   bench gave no value at any corner (at tt_27C_1v20 it had not finished at
+   its 90-minute bound; CI printed the cause for that corner only), and the
+   model bench at tt_27C_1v20 had not finished at its 30-minute bound. Every deck that holds the analog top gained about 100
    devices with the near output, which cost 6 % on a tuning deck at
-   tt_27C_1v20 (179 s against 168 s, both run beside the same load, outside
-   CI), but the larger cause was the machine's load: every corner's benches
-   start at once, with several ngspice runs each, and the closed loop, one
+   tt_27C_1v20 (179 s against 168 s, both run beside the same load). That
+   deck and the others named below came from loop bench runs at
+   tt_27C_1v20 and were rerun by hand with ngspice outside CI. The larger
+   cause was the machine's load: every corner's benches start at once, with several ngspice runs each, and the closed loop, one
    run of about 2400 s on a quiet core (signoff sim at commit 77430e9,
    tt_27C_1v20), got a small share of a core. Three changes followed. The
    closed loop runs at normal priority and every other deck at a lower one

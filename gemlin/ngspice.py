@@ -18,8 +18,9 @@ FAILURE = re.compile(r"\berror\b|aborted|timestep too small|singular matrix", re
 # cores. The closed transistor loop is the longest single run and cannot be
 # split, so it runs at normal priority (NICE_LOOP), the loop bench's own
 # characterisation and the model bench, which the rows' order starts late,
-# below it (NICE_BESIDE_LOOP), and every other deck below that (NICE_DECK). The priority moves no result, only the order in which a
-# loaded machine serves the runs.
+# below it (NICE_BESIDE_LOOP), and every other deck below that (NICE_DECK).
+# The priority moves no result, only the order in which a loaded machine
+# serves the runs.
 NICE_LOOP        = 0
 NICE_BESIDE_LOOP = 5
 NICE_DECK        = 10
@@ -50,7 +51,7 @@ def line_source(netlist):
 class Deck:
     """Includes of one corner and a run folder; every run checked for errors."""
 
-    def __init__(self, header, netlist, folder, vdd, corner, levels, root):
+    def __init__(self, header, netlist, folder, vdd, corner, levels, root, nice=NICE_DECK):
         self.folder = Path(folder)
         self.vdd = vdd
         self.corner = corner
@@ -63,7 +64,7 @@ class Deck:
         self.source = line_source(netlist)
         self.includes = "\n".join(".include %s" % path for path in paths)
         self._times_lock = threading.Lock()
-        self.nice = NICE_DECK
+        self.nice = nice
         self._write_spiceinit()
 
     @classmethod
@@ -73,10 +74,8 @@ class Deck:
         if missing:
             raise SimulationError("not started by signoff: %s unset" % ", ".join(missing))
         env = os.environ
-        deck = cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
-                   float(env["SIGNOFF_VDD"]), env["SIGNOFF_CORNER"], levels, Path.cwd())
-        deck.nice = nice
-        return deck
+        return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], env["SIGNOFF_DIR"],
+                   float(env["SIGNOFF_VDD"]), env["SIGNOFF_CORNER"], levels, Path.cwd(), nice)
 
     def _write_spiceinit(self):
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"

@@ -121,8 +121,9 @@ at ss_125C_1v14 and -23.4 ps to +20.4 ps at ff_m40C_1v26. In the loop run the
 controller asserted lock 216 ns, 256 ns and 192 ns after release (tt, ss,
 ff) with tap4 2.19 ps, -0.08 ps and 0.72 ps from the reference's edge, and
 the model's lock time, the first cycle after which locked stays high, is
-1.68 us to 1.71 us. Both the near rows and ctrl_lock_error come from the CI
-run at commit 29018f5.
+1.68 us to 1.71 us (model, parameters from the extracted line). The near
+rows and ctrl_lock_error come from benches on the extracted line with the
+blocks round it as schematics, in the CI run at commit 29018f5.
 
 The line bench also moves vdd by +-20 mV at the lock point, with Vdiff held,
 and the whole line's delay falls 3.80 ps/mV (tt_27C_1v20), 3.89 ps/mV
