@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlist layout loop test logic synth cdc flow signoff crossings pd model-cases datasheet clean
+.PHONY: all setup netlist layout loop test logic synth cdc flow signoff crossings pd start model-cases datasheet clean
 
 all: netlist
 
@@ -53,7 +53,7 @@ build/netlist/vcdl.spice: $(LINE_LEAVES) spice/vcdl.spice
 MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-layout: build/layout/vcdl.gds doc/plots/vcdl_layout.png
+layout: build/layout/vcdl.gds build/layout/vcdl_merged.spice doc/plots/vcdl_layout.png
 
 # Magic keeps running on a Tcl error, so the fresh GDS decides. The script
 # runs finish.py on each GDS that holds the bias.
@@ -62,6 +62,12 @@ build/layout/vcdl.gds: layout/vcdl.tcl layout/finish.py
 	@rm -f build/layout/*.gds
 	PYTHON_EXE=$(LAYOUT_PYTHON) magic -dnull -noconsole -rcfile $(MAGICRC) layout/vcdl.tcl < /dev/null > build/layout/magic.log 2>&1
 	@grep -q "vcdl.gds: EXTBlock in" build/layout/magic.log || { tail -n 20 build/layout/magic.log; echo "Magic wrote no finished GDS"; rm -f $@; exit 1; }
+
+# Magic's netlist of the drawn line with its parallel fingers merged, which
+# both sign-off configurations simulate
+build/layout/vcdl_merged.spice: build/layout/vcdl.gds build/netlist/vcdl.spice gemlin/merge.py layout/extract.toml
+	signoff extract layout/extract.toml vcdl
+	$(PYTHON) -m gemlin.merge build/extracted/vcdl.spice $@ || { rm -f $@; exit 1; }
 
 doc/plots/vcdl_layout.png: build/layout/vcdl.gds layout/plot.py
 	$(LAYOUT_PYTHON) layout/plot.py $< $@
@@ -139,6 +145,10 @@ model-cases: setup netlist layout
 pd: setup netlist layout
 	signoff sim benches/pd.toml pd --corner tt_27C_1v20
 
+# the held levels and release steps of the pumps, and the line's start level
+start: setup netlist layout
+	signoff sim benches/pd.toml preset line_start --corner tt_27C_1v20 --samples 0
+
 test: setup netlist
 	$(PYTHON) -m pytest -q tests
 
@@ -149,7 +159,7 @@ signoff: netlist layout
 # Each block's shortest bench once at every crossing, outside CI. signoff sim
 # exits 1 while a row is missed there, so the summary reports what it found.
 CROSSINGS         := benches/crossings.toml
-CROSSING_BENCHES  := bias pump cm support pd line
+CROSSING_BENCHES  := bias pump pump_cm preset cm support pd line line_start
 CROSSING_CORNERS  := ss_m40C_1v14,ff_125C_1v14,ss_125C_1v14_bcs,ff_m40C_1v26_wcs
 CROSSING_JOBS     ?= 4
 

@@ -1166,6 +1166,179 @@ process while its magnitude follows mobility.
    ngspice thread of 280 cycles at a 10 ps step, is the longest single run,
    and the next cut has to come from it.
 
+6.8 Merged fingers of the drawn line
+   Magic extracts every finger of a multi-finger device as a device of its
+   own, 320 transistors in the drawn line against 137 in the schematic, and
+   a time point of the whole top cost 41 ms to 46 ms. make layout now runs
+   signoff extract on the drawn line (layout/extract.toml, which names no
+   netlist of its own) and gemlin/merge.py folds the fingers that share
+   their nets, model, width and length into one instance with m set to
+   their count and their mean diffusion areas and perimeters. Both sign-off
+   configurations name that netlist as the drawn line's extraction, so LVS
+   still matches it against the schematic and its capacitance is Magic's.
+
+   The first merge folded the fingers into one wider device with ng
+   fingers. The kit passes ng to the model as its finger count, and band 0
+   then read 10 ps faster at -0.3 V at tt_27C_1v20 (1006.0 ps against
+   1016.5 ps, sweep deck of band 0 run by hand on the line bench's include
+   files), which moved range_high from 983.7 MHz to 994.0 MHz. With m the
+   same deck gave the unmerged delays at all seven points to the printed
+   digit (1016.53 ps at -0.3 V, 1499.33 ps at +0.3 V) in 44.6 s against
+   89.0 s of processor time. In the line bench at tt_27C_1v20 (signoff sim
+   with 20 mismatch samples) the nominal run took 798 s of processor time
+   against 1410 s, and the samples 2024 s against 3609 s. The nominal rows
+   came out the same to the printed digit (spacing 8.6964 ps, range_high
+   983.739 MHz, slope 5.889 %), except band_overlap, 84.667 % against
+   84.802 %.
+
+   The kit draws delvto and factuo with the device's whole area, m
+   included, but dw and dl once an instance, so the m fingers of a merged
+   device share one draw of dw and dl where each finger had its own. The 20
+   mismatch samples were run once on each netlist (line bench at
+   tt_27C_1v20, signoff sim, fixed seeds). The table gives the worst sample
+   and the mean of the 20 for each row on both.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Fingers apart, worst
+        - Merged, worst
+        - Mean, apart and merged
+      * - spacing_error
+        - 14.64 ps (sample 18)
+        - 12.42 ps (sample 18)
+        - 9.94 ps, 8.42 ps
+      * - ref_interval_error
+        - 19.59 ps (sample 11)
+        - 18.07 ps (sample 4)
+        - 10.64 ps, 8.82 ps
+      * - duty_error
+        - 1.60 % (sample 1)
+        - 1.08 % (sample 6)
+        - 0.60 %, 0.51 %
+
+   The merged netlist draws fewer random numbers, so a sample's seed gives
+   other devices other values, and the two columns are different draws of
+   the same spread. Sharing dw and dl between fingers should widen the
+   spread, not narrow it, and the means differ by about two of their
+   standard errors (0.67 ps for the spacing), so the 20 samples do not tell
+   the two netlists apart. Each row keeps its margin on both.
+
+6.9 Loop run lengths from the corner's time constant
+   The loop run lasted 310 cycles at every corner, with the lock window 99
+   cycles after release. At ss_125C_1v14 (band 0, loop bench on the
+   extracted line, signoff sim before this change) the phase came within
+   1 ps of its final value about 120 cycles after release, and the mean of
+   Vctrl+- then kept following the pumps' load as Vdiff settled: it moved
+   from +0.8 mV to -3.0 mV between cycles 80 and 160, by about 0.7 times a
+   step every 8 cycles. Over the window it moved 2.58 mV against the 2 mV
+   that lock allows, so the run reported no lock, while the controller's own
+   flag rose 256 ns after release with tap4 0.2 ps from its edge.
+
+   The loop bench now measures its parameters first and runs the closed
+   loop after them. From those parameters the model gives the small-signal
+   time constant tau (the slowest closed-loop pole, with the bias pole and
+   delay) and the large-signal settling, the first cycle after which its
+   error from the preset level stays within 1 ps of its final value. The
+   lock window starts at the larger of 12 tau, that settling and 64 cycles,
+   counted from edge 118, by which preset has fallen (at 233.8 ns, between
+   edges 116 and 117, at every corner of the runs so far); the run fails if
+   preset falls later. The recovery after the period step runs 6 tau and at
+   least 24 edges. Twelve model time constants, not six, because the
+   transistors' step recovery at ss_125C_1v14 was 1.36 times slower than
+   the model's (CI run at commit 29018f5 and the review's run at commit
+   551ed3b) and the mean of Vctrl+- needs about 60 cycles more there. The
+   run prints tau, the settling, the window's start in cycles and in tau,
+   and the closed loop's processor time.
+
+   The cycles before release were not cut. The bias-start count of 8 puts
+   the guard's first vote about 96 ns after en, and at ss_125C_1v14 the
+   samples read all low 66 ns after en and the guard pattern 86 ns after it
+   (the run above). The start count of 5 holds the start level for 5.7 of
+   its 7 ns time constants, and the guard's wait and eight votes are the
+   controller's own. LOOP_LENGTH_RESULT
+
+6.10 Maximum step of the closed loop
+   The closed loop was run at tt_27C_1v20 with maximum steps of 5, 10 and
+   20 ps, each on a copy of the tree with the merged netlist of the first
+   kind (6.8), 310 cycles, band 9, signoff sim. The table gives the
+   figures and the closed loop's processor time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - Start tau (cycles)
+        - Step tau (cycles)
+        - Static error (ps)
+        - Release error (ps)
+        - Settling (ns)
+        - Mean offset, drift (mV)
+        - Processor time (s)
+      * - 5 ps
+        - 21.11
+        - 6.29
+        - 0.283
+        - -422.04
+        - 142.9
+        - -3.671, 0.355
+        - 2008
+      * - 10 ps
+        - 21.29
+        - 6.92
+        - 0.308
+        - -420.90
+        - 144.9
+        - -3.622, 0.360
+        - 1150
+      * - 20 ps
+        - 22.45
+        - 7.09
+        - 0.224
+        - -416.73
+        - 154.9
+        - -3.317, 0.394
+        - 697
+
+   From 10 ps to 5 ps the start's time constant moved 0.8 %, the static
+   error 0.03 ps, the release error 1.1 ps and the common mode 0.05 mV, and
+   from 20 ps to 10 ps 5.2 %, 0.08 ps, 4.2 ps and 0.3 mV. The step's
+   recovery, a few picoseconds fitted over about a dozen edges, moved 10 %
+   from 10 ps to 5 ps and 2.4 % from 20 ps to 10 ps, so it is not converged
+   at 10 ps either, and part of any step comparison is the run's own error.
+   A 5 ps step costs 1.75 times the processor time of 10 ps, which at
+   ss_125C_1v14 takes the closed loop past 30 minutes on one core, so the
+   step stays at 10 ps. model_agreement stays pending with that error
+   named (signoff/pending).
+
+6.11 Decks that feed no row, and the pump faults
+   The pump bench ran a 140 ns transient of the crossed pumps, the loop
+   capacitors and the common-mode loop through preset and release (about
+   205 s a corner in the CI run at commit 29018f5) whose figures no row
+   reads, and both pump faults ran the whole bench again at every corner.
+   The bench is now three decks. benches/pump.sp holds the compliance
+   sweep at its operating points and gives the four pump rows (2.7 s at
+   ss_125C_1v14, signoff sim), benches/pump_cm.sp holds the detector-driven
+   load and the held mean and gives pump_cm_error and pump_cmfb_imbalance
+   (72 s), and benches/preset.sp holds the transient, which make start runs
+   with the line's start-level search. That search was the last part of the
+   nominal lock deck, and no row reads it either; make start runs it as
+   python3 -m gemlin.line_bench start. At ff_m40C_1v26 the split decks gave
+   the figures of the old bench within their last digit (pump_source_ua
+   14.245 against 14.244, cmfb_imbalance_na 35.191 against 35.183).
+   fault_pump_mirror_ratio now runs the compliance deck alone and
+   fault_cmfb_pair_on_one_side the common-mode deck.
+
+   Two more cuts were weighed and not made. The 28 bands that give no slope
+   are swept at -0.3 V, 0 and +0.3 V, and the point at 0 feeds no row, but
+   it is the centre against which the band steps and the reach are printed;
+   the mean of the window's ends would have moved the reach by up to 0.13
+   points of percentage (line bench at tt_27C_1v20), so the point stays. A
+   mismatch sample's search could start from the nominal band, but the
+   bench has no nominal band to start from, since benches share no results
+   and each sample runs on its own, so it still searches all five bits.
+
 7. Controller
 -------------
 

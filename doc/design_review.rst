@@ -371,3 +371,72 @@ built and listed in signoff/pending under the key in the last column.
        pump_source_current row (CI run at commit 29018f5, 1070 s for the
        DLL's faults); the support rows and a CI under 45 minutes are still
        to be built (support_rows, ci_time).
+
+5. Findings on the locked loop
+------------------------------
+
+The locked loop was reviewed once the proportional common-mode loop, the
+phase-qualified lock and the small-signal comparison had landed. Each finding
+is covered as the table gives, or is still to be built and listed in
+signoff/pending under the key in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 27 35
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - E1
+     - CI used 7157 s of its 7200 s and 49,256 s of processor time on 8
+       cores, so it was bound by processor time.
+     - The drawn line's parallel fingers merged as m= instances in the
+       netlist that both sign-offs simulate (design notes 6.8); the loop
+       bench's detector and small-signal decks side by side; the pump bench
+       split into a DC deck and a common-mode deck, and the decks that feed
+       no row (the pumps' held levels, the line's start level) moved to
+       make start (design notes 6.11); each deck's processor time recorded
+       in its run folder.
+     - CI_RESULT_E1
+   * - E2
+     - At ss_125C_1v14 the lock window began 99 cycles after release, while
+       the phase and the mean of Vctrl+- were still moving.
+     - The loop run takes its lengths from the corner's small-signal time
+       constant and the model's large-signal settling, measured before the
+       run (design notes 6.9); the maximum step is chosen by a convergence
+       run (design notes 6.10).
+     - CI_RESULT_E2
+   * - E3
+     - near low for four logic samples drops lock after a 20 mV supply step
+       at ss_125C_1v14.
+     - A loss run of its own for near, from a register.
+     - Still to be built (supply_step_lock).
+   * - E4
+     - The common-mode loop pulls the mean down only with its sinks' rest
+       current, and its output devices leave saturation at the start level.
+     - A push-pull output stage and 30 mV of margin for every device.
+     - Still to be built (push_pull_cm).
+   * - E5
+     - The logic bench misses a lock one cycle late, near ignored after
+       lock and a near drop that pauses the lock count.
+     - Exact latencies and scripted near in the bench, port-width warnings
+       fail the reset test.
+     - Still to be built (controller_slips).
+   * - E6
+     - The model's small-step time constant is 15 % to 27 % off the
+       transistors'.
+     - Detector gain and bias delay measured at the lock point, the fits
+       taken over the same edges.
+     - Still to be built (model_fit); model_agreement pending.
+   * - E7
+     - The peaking of the phase transfer and its dominant time constant are
+       stated nowhere.
+     - Model bench and datasheet state both.
+     - Still to be built (model_fit).
+   * - E8
+     - A starving current that follows vdd/(4R) still leaves the line at
+       1.7 ps/mV to 2.4 ps/mV.
+     - A supply-independent reference for the starving current.
+     - Still to be built; supply_sensitivity, release_start and band_reach
+       pending.

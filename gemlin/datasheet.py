@@ -14,15 +14,16 @@ LIMITS  = ("signoff/gemlin.limits.toml", "signoff/vcdl.limits.toml", "signoff/ge
 CORNERS = ("tt_27C_1v20", "ss_125C_1v14", "ff_m40C_1v26")
 
 # where each bench's figures come from
-SOURCES = {"line":  "extracted line",
-           "loop":  "extracted line",
-           "bias":  "extracted line",
-           "pump":  "schematic",
-           "cm":    "extracted line",
-           "near":  "extracted line",
-           "model": "model, parameters from the extracted line",
-           "logic": "RTL",
-           "flow":  "routed controller"}
+SOURCES = {"line":    "extracted line",
+           "loop":    "extracted line",
+           "bias":    "extracted line",
+           "pump":    "schematic",
+           "pump_cm": "schematic",
+           "cm":      "extracted line",
+           "near":    "extracted line",
+           "model":   "model, parameters from the extracted line",
+           "logic":   "RTL",
+           "flow":    "routed controller"}
 
 JITTER = (("jitter_stage_thermal_ps", "stage thermal"),
           ("jitter_stage_flicker_ps", "stage flicker"),

@@ -107,16 +107,21 @@ def merge(search_log, lock_log, offset_log, supply_log, sweep_logs, bands=BANDS)
 # Bench
 # ---------------------------------------------------------------------------
 
+MODES = {(): "full", ("lock",): "lock", ("start",): "start"}
+
+
 def main(argv):
-    """Run the line bench; with the argument lock, the lock point alone.
+    """Run the line bench; with the argument lock, the lock point alone; with start, the lock point and start level.
 
     The drawn line's own configuration judges only the spacing, which the
-    lock point gives, so it leaves the start level, the offsets, the supply
-    sensitivity and the band sweeps to the models run.
+    lock point gives, so it leaves the offsets, the supply sensitivity and
+    the band sweeps to the models run. No row judges the start level, which
+    the loop presets from its own level, so it runs outside CI (make start).
     """
-    if argv not in ([], ["lock"]):
-        raise SimulationError("usage: python3 -m gemlin.line_bench [lock]")
-    lock_only = argv == ["lock"]
+    mode = MODES.get(tuple(argv))
+    if mode is None:
+        raise SimulationError("usage: python3 -m gemlin.line_bench [lock | start]")
+    full = mode == "full"
     started = time.time()
     deck = Deck.from_environment(LEVELS)
     root = Path.cwd()
@@ -130,16 +135,16 @@ def main(argv):
 
     lock_text = deck_text(searched_text((root / LOCK_DECK).read_text(), found, ["mismatch", "code", "centre"]),
                           deck.includes)
-    if lock_only:
-        if lock_text.count(START_LEVEL) != 1:
-            raise SimulationError("the lock deck holds no single start-level switch")
+    if lock_text.count(START_LEVEL) != 1:
+        raise SimulationError("the lock deck holds no single start-level switch")
+    if mode != "start":
         lock_text = lock_text.replace(START_LEVEL, "set start_level = 0\n")
     offset_template = (root / OFFSET_DECK).read_text()
     supply_template = searched_text((root / SUPPLY_DECK).read_text(), found, ["code"]) \
-        if nominal and not lock_only else None
+        if nominal and full else None
     sweep_template = searched_text((root / SWEEP_DECK).read_text(), found, ["code", "centre"])
     sweep_texts = [deck_text(sweep_template, deck.includes, bands) for bands in deal()] \
-        if nominal and not lock_only else []
+        if nominal and full else []
 
     # The supply deck takes the lock deck's worker, beside the offsets deck.
     with ThreadPoolExecutor(max_workers=1 + SWEEP_DECKS) as pool:
@@ -150,21 +155,22 @@ def main(argv):
         supply_job = None if supply_template is None else \
             pool.submit(run, deck, offset_text(supply_template, deck.includes, lock["lock_vdiff_mv"], "supply"),
                         "line_supply")
-        offset_log = "" if lock_only else \
+        offset_log = "" if not full else \
             run(deck, offset_text(offset_template, deck.includes, lock["lock_vdiff_mv"]), "line_offsets")
         supply_log = "" if supply_job is None else supply_job.result()
         sweep_logs = [job.result() for job in sweep_jobs]
 
-    decks = (2 if lock_only else 3) + (supply_job is not None) + len(sweep_logs)
+    decks = (3 if full else 2) + (supply_job is not None) + len(sweep_logs)
     log = merge(search_log, lock_log, offset_log, supply_log, sweep_logs)
     (deck.folder / "line.log").write_text(log)
     sys.stdout.write(log)
 
-    figures = line_post.figures(deck.folder, deck.vdd, deck.corner, log, sweeps=not lock_only,
-                                offsets=not lock_only, supply=not lock_only, source=deck.source)
+    figures = line_post.figures(deck.folder, deck.vdd, deck.corner, log, sweeps=full, offsets=full,
+                                supply=full, source=deck.source)
     for name, value in figures.items():
         print("%s = %.6g" % (name, value))
-    print("line bench: %d decks in %.0f s" % (decks, time.time() - started))
+    print("line bench: %d decks in %.0f s, %.0f s of processor time"
+          % (decks, time.time() - started, sum(deck.processor.values())))
     return 0
 
 

@@ -2,24 +2,22 @@
 # loop.py    Transistor loop run with the controller
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
 import subprocess
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
 from gemlin import measure, spice_io
-from gemlin.ngspice import NICE_LOOP, Deck, SimulationError, band_sources
+from gemlin.ngspice import NICE_LOOP, SimulationError
 
 PERIOD       = 2.0e-9      # 500 MHz reference
 VCM          = 0.35
-RUN_CYCLES   = 310         # release near cycle 117, settling, the hold and the step
-STEP_EDGE    = 280         # last reference edge before the periods lengthen
-STEP         = 20e-12      # each period from there on is this much longer
+STEP         = 20e-12      # each period from the step on is this much longer
 LOCK_CYCLES  = 64
 STEP_CYCLES  = 24          # least tap4 edges after the step
 LOCK_BOUND   = 40e-12      # the specification's static-error limit
@@ -29,10 +27,21 @@ CM_BOUND     = 30e-3       # mean of Vctrl+- against the vcm node
 CM_DRIFT     = 2e-3        # the mean may move this much while locked
 SETTLE_BOUND = 5e-12       # settled: within this of the final error
 
+# Run lengths, in reference cycles, from the corner's small-signal time
+# constant tau, which the model gives from the parameters measured before
+# the run. The transistors' recovery at ss_125C_1v14 was up to 1.36 times
+# slower than the model's, and the mean of Vctrl+- there follows the pumps'
+# load for about 60 cycles after the phase has settled (design notes 6.9),
+# so the window starts WINDOW_TAU model time constants after release.
+RELEASE_BY   = 118         # preset falls before this reference edge (about 116.7)
+WINDOW_TAU   = 12
+RECOVERY_TAU = 6
+LEAST_WINDOW = 64          # the window never starts sooner after release
+
 LEVELS = ("spice/dll_core.spice", "spice/gemlin_dll.spice")
 
 # controller registers written by the bench's host, in ref/4 cycles
-BIAS_COUNT   = 8           # samples show the line 51 ns after en at tt
+BIAS_COUNT   = 8           # the guard pattern shows 66 to 86 ns after en at ss
 SETTLE_COUNT = 8
 LOCK_COUNT   = 8
 START_COUNT  = 5           # the start level settles with a 7 ns time constant
@@ -46,57 +55,23 @@ STDCELLS        = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 
 # ---------------------------------------------------------------------------
-# Line delay and band search
+# Run lengths
 # ---------------------------------------------------------------------------
 
-LINE_DECK = """\
-* gemlin loop: line delay
-{includes}
-vdd vdd 0 {{vdd}}
-xref vdd 0 vdd nref pref ref_bias
-vcp vctrl_p 0 {vctrl_p}
-vcn vctrl_n 0 {vctrl_n}
-{bands}
-vclk src 0 pulse(0 {{vdd}} 1n 50p 50p 7.95n 16n)
-rs src ref 50
-xin vdd 0 ref n0 aux in_buf
-xline vdd 0 nref vctrl_p vctrl_n b4 b3 b2 b1 b0 n0 n1 n2 n3 n4 vcdl
-xtr vdd 0 n0 rref tap_buf
-xt4 vdd 0 n4 tap4 tap_buf
-xsr vdd 0 rref vin hold_r sample_load
-xs4 vdd 0 tap4 vin hold_4 sample_load
-xdr vdd 0 rref rref tap_dummy
-xd4 vdd 0 tap4 tap4 tap_dummy
-vvin vin 0 0.6
-.tran 10p 30n
-.control
-run
-meas tran t_ref when v(rref)={{vdd/2}} fall=2
-meas tran t_tap when v(tap4)={{vdd/2}} fall=2
-let line_ps = (t_tap - t_ref)*1e12
-echo "line_ps = $&line_ps"
-.endc
-.end
-"""
+def run_lengths(tau, settle):
+    """Step edge and cycles of a run whose lock window starts late enough after release.
 
-
-# The second edge is timed: the first one after the operating point is slower,
-# because the band capacitors' floating plates still sit at their DC level.
-def line_delay(deck, code, vdiff):
-    text = LINE_DECK.format(includes=deck.includes, bands=band_sources(code),
-                            vctrl_p=VCM + vdiff / 2, vctrl_n=VCM - vdiff / 2)
-    figures = deck.run(text, "line_%02d_%+.3f" % (code, vdiff))
-    return spice_io.require(figures, ["line_ps"])["line_ps"] * 1e-12
-
-
-def search_band(deck):
-    # Successive approximation at Vdiff = 0, as the controller's search: a
-    # bit stays set while the line is not longer than the period.
-    code = 0
-    for bit in (16, 8, 4, 2, 1):
-        if line_delay(deck, code | bit, 0.0) <= PERIOD:
-            code |= bit
-    return code
+    tau is the small-signal time constant and settle the large-signal
+    settling after release, both in cycles. The window starts
+    max(WINDOW_TAU tau, settle, LEAST_WINDOW) cycles after RELEASE_BY, and
+    the recovery after the step runs RECOVERY_TAU tau and STEP_CYCLES edges
+    at least.
+    """
+    if not (math.isfinite(tau) and tau > 0 and math.isfinite(settle) and settle >= 0):
+        raise SimulationError("no run length from tau %r and settling %r cycles" % (tau, settle))
+    window = max(math.ceil(WINDOW_TAU * tau), math.ceil(settle), LEAST_WINDOW)
+    step_edge = RELEASE_BY + window + LOCK_CYCLES
+    return step_edge, step_edge + max(math.ceil(RECOVERY_TAU * tau), STEP_CYCLES) + 2
 
 
 # ---------------------------------------------------------------------------
@@ -230,7 +205,7 @@ def harmless(line):
     return slip is not None and 0 <= slip <= MAX_STEP
 
 
-def reference_edges(cycles, step_edge=STEP_EDGE, step=STEP, first=0.5e-9):
+def reference_edges(cycles, step_edge, step=STEP, first=0.5e-9):
     """Rising edges of the reference, every period after step_edge longer by step."""
     edges = first + PERIOD * np.arange(cycles, dtype=float)
     later = np.arange(cycles) > step_edge
@@ -247,9 +222,9 @@ def reference_pwl(edges, vdd="{vdd}", ramp=50e-12, high=1.0e-9):
     return "\n+ ".join(points)
 
 
-def run_loop(deck, band, cycles=RUN_CYCLES):
+def run_loop(deck, band, step_edge, cycles):
     compile_controller(deck, band)
-    edges = reference_edges(cycles)
+    edges = reference_edges(cycles, step_edge)
     text = LOOP_DECK.format(includes=deck.includes, stdcells=stdcell_library(),
                             reference=reference_pwl(edges),
                             reset_end="%gn" % (RESET_END * 1e9),
@@ -395,16 +370,25 @@ def analyse(waves, vdd, step=0.0):
     return figures, trace
 
 
-def closed_loop(deck, band):
+def closed_loop(deck, band, tau, settle):
+    """The transistor loop run in band, with lengths from tau and settle (cycles), and its figures."""
     started = time.time()
-    waves, slips = run_loop(deck, band)
+    step_edge, cycles = run_lengths(tau, settle)
+    waves, slips = run_loop(deck, band, step_edge, cycles)
     figures, trace = analyse(waves, deck.vdd, STEP)
     if figures["ctrl_band"] != band:
         raise SimulationError("the controller drove band %d, not the override %d"
                               % (figures["ctrl_band"], band))
+    if figures["release_ns"] * 1e-9 >= reference_edges(RELEASE_BY + 1, step_edge)[RELEASE_BY]:
+        raise SimulationError("preset fell at %.1f ns, after reference edge %d, which the run's lengths assume"
+                              % (figures["release_ns"], RELEASE_BY))
+    window = trace["tap_edges"][-LOCK_CYCLES] - trace["release"]
+    figures.update(tau_cycles=tau, settle_cycles=settle, run_cycles=cycles, step_edge=step_edge,
+                   window_start_cycles=window / PERIOD, window_start_tau=window / PERIOD / tau)
     figures["cosim_slips"] = len(slips)
     figures["cosim_slip_ps"] = max(slips, default=0.0) * 1e12
     figures["run_seconds"] = time.time() - started
+    figures["run_processor_seconds"] = deck.processor.get("loop", math.nan)
     return figures, trace
 
 
@@ -439,38 +423,9 @@ def plot(path, trace, figures):
 # Main
 # ---------------------------------------------------------------------------
 
-PRINTED = ["locked", "ctrl_locked", "ctrl_lock_ns", "ctrl_lock_error_ps", "static_error_ps", "static_signed_ps", "release_error_ps",
-           "release_vdiff_mv", "release_ns", "settled", "settle_ns", "cm_offset_mv", "cm_drift_mv",
-           "power_mw", "lock_vdiff_mv", "loop_spacing_ps", "sampled_s1", "sampled_s2",
-           "sampled_s3", "sampled_s4", "guard_polarity_ok", "cosim_slips", "cosim_slip_ps",
-           "search_seconds", "run_seconds"]
-
-
-def main():
-    started = time.time()
-    deck = Deck.from_environment(LEVELS)
-    band = search_band(deck)
-    print("band = %d" % band)
-
-    search_seconds = time.time() - started
-    figures, trace = closed_loop(deck, band)
-    figures["search_seconds"] = search_seconds
-
-    # a run that never settles prints settled = 0 and no settling time, and
-    # one whose controller never locks prints no lock time
-    figures["settled"] = int(np.isfinite(figures["settle_ns"]))
-    for name in PRINTED:
-        if np.isfinite(figures[name]):
-            print("%s = %.6g" % (name, figures[name]))
-
-    figures.update(corner=deck.corner, band=band, source=deck.source)
-    plot(deck.folder / "lock_transient.png", trace, figures)
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, ValueError) as error:
-        print("loop run failed: %s" % error, file=sys.stderr)
-        sys.exit(1)
+PRINTED = ["locked", "ctrl_locked", "ctrl_lock_ns", "ctrl_lock_error_ps", "static_error_ps", "static_signed_ps",
+           "release_error_ps", "release_vdiff_mv", "release_ns", "settled", "settle_ns", "cm_offset_mv",
+           "cm_drift_mv", "power_mw", "lock_vdiff_mv", "loop_spacing_ps", "sampled_s1", "sampled_s2",
+           "sampled_s3", "sampled_s4", "guard_polarity_ok", "cosim_slips", "cosim_slip_ps", "tau_cycles",
+           "settle_cycles", "run_cycles", "window_start_cycles", "window_start_tau", "run_seconds",
+           "run_processor_seconds"]

@@ -435,25 +435,25 @@ def model_bench():
     return 0
 
 
-def settling_parameters(deck, command, frequency, searched=None):
+def settling_parameters(deck, command, frequency):
     """The searched band and the parameters that its settling needs, measured in this run.
 
-    searched(band), when given, is called as soon as the band is known, so
-    that the closed loop can run beside the rest of the characterisation.
+    The detector and both small-signal sides need only the tuning curve, so
+    they run side by side.
     """
     with ThreadPoolExecutor(WORKERS) as pool:
         preset_run = pool.submit(characterise.preset_network, deck)
         vcm = characterise.quiescent(deck)["vcm"]
         nodes_run = pool.submit(characterise.loop_nodes, deck, vcm)
         band = characterise.search_band(deck, frequency, vcm)
-        if searched:
-            searched(band)
         nodes = nodes_run.result()
         curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
         preset = preset_run.result()
-    detector = characterise.detector(deck, curve, nodes, preset["start_vdiff"])
-    small = small_signal_figures([characterise.small_signal(deck, curve, nodes, start)
-                                  for start in characterise.SMALL_SIDES], nodes, detector)
+        detector_run = pool.submit(characterise.detector, deck, curve, nodes, preset["start_vdiff"])
+        small_runs = [pool.submit(characterise.small_signal, deck, curve, nodes, start)
+                      for start in characterise.SMALL_SIDES]
+        detector = detector_run.result()
+        small = small_signal_figures([run.result() for run in small_runs], nodes, detector)
     # only the searched band is measured; the others stay unknown
     delays = [math.nan] * model.BANDS
     delays[band] = float(np.interp(0.0, curve["vdiff"], curve["delay"]))
@@ -466,6 +466,25 @@ def settling_parameters(deck, command, frequency, searched=None):
         start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"],
         bias_delay=nodes["bias_delay"])
     return band, parameters
+
+
+SETTLE_CYCLES = 600        # the model's run from release, long past its settling
+SETTLE_WITHIN = 1e-12      # large-signal settling: within this of the final error for good
+
+
+def settling_lengths(parameters, band, period):
+    """Small-signal time constant and large-signal settling after release, both in cycles, from the model.
+
+    The settling is the first cycle after which the model's error, started
+    from the preset level, stays within SETTLE_WITHIN of its final value.
+    """
+    gain = model.loop_gain(parameters, band, period)
+    tau = model.settling_cycles(gain["beta"], gain["pole"], gain["delay"])
+    errors = predict(parameters, band, period, parameters.start_vdiff, SETTLE_CYCLES)
+    if not np.all(np.isfinite(errors)) or np.ptp(errors[-SETTLE_CYCLES // 4:]) > SETTLE_WITHIN / 20:
+        raise SimulationError("the model does not settle within %d cycles of release" % SETTLE_CYCLES)
+    outside = np.flatnonzero(np.abs(errors - errors[-1]) > SETTLE_WITHIN)
+    return tau, float(outside[-1] + 1 if outside.size else 0)
 
 
 def compare(parameters, band, period, edges, errors, release_vdiff):
@@ -524,16 +543,20 @@ def comparisons(parameters, band, period, trace, figures):
 
 
 def loop_bench():
-    """The transistor loop at the corner, its figures, and the model's settling against it."""
+    """The transistor loop at the corner, its figures, and the model's settling against it.
+
+    The run's lengths follow the corner's own time constant, so the
+    characterisation comes first.
+    """
     started = time.time()
     deck = Deck.from_environment(characterise.LEVELS, nice=NICE_BESIDE_LOOP)
-    with ThreadPoolExecutor(1) as pool:
-        closed = []
-        band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT,
-                                               lambda band: closed.append(pool.submit(loop.closed_loop, deck, band)))
-        parameters.save(deck.folder / "settling_parameters.json")
-        print_figures({"band": band, "characterise_seconds": time.time() - started})
-        figures, trace = closed[0].result()
+    band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT)
+    parameters.save(deck.folder / "settling_parameters.json")
+    tau, settle = settling_lengths(parameters, band, 1 / JITTER_AT)
+    characterised = time.time() - started
+    print_figures({"band": band, "characterise_seconds": characterised,
+                   "characterise_processor_seconds": sum(deck.processor.values())})
+    figures, trace = loop.closed_loop(deck, band, tau, settle)
     figures["settled"] = int(np.isfinite(figures["settle_ns"]))
     print_figures({name: figures[name] for name in loop.PRINTED
                    if name in figures and np.isfinite(figures[name])})
@@ -544,7 +567,8 @@ def loop_bench():
     print_figures(comparison)
     plot_settling(deck.folder / "settling.png", trace, predicted, predicted_step, deck.corner,
                   "the loop bench at %s, commit %s" % (deck.corner, parameters.run["commit"]), deck.source)
-    print_figures({"loop_bench_seconds": time.time() - started})
+    print_figures({"loop_bench_seconds": time.time() - started,
+                   "loop_bench_processor_seconds": sum(deck.processor.values())})
     return 0
 
 

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import tempfile
 import threading
 import time
 from pathlib import Path
@@ -64,6 +65,7 @@ class Deck:
         self.source = line_source(netlist)
         self.includes = "\n".join(".include %s" % path for path in paths)
         self._times_lock = threading.Lock()
+        self.processor = {}
         self.nice = nice
         self._write_spiceinit()
 
@@ -101,14 +103,31 @@ class Deck:
         command = ["ngspice", "-b", deck.name]
         if level:
             command = ["nice", "-n", str(level)] + command
-        done = subprocess.run(command, cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
+        returncode, stdout, log, processor = run_timed(command, self.folder)
         (self.folder / (name + ".log")).write_text(log)
-        with self._times_lock, open(self.folder / "run_times.txt", "a") as times:
-            times.write("%-24s %8.1f s\n" % (name, time.time() - started))
+        with self._times_lock:
+            self.processor[name] = processor
+            with open(self.folder / "run_times.txt", "a") as times:
+                times.write("%-24s %8.1f s %8.1f s cpu\n" % (name, time.time() - started, processor))
         failed = [line for line in log.splitlines()
                   if FAILURE.search(line) and not (accept and accept(line))]
-        if done.returncode != 0 or failed:
-            raise SimulationError("%s failed (exit %d): %s" % (name, done.returncode,
+        if returncode != 0 or failed:
+            raise SimulationError("%s failed (exit %d): %s" % (name, returncode,
                                   "; ".join(failed[:3]) or log[-300:]))
-        return spice_io.read_figures(done.stdout)
+        return spice_io.read_figures(stdout)
+
+
+def run_timed(command, folder):
+    """Exit code, standard output, both outputs and the child's processor time of one command.
+
+    The processor time is read from the child's own resource use, so decks
+    that run side by side in threads are each charged their own.
+    """
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        child = subprocess.Popen(command, cwd=folder, stdout=out, stderr=err, text=True)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        stdout, stderr = out.read(), err.read()
+    return child.returncode, stdout, stdout + stderr, usage.ru_utime + usage.ru_stime

@@ -225,3 +225,9 @@ def test_line_source_tells_extraction_from_schematic(tmp_path):
     extracted.write_text(".subckt vcdl vdd vss in n4\nCw0 a1 b1 3.1e-16\n.ends\n")
     assert line_source(schematic) == "schematic"
     assert line_source(extracted) == "extracted line"
+
+
+@pytest.mark.parametrize("argv", [["bogus"], ["lock", "start"], ["start", "lock"]])
+def test_unknown_mode_fails(argv):
+    with pytest.raises(SimulationError, match="usage"):
+        line_bench.main(argv)

@@ -62,6 +62,34 @@ def test_model_prediction_settles_at_beta():
     assert model_bench.settling_constant(errors) == pytest.approx(-1 / math.log(1 - gain["beta"]), rel=1e-3)
 
 
+def test_settling_lengths_from_the_model():
+    plan = Parameters.plan()
+    plan.bias_tau = 1e-15
+    plan.start_vdiff = model.lock_vdiff(plan, 4, 2e-9) - 0.2
+    gain = model.loop_gain(plan, 4, 2e-9)
+    tau, settle = model_bench.settling_lengths(plan, 4, 2e-9)
+    assert tau == pytest.approx(-1 / math.log(1 - gain["beta"]), rel=1e-3)
+    errors = model_bench.predict(plan, 4, 2e-9, plan.start_vdiff, 400)
+    final = errors[-1]
+    assert np.all(np.abs(errors[int(settle):] - final) <= model_bench.SETTLE_WITHIN)
+    assert abs(errors[int(settle) - 1] - final) > model_bench.SETTLE_WITHIN
+
+    # twice the gain settles in about half the cycles
+    plan.small_signal_gain *= 2
+    faster_tau, faster_settle = model_bench.settling_lengths(plan, 4, 2e-9)
+    assert faster_tau < 0.6 * tau
+    assert faster_settle < settle
+
+
+def test_settling_lengths_need_a_settling_model():
+    plan = Parameters.plan()
+    plan.small_signal_gain = 1e-9
+    plan.charge = [q * 1e-4 for q in plan.charge]
+    plan.start_vdiff = model.lock_vdiff(plan, 4, 2e-9) - 0.2
+    with pytest.raises(model_bench.SimulationError, match="does not settle"):
+        model_bench.settling_lengths(plan, 4, 2e-9)
+
+
 def test_bandwidths_pick_both_ends():
     plan = Parameters.plan()
     picks = {frequency: model.search_band(plan, 1 / frequency) for frequency in model_bench.FREQUENCIES}

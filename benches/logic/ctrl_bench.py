@@ -737,16 +737,16 @@ async def register_port(bench, parameters):
     relocked = await bench.until(lambda c: c.locked, 4000)
     bench.check("lock after enable", relocked is not None)
 
-    # the transistor loop run's counts: lock must come before that run's lock window
+    # the transistor loop run's counts: lock must come before the shortest such run's step
     counts = dict(bias=loop.BIAS_COUNT, start=loop.START_COUNT, settle=loop.SETTLE_COUNT, lock=loop.LOCK_COUNT)
     writes = [(BAND_VALUE, band), (CONTROL, ENABLE | BAND_OVERRIDE), (BIAS_COUNT, counts["bias"]),
               (START_COUNT, counts["start"]), (SETTLE_COUNT, counts["settle"]), (LOCK_COUNT, counts["lock"])]
     locked = await lock_from_reset(bench, "band override from reset, loop run counts", parameters, 500e6, writes)
     if bench.check("locked", locked is not None):
         cycles = locked - bench.release
-        window = loop.STEP_EDGE - loop.LOCK_CYCLES
-        bench.check("lock before the loop run's lock window", cycles <= window,
-                    "%d reference cycles, window from %d" % (cycles, window))
+        shortest = loop.RELEASE_BY + loop.LEAST_WINDOW + loop.LOCK_CYCLES
+        bench.check("lock before the loop run's step", cycles <= shortest,
+                    "%d reference cycles from reset, step at edge %d at the earliest" % (cycles, shortest))
         bench.check("no search", SEARCH not in bench.states())
         release_checks(bench, period, start_count=counts["start"])
     status = await bench.status()

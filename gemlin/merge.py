@@ -1,0 +1,126 @@
+# ---------------------------------------------------------------------------
+# merge.py    Parallel fingers of an extracted netlist merged
+# ---------------------------------------------------------------------------
+
+import re
+import sys
+from pathlib import Path
+
+MOS       = ("sg13_lv_nmos", "sg13_lv_pmos")
+DIFFUSION = ("ad", "as", "pd", "ps")
+SCALE     = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+VALUE     = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+
+
+def number(text):
+    found = VALUE.match(text.strip())
+    if not found:
+        raise ValueError("%r is not a SPICE number" % text)
+    return float(found.group(1)) * SCALE.get((found.group(2) or "").lower(), 1.0)
+
+
+def device(line):
+    """Terminals, model and parameters of one extracted MOS line, or None for any other line."""
+    fields = line.split()
+    if len(fields) < 6 or not fields[0].upper().startswith("X") or fields[5] not in MOS:
+        return None
+    parameters = {}
+    for field in fields[6:]:
+        key, equals, value = field.partition("=")
+        if not equals or not value:
+            raise ValueError("garbled parameter %r in %s" % (field, fields[0]))
+        parameters[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in parameters:
+            raise ValueError("%s has no %s" % (fields[0], key))
+    return dict(name=fields[0], d=fields[1], g=fields[2], s=fields[3], b=fields[4], model=fields[5],
+                parameters=parameters)
+
+
+def finger_key(mos):
+    """Devices with equal keys are fingers of one device: same nets, model and geometry.
+
+    Drain and source may be swapped between fingers, so the pair is kept in
+    a fixed order and the diffusion figures are swapped to follow it.
+    """
+    geometry = tuple(round(number(mos["parameters"][key]) * 1e12) for key in ("w", "l"))
+    rest = tuple(sorted((key, value) for key, value in mos["parameters"].items()
+                        if key not in DIFFUSION + ("w", "l")))
+    ends = tuple(sorted((mos["d"], mos["s"])))
+    return (mos["model"], mos["g"], mos["b"], ends, geometry, rest)
+
+
+def oriented(mos, ends):
+    """Diffusion figures of a device with its drain on ends[0]."""
+    values = {key: number(mos["parameters"].get(key, "0")) for key in DIFFUSION}
+    if mos["d"] != ends[0]:
+        values["ad"], values["as"] = values["as"], values["ad"]
+        values["pd"], values["ps"] = values["ps"], values["pd"]
+    return values
+
+
+def merged_line(name, key, group, first):
+    """One instance that repeats a finger m times, with the fingers' mean diffusion figures.
+
+    The kit's device passes m to the model as its multiplier, which gave the
+    fingers' own edges (design notes 6.8). Folding the fingers into one
+    wider device with ng fingers did not.
+    """
+    model, gate, bulk, ends, _, rest = key
+    fields = [name, ends[0], gate, ends[1], bulk, model, "w=%s" % first["w"], "l=%s" % first["l"]]
+    fields += ["%s=%s" % pair for pair in rest]
+    if len(group) > 1:
+        if "m" in dict(rest):
+            raise ValueError("%s already carries m" % name)
+        fields.append("m=%d" % len(group))
+    fields.append("ad=%.6gp as=%.6gp" % tuple(sum(v[k] for v in group) / len(group) * 1e12 for k in ("ad", "as")))
+    fields.append("pd=%.6gu ps=%.6gu" % tuple(sum(v[k] for v in group) / len(group) * 1e6 for k in ("pd", "ps")))
+    return " ".join(fields)
+
+
+def merge(text):
+    """The netlist with every set of parallel MOS fingers as one device, and the counts before and after.
+
+    Magic already gives one capacitor for each pair of nets, so the
+    capacitors are kept as they are.
+    """
+    lines = text.splitlines()
+    if any(line.startswith("+") for line in lines):
+        raise ValueError("continuation lines are not expected in a Magic extraction")
+    ends = [index for index, line in enumerate(lines) if line.lower().startswith(".ends")]
+    if len(ends) != 1 or not any(line.lower().startswith(".subckt") for line in lines):
+        raise ValueError("the netlist holds no single subcircuit")
+
+    groups, first, kept = {}, {}, []
+    for line in lines[:ends[0]]:
+        mos = device(line)
+        if mos is not None:
+            key = finger_key(mos)
+            groups.setdefault(key, []).append(oriented(mos, key[3]))
+            first.setdefault(key, mos["parameters"])
+            continue
+        kept.append(line)
+
+    devices = sum(len(group) for group in groups.values())
+    body = [merged_line("XM%d" % index, key, group, first[key]) for index, (key, group) in enumerate(groups.items())]
+    result = "\n".join(kept + body + lines[ends[0]:]) + "\n"
+    return result, dict(mos_before=devices, mos_after=len(groups))
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m gemlin.merge EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        return 2
+    text, counts = merge(Path(argv[1]).read_text())
+    header = ("* generated by python3 -m gemlin.merge from %s: parallel fingers merged\n" % argv[1])
+    Path(argv[2]).write_text(header + text)
+    print("merged %(mos_before)d MOS fingers into %(mos_after)d devices" % counts)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (ValueError, OSError) as error:
+        print("merge failed: %s" % error, file=sys.stderr)
+        sys.exit(1)
