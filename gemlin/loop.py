@@ -16,7 +16,6 @@ from gemlin import measure, spice_io
 from gemlin.ngspice import NICE_LOOP, SimulationError
 
 PERIOD       = 2.0e-9      # 500 MHz reference
-VCM          = 0.35
 STEP         = 20e-12      # each period from the step on is this much longer
 LOCK_CYCLES  = 64
 STEP_CYCLES  = 24          # least tap4 edges after the step
@@ -420,7 +419,7 @@ def plot(path, trace, figures):
 
 
 # ---------------------------------------------------------------------------
-# Main
+# Printed figures
 # ---------------------------------------------------------------------------
 
 PRINTED = ["locked", "ctrl_locked", "ctrl_lock_ns", "ctrl_lock_error_ps", "static_error_ps", "static_signed_ps",

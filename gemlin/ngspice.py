@@ -31,14 +31,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-def band_sources(code):
-    lines = []
-    for bit in range(4, -1, -1):
-        level = "{vdd}" if (code >> bit) & 1 else "0"
-        lines.append("vb%d b%d 0 %s" % (bit, bit, level))
-    return "\n".join(lines)
-
-
 def line_source(netlist):
     """'extracted line' when the netlist holds the drawn line flat, else 'schematic'.
 

@@ -271,7 +271,12 @@ deck, matches Magic's extraction against build/netlist/vcdl.spice with
 netgen, and runs the line bench's lock deck on the extracted netlist at the
 three corners (row spacing_error_drawn). In signoff/gemlin.toml the drawn vcdl
 takes the place of its three cells, so every row of the DLL runs on the
-extracted line. The extraction of the CI run at commit 36752ac, from the
+extracted line. Both configurations simulate Magic's netlist with the
+parallel fingers of each device folded into one instance with m set to
+their count (build/layout/vcdl_merged.spice, written by `make layout` with
+gemlin/merge.py), which gives the same edges at about half the processor
+time (design notes 6.8); the sign-off matches that netlist against the
+schematic as well. The extraction of the CI run at commit 36752ac, from the
 same drawing as now, gives 10.5 fF to 11.3 fF on each starved node and
 8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic line
 carried as estimates (design notes 1.11). In the CI run at commit 29018f5
@@ -293,6 +298,8 @@ asynchronous reset between hclk and the ref_clk family passes a
 synchroniser; it lists each crossing and ends with `cdc_violations = N`.
 
 Other make targets run work outside CI: `make pd` (the detector bench),
+`make start` (the pumps' held levels and release steps, and the line's
+start level, which no row reads),
 `make model-cases` (the model bench at the three corners, whose parameter
 sets it copies to tests/cases for the logic bench), `make synth` (the
 controller mapped to generic gates by Yosys), `make flow` (the controller
@@ -319,11 +326,11 @@ list.
 |---|---|
 | cells/ | leaf cells, xschem schematics |
 | spice/ | hand-written levels: vcdl, dll_core, gemlin_dll |
-| layout/ | the drawn line's Magic script, its GDS finishing step and the layout plot (KLayout) |
+| layout/ | the drawn line's Magic script, its GDS finishing step, the layout plot (KLayout) and the configuration that signoff extract reads |
 | rtl/ | the controller, gemlin_ctrl, in SystemVerilog |
 | flow/ | the controller's OpenROAD flow: run script, settings, SDC and hooks |
-| benches/ | ngspice benches (bias, line lock, offsets and sweep decks, pump, pd, support), the controller's reset test and cocotb bench, and the d_cosim wrapper of the loop run |
-| gemlin/ | measurements, the model and its bench, the loop run, the line bench's driver and figures, the flow bench and the datasheet's tables (Python) |
+| benches/ | ngspice benches (bias, line lock, offsets and sweep decks, pump, pump_cm, preset, cm, near, pd, support), the controller's reset test and cocotb bench, and the d_cosim wrapper of the loop run |
+| gemlin/ | measurements, the model and its bench, the loop run, the line bench's driver and figures, the finger merge of the extraction, the flow bench and the datasheet's tables (Python) |
 | tests/ | pytest tests, the cases they read (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, controller, model, crossings, design review and design notes; plots in doc/plots |
