@@ -367,10 +367,11 @@ built and listed in signoff/pending under the key in the last column.
      - The support bench runs in no row, and a planted pump fault reruns the
        whole model bench.
      - Support rows, faults aimed at the shortest bench.
-     - fault_pump_mirror_ratio is caught by the pump bench's
-       pump_source_current row (CI run at commit 29018f5, 1070 s for the
-       DLL's faults); the support rows and a CI under 45 minutes are still
-       to be built (support_rows, ci_time).
+     - fault_pump_mirror_ratio is caught by pump_source_current of the
+       pump bench's compliance deck, and fault_cmfb_pair_on_one_side by
+       pump_cm_error of the common-mode deck (design notes 6.11); the CI
+       time is covered under E1; the support rows are still to be built
+       (support_rows).
 
 5. Findings on the locked loop
 ------------------------------
