@@ -26,14 +26,19 @@ CM_BOUND     = 30e-3       # mean of Vctrl+- against the vcm node
 CM_DRIFT     = 2e-3        # the mean may move this much while locked
 SETTLE_BOUND = 5e-12       # settled: within this of the final error
 
-# Run lengths, in reference cycles, from the corner's small-signal time
-# constant tau, which the model gives from the parameters measured before
-# the run. The transistors' recovery at ss_125C_1v14 was up to 1.36 times
-# slower than the model's, and the mean of Vctrl+- there follows the pumps'
-# load for about 60 cycles after the phase has settled (design notes 6.9),
-# so the window starts WINDOW_TAU model time constants after release.
+# Run lengths, in reference cycles, from two of the model's time constants
+# at the corner, which the characterisation before the run gives: tau, the
+# small-signal one (the slowest closed-loop pole, with the bias pole and
+# delay), and start_tau, the one fitted to its recovery from the start level,
+# about three times slower, since the detector's charge a cycle grows far
+# less than the error (at ss_125C_1v14 0.31 fC at -9 ps, 2.9 fC at -440 ps,
+# CI run at commit f3689d6). After the phase has settled, Vdiff and
+# the mean of Vctrl+- still creep for tens of cycles (design notes 6.9), so
+# the lock window starts WINDOW_TAU of the slower constant after release,
+# and after the model's large-signal settling. The recovery after the step is
+# small-signal and runs RECOVERY_TAU tau.
 RELEASE_BY   = 118         # preset falls before this reference edge (about 116.7)
-WINDOW_TAU   = 12
+WINDOW_TAU   = 6
 RECOVERY_TAU = 6
 LEAST_WINDOW = 64          # the window never starts sooner after release
 
@@ -57,18 +62,22 @@ STDCELLS        = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 # Run lengths
 # ---------------------------------------------------------------------------
 
-def run_lengths(tau, settle):
+def run_lengths(tau, start_tau, settle):
     """Step edge and cycles of a run whose lock window starts late enough after release.
 
-    tau is the small-signal time constant and settle the large-signal
-    settling after release, both in cycles. The window starts
-    max(WINDOW_TAU tau, settle, LEAST_WINDOW) cycles after RELEASE_BY, and
-    the recovery after the step runs RECOVERY_TAU tau and STEP_CYCLES edges
-    at least.
+    tau is the small-signal time constant, start_tau the time constant of
+    the recovery from the start level and settle the large-signal settling
+    after release, all in cycles. The window starts max(WINDOW_TAU times the
+    larger constant, settle, LEAST_WINDOW) cycles after RELEASE_BY, and the
+    recovery after the step runs RECOVERY_TAU tau and STEP_CYCLES edges at
+    least.
     """
-    if not (math.isfinite(tau) and tau > 0 and math.isfinite(settle) and settle >= 0):
-        raise SimulationError("no run length from tau %r and settling %r cycles" % (tau, settle))
-    window = max(math.ceil(WINDOW_TAU * tau), math.ceil(settle), LEAST_WINDOW)
+    for name, value in (("tau", tau), ("start_tau", start_tau)):
+        if not (math.isfinite(value) and value > 0):
+            raise SimulationError("no run length from %s %r cycles" % (name, value))
+    if not (math.isfinite(settle) and settle >= 0):
+        raise SimulationError("no run length from a settling of %r cycles" % settle)
+    window = max(math.ceil(WINDOW_TAU * max(tau, start_tau)), math.ceil(settle), LEAST_WINDOW)
     step_edge = RELEASE_BY + window + LOCK_CYCLES
     return step_edge, step_edge + max(math.ceil(RECOVERY_TAU * tau), STEP_CYCLES) + 2
 
@@ -369,10 +378,10 @@ def analyse(waves, vdd, step=0.0):
     return figures, trace
 
 
-def closed_loop(deck, band, tau, settle):
-    """The transistor loop run in band, with lengths from tau and settle (cycles), and its figures."""
+def closed_loop(deck, band, tau, start_tau, settle):
+    """The transistor loop run in band, with lengths from tau, start_tau and settle (cycles), and its figures."""
     started = time.time()
-    step_edge, cycles = run_lengths(tau, settle)
+    step_edge, cycles = run_lengths(tau, start_tau, settle)
     waves, slips = run_loop(deck, band, step_edge, cycles)
     figures, trace = analyse(waves, deck.vdd, STEP)
     if figures["ctrl_band"] != band:
@@ -382,8 +391,9 @@ def closed_loop(deck, band, tau, settle):
         raise SimulationError("preset fell at %.1f ns, after reference edge %d, which the run's lengths assume"
                               % (figures["release_ns"], RELEASE_BY))
     window = trace["tap_edges"][-LOCK_CYCLES] - trace["release"]
-    figures.update(tau_cycles=tau, settle_cycles=settle, run_cycles=cycles, step_edge=step_edge,
-                   window_start_cycles=window / PERIOD, window_start_tau=window / PERIOD / tau)
+    figures.update(tau_cycles=tau, start_tau_cycles=start_tau, settle_cycles=settle, run_cycles=cycles,
+                   step_edge=step_edge, window_start_cycles=window / PERIOD,
+                   window_start_tau=window / PERIOD / max(tau, start_tau))
     figures["cosim_slips"] = len(slips)
     figures["cosim_slip_ps"] = max(slips, default=0.0) * 1e12
     figures["run_seconds"] = time.time() - started
@@ -426,5 +436,5 @@ PRINTED = ["locked", "ctrl_locked", "ctrl_lock_ns", "ctrl_lock_error_ps", "stati
            "release_error_ps", "release_vdiff_mv", "release_ns", "settled", "settle_ns", "cm_offset_mv",
            "cm_drift_mv", "power_mw", "lock_vdiff_mv", "loop_spacing_ps", "sampled_s1", "sampled_s2",
            "sampled_s3", "sampled_s4", "guard_polarity_ok", "cosim_slips", "cosim_slip_ps", "tau_cycles",
-           "settle_cycles", "run_cycles", "window_start_cycles", "window_start_tau", "run_seconds",
-           "run_processor_seconds"]
+           "start_tau_cycles", "settle_cycles", "run_cycles", "window_start_cycles", "window_start_tau",
+           "run_seconds", "run_processor_seconds"]

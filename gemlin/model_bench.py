@@ -14,7 +14,7 @@ import numpy as np
 
 from gemlin import characterise, loop, model
 from gemlin.model import Parameters
-from gemlin.ngspice import NICE_BESIDE_LOOP, Deck, SimulationError, line_source
+from gemlin.ngspice import NICE_BESIDE_LOOP, NICE_LOOP, Deck, SimulationError, line_source
 
 FREQUENCIES  = (400e6, 500e6, 560e6)
 JITTER_AT    = 500e6
@@ -472,18 +472,24 @@ SETTLE_WITHIN = 1e-12      # large-signal settling: within this of the final err
 
 
 def settling_lengths(parameters, band, period):
-    """Small-signal time constant and large-signal settling after release, both in cycles, from the model.
+    """Time constants and large-signal settling after release, all in cycles, from the model.
 
-    The settling is the first cycle after which the model's error, started
-    from the preset level, stays within SETTLE_WITHIN of its final value.
+    Returns the small-signal time constant, the time constant fitted to the
+    model's recovery from the preset level (as the start comparison fits
+    it), and the settling: the first cycle after which that recovery's
+    error stays within SETTLE_WITHIN of its final value.
     """
     gain = model.loop_gain(parameters, band, period)
     tau = model.settling_cycles(gain["beta"], gain["pole"], gain["delay"])
     errors = predict(parameters, band, period, parameters.start_vdiff, SETTLE_CYCLES)
     if not np.all(np.isfinite(errors)) or np.ptp(errors[-SETTLE_CYCLES // 4:]) > SETTLE_WITHIN / 20:
         raise SimulationError("the model does not settle within %d cycles of release" % SETTLE_CYCLES)
+    try:
+        start_tau = settling_constant(errors, errors[-1])
+    except ValueError as error:
+        raise SimulationError("no time constant of the model's recovery from the preset level: %s" % error)
     outside = np.flatnonzero(np.abs(errors - errors[-1]) > SETTLE_WITHIN)
-    return tau, float(outside[-1] + 1 if outside.size else 0)
+    return tau, start_tau, float(outside[-1] + 1 if outside.size else 0)
 
 
 def compare(parameters, band, period, edges, errors, release_vdiff):
@@ -548,14 +554,14 @@ def loop_bench():
     characterisation comes first.
     """
     started = time.time()
-    deck = Deck.from_environment(characterise.LEVELS, nice=NICE_BESIDE_LOOP)
+    deck = Deck.from_environment(characterise.LEVELS, nice=NICE_LOOP)
     band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT)
     parameters.save(deck.folder / "settling_parameters.json")
-    tau, settle = settling_lengths(parameters, band, 1 / JITTER_AT)
+    tau, start_tau, settle = settling_lengths(parameters, band, 1 / JITTER_AT)
     characterised = time.time() - started
     print_figures({"band": band, "characterise_seconds": characterised,
                    "characterise_processor_seconds": sum(deck.processor.values())})
-    figures, trace = loop.closed_loop(deck, band, tau, settle)
+    figures, trace = loop.closed_loop(deck, band, tau, start_tau, settle)
     figures["settled"] = int(np.isfinite(figures["settle_ns"]))
     print_figures({name: figures[name] for name in loop.PRINTED
                    if name in figures and np.isfinite(figures[name])})
@@ -563,6 +569,9 @@ def loop_bench():
     loop.plot(deck.folder / "lock_transient.png", trace, figures)
 
     comparison, predicted, predicted_step = comparisons(parameters, band, 1 / JITTER_AT, trace, figures)
+    # the window's start in the transistors' own time constant from release
+    comparison["window_start_transistor_tau"] = (figures["window_start_cycles"]
+                                                 / comparison["transistor_tau_cycles"])
     print_figures(comparison)
     plot_settling(deck.folder / "settling.png", trace, predicted, predicted_step, deck.corner,
                   "the loop bench at %s, commit %s" % (deck.corner, parameters.run["commit"]), deck.source)

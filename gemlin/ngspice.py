@@ -16,12 +16,11 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
 
 # Under CI every corner's benches run at once, with more ngspice runs than
-# cores. The closed transistor loop is the longest single run and cannot be
-# split, so it runs at normal priority (NICE_LOOP), the loop bench's own
-# characterisation and the model bench, which the rows' order starts late,
-# below it (NICE_BESIDE_LOOP), and every other deck below that (NICE_DECK).
-# The priority moves no result, only the order in which a loaded machine
-# serves the runs.
+# cores. The loop bench is the longest chain: its characterisation sets the
+# closed loop's length, and the closed loop cannot be split, so both run at
+# normal priority (NICE_LOOP), the model bench below them (NICE_BESIDE_LOOP),
+# and every other deck below that (NICE_DECK). The priority moves no result,
+# only the order in which a loaded machine serves the runs.
 NICE_LOOP        = 0
 NICE_BESIDE_LOOP = 5
 NICE_DECK        = 10

@@ -209,15 +209,17 @@ def test_closed_loop_returns_figures_and_trace(monkeypatch):
     waves = synthetic(errors, lengthen=loop.STEP, step_edge=at)
     monkeypatch.setattr(loop, "run_loop", lambda deck, band, step_edge, cycles: (waves, [2.6e-12]))
 
-    figures, trace = loop.closed_loop(Deck(), 4, 8.0, 40.0)
+    figures, trace = loop.closed_loop(Deck(), 4, 8.0, 5.0, 40.0)
     assert figures["ctrl_band"] == 4
     for name in ("locked", "ctrl_locked", "static_error_ps", "power_mw", "release_vdiff_mv",
                  "release_error_ps", "run_seconds", "cm_offset_mv", "cm_drift_mv"):
         assert name in figures
     assert figures["run_processor_seconds"] == pytest.approx(123.0)
     assert figures["tau_cycles"] == 8.0
+    assert figures["start_tau_cycles"] == 5.0
     window = trace["tap_edges"][-loop.LOCK_CYCLES] - trace["release"]
     assert figures["window_start_cycles"] == pytest.approx(window / PERIOD)
+    # in the slower of the two constants
     assert figures["window_start_tau"] == pytest.approx(window / PERIOD / 8.0)
     assert figures["cosim_slips"] == 1
     assert figures["cosim_slip_ps"] == pytest.approx(2.6)
@@ -259,7 +261,7 @@ def test_band_not_taken_fails(monkeypatch):
     waves = synthetic(errors, band=6, lengthen=loop.STEP, step_edge=at)
     monkeypatch.setattr(loop, "run_loop", lambda deck, band, step_edge, cycles: (waves, []))
     with pytest.raises(loop.SimulationError, match="band 6"):
-        loop.closed_loop(Deck(), 4, 8.0, 40.0)
+        loop.closed_loop(Deck(), 4, 8.0, 5.0, 40.0)
     assert analyse(synthetic(run_from(-500 * PS, 0.88, 2 * PS), band=17))["ctrl_band"] == 17
 
 
@@ -345,24 +347,30 @@ def test_garbled_wave_fails():
 # Run lengths
 # ---------------------------------------------------------------------------
 
-def test_run_lengths_follow_tau():
-    step_edge, cycles = loop.run_lengths(10.0, 30.0)
-    assert step_edge == loop.RELEASE_BY + 10 * loop.WINDOW_TAU + loop.LOCK_CYCLES
+def test_run_lengths_follow_the_slower_constant():
+    step_edge, cycles = loop.run_lengths(10.0, 30.0, 40.0)
+    assert step_edge == loop.RELEASE_BY + 30 * loop.WINDOW_TAU + loop.LOCK_CYCLES
+    # the recovery after the step is small-signal
     assert cycles == step_edge + 10 * loop.RECOVERY_TAU + 2
+    step_edge, _ = loop.run_lengths(20.0, 12.0, 40.0)
+    assert step_edge == loop.RELEASE_BY + 20 * loop.WINDOW_TAU + loop.LOCK_CYCLES
 
 
 def test_run_lengths_take_the_settling_and_the_floors():
-    step_edge, cycles = loop.run_lengths(10.0, 200.0)
+    step_edge, cycles = loop.run_lengths(10.0, 25.0, 200.0)
     assert step_edge == loop.RELEASE_BY + 200 + loop.LOCK_CYCLES
-    step_edge, cycles = loop.run_lengths(1.0, 0.0)
+    step_edge, cycles = loop.run_lengths(1.0, 2.0, 0.0)
     assert step_edge == loop.RELEASE_BY + loop.LEAST_WINDOW + loop.LOCK_CYCLES
     assert cycles == step_edge + loop.STEP_CYCLES + 2
 
 
-@pytest.mark.parametrize("tau, settle", [(0.0, 10.0), (-3.0, 10.0), (float("nan"), 10.0), (5.0, float("inf"))])
-def test_run_lengths_need_a_time_constant(tau, settle):
+@pytest.mark.parametrize("tau, start_tau, settle", [(0.0, 20.0, 10.0), (-3.0, 20.0, 10.0),
+                                                    (float("nan"), 20.0, 10.0), (5.0, 0.0, 10.0),
+                                                    (5.0, float("inf"), 10.0), (5.0, 20.0, float("inf")),
+                                                    (5.0, 20.0, -1.0)])
+def test_run_lengths_need_time_constants(tau, start_tau, settle):
     with pytest.raises(loop.SimulationError, match="no run length"):
-        loop.run_lengths(tau, settle)
+        loop.run_lengths(tau, start_tau, settle)
 
 
 def test_release_after_the_assumed_edge_fails(monkeypatch):
@@ -372,4 +380,4 @@ def test_release_after_the_assumed_edge_fails(monkeypatch):
     monkeypatch.setattr(loop, "run_loop", lambda deck, band, step_edge, cycles: (waves, []))
     monkeypatch.setattr(loop, "RELEASE_BY", HELD - 2)
     with pytest.raises(loop.SimulationError, match="after reference edge"):
-        loop.closed_loop(Deck(), 4, 8.0, 40.0)
+        loop.closed_loop(Deck(), 4, 8.0, 5.0, 40.0)

@@ -67,16 +67,19 @@ def test_settling_lengths_from_the_model():
     plan.bias_tau = 1e-15
     plan.start_vdiff = model.lock_vdiff(plan, 4, 2e-9) - 0.2
     gain = model.loop_gain(plan, 4, 2e-9)
-    tau, settle = model_bench.settling_lengths(plan, 4, 2e-9)
+    tau, start_tau, settle = model_bench.settling_lengths(plan, 4, 2e-9)
     assert tau == pytest.approx(-1 / math.log(1 - gain["beta"]), rel=1e-3)
     errors = model_bench.predict(plan, 4, 2e-9, plan.start_vdiff, 400)
     final = errors[-1]
     assert np.all(np.abs(errors[int(settle):] - final) <= model_bench.SETTLE_WITHIN)
     assert abs(errors[int(settle) - 1] - final) > model_bench.SETTLE_WITHIN
+    # the start's constant is the fit that the start comparison makes
+    assert start_tau == pytest.approx(model_bench.settling_constant(errors, final), rel=1e-6)
+    assert start_tau >= 0.99 * tau
 
     # twice the gain settles in about half the cycles
     plan.small_signal_gain *= 2
-    faster_tau, faster_settle = model_bench.settling_lengths(plan, 4, 2e-9)
+    faster_tau, _, faster_settle = model_bench.settling_lengths(plan, 4, 2e-9)
     assert faster_tau < 0.6 * tau
     assert faster_settle < settle
 
