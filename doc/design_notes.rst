@@ -1237,20 +1237,37 @@ process while its magnitude follows mobility.
    flag rose 256 ns after release with tap4 0.2 ps from its edge.
 
    The loop bench now measures its parameters first and runs the closed
-   loop after them. From those parameters the model gives the small-signal
-   time constant tau (the slowest closed-loop pole, with the bias pole and
-   delay) and the large-signal settling, the first cycle after which its
-   error from the preset level stays within 1 ps of its final value. The
-   lock window starts at the larger of 12 tau, that settling and 64 cycles,
-   counted from edge 118, by which preset has fallen (at 233.8 ns, between
-   edges 116 and 117, at every corner of the runs so far); the run fails if
-   preset falls later. The recovery after the period step runs 6 tau and at
-   least 24 edges. Twelve model time constants, not six, because the
-   transistors' step recovery at ss_125C_1v14 was 1.36 times slower than
-   the model's (CI run at commit 29018f5 and the review's run at commit
-   551ed3b) and the mean of Vctrl+- needs about 60 cycles more there. The
-   run prints tau, the settling, the window's start in cycles and in tau,
-   and the closed loop's processor time.
+   loop after them. From those parameters the model gives two time
+   constants: tau, the small-signal one (the slowest closed-loop pole, with
+   the bias pole and delay), and start tau, the one fitted to its own
+   recovery from the start level, as the start comparison fits the
+   transistors'. It also gives the large-signal settling, the first cycle
+   after which its error from the start level stays within 1 ps of its
+   final value. The lock window starts at the largest of 6.5 start tau,
+   that settling and 64 cycles, counted from edge 118, by which preset has
+   fallen (at 233.8 ns, between edges 116 and 117, at every corner of the
+   runs so far); the run fails if preset falls later. The recovery after
+   the period step runs 6 tau and at least 24 edges. The run prints both
+   constants, the settling, the window's start in cycles and in start tau,
+   and the closed loop's processor time; the loop bench adds the window's
+   start in the transistors' own start constant.
+
+   The first form of this change started the window at 12 small-signal
+   tau. In the CI run at commit f3689d6 that locked every corner, but at
+   tt_27C_1v20 the window began 92 cycles after release, 3.9 of the
+   transistors' start constants (23.9 cycles), and the mean of Vctrl+-
+   moved 1.75 mV over it against the 2 mV that lock allows, while Vdiff
+   still crept down by about 1 mV after the phase had settled. The start
+   constant is about three times tau at every corner (23.0 against 7.5
+   cycles at tt_27C_1v20, 30.4 against 11.4 at ss_125C_1v14, 17.1 against
+   5.9 at ff_m40C_1v26, CI run at commit 93b8f9e), because the detector's
+   charge a cycle grows far less than the error (0.31 fC at -9 ps, 2.9 fC
+   at -440 ps at ss_125C_1v14 in the run at commit f3689d6). Started at 6
+   start tau (CI run at commit 93b8f9e), the
+   window held the mean within 0.026 mV, 0.055 mV and 0.005 mV (tt, ss,
+   ff), but the transistors' start constant was up to 1.056 times the
+   model's, so the window began 5.89, 5.82 and 6.20 of the transistors'
+   constants after release. The window now starts at 6.5 start tau.
 
    The cycles before release were not cut. The bias-start count of 8 puts
    the guard's first vote about 96 ns after en, and at ss_125C_1v14 the

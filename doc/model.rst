@@ -298,13 +298,17 @@ distance to the first within 10 % of it.
 The bench measures every parameter before the closed loop starts, because
 the run's lengths follow the corner. From those parameters the model gives
 the small-signal time constant tau, the slowest pole of its closed-loop
-transfer with the bias pole and delay, and the large-signal settling from
-the preset level, the first cycle after which its error stays within 1 ps of
-its final value. The lock window starts at the larger of 12 tau, that
-settling and 64 cycles after reference edge 118, by which preset has
-fallen, and the recovery after the period step runs 6 tau and at least 24
-edges. The run prints tau, the settling, the window's start in cycles and in
-tau, and the processor time of the closed loop.
+transfer with the bias pole and delay; the start time constant, fitted as
+above to its own recovery from the preset level; and the large-signal
+settling, the first cycle after which that recovery's error stays within
+1 ps of its final value. The start constant is about three times tau,
+since the detector's charge a cycle grows far less than a large error. The
+lock window starts at the largest of 6.5 start constants, that settling and
+64 cycles after reference edge 118, by which preset has fallen, and the
+recovery after the period step runs 6 tau and at least 24 edges. The run
+prints both constants, the settling, the window's start in cycles and in
+start constants, and the processor time of the closed loop; the loop bench
+adds the window's start in the transistors' own start constant.
 
 The loop bench gave the following at commit f0babfa, the three corners run
 together. Each figure comes from one run of the transistor schematic and of

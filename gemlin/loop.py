@@ -35,10 +35,12 @@ SETTLE_BOUND = 5e-12       # settled: within this of the final error
 # CI run at commit f3689d6). After the phase has settled, Vdiff and
 # the mean of Vctrl+- still creep for tens of cycles (design notes 6.9), so
 # the lock window starts WINDOW_TAU of the slower constant after release,
-# and after the model's large-signal settling. The recovery after the step is
-# small-signal and runs RECOVERY_TAU tau.
+# and after the model's large-signal settling. The transistors' own start
+# constant was up to 1.056 times the model's (CI run at commit 93b8f9e), so
+# 6.5 model constants keep the window six of the transistors' after release.
+# The recovery after the step is small-signal and runs RECOVERY_TAU tau.
 RELEASE_BY   = 118         # preset falls before this reference edge (about 116.7)
-WINDOW_TAU   = 6
+WINDOW_TAU   = 6.5
 RECOVERY_TAU = 6
 LEAST_WINDOW = 64          # the window never starts sooner after release
 

@@ -330,7 +330,7 @@ list.
 | rtl/ | the controller, gemlin_ctrl, in SystemVerilog |
 | flow/ | the controller's OpenROAD flow: run script, settings, SDC and hooks |
 | benches/ | ngspice benches (bias, line lock, offsets and sweep decks, pump, pump_cm, preset, cm, near, pd, support), the controller's reset test and cocotb bench, and the d_cosim wrapper of the loop run |
-| gemlin/ | measurements, the model and its bench, the loop run, the line bench's driver and figures, the finger merge of the extraction, the flow bench and the datasheet's tables (Python) |
+| gemlin/ | measurements, the model and its bench, the loop run, the line bench's driver and figures, the finger merge of the extraction, the flow bench, the datasheet's tables and the table of each deck's processor time (Python) |
 | tests/ | pytest tests, the cases they read (tests/cases) and the planted faults (tests/faults) |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, controller, model, crossings, design review and design notes; plots in doc/plots |
