@@ -197,7 +197,7 @@ from device noise and simulated sensitivities, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. The
 status is the sign-off's own. It reads "on the schematic" for every row of
 the DLL's configuration, because the blocks round the drawn line stay
-schematics there. Every figure comes from the CI run at commit 29018f5
+schematics there. Every figure comes from the CI run at commit 17c859a
 (bash .ci/run in a clean clone), and a row that is missed stands in the
 project's pending list with its reason and the attempts made on it.
 
@@ -212,7 +212,7 @@ project's pending list with its reason and the attempts made on it.
      - Worst
      - Where
      - Source
-     - Status (CI run at commit 29018f5)
+     - Status (CI run at commit 17c859a)
    * - lowest reference that a band spans within the control window
      - at most 400 MHz
      - 375.03 MHz
@@ -227,26 +227,26 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - least overlap of adjacent bands, as a share of the narrower band
      - at least 10 %
-     - 82.488 %
+     - 82.477 %
      - ss_125C_1v14
      - extracted line
      - met on the schematic
    * - magnitude of the last tap's static phase error, untrimmed, transistor loop
      - at most 40 ps
-     - 1.9607 ps
+     - 1.7532 ps
      - tt_27C_1v20
      - extracted line
      - met on the schematic
    * - worst adjacent-tap interval error over four intervals, untrimmed, mismatch
      - at most 35 ps
-     - 14.64 ps
+     - 12.424 ps
      - tt_27C_1v20 sample 18
      - extracted line
      - met on the schematic
    * - error of the interval that the loop's static error moves, mismatch
      - at most 35 ps
-     - 19.588 ps
-     - tt_27C_1v20 sample 11
+     - 18.066 ps
+     - tt_27C_1v20 sample 4
      - extracted line
      - met on the schematic
    * - worst adjacent-tap interval error at every corner, nominal devices
@@ -257,8 +257,8 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - worst tap duty-cycle departure from 50%, mismatch
      - at most 4 %
-     - 1.5976 %
-     - tt_27C_1v20 sample 1
+     - 1.0836 %
+     - tt_27C_1v20 sample 6
      - extracted line
      - met on the schematic
    * - worst tap duty-cycle departure from 50% at every corner, nominal devices
@@ -269,7 +269,7 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - departure of d(1/Icp)/dVdiff from its mean over the central +-0.25 V
      - at most 15 %
-     - 4.5079 %
+     - 4.508 %
      - ff_m40C_1v26
      - extracted line
      - met on the schematic
@@ -293,7 +293,7 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - supply power of the locked loop at 500 MHz with every tap loaded
      - at most 7 mW
-     - 3.3811 mW
+     - 3.3812 mW
      - tt_27C_1v20
      - extracted line
      - met on the schematic
@@ -317,10 +317,10 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - transistor loop reaches and holds lock at every corner
      - at least 1
-     - 0
-     - ss_125C_1v14
+     - 1
+     - tt_27C_1v20
      - extracted line
-     - missed on the schematic
+     - met on the schematic
    * - jitter_stretch (stretch)
      - at most 2.5 ps
      - 2.4816 ps
@@ -329,16 +329,16 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic (stretch)
    * - spacing_stretch (stretch)
      - at most 15 ps
-     - 14.64 ps
+     - 12.424 ps
      - tt_27C_1v20 sample 18
      - extracted line
      - met on the schematic (stretch)
    * - model against transistors on settling after the phase step
      - at most 20 %
-     - none
-     - 
+     - 26.696 %
+     - ss_125C_1v14
      - extracted line
-     - not measured
+     - missed on the schematic
    * - failed cases of the self-checking bench, out-of-band reference included
      - at most 0
      - 0
@@ -383,43 +383,43 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - held mean of Vctrl+- from vcm, detector-driven pumps as load, Vdiff 0, +-0.25 and +-0.3 V
      - at most 30 mV
-     - 4.23 mV
+     - 4.2415 mV
      - ss_125C_1v14
      - schematic
      - met on the schematic
    * - difference of the common-mode loop's injection into the two sides at the held mean
      - at most 45 nA
-     - 35.183 nA
+     - 35.191 nA
      - ff_m40C_1v26
      - schematic
      - met on the schematic
    * - least \|Vds\| - vdss of pump source, cascode and sink over Vctrl 0.2 to 0.5 V, switch on
      - at least 30 mV
-     - 46.371 mV
+     - 46.372 mV
      - ss_125C_1v14
      - schematic
      - met on the schematic
    * - least pump source or sink current over Vctrl 0.2 to 0.5 V, against its value at 0.35 V
      - at least 0.9
-     - 0.95505
+     - 0.95506
      - ff_m40C_1v26
      - schematic
      - met on the schematic
    * - DC pump source current at Vctrl+- 0.35 V, switch on
      - at least 8.5, at most 16 uA
-     - 9.6777 uA
+     - 9.6779 uA
      - ss_125C_1v14
      - schematic
      - met on the schematic
    * - DC pump sink current at Vctrl+- 0.35 V, switch on
      - at least 8.5, at most 16 uA
-     - 9.9734 uA
+     - 9.9727 uA
      - ss_125C_1v14
      - schematic
      - met on the schematic
    * - mean of Vctrl+- from vcm over the lock window of the transistor loop, where the pumps load it as in use
      - at least -10, at most 10 mV
-     - -3.5703 mV
+     - -3.5715 mV
      - tt_27C_1v20
      - extracted line
      - met on the schematic
@@ -561,7 +561,7 @@ reference move every transition together, so they set most of the figure.
 
 .. jitter table: generated by python3 -m gemlin.datasheet, do not edit by hand
 
-Model bench of the CI run at commit 29018f5, model with parameters from the extracted line.
+Model bench of the CI run at commit 17c859a, model with parameters from the extracted line.
 
 .. list-table::
    :header-rows: 1
@@ -615,7 +615,7 @@ generators. The stages sit in one row at a pitch of 53.98 um with each
 stage's two band loads under it and the bias at the left, and every stage and
 band load is drawn alike so that the four intervals see the same wiring. The
 block measures 447.5 um by 47.5 um (21239 um2). In the CI run at commit
-29018f5 it passed the kit's DRC deck and LVS (192 devices, 15 ports). Its
+17c859a it passed the kit's DRC deck and LVS (192 devices, 15 ports). Its
 extraction gives 10.5 fF to 11.3 fF on each starved node and 8.9 fF on each
 tap (extraction of the CI run at commit 36752ac, from the same drawing). Every other analog block is
 simulated from its schematic with estimated wire loads.
@@ -635,9 +635,9 @@ setup_slack, hold_slack and route_violations of section 4.
 8. Plots
 --------
 
-The plots below come from the CI run at commit d697e38 (bash .ci/run in a
+The plots below come from the CI run at commit 17c859a (bash .ci/run in a
 clean clone), at tt_27C_1v20, except the layout plot, which make layout
-draws from the same commit's GDS.
+drew at commit d697e38 from the same drawing as now.
 
 .. figure:: plots/tuning.png
 

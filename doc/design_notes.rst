@@ -1225,6 +1225,18 @@ process while its magnitude follows mobility.
    standard errors (0.67 ps for the spacing), so the 20 samples do not tell
    the two netlists apart. Each row keeps its margin on both.
 
+   Against the CI run at commit 29018f5, on the netlist with the fingers
+   apart, the CI run at commit 17c859a moved these worst figures:
+   band_overlap 82.488 % to 82.477 % (ss_125C_1v14), spacing_error
+   14.64 ps to 12.42 ps, ref_interval_error 19.59 ps to 18.07 ps,
+   duty_error 1.598 % to 1.084 % (the mismatch samples, above), power
+   3.3811 mW to 3.3812 mW and cm_offset -3.5703 mV to -3.5715 mV
+   (tt_27C_1v20). static_error moved from 1.961 ps to 1.753 ps at
+   tt_27C_1v20, whose window now starts later (6.9). The pump rows moved in
+   their fourth digit with the split decks (6.11): pump_cm_error 4.230 mV
+   to 4.242 mV, pump_cmfb_imbalance 35.183 nA to 35.191 nA. Every other
+   row of the DLL and the drawn line gave the same worst figure.
+
 6.9 Loop run lengths from the corner's time constant
    The loop run lasted 310 cycles at every corner, with the lock window 99
    cycles after release. At ss_125C_1v14 (band 0, loop bench on the
@@ -1274,7 +1286,54 @@ process while its magnitude follows mobility.
    samples read all low 66 ns after en and the guard pattern 86 ns after it
    (the run above). The start count of 5 holds the start level for 5.7 of
    its 7 ns time constants, and the guard's wait and eight votes are the
-   controller's own. LOOP_LENGTH_RESULT
+   controller's own.
+
+   In the CI run at commit 17c859a every corner locked. The table gives the
+   run's lengths and lock figures.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt_27C_1v20
+        - ss_125C_1v14
+        - ff_m40C_1v26
+      * - Band
+        - 8
+        - 0
+        - 27
+      * - tau, start tau, settling (cycles)
+        - 7.49, 23.00, 86
+        - 11.37, 30.44, 113
+        - 5.92, 17.15, 77
+      * - Run (cycles)
+        - 379
+        - 451
+        - 332
+      * - Window start after release (cycles)
+        - 152.5
+        - 200.4
+        - 114.5
+      * - in model start tau, in the transistors'
+        - 6.63, 6.39
+        - 6.58, 6.29
+        - 6.68, 6.73
+      * - Static error (ps)
+        - 1.75
+        - 0.49
+        - 0.33
+      * - Mean of Vctrl+- against vcm, its drift (mV)
+        - -3.57, 0.006
+        - -3.21, 0.028
+        - -3.08, 0.001
+      * - Closed loop, processor time (s)
+        - 1102
+        - 1345
+        - 981
+      * - Loop bench, wall and processor time (s)
+        - 1471, 1783
+        - 1729, 2010
+        - 1345, 1667
 
 6.10 Maximum step of the closed loop
    The closed loop was run at tt_27C_1v20 with maximum steps of 5, 10 and
@@ -1355,6 +1414,124 @@ process while its magnitude follows mobility.
    mismatch sample's search could start from the nominal band, but the
    bench has no nominal band to start from, since benches share no results
    and each sample runs on its own, so it still searches all five bits.
+
+6.12 CI time at the landing
+   The CI run at commit 17c859a (bash .ci/run in a fresh clone with an
+   empty HOME, 8 cores) took 1982 s with 14,199 s of processor time (the
+   shell's times for its children: 14,115 s user, 84 s system). The DLL's
+   rows took 1832 s and its planted faults 134 s, and the drawn line's
+   sign-off, beside them, 445 s for its rows and 354 s for its fault. The
+   loop bench at ss_125C_1v14 ended last: its characterisation took 356 s
+   and its closed loop 1345 s of processor time.
+
+   Against the CI run at commit 29018f5 (7157 s, 49,256 s of processor
+   time) the closed loops fell from about 8,070 s to 3,428 s, the line
+   bench's band sweeps from 6,110 s to 1,884 s and the mismatch samples
+   from 8,570 s to 1,802 s. Not all of that is this work's: the run at
+   commit 551ed3b, on another machine, took 26,076 s for nearly the same
+   decks. On this machine the merged fingers halved the line bench's
+   processor time (6.8), and the closed loops ran longer (332 to 451
+   cycles against 310) at less processor time than the shorter runs of
+   the CI run at commit f3689d6 (297 to 390 cycles, 1265 s to 1765 s),
+   since the machine was less loaded while they ran (below). The loop bench's characterisation, now
+   at the closed loop's priority, no longer waits behind the other decks:
+   in the run at commit f3689d6 it took 593 s at ss_125C_1v14 (at the
+   priority below), in this run 356 s. That run took 2594 s in all.
+
+   No two-core run has been made. On a machine whose decks take the same
+   processor time, two cores would need about 7,100 s, inside the 120
+   minutes of a landing. Processor time here grows with the load: a
+   60 ns piece of the tt_27C_1v20 closed loop took 88 s beside two other
+   runs on a quiet machine, about 1.47 s per simulated nanosecond, against
+   1.45 s to 1.49 s in this run's closed loops and 2.09 s to 2.26 s in the
+   loaded run at commit f3689d6.
+
+   The table gives every deck that gemlin.ngspice runs, summed by kind at
+   each bench and corner; it is generated by python3 -m gemlin.deck_times
+   from this run's folder, with --total 14199. The plain-deck benches
+   (bias, pump, pump_cm, cm, near), the logic and flow benches, the drawn
+   line's DRC, LVS and extraction, and make's steps keep no record of
+   their own and stand in the last line.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Design, bench
+        - Corner
+        - Decks (runs, processor s)
+        - Processor s
+      * - gemlin, line
+        - ff_m40C_1v26
+        - line_sweep (4, 554), line_lock (1, 42), line_search (1, 38), line_supply (1, 20), line_offsets (1, 17)
+        - 672
+      * - gemlin, line
+        - ss_125C_1v14
+        - line_sweep (4, 746), line_lock (1, 42), line_search (1, 40), line_supply (1, 20), line_offsets (1, 19)
+        - 866
+      * - gemlin, line
+        - tt_27C_1v20
+        - line_sweep (4, 584), line_lock (1, 43), line_search (1, 38), line_supply (1, 21), line_offsets (1, 18)
+        - 705
+      * - gemlin, line
+        - tt_27C_1v20 samples
+        - line_lock (20, 745), line_search (20, 740), line_offsets (20, 317)
+        - 1802
+      * - gemlin, loop
+        - ff_m40C_1v26
+        - loop (1, 981), search (7, 170), small_signal_early (1, 131), detector (1, 130), small_signal_late (1, 129), tuning (1, 58), pumps (1, 44), preset (1, 20), quiescent (1, 3)
+        - 1666
+      * - gemlin, loop
+        - ss_125C_1v14
+        - loop (1, 1345), search (7, 166), small_signal_late (1, 132), small_signal_early (1, 130), detector (1, 119), tuning (1, 57), pumps (1, 35), preset (1, 25), quiescent (1, 2)
+        - 2010
+      * - gemlin, loop
+        - tt_27C_1v20
+        - loop (1, 1102), search (7, 175), small_signal_late (1, 130), small_signal_early (1, 126), detector (1, 125), tuning (1, 56), pumps (1, 44), preset (1, 20), quiescent (1, 3)
+        - 1784
+      * - gemlin, model
+        - ff_m40C_1v26
+        - tuning (4, 285), small_signal_late (1, 137), small_signal_early (1, 135), detector (1, 133), kicks (1, 102), bands (1, 77), loss (1, 65), pumps (1, 37), preset (1, 18), node_noise (1, 10), control_noise_idle (1, 8), control_noise_on (1, 8), quiescent (1, 3), bias_noise (1, 1)
+        - 1018
+      * - gemlin, model
+        - ss_125C_1v14
+        - tuning (3, 202), small_signal_late (1, 136), small_signal_early (1, 136), detector (1, 127), kicks (1, 100), bands (1, 78), loss (1, 53), pumps (1, 32), preset (1, 23), control_noise_idle (1, 8), node_noise (1, 8), control_noise_on (1, 5), quiescent (1, 3), bias_noise (1, 1)
+        - 912
+      * - gemlin, model
+        - tt_27C_1v20
+        - tuning (5, 357), small_signal_late (1, 139), detector (1, 132), small_signal_early (1, 129), kicks (1, 99), bands (1, 80), loss (1, 59), pumps (1, 40), preset (1, 17), control_noise_idle (1, 12), node_noise (1, 9), control_noise_on (1, 6), quiescent (1, 3), bias_noise (1, 1)
+        - 1082
+      * - vcdl, line
+        - ff_m40C_1v26
+        - line_lock (1, 42), line_search (1, 38)
+        - 79
+      * - vcdl, line
+        - ss_125C_1v14
+        - line_lock (1, 42), line_search (1, 38)
+        - 81
+      * - vcdl, line
+        - tt_27C_1v20
+        - line_lock (1, 44), line_search (1, 39)
+        - 83
+      * - vcdl, line in fault_layout_slip
+        - ff_m40C_1v26
+        - line_lock (1, 54), line_search (1, 43)
+        - 98
+      * - vcdl, line in fault_layout_slip
+        - ss_125C_1v14
+        - line_lock (1, 54), line_search (1, 45)
+        - 99
+      * - vcdl, line in fault_layout_slip
+        - tt_27C_1v20
+        - line_lock (1, 56), line_search (1, 43)
+        - 100
+      * - recorded decks
+        -
+        -
+        - 13057
+      * - the rest of the run, not recorded deck by deck (the whole run's processor time less the recorded decks)
+        -
+        -
+        - 1142
 
 7. Controller
 -------------

@@ -398,16 +398,24 @@ signoff/pending under the key in the last column.
        split into a DC deck and a common-mode deck, and the decks that feed
        no row (the pumps' held levels, the line's start level) moved to
        make start (design notes 6.11); each deck's processor time recorded
-       in its run folder.
-     - CI_RESULT_E1
+       in its run folder; the loop bench's characterisation at the closed
+       loop's priority (design notes 6.12).
+     - CI run at commit 17c859a: 1982 s on 8 cores with 14,199 s of
+       processor time, every deck's share in design notes 6.12 (python3 -m
+       gemlin.deck_times).
    * - E2
      - At ss_125C_1v14 the lock window began 99 cycles after release, while
        the phase and the mean of Vctrl+- were still moving.
-     - The loop run takes its lengths from the corner's small-signal time
-       constant and the model's large-signal settling, measured before the
-       run (design notes 6.9); the maximum step is chosen by a convergence
-       run (design notes 6.10).
-     - CI_RESULT_E2
+     - The loop run takes its lengths from the model's small-signal and
+       start time constants and its large-signal settling, with parameters
+       measured before the run: the window starts 6.5 start constants
+       after release (design notes 6.9); the maximum step was weighed in a
+       convergence run (design notes 6.10).
+     - CI run at commit 17c859a: locked at all three corners, the window
+       6.39, 6.29 and 6.73 of the transistors' start constants after
+       release (tt, ss, ff), the mean of Vctrl+- moving at most 0.028 mV
+       over it; model_agreement printed at all three (4.2 %, 26.7 %,
+       22.1 %) and pending with E6; release_start pending with E8.
    * - E3
      - near low for four logic samples drops lock after a 20 mV supply step
        at ss_125C_1v14.

@@ -32,7 +32,7 @@ quarter period apart on the ADC's sampling-switch gates.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` in a clean clone with
-an empty HOME at commit 29018f5, which runs `signoff run signoff/vcdl.toml`
+an empty HOME at commit 17c859a, which runs `signoff run signoff/vcdl.toml`
 and `signoff run signoff/gemlin.toml`, at the three corners (tt_27C_1v20,
 ss_125C_1v14, ff_m40C_1v26) and, for the mismatch rows, the fixed-seed run of
 20 samples at tt_27C_1v20. The table is written by `make datasheet` from
@@ -53,25 +53,25 @@ datasheet's other sections.
 |---|---|---|---|---|---|
 | range_low | at most 400 MHz | 375.03 MHz | ff_m40C_1v26 | extracted line | met on the schematic |
 | range_high | at least 560 MHz | 612.36 MHz | ss_125C_1v14 | extracted line | met on the schematic |
-| band_overlap | at least 10 % | 82.488 % | ss_125C_1v14 | extracted line | met on the schematic |
-| static_error | at most 40 ps | 1.9607 ps | tt_27C_1v20 | extracted line | met on the schematic |
-| spacing_error | at most 35 ps | 14.64 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic |
-| ref_interval_error | at most 35 ps | 19.588 ps | tt_27C_1v20 sample 11 | extracted line | met on the schematic |
+| band_overlap | at least 10 % | 82.477 % | ss_125C_1v14 | extracted line | met on the schematic |
+| static_error | at most 40 ps | 1.7532 ps | tt_27C_1v20 | extracted line | met on the schematic |
+| spacing_error | at most 35 ps | 12.424 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic |
+| ref_interval_error | at most 35 ps | 18.066 ps | tt_27C_1v20 sample 4 | extracted line | met on the schematic |
 | spacing_error_corners | at most 35 ps | 9.1119 ps | ff_m40C_1v26 | extracted line | met on the schematic |
-| duty_error | at most 4 % | 1.5976 % | tt_27C_1v20 sample 1 | extracted line | met on the schematic |
+| duty_error | at most 4 % | 1.0836 % | tt_27C_1v20 sample 6 | extracted line | met on the schematic |
 | duty_error_corners | at most 4 % | 0.73261 % | ff_m40C_1v26 | extracted line | met on the schematic |
-| slope_bias | at most 15 % | 4.5079 % | ff_m40C_1v26 | extracted line | met on the schematic |
+| slope_bias | at most 15 % | 4.508 % | ff_m40C_1v26 | extracted line | met on the schematic |
 | slope_line | at most 15 % | 9.6955 % | ff_m40C_1v26 | extracted line | met on the schematic |
 | jitter | at most 4 ps | 2.4816 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
 | lock_time | at most 2 us | 1.7125 us | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
-| power | at most 7 mW | 3.3811 mW | tt_27C_1v20 | extracted line | met on the schematic |
+| power | at most 7 mW | 3.3812 mW | tt_27C_1v20 | extracted line | met on the schematic |
 | bandwidth_low | at least 5 MHz | 5.1594 MHz | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
 | bandwidth_high | at most 15 MHz | 8.8039 MHz | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
 | lock_typical | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
-| lock_corners | at least 1 | 0 | ss_125C_1v14 | extracted line | missed on the schematic |
+| lock_corners | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
 | jitter_stretch (stretch) | at most 2.5 ps | 2.4816 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic (stretch) |
-| spacing_stretch (stretch) | at most 15 ps | 14.64 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic (stretch) |
-| model_agreement | at most 20 % | none |  | extracted line | not measured |
+| spacing_stretch (stretch) | at most 15 ps | 12.424 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic (stretch) |
+| model_agreement | at most 20 % | 26.696 % | ss_125C_1v14 | extracted line | missed on the schematic |
 | logic_bench | at most 0 | 0 | tt_27C_1v20 | RTL | met |
 | reset_unknowns | at most 0 | 0 | tt_27C_1v20 | RTL | met |
 | setup_slack | at least 0 ns | 0.512 ns | tt_27C_1v20 | routed controller | met |
@@ -79,13 +79,13 @@ datasheet's other sections.
 | route_violations | at most 0 | 0 | tt_27C_1v20 | routed controller | met |
 | spacing_error_drawn | at most 35 ps | 9.1119 ps | ff_m40C_1v26 | extracted line | met |
 | guard_polarity | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
-| pump_cm_error | at most 30 mV | 4.23 mV | ss_125C_1v14 | schematic | met on the schematic |
-| pump_cmfb_imbalance | at most 45 nA | 35.183 nA | ff_m40C_1v26 | schematic | met on the schematic |
-| pump_margin | at least 30 mV | 46.371 mV | ss_125C_1v14 | schematic | met on the schematic |
-| pump_flatness | at least 0.9 | 0.95505 | ff_m40C_1v26 | schematic | met on the schematic |
-| pump_source_current | at least 8.5, at most 16 uA | 9.6777 uA | ss_125C_1v14 | schematic | met on the schematic |
-| pump_sink_current | at least 8.5, at most 16 uA | 9.9734 uA | ss_125C_1v14 | schematic | met on the schematic |
-| cm_offset | at least -10, at most 10 mV | -3.5703 mV | tt_27C_1v20 | extracted line | met on the schematic |
+| pump_cm_error | at most 30 mV | 4.2415 mV | ss_125C_1v14 | schematic | met on the schematic |
+| pump_cmfb_imbalance | at most 45 nA | 35.191 nA | ff_m40C_1v26 | schematic | met on the schematic |
+| pump_margin | at least 30 mV | 46.372 mV | ss_125C_1v14 | schematic | met on the schematic |
+| pump_flatness | at least 0.9 | 0.95506 | ff_m40C_1v26 | schematic | met on the schematic |
+| pump_source_current | at least 8.5, at most 16 uA | 9.6779 uA | ss_125C_1v14 | schematic | met on the schematic |
+| pump_sink_current | at least 8.5, at most 16 uA | 9.9727 uA | ss_125C_1v14 | schematic | met on the schematic |
+| cm_offset | at least -10, at most 10 mV | -3.5715 mV | tt_27C_1v20 | extracted line | met on the schematic |
 | cm_crossover | at least 2 MHz | 4.0291 MHz | ss_125C_1v14 | extracted line | met on the schematic |
 | cm_phase_margin | at least 60 deg | 79.78 deg | ff_m40C_1v26 | extracted line | met on the schematic |
 | cm_pole | at least 25 MHz | 28.494 MHz | ss_125C_1v14 | extracted line | met on the schematic |
@@ -103,16 +103,21 @@ The loop bench releases preset with the line about a quarter period short,
 settles, holds lock over 64 edges, and then lengthens every reference period
 by 20 ps, a 20 ps step of tap4 error, whose recovery it compares with the
 model (design notes 5.14). The common-mode loop is proportional (design
-notes 5.12), and the loop locks at tt_27C_1v20 and ff_m40C_1v26 with the
-mean of Vctrl+- within 3.6 mV of vcm and moving at most 0.94 mV over the
-window (CI run at commit 29018f5). At ss_125C_1v14 the search picks band 0, which reaches less than a
-quarter period, so the line starts 327 ps short and its small-signal loop is
-slow. The phase is still settling there over the window, and the step's
-recovery has not ended when the run does, so lock_corners, release_start and
-model_agreement stay open at that corner. The model's bandwidth is the -3 dB
+notes 5.12). The run's lengths follow the corner: the bench measures the
+model's parameters first, and the lock window starts 6.5 of the model's
+time constants of the recovery from the start level after release, and
+after its large-signal settling (design notes 6.9). In the CI run at commit
+17c859a the loop locks at all three corners, with the window 6.39, 6.29 and
+6.73 of the transistors' own start constants after release (tt, ss, ff),
+the static error at most 1.75 ps and the mean of Vctrl+- within 3.6 mV of
+vcm, moving at most 0.028 mV over the window. The closed loop took 1102 s,
+1345 s and 981 s of processor time. At ss_125C_1v14 the search picks band 0,
+which reaches less than a quarter period, so the line starts 327 ps short
+and release_start stays open there. The start comparison with the model
+gives 4.2 %, 5.3 % and 0.6 %, but the step's recovery 0.8 %, 26.7 % and
+22.1 %, so model_agreement stays open. The model's bandwidth is the -3 dB
 point of its small-signal transfer, with the bias pole and the bias delay
-measured at the corner (design notes 8.13), 5.1 MHz to 8.8 MHz. The step
-comparison gives 1.7 % at tt_27C_1v20 and 22.0 % at ff_m40C_1v26.
+measured at the corner (design notes 8.13), 5.2 MHz to 8.8 MHz.
 
 The controller's lock needs the phase: tap_sampler's near output is high
 while tap4 lies within a window about the sampling edge, which the near
@@ -123,7 +128,7 @@ ff) with tap4 2.19 ps, -0.08 ps and 0.72 ps from the reference's edge, and
 the model's lock time, the first cycle after which locked stays high, is
 1.68 us to 1.71 us (model, parameters from the extracted line). The near
 rows and ctrl_lock_error come from benches on the extracted line with the
-blocks round it as schematics, in the CI run at commit 29018f5.
+blocks round it as schematics, in the CI run at commit 17c859a.
 
 The line bench also moves vdd by +-20 mV at the lock point, with Vdiff held,
 and the whole line's delay falls 3.80 ps/mV (tt_27C_1v20), 3.89 ps/mV
@@ -143,18 +148,12 @@ at ff_m40C_1v26. Every row not met stands in signoff/pending with its reason
 and attempts, beside the parts of the design review still to be built. In
 the CI run named above the DLL's sign-off ended SIGNOFF OPEN and the drawn
 line's SIGNOFF PASS, and all four planted faults were caught. The whole CI
-run took 7157 s on 8 cores (49256 s of processor time), inside the 120
-minutes that CI allows but well over the 45 minutes that the design review
-asks for (finding D10, still open): the DLL's rows took 6061 s and its
-planted faults 1070 s, the drawn line's sign-off ran beside them. The closed
-loops run at normal priority and every other deck below them (design notes
-7.12); each took about 2900 s, and the loop bench 3230 s a corner. The
-model bench, which the rows' order places behind the twenty mismatch
-samples, started after them and ended the rows alone. Its decks now run
-ahead of the line bench's; no whole CI run has timed that change yet. A CI
-run of commit 4611e6d with half again as many runs as cores had finished 6
-of the 20 samples after 64 minutes, against 11 after 67 minutes in the run
-above, so that change was undone.
+run took 1982 s on 8 cores with 14,199 s of processor time (the shell's
+times for its children): the DLL's rows took 1832 s and its planted faults
+134 s, with the drawn line's sign-off beside them. The loop bench at
+ss_125C_1v14 ended last, 1729 s after it started. Design notes 6.12 gives
+every deck's processor time (python3 -m gemlin.deck_times); no two-core run
+has been made.
 The plots in doc/plots come from the model and loop benches at tt_27C_1v20
 in the runs named on them, and the layout plot from make layout.
 
@@ -227,8 +226,8 @@ the block.
 | clk4 | ref_clk divided by 4 in the prescaler, from buffer clk4_root1 | 7.143 ns |
 | hclk | port hclk, 140 MHz | 7.143 ns |
 
-The figures below come from the flow bench in the CI run at commit 29018f5,
-where the flow took 585 s beside the loaded benches. Each
+The figures below come from the flow bench in the CI run at commit 17c859a,
+where the flow took 221 s beside the loaded benches. Each
 slack is the worst path of both clock groups, recovery and removal included.
 
 | Figure | Limit | slow | fast | Worst |
@@ -279,7 +278,7 @@ time (design notes 6.8); the sign-off matches that netlist against the
 schematic as well. The extraction of the CI run at commit 36752ac, from the
 same drawing as now, gives 10.5 fF to 11.3 fF on each starved node and
 8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic line
-carried as estimates (design notes 1.11). In the CI run at commit 29018f5
+carried as estimates (design notes 1.11). In the CI run at commit 17c859a
 the block passed DRC and LVS and the spacing row at every corner.
 
 ## 6 Use
