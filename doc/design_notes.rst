@@ -1657,7 +1657,7 @@ process while its magnitude follows mobility.
    loop and model row measured, the closed loops taking about 2900 s each.
    It used 49256 s of processor time, so on 8 cores no order of the runs
    brings CI under about 103 minutes; the 45 minutes of finding D10 need
-   less simulation, which is still open (pending item ci_time). The model
+   less simulation, which the CI run at commit 17c859a met (6.12). The model
    bench, which the rows' order places behind the twenty mismatch samples,
    started only after them and ended the rows with few runs beside it, so
    its decks now run ahead of the line bench's. Starting half again as many
