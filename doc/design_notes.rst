@@ -1288,8 +1288,9 @@ process while its magnitude follows mobility.
    its 7 ns time constants, and the guard's wait and eight votes are the
    controller's own.
 
-   In the CI run at commit 17c859a every corner locked. The table gives the
-   run's lengths and lock figures.
+   In the CI run at commit 17c859a (loop bench on the extracted line, the
+   model's constants from parameters measured in the same run) every corner
+   locked. The table gives the run's lengths and lock figures.
 
    .. list-table::
       :header-rows: 1

@@ -6,10 +6,12 @@ import re
 import sys
 from pathlib import Path
 
+from gemlin.spice_io import NUMBER
+
 MOS       = ("sg13_lv_nmos", "sg13_lv_pmos")
 DIFFUSION = ("ad", "as", "pd", "ps")
 SCALE     = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-VALUE     = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
+VALUE     = re.compile(r"^(%s)(meg|[fpnumkg])?$" % NUMBER, re.IGNORECASE)
 
 
 def number(text):

@@ -107,7 +107,9 @@ notes 5.12). The run's lengths follow the corner: the bench measures the
 model's parameters first, and the lock window starts 6.5 of the model's
 time constants of the recovery from the start level after release, and
 after its large-signal settling (design notes 6.9). In the CI run at commit
-17c859a the loop locks at all three corners, with the window 6.39, 6.29 and
+17c859a (loop bench on the extracted line, the model with parameters
+measured in the same run) the loop locks at all three corners, with the
+window 6.39, 6.29 and
 6.73 of the transistors' own start constants after release (tt, ss, ff),
 the static error at most 1.75 ps and the mean of Vctrl+- within 3.6 mV of
 vcm, moving at most 0.028 mV over the window. The closed loop took 1102 s,
