@@ -155,7 +155,11 @@ times for its children): the DLL's rows took 1832 s and its planted faults
 134 s, with the drawn line's sign-off beside them. The loop bench at
 ss_125C_1v14 ended last, 1729 s after it started. Design notes 6.12 gives
 every deck's processor time (python3 -m gemlin.deck_times); no two-core run
-has been made.
+has been made. A second CI run, at commit 14e5d5d (`time bash .ci/run` in a
+fresh clone with an empty HOME, 8 cores), gave the same figure for every row
+and took 2296 s with 16,436 s of processor time (user 16,333 s, system
+103 s); its closed loops took 1139 s to 1507 s, so the same decks cost up to
+16 % more processor time from one run to the next on this machine.
 The plots in doc/plots come from the model and loop benches at tt_27C_1v20
 in the runs named on them, and the layout plot from make layout.
 
