@@ -542,6 +542,36 @@ def trip_point(vdiff, flag, vdd, edge):
 
 
 # ---------------------------------------------------------------------------
+# Supply sensitivity
+# ---------------------------------------------------------------------------
+
+SUPPLY_DECK   = "benches/line_supply.sp"
+SUPPLY_PARAMS = re.compile(r"^\.param vd=0 code=0 dvdd=0 period=(\S+) vcm=\S+$", re.MULTILINE)
+
+
+def supply_sensitivity(deck, band, vdiff, vcm, frequency=500e6):
+    """The whole line's delay change per volt of vdd (s/V, signed) at fixed Vdiff.
+
+    The line bench's supply deck, run in the given band with Vctrl+- held at
+    vcm +- vdiff/2. It times the line at vdd - 20 mV and vdd + 20 mV with
+    a 500 MHz reference, so it serves that frequency only.
+    """
+    from gemlin.line_bench import deck_text
+
+    template = (Path(deck.root) / SUPPLY_DECK).read_text()
+    match = SUPPLY_PARAMS.search(template)
+    if not match or match.group(1) != "2n" or abs(frequency - 500e6) > 1:
+        raise SimulationError("the supply deck's parameter line does not hold a 500 MHz reference")
+    text = template[:match.start()] + ".param vd=%.6e code=%d dvdd=0 period=2n vcm=%.6g" % (
+        vdiff, band, vcm) + template[match.end():]
+    text, count = re.subn(r"^set code = 0$", "set code = %d" % band, text, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("the supply deck holds %d lines 'set code = 0', not one" % count)
+    figures = deck.run(deck_text(text, deck.includes), "supply")
+    return spice_io.require(figures, ["supply_slope_ps_mv"])["supply_slope_ps_mv"] * 1e-9
+
+
+# ---------------------------------------------------------------------------
 # Preset network
 # ---------------------------------------------------------------------------
 

@@ -45,6 +45,9 @@ class Parameters:
     period) and levels, the node level of s1 to s4 from that ratio on, or
     None where the node still toggles. The line's bias follows Vdiff after
     bias_delay through one pole of time constant bias_tau.
+    supply_sensitivity is the whole line's delay change per volt of vdd at
+    fixed Vdiff (s/V, signed), in the band and at the Vdiff of lock at
+    500 MHz, or None where the bench that wrote the set did not measure it.
     """
 
     corner:            str
@@ -67,6 +70,7 @@ class Parameters:
     preset_tau:        float
     bias_tau:          float
     bias_delay:        float
+    supply_sensitivity: object
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -95,6 +99,11 @@ class Parameters:
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError("%s must be a finite number, not %r" % (name, value))
+        sensitivity = self.supply_sensitivity
+        if sensitivity is not None and (isinstance(sensitivity, bool) or not isinstance(sensitivity, (int, float))
+                                        or not abs(sensitivity) < 1e-6):
+            raise ValueError("supply_sensitivity must be None or a finite delay per volt below 1 us/V, not %r"
+                             % (sensitivity,))
         if not 0 <= self.bias_delay < 20e-9:
             raise ValueError("bias_delay must lie between 0 and 20 ns, not %r" % self.bias_delay)
         for name in ("vdd", "capacitance", "small_signal_gain", "preset_tau", "bias_tau"):
@@ -155,7 +164,10 @@ class Parameters:
         The plan gives no edge loss, preset time constant or pump dynamics:
         the loss rows, preset_tau and a charge that is exactly the pump
         current times the error (small_signal_gain the pump current) here
-        are round values that keep the tests' cases apart.
+        are round values that keep the tests' cases apart. The supply
+        sensitivity is the largest that a line bench has measured before
+        the supply-independent starving reference (-3.9 ps/mV at
+        ss_125C_1v14, CI run at commit 17c859a), not the plan's budget.
         """
         bands = [1.4e-9 * (1 + 0.1 * band) for band in range(BANDS)]
         vdiff = [-0.6, -0.3, 0.0, 0.3, 0.6]
@@ -182,7 +194,8 @@ class Parameters:
             start_vdiff=-WINDOW,
             preset_tau=12e-9,
             bias_tau=1.6e-9,
-            bias_delay=0.0)
+            bias_delay=0.0,
+            supply_sensitivity=-3.9e-9)
 
 
 # ---------------------------------------------------------------------------
@@ -301,6 +314,11 @@ class Plant:
     noise is the rms of a Gaussian timing error (s) added each cycle to the
     delay that the sampler sees, drawn from numpy's Generator seeded with
     seed. It moves s1 to s4 and near but not the detector's error.
+
+    supply is vdd's departure from the corner's supply (V); the line's
+    delay follows it by the parameter set's supply_sensitivity. offset is
+    a phase error (s) that the detector does not see, so that the loop
+    settles with tap4 that much late.
     """
 
     def __init__(self, parameters, period, noise=0.0, seed=None):
@@ -311,6 +329,8 @@ class Plant:
         self.noise = float(noise)
         self.random = np.random.default_rng(seed)
         self.stuck_delay = None
+        self.offset = 0.0
+        self._supply = 0.0
         self.line = Line(parameters)
         self._vdiff = self._bias = 0.0
         self._history = [0.0]
@@ -328,6 +348,16 @@ class Plant:
         self._vdiff = self._bias = float(value)
         self._history = [self._vdiff]
 
+    @property
+    def supply(self):
+        return self._supply
+
+    @supply.setter
+    def supply(self, value):
+        if value and self.parameters.supply_sensitivity is None:
+            raise ValueError("the parameter set of %s holds no supply sensitivity" % self.parameters.corner)
+        self._supply = float(value)
+
     def _delayed(self, period):
         """Vdiff bias_delay ago, between the values left at the ends of past cycles."""
         cycles = self.parameters.bias_delay / period
@@ -340,7 +370,10 @@ class Plant:
     def delay(self, band):
         if self.stuck_delay is not None:
             return self.stuck_delay
-        return self.line.delay(band, self._bias, 1.0 / self.period)
+        delay = self.line.delay(band, self._bias, 1.0 / self.period)
+        if self._supply:
+            delay += self.parameters.supply_sensitivity * self._supply
+        return delay
 
     def step(self, band, preset, start, en):
         p = self.parameters
@@ -369,17 +402,20 @@ class Plant:
             error = math.nan
             self._pump(pump_current(p, self._vdiff, True) * period)
         else:
+            # the detector sees the edge pair less the offset it cannot see
+            detected = delay - self.offset
             if self._pairing is None:
                 # released halfway between sampling edges: the first edges after
                 # the release are paired, which wraps the error into half a period
-                self._pairing = math.floor(delay / period + 0.5)
-            error = delay - self._pairing * period
-            if abs(error) >= period:
+                self._pairing = math.floor(detected / period + 0.5)
+            seen_error = detected - self._pairing * period
+            if abs(seen_error) >= period:
                 # a second edge of one input before the other ends the pulse
-                self._pairing += int(math.copysign(1, error))
-                self._pump(math.copysign(pump_current(p, self._vdiff, error > 0) * period, error))
+                self._pairing += int(math.copysign(1, seen_error))
+                self._pump(math.copysign(pump_current(p, self._vdiff, seen_error > 0) * period, seen_error))
             else:
-                self._pump(charge(p, error, self._vdiff, period))
+                self._pump(charge(p, seen_error, self._vdiff, period))
+            error = seen_error + self.offset
 
         self._bias += (self._delayed(period) - self._bias) * (1 - math.exp(-period / p.bias_tau))
         return self._observe(1, error, en)

@@ -115,8 +115,12 @@ def characterise_corner(deck, command):
         detector_run = pool.submit(characterise.detector, deck, at, nodes, preset["start_vdiff"])
         small_runs = [pool.submit(characterise.small_signal, deck, at, nodes, start)
                       for start in characterise.SMALL_SIDES]
+        # the line's supply sensitivity in that band at the Vdiff where it spans the period
+        lock_vdiff = float(np.interp(1 / JITTER_AT, at["delay"], at["vdiff"]))
+        supply_run = pool.submit(characterise.supply_sensitivity, deck, at["band"], lock_vdiff, vcm, JITTER_AT)
         tuned.update({frequency: run.result() for frequency, run in tuning_runs.items()})
         detector = detector_run.result()
+        supply_sensitivity = supply_run.result()
         small = small_signal_figures([run.result() for run in small_runs], nodes, detector)
         loss = loss_run.result()
 
@@ -134,7 +138,7 @@ def characterise_corner(deck, command):
         band_delay=[float(d) for d in band_delay], tuning=curves, loss=loss,
         flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
         start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"],
-        bias_delay=nodes["bias_delay"])
+        bias_delay=nodes["bias_delay"], supply_sensitivity=supply_sensitivity)
     parameters.check()
 
     for frequency in FREQUENCIES:
@@ -411,6 +415,7 @@ def model_bench():
         "band31_ps": parameters.band_delay[31] * 1e12,
         "band_fit_error_ps": extras["band_fit_error"] * 1e12,
         "pattern_mismatches": extras["pattern_mismatches"],
+        "line_supply_ps_mv": parameters.supply_sensitivity * 1e9,
     }
     figures.update(bandwidths(parameters, extras["picks"]))
     print_figures(figures)
@@ -463,7 +468,7 @@ def settling_parameters(deck, command, frequency):
         small_signal_gain=small["small_signal_gain"], band_delay=delays, tuning=[curve], loss=[],
         flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
         start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"],
-        bias_delay=nodes["bias_delay"])
+        bias_delay=nodes["bias_delay"], supply_sensitivity=None)
     return band, parameters
 
 
