@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/gemlin.toml
 RTL      := $(sort $(wildcard rtl/*.sv))
 
-.PHONY: all setup netlist layout loop test logic synth cdc flow signoff crossings pd start model-cases datasheet clean
+.PHONY: all setup netlist layout loop test logic synth cdc flow signoff crossings pd start supply-steps model-cases datasheet clean
 
 all: netlist
 
@@ -144,6 +144,21 @@ model-cases: setup netlist layout
 
 pd: setup netlist layout
 	signoff sim benches/pd.toml pd --corner tt_27C_1v20
+
+# The transistor loop with a 20 mV supply step of each sign 100 ns after the
+# controller's lock, at the slow and the typical corner, outside CI (about
+# 3,700 s of processor time a corner). Each run prints whether the lock flag
+# held and the host read the sticky loss bit clear.
+SUPPLY_CORNERS := ss_125C_1v14,tt_27C_1v20
+SUPPLY_RUN     := build/supply_steps
+
+supply-steps: setup netlist layout
+	-signoff sim benches/pd.toml supply_step --corner $(SUPPLY_CORNERS) -j 2 --out $(SUPPLY_RUN)
+	@for corner in $(subst $(comma),$(space),$(SUPPLY_CORNERS)); do \
+	  log=$(SUPPLY_RUN)/spec/supply_step/$$corner/command.log; \
+	  grep -q "^supply_steps_held = " $$log 2>/dev/null || { echo "the supply-step run at $$corner did not finish"; exit 1; }; \
+	  grep -h "^supply step\|^supply_steps_held\|^band" $$log | sed "s/^/$$corner: /"; \
+	done
 
 # the held levels and release steps of the pumps, and the line's start level
 start: setup netlist layout

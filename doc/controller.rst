@@ -20,7 +20,7 @@ cycle while they change. Restart crosses as a toggle, and loss of lock returns
 as a toggle, so neither can be lost. The analog samples and flags (s1 to s4, near, win_hi,
 win_lo) also cross bit by bit. They change together once a reference cycle,
 so a mixed pattern can reach the sequencer for one cycle, which the 8-sample
-votes and the 4-cycle loss run absorb. make cdc checks the crossings in the
+votes and the loss runs absorb. make cdc checks the crossings in the
 RTL and fails on any signal that passes between hclk and the ref_clk family,
 or enters from the analog side, other than through a two-flop synchroniser,
 and on any asynchronous reset that is not released by a synchroniser of its
@@ -47,11 +47,26 @@ After settle_count cycles the lock detector counts cycles in which win_hi and
 win_lo are low, the guard pattern holds and near is high. near comes from
 tap_sampler and is high while tap4's edge lies within about 25 ps of the
 reference's sampling edge, so the count waits for the phase and not only for
-the line's length. locked is asserted after lock_count such cycles in a row.
-A window flag, a guard failure or near low held for 4 cycles is a loss of
-lock. It clears locked, sets the sticky lost bit and,
-with auto_research set, starts again from bias start, or else returns to the
-lock count with the loop still running. No lock within timeout_count cycles of
+the line's length. locked is asserted after lock_count such cycles in a row,
+and any cycle that does not qualify clears the count. Once locked, a window
+flag or a guard failure held for 4 cycles is a loss of lock, and so is near
+low held for loss_count cycles (reset 32). near alone gets the longer run
+because a supply step moves tap4 out of the near window without any fault of
+the loop: the line's delay follows vdd by up to 3.9 ps/mV (line bench,
+supply_sensitivity, CI run at commit 17c859a), so a 20 mV step puts tap4 up
+to 78 ps late, and the loop takes several of its time constants (18 to 23
+reference cycles at ss_125C_1v14) to bring it back. 32 logic cycles are 128
+reference cycles, about six of those time constants. A loss clears locked,
+sets the sticky lost bit and, with auto_research set, starts again from bias
+start, or else returns to the lock count with the loop still running.
+
+The latencies are exact. With SYNC = 2 synchroniser flops, locked rises on
+the ref/4 edge SYNC edges after the edge that captures the last of lock_count
+qualifying samples in a row, so lock_count + 1 edges after the edge that
+captures the first of them. It falls SYNC edges after the edge that captures
+the last sample of a loss run: 4 + 1 edges after the first sample of a run of
+window flags or guard failures, loss_count + 1 edges after the first sample of
+a run of near low. No lock within timeout_count cycles of
 the release raises cal_fail, or starts again with auto_research set. A
 reference outside every band ends the search at band 0 with win_lo held, or
 at band 31 with win_hi held, or fails the guard. Each raises cal_fail, and
@@ -118,6 +133,7 @@ Addr  Name           Bits
 6     status         read only: [0] locked, [1] lost (sticky), [2] cal_fail, [7:3] band,
                      [11:8] state, [12] near
 7     start_count    [7:0] cycles with start high before preset falls (reset 4)
+8     loss_count     [7:0] cycles of near low in a row that end lock (reset 32; 0 acts as 1)
 ====  =============  =========================================================================
 
 4. Sequencer states
@@ -136,7 +152,8 @@ Code  State    en  preset  start  Leaves
 4     START    1   1       1      after start_count cycles
 5     SETTLE   1   0       1      after settle_count cycles
 6     ACQUIRE  1   0       1      after lock_count clear cycles, a timeout or 4 cycles at a band end
-7     LOCKED   1   0       1      after 4 cycles of a window flag, guard failure or near low
+7     LOCKED   1   0       1      after 4 cycles of a window flag or guard failure, or
+                                  loss_count cycles of near low
 8     FAIL     1   1       0      on restart
 ====  =======  ==  ======  =====  =========================================================
 
@@ -234,6 +251,28 @@ search must start within 22 cycles of locked falling (the loss run, bias start
 and a synchroniser). Every lock is checked for a phase error within 40 ps at
 the cycle from which locked stays high, and a case with ten times the loop
 capacitance checks that locked waits for the phase.
+
+Scripted cases drive near, the window flags and the samples edge by edge from
+the sixth ref/4 cycle in ACQUIRE, and check the ref/4 edge of every change of
+locked against the latencies of section 1: lock at the default lock count and
+at a written one, a near drop and a window flag in the middle of the lock
+count (the count starts again), drops one sample short of each loss run after
+lock (lock holds and lost stays clear), and a loss from each of win_hi, win_lo,
+a failed guard and near low alone (at the default loss_count and at a written
+one), each followed by a new lock. At each corner's parameter set a 20 mV
+supply step of each sign, ramped over 10 ns, 100 cycles after lock at 400,
+500 and 560 MHz, moves the model's line by the corner's measured supply
+sensitivity, and lock must hold with lost clear; a phase error of +-75 ps
+that the detector does not see must end lock exactly loss_count + 1 edges
+after near's run of low samples begins, and set lost.
+
+The reset test is compiled with every warning of Icarus on (-Wall), and any
+warning is a failure of the bench: Icarus reports a port bound to a signal of
+another width only as a warning, so a synchroniser one bit too narrow would
+otherwise pass. tests/test_logic.py applies controller slips from
+tests/cases/slips to a copy of the RTL (lock one cycle late, near low after
+lock ignored, near low pausing the lock count, a status synchroniser one bit
+too narrow) and checks that the bench or the reset test fails each.
 
 `make synth` maps the RTL to generic gates with Yosys and fails on a latch, an
 unknown cell or a missing module.

@@ -499,10 +499,12 @@ then goes high for start_count cycles, so that the preset network reaches the
 start level a quarter period short of the band centre, and preset falls. The
 pumps are released at once and the detector's reset on the next falling edge
 of the receiver. After settle_count cycles, locked is asserted once win_hi,
-win_lo and the guard have stayed clear and near high for lock_count cycles. A
-window flag, a guard failure or near low held for 4 cycles, or ref_ok low,
-clears locked and sets the
-sticky lost bit, and with auto_research set the sequence starts again. A
+win_lo and the guard have stayed clear and near high for lock_count cycles.
+A window flag or a guard failure held for 4 cycles, near low held for
+loss_count cycles (reset 32, about six of the loop's time constants at the
+slow corner, so that a 20 mV supply step does not end lock), or ref_ok low,
+clears locked and sets the sticky lost bit, and with auto_research set the
+sequence starts again. A
 reference outside every band raises cal_fail, and lock is then never
 asserted until a restart, a disable or a reset.
 
@@ -543,6 +545,9 @@ the reset values give the normal start-up.
    * - 7
      - start_count
      - [7:0] cycles with start high before preset falls (reset 4)
+   * - 8
+     - loss_count
+     - [7:0] cycles of near low in a row that end lock (reset 32; 0 acts as 1)
 
 Every signal between hclk and ref/4 passes a two-flop synchroniser, and
 counts and the override band should be written while the sequencer is idle,

@@ -17,6 +17,8 @@ STATES     = 9
 TIMEOUT    = 1800
 VOTES      = 8
 FIGURE     = re.compile(r"^([a-z_0-9]+) = (\S+)$")
+WARNING    = re.compile(r"\bwarning\b", re.IGNORECASE)
+NOTE       = re.compile(r"^\S+:\d+:\s+:(.*)$")
 
 
 class LogicError(RuntimeError):
@@ -27,10 +29,11 @@ class NoLock(LogicError):
     """The controller ran around the model and never asserted lock."""
 
 
-def sources():
-    files = sorted((ROOT / "rtl").glob("*.sv"))
+def sources(rtl=None):
+    folder = Path(rtl) if rtl else ROOT / "rtl"
+    files = sorted(folder.glob("*.sv"))
     if not files:
-        raise LogicError("no RTL under %s" % (ROOT / "rtl"))
+        raise LogicError("no RTL under %s" % folder)
     return files
 
 
@@ -128,17 +131,38 @@ def run(command, folder, log):
     return done
 
 
-def reset_test(folder):
+def compiler_warnings(text):
+    """Warning lines of Icarus, each with the note lines that follow it."""
+    found = []
+    for line in text.splitlines():
+        note = NOTE.match(line)
+        if WARNING.search(line):
+            found.append(line.strip())
+        elif note and found:
+            found[-1] += " " + note.group(1).strip()
+    return found
+
+
+def reset_test(folder, rtl=None):
+    """The reset test on the RTL in rtl (default the project's), compiled with every warning.
+
+    Icarus reports a port bound to a signal of another width only as a
+    warning, and only under -Wall, so any warning of the compiler is a miss
+    of the reset test.
+    """
     image = Path(folder) / "reset_test.vvp"
-    command = ["iverilog", "-g2012", "-o", str(image), "-s", "reset_test",
-               str(BENCHES / "reset_test.sv")] + [str(path) for path in sources()]
+    command = ["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", "reset_test",
+               str(BENCHES / "reset_test.sv")] + [str(path) for path in sources(rtl)]
     done = run(command, folder, "reset_compile.log")
     if done.returncode != 0:
         raise LogicError("reset test does not compile:\n%s" % done.stderr.strip())
+    warnings = compiler_warnings(done.stdout + done.stderr)
     done = run(["vvp", "-n", str(image)], folder, "reset_test.log")
     if done.returncode != 0:
         raise LogicError("reset test failed:\n%s" % (done.stdout + done.stderr).strip()[-2000:])
-    return reset_figures(done.stdout)
+    figures = reset_figures(done.stdout)
+    figures["misses"] += ["miss: compiler %s" % warning for warning in warnings]
+    return figures
 
 
 def reset_figures(text):
@@ -156,7 +180,7 @@ def reset_figures(text):
 # Closed-loop bench
 # ---------------------------------------------------------------------------
 
-def run_bench(folder, parameters=(), frequency=None):
+def run_bench(folder, parameters=(), frequency=None, rtl=None):
     from cocotb_tools.runner import get_results, get_runner
 
     folder = Path(folder)
@@ -172,7 +196,7 @@ def run_bench(folder, parameters=(), frequency=None):
     if frequency:
         environment["GEMLIN_FREQUENCY"] = repr(float(frequency))
     try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=build, always=True,
+        runner.build(sources=sources(rtl), hdl_toplevel=TOP, build_dir=build, always=True,
                      log_file=folder / "bench_build.log")
         xml = runner.test(test_module="ctrl_bench", hdl_toplevel=TOP, build_dir=build, test_dir=folder,
                           extra_env=environment, log_file=folder / "bench.log")

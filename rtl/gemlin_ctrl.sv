@@ -76,6 +76,7 @@ module gemlin_ctrl (
   logic [7:0] bias_count_h;
   logic [7:0] settle_count_h;
   logic [7:0] lock_count_h;
+  logic [7:0] loss_count_h;
   logic [9:0] timeout_count_h;
   logic [7:0] start_count_h;
   logic       restart_toggle;
@@ -98,6 +99,7 @@ module gemlin_ctrl (
     .bias_count     (bias_count_h),
     .settle_count   (settle_count_h),
     .lock_count     (lock_count_h),
+    .loss_count     (loss_count_h),
     .timeout_count  (timeout_count_h),
     .start_count    (start_count_h),
     .restart_toggle (restart_toggle),
@@ -122,18 +124,19 @@ module gemlin_ctrl (
   logic [7:0] bias_count;
   logic [7:0] settle_count;
   logic [7:0] lock_count;
+  logic [7:0] loss_count;
   logic [9:0] timeout_count;
   logic [7:0] start_count;
   logic       restart;
   logic       ready;
 
-  gemlin_sync #(.WIDTH(50)) u_levels (
+  gemlin_sync #(.WIDTH(58)) u_levels (
     .clk   (clk4),
     .rst_n (sys_rst_n),
     .d     ({enable_h, auto_research_h, band_override_h, band_value_h, bias_count_h,
-             settle_count_h, lock_count_h, timeout_count_h, start_count_h}),
+             settle_count_h, lock_count_h, loss_count_h, timeout_count_h, start_count_h}),
     .q     ({enable, auto_research, band_override, band_value, bias_count,
-             settle_count, lock_count, timeout_count, start_count})
+             settle_count, lock_count, loss_count, timeout_count, start_count})
   );
 
   gemlin_toggle_sync u_restart (
@@ -174,6 +177,7 @@ module gemlin_ctrl (
     .start_count   (start_count),
     .settle_count  (settle_count),
     .lock_count    (lock_count),
+    .loss_count    (loss_count),
     .timeout_count (timeout_count),
     .cal_fail      (cal_fail),
     .state         (state),

@@ -20,6 +20,7 @@ module gemlin_ctrl_regs (
   output logic [7:0]  bias_count,
   output logic [7:0]  settle_count,
   output logic [7:0]  lock_count,
+  output logic [7:0]  loss_count,
   output logic [9:0]  timeout_count,
   output logic [7:0]  start_count,
   output logic        restart_toggle,
@@ -46,6 +47,7 @@ module gemlin_ctrl_regs (
   localparam logic [3:0] TIMEOUT    = 4'd5;
   localparam logic [3:0] STATUS     = 4'd6;
   localparam logic [3:0] START      = 4'd7;
+  localparam logic [3:0] LOSS       = 4'd8;
 
   // -------------------------------------------------------------------------
   // Status synchronisers
@@ -93,6 +95,7 @@ module gemlin_ctrl_regs (
       bias_count     <= 8'd16;
       settle_count   <= 8'd20;
       lock_count     <= 8'd32;
+      loss_count     <= 8'd32;
       timeout_count  <= 10'd256;
       start_count    <= 8'd4;
       restart_toggle <= 1'b0;
@@ -111,6 +114,7 @@ module gemlin_ctrl_regs (
         LOCK:       lock_count    <= wdata[7:0];
         TIMEOUT:    timeout_count <= wdata[9:0];
         START:      start_count   <= wdata[7:0];
+        LOSS:       loss_count    <= wdata[7:0];
         default: ;
       endcase
     end
@@ -148,6 +152,7 @@ module gemlin_ctrl_regs (
       TIMEOUT:    rdata[9:0] = timeout_count;
       STATUS:     rdata[12:0] = {near_h, state_h, band_h, cal_fail_h, lost, locked_h};
       START:      rdata[7:0] = start_count;
+      LOSS:       rdata[7:0] = loss_count;
       default: ;
     endcase
   end

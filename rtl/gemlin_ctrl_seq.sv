@@ -31,6 +31,7 @@ module gemlin_ctrl_seq (
   input  logic [7:0] start_count,
   input  logic [7:0] settle_count,
   input  logic [7:0] lock_count,
+  input  logic [7:0] loss_count,
   input  logic [9:0] timeout_count,
 
   // status
@@ -77,15 +78,21 @@ module gemlin_ctrl_seq (
 
   // Samples are line-node levels, s_q[0] = s1. Only 0001 and 0011 read as a
   // short line. Nodes that have lost their edges can read 0000, so 0000 reads
-  // as too slow. Lock also needs tap4 within the near window.
+  // as too slow. The lock count also needs tap4 within the near window. Once
+  // locked, a window flag or a failed guard is a fault that ends lock after
+  // LOSS_RUN samples, while near low ends it only after loss_count samples,
+  // since a supply step can hold tap4 outside the near window for several
+  // of the loop's time constants without any fault of the loop.
   logic too_fast;
   logic guard_ok;
+  logic fault;
   logic clear;
   logic at_edge;
 
   assign too_fast = !s_q[0] && !s_q[1] && s_q[3];
   assign guard_ok = !s_q[0] && s_q[2];
-  assign clear    = guard_ok && near_q && !win_hi_q && !win_lo_q;
+  assign fault    = !guard_ok || win_hi_q || win_lo_q;
+  assign clear    = !fault && near_q;
   assign at_edge  = (band == 5'd0 && win_lo_q) || (band == 5'd31 && win_hi_q);
 
   // -------------------------------------------------------------------------
@@ -95,6 +102,7 @@ module gemlin_ctrl_seq (
   logic [7:0] timer;
   logic [9:0] age;
   logic [7:0] run;
+  logic [7:0] far_run;
   logic [2:0] edge_run;
   logic [3:0] votes;
   logic [2:0] bit_index;
@@ -161,7 +169,8 @@ module gemlin_ctrl_seq (
           state_d = auto_research ? BIAS : FAIL;
 
       LOCKED:
-        if (!clear && run == {5'd0, LOSS_RUN} - 8'd1) begin
+        if ((fault && run == {5'd0, LOSS_RUN} - 8'd1) ||
+            (!near_q && reached({2'd0, far_run}, {2'd0, loss_count}))) begin
           loss    = 1'b1;
           state_d = auto_research ? BIAS : ACQUIRE;
         end
@@ -194,6 +203,7 @@ module gemlin_ctrl_seq (
       timer     <= 8'd0;
       age       <= 10'd0;
       run       <= 8'd0;
+      far_run   <= 8'd0;
       edge_run  <= 3'd0;
       votes     <= 4'd0;
       bit_index <= 3'd0;
@@ -225,13 +235,19 @@ module gemlin_ctrl_seq (
       else if (age != 10'h3ff)
         age <= age + 10'd1;
 
-      // clear run in ACQUIRE, failure run in LOCKED
+      // clear run in ACQUIRE, fault run in LOCKED
       if (state_d != state)
         run <= 8'd0;
       else if (state == ACQUIRE)
         run <= clear ? run + 8'd1 : 8'd0;
       else if (state == LOCKED)
-        run <= clear ? 8'd0 : run + 8'd1;
+        run <= fault ? run + 8'd1 : 8'd0;
+
+      // run of near low in LOCKED, held at its top
+      if (state_d != state || state != LOCKED || near_q)
+        far_run <= 8'd0;
+      else if (far_run != 8'hff)
+        far_run <= far_run + 8'd1;
 
       if (state == ACQUIRE && at_edge && state_d == ACQUIRE)
         edge_run <= edge_run + 3'd1;

@@ -1,13 +1,20 @@
 # ---------------------------------------------------------------------------
-# test_logic.py    Tests of the controller bench's parsing
+# test_logic.py    Tests of the controller bench's parsing, and controller slips it must catch
 # ---------------------------------------------------------------------------
 
 import json
+import shutil
+import subprocess
+from pathlib import Path
 
 import pytest
 
-from gemlin.logic import (LogicError, corner_parameters, lock_time, lock_time_name, misses, parse_figures,
-                          read_results, reset_figures, split_votes, vote_counts)
+from gemlin import logic
+from gemlin.logic import (LogicError, compiler_warnings, corner_parameters, lock_time, lock_time_name, misses,
+                          parse_figures, read_results, reset_figures, split_votes, vote_counts)
+
+ROOT  = Path(__file__).resolve().parents[1]
+SLIPS = ROOT / "tests" / "cases" / "slips"
 
 NAMES = ("reset_unknowns", "states_covered")
 
@@ -209,3 +216,47 @@ def test_corner_set_garbled(tmp_path):
     (tmp_path / "tt.json").write_text(json.dumps(data))
     with pytest.raises(LogicError, match="does not load"):
         corner_parameters(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Controller slips, each a patch applied to a copy of the RTL
+# ---------------------------------------------------------------------------
+
+def patched_rtl(folder, patch):
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    subprocess.run(["patch", "-s", "-d", str(folder), "-p1", "-i", str(SLIPS / patch)], check=True)
+    return folder / "rtl"
+
+
+def test_compiler_warnings_with_their_notes():
+    text = ("rtl/a.sv:66: warning: Port 3 (d) of module gemlin_sync expects 12 bit(s), given 13.\n"
+            "rtl/a.sv:66:        : Pruning 1 high bits of the expression.\n"
+            "rtl/a.sv:70: something else\n")
+    assert compiler_warnings(text) == ["rtl/a.sv:66: warning: Port 3 (d) of module gemlin_sync expects 12 bit(s), "
+                                       "given 13. Pruning 1 high bits of the expression."]
+    assert compiler_warnings("") == []
+
+
+def test_reset_test_of_the_project_has_no_miss(tmp_path):
+    figures = logic.reset_test(tmp_path)
+    assert figures["misses"] == [] and figures["reset_unknowns"] == 0
+
+
+def test_port_width_warning_fails_the_reset_test(tmp_path):
+    rtl = patched_rtl(tmp_path, "status_sync_narrow.patch")
+    figures = logic.reset_test(tmp_path, rtl)
+    assert figures["reset_unknowns"] == 0
+    assert any("expects 12 bit(s), given 13" in miss for miss in figures["misses"])
+
+
+# slips of the kinds that finding E5 of the design review reports passing the bench before it
+# scripted near and timed lock and loss exactly
+@pytest.mark.parametrize("patch, case", [
+    ("lock_one_cycle_late.patch", "lock latency, default lock count"),
+    ("near_loss_ignored.patch", "loss from near low alone after lock, loss run default"),
+    ("near_pauses_lock_count.patch", "near drop in the middle of the lock count"),
+])
+def test_logic_bench_catches_controller_slip(tmp_path, patch, case):
+    rtl = patched_rtl(tmp_path, patch)
+    found = logic.run_bench(tmp_path / "run", [], rtl=rtl)
+    assert case in {check["case"] for check in misses(found)}

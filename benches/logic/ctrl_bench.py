@@ -8,6 +8,7 @@ import os
 import traceback
 import zlib
 from dataclasses import dataclass, replace
+from typing import NamedTuple
 from pathlib import Path
 
 import cocotb
@@ -15,7 +16,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import Event, FallingEdge, ReadOnly, RisingEdge, Timer
 
 from gemlin import loop
-from gemlin.model import FAST_PATTERNS, Parameters, Plant
+from gemlin.model import FAST_PATTERNS, NEAR_WINDOW, Parameters, Plant
 
 HOST_PERIOD_NS = 20
 LOCK_LIMIT     = 2e-6        # the specification's lock time
@@ -37,17 +38,17 @@ GUARD_CYCLES   = 12
 GUARD_WAIT     = 4
 VOTES          = 8
 MAJORITY       = 5
-LOSS_RUN       = 4
+LOSS_RUN       = 4           # samples of a window flag or a failed guard that end lock
 
 # register addresses and control bits
-CONTROL, BAND_VALUE, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT, TIMEOUT_COUNT, STATUS, START_COUNT = range(8)
+CONTROL, BAND_VALUE, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT, TIMEOUT_COUNT, STATUS, START_COUNT, LOSS_COUNT = range(9)
 ENABLE, RESTART, AUTO_RESEARCH, BAND_OVERRIDE, CLEAR_LOST = 1, 2, 4, 8, 16
 
 # sequencer states
 IDLE, BIAS, SEARCH, GUARD, START, SETTLE, ACQUIRE, LOCKED, FAIL = range(9)
 
-# reset values of the counts, in ref/4 cycles
-DEFAULTS = dict(bias=16, settle=20, lock=32, timeout=256, start=4)
+# reset values of the counts, in ref/4 cycles; loss is the run of near low that ends lock
+DEFAULTS = dict(bias=16, settle=20, lock=32, timeout=256, start=4, loss=32)
 
 # Bounds in ref/4 cycles. cal_fail at a band end comes after the guard, the
 # start level, settling, the run at the band end and the flag's synchroniser;
@@ -62,6 +63,14 @@ GUARD_PASS   = (0, 1, 1, 0)  # T to 4T/3
 GUARD_FAIL   = (0, 1, 0, 1)  # 1.5T to 2T
 SCRIPTS      = {4: (1, 0, 1, 0, 1, 0, 1, 0), 5: (1, 1, 0, 1, 0, 1, 0, 1)}
 SPLIT_RUNS   = 12
+
+
+class Inputs(NamedTuple):
+    """What the bench drives into the controller in one reference cycle."""
+    s:      tuple
+    near:   int
+    win_hi: int
+    win_lo: int
 
 
 @dataclass
@@ -206,10 +215,10 @@ class Bench:
             if self.hook:
                 self.hook(index, controls)
             observation = self.plant.step(controls.band, controls.preset, controls.start, controls.en)
-            samples = observation.s
+            inputs = Inputs(observation.s, observation.near, observation.win_hi, observation.win_lo)
             if self.script:
-                samples = self.script(index, controls) or samples
-            self.shown.append(samples)
+                inputs = inputs._replace(**(self.script(index, controls) or {}))
+            self.shown.append(inputs)
             self.history.append((controls, observation, period))
             self.tick.set()
             self.tick.clear()
@@ -219,11 +228,11 @@ class Bench:
                 dut.ref_clk.value = 1
             await Timer(whole // 2, unit="ps")
             dut.ref_clk.value = 0
-            dut.s.value = sum(level << k for k, level in enumerate(samples))
-            dut.win_hi.value = observation.win_hi
-            dut.win_lo.value = observation.win_lo
+            dut.s.value = sum(level << k for k, level in enumerate(inputs.s))
+            dut.win_hi.value = inputs.win_hi
+            dut.win_lo.value = inputs.win_lo
             dut.ref_ok.value = observation.ref_ok
-            dut.near.value = observation.near
+            dut.near.value = inputs.near
             await Timer(whole - whole // 2, unit="ps")
 
     async def cycles(self, count):
@@ -310,6 +319,25 @@ class Bench:
         dut.rst_n.value = 1
         self.release = len(self.history)
 
+    # -- ref/4 edges ---------------------------------------------------------
+
+    def next_edge(self):
+        """Number of the ref/4 edge that captures what the bench drives in the present cycle.
+
+        The bench drives its inputs at the reference's falling edge, after
+        the rising edge of the present cycle, so the next ref/4 edge
+        captures them.
+        """
+        return len(self.edges)
+
+    def captured(self, m):
+        """Inputs that ref/4 edge m captured, those driven in the cycle before it."""
+        return self.shown[self.edges[m] - 1]
+
+    def edge_before(self, index):
+        """The ref/4 edge whose outputs the controls show first at history index, or None."""
+        return next((m for m, edge in enumerate(self.edges) if edge == index - 1), None)
+
     def since_reset(self, index):
         return sum(entry[2] for entry in self.history[self.release:index + 1])
 
@@ -337,7 +365,7 @@ class Bench:
         bands = [self.history[i][0].band for i in edges]
 
         def count(first, reading):
-            return sum(bool(reading(self.shown[edges[m - SYNC] - 1])) for m in range(first, first + VOTES))
+            return sum(bool(reading(self.shown[edges[m - SYNC] - 1].s)) for m in range(first, first + VOTES))
 
         windows = []
         for m in range(SYNC, len(edges)):
@@ -623,6 +651,201 @@ async def start_near_2t(bench, parameters):
                 "line at %.3fT" % (bench.plant.delay(band) / period))
 
 
+# ---------------------------------------------------------------------------
+# Cases with scripted near, window flags and guard
+# ---------------------------------------------------------------------------
+
+QUALIFYING = dict(s=GUARD_PASS, near=1, win_hi=0, win_lo=0)
+DROPS      = {"near": dict(near=0), "win_hi": dict(win_hi=1), "win_lo": dict(win_lo=1),
+              "guard": dict(s=GUARD_FAIL)}
+RUNS_AFTER = 100          # ref/4 edges watched after the last scripted drop
+
+
+class EdgeScript:
+    """The controller's inputs scripted by ref/4 edge once it has spent WAIT edges in ACQUIRE.
+
+    Until then near is held low, so that no sample counts towards lock. From
+    edge start on every sample qualifies (guard pattern, near high, no window
+    flag), except where a drop replaces some inputs: drops are (first edge
+    after start, edges, kind), and a kind of DROPS names what they replace.
+    """
+
+    WAIT = 6
+
+    def __init__(self, bench, drops=()):
+        self.bench = bench
+        self.drops = list(drops)
+        self.start = None
+
+    def __call__(self, index, controls):
+        m = self.bench.next_edge()
+        if self.start is None and controls.state == ACQUIRE:
+            self.start = m + self.WAIT
+        if self.start is None or m < self.start:
+            return dict(near=0)
+        inputs = dict(QUALIFYING)
+        for first, length, kind in self.drops:
+            if first <= m - self.start < first + length:
+                inputs.update(DROPS[kind])
+        return inputs
+
+    def last(self):
+        return max([first + length for first, length, _ in self.drops], default=0)
+
+
+def output_edges(bench, first_index):
+    """ref/4 edges at which locked rose or fell, from history index first_index on."""
+    changes = []
+    for index in range(max(first_index, 1), len(bench.history)):
+        if bench.history[index][0].locked != bench.history[index - 1][0].locked:
+            changes.append((bench.edge_before(index), bench.history[index][0].locked))
+    return changes
+
+
+async def scripted_lock(bench, name, parameters, drops=(), lock=None, loss=None, expect=()):
+    """Inputs scripted by ref/4 edge in the searched band; the edges where locked changes against expect.
+
+    expect lists (edge after the script's start, level) of every change of
+    locked; the specification's latencies give them. lock and loss, when
+    given, are written to the lock and loss-run registers first.
+    """
+    writes = [(BAND_VALUE, expected_band(parameters, 1 / 500e6)), (CONTROL, ENABLE | BAND_OVERRIDE)]
+    writes += [(LOCK_COUNT, lock)] if lock is not None else []
+    writes += [(LOSS_COUNT, loss)] if loss is not None else []
+    await bench.start(name, parameters, 500e6, writes)
+    script = EdgeScript(bench, drops)
+    bench.script = script
+    started = await bench.until(lambda c: script.start is not None, 4000)
+    if not bench.check("script started in ACQUIRE", started is not None):
+        return
+    last = max([edge for edge, _ in expect] + [script.last()]) + RUNS_AFTER
+    while bench.next_edge() < script.start + last:
+        await bench.cycles(4)
+    seen = [(edge - script.start, level) for edge, level in output_edges(bench, started)]
+    bench.check("locked changes at the exact edges", seen == list(expect),
+                "edges after the script's start, with the level: seen %s, expected %s" % (seen, list(expect)))
+    status = await bench.status()
+    lost = any(level == 0 for _, level in expect)
+    bench.check("sticky loss bit", status.lost == lost, status)
+
+
+async def scripted_cases(bench, parameters):
+    """Exact latencies of lock and loss from scripted samples, and drops one sample short of each run.
+
+    The specification's latencies: locked rises SYNC ref/4 edges after the
+    edge that captures the lock count's last sample of an unbroken run of
+    qualifying samples, and falls SYNC edges after the one that captures the
+    last sample of a run of LOSS_RUN faults (window flag or failed guard) or
+    of loss-count samples of near low. A sample that does not qualify clears
+    the lock count.
+    """
+    lock, loss = DEFAULTS["lock"], DEFAULTS["loss"]
+    rises = lambda first, count=lock: (first + count + SYNC - 1, 1)
+    falls = lambda first, count: (first + count + SYNC - 1, 0)
+
+    await scripted_lock(bench, "lock latency, default lock count", parameters, expect=[rises(0)])
+    await scripted_lock(bench, "lock latency, lock count 7 written", parameters, lock=7, expect=[rises(0, 7)])
+    await scripted_lock(bench, "near drop in the middle of the lock count", parameters,
+                        drops=[(lock // 2, 1, "near")], expect=[rises(lock // 2 + 1)])
+    await scripted_lock(bench, "window flag in the middle of the lock count", parameters,
+                        drops=[(5, 1, "win_lo")], expect=[rises(6)])
+
+    after = lock + 30
+    short = [(after, LOSS_RUN - 1, "win_hi"), (after + 20, LOSS_RUN - 1, "win_lo"),
+             (after + 40, LOSS_RUN - 1, "guard"), (after + 60, loss - 1, "near")]
+    await scripted_lock(bench, "drops one sample short of each run after lock", parameters, drops=short,
+                        expect=[rises(0)])
+
+    for kind in ("win_hi", "win_lo", "guard"):
+        await scripted_lock(bench, "loss from %s after lock, then lock again" % kind, parameters,
+                            drops=[(after, LOSS_RUN, kind)],
+                            expect=[rises(0), falls(after, LOSS_RUN), rises(after + LOSS_RUN)])
+    for count in (None, 12):
+        run = loss if count is None else count
+        name = "loss from near low alone after lock, loss run %s" % ("default" if count is None else
+                                                                    "%d written" % count)
+        await scripted_lock(bench, name, parameters, loss=count, drops=[(after, run + 10, "near")],
+                            expect=[rises(0), falls(after, run), rises(after + run + 10)])
+
+
+# ---------------------------------------------------------------------------
+# Supply steps and a sustained phase error on the model
+# ---------------------------------------------------------------------------
+
+SUPPLY_STEP  = 20e-3       # the step after lock that must not drop it (architecture, section 4)
+SUPPLY_RAMP  = 10e-9       # the step's rise or fall time
+STEP_WATCH   = 800         # reference cycles watched after the step
+ERROR_OFFSET = 3 * NEAR_WINDOW
+
+
+def near_runs(bench, first_edge):
+    """Lengths of the runs of near low that the ref/4 edges captured from first_edge on."""
+    runs, run = [], 0
+    for m in range(first_edge, len(bench.edges)):
+        if bench.captured(m).near:
+            runs.append(run)
+            run = 0
+        else:
+            run += 1
+    return [length for length in runs + [run] if length]
+
+
+async def supply_step(bench, corner, parameters, frequency, step):
+    """A supply step after lock, with the line following vdd by the corner's measured sensitivity."""
+    name = "supply step %+.0f mV after lock %s %d MHz" % (step * 1e3, corner, round(frequency / 1e6))
+    locked = await lock_from_reset(bench, name, parameters, frequency)
+    if not bench.check("locked", locked is not None):
+        return
+    await bench.cycles(100)
+    first = len(bench.history)
+    edge = bench.next_edge()
+    ramp = max(1, math.ceil(SUPPLY_RAMP * frequency))
+
+    def supply(index, controls):
+        bench.plant.supply = step * min(1.0, (index - first + 1) / ramp)
+
+    bench.hook = supply
+    await bench.cycles(STEP_WATCH)
+    errors = [entry[1].error for entry in bench.history[first:]]
+    largest = max(errors, key=abs)
+    runs = near_runs(bench, edge)
+    bench.check("lock held through the step", all(entry[0].locked for entry in bench.history[locked:]),
+                "tap4 moved to %.1f ps, line %.2f ps/mV; longest run of near low %d ref/4 cycles, loss run %d"
+                % (largest * 1e12, parameters.supply_sensitivity * 1e9, max(runs, default=0), DEFAULTS["loss"]))
+    status = await bench.status()
+    bench.check("sticky loss bit clear", status.locked and not status.lost, status)
+
+
+async def sustained_error(bench, corner, parameters, offset):
+    """A phase error that the detector does not see: loss exactly a loss run after near stays low."""
+    name = "sustained phase error %+.0f ps after lock %s" % (offset * 1e12, corner)
+    locked = await lock_from_reset(bench, name, parameters, 500e6)
+    if not bench.check("locked", locked is not None):
+        return
+    await bench.cycles(100)
+    first = bench.next_edge()
+    bench.plant.offset = offset
+    fell = await bench.until(lambda c: not c.locked, 4 * (DEFAULTS["loss"] + 100))
+    if not bench.check("lock drops", fell is not None):
+        return
+    fall = bench.edge_before(fell)
+    # the last sample that the sequencer saw before the fall, and its run of near low
+    last = fall - SYNC
+    begin = last
+    while begin > first and not bench.captured(begin - 1).near:
+        begin -= 1
+    faults = [m for m in range(begin, last + 1)
+              if bench.captured(m).win_hi or bench.captured(m).win_lo or not guard_ok(bench.captured(m).s)]
+    bench.check("lock drops exactly after the loss run", not bench.captured(last).near and not faults
+                and fall - begin == DEFAULTS["loss"] + SYNC - 1,
+                "near low from edge %d, lock fell at edge %d (%d edges), faults at %s, tap4 error %.1f ps"
+                % (begin - first, fall - first, fall - begin, faults, bench.history[fell][1].error * 1e12))
+    await bench.cycles(400)
+    bench.check("no lock while the error lasts", not any(entry[0].locked for entry in bench.history[fell:]))
+    status = await bench.status()
+    bench.check("sticky loss bit set", status.lost and not status.locked, status)
+
+
 async def stuck_minimum(bench, parameters):
     period = 1 / 500e6
     locked = await lock_from_reset(bench, "line stuck at its minimum", parameters, 500e6)
@@ -750,10 +973,10 @@ async def register_port(bench, parameters):
         bench.check("no search", SEARCH not in bench.states())
         release_checks(bench, period, start_count=counts["start"])
     status = await bench.status()
-    registers = [await bench.read(addr) for addr in range(8)]
+    registers = [await bench.read(addr) for addr in range(9)]
     bench.check("registers read back",
                 registers[:6] == [ENABLE | BAND_OVERRIDE, band, counts["bias"], counts["settle"], counts["lock"], 256]
-                and registers[7] == counts["start"], registers)
+                and registers[7] == counts["start"] and registers[8] == DEFAULTS["loss"], registers)
 
 
 async def lock_timeout(bench, parameters, research):
@@ -841,7 +1064,7 @@ def scripted(sequence, state, first, second, band=None):
     def samples(index, controls):
         if controls.state != state or (band is not None and controls.band != band):
             return None
-        return first if sequence[index // 4 % len(sequence)] else second
+        return dict(s=first if sequence[index // 4 % len(sequence)] else second)
     return samples
 
 
@@ -908,11 +1131,15 @@ def plan():
         cases += [(above_every_band, corner, parameters, research) for research in (False, True)]
         cases += [(lost_edges, corner, parameters), (split_search, corner, parameters),
                   (split_guard, corner, parameters)]
-    typical = sets[0][1]
+        cases += [(supply_step, corner, parameters, frequency, sign * SUPPLY_STEP)
+                  for frequency in FREQUENCIES for sign in (-1, 1)]
+        cases += [(sustained_error, corner, parameters, sign * ERROR_OFFSET) for sign in (1, -1)]
+    # the typical corner's set for the cases that run once, else the first
+    typical = next((parameters for corner, parameters in sets if corner.startswith("tt")), sets[0][1])
     cases += [(reference_stops, typical), (short_dropout, typical), (start_near_2t, typical),
               (stuck_minimum, typical), (window_loss, typical, True), (window_loss, typical, False),
               (register_port, typical), (lock_timeout, typical, False), (lock_timeout, typical, True),
-              (slow_loop, typical)]
+              (slow_loop, typical), (scripted_cases, typical)]
     cases += [(threshold_search, typical, fast) for fast in sorted(SCRIPTS)]
     cases += [(threshold_guard, typical, passing) for passing in sorted(SCRIPTS)]
     return sets, cases

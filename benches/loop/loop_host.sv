@@ -9,7 +9,11 @@ module loop_host #(
     parameter int BIAS_COUNT   = 16,
     parameter int SETTLE_COUNT = 20,
     parameter int LOCK_COUNT   = 32,
-    parameter int START_COUNT  = 4
+    parameter int START_COUNT  = 4,
+    // 0: hclk stops after the writes; else it runs on with this half period
+    // (ns), and every change of the status word's locked and lost bits is
+    // printed
+    parameter int WATCH_HALF   = 0
 ) (
     input  logic        reset_n,
     output logic        hclk,
@@ -93,6 +97,18 @@ module loop_host #(
                          $realtime, BAND, BIAS_COUNT, SETTLE_COUNT, LOCK_COUNT, START_COUNT);
             end
         join
+
+        if (WATCH_HALF > 0)
+            forever #(WATCH_HALF) hclk = ~hclk;
     end
+
+    // status while hclk runs on; addr stays at STATUS after the writes
+    logic [1:0] status_seen = 2'bxx;
+
+    always @(posedge hclk)
+        if (WATCH_HALF > 0 && addr == STATUS && hrst_n && rdata[1:0] !== status_seen) begin
+            status_seen <= rdata[1:0];
+            $display("host status %0.3f ns: locked=%b lost=%b", $realtime, rdata[0], rdata[1]);
+        end
 
 endmodule

@@ -1,0 +1,230 @@
+# ---------------------------------------------------------------------------
+# supply_steps.py    Transistor loop with a supply step after the controller's lock
+# ---------------------------------------------------------------------------
+
+"""The transistor loop at one corner, run twice with vdd stepped by -20 mV and
++20 mV STEP_AFTER after the controller's lock, under signoff sim of
+benches/pd.toml (make supply-steps, outside CI). Each run prints whether the
+controller's lock flag held from the step to the end and whether the host
+read the sticky loss bit clear at the end.
+"""
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from gemlin import characterise, loop, measure, spice_io
+from gemlin.ngspice import NICE_LOOP, Deck, SimulationError
+
+FREQUENCY   = 500e6
+PERIOD      = 1 / FREQUENCY
+STEPS       = {"down": -20e-3, "up": 20e-3}
+STEP_AFTER  = 100          # ns from the controller's lock to the step
+STEP_RAMP   = 10e-9        # the step's rise or fall time
+CYCLES      = 560          # reference cycles of each run
+LOSS_RUN    = 32           # the controller's default run of near low, in ref/4 cycles
+WATCH_AFTER = 4 * LOSS_RUN * PERIOD + 100e-9   # least run after the step's end
+WATCH_HALF  = 20           # host clock half period while it reads status (ns)
+TOP         = "supply_cosim"
+BENCH_RTL   = ("benches/loop/supply_cosim.sv", "benches/loop/loop_host.sv")
+STATUS      = re.compile(r"host status ({0}) ns: locked=([01x]) lost=([01x])".format(spice_io.NUMBER))
+STEPPED     = re.compile(r"cosim ({0}) ns: supply step".format(spice_io.NUMBER))
+
+# The loop deck of the loop bench (gemlin/loop.py) with vdd moved by a
+# source in series, driven by the controller wrapper's supply_step through a
+# bridge whose rise and fall time is the step's ramp.
+SUPPLY_DECK = """\
+* gemlin loop: supply step after lock
+{includes}
+.include {stdcells}
+vdd vdd_fixed 0 {{vdd}}
+esupply vdd vdd_fixed step_a 0 {dvdd}
+vclk src 0 pwl({reference})
+rs src ref 50
+vrst reset 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vdd}})
+
+* controller
+abridge_in [reset xdut.aux ref_ok win_hi win_lo near s4 s3 s2 s1]
++ [reset_d ref_d ok_d hi_d lo_d near_d s4_d s3_d s2_d s1_d] bridge_in
+actrl [reset_d ref_d ok_d hi_d lo_d near_d s4_d s3_d s2_d s1_d]
++ [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d step_d] ctrl
+abridge_out [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d]
++ [en_l preset_l start_l b4_l b3_l b2_l b1_l b0_l ctrl_locked] bridge_out
+abridge_step [step_d] [step_a] bridge_step
+.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
+.model ctrl d_cosim simulation="ivlng" sim_args=["{image}"] delay=1p
+.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
+.model bridge_step dac_bridge out_low=0 out_high=1 out_undef=0 t_rise={ramp} t_fall={ramp}
+
+* output drivers
+xden en en_l vdd 0 sg13g2_buf_2
+xdpre preset preset_l vdd 0 sg13g2_buf_2
+xdst start start_l vdd 0 sg13g2_buf_2
+xdb4 b4 b4_l vdd 0 sg13g2_buf_2
+xdb3 b3 b3_l vdd 0 sg13g2_buf_2
+xdb2 b2 b2_l vdd 0 sg13g2_buf_2
+xdb1 b1 b1_l vdd 0 sg13g2_buf_2
+xdb0 b0 b0_l vdd 0 sg13g2_buf_2
+
+* macro and ADC loads
+xdut vdd 0 ref tap1 tap2 tap3 tap4 b4 b3 b2 b1 b0 preset start en
++ s1 s2 s3 s4 win_hi win_lo ref_ok near gemlin_dll
+xs1 vdd 0 tap1 vin hold_1 sample_load
+xs2 vdd 0 tap2 vin hold_2 sample_load
+xs3 vdd 0 tap3 vin hold_3 sample_load
+xs4 vdd 0 tap4 vin hold_4 sample_load
+vvin vin 0 0.6
+
+.tran {step} {stop}
+.control
+set xtrtol=7
+set wr_singlescale
+set wr_vecnames
+run
+wrdata {name}.txt {vectors}
+echo "loop_done = 1"
+.endc
+.end
+"""
+
+PROBES = [("rref", "v(xdut.rref)"), ("tap4", "v(tap4)"), ("vdd", "v(vdd)"), ("near", "v(near)"),
+          ("preset", "v(preset)"), ("ctrl_locked", "v(ctrl_locked)"), ("vctrl_p", "v(xdut.vctrl_p)"),
+          ("vctrl_n", "v(xdut.vctrl_n)")]
+WAVES = [name for name, _ in PROBES]
+
+
+# ---------------------------------------------------------------------------
+# Run
+# ---------------------------------------------------------------------------
+
+def compile_controller(deck, band, image):
+    if shutil.which("iverilog") is None:
+        raise SimulationError("iverilog is not on the path")
+    sources = sorted(Path(deck.root, loop.RTL).glob("*.sv"))
+    if not sources:
+        raise SimulationError("no controller RTL in %s" % Path(deck.root, loop.RTL))
+    parameters = dict(BAND=band, BIAS_COUNT=loop.BIAS_COUNT, SETTLE_COUNT=loop.SETTLE_COUNT,
+                      LOCK_COUNT=loop.LOCK_COUNT, START_COUNT=loop.START_COUNT, STEP_AFTER=STEP_AFTER,
+                      WATCH_HALF=WATCH_HALF)
+    command = ["iverilog", "-g2012", "-s", TOP, "-o", image]
+    for name, value in parameters.items():
+        command += ["-P", "%s.%s=%d" % (TOP, name, value)]
+    command += [str(path) for path in sources] + [str(Path(deck.root, name)) for name in BENCH_RTL]
+    done = subprocess.run(command, cwd=deck.folder, capture_output=True, text=True,
+                          timeout=loop.COMPILE_TIMEOUT)
+    (deck.folder / (image + ".log")).write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (deck.folder / image).is_file():
+        raise SimulationError("iverilog failed (exit %d): %s" % (done.returncode,
+                              (done.stdout + done.stderr).strip()[-300:]))
+
+
+def step_run(deck, band, name, dvdd):
+    """One loop run with vdd moved by dvdd after lock; its waves and the controller's log lines."""
+    image = name + ".vvp"
+    compile_controller(deck, band, image)
+    edges = loop.reference_edges(CYCLES, CYCLES)
+    text = SUPPLY_DECK.format(includes=deck.includes, stdcells=loop.stdcell_library(),
+                              reference=loop.reference_pwl(edges), dvdd="%g" % dvdd, image=image,
+                              ramp="%gn" % (STEP_RAMP * 1e9),
+                              reset_end="%gn" % (loop.RESET_END * 1e9),
+                              reset_rise="%gn" % (loop.RESET_END * 1e9 + 0.05),
+                              stop="%gn" % ((edges[-1] + 1.5e-9) * 1e9), step="%gp" % (loop.MAX_STEP * 1e12),
+                              name=name, vectors=" ".join(probe for _, probe in PROBES))
+    figures = deck.run(text, name, accept=loop.harmless, nice=NICE_LOOP)
+    spice_io.require(figures, ["loop_done"])
+    log = (deck.folder / (name + ".log")).read_text()
+    waves = spice_io.read_wrdata(deck.folder / (name + ".txt"), WAVES)
+    return waves, log
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def status_lines(log):
+    """(time s, locked, lost) of every status change that the host printed."""
+    return [(float(m.group(1)) * 1e-9, m.group(2), m.group(3)) for m in map(STATUS.search, log.splitlines()) if m]
+
+
+def judge(waves, log, vdd, dvdd):
+    """Whether lock held from the step to the end, and the sticky loss bit that the host read last."""
+    stepped = [float(m.group(1)) * 1e-9 for m in map(STEPPED.search, log.splitlines()) if m]
+    if len(stepped) != 1:
+        raise SimulationError("the controller wrapper stepped the supply %d times, not once" % len(stepped))
+    t = waves["time"]
+    level = vdd / 2
+    step = stepped[0]
+    end = float(t[-1])
+    if end - step < STEP_RAMP + WATCH_AFTER:
+        raise SimulationError("the run ends %.1f ns after the step, short of the %.1f ns it must watch"
+                              % ((end - step) * 1e9, (STEP_RAMP + WATCH_AFTER) * 1e9))
+    moved = float(np.interp(step + 2 * STEP_RAMP, t, waves["vdd"])) - float(np.interp(step, t, waves["vdd"]))
+    if abs(moved - dvdd) > 0.1 * abs(dvdd):
+        raise SimulationError("vdd moved %.1f mV, not %.1f mV" % (moved * 1e3, dvdd * 1e3))
+
+    locked = waves["ctrl_locked"] > level
+    after = t >= step
+    falls = measure.crossings(t, waves["ctrl_locked"], level, "fall")
+    lines = status_lines(log)
+    late = [line for line in lines if line[0] > step]
+    last = lines[-1] if lines else None
+    if last is None or last[2] not in "01":
+        raise SimulationError("the host printed no readable status")
+
+    ref_edges = measure.crossings(t, waves["rref"], level, "fall")
+    tap_edges = measure.crossings(t, waves["tap4"], level, "fall")
+    tap_edges = tap_edges[tap_edges > step - 20 * PERIOD]
+    errors = measure.static_error(ref_edges, tap_edges, PERIOD)
+    before = errors[tap_edges < step]
+    moved_by = errors[tap_edges >= step] - (float(np.mean(before)) if before.size else 0.0)
+    near_low = 0.0
+    lows = measure.crossings(t, waves["near"], level, "fall")
+    highs = measure.crossings(t, waves["near"], level, "rise")
+    for low in lows[lows > step]:
+        back = highs[highs > low]
+        near_low = max(near_low, (back[0] if back.size else end) - low)
+
+    return dict(step_ns=step * 1e9, vdd_moved_mv=moved * 1e3, run_after_step_ns=(end - step) * 1e9,
+                lock_held=int(bool(np.all(locked[after])) and not np.any(falls > step)),
+                sticky_loss=int(last[2]), status_locked=int(last[1] == "1"), status_reads_after_step=len(late),
+                tap4_moved_ps=float(moved_by[np.argmax(np.abs(moved_by))]) * 1e12 if moved_by.size else math.nan,
+                near_low_ns=near_low * 1e9)
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+
+def main():
+    started = time.time()
+    deck = Deck.from_environment(characterise.LEVELS, nice=NICE_LOOP)
+    vcm = characterise.quiescent(deck)["vcm"]
+    band = characterise.search_band(deck, FREQUENCY, vcm)
+    print("band = %d" % band)
+    with ThreadPoolExecutor(len(STEPS)) as pool:
+        runs = {name: pool.submit(step_run, deck, band, "supply_%s" % name, dvdd) for name, dvdd in STEPS.items()}
+        results = {name: run.result() for name, run in runs.items()}
+    held = True
+    for name, dvdd in STEPS.items():
+        figures = judge(*results[name], deck.vdd, dvdd)
+        for key, value in figures.items():
+            print("supply_%s_%s = %s" % (name, key, ("%.6g" % value) if isinstance(value, float) else value))
+        held = held and figures["lock_held"] == 1 and figures["sticky_loss"] == 0
+        print("supply step %+.0f mV at %s: lock flag %s, sticky loss bit %s" % (
+            dvdd * 1e3, deck.corner, "held" if figures["lock_held"] else "FELL",
+            "clear" if not figures["sticky_loss"] else "SET"))
+    print("supply_steps_held = %d" % held)
+    print("supply_steps_processor_seconds = %.1f" % sum(deck.processor.values()))
+    print("supply_steps_seconds = %.1f" % (time.time() - started))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
