@@ -1674,6 +1674,107 @@ process while its magnitude follows mobility.
    of the 20 samples had ended after 64 minutes, against 11 after 67 minutes
    before, and that run was stopped unfinished, so the change was undone.
 
+7.13 Lock dropped by a supply step
+   Once near low counted towards the loss run of four logic samples (commit
+   c9eda73 on), a 20 mV supply step dropped lock at the slow corner: in a
+   transistor loop run for the review at commit 551ed3b (ss_125C_1v14, vdd
+   stepped down in 10 ns at 550 ns) tap4 moved about 53 ps late, near fell
+   from 558 ns to 620 ns, and the lock flag fell at 601.7 ns and rose again
+   at 697.7 ns (design review finding E3). The line's delay follows vdd by
+   3.4 to 3.9 ps/mV, so a step holds tap4 beyond the near window for several
+   of the loop's time constants without any fault of the loop. Near low now
+   has a loss run of its own, the register loss_count (address 8, reset 32
+   logic cycles, 128 reference cycles, about six of the slow corner's
+   small-signal time constants of 18 to 23 cycles), while a window flag or a
+   failed guard still ends lock after 4.
+
+   The logic bench steps the model's supply by 20 mV of each sign, ramped
+   over 10 ns, 100 cycles after lock, at 400, 500 and 560 MHz with each
+   corner's parameter set; the model's line follows vdd by the corner's
+   sensitivity as the model bench measured it with the line bench's supply
+   deck (-3.83, -3.90 and -3.39 ps/mV at tt_27C_1v20, ss_125C_1v14 and
+   ff_m40C_1v26; make model-cases at commit cb9f602, with controller and
+   bench edits in the working tree and none to the decks or the model
+   bench). In the bench run at commit a5e136d the steps moved tap4 by 65 ps
+   to 79 ps, near stayed low for at most 9 logic cycles, and lock held with
+   the sticky bit clear in all 18 cases; a phase error of +-75 ps that the
+   detector does not see ended lock 33 ref/4 edges after near's run of low
+   samples began (the loss run and the synchroniser) at every corner, and
+   set the sticky bit.
+
+   make supply-steps at commit a5e136d ran the transistor loop (extracted
+   line, the controller's RTL through d_cosim, band override from the
+   searched band, default loss run) with the step 100 ns after the
+   controller's lock and a 10 ns ramp, and read the status register through
+   the host port to the end of each run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, band
+        - Step
+        - tap4 moved
+        - near low at most
+        - Lock flag
+        - Sticky loss bit
+      * - ss_125C_1v14, 0
+        - -20 mV at 589.7 ns
+        - +52.3 ps
+        - 62.0 ns
+        - held to 1120 ns
+        - clear
+      * - ss_125C_1v14, 0
+        - +20 mV at 589.7 ns
+        - -50.3 ps
+        - 50.0 ns
+        - held to 1120 ns
+        - clear
+      * - tt_27C_1v20, 8
+        - -20 mV at 549.7 ns
+        - +48.8 ps
+        - 40.0 ns
+        - held to 1120 ns
+        - clear
+      * - tt_27C_1v20, 8
+        - +20 mV at 549.7 ns
+        - -47.7 ps
+        - 34.0 ns
+        - held to 1120 ns
+        - clear
+
+   near's longest low run, 62 ns, is 7.8 logic cycles against the loss run
+   of 32. The four runs took 4,573 s (ss_125C_1v14) and 4,629 s
+   (tt_27C_1v20) of processor time, about 2,200 s each, and 38 minutes on
+   this machine with both corners at once.
+
+7.14 Controller slips that the logic bench passed
+   Of eighteen controller slips tried on copies of the RTL for the review,
+   the logic bench and the crossing check missed three, and a fourth was
+   caught only by the status checks of the cold starts (design review
+   finding E5): locked one ref/4 cycle late, near low after lock ignored as a
+   loss, near low pausing the lock count instead of clearing it, and a
+   status synchroniser one bit too narrow, of which Icarus says nothing
+   unless -Wall is given (tried here on the slip's patch), and the reset
+   test compiled without it. The bench
+   judged lock and loss by whether and roughly when they came, and near
+   reached the controller only from the model, which holds it high once
+   locked. The bench now scripts near, the window flags and the samples edge
+   by edge and checks the ref/4 edge of every change of locked against the
+   latencies of the controller's datasheet section (lock count + 1 edges
+   after the first qualifying sample, 4 + 1 after the first sample of a
+   window-flag or guard run, loss_count + 1 after the first sample of near
+   low), the reset test compiles with -Wall and fails on any warning, and
+   tests/test_logic.py applies the four slips from tests/cases/slips to a
+   copy of the RTL: each is caught (tests/test_logic.py run at commit
+   a5e136d).
+
+7.15 Cases meant for the typical corner ran at the fast one
+   The logic bench ran its single cases (reference stops, register port,
+   timeouts, the slow loop, the thresholds) with the first parameter set in
+   file order, which is model_ff_m40C_1v26.json, while its comment called it
+   typical. They now take the set whose corner is tt_27C_1v20, and the first
+   set only where none is.
+
 8. Model
 --------
 

@@ -116,10 +116,20 @@ flag_low            Vdiff below which win_lo is set
 start_vdiff         Vdiff that preset holds with start high
 preset_tau          time constant of the preset network
 bias_tau            time constant of the line's bias against Vdiff
+bias_delay          mean lag of the line's bias beyond the pole
+supply_sensitivity  the whole line's delay change per volt of vdd at fixed Vdiff (s/V,
+                    signed), in the band and at the Vdiff of lock at 500 MHz; None
+                    where the bench did not measure it (the loop bench)
 ==================  ================================================================
 
 A band without its own tuning curve takes the nearest measured band's curve,
 scaled to its own delay at Vdiff = 0.
+
+Plant.supply is vdd's departure from the corner's supply, and the line's
+delay follows it by supply_sensitivity, so that the logic bench can step the
+supply after lock. Plant.offset is a phase error that the detector does not
+see: the loop settles with tap4 that much late, which the logic bench uses
+for a sustained phase error.
 
 3. Model bench
 --------------
@@ -159,6 +169,10 @@ bias noise      line delay noise from the bias stage and reference
 control noise   differential noise current on the control nodes, pumps idle
                 and on
 kicks           tap4 shift per unit charge kicked into each slewing node
+supply          the line bench's supply deck (benches/line_supply.sp) in the
+                500 MHz band at the Vdiff where the tuning curve spans the
+                period: the whole line's delay at vdd - 20 mV and + 20 mV
+                with Vctrl+- held, printed as line_supply_ps_mv
 ==============  ===============================================================
 
 The band that the search picks at each reference is the slowest band whose

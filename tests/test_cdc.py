@@ -67,7 +67,7 @@ def test_controller_rtl(capsys):
     report = cdc.check(cdc.netlist(RTL, cdc.TOP))
     assert sorted(report.violations) == RTL_VIOLATIONS
     assert [crossing[2:] for crossing in report.crossings] == [
-        ("u_levels.meta",             "u_levels.q",             50, "levels, bit by bit"),
+        ("u_levels.meta",             "u_levels.q",             58, "levels, bit by bit"),
         ("u_regs.u_loss.u_sync.meta", "u_regs.u_loss.u_sync.q", 1,  "toggle"),
         ("u_regs.u_status.meta",      "u_regs.u_status.q",      13, "levels, bit by bit"),
         ("u_restart.u_sync.meta",     "u_restart.u_sync.q",     1,  "toggle"),

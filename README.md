@@ -204,6 +204,12 @@ the reset values give the normal start-up. Unused bits and addresses read 0.
 | 5 | timeout_count | [9:0] cycles after release before cal_fail or a new start (reset 256) |
 | 6 | status | read only: [0] locked, [1] lost (sticky), [2] cal_fail, [7:3] band, [11:8] state, [12] near |
 | 7 | start_count | [7:0] cycles with start high before preset falls (reset 4) |
+| 8 | loss_count | [7:0] cycles of near low in a row that end lock (reset 32; 0 acts as 1) |
+
+Once locked, a window flag or a failed guard held for 4 cycles ends lock,
+and near low only after loss_count cycles, about six of the loop's time
+constants at the slow corner, so that a 20 mV supply step does not end it
+(doc/controller.rst gives the exact latencies).
 
 ## 4 Controller flow
 
@@ -310,7 +316,10 @@ sets it copies to tests/cases for the logic bench), `make synth` (the
 controller mapped to generic gates by Yosys), `make flow` (the controller
 routed by the OpenROAD flow, section 4), `make layout` (the drawn
 line's GDS and plot), `make crossings` (each block's shortest bench at
-the four crossing corners) and `make datasheet RUN="..."` (the datasheet's
+the four crossing corners), `make supply-steps` (the transistor loop at
+ss_125C_1v14 and tt_27C_1v20 with vdd stepped by 20 mV of each sign 100 ns
+after the controller's lock, printing whether the lock flag held and the
+sticky loss bit stayed clear) and `make datasheet RUN="..."` (the datasheet's
 performance and jitter tables from the sign-off run in build/signoff, named
 as RUN).
 
