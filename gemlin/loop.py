@@ -135,12 +135,14 @@ def stdcell_library():
 # that the macro sees. Its outputs drive the pins through the kit's buffers.
 # ngspice cuts trtol to 1 in any deck with XSPICE devices; xtrtol puts back
 # the analog default, which moved the tap4 error by 0.2 ps at most and saved
-# 13 % of the run.
+# 13 % of the run. A bench that moves the supply replaces the supply line,
+# and one that needs another output of the controller's wrapper names it in
+# more_out with its bridge in more_bridges (gemlin/supply_steps.py).
 LOOP_DECK = """\
-* gemlin loop: closed loop with the controller
+* gemlin loop: {title}
 {includes}
 .include {stdcells}
-vdd vdd 0 {{vdd}}
+{supply}
 vclk src 0 pwl({reference})
 rs src ref 50
 vrst reset 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vdd}})
@@ -149,11 +151,11 @@ vrst reset 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vdd}})
 abridge_in [reset xdut.aux ref_ok win_hi win_lo near s4 s3 s2 s1]
 + [reset_d ref_d ok_d hi_d lo_d near_d s4_d s3_d s2_d s1_d] bridge_in
 actrl [reset_d ref_d ok_d hi_d lo_d near_d s4_d s3_d s2_d s1_d]
-+ [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d] ctrl
++ [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d{more_out}] ctrl
 abridge_out [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d]
 + [en_l preset_l start_l b4_l b3_l b2_l b1_l b0_l ctrl_locked] bridge_out
-.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
-.model ctrl d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=1p
+{more_bridges}.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
+.model ctrl d_cosim simulation="ivlng" sim_args=["{image}"] delay=1p
 .model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
 
 * output drivers
@@ -181,7 +183,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 run
-wrdata loop.txt {vectors}
+wrdata {name}.txt {vectors}
 echo "loop_done = 1"
 .endc
 .end
@@ -232,15 +234,21 @@ def reference_pwl(edges, vdd="{vdd}", ramp=50e-12, high=1.0e-9):
     return "\n+ ".join(points)
 
 
+def loop_text(deck, edges, probes, title="closed loop with the controller", name="loop", image="ctrl.vvp",
+              supply="vdd vdd 0 {vdd}", more_out="", more_bridges=""):
+    """The loop deck with a reference whose rising edges start at edges, writing probes to name.txt."""
+    return LOOP_DECK.format(title=title, includes=deck.includes, stdcells=stdcell_library(), supply=supply,
+                            reference=reference_pwl(edges), more_out=more_out, more_bridges=more_bridges,
+                            image=image, reset_end="%gn" % (RESET_END * 1e9),
+                            reset_rise="%gn" % (RESET_END * 1e9 + 0.05),
+                            stop="%gn" % ((edges[-1] + 1.5e-9) * 1e9), step="%gp" % (MAX_STEP * 1e12),
+                            name=name, vectors=" ".join(probe for _, probe in probes))
+
+
 def run_loop(deck, band, step_edge, cycles):
     compile_controller(deck, band)
     edges = reference_edges(cycles, step_edge)
-    text = LOOP_DECK.format(includes=deck.includes, stdcells=stdcell_library(),
-                            reference=reference_pwl(edges),
-                            reset_end="%gn" % (RESET_END * 1e9),
-                            reset_rise="%gn" % (RESET_END * 1e9 + 0.05),
-                            stop="%gn" % ((edges[-1] + 1.5e-9) * 1e9), step="%gp" % (MAX_STEP * 1e12),
-                            vectors=" ".join(probe for _, probe in PROBES))
+    text = loop_text(deck, edges, PROBES)
     figures = deck.run(text, "loop", accept=harmless, nice=NICE_LOOP)
     spice_io.require(figures, ["loop_done"])
     log = (deck.folder / "loop.log").read_text()

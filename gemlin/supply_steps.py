@@ -33,66 +33,16 @@ LOSS_RUN    = 32           # the controller's default run of near low, in ref/4 
 WATCH_AFTER = 4 * LOSS_RUN * PERIOD + 100e-9   # least run after the step's end
 WATCH_HALF  = 20           # host clock half period while it reads status (ns)
 TOP         = "supply_cosim"
-BENCH_RTL   = ("benches/loop/supply_cosim.sv", "benches/loop/loop_host.sv")
+BENCH_RTL   = ("benches/loop/supply_cosim.sv", "benches/loop/loop_cosim.sv", "benches/loop/loop_host.sv")
 STATUS      = re.compile(r"host status ({0}) ns: locked=([01x]) lost=([01x])".format(spice_io.NUMBER))
 STEPPED     = re.compile(r"cosim ({0}) ns: supply step".format(spice_io.NUMBER))
 
-# The loop deck of the loop bench (gemlin/loop.py) with vdd moved by a
-# source in series, driven by the controller wrapper's supply_step through a
-# bridge whose rise and fall time is the step's ramp.
-SUPPLY_DECK = """\
-* gemlin loop: supply step after lock
-{includes}
-.include {stdcells}
-vdd vdd_fixed 0 {{vdd}}
-esupply vdd vdd_fixed step_a 0 {dvdd}
-vclk src 0 pwl({reference})
-rs src ref 50
-vrst reset 0 pwl(0 0 {reset_end} 0 {reset_rise} {{vdd}})
-
-* controller
-abridge_in [reset xdut.aux ref_ok win_hi win_lo near s4 s3 s2 s1]
-+ [reset_d ref_d ok_d hi_d lo_d near_d s4_d s3_d s2_d s1_d] bridge_in
-actrl [reset_d ref_d ok_d hi_d lo_d near_d s4_d s3_d s2_d s1_d]
-+ [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d step_d] ctrl
-abridge_out [en_d preset_d start_d b4_d b3_d b2_d b1_d b0_d locked_d]
-+ [en_l preset_l start_l b4_l b3_l b2_l b1_l b0_l ctrl_locked] bridge_out
-abridge_step [step_d] [step_a] bridge_step
-.model bridge_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}
-.model ctrl d_cosim simulation="ivlng" sim_args=["{image}"] delay=1p
-.model bridge_out dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
-.model bridge_step dac_bridge out_low=0 out_high=1 out_undef=0 t_rise={ramp} t_fall={ramp}
-
-* output drivers
-xden en en_l vdd 0 sg13g2_buf_2
-xdpre preset preset_l vdd 0 sg13g2_buf_2
-xdst start start_l vdd 0 sg13g2_buf_2
-xdb4 b4 b4_l vdd 0 sg13g2_buf_2
-xdb3 b3 b3_l vdd 0 sg13g2_buf_2
-xdb2 b2 b2_l vdd 0 sg13g2_buf_2
-xdb1 b1 b1_l vdd 0 sg13g2_buf_2
-xdb0 b0 b0_l vdd 0 sg13g2_buf_2
-
-* macro and ADC loads
-xdut vdd 0 ref tap1 tap2 tap3 tap4 b4 b3 b2 b1 b0 preset start en
-+ s1 s2 s3 s4 win_hi win_lo ref_ok near gemlin_dll
-xs1 vdd 0 tap1 vin hold_1 sample_load
-xs2 vdd 0 tap2 vin hold_2 sample_load
-xs3 vdd 0 tap3 vin hold_3 sample_load
-xs4 vdd 0 tap4 vin hold_4 sample_load
-vvin vin 0 0.6
-
-.tran {step} {stop}
-.control
-set xtrtol=7
-set wr_singlescale
-set wr_vecnames
-run
-wrdata {name}.txt {vectors}
-echo "loop_done = 1"
-.endc
-.end
-"""
+# The loop bench's deck (gemlin/loop.py) with vdd moved by a source in
+# series, driven by the controller wrapper's supply_step through a bridge
+# whose rise and fall time is the step's ramp.
+SUPPLY = "vdd vdd_fixed 0 {{vdd}}\nesupply vdd vdd_fixed step_a 0 {dvdd}"
+STEP_BRIDGE = ("abridge_step [step_d] [step_a] bridge_step\n"
+               ".model bridge_step dac_bridge out_low=0 out_high=1 out_undef=0 t_rise={ramp} t_fall={ramp}\n")
 
 PROBES = [("rref", "v(xdut.rref)"), ("tap4", "v(tap4)"), ("vdd", "v(vdd)"), ("near", "v(near)"),
           ("preset", "v(preset)"), ("ctrl_locked", "v(ctrl_locked)"), ("vctrl_p", "v(xdut.vctrl_p)"),
@@ -130,13 +80,9 @@ def step_run(deck, band, name, dvdd):
     image = name + ".vvp"
     compile_controller(deck, band, image)
     edges = loop.reference_edges(CYCLES, CYCLES)
-    text = SUPPLY_DECK.format(includes=deck.includes, stdcells=loop.stdcell_library(),
-                              reference=loop.reference_pwl(edges), dvdd="%g" % dvdd, image=image,
-                              ramp="%gn" % (STEP_RAMP * 1e9),
-                              reset_end="%gn" % (loop.RESET_END * 1e9),
-                              reset_rise="%gn" % (loop.RESET_END * 1e9 + 0.05),
-                              stop="%gn" % ((edges[-1] + 1.5e-9) * 1e9), step="%gp" % (loop.MAX_STEP * 1e12),
-                              name=name, vectors=" ".join(probe for _, probe in PROBES))
+    text = loop.loop_text(deck, edges, PROBES, title="supply step after lock", name=name, image=image,
+                          supply=SUPPLY.format(dvdd="%g" % dvdd), more_out=" step_d",
+                          more_bridges=STEP_BRIDGE.format(ramp="%gn" % (STEP_RAMP * 1e9)))
     figures = deck.run(text, name, accept=loop.harmless, nice=NICE_LOOP)
     spice_io.require(figures, ["loop_done"])
     log = (deck.folder / (name + ".log")).read_text()

@@ -9,7 +9,8 @@ module loop_cosim #(
     parameter int BIAS_COUNT   = 16,
     parameter int SETTLE_COUNT = 20,
     parameter int LOCK_COUNT   = 32,
-    parameter int START_COUNT  = 4
+    parameter int START_COUNT  = 4,
+    parameter int WATCH_HALF   = 0      // host clock after the writes (loop_host)
 ) (
     input  logic [9:0] pins_in,
     output logic [8:0] pins_out
@@ -34,7 +35,8 @@ module loop_cosim #(
         .BIAS_COUNT   (BIAS_COUNT),
         .SETTLE_COUNT (SETTLE_COUNT),
         .LOCK_COUNT   (LOCK_COUNT),
-        .START_COUNT  (START_COUNT)
+        .START_COUNT  (START_COUNT),
+        .WATCH_HALF   (WATCH_HALF)
     ) host (
         .reset_n (reset_n),
         .hclk    (hclk),
