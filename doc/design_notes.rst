@@ -1445,6 +1445,27 @@ process while its magnitude follows mobility.
    bench at ss_125C_1v14 took 445 s to characterise and 1507 s of
    processor time for the closed loop, against 356 s and 1345 s above.
 
+   Two more CI runs came with the controller's loss run of near (design
+   notes 7.13), each in a fresh clone with an empty HOME on 8 cores, and
+   gave every row of both sign-offs as at commit 17c859a but the routed
+   controller's slacks. The run at commit 75f63d6 took 3103 s with 21,974 s
+   of processor time, and each deck about 1.4 times its processor time at
+   commit 17c859a (line_lock 56 s to 59 s against 42 s, the closed loops
+   1628 s to 2078 s); its loop bench at ss_125C_1v14 took 2676 s, 551 s to
+   characterise. The run at commit 6cda2c5, with the same decks (the loop
+   deck's text byte for byte), took 2655 s with 19,027 s: its closed loops
+   took 1602 s, 1848 s and 1380 s (tt, ss, ff) and its loop bench at
+   ss_125C_1v14 2339 s, and the model benches, which start about 23 minutes
+   in, ended last, 89 s after it. The work added about 160 s of processor
+   time: the model bench's supply deck (28 s to 30 s a corner), the logic
+   bench's new cases (19.6 s to 29.7 s of user time on a quiet machine, run
+   twice with the planted search fault) and the tests that apply the
+   controller slips and judge the supply-step runs (about 50 s). So this
+   machine's speed under CI's load now moves CI's time by half, and at the
+   slower speed the loop bench at ss_125C_1v14 alone nearly fills the 45
+   minutes, while its closed loop, about 22 minutes on a quiet core at
+   1.47 s a simulated nanosecond, is not split.
+
    No two-core run has been made. On a machine whose decks take the same
    processor time, two cores would need about 7,100 s, inside the 120
    minutes of a landing. Processor time here grows with the load: a
@@ -1695,8 +1716,8 @@ process while its magnitude follows mobility.
    deck (-3.83, -3.90 and -3.39 ps/mV at tt_27C_1v20, ss_125C_1v14 and
    ff_m40C_1v26; make model-cases at commit cb9f602, with controller and
    bench edits in the working tree and none to the decks or the model
-   bench). In the bench run at commit a5e136d the steps moved tap4 by 65 ps
-   to 79 ps, near stayed low for at most 9 logic cycles, and lock held with
+   bench). In the logic bench at commit a5e136d, and alike in the CI run
+   at commit 6cda2c5, the steps moved tap4 by 65 ps to 79 ps, near stayed low for at most 9 logic cycles, and lock held with
    the sticky bit clear in all 18 cases; a phase error of +-75 ps that the
    detector does not see ended lock 33 ref/4 edges after near's run of low
    samples began (the loss run and the synchroniser) at every corner, and

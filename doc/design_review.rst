@@ -419,8 +419,18 @@ signoff/pending under the key in the last column.
    * - E3
      - near low for four logic samples drops lock after a 20 mV supply step
        at ss_125C_1v14.
-     - A loss run of its own for near, from a register.
-     - Still to be built (supply_step_lock).
+     - A loss run of its own for near, from the register loss_count (reset
+       32 logic cycles, about six small-signal time constants at
+       ss_125C_1v14); window flags and the guard keep their run of 4
+       (design notes 7.13).
+     - Logic bench in the CI run at commit 6cda2c5: 20 mV steps of each
+       sign at 400, 500 and 560 MHz with every corner's parameter set, the
+       model's line following vdd by the measured sensitivity, hold lock
+       with the sticky bit clear; a +-75 ps sustained error ends lock
+       exactly a loss run after near falls. make supply-steps at commit
+       a5e136d: the transistor loop at ss_125C_1v14 and tt_27C_1v20 held
+       lock with the sticky bit clear through both steps (design notes
+       7.13).
    * - E4
      - The common-mode loop pulls the mean down only with its sinks' rest
        current, and its output devices leave saturation at the start level.
@@ -430,8 +440,11 @@ signoff/pending under the key in the last column.
      - The logic bench misses a lock one cycle late, near ignored after
        lock and a near drop that pauses the lock count.
      - Exact latencies and scripted near in the bench, port-width warnings
-       fail the reset test.
-     - Still to be built (controller_slips).
+       fail the reset test (design notes 7.14).
+     - The logic bench's scripted cases (CI run at commit 6cda2c5), the
+       reset test compiled with -Wall, and tests/test_logic.py, which
+       applies the four slips of tests/cases/slips to a copy of the RTL
+       and finds each caught.
    * - E6
      - The model's small-step time constant is 15 % to 27 % off the
        transistors'.
