@@ -545,29 +545,24 @@ def trip_point(vdiff, flag, vdd, edge):
 # Supply sensitivity
 # ---------------------------------------------------------------------------
 
-SUPPLY_DECK   = "benches/line_supply.sp"
-SUPPLY_PARAMS = re.compile(r"^\.param vd=0 code=0 dvdd=0 period=(\S+) vcm=\S+$", re.MULTILINE)
+SUPPLY_DECK = "benches/line_supply.sp"
+SUPPLY_VCM  = re.compile(r"^(\.param vd=0 code=0 dvdd=0 period=2n vcm=)\S+$", re.MULTILINE)
 
 
-def supply_sensitivity(deck, band, vdiff, vcm, frequency=500e6):
+def supply_sensitivity(deck, band, vdiff, vcm):
     """The whole line's delay change per volt of vdd (s/V, signed) at fixed Vdiff.
 
-    The line bench's supply deck, run in the given band with Vctrl+- held at
-    vcm +- vdiff/2. It times the line at vdd - 20 mV and vdd + 20 mV with
-    a 500 MHz reference, so it serves that frequency only.
+    The line bench's supply deck, given the band and the Vdiff as the line
+    bench gives them and Vctrl+- centred on vcm. It times the line at
+    vdd - 20 mV and vdd + 20 mV with its own 500 MHz reference.
     """
-    from gemlin.line_bench import deck_text
+    from gemlin import line_bench
 
-    template = (Path(deck.root) / SUPPLY_DECK).read_text()
-    match = SUPPLY_PARAMS.search(template)
-    if not match or match.group(1) != "2n" or abs(frequency - 500e6) > 1:
-        raise SimulationError("the supply deck's parameter line does not hold a 500 MHz reference")
-    text = template[:match.start()] + ".param vd=%.6e code=%d dvdd=0 period=2n vcm=%.6g" % (
-        vdiff, band, vcm) + template[match.end():]
-    text, count = re.subn(r"^set code = 0$", "set code = %d" % band, text, flags=re.MULTILINE)
+    template, count = SUPPLY_VCM.subn(r"\g<1>%.6g" % vcm, (Path(deck.root) / SUPPLY_DECK).read_text())
     if count != 1:
-        raise SimulationError("the supply deck holds %d lines 'set code = 0', not one" % count)
-    figures = deck.run(deck_text(text, deck.includes), "supply")
+        raise SimulationError("the supply deck holds %d parameter lines with a 500 MHz reference, not one" % count)
+    text = line_bench.searched_text(template, {"lock_band": band}, ["code"])
+    figures = deck.run(line_bench.offset_text(text, deck.includes, vdiff * 1e3, "supply"), "supply")
     return spice_io.require(figures, ["supply_slope_ps_mv"])["supply_slope_ps_mv"] * 1e-9
 
 

@@ -88,33 +88,38 @@ def run_lengths(tau, start_tau, settle):
 # Controller under d_cosim
 # ---------------------------------------------------------------------------
 
-def rtl_sources(root):
+def rtl_sources(root, more=()):
     sources = sorted(Path(root, RTL).glob("*.sv"))
     if not sources:
         raise SimulationError("no controller RTL in %s" % Path(root, RTL))
-    for name in BENCH_RTL:
+    for name in tuple(more) + BENCH_RTL:
         if not Path(root, name).is_file():
             raise SimulationError("missing bench RTL %s" % Path(root, name))
-    return sources + [Path(root, name) for name in BENCH_RTL]
+    return sources + [Path(root, name) for name in tuple(more) + BENCH_RTL]
 
 
-def compile_controller(deck, band):
+def compile_controller(deck, band, top="loop_cosim", image="ctrl.vvp", more_rtl=(), more_parameters=None):
+    """The controller and the bench's host under top, with the loop run's counts, compiled to image.
+
+    A bench that wraps loop_cosim names its wrapper in more_rtl and the
+    wrapper's own parameters in more_parameters (gemlin/supply_steps.py).
+    """
     if shutil.which("iverilog") is None:
         raise SimulationError("iverilog is not on the path")
     parameters = dict(BAND=band, BIAS_COUNT=BIAS_COUNT, SETTLE_COUNT=SETTLE_COUNT,
-                      LOCK_COUNT=LOCK_COUNT, START_COUNT=START_COUNT)
-    command = ["iverilog", "-g2012", "-s", "loop_cosim", "-o", "ctrl.vvp"]
+                      LOCK_COUNT=LOCK_COUNT, START_COUNT=START_COUNT, **(more_parameters or {}))
+    command = ["iverilog", "-g2012", "-s", top, "-o", image]
     for name, value in parameters.items():
-        command += ["-P", "loop_cosim.%s=%d" % (name, value)]
-    command += [str(path) for path in rtl_sources(deck.root)]
+        command += ["-P", "%s.%s=%d" % (top, name, value)]
+    command += [str(path) for path in rtl_sources(deck.root, more_rtl)]
 
     try:
         done = subprocess.run(command, cwd=deck.folder, capture_output=True, text=True,
                               timeout=COMPILE_TIMEOUT)
     except subprocess.TimeoutExpired as error:
         raise SimulationError("iverilog ran over %d s" % COMPILE_TIMEOUT) from error
-    (deck.folder / "iverilog.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not (deck.folder / "ctrl.vvp").is_file():
+    (deck.folder / (image + ".log")).write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (deck.folder / image).is_file():
         raise SimulationError("iverilog failed (exit %d): %s" % (done.returncode,
                               (done.stdout + done.stderr).strip()[-300:]))
 

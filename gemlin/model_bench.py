@@ -115,9 +115,10 @@ def characterise_corner(deck, command):
         detector_run = pool.submit(characterise.detector, deck, at, nodes, preset["start_vdiff"])
         small_runs = [pool.submit(characterise.small_signal, deck, at, nodes, start)
                       for start in characterise.SMALL_SIDES]
-        # the line's supply sensitivity in that band at the Vdiff where it spans the period
+        # the line's supply sensitivity in that band at the Vdiff where it spans
+        # the period; the supply deck's reference runs at JITTER_AT, 500 MHz
         lock_vdiff = float(np.interp(1 / JITTER_AT, at["delay"], at["vdiff"]))
-        supply_run = pool.submit(characterise.supply_sensitivity, deck, at["band"], lock_vdiff, vcm, JITTER_AT)
+        supply_run = pool.submit(characterise.supply_sensitivity, deck, at["band"], lock_vdiff, vcm)
         tuned.update({frequency: run.result() for frequency, run in tuning_runs.items()})
         detector = detector_run.result()
         supply_sensitivity = supply_run.result()

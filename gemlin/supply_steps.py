@@ -11,12 +11,9 @@ read the sticky loss bit clear at the end.
 
 import math
 import re
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -33,7 +30,7 @@ LOSS_RUN    = 32           # the controller's default run of near low, in ref/4 
 WATCH_AFTER = 4 * LOSS_RUN * PERIOD + 100e-9   # least run after the step's end
 WATCH_HALF  = 20           # host clock half period while it reads status (ns)
 TOP         = "supply_cosim"
-BENCH_RTL   = ("benches/loop/supply_cosim.sv", "benches/loop/loop_cosim.sv", "benches/loop/loop_host.sv")
+WRAPPER     = "benches/loop/supply_cosim.sv"
 STATUS      = re.compile(r"host status ({0}) ns: locked=([01x]) lost=([01x])".format(spice_io.NUMBER))
 STEPPED     = re.compile(r"cosim ({0}) ns: supply step".format(spice_io.NUMBER))
 
@@ -54,31 +51,11 @@ WAVES = [name for name, _ in PROBES]
 # Run
 # ---------------------------------------------------------------------------
 
-def compile_controller(deck, band, image):
-    if shutil.which("iverilog") is None:
-        raise SimulationError("iverilog is not on the path")
-    sources = sorted(Path(deck.root, loop.RTL).glob("*.sv"))
-    if not sources:
-        raise SimulationError("no controller RTL in %s" % Path(deck.root, loop.RTL))
-    parameters = dict(BAND=band, BIAS_COUNT=loop.BIAS_COUNT, SETTLE_COUNT=loop.SETTLE_COUNT,
-                      LOCK_COUNT=loop.LOCK_COUNT, START_COUNT=loop.START_COUNT, STEP_AFTER=STEP_AFTER,
-                      WATCH_HALF=WATCH_HALF)
-    command = ["iverilog", "-g2012", "-s", TOP, "-o", image]
-    for name, value in parameters.items():
-        command += ["-P", "%s.%s=%d" % (TOP, name, value)]
-    command += [str(path) for path in sources] + [str(Path(deck.root, name)) for name in BENCH_RTL]
-    done = subprocess.run(command, cwd=deck.folder, capture_output=True, text=True,
-                          timeout=loop.COMPILE_TIMEOUT)
-    (deck.folder / (image + ".log")).write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not (deck.folder / image).is_file():
-        raise SimulationError("iverilog failed (exit %d): %s" % (done.returncode,
-                              (done.stdout + done.stderr).strip()[-300:]))
-
-
 def step_run(deck, band, name, dvdd):
     """One loop run with vdd moved by dvdd after lock; its waves and the controller's log lines."""
     image = name + ".vvp"
-    compile_controller(deck, band, image)
+    loop.compile_controller(deck, band, top=TOP, image=image, more_rtl=(WRAPPER,),
+                            more_parameters=dict(STEP_AFTER=STEP_AFTER, WATCH_HALF=WATCH_HALF))
     edges = loop.reference_edges(CYCLES, CYCLES)
     text = loop.loop_text(deck, edges, PROBES, title="supply step after lock", name=name, image=image,
                           supply=SUPPLY.format(dvdd="%g" % dvdd), more_out=" step_d",

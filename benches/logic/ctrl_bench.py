@@ -8,8 +8,8 @@ import os
 import traceback
 import zlib
 from dataclasses import dataclass, replace
-from typing import NamedTuple
 from pathlib import Path
+from typing import NamedTuple
 
 import cocotb
 from cocotb.clock import Clock
@@ -365,7 +365,7 @@ class Bench:
         bands = [self.history[i][0].band for i in edges]
 
         def count(first, reading):
-            return sum(bool(reading(self.shown[edges[m - SYNC] - 1].s)) for m in range(first, first + VOTES))
+            return sum(bool(reading(self.captured(m - SYNC).s)) for m in range(first, first + VOTES))
 
         windows = []
         for m in range(SYNC, len(edges)):
