@@ -200,7 +200,7 @@ slower loop holds the lock count back until near is high, so the lock time is
 the first cycle after which locked stays high, with the phase error checked
 there. With the RTL around the model and the corner parameter sets of
 tests/cases (make model-cases at commit cb9f602), the logic bench in the CI
-run at commit 6cda2c5 measured 1.682 us to 1.712 us at 400 MHz, 1.346 us to
+run at commit fd49ae3 measured 1.682 us to 1.712 us at 400 MHz, 1.346 us to
 1.370 us at 500 MHz and 1.202 us at 560 MHz, the same as at commit d51363f
 with the sets before, and a phase error at lock within 3.2 ps in the cold
 starts (8.1 ps with ten times the loop capacitance).

@@ -1456,7 +1456,14 @@ process while its magnitude follows mobility.
    deck's text byte for byte), took 2655 s with 19,027 s: its closed loops
    took 1602 s, 1848 s and 1380 s (tt, ss, ff) and its loop bench at
    ss_125C_1v14 2339 s, and the model benches, which start about 23 minutes
-   in, ended last, 89 s after it. The work added about 160 s of processor
+   in, ended last, 89 s after it. The run at commit fd49ae3, whose only
+   changes on CI's path reshaped code without moving a deck (one compile
+   of the controller for both loop runs, the supply deck through the line
+   bench's substitutions, the same figure to the last digit), gave every
+   row as at commit 6cda2c5 and took 2509 s with 17,756 s of processor
+   time: closed loops 1454 s, 1730 s and 1330 s, the loop bench at
+   ss_125C_1v14 2168 s, and the model benches, ending last, 127 s after
+   it. The work added about 160 s of processor
    time: the model bench's supply deck (28 s to 30 s a corner), the logic
    bench's new cases (19.6 s to 29.7 s of user time on a quiet machine, run
    twice with the planted search fault) and the tests that apply the
@@ -1714,10 +1721,12 @@ process while its magnitude follows mobility.
    corner's parameter set; the model's line follows vdd by the corner's
    sensitivity as the model bench measured it with the line bench's supply
    deck (-3.83, -3.90 and -3.39 ps/mV at tt_27C_1v20, ss_125C_1v14 and
-   ff_m40C_1v26; make model-cases at commit cb9f602, with controller and
-   bench edits in the working tree and none to the decks or the model
-   bench). In the logic bench at commit a5e136d, and alike in the CI run
-   at commit 6cda2c5, the steps moved tap4 by 65 ps to 79 ps, near stayed low for at most 9 logic cycles, and lock held with
+   ff_m40C_1v26; make model-cases at commit cb9f602 on the extracted
+   line, with controller and bench edits in the working tree and none to
+   the decks or the model bench). In the logic bench (the model with those
+   parameters) at commit a5e136d, and alike in the CI run at commit
+   fd49ae3, the steps moved tap4 by 65 ps to 79 ps, near stayed low for at
+   most 9 logic cycles, and lock held with
    the sticky bit clear in all 18 cases; a phase error of +-75 ps that the
    detector does not see ended lock 33 ref/4 edges after near's run of low
    samples began (the loss run and the synchroniser) at every corner, and
@@ -1766,7 +1775,12 @@ process while its magnitude follows mobility.
    near's longest low run, 62 ns, is 7.8 logic cycles against the loss run
    of 32. The four runs took 4,573 s (ss_125C_1v14) and 4,629 s
    (tt_27C_1v20) of processor time, about 2,200 s each, and 38 minutes on
-   this machine with both corners at once.
+   this machine with both corners at once. The target's code was reshaped
+   after that run to take the loop bench's deck and compile (commits
+   6cda2c5 and fd49ae3): the deck differs by the place of one .model line
+   and the compile command is the same; at commit fd49ae3 the target's
+   run was compiled and simulated for the first 60 ns of the loop at
+   tt_27C_1v20, not run whole again.
 
 7.14 Controller slips that the logic bench passed
    Of eighteen controller slips tried on copies of the RTL for the review,

@@ -423,7 +423,7 @@ signoff/pending under the key in the last column.
        32 logic cycles, about six small-signal time constants at
        ss_125C_1v14); window flags and the guard keep their run of 4
        (design notes 7.13).
-     - Logic bench in the CI run at commit 6cda2c5: 20 mV steps of each
+     - Logic bench in the CI run at commit fd49ae3: 20 mV steps of each
        sign at 400, 500 and 560 MHz with every corner's parameter set, the
        model's line following vdd by the measured sensitivity, hold lock
        with the sticky bit clear; a +-75 ps sustained error ends lock
@@ -441,7 +441,7 @@ signoff/pending under the key in the last column.
        lock and a near drop that pauses the lock count.
      - Exact latencies and scripted near in the bench, port-width warnings
        fail the reset test (design notes 7.14).
-     - The logic bench's scripted cases (CI run at commit 6cda2c5), the
+     - The logic bench's scripted cases (CI run at commit fd49ae3), the
        reset test compiled with -Wall, and tests/test_logic.py, which
        applies the four slips of tests/cases/slips to a copy of the RTL
        and finds each caught.

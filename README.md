@@ -32,7 +32,7 @@ quarter period apart on the ADC's sampling-switch gates.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` in a clean clone with
-an empty HOME at commit 6cda2c5, which runs `signoff run signoff/vcdl.toml`
+an empty HOME at commit fd49ae3, which runs `signoff run signoff/vcdl.toml`
 and `signoff run signoff/gemlin.toml`, at the three corners (tt_27C_1v20,
 ss_125C_1v14, ff_m40C_1v26) and, for the mismatch rows, the fixed-seed run of
 20 samples at tt_27C_1v20. The table is written by `make datasheet` from
@@ -107,13 +107,13 @@ notes 5.12). The run's lengths follow the corner: the bench measures the
 model's parameters first, and the lock window starts 6.5 of the model's
 time constants of the recovery from the start level after release, and
 after its large-signal settling (design notes 6.9). In the CI run at commit
-6cda2c5 (loop bench on the extracted line, the model with parameters
+fd49ae3 (loop bench on the extracted line, the model with parameters
 measured in the same run) the loop locks at all three corners, with the
 window 6.39, 6.29 and
 6.73 of the transistors' own start constants after release (tt, ss, ff),
 the static error at most 1.75 ps and the mean of Vctrl+- within 3.6 mV of
-vcm, moving at most 0.028 mV over the window. The closed loop took 1602 s,
-1848 s and 1380 s of processor time (1102 s, 1345 s and 981 s for the same
+vcm, moving at most 0.028 mV over the window. The closed loop took 1454 s,
+1730 s and 1330 s of processor time (1102 s, 1345 s and 981 s for the same
 runs at commit 17c859a). At ss_125C_1v14 the search picks band 0,
 which reaches less than a quarter period, so the line starts 327 ps short
 and release_start stays open there. The start comparison with the model
@@ -131,15 +131,16 @@ ff) with tap4 2.19 ps, -0.08 ps and 0.72 ps from the reference's edge, and
 the model's lock time, the first cycle after which locked stays high, is
 1.68 us to 1.71 us (model, parameters from the extracted line). The near
 rows and ctrl_lock_error come from benches on the extracted line with the
-blocks round it as schematics, in the CI run at commit 6cda2c5.
+blocks round it as schematics, in the CI run at commit fd49ae3.
 
 Once locked, near low ends lock only after a loss run of its own
 (loss_count, 32 logic cycles), so that a supply step does not: with each
 corner's parameter set the logic bench steps the model's supply by 20 mV of
 each sign at 400, 500 and 560 MHz, with the line following vdd by the
-sensitivity that the model bench measured, and lock holds with the sticky
-loss bit clear; `make supply-steps` at commit a5e136d stepped vdd by 20 mV
-of each sign 100 ns after the controller's lock in the transistor loop at
+sensitivity that the model bench measured on the extracted line, and lock
+holds with the sticky loss bit clear; `make supply-steps` at commit a5e136d
+stepped vdd by 20 mV of each sign 100 ns after the controller's lock in the
+transistor loop (extracted line, the blocks round it as schematics) at
 ss_125C_1v14 and tt_27C_1v20, and the lock flag held with the sticky bit
 clear in all four runs, near staying low for at most 62 ns (design notes
 7.13).
@@ -163,14 +164,15 @@ and attempts, beside the parts of the design review still to be built. In
 the CI run named above the DLL's sign-off ended SIGNOFF OPEN and the drawn
 line's SIGNOFF PASS, and all four planted faults were caught. The whole CI
 run (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took
-2655 s with 19,027 s of processor time (user 18,914 s, system 113 s): the
-DLL's rows took 2430 s and its planted faults 163 s, with the drawn line's
-sign-off beside them. The loop bench at ss_125C_1v14 took 2339 s, and the
-model benches, which the rows' order starts about 23 minutes in, ended
-last, 89 s after it. The same decks cost more processor time from one run
+2509 s with 17,756 s of processor time (user 17,648 s, system 108 s): the
+DLL's rows took 2298 s and its planted faults 154 s, with the drawn line's
+sign-off beside them. The loop bench at ss_125C_1v14 took 2168 s, and the
+model benches, which the rows' order starts about 22 minutes in, ended
+last, 127 s after it. The same decks cost more processor time from one run
 to the next on this machine: the runs at commits 17c859a (1982 s, 14,199 s
-of processor time) and 14e5d5d (2296 s, 16,436 s) gave the same rows, and a
-run at commit 75f63d6, with every row as here, took 3103 s with 21,974 s,
+of processor time) and 14e5d5d (2296 s, 16,436 s) gave the same rows, a run
+at commit 6cda2c5 with every row as here took 2655 s with 19,027 s, and one
+at commit 75f63d6, with every row as here, took 3103 s with 21,974 s,
 every deck about 1.4 times its processor time at commit 17c859a. At that
 speed the loop bench at ss_125C_1v14 alone takes about 45 minutes (design
 notes 6.12). Design notes 6.12 gives every deck's processor time (python3 -m
@@ -253,8 +255,8 @@ the block.
 | clk4 | ref_clk divided by 4 in the prescaler, from buffer clk4_root1 | 7.143 ns |
 | hclk | port hclk, 140 MHz | 7.143 ns |
 
-The figures below come from the flow bench in the CI run at commit 6cda2c5,
-where the flow took 321 s beside the loaded benches. Each
+The figures below come from the flow bench in the CI run at commit fd49ae3,
+where the flow took 316 s beside the loaded benches. Each
 slack is the worst path of both clock groups, recovery and removal included.
 
 | Figure | Limit | slow | fast | Worst |
@@ -263,7 +265,7 @@ slack is the worst path of both clock groups, recovery and removal included.
 | hold slack (ns) | at least 0 | 0.253 | 0.102 | 0.102 |
 | detailed-route violations | 0 |  |  | 0 |
 
-In the CI run at commit 6cda2c5 the routed block held 1345 cells in
+In the CI run at commit fd49ae3 the routed block held 1345 cells in
 25924 um2, 44 % of its 58758 um2 core.
 Detailed routing takes about 200 s of the run. The block is not used
 further yet, so its GDS and netlist stay in build/flow.
@@ -305,7 +307,7 @@ time (design notes 6.8); the sign-off matches that netlist against the
 schematic as well. The extraction of the CI run at commit 36752ac, from the
 same drawing as now, gives 10.5 fF to 11.3 fF on each starved node and
 8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic line
-carried as estimates (design notes 1.11). In the CI run at commit 6cda2c5
+carried as estimates (design notes 1.11). In the CI run at commit fd49ae3
 the block passed DRC and LVS and the spacing row at every corner.
 
 ## 6 Use
