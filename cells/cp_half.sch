@@ -253,53 +253,56 @@ C {devices/lab_pin.sym} 4040 220 0 1 {name=l155 lab=hold}
 C {devices/lab_pin.sym} 4040 190 0 1 {name=l156 lab=vss}
 T {holds out at the preset level} 4140 180 0 0 0.2 0.2 {}
 T {dump buffer} 4600 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -150 0 0 {name=M22 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 -150 0 0 {name=M22 l=2u w=8u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4660 -180 0 1 {name=l157 lab=vdd}
-C {devices/lab_pin.sym} 4620 -150 0 0 {name=l158 lab=pref}
+C {devices/lab_pin.sym} 4620 -150 0 0 {name=l158 lab=pbias}
 C {devices/lab_pin.sym} 4660 -120 0 1 {name=l159 lab=tail}
 C {devices/lab_pin.sym} 4660 -150 0 1 {name=l160 lab=vdd}
-T {10 uA tail from pref} 4760 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4640 20 0 0 {name=M23 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {10 uA tail, 4 pbias units, whose low vdss leaves room under out = 0.55 V} 4760 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 20 0 0 {name=M23 l=0.5u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4660 -10 0 1 {name=l161 lab=tail}
 C {devices/lab_pin.sym} 4620 20 0 0 {name=l162 lab=out}
 C {devices/lab_pin.sym} 4660 50 0 1 {name=l163 lab=stage1}
 C {devices/lab_pin.sym} 4660 20 0 1 {name=l164 lab=tail}
-T {wide pair in weak inversion for a low Vsg under the tail} 4760 10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4640 190 0 0 {name=M24 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak inversion at 0.5 um, 80 mV less Vsg under the tail at ss 125 C, gate area and width kept small for the load on out} 4760 10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4640 190 0 0 {name=M24 l=0.5u w=8u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4660 160 0 1 {name=l165 lab=tail}
 C {devices/lab_pin.sym} 4620 190 0 0 {name=l166 lab=dump}
 C {devices/lab_pin.sym} 4660 220 0 1 {name=l167 lab=mirror}
 C {devices/lab_pin.sym} 4660 190 0 1 {name=l168 lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4640 360 0 0 {name=M25 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {other half of the pair} 4760 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 360 0 0 {name=M25 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4660 330 0 1 {name=l169 lab=mirror}
 C {devices/lab_pin.sym} 4620 360 0 0 {name=l170 lab=mirror}
 C {devices/lab_pin.sym} 4660 390 0 1 {name=l171 lab=vss}
 C {devices/lab_pin.sym} 4660 360 0 1 {name=l172 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4640 530 0 0 {name=M26 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {at M27's density, 1 um units for half the gate area of 2 um ones} 4760 350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 530 0 0 {name=M26 l=1u w=2u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4660 500 0 1 {name=l173 lab=stage1}
 C {devices/lab_pin.sym} 4620 530 0 0 {name=l174 lab=mirror}
 C {devices/lab_pin.sym} 4660 560 0 1 {name=l175 lab=vss}
 C {devices/lab_pin.sym} 4660 530 0 1 {name=l176 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4640 700 0 0 {name=M27 l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {copy of M25} 4760 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4640 700 0 0 {name=M27 l=1u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 4660 670 0 1 {name=l177 lab=dump}
 C {devices/lab_pin.sym} 4620 700 0 0 {name=l178 lab=stage1}
 C {devices/lab_pin.sym} 4660 730 0 1 {name=l179 lab=vss}
 C {devices/lab_pin.sym} 4660 700 0 1 {name=l180 lab=vss}
-T {same density as M25, so stage1 rests at the mirror level} 4760 690 0 0 0.2 0.2 {}
+T {weak inversion for the margin at dump = 0.2 V, at M25's density so stage1 rests at the mirror level} 4760 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4640 870 0 0 {name=M28 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 4660 840 0 1 {name=l181 lab=vdd}
 C {devices/lab_pin.sym} 4620 870 0 0 {name=l182 lab=pref}
 C {devices/lab_pin.sym} 4660 900 0 1 {name=l183 lab=dump}
 C {devices/lab_pin.sym} 4660 870 0 1 {name=l184 lab=vdd}
 T {10 uA pull-up, M27 sinks the rest} 4760 860 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 4640 1040 0 0 {name=R2 w=0.5u l=52u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 4640 1040 0 0 {name=R2 w=0.5u l=15.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4640 1010 0 1 {name=l185 lab=stage1}
 C {devices/lab_pin.sym} 4640 1070 0 1 {name=l186 lab=zero}
-T {27 k nulling resistor} 4760 1030 0 0 0.2 0.2 {}
+T {8 k nulling resistor, keeps its pole with M27's gate above the crossover} 4760 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4640 1210 0 0 {name=C1 model=cap_cmim w=14u l=14u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4640 1180 0 1 {name=l187 lab=zero}
 C {devices/lab_pin.sym} 4640 1240 0 1 {name=l188 lab=dump}
-T {300 fF Miller cap, no peaking at any corner} 4760 1200 0 0 0.2 0.2 {}
+T {300 fF Miller cap, about 45 MHz and at most 1.2 dB of peaking at 125 C, fast enough to keep the pulse charge} 4760 1200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 4640 1380 0 0 {name=C2 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 4640 1350 0 1 {name=l189 lab=dump}
 C {devices/lab_pin.sym} 4640 1410 0 1 {name=l190 lab=vss}

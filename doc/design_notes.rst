@@ -630,6 +630,308 @@ process while its magnitude follows mobility.
    the line's gain spread of the starving current, which the reference
    referred starving current is to narrow.
 
+4.20 Saturation margin of every biased device
+   The pump bench's margin row covered only the source, its cascode and the
+   sink. The bench now also prints margin_all_mv, the least |Vds| - vdss of
+   every biased device of cp_half and of a cmfb instance, over Vdiff
+   +-0.30 V in 50 mV steps and at the start level. Two probe pairs hold both
+   currents on out and both in the dump, the two states that the dump
+   buffer can hold in DC, at vcm +- Vdiff/2. The cmfb instance closes the
+   common-mode loop on two idle cp_half instances, with Vdiff held by a
+   differential-only conductance as in the cm bench. At the start level
+   preset and start are high, the conductance is off, and the probes follow
+   the loop's control nodes. Switches and gates are left out, because they
+   work in triode by design. Diode-connected devices are kept in, which is
+   the stricter reading. The first measurement (signoff sim of the pump
+   bench at commit 43c8523, old cmfb) gave the least cp_half margin of
+   -53.7 mV at ss_125C_1v14, -54.3 mV at ss_m40C_1v14, -0.1 mV at
+   tt_27C_1v20 and 69.1 mV at ff_m40C_1v26, all on the dump buffer's tail
+   M22 at out = vcm + 0.15 V, and -36.6 mV on its output device M27 at
+   out = 0.2 V at ss_125C_1v14. cmfb's least margin was 3.0 mV (M5 and
+   M21, the sense tails, at Vdiff +-0.3 V) at ss_125C_1v14 and 4.1 mV at
+   ss_m40C_1v14. A second row holds the figure at ss, 1.14 V and -40 C.
+
+4.21 Dump buffer in triode at the slow corner
+   The tail M22 was one pref unit (8 um / 2 um at about 8.4 uA), whose
+   vdss is 0.26 V at ss_125C_1v14, and the 8 um / 1 um pair needed 0.434 V
+   of Vsg at 3.9 uA. With out at 0.5 V the tail node sat at 0.93 V and left
+   M22 0.21 V. M27 (two 2 um / 2 um units at 8.5 uA) had a vdss of 0.237 V
+   against its 0.2 V at the low end of the window. The tail now takes four
+   pbias units (32 um / 2 um, about 9.7 uA), which run at a quarter of
+   pref's density, so its vdss is 0.18 V. The pair is 16 um / 0.5 um, which
+   keeps the old pair's gate area and cuts Vsg by 78 mV at ss_125C_1v14.
+   M27 is eight 2 um / 1 um units in weak inversion (vdss 0.158 V), and the
+   mirror M25 and M26 is four 2 um / 1 um units each, at M27's density, so
+   stage1 still rests at the mirror level. The pump bench then gave the
+   least cp_half margin of 35.1 mV at ss_125C_1v14 (sink bias diode M12 at
+   out = 0.5 V), 49.8 mV at ss_m40C_1v14 (M22 at out = 0.5 V), 94.2 mV at
+   tt_27C_1v20 and 128.8 mV at ff_m40C_1v26. The pump rows did not move:
+   pump_source_ua 9.6778, pump_sink_ua 9.9726, icp_ratio_min 0.96727 and
+   pump_margin_mv 46.372 at ss_125C_1v14, as before the change.
+
+4.22 Compensation of the new dump buffer
+   The first fix (pair 32 um / 1 um, M27 eight or sixteen 2 um / 2 um
+   units, R2 and C1 unchanged) moved the pair from moderate to weak
+   inversion and put four to eight times the gate area on stage1, where it
+   and the 27 k nulling resistor formed a pole near 20 MHz. A 20 mV step on
+   out then rang, with 17 to 22 dB of peaking at ff -40 C and 5 to 7 dB at
+   ss 125 C (a deck of cp_half alone). A grid of R2 (27, 15 and 8 k) and C1
+   (300, 450 and 600 fF) with M27 at 1 um length gave no peaking only with
+   the smallest R2. R2 is now 8 k (0.5 um / 15.4 um) and C1 600 fF
+   (20 um / 20 um). The buffer follows a 20 mV step within 0.5 mV in 25 to
+   31 ns at the four corners (21 to 31 ns before), with no peaking, against
+   2.2 dB of peaking at ff -40 C before. Its DC error stays within 0.75 mV
+   (0.6 mV before).
+
+4.23 Load of the dump buffer on out
+   A 32 um / 1 um pair raised the capacitance seen at out from 27 fF to 39
+   to 46 fF, and the common-mode crossover fell by 1.2 % at ss_125C_1v14.
+   The capacitance follows the pair's width, not its area (35 fF at
+   24 um / 1 um, 38 fF at 32 um / 0.5 um, at 1 MHz and ss_125C_1v14). At
+   16 um / 0.5 um it is 30 fF, about 3 fF above the old pair. With the old
+   cmfb the cm bench then gave crossovers of 6.205, 4.025 and 9.134 MHz at
+   tt_27C_1v20, ss_125C_1v14 and ff_m40C_1v26 (6.223, 4.029 and 9.170 MHz
+   before), and the pump_cm bench cm_error_mv 1.28, 2.96 and 1.15 (2.06,
+   4.24 and 1.79 before) and cmfb_imbalance_na 27.57, 22.22 and 35.24
+   (27.53, 22.10 and 35.19 before). One-sided pulses of 100 and 200 ps
+   give the same source charge within 0.6 % and 1.4 % (tt) to 2.3 % (ss
+   125 C) more sink charge per unit of pulse width.
+
+4.24 Pump bench run time
+   The bench now solves 14 operating points of eight cp_half and one cmfb
+   instead of 13 of two cp_half. Each point failed ngspice's plain Newton
+   start and then converged by gmin stepping, so the deck sets noopiter,
+   which gave the same figures and saved 20 to 25 % of the time. Processor
+   time per run rose from 2.9, 2.6 and 2.4 s to 7.8, 9.2 and 7.8 s at
+   tt_27C_1v20, ss_125C_1v14 and ff_m40C_1v26, and the cold row adds a run
+   of about 10 s.
+
+4.25 Stale device lists
+   When the cmfb schematic changed, devices named in the deck's cmfb lists
+   no longer existed. ngspice reported each lookup as an error and, as
+   first written, the loop compared the previous device's value again.
+   signoff voided that run on the error, and the deck now clears the value
+   before each lookup, so a missing device never passes.
+
+4.26 Sink bias diode at hot corners
+   M12, the sink's weak-inversion bias diode, has the least margin of
+   cp_half at ss_125C_1v14 (35.1 mV). At higher temperature on faster
+   silicon its Vgs falls below vdss: -35.1 mV at the crossing ff_125C_1v14,
+   and 0.7 mV at tt, 125 C in a trial with the old cmfb. The rows hold the
+   margin at the three corners and at the slow corner's cold temperature,
+   where M12 meets it. The crossing's figure is open (crossings).
+
+4.27 Push-pull output stage of the common-mode loop
+   The proportional loop of entry 5.12 pulled the mean of Vctrl+- down only
+   with its fixed sinks' rest current (0.26 uA a side at ss_125C_1v14), and
+   its output sources (0.5 um by 0.5 um at 0.31 uA) gave 40 nA rms of
+   injection imbalance. The loop keeps its sensing (two degenerated PMOS
+   pairs on 20 uA tails, now 16 um wide with 0.8 k between their sources,
+   the control sides into a diode whose copy leaves the fold node) and
+   drives both output devices from the fold node:
+
+   - The error current reaches a PMOS drive diode through an NMOS device
+     (M17) whose source is the fold node. The sources mirror that diode.
+   - The sinks' gates sit on the fold node itself. When the mean rises the
+     fold node rises, M17 carries less and the sinks more, so the sinks are
+     driven as strongly as the sources. Sink current and M17 current are
+     both exponential in the fold voltage, so their product is fixed (a
+     translinear class AB stage), and the pull-down has no rest-current
+     limit.
+   - A replica stack (M12, a copy of M17, on M13, sink units) sets that
+     product, so the outputs' rest current follows the replica and not the
+     fold's large currents. Offsets of the 40 uA mirrors only move the held
+     mean.
+   - The vcm sides reach the fold node through a PMOS cascode (M29) with its
+     gate at vss, which keeps their drains off the node.
+
+   The rest current is about 0.14 uA a side at tt_27C_1v20 and 0.11 uA at
+   ss_125C_1v14. The sources are not cascoded, because the cascode node's
+   pole (about 16 degrees at 25 MHz at 0.1 uA) cost more than the sources'
+   drain dependence (1.5 nA of imbalance across +-0.15 V). The cell draws
+   102.4, 84.9 and 125.4 uA at tt_27C_1v20, ss_125C_1v14 and ff_m40C_1v26,
+   against 110.9, 92.3 and 135.4 uA for the old cell, because the cascode
+   bias branch is gone. Kp is about 20 to 32 uS a side at tt_27C_1v20 and
+   13 to 19 uS at ss_125C_1v14. The table gives the cm and pump_cm benches
+   (signoff sim at every corner and crossing, working tree after commit
+   43c8523, before the last dump-buffer change).
+
+   ====================  ===========  ============  ============  ============  ============  ================  ================
+   Figure                tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26  ss_m40C_1v14  ff_125C_1v14  ss_125C_1v14_bcs  ff_m40C_1v26_wcs
+   ====================  ===========  ============  ============  ============  ============  ================  ================
+   crossover_mhz         3.77         2.16          6.67          3.68          2.51          2.99              4.86
+   phase_margin_deg      82.9         85.1          79.4          81.1          85.4          84.1              80.7
+   pole_mhz              34.9         28.3          41.5          32.2          34.1          30.9              37.4
+   kick_ns               143          233           89            148           221           181               112
+   kick_in_ns            106          190           58            97            171           142               78
+   supply_rise_ns        70.5         121           40.5          74.5          104           85                57
+   supply_fall_ns        62.5         113           34.5          62            95            78                48.5
+   held_offset_mv        1.94         0.32          3.52          4.83          3.65          0.59              3.25
+   cm_error_mv           3.33         3.85          5.31          8.58          8.83          4.75              4.79
+   cmfb_imbalance_na     19.9         16.3          28.4          17.5          17.6          18.4              24.9
+   ====================  ===========  ============  ============  ============  ============  ================  ================
+
+   The slow corner is the tight one. Its crossover (2.16 MHz at Vdiff
+   +-0.25 V) and its recovery from a kick out of both nodes (233 ns) leave
+   8 % and 7 % to their rows.
+
+4.28 Sinks on the fold node, not on a mirror
+   The first push-pull attempts mirrored the error current into an NMOS
+   diode whose copies were the sinks. The pole of that gate node is its
+   current density over its gate capacitance, and the sinks need area to
+   match. At 0.1 uA a side a 50 MHz pole leaves about 1 um2 of sink, whose
+   mismatch alone is about 14 nA rms of imbalance (estimate from the kit's
+   Avt, 3.9 mV um). A translinear cell that splits the error current
+   between a PMOS and an NMOS diode in series was also set aside, because
+   its stack (a PMOS and an NMOS Vgs and two saturated devices) needs about
+   1.2 V at ss_m40C_1v14. With the sinks on the fold node their gate is
+   driven through 1/gm of M17 at about 1.9 uA, so the sink area costs much
+   less speed, and the stack fits.
+
+4.29 Fold level against the sense copy
+   With the sinks on the fold node, the fold sits at the sinks' gate
+   voltage (0.23 V at ss_125C_1v14, 0.34 V at ss_m40C_1v14, 0.16 V at
+   ff_125C_1v14). The 40 uA copy M16 works at that drain voltage. A sink
+   denser than about 0.7 uA a square leaves the sinks less than 30 mV of
+   margin at 0.2 V at ss_125C_1v14 (0.5 um by 8 um at 0.1 uA: 13 mV), and a
+   sink less dense lowers the fold, which leaves M16 and the fold rest sink
+   M15 without margin (1.5 um by 8 um: M15 -1 mV, M16 24 mV). The sinks are
+   0.6 um by 4 um at about 0.11 uA there, and M14 and M16 run at W/L 28 in
+   weak inversion, which gives 37 mV for the sinks and 53 mV for M16 at
+   ss_125C_1v14 (a deck of cmfb alone at its held mean). At ff_125C_1v14
+   the fold is 0.16 V, and M16 (-25 mV), M15 (-3 mV) and the cascode M29
+   (-1 mV) leave saturation, with the sinks at 27 mV. The loop still meets
+   its cm rows there. Closing the margin at that crossing too needs the
+   sinks' gate shifted below the fold, for example by a source follower
+   with a replica, which was not tried. M14 and M16 at 1 um length held the
+   mean within 1 mV, and at 0.5 um the mirror's output conductance and the
+   drain voltage difference between sense and fold moved it 5 mV to 9 mV.
+   They are 0.8 um long as a compromise between that and the sense node's
+   pole.
+
+4.30 Loop gain of one side at a nonzero Vdiff
+   The cm bench took the loop gain from the current returned to vctrl_p
+   alone. At Vdiff = +-0.25 V the push-pull outputs return slightly
+   different currents a side (the sinks' DIBL), and the differential mode
+   that the bench's 10 uS hold conductance closes then appeared in the p
+   side's current. The phase of that loop reached -135 degrees at 48 kHz
+   (first push-pull sizing, tt_27C_1v20), which the bench reported as
+   pole_mhz = 0.048. The bench now averages the two returned currents,
+   which is the loop gain of the mean. At Vdiff = 0 the figure is
+   unchanged.
+
+4.31 Injection imbalance under mismatch
+   The output stage's mismatch is set by the sources (1 um by 1 um PMOS,
+   weak inversion) and the sinks (0.6 um by 4 um NMOS) at the rest
+   current, and both sit on the loop's internal nodes, whose poles bound
+   their area. Larger sources (1 um by 2 um) or sinks (0.7 um by 6 um) took
+   the -135 degree frequency at ss_125C_1v14 from 25.4 MHz to 21.6 MHz and
+   19.8 MHz, and on the final sizing sources of 1.4 um by 1.4 um took it
+   from 27.5 MHz to 24.3 MHz, and long sources in moderate inversion with a
+   matching drive diode to 14.9 MHz. A lower rest current (0.09 uA at
+   ss_125C_1v14) lowered the crossover at Vdiff +-0.25 V to 1.81 MHz. A
+   deck of cmfb alone at its held mean with the kit's mismatch models,
+   seeds 1 to 20 at tt_27C_1v20, gave a largest imbalance of 41.5 nA for an
+   earlier sizing and 65.3 nA for the final one (about 18 nA rms at
+   Vdiff = 0).
+
+4.32 Run time of the cm bench
+   The cm bench now runs four events of 400 ns at each of Vdiff 0 and
+   +-0.25 V: 1 uA for 20 ns out of both nodes, the same into both nodes,
+   and a 20 mV supply step up and then down. A recovery is the time from
+   the event to the last time that the mean, against vcm, is more than
+   1 mV from its value at the end of the event's window. At a 0.2 ns step
+   the bench took 61.5 s at tt_27C_1v20 against 24 s before. At 0.5 ns the
+   figures moved by 0.3 ns or less and it took 26.3 s. The runs took
+   26.5 s, 24.7 s and 25.6 s of processor time at tt_27C_1v20,
+   ss_125C_1v14 and ff_m40C_1v26, against 24.2 s, 25.4 s and about 26 s
+   for the old deck and cell.
+
+4.33 Injection imbalance under mismatch, 20 samples
+   The row pump_cmfb_imbalance_mismatch runs the pump_cm bench on 20
+   mismatch samples at tt_27C_1v20. Before it was added, signoff sim with
+   it in a trial configuration gave 20.4 nA nominal and 18.1 nA to 72.5 nA
+   over the samples (sigma 12.3 nA), four over 45 nA, the largest in sample
+   10, at 23.4 minutes of processor time. cm_error_mv spread from 0.8 mV to
+   13.2 mV over the same samples, within its 30 mV row. The pumps' own
+   mismatch moves their common-mode load by up to 330 nA there, and the
+   outputs' mismatch grows with the current they return. With idle pumps
+   (a deck of operating points, not kept) the same kind of run gave 19.2 nA
+   to 41.7 nA, so the pump_cm bench, whose load includes the pumps'
+   mismatch, stands as the row's bench. More supply current did not buy the
+   margin back. Tails of 40 uA (80 uA more), half the degeneration and two
+   thirds of the rest current gave a crossover of 1.92 MHz at Vdiff
+   +-0.25 V and 20 mV of tail margin at ss_125C_1v14, because M16's output
+   conductance, which grows with the tail current, takes half the error
+   current at the fold. Two ways to take the 40 uA copy off the fold node
+   (a fixed 35 uA taken at sense and at the vcm sides' node, and the copy
+   routed through the vcm sides' cascode) each lowered the -135 degree
+   frequency at ss_125C_1v14 to 16 MHz to 20 MHz and moved the held mean by
+   15 mV to 30 mV. The row stays pending. The open step is an output stage
+   whose matched devices are off the loop's internal nodes.
+
+4.34 Fault of the sense pair
+   The fault patch of the sense pair edited lines of the old schematic and
+   no longer applied. It now moves M9's gate from vctrl_n to vctrl_p in the
+   new schematic, and the pump_cm bench with the patched cell gave
+   cm_error_mv = 100.0 at tt_27C_1v20, the bisection's limit, so
+   pump_cm_error still catches it.
+
+4.35 Margin of every cmfb device
+   A deck of cmfb alone finds the held mean by bisection at Vdiff -0.30,
+   -0.15, 0, 0.15 and 0.30 V and at the preset start level (-0.300 V at
+   1.2 V, -0.285 V at 1.14 V, -0.315 V at 1.26 V), and prints |Vds| - vdss
+   of every device. The table gives the least over those points, in mV.
+
+   ======  ===========  ============  ============  ============  ============  ================  ================
+   Device  tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26  ss_m40C_1v14  ff_125C_1v14  ss_125C_1v14_bcs  ff_m40C_1v26_wcs
+   ======  ===========  ============  ============  ============  ============  ================  ================
+   M25     93           37            126           107           27            35                135
+   M26     93           37            133           107           27            35                135
+   M16     123          53            152           230           -25           58                149
+   M15     139          71            169           242           -3            78                164
+   M29     73           71            68            128           -1            69                69
+   M7      149          88            188           120           129           88                192
+   M10     149          88            191           120           129           88                192
+   M5      140          90            211           75            160           65                232
+   M21     140          90            209           75            160           65                232
+   M8      155          101           228           90            172           76                249
+   M22     155          101           227           90            172           76                249
+   M6      227          178           248           229           162           173               258
+   M9      227          178           255           229           162           173               258
+   M1      514          416           620           447           476           380               645
+   M17     461          441           538           274           590           421               551
+   M11     509          493           577           299           654           465               596
+   M19     782          724           857           674           790           705               871
+   M23     564          494           622           544           494           492               625
+   M24     564          494           614           544           494           492               625
+   ======  ===========  ============  ============  ============  ============  ================  ================
+
+   The diode-connected devices (M2, M12, M13, M14, M18, M20) are left out
+   of this table, because their Vds is their Vgs (M13 reads -29 mV and M20
+   -2 mV at ff_125C_1v14). The pump bench's margin_all keeps them in.
+
+4.36 Charge gain lost to a slow dump buffer
+   With the dump buffer of entry 4.22 (R2 8 k, C1 600 fF) the loop bench's
+   small-signal charge gain at ss_125C_1v14 fell from 20.4 uA to 17.6 uA
+   (characterisation of the loop bench, both cells swapped one at a time
+   on the same working tree), and the model's bandwidth at 500 MHz fell
+   below the 5 MHz of bandwidth_low. Changing the buffer's devices one
+   group at a time gave 20.6 uA with the new tail, 23.1 uA with the tail
+   and the 0.5 um pair, and 20.9 uA with the mirror and output devices as
+   well, so the compensation alone took the charge. Its closed-loop
+   bandwidth at ss_125C_1v14 was 20 MHz against 26 to 34 MHz for the old
+   buffer, and the dump then lags the out node through each pulse. C1 is
+   back at 300 fF with R2 at 8 k. The buffer then reaches 48 MHz at
+   ss_125C_1v14, 65 MHz at tt_27C_1v20, 95 MHz at ff_m40C_1v26 and 76 MHz
+   at ss_m40C_1v14, with at most 1.1 dB of peaking at ss_125C_1v14 and
+   1.2 dB at ff_125C_1v14 and none at the cold corners (a deck of cp_half
+   alone driven by a 20 mV step and an AC source on out). The charge gain
+   at ss_125C_1v14 is 22.5 uA. C1 of 450 fF gave 30 MHz, no peaking and
+   19.9 uA, which leaves the slow corner's bandwidth closer to its row.
+   The pump, pump_cm and cm benches hold their rows at the three corners
+   with this buffer (signoff sim, same working tree).
+
 5. Loop
 -------
 
@@ -1939,6 +2241,180 @@ process while its magnitude follows mobility.
    start time constants within 4.3 %. The delay peaks the closed loop, so
    its -3 dB point lies well above the first-order figure for the same
    beta (entry 4.19).
+
+8.14 Small step against the model at the lock point (design review E6)
+   The loop bench at ss_125C_1v14 on the tree of commit 43c8523 (signoff
+   sim, the run named base_ss below; loop bench runs of this entry are
+   signoff sim at one corner, named base_ss, a1_ff, a2_ss, a2_tt and a3_ff) repeated the CI figures: the start comparison
+   5.3 % (model 30.18 cycles against 31.85) and the step comparison 26.7 %
+   (10.22 against 13.94), so settling_error_pct = 26.7 %. The loop bench
+   took 1870 s of processor time (600 s characterisation, 1270 s closed
+   loop, 451 cycles).
+
+   Three things were changed in the measurement and the comparison.
+
+   a. Both small-signal sides now start with Vdiff held at the lock point of
+      the searched band (a differential conductance released with preset),
+      not at Vdiff = 0, and g is referred to that point
+      (small_signal_vdiff), not to the detector run's charge_vdiff. At
+      ss_125C_1v14 and ff_m40C_1v26 the lock point lies within 1 mV of
+      zero (bands 0 and 27), so this moved g little there. At tt_27C_1v20
+      (band 8) it lies at 44.5 mV.
+
+   b. The line's bias is measured in the running line. A new deck (bias
+      step) holds Vdiff 10 mV below the lock point for seven cycles and
+      steps it 20 mV up at the replica's edge, where the pumps act in the
+      loop, with the bias free, and fits the model's own bias path
+      (model.bias_path) to the delay of each cycle. The AC run at
+      Vdiff = 0 gave shorter figures at every corner (table below). The
+      delay holds for three cycles after the step at ss_125C_1v14, and its
+      first increments are nearly equal (3.1, 3.5, 3.2 ps) before they
+      fall by about 0.78 a cycle, so the bias is no single pole, and the
+      fit depends on how long the step is held: 11.71 ns and 7.33 ns over
+      14 cycles, 13.5 ns over 12, 10.09 ns and 7.47 ns over 18. The step
+      is held for 18 cycles.
+
+   c. Both recoveries are fitted over the same edges, the 80 % to 10 %
+      window of the transistors' recovery (model_bench.settling_window and
+      fitted_constant). The transistors' recovery holds near -16.8 ps for
+      six edges after the first at ss_125C_1v14, so the window starts at
+      edge 9; over it the first run's model gives 9.19 cycles, not the
+      10.22 of its own window.
+
+   The bias step's figures, each from the loop bench run named:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner (run)
+        - Band, lock Vdiff
+        - bias_tau, bias_delay (ns)
+        - AC run at Vdiff = 0 (ns)
+        - Delay gain (ns/V)
+      * - tt_27C_1v20 (a2_tt)
+        - 8, 44.5 mV
+        - 7.10, 5.57
+        - 5.89, 4.69
+        - 1.423
+      * - ss_125C_1v14 (a2_ss)
+        - 0, 0.7 mV
+        - 10.07, 7.49
+        - 7.68, 6.62
+        - 1.284
+      * - ff_m40C_1v26 (a1_ff, 14 cycles)
+        - 27, 0.9 mV
+        - 5.07, 4.72
+        - 4.86, 3.52
+        - 1.584
+
+   The small-signal runs keep the plan's pace of 0.1 a cycle. Both sides
+   held at the lock point gave 20.75 uA at 0.07 a cycle against 20.33 uA at
+   0.1 at ss_125C_1v14 (netlist of commit 43c8523), and 22.61 uA at 0.14
+   against 22.41 uA at ff_m40C_1v26 (netlist of attempt 1), the loops' own
+   paces there within about 2 % (decks beside the runs, on each run's own
+   netlist, not kept). The early side alone, fitted with its own offset,
+   moves more (18.8, 16.4 and 10.7 uA at 0.05, 0.1 and 0.2 a cycle at
+   ss_125C_1v14), because the charge per unit error falls by about a
+   quarter in the four cycles after a step of the error and then recovers,
+   and each side balances at its own offset (+1.5 ps early, -0.5 ps late).
+   The loop bench prints the model's own pace (loop_pace: 0.077 at
+   ss_125C_1v14, 0.103 at tt_27C_1v20) beside the runs' 0.1.
+
+   The first transistor edge after the period step reads -19.5 ps at
+   ss_125C_1v14 and the second -16.3 ps, before any pump charge can reach
+   the line through the bias: the line follows the longer period by about
+   3 ps at once. The model has no such path. The fit window starts after it.
+
+   Attempts, each with settling_error_pct at every corner run:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - tt_27C_1v20
+        - ss_125C_1v14
+        - ff_m40C_1v26
+      * - 0: commit 43c8523 (CI run at commit 17c859a; base_ss)
+        - 4.2 % (CI)
+        - 26.7 % (base_ss)
+        - 22.1 % (CI)
+      * - 1: a and b (bias step held 14 cycles) and c, the charge on g
+          within about 10 ps as before (a1_ff, run)
+        -
+        -
+        - 7.6 % (start 3.7 %, step 8.29 against 7.71 cycles)
+      * - 2: as 1, bias step held 18 cycles, the charge on g out to 20 ps
+          and balanced at the fit's offset (a2_ss, a2_tt, runs; a1_ff
+          trace)
+        - 28.8 % (step 10.37 against 8.05)
+        - 9.2 % (step 17.86 against 16.36)
+        - 18.1 % (step 9.10 against 7.71)
+      * - 3: as 1 with the bias step held 18 cycles and the recovery run
+          for 5 tau (a2_ss and a2_tt traces, a1_ff as run, a3_ff run)
+        - 7.7 % (start 23.95 against 25.95, step 8.42 against 8.05)
+        - 7.8 % (start 32.94 against 35.75, step 15.85 against 16.36)
+        - 21.7 % (a3_ff: start 1.7 %, step 8.99 against 7.39 cycles over
+          edges 7 to 23); 7.6 % on the a1_ff trace (earlier netlist)
+
+   Attempt 2 came from the first run's netlist. There the small-signal runs
+   gave 14 uA to 21 uA per unit error at 10 ps to 20 ps against the charge
+   curve's slope of 32.7 uA near lock, and the model that follows g out to
+   20 ps gave 1.8 % on the base_ss trace (model 14.19 cycles). On the
+   netlist that holds the push-pull cmfb and the dump buffer of entry 4.22 (runs a2_ss
+   and a2_tt, an earlier version of it in a1_ff) it was slower than the transistors at tt_27C_1v20 and
+   ff_m40C_1v26, while attempt 3's model agreed within 8 % on those three
+   traces. Run on that netlist at ff_m40C_1v26 (a3_ff, g = 22.82 uA,
+   bias_tau = 4.90 ns, bias_delay = 4.76 ns, 335 cycles, loop bench
+   1919 s of processor time, 756 s characterisation and 1162 s closed
+   loop), attempt 3 gave 21.7 %, the model's recovery slower than the
+   transistors' (18.3 % over the model's own window), so model_agreement
+   is not met there.
+   On the base_ss trace attempt 3's model gives 48 % (7.24 against 13.94
+   cycles), so the agreement depends on the netlist: the charge at 5 ps to
+   20 ps after a step lies between the small-signal slope and the fast
+   descent's curve, and neither holds it. A charge taken point by point from
+   the small-signal runs within their 20 ps gave 14.7 % (base_ss), 20.0 %
+   (a2_ss), 29.3 % (a2_tt) and 16.2 % (a1_ff), no better. With attempt 3's
+   model 5 % of g moves the step comparison by 3 % to 5 % at each corner,
+   against 6 % to 20 % with attempt 2's.
+
+   Processor time. The bias step deck takes 81 s at ss_125C_1v14, 94 s at
+   ff_m40C_1v26 and 114 s at tt_27C_1v20 (the last under a load of five
+   other runs) in each of the loop and model benches. The recovery after
+   the step runs 5 tau, not 6. On the first run's parameters the changes
+   give 443 cycles against its 451 at ss_125C_1v14, about 23 s less of
+   closed loop, so the loop bench there grows by about 58 s. The runs on
+   the new netlist are longer for another reason: its smaller g (17.67 uA
+   against 20.3 uA at ss_125C_1v14) raises the model's start constant
+   from 30.4 to 33.3 cycles, and the window starts 19 cycles later (464
+   cycles, loop bench 2144 s, of which 695 s characterisation and 1449 s
+   closed loop; a2_tt 393 cycles, 2127 s, 862 s and 1265 s).
+
+8.15 Peaking and dominant time constant (design review E7)
+   The model bench prints, beside bandwidth_<f>_mhz at 400, 500 and
+   560 MHz, the peaking of the phase transfer H (peaking_<f>_db, the
+   largest |H| below fref/2 against its DC value) and the time constant of
+   its slowest pole (dominant_tau_<f>_cycles and dominant_tau_<f>_ns), and
+   gemlin/datasheet.py states them in a table after the performance table.
+
+   The model bench at ss_125C_1v14 (signoff sim, netlist with the push-pull cmfb and the
+   dump buffer of entry 4.22, the charge of
+   attempt 2) gave bands 3, 0 and 0, bandwidths 4.94, 4.45 and 4.97 MHz, no
+   peaking (0 dB) at any reference, and dominant time constants of 10.08,
+   12.42 and 14.13 cycles (25.2, 24.8 and 25.2 ns). The charge's form does
+   not enter these small-signal figures. H does not peak there: with the
+   bias step's pole and delay the -3 dB point lies below the first-order
+   figure of the dominant pole (6.41 MHz at 500 MHz). With the AC run's
+   pole and delay the same g gives 4.11 MHz and 17.35 cycles. The
+   bandwidth fell below the 5 MHz of bandwidth_low through g, 17.67 uA
+   on that netlist against 20.3 uA on the netlist of commit 43c8523: with
+   20.25 uA and the bias step the model gives 5.42 MHz at 500 MHz. The
+   bench took 417 s and 1017 s of processor time, 94 s of it the bias
+   step.
+   With C1 of the dump buffer back at 300 fF (entry 4.36) the loop bench's
+   characterisation gives 22.5 uA at ss_125C_1v14, above the 20.3 uA of
+   commit 43c8523, so the CI run at the landing commit gives the figures of
+   record for both entries.
 
 9. Crossings
 ------------

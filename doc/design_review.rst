@@ -434,8 +434,17 @@ signoff/pending under the key in the last column.
    * - E4
      - The common-mode loop pulls the mean down only with its sinks' rest
        current, and its output devices leave saturation at the start level.
-     - A push-pull output stage and 30 mV of margin for every device.
-     - Still to be built (push_pull_cm).
+     - A push-pull output stage, the sinks driven from the fold node as a
+       translinear class AB pair (design notes 4.27 to 4.29), and a dump
+       buffer with 30 mV of margin at ss_125C_1v14 and ss -40 C (design
+       notes 4.21 and 4.36).
+     - The cm bench's rows cm_kick, cm_kick_in, cm_supply_rise and
+       cm_supply_fall, the pump bench's margin_all (every biased device of
+       cp_half and cmfb, also at ss -40 C in margin_all_cold) and
+       pump_cmfb_imbalance at the three corners, in the CI run at the
+       landing commit. pump_cmfb_imbalance_mismatch (20 samples at
+       tt_27C_1v20) is run and stays pending with its attempts (design
+       notes 4.31 and 4.33).
    * - E5
      - The logic bench misses a lock one cycle late, near ignored after
        lock and a near drop that pauses the lock count.

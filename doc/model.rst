@@ -17,8 +17,9 @@ follows the Vdiff of bias_delay before through the pole of the bias stage,
 by 1 - a of the way in each cycle with a = exp(-T/bias_tau). The delay is
 taken between the values of Vdiff at the ends of past cycles. The bias
 stage lags more than one pole would (vbp follows vbn through one more
-mirror), so bias_delay is the mean phase lag of vbn and vbp beyond the
-pole's 45 degrees at vbn's -3 dB point.
+mirror), so bias_tau and bias_delay are fitted to the running line's delay
+after a step of Vdiff at the lock point, in the model's own cycle
+(model.bias_path), rather than read from an AC run.
 
 Q(e) is measured on the transistors along a settling trajectory and holds
 the detector's gain, offset and dead zone, the pumps' switching charge and
@@ -26,12 +27,13 @@ the charge that the pumps carry from one pulse to the next. Because of that
 carried charge the slope of Q near zero error depends on the pace at which
 the error shrinks, and the settling trajectory shrinks it by 0.65 a cycle
 there, far faster than the loop. The slope near zero is therefore measured
-again as the small-signal charge gain g, while the error shrinks by a tenth
-a cycle. Within a few picoseconds of the error e0 at which Q(e) balances the
-model's charge follows g (e - e0), and it joins the measured curve with the
-weight exp(-abs(e - e0) / 10 ps). The charge is scaled across Vdiff by the
-pumps' DC current, which falls to zero at the ends of the pump table, where
-a control node nears its rail. No pulse outlasts a period.
+again as the small-signal charge gain g at the lock point, while the error
+shrinks by a tenth a cycle from 20 ps. Within a few picoseconds of the
+error e0 at which Q(e) balances the model's charge follows g (e - e0), and
+it joins the measured curve with the weight exp(-abs(e - e0) / 10 ps). The
+curve is scaled across Vdiff by the pumps' DC current from charge_vdiff and
+g from small_signal_vdiff. The current falls to zero at the ends of the
+pump table, where a control node nears its rail. No pulse outlasts a period.
 
 Near lock the loop is linear, with beta = 2 g Kdl / C, where Kdl is the
 line's delay gain at the lock point. Taken in the order of the model's cycle
@@ -43,14 +45,19 @@ which is tap4's phase against the reference edge that launched it, is
 
 with L(z) = z^-n ((1 - f) + f z^-1) for a bias delay of n + f cycles,
 and the tap4 error follows H - 1. The loop bandwidth is the frequency at
-which the magnitude of H first falls to 1/sqrt(2) of its DC value. Without the bias pole
+which the magnitude of H first falls to 1/sqrt(2) of its DC value, the
+peaking is the largest magnitude of H below fref/2 against its DC value,
+and the dominant time constant is that of the slowest closed-loop pole,
+with which a small phase step decays. Without the bias pole
 (a = 0) H is the first-order loop beta z^-1 / (1 - (1 - beta) z^-1), whose
 bandwidth is close to beta fref / 2 pi. With it the two closed-loop poles
 move together and a small step decays with the time constant of the slower
 one. The bias pole alone raises the bandwidth by 16 % to 19 % over the
 first-order figure of the same beta at 500 MHz and the CI corners (model
-bench at commit d0847a0, before the delay). The delay peaks the closed
-loop further, so its -3 dB point moves out faster with beta.
+bench at commit d0847a0, before the delay). The delay moves the -3 dB
+point out faster with beta. With the pole and delay the -3 dB point and
+the dominant time constant no longer follow each other as in a first-order
+loop, so the bench prints both, with the peaking.
 
 The detector is released halfway between sampling edges, so it pairs the
 first reference and tap4 edges after the release. The error is then D less
@@ -97,30 +104,33 @@ The model's Parameters hold the following figures of one corner, in SI
 units. Parameters.save and Parameters.load write and read them as JSON, and
 Parameters.plan gives the plan's design values for tests.
 
-==================  ================================================================
-Field               Meaning
-==================  ================================================================
-run                 corner, commit and command of the run that measured the set
-capacitance         capacitance on each control node, loads included
-pump_vdiff          Vdiff points of the pump tables
-pump_up, pump_down  DC pump current on each node, shortening and lengthening
-charge_error        tap4 errors of the charge curve
-charge              charge on each node in one cycle at each error
-charge_vdiff        Vdiff at which the charge curve and small_signal_gain hold
-small_signal_gain   slope of the charge near zero error at the loop's pace (A)
-band_delay          line delay of each band at Vdiff = 0
-tuning              line delay against Vdiff in the bands picked at 400, 500, 560 MHz
-loss                line delay over period from which nodes hold a static level
-flag_high           Vdiff at which win_hi rises
-flag_low            Vdiff below which win_lo is set
-start_vdiff         Vdiff that preset holds with start high
-preset_tau          time constant of the preset network
-bias_tau            time constant of the line's bias against Vdiff
-bias_delay          mean lag of the line's bias beyond the pole
-supply_sensitivity  the whole line's delay change per volt of vdd at fixed Vdiff (s/V,
-                    signed), in the band and at the Vdiff of lock at 500 MHz; None
-                    where the bench did not measure it (the loop bench)
-==================  ================================================================
+===================  ================================================================
+Field                Meaning
+===================  ================================================================
+run                  corner, commit and command of the run that measured the set
+capacitance          capacitance on each control node, loads included
+pump_vdiff           Vdiff points of the pump tables
+pump_up, pump_down   DC pump current on each node, shortening and lengthening
+charge_error         tap4 errors of the charge curve
+charge               charge on each node in one cycle at each error
+charge_vdiff         Vdiff at which the charge curve holds
+small_signal_gain    slope of the charge near zero error, 0.1 a cycle (A)
+small_signal_vdiff   Vdiff at which small_signal_gain holds, the lock point of the
+                     500 MHz band; absent in older sets, which refer it to
+                     charge_vdiff
+band_delay           line delay of each band at Vdiff = 0
+tuning               line delay against Vdiff in the bands picked at 400, 500, 560 MHz
+loss                 line delay over period from which nodes hold a static level
+flag_high            Vdiff at which win_hi rises
+flag_low             Vdiff below which win_lo is set
+start_vdiff          Vdiff that preset holds with start high
+preset_tau           time constant of the preset network
+bias_tau             time constant of the line's bias against Vdiff, from the bias step
+bias_delay           delay of the line's bias ahead of its pole, from the bias step
+supply_sensitivity   the whole line's delay change per volt of vdd at fixed Vdiff (s/V,
+                     signed), in the band and at the Vdiff of lock at 500 MHz; None
+                     where the bench did not measure it (the loop bench)
+===================  ================================================================
 
 A band without its own tuning curve takes the nearest measured band's curve,
 scaled to its own delay at Vdiff = 0.
@@ -147,7 +157,8 @@ Run             What it gives
 ==============  ===============================================================
 pumps           pump current each way against Vdiff (DC, detector outputs
                 forced), capacitance of the control nodes and the bias pole
-                (AC), window trip points, bias levels against Vdiff
+                at Vdiff = 0 (AC, printed for comparison), window trip
+                points, bias levels against Vdiff
 bands           delay of codes 0, 1, 2, 4, 8, 16 and 31 at Vdiff = 0, edges
                 6 ns apart, fitted as a constant plus one weight a band bit
 tuning          delay against Vdiff in the picked band at 400, 500 and 560
@@ -156,11 +167,19 @@ tuning          delay against Vdiff in the picked band at 400, 500 and 560
 detector        Q(e) from the change of Vdiff across each cycle, free control
                 nodes from the start level, line stepped through a settling
                 trajectory
-small signal    g, the detector's circuit with start low, preset held for
-                five cycles, then five cycles at lock and a step of the
-                line's error to +20 ps (and in a second run -20 ps) that
-                shrinks by 0.1 a cycle to 1 ps; g is the least-squares slope
-                of the charge over the errors within 10 ps of both runs
+small signal    g, the detector's circuit with start low and Vdiff held at
+                the 500 MHz band's lock point until preset falls after five
+                cycles, then five cycles at lock and a step of the line's
+                error to +20 ps (and in a second run -20 ps) that shrinks by
+                0.1 a cycle to 1 ps; g is the least-squares slope of the
+                charge over the errors within 10 ps of both runs, referred
+                to the lock point
+bias step       bias_tau and bias_delay: the line in the 500 MHz band with
+                its bias free and Vdiff forced, 10 mV below the lock point
+                for seven cycles and 10 mV above it for 18, the step placed
+                at the replica's edge, where the pumps act in the loop; the
+                pole and delay that make model.bias_path fit the delay of
+                each cycle (least squares, with a constant and the gain)
 loss            nodes that stop toggling, bands 6 to 31 at 560 MHz, preset
                 high and Vdiff = 0
 preset          start level and time constant of the preset network
@@ -180,8 +199,9 @@ delay at Vdiff = 0 is not longer than the period, as the controller's search
 finds it. The bench checks that the model's own search picks the same band.
 The bench then prints the loop figures at 400, 500 and 560 MHz in those
 bands (among them small_signal_gain_*_ua, the curve's own slope
-charge_gain_*_ua for comparison, beta_*, the slower closed-loop pole's time
-constant tau_*_cycles and bandwidth_*_mhz), and lock_time_us, the slowest
+charge_gain_*_ua for comparison, beta_*, bandwidth_*_mhz, the peaking of H
+peaking_*_db and the dominant time constant dominant_tau_*_cycles and
+dominant_tau_*_ns), and lock_time_us, the slowest
 lock from reset over the three references, from gemlin_ctrl around the
 model (gemlin.logic.lock_time).
 It writes the parameter set (parameters.json) and the phase-noise plot
@@ -298,16 +318,23 @@ detector run, and the bench took 524 s, against 527 s before the change.
 -----------------------------------
 
 The loop bench (python3 -m gemlin.model_bench loop) measures the pumps, the
-capacitance, the searched band's tuning curve, the preset network, Q(e)
-and g at the corner, runs the transistor loop through
-gemlin.loop.closed_loop with gemlin_ctrl acting in it, and runs the model
-from the Vdiff held at release for as many cycles. The transistor trace starts at the second comparison
-after release, so the model's first cycle is dropped. settling_error_pct is
-the error of the model's settling time constant against the transistors', in
-percent of the latter. Each time constant comes from a straight-line fit of
-the log of the error's distance from its final value (the mean of the last
-16 cycles), over the cycles from the first within 80 % of the starting
-distance to the first within 10 % of it.
+capacitance, the searched band's tuning curve, the preset network, Q(e),
+g and the bias step at the corner, runs the transistor loop through
+gemlin.loop.closed_loop with gemlin_ctrl acting in it, and compares the
+model with it twice. From the Vdiff held at release the model runs for as
+many cycles as the transistor trace, which starts at the second comparison
+after release, so the model's first cycle is dropped. Each time constant of
+this start comparison comes from a straight-line fit of the log of the
+error's distance from its final value (the mean of the last 16 cycles),
+over the cycles from the first within 80 % of the starting distance to the
+first within 10 % of it. After the 20 ps period step the transistors
+return to the static error held before it, and the model, started at its
+own lock point, to its own. Both recoveries are fitted over the same edges,
+the 80 % to 10 % window of the transistors' recovery, so that the figure
+compares the trajectories and not two windows. settling_error_pct is the
+worse of the two errors of the model's time constant against the
+transistors', in percent of the latter. The bench prints the window's
+edges and the model's constant over its own window beside them.
 
 The bench measures every parameter before the closed loop starts, because
 the run's lengths follow the corner. From those parameters the model gives
@@ -319,7 +346,7 @@ settling, the first cycle after which that recovery's error stays within
 since the detector's charge a cycle grows far less than a large error. The
 lock window starts at the largest of 6.5 start constants, that settling and
 64 cycles after reference edge 118, by which preset has fallen, and the
-recovery after the period step runs 6 tau and at least 24 edges. The run
+recovery after the period step runs 5 tau and at least 24 edges. The run
 prints both constants, the settling, the window's start in cycles and in
 start constants, and the processor time of the closed loop; the loop bench
 adds the window's start in the transistors' own start constant.
@@ -361,6 +388,16 @@ estimate stage 2 stands for all four stages, the replica's tap buffer is
 taken to equal tap4's, and the bias noise is taken at the line's lock point.
 Near balance the charge follows one slope, g, measured at one pace and at
 the lock point of the band picked at 500 MHz, so a dead zone or a bend
-within about 10 ps of balance shows only through that slope. The jitter
-estimate shapes each source with the first-order loop of beta and leaves
-the bias pole out.
+within about 10 ps of balance shows only through that slope. g is taken
+while the error shrinks by 0.1 a cycle, not at each corner's own pace, and
+the transistors' charge a cycle for one error follows the errors before it:
+it falls by about a quarter for a few cycles after a step of the error and
+grows as the pace slows (at ss_125C_1v14 the early side gave 10.7, 16.4
+and 18.8 uA at 0.2, 0.1 and 0.05 a cycle, fitted with its own offset).
+A 20 ps step reaches past the few picoseconds where the charge follows g,
+into the curve of the fast descent, which is what keeps the recovery from
+being steep in g: 5 % of g moves the model's fitted recovery by 3 % to 5 %
+at the three corners. The
+bias pole and delay of the 500 MHz band's lock point serve every band and
+reference. The jitter estimate shapes each source with the first-order
+loop of beta and leaves the bias pole out.

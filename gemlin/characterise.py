@@ -373,7 +373,8 @@ def tuning_curve(deck, band, frequency, bias, points=TUNING, bias_steps=False):
         raise SimulationError("band %d at %.0f MHz: delay does not rise with Vdiff: %s"
                               % (band, frequency / 1e6, np.round(np.array(delay) * 1e12, 1)))
     curve = {"band": int(band), "frequency": float(frequency), "vdiff": [float(v) for v in points], "delay": delay}
-    run = dict(mismatches=mismatches)
+    replica = timed_cycles["replica"] - starts
+    run = dict(mismatches=mismatches, replica=float(np.nanmedian(replica[LEAD:])))
     if bias_steps:
         raised = delays[LEAD + 2 * len(points) + np.array([0, 2])]
         if not np.all(np.isfinite(raised)):
@@ -390,6 +391,82 @@ def clear_of_boundaries(delay, period, margin=0.03):
         if min(phase, 0.5 - phase) < margin:
             return False
     return True
+
+
+# ---------------------------------------------------------------------------
+# Line bias in the running line
+# ---------------------------------------------------------------------------
+
+# Vdiff steps by BIAS_SWING across the lock point after BIAS_LEAD cycles, at
+# a pump's time, and holds for BIAS_HOLD cycles. The loop's recovery from
+# its 20 ps step moves Vdiff by about 15 mV the same way.
+BIAS_SWING = 20e-3
+BIAS_LEAD  = LEAD + 2
+BIAS_HOLD  = 18
+
+
+def bias_step(deck, curve, nodes, replica):
+    """Line delay of each cycle while Vdiff, forced, steps up across the band's lock point.
+
+    The bias runs free. Vdiff changes where the pumps move it in the loop,
+    at the replica's edge (replica after the source edge), so cycle c's
+    delay sees the Vdiff left at the end of cycles before c, as in the
+    model. Returns the delays, the Vdiff at the end of each cycle and the
+    level before the first.
+    """
+    period = 1.0 / curve["frequency"]
+    vdiff, error = error_map(curve)
+    lock = float(np.interp(0.0, error, vdiff))
+    low, high = lock - BIAS_SWING / 2, lock + BIAS_SWING / 2
+    ends = np.array([low] * BIAS_LEAD + [high] * BIAS_HOLD)
+    starts = source_edges(period, ends.size + 1)
+    times = [0.0] + [float(starts[cycle + 1] + replica) for cycle in range(1, ends.size)]
+
+    name = "bias_step_%d_%d" % (curve["band"], round(curve["frequency"] / 1e6))
+    cycles = ends.size + 1
+    control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata(name, LINE_NODES))
+    text = top_deck(deck, "line bias step in band %d" % curve["band"], control, period=period,
+                    bands=band_levels(curve["band"]), preset="0",
+                    extra=FORCED.format(vcm=nodes["vcm"], vd=pwl(times, ends)))
+    waves = transient(deck, name, text, LINE_NODES)
+    delays = line_cycles(waves, deck.vdd, period, cycles)["delay"]
+    if not np.all(np.isfinite(delays[LEAD:])):
+        raise SimulationError("the bias step run in band %d lost edges" % curve["band"])
+    return dict(delays=delays, ends=ends, start=low, period=period)
+
+
+def fit_bias(delays, ends, start, period, first=LEAD):
+    """bias_tau, bias_delay and the delay gain that make the model's bias path fit a step run.
+
+    Cycle c's delay is taken as a constant plus the gain times the bias
+    that model.bias_path gives for cycle c, from cycle first on. The pole
+    and delay are searched on a grid and refined; the constant and gain are
+    least squares at each point.
+    """
+    from scipy.optimize import minimize
+
+    delays = np.asarray(delays, dtype=float)[first:]
+    if delays.size < 8 or not np.all(np.isfinite(delays)):
+        raise ValueError("a bias step needs eight finite delays from cycle %d" % first)
+
+    def residual(tau, lag):
+        bias = model.bias_path(start, ends, tau * period, lag * period, period)[first:first + delays.size]
+        matrix = np.column_stack([np.ones(delays.size), bias - start])
+        weights, *_ = np.linalg.lstsq(matrix, delays, rcond=None)
+        return float(np.sum((matrix @ weights - delays) ** 2)), weights
+
+    taus = np.geomspace(0.05, 20, 60)
+    lags = np.arange(0.0, 8.0, 0.1)
+    costs = np.array([[residual(tau, lag)[0] for lag in lags] for tau in taus])
+    k, j = np.unravel_index(np.argmin(costs), costs.shape)
+    found = minimize(lambda x: residual(math.exp(x[0]), max(x[1], 0.0))[0], [math.log(taus[k]), lags[j]],
+                     method="Nelder-Mead", options=dict(xatol=1e-4, fatol=1e-30, maxiter=400))
+    tau, lag = math.exp(found.x[0]), max(found.x[1], 0.0)
+    cost, (_, gain) = residual(tau, lag)
+    if not gain > 0:
+        raise ValueError("the line's delay does not rise with Vdiff in the bias step (%.3g s/V)" % gain)
+    return dict(bias_tau=float(tau * period), bias_delay=float(lag * period), bias_gain=float(gain),
+                bias_residual=math.sqrt(cost / delays.size))
 
 
 # ---------------------------------------------------------------------------
@@ -634,7 +711,9 @@ DETECTOR_REACH   = 60e-12   # least error the band must reach either way
 # Small-signal trajectories: after SMALL_LEAD cycles at lock the error
 # steps to SMALL_SIDES late or early and shrinks by SMALL_PACE a cycle, the
 # plan's beta, down to SMALL_STOP. The slope is fitted to the errors of both
-# within SMALL_SPAN.
+# within SMALL_SPAN. Both sides at each corner's own pace moved the slope
+# little (20.75 uA at 0.07 a cycle against 20.33 uA at ss_125C_1v14, 22.61 uA
+# at 0.14 against 22.41 uA at ff_m40C_1v26), so the plan's pace serves.
 SMALL_SIDES      = (20e-12, -20e-12)
 SMALL_LEAD       = 5
 SMALL_STOP       = 1e-12
@@ -657,14 +736,24 @@ def error_map(curve):
     return vdiff, shape(vdiff) - 1.0 / curve["frequency"]
 
 
-def stepped_line(deck, curve, nodes, points, held, start, name, title, saved, preset_cycles=1):
+# Vdiff held until release by a differential conductance, which leaves the
+# mean of Vctrl+- to the common-mode loop
+HOLD = """\
+vhold hold 0 pwl(0 1 {release:.6g} 1 {off:.6g} 0)
+bholdp xdut.vctrl_p 0 i = {conductance} * v(hold) * (v(xdut.vctrl_p) - v(xdut.vctrl_n) - {vdiff:.6g}) / 2
+bholdn xdut.vctrl_n 0 i = -{conductance} * v(hold) * (v(xdut.vctrl_p) - v(xdut.vctrl_n) - {vdiff:.6g}) / 2"""
+HOLD_CONDUCTANCE = 0.1
+
+
+def stepped_line(deck, curve, nodes, points, held, start, name, title, saved, preset_cycles=1, hold=False):
     """Top with free control nodes while forced vbp and vbn step the line to a new Vdiff each cycle.
 
     The control nodes start at held, preset falls after preset_cycles
     cycles, so the detector wakes on its own release edge, and start stays
-    at the level given. Each point takes effect halfway before its cycle's
-    reference edge. Returns the waves, the line's cycles and the forced
-    levels.
+    at the level given. With hold, Vdiff is held at held against the preset
+    network until the release. Each point takes effect halfway before its
+    cycle's reference edge. Returns the waves, the line's cycles and the
+    forced levels.
     """
     period = 1.0 / curve["frequency"]
     times = [0.0] + [FIRST + index * period - period / 2 for index in range(1, len(points))]
@@ -672,10 +761,12 @@ def stepped_line(deck, curve, nodes, points, held, start, name, title, saved, pr
     vbp = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbp"])
     vbn = np.interp(points, nodes["bias_vdiff"], nodes["bias_vbn"])
     release = FIRST + (preset_cycles + 0.2) * period
-    extra = "\n".join([
-        ".ic v(xdut.vctrl_p)=%.5f v(xdut.vctrl_n)=%.5f" % (nodes["vcm"] + held / 2, nodes["vcm"] - held / 2),
-        "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
-        "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))])
+    extra = [".ic v(xdut.vctrl_p)=%.5f v(xdut.vctrl_n)=%.5f" % (nodes["vcm"] + held / 2, nodes["vcm"] - held / 2),
+             "vfbp %svbp 0 %s" % (BIAS, pwl(times, vbp)),
+             "vfbn %svbn 0 %s" % (BIAS, pwl(times, vbn))]
+    if hold:
+        extra.append(HOLD.format(release=release, off=release + 50e-12, conductance=HOLD_CONDUCTANCE, vdiff=held))
+    extra = "\n".join(extra)
     preset = "pwl(0 {vdd} %.6g {vdd} %.6g 0)" % (release, release + 50e-12)
     control = "tran 10p %.6g\n%s" % (FIRST + (cycles + TAIL) * period, wrdata(name, saved))
     text = top_deck(deck, title, control, period=period, bands=band_levels(curve["band"]),
@@ -750,32 +841,33 @@ def detector(deck, curve, nodes, start_vdiff):
     return figures
 
 
-def small_signal(deck, curve, nodes, start):
-    """Charge against tap4 error while the error shrinks from start at the loop's own pace near lock.
+def small_signal(deck, curve, nodes, start, pace=SMALL_PACE):
+    """Charge against tap4 error while the error shrinks from start at pace near lock.
 
-    The deck is the detector's, with start low and the control nodes from
-    Vdiff = 0, where preset holds them. Preset falls after LEAD cycles, once
-    the band capacitors' floating plates have settled, and the line then
-    runs SMALL_LEAD cycles at its lock point before it steps to start and
-    through paced(start). The last error is held one more cycle, whose
-    replica edge closes it. Returns each cycle's error, charge and the Vdiff
-    held at its start.
+    The deck is the detector's, with start low and Vdiff held at the band's
+    lock point until preset falls after LEAD cycles, once the band
+    capacitors' floating plates have settled. The line then runs
+    SMALL_LEAD cycles at its lock point before it steps to start and
+    through paced(start, pace=pace). The last error is held one more cycle,
+    whose replica edge closes it. Returns each cycle's error, charge and the
+    Vdiff held at its start.
     """
     period = 1.0 / curve["frequency"]
     vdiff, error = error_map(curve)
-    wanted = np.array(paced(start))
+    wanted = np.array(paced(start, pace=pace))
     if not (error[0] < -abs(start) / 0.95 and error[-1] > abs(start) / 0.95):
         raise SimulationError("band %d reaches only %.0f to %.0f ps of one period"
                               % (curve["band"], error[0] * 1e12, error[-1] * 1e12))
     steps = np.interp(wanted, error, vdiff)
     lead = LEAD + SMALL_LEAD
-    points = np.concatenate([np.full(lead, np.interp(0.0, error, vdiff)), steps, steps[-1:]])
+    lock = float(np.interp(0.0, error, vdiff))
+    points = np.concatenate([np.full(lead, lock), steps, steps[-1:]])
 
     name = "small_signal_%s" % ("late" if start > 0 else "early")
     saved = LINE_NODES + [CORE + "up", CORE + "dn", "xdut.vctrl_p", "xdut.vctrl_n"]
-    waves, timed, _ = stepped_line(deck, curve, nodes, points, 0.0, "0", name,
+    waves, timed, _ = stepped_line(deck, curve, nodes, points, lock, "0", name,
                                    "small-signal charge gain, %s side" % name.split("_")[-1], saved,
-                                   preset_cycles=LEAD)
+                                   preset_cycles=LEAD, hold=True)
     errors, _, _, charge, held = cycle_charges(waves, timed, deck.vdd, period, nodes["capacitance"],
                                                range(lead, len(points) - 1))
     return errors, charge, held

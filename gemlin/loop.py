@@ -39,9 +39,13 @@ SETTLE_BOUND = 5e-12       # settled: within this of the final error
 # constant was up to 1.056 times the model's (CI run at commit 93b8f9e), so
 # 6.5 model constants keep the window six of the transistors' after release.
 # The recovery after the step is small-signal and runs RECOVERY_TAU tau.
+# Both recoveries are fitted over the transistors' own 80 % to 10 % window,
+# which ended 38 and 44 edges after the step at ss_125C_1v14 (2.7 of their
+# constant, 3.5 of the model's), 25 at tt_27C_1v20 and 24 at ff_m40C_1v26
+# (3.6 of the model's 6.6 cycles), so five of the model's cover it.
 RELEASE_BY   = 118         # preset falls before this reference edge (about 116.7)
 WINDOW_TAU   = 6.5
-RECOVERY_TAU = 6
+RECOVERY_TAU = 5
 LEAST_WINDOW = 64          # the window never starts sooner after release
 
 LEVELS = ("spice/dll_core.spice", "spice/gemlin_dll.spice")

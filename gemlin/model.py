@@ -39,9 +39,10 @@ class Parameters:
     charge is what the detector and pumps put on each control node in one
     cycle (shortening positive) against the tap4 error in charge_error,
     measured at charge_vdiff. small_signal_gain is the slope of that charge
-    near zero error while the error shrinks at the loop's own pace, also at
-    charge_vdiff. Each tuning curve is a dict of band, frequency (Hz), vdiff
-    (V) and delay (s). Each loss row is a dict of ratio (line delay over
+    near zero error while the error shrinks by a tenth a cycle, at
+    small_signal_vdiff, the lock point of the band where it was measured
+    (None in a set that refers it to charge_vdiff). Each tuning curve is a
+    dict of band, frequency (Hz), vdiff (V) and delay (s). Each loss row is a dict of ratio (line delay over
     period) and levels, the node level of s1 to s4 from that ratio on, or
     None where the node still toggles. The line's bias follows Vdiff after
     bias_delay through one pole of time constant bias_tau.
@@ -71,6 +72,12 @@ class Parameters:
     bias_tau:          float
     bias_delay:        float
     supply_sensitivity: object
+    small_signal_vdiff: object = None
+
+    @property
+    def gain_vdiff(self):
+        """Vdiff at which small_signal_gain holds."""
+        return self.charge_vdiff if self.small_signal_vdiff is None else self.small_signal_vdiff
 
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
@@ -84,7 +91,8 @@ class Parameters:
         if not isinstance(data, dict):
             raise ValueError("%s: not a parameter set" % path)
         names = {item.name for item in fields(cls)}
-        missing = sorted(names - set(data))
+        optional = {"small_signal_vdiff"}
+        missing = sorted(names - optional - set(data))
         unknown = sorted(set(data) - names)
         if missing or unknown:
             raise ValueError("%s: missing %s, unknown %s" % (path, missing or "none", unknown or "none"))
@@ -130,6 +138,10 @@ class Parameters:
             raise ValueError("charge must change sign over charge_error")
         if not pump[0][0] <= self.charge_vdiff <= pump[0][-1]:
             raise ValueError("charge_vdiff lies outside the pump tables")
+        held = self.small_signal_vdiff
+        if held is not None and (isinstance(held, bool) or not isinstance(held, (int, float))
+                                 or not pump[0][0] <= held <= pump[0][-1]):
+            raise ValueError("small_signal_vdiff must be None or a Vdiff within the pump tables, not %r" % (held,))
 
         # a band that was not measured holds NaN
         delays = np.asarray(self.band_delay, dtype=float)
@@ -245,9 +257,9 @@ def charge(parameters, error, vdiff, period, reach=50e-12):
     The measured curve is extended beyond its ends along the chord to the
     point reach inside each end. Near the error at which it balances the
     charge follows small_signal_gain instead, and joins the curve over
-    SMALL_SIGNAL_REACH. The result is scaled by the pump current at this
-    Vdiff against that where the curve was measured, and held below what the
-    pumps give in a whole period.
+    SMALL_SIGNAL_REACH. Each is scaled by the pump current at this Vdiff
+    against that where it was measured, and the charge is held below what
+    the pumps give in a whole period.
     """
     errors, charges = np.asarray(parameters.charge_error), np.asarray(parameters.charge)
     balance = float(np.interp(0.0, charges, errors))
@@ -262,12 +274,13 @@ def charge(parameters, error, vdiff, period, reach=50e-12):
         measured = float(np.interp(error, errors, charges))
 
     # near lock the curve's descent runs faster than the loop
-    weight = math.exp(-abs(error - balance) / SMALL_SIGNAL_REACH)
-    measured = weight * parameters.small_signal_gain * (error - balance) + (1 - weight) * measured
-
     current = pump_current(parameters, vdiff, up)
-    scale = current / pump_current(parameters, parameters.charge_vdiff, up)
-    return float(np.clip(measured * scale, -current * period, current * period))
+    curve_scale = current / pump_current(parameters, parameters.charge_vdiff, up)
+    gain_scale = current / pump_current(parameters, parameters.gain_vdiff, up)
+    weight = math.exp(-abs(error - balance) / SMALL_SIGNAL_REACH)
+    measured = (weight * parameters.small_signal_gain * (error - balance) * gain_scale
+                + (1 - weight) * measured * curve_scale)
+    return float(np.clip(measured, -current * period, current * period))
 
 
 def pattern(delay, period):
@@ -448,6 +461,25 @@ class Plant:
                            ref_ok=ref_ok, near=self._near, error=error, vdiff=self._vdiff)
 
 
+def bias_path(start, vdiff, bias_tau, bias_delay, period):
+    """The line's bias in each cycle as Plant moves it, for Vdiff left at the end of each cycle.
+
+    The bias and Vdiff start at start. Returns the bias that the delay of
+    each cycle sees, one more value than vdiff holds: the first is start,
+    the last follows vdiff's last.
+    """
+    cycles = bias_delay / period
+    whole, part = int(cycles), cycles - int(cycles)
+    follow = 1 - math.exp(-period / bias_tau)
+    history = [float(start)] * (whole + 2)
+    bias = [float(start)]
+    for value in vdiff:
+        history = history[1:] + [float(value)]
+        delayed = (1 - part) * history[-1 - whole] + part * history[-2 - whole]
+        bias.append(bias[-1] + (delayed - bias[-1]) * follow)
+    return np.array(bias)
+
+
 # ---------------------------------------------------------------------------
 # Loop figures
 # ---------------------------------------------------------------------------
@@ -477,23 +509,23 @@ def lock_vdiff(parameters, band, period):
 def loop_gain(parameters, band, period, span=10e-12):
     """beta = 2 g Kdl / C at the lock point, and the pole of the line's bias.
 
-    g is small_signal_gain scaled by the pumps' droop from charge_vdiff to
-    the lock point. curve_slope is the charge curve's least-squares slope
-    within span of the error at which it balances (four points at least),
-    scaled alike, for comparison.
+    g is small_signal_gain scaled by the pumps' droop from the Vdiff where
+    it holds to the lock point. curve_slope is the charge curve's
+    least-squares slope within span of the error at which it balances (four
+    points at least), scaled from charge_vdiff alike, for comparison.
     """
     vdiff = lock_vdiff(parameters, band, period)
     kdl = Line(parameters).gain(band, vdiff, 1.0 / period)
-    droop = sum(pump_current(parameters, vdiff, up) / pump_current(parameters, parameters.charge_vdiff, up)
-                for up in (True, False)) / 2
+    droop = lambda held: sum(pump_current(parameters, vdiff, up) / pump_current(parameters, held, up)
+                             for up in (True, False)) / 2
 
     errors, charges = np.asarray(parameters.charge_error), np.asarray(parameters.charge)
     balance = float(np.interp(0.0, charges, errors))
     distance = np.abs(errors - balance)
     near = distance <= max(span, np.sort(distance)[3])
-    slope = np.polyfit(errors[near], charges[near], 1)[0] * droop
+    slope = np.polyfit(errors[near], charges[near], 1)[0] * droop(parameters.charge_vdiff)
 
-    gain = parameters.small_signal_gain * droop
+    gain = parameters.small_signal_gain * droop(parameters.gain_vdiff)
     beta = 2 * gain * kdl / parameters.capacitance
     return dict(vdiff=vdiff, kdl=kdl, small_signal_gain=gain, curve_slope=slope, static_error=balance,
                 beta=beta, pole=math.exp(-period / parameters.bias_tau), delay=parameters.bias_delay / period)
@@ -554,6 +586,26 @@ def bandwidth(beta, frequency, bias_tau=0.0, bias_delay=0.0):
         return frequency / 2
     k = below[0]
     return brentq(lambda f: float(level(f)), grid[k - 1], grid[k], xtol=1e-9 * frequency)
+
+
+def peaking(beta, frequency, bias_tau=0.0, bias_delay=0.0):
+    """Largest |H| of closed_loop below fref / 2 against its DC value of one, in dB, and where it lies.
+
+    A loop that does not peak gives 0 dB at 0 Hz.
+    """
+    from scipy.optimize import minimize_scalar
+
+    pole = math.exp(-1.0 / (frequency * bias_tau)) if bias_tau > 0 else 0.0
+    delay = bias_delay * frequency
+    magnitude = lambda f: float(np.abs(closed_loop(beta, pole, np.exp(2j * np.pi * f / frequency), delay)))
+    grid = np.linspace(0.0, frequency / 2, 4001)
+    values = np.abs(closed_loop(beta, pole, np.exp(2j * np.pi * grid / frequency), delay))
+    k = int(np.argmax(values))
+    if k == 0:
+        return 0.0, 0.0
+    found = minimize_scalar(lambda f: -magnitude(f), bounds=(grid[k - 1], grid[min(k + 1, grid.size - 1)]),
+                            method="bounded", options=dict(xatol=1e-9 * frequency))
+    return 20 * math.log10(max(-found.fun, values[k])), float(found.x)
 
 
 # ---------------------------------------------------------------------------

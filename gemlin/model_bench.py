@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from gemlin import characterise, loop, model
+from gemlin.characterise import SMALL_PACE
 from gemlin.model import Parameters
 from gemlin.ngspice import NICE_BESIDE_LOOP, NICE_LOOP, Deck, SimulationError, line_source
 
@@ -63,7 +64,9 @@ def tuned_band(deck, frequency, pick, nodes, started=None):
     The table times edges 6 ns apart. A band that the running line shows
     longer than the period at Vdiff = 0 fails the search there, so the band
     below is measured and picked as well, and both curves are kept. started
-    maps a band to a run already under way for it.
+    maps a band to a run already under way for it. Returns the band, the
+    curves, the sampler's mismatches, the bias gains at JITTER_AT and the
+    replica's edge after the source edge in the picked band.
     """
     started = dict(started or {})
     curves, mismatches, gains = [], 0, None
@@ -75,14 +78,28 @@ def tuned_band(deck, frequency, pick, nodes, started=None):
         if frequency == JITTER_AT:
             gains = (run["vbn_gain"], run["vbp_gain"])
         if pick == 0 or np.interp(0.0, curve["vdiff"], curve["delay"]) <= 1 / frequency:
-            return pick, curves, mismatches, gains
+            return pick, curves, mismatches, gains, run["replica"]
         pick -= 1
 
 
-def small_signal_figures(sides, nodes, detector):
-    """Small-signal charge gain from the runs of both sides, referred to the detector's charge_vdiff."""
-    errors, charge, held = (np.concatenate(part) for part in zip(*sides))
-    return characterise.small_signal_gain(errors, charge, held, nodes, detector["charge_vdiff"])
+def lock_point_runs(pool, deck, curve, nodes, replica, pace):
+    """Both small-signal sides at pace and the bias step, at the lock point of the curve's band."""
+    sides = [pool.submit(characterise.small_signal, deck, curve, nodes, start, pace)
+             for start in characterise.SMALL_SIDES]
+    return sides, pool.submit(characterise.bias_step, deck, curve, nodes, replica)
+
+
+def lock_point_figures(sides, step, nodes, curve):
+    """Small-signal charge gain and the line bias's pole and delay at the lock point.
+
+    The gain is referred to the lock point's Vdiff, where both sides ran.
+    """
+    vdiff, error = characterise.error_map(curve)
+    lock = float(np.interp(0.0, error, vdiff))
+    errors, charge, held = (np.concatenate(part) for part in zip(*[side.result() for side in sides]))
+    figures = characterise.small_signal_gain(errors, charge, held, nodes, lock)
+    figures.update(characterise.fit_bias(**step.result()), lock_vdiff=lock)
+    return figures
 
 
 def characterise_corner(deck, command):
@@ -113,8 +130,7 @@ def characterise_corner(deck, command):
         tuned = {JITTER_AT: tuned_band(deck, JITTER_AT, first[JITTER_AT], nodes, started)}
         at = tuned[JITTER_AT][1][-1]
         detector_run = pool.submit(characterise.detector, deck, at, nodes, preset["start_vdiff"])
-        small_runs = [pool.submit(characterise.small_signal, deck, at, nodes, start)
-                      for start in characterise.SMALL_SIDES]
+        small_runs, step_run = lock_point_runs(pool, deck, at, nodes, tuned[JITTER_AT][4], SMALL_PACE)
         # the line's supply sensitivity in that band at the Vdiff where it spans
         # the period; the supply deck's reference runs at JITTER_AT, 500 MHz
         lock_vdiff = float(np.interp(1 / JITTER_AT, at["delay"], at["vdiff"]))
@@ -122,7 +138,7 @@ def characterise_corner(deck, command):
         tuned.update({frequency: run.result() for frequency, run in tuning_runs.items()})
         detector = detector_run.result()
         supply_sensitivity = supply_run.result()
-        small = small_signal_figures([run.result() for run in small_runs], nodes, detector)
+        small = lock_point_figures(small_runs, step_run, nodes, at)
         loss = loss_run.result()
 
     picks = {frequency: tuned[frequency][0] for frequency in FREQUENCIES}
@@ -135,11 +151,11 @@ def characterise_corner(deck, command):
         capacitance=nodes["capacitance"], pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"],
         pump_down=nodes["pump_down"], charge_vdiff=detector["charge_vdiff"],
         charge_error=detector["charge_error"], charge=detector["charge"],
-        small_signal_gain=small["small_signal_gain"],
+        small_signal_gain=small["small_signal_gain"], small_signal_vdiff=small["lock_vdiff"],
         band_delay=[float(d) for d in band_delay], tuning=curves, loss=loss,
         flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
-        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"],
-        bias_delay=nodes["bias_delay"], supply_sensitivity=supply_sensitivity)
+        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=small["bias_tau"],
+        bias_delay=small["bias_delay"], supply_sensitivity=supply_sensitivity)
     parameters.check()
 
     for frequency in FREQUENCIES:
@@ -212,7 +228,11 @@ def jitter_by_source(deck, parameters, extras):
 # ---------------------------------------------------------------------------
 
 def bandwidths(parameters, picks):
-    """Loop figures in each picked band, the bandwidth from the small-signal transfer with the bias pole."""
+    """Loop figures in each picked band from the small-signal transfer with the bias pole and delay.
+
+    Beside the -3 dB bandwidth stand the transfer's peaking and the time
+    constant of its slowest pole, which a small step decays with.
+    """
     figures = {}
     for frequency in FREQUENCIES:
         gain = model.loop_gain(parameters, picks[frequency], 1 / frequency)
@@ -224,8 +244,12 @@ def bandwidths(parameters, picks):
         figures["charge_gain_%d_ua" % mhz] = gain["curve_slope"] * 1e6
         figures["small_signal_gain_%d_ua" % mhz] = gain["small_signal_gain"] * 1e6
         figures["beta_%d" % mhz] = gain["beta"]
-        figures["tau_%d_cycles" % mhz] = model.settling_cycles(gain["beta"], gain["pole"], gain["delay"])
+        dominant = model.settling_cycles(gain["beta"], gain["pole"], gain["delay"])
         figures["bandwidth_%d_mhz" % mhz] = bandwidth / 1e6
+        figures["peaking_%d_db" % mhz] = model.peaking(gain["beta"], frequency, parameters.bias_tau,
+                                                       parameters.bias_delay)[0]
+        figures["dominant_tau_%d_cycles" % mhz] = dominant
+        figures["dominant_tau_%d_ns" % mhz] = dominant / frequency * 1e9
     values = [figures["bandwidth_%d_mhz" % round(f / 1e6)] for f in FREQUENCIES]
     figures["bandwidth_min_mhz"] = min(values)
     figures["bandwidth_max_mhz"] = max(values)
@@ -287,13 +311,13 @@ SETTLE_LOW  = 0.1          # and ends once it is within 10 %
 SETTLE_TAIL = 16           # cycles averaged for the final error
 
 
-def settling_constant(errors, final=None):
-    """Settling time constant in cycles of an error trajectory.
+def settling_window(errors, final=None):
+    """Final value and the cycles over which settling_constant fits a trajectory.
 
-    A straight line is fitted to the log of the error's distance from its
-    final value, from the first cycle within SETTLE_HIGH of the starting
-    distance to the first within SETTLE_LOW of it. Without a final value the
-    mean of the last SETTLE_TAIL cycles serves, once they have settled.
+    The cycles run from the first within SETTLE_HIGH of the starting
+    distance from the final value to the first within SETTLE_LOW of it.
+    Without a final value the mean of the last SETTLE_TAIL cycles serves,
+    once they have settled.
     """
     errors = np.asarray(errors, dtype=float)
     least = SETTLE_TAIL + 8 if final is None else 8
@@ -312,11 +336,27 @@ def settling_constant(errors, final=None):
     last = int(np.argmax(excess <= SETTLE_LOW * excess[0]))
     if last - first < 3:
         raise ValueError("only %d cycles between %g and %g of the start" % (last - first, SETTLE_HIGH, SETTLE_LOW))
-    cycles = np.arange(first, last + 1)
-    slope = np.polyfit(cycles, np.log(excess[cycles]), 1)[0]
+    return float(final), np.arange(first, last + 1)
+
+
+def fitted_constant(errors, final, cycles):
+    """Time constant in cycles of a straight line through the log of the distance from final over cycles."""
+    errors = np.asarray(errors, dtype=float)
+    if cycles[-1] >= errors.size or not np.all(np.isfinite(errors[cycles])):
+        raise ValueError("the trajectory has no finite error at each of cycles %d to %d" % (cycles[0], cycles[-1]))
+    excess = np.abs(errors[cycles] - final)
+    if np.any(excess <= 0):
+        raise ValueError("the trajectory meets its final value within cycles %d to %d" % (cycles[0], cycles[-1]))
+    slope = np.polyfit(cycles, np.log(excess), 1)[0]
     if not slope < 0:
         raise ValueError("the error does not decay")
     return -1.0 / slope
+
+
+def settling_constant(errors, final=None):
+    """Settling time constant in cycles of an error trajectory, fitted over its own settling_window."""
+    final, cycles = settling_window(errors, final)
+    return fitted_constant(errors, final, cycles)
 
 
 def settling_error_pct(model_errors, transistor_errors):
@@ -406,8 +446,13 @@ def model_bench():
         "detector_pulse_ps": detector["detector_pulse"] * 1e12,
         "small_signal_offset_ps": extras["small_signal"]["small_signal_offset"] * 1e12,
         "small_signal_residual_fc": extras["small_signal"]["small_signal_residual"] * 1e15,
+        "small_signal_vdiff_mv": parameters.gain_vdiff * 1e3,
         "bias_tau_ns": parameters.bias_tau * 1e9,
         "bias_delay_ns": parameters.bias_delay * 1e9,
+        "bias_step_gain_ns_per_v": extras["small_signal"]["bias_gain"] * 1e9,
+        "bias_step_residual_ps": extras["small_signal"]["bias_residual"] * 1e12,
+        "bias_ac_tau_ns": nodes["bias_tau"] * 1e9,
+        "bias_ac_delay_ns": nodes["bias_delay"] * 1e9,
         "preset_tau_ns": parameters.preset_tau * 1e9,
         "start_vdiff_mv": parameters.start_vdiff * 1e3,
         "flag_high_mv": parameters.flag_high * 1e3,
@@ -441,10 +486,10 @@ def model_bench():
 
 
 def settling_parameters(deck, command, frequency):
-    """The searched band and the parameters that its settling needs, measured in this run.
+    """The searched band, the parameters that its settling needs, measured in this run, and their figures.
 
-    The detector and both small-signal sides need only the tuning curve, so
-    they run side by side.
+    The detector, both small-signal sides and the bias step need only the
+    tuning curve, so they run side by side.
     """
     with ThreadPoolExecutor(WORKERS) as pool:
         preset_run = pool.submit(characterise.preset_network, deck)
@@ -452,13 +497,12 @@ def settling_parameters(deck, command, frequency):
         nodes_run = pool.submit(characterise.loop_nodes, deck, vcm)
         band = characterise.search_band(deck, frequency, vcm)
         nodes = nodes_run.result()
-        curve, _ = characterise.tuning_curve(deck, band, frequency, nodes)
+        curve, tuning_run = characterise.tuning_curve(deck, band, frequency, nodes)
         preset = preset_run.result()
         detector_run = pool.submit(characterise.detector, deck, curve, nodes, preset["start_vdiff"])
-        small_runs = [pool.submit(characterise.small_signal, deck, curve, nodes, start)
-                      for start in characterise.SMALL_SIDES]
+        small_runs, step_run = lock_point_runs(pool, deck, curve, nodes, tuning_run["replica"], SMALL_PACE)
         detector = detector_run.result()
-        small = small_signal_figures([run.result() for run in small_runs], nodes, detector)
+        small = lock_point_figures(small_runs, step_run, nodes, curve)
     # only the searched band is measured; the others stay unknown
     delays = [math.nan] * model.BANDS
     delays[band] = float(np.interp(0.0, curve["vdiff"], curve["delay"]))
@@ -466,11 +510,18 @@ def settling_parameters(deck, command, frequency):
         corner=deck.corner, run=provenance(deck, command), vdd=deck.vdd, capacitance=nodes["capacitance"],
         pump_vdiff=nodes["pump_vdiff"], pump_up=nodes["pump_up"], pump_down=nodes["pump_down"],
         charge_vdiff=detector["charge_vdiff"], charge_error=detector["charge_error"], charge=detector["charge"],
-        small_signal_gain=small["small_signal_gain"], band_delay=delays, tuning=[curve], loss=[],
-        flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
-        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=nodes["bias_tau"],
-        bias_delay=nodes["bias_delay"], supply_sensitivity=None)
-    return band, parameters
+        small_signal_gain=small["small_signal_gain"], small_signal_vdiff=small["lock_vdiff"],
+        band_delay=delays, tuning=[curve], loss=[], flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
+        start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=small["bias_tau"],
+        bias_delay=small["bias_delay"], supply_sensitivity=None)
+    figures = {"small_signal_gain_ua": small["small_signal_gain"] * 1e6,
+               "small_signal_offset_ps": small["small_signal_offset"] * 1e12,
+               "small_signal_vdiff_mv": small["lock_vdiff"] * 1e3,
+               "bias_tau_ns": small["bias_tau"] * 1e9, "bias_delay_ns": small["bias_delay"] * 1e9,
+               "bias_step_gain_ns_per_v": small["bias_gain"] * 1e9,
+               "bias_step_residual_ps": small["bias_residual"] * 1e12,
+               "bias_ac_tau_ns": nodes["bias_tau"] * 1e9, "bias_ac_delay_ns": nodes["bias_delay"] * 1e9}
+    return band, parameters, figures
 
 
 SETTLE_CYCLES = 600        # the model's run from release, long past its settling
@@ -519,17 +570,23 @@ def compare_step(parameters, band, period, step, errors, final):
 
     The transistors' recovery returns to the static error held before the
     step, final. The model starts at its own lock point and runs until it
-    has settled, so its final error is its last. The model's trajectory is
-    returned less that final error.
+    has settled, so its final error is its last. Both are fitted over the
+    same edges after the step, the settling_window of the transistors'
+    recovery, so that a bend of either trajectory weighs alike in both.
+    The model's trajectory is returned less its final error.
     """
     predicted = predict_step(parameters, band, period, step, model.lock_vdiff(parameters, band, period),
-                             STEP_MODEL_CYCLES)
-    model_tau = settling_constant(predicted, predicted[-1])
-    transistor_tau = settling_constant(errors, final)
+                             max(STEP_MODEL_CYCLES, len(errors)))
+    model_final = predicted[-1]
+    final, cycles = settling_window(errors, final)
+    transistor_tau = fitted_constant(errors, final, cycles)
+    model_tau = fitted_constant(predicted, model_final, cycles)
     error_pct = 100.0 * abs(model_tau - transistor_tau) / transistor_tau
     figures = {"settling_step_error_pct": error_pct, "step_model_tau_cycles": model_tau,
-               "step_transistor_tau_cycles": transistor_tau}
-    return figures, predicted[:len(errors)] - predicted[-1]
+               "step_transistor_tau_cycles": transistor_tau,
+               "step_model_own_tau_cycles": settling_constant(predicted, model_final),
+               "step_fit_first_edge": float(cycles[0]), "step_fit_last_edge": float(cycles[-1])}
+    return figures, predicted[:len(errors)] - model_final
 
 
 def comparisons(parameters, band, period, trace, figures):
@@ -561,12 +618,14 @@ def loop_bench():
     """
     started = time.time()
     deck = Deck.from_environment(characterise.LEVELS, nice=NICE_LOOP)
-    band, parameters = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT)
+    band, parameters, measured = settling_parameters(deck, "python3 -m gemlin.model_bench loop", JITTER_AT)
     parameters.save(deck.folder / "settling_parameters.json")
     tau, start_tau, settle = settling_lengths(parameters, band, 1 / JITTER_AT)
     characterised = time.time() - started
-    print_figures({"band": band, "characterise_seconds": characterised,
-                   "characterise_processor_seconds": sum(deck.processor.values())})
+    # the pace at which the loop's small-signal error shrinks, against that of the small-signal runs
+    measured.update(small_signal_pace=SMALL_PACE, loop_pace=1 - math.exp(-1 / tau))
+    print_figures(dict(measured, band=band, characterise_seconds=characterised,
+                       characterise_processor_seconds=sum(deck.processor.values())))
     figures, trace = loop.closed_loop(deck, band, tau, start_tau, settle)
     figures["settled"] = int(np.isfinite(figures["settle_ns"]))
     print_figures({name: figures[name] for name in loop.PRINTED

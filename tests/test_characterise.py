@@ -246,8 +246,8 @@ def test_small_signal_deck_steps_from_lock(monkeypatch):
     class Taken(Exception):
         pass
 
-    def stepped(deck, curve, nodes, points, held, start, name, title, saved, preset_cycles=1):
-        taken.update(points=np.asarray(points), held=held, start=start, preset_cycles=preset_cycles)
+    def stepped(deck, curve, nodes, points, held, start, name, title, saved, preset_cycles=1, hold=False):
+        taken.update(points=np.asarray(points), held=held, start=start, preset_cycles=preset_cycles, hold=hold)
         raise Taken
 
     monkeypatch.setattr(ch, "stepped_line", stepped)
@@ -259,7 +259,48 @@ def test_small_signal_deck_steps_from_lock(monkeypatch):
     assert points[:lead] == pytest.approx(np.full(lead, 0.15), rel=1e-3)
     assert points[lead] == pytest.approx(0.15 - 0.03, rel=1e-2)
     assert points.size == lead + 29 + 1 and points[-1] == points[-2]
-    assert taken["preset_cycles"] == ch.LEAD and taken["held"] == 0.0 and taken["start"] == "0"
+    # Vdiff is held at the lock point until preset falls
+    assert taken["preset_cycles"] == ch.LEAD and taken["start"] == "0"
+    assert taken["hold"] and taken["held"] == pytest.approx(0.15, rel=1e-3)
+
+    # at a slower pace the same span takes more cycles
+    with pytest.raises(Taken):
+        ch.small_signal(None, curve, {}, -20e-12, pace=0.05)
+    assert taken["points"].size == lead + len(ch.paced(-20e-12, pace=0.05)) + 1 > points.size
+
+
+def test_hold_releases_with_preset():
+    text = ch.HOLD.format(release=3.4e-9, off=3.45e-9, conductance=0.1, vdiff=0.15)
+    assert "pwl(0 1 3.4e-09 1 3.45e-09 0)" in text
+    assert text.count("(v(xdut.vctrl_p) - v(xdut.vctrl_n) - 0.15)") == 2
+
+
+def step_run(tau, lag, gain=1.3e-9, noise=0.0, period=2e-9):
+    from gemlin import model
+
+    ends = np.array([-0.01] * ch.BIAS_LEAD + [0.01] * ch.BIAS_HOLD)
+    bias = model.bias_path(-0.01, ends, tau, lag, period)
+    delays = 2e-9 + gain * (bias + 0.01) + np.random.default_rng(3).normal(0, noise, bias.size)
+    delays[0] = math.nan
+    return dict(delays=delays, ends=ends, start=-0.01, period=period)
+
+
+@pytest.mark.parametrize("tau, lag", [(7.7e-9, 6.6e-9), (4.9e-9, 3.5e-9), (11.7e-9, 0.0)])
+def test_bias_fit_recovers_pole_and_delay(tau, lag):
+    fit = ch.fit_bias(**step_run(tau, lag, noise=0.1e-12))
+    assert fit["bias_tau"] == pytest.approx(tau, rel=0.05)
+    assert fit["bias_delay"] == pytest.approx(lag, abs=0.15e-9)
+    assert fit["bias_gain"] == pytest.approx(1.3e-9, rel=0.02)
+    assert fit["bias_residual"] < 0.2e-12
+
+
+def test_bias_fit_bad_runs_fail():
+    with pytest.raises(ValueError, match="does not rise"):
+        ch.fit_bias(**step_run(5e-9, 2e-9, gain=-1.3e-9))
+    run = step_run(5e-9, 2e-9)
+    run["delays"][12] = math.nan
+    with pytest.raises(ValueError, match="finite"):
+        ch.fit_bias(**run)
 
 
 PUMPS = {"pump_vdiff": [-0.6, 0.6], "pump_up": [40e-6, 20e-6], "pump_down": [20e-6, 40e-6]}

@@ -91,3 +91,38 @@ def test_escaped_bar_stays_in_its_cell(tmp_path):
     rows = [dict(name="pump_margin", about="least |Vds| - vdss", bench="pump")]
     assert "least \\|Vds\\| - vdss" in datasheet.performance(rows, [table], "run")
     assert "| pump_margin | at least 30 mV | 46.39 mV |" in datasheet.results(rows, [table])
+
+
+def dynamics_logs(tmp_path):
+    folder = tmp_path / "model"
+    for index, corner in enumerate(datasheet.CORNERS):
+        lines = []
+        for mhz in datasheet.REFERENCES:
+            lines += ["band_%d = %d" % (mhz, 8 - index), "bandwidth_%d_mhz = %.3f" % (mhz, 6.4 + index),
+                      "peaking_%d_db = 0.12" % mhz, "dominant_tau_%d_cycles = 11.4" % mhz,
+                      "dominant_tau_%d_ns = %.2f" % (mhz, 11.4 / mhz * 1e3)]
+        (folder / corner).mkdir(parents=True)
+        (folder / corner / "command.log").write_text("\n".join(lines) + "\n")
+    return folder
+
+
+def test_loop_dynamics_table(tmp_path):
+    found = datasheet.read_dynamics(dynamics_logs(tmp_path))
+    text = datasheet.dynamics(found, "CI run at commit abc1234")
+    assert "Model bench of the CI run at commit abc1234" in text
+    assert "     - 6.40, 6.40, 6.40" in text and "     - 8, 8, 8" in text
+    assert "     - 28.5, 22.8, 20.4" in text
+    (tmp_path / "model" / "tt_27C_1v20" / "command.log").write_text("band_400 = 8\n")
+    with pytest.raises(ValueError):
+        datasheet.read_dynamics(tmp_path / "model")
+
+
+def test_loop_dynamics_markers_placed_once():
+    sheet = "a\n.. performance table: generated\n\nrows\n\n.. performance table ends\n\nb\n"
+    placed = datasheet.place(sheet, "loop dynamics table", "performance table")
+    assert placed.index(".. performance table ends") < placed.index(".. loop dynamics table: generated")
+    assert datasheet.place(placed, "loop dynamics table", "performance table") == placed
+    filled = datasheet.fill(placed, "loop dynamics table", "table")
+    assert "\ntable\n" in filled and filled.endswith("b\n")
+    with pytest.raises(ValueError, match="0 performance table end markers"):
+        datasheet.place("no markers\n", "loop dynamics table", "performance table")

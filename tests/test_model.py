@@ -521,3 +521,70 @@ def test_charge_keeps_its_sign_beyond_a_noisy_end(plan):
     plan.charge = [-3.2e-15, -3.9e-15, -2.0e-15, 0.0, 2.0e-15]
     assert model.charge(plan, -600e-12, 0.0, PERIOD) < 0
     assert model.charge(plan, 600e-12, 0.0, PERIOD) == pytest.approx(2e-15 + 1e-5 * 400e-12)
+
+
+# ---------------------------------------------------------------------------
+# Bias path, peaking and the lock point's gain
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bias_delay", [0.0, 2.6e-9, 6.6e-9])
+def test_bias_path_is_the_plants(plan, bias_delay):
+    plan.bias_tau, plan.bias_delay = 7.7e-9, bias_delay
+    plant = Plant(plan, PERIOD)
+    plant.vdiff = 0.01
+    vdiff, seen = [], []
+    for cycle in range(12):
+        seen.append(plant._bias)
+        plant.step(4, preset=0, start=0, en=1)
+        vdiff.append(plant.vdiff)
+    path = model.bias_path(0.01, vdiff, plan.bias_tau, plan.bias_delay, PERIOD)
+    assert path[:12] == pytest.approx(seen, abs=1e-12)
+    assert path.size == 13
+
+
+def test_peaking_of_the_phase_transfer():
+    # complex poles peak the loop; the first-order loop never peaks
+    pole = math.exp(-2 / 7)
+    f = np.linspace(0, 250e6, 20001)
+    largest = np.abs(model.closed_loop(0.3, pole, np.exp(2j * np.pi * f / 500e6))).max()
+    decibels, at = model.peaking(0.3, 500e6, 7e-9)
+    assert decibels == pytest.approx(20 * math.log10(largest), abs=1e-3)
+    assert 0 < at < 50e6
+    assert model.peaking(0.1, 500e6) == (0.0, 0.0)
+    # a longer bias delay peaks the same loop more
+    assert model.peaking(0.1, 500e6, 6e-9, 8e-9)[0] > model.peaking(0.1, 500e6, 6e-9, 4.6e-9)[0]
+
+
+def test_gain_holds_at_its_own_vdiff(plan):
+    # a gain measured where the up pump droops to half is scaled up at Vdiff = 0,
+    # and the loop takes the mean of both directions' droop
+    plan.small_signal_gain = 15e-6
+    plan.small_signal_vdiff = -0.525
+    assert plan.gain_vdiff == -0.525
+    assert model.charge(plan, 0.1e-12, 0.0, PERIOD) == pytest.approx(30e-6 * 0.1e-12, rel=0.01)
+    assert model.loop_gain(plan, 4, PERIOD)["small_signal_gain"] == pytest.approx(15e-6 * 1.5, rel=1e-6)
+    plan.small_signal_vdiff = None
+    assert plan.gain_vdiff == plan.charge_vdiff
+
+
+def test_set_without_small_signal_vdiff_loads(plan, tmp_path):
+    path = tmp_path / "set.json"
+    plan.small_signal_vdiff = 0.05
+    plan.save(path)
+    data = json.loads(path.read_text())
+    del data["small_signal_vdiff"]
+    path.write_text(json.dumps(data))
+    assert Parameters.load(path).gain_vdiff == plan.charge_vdiff
+    data["small_signal_vdiff"] = 0.9
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="small_signal_vdiff"):
+        Parameters.load(path)
+
+
+@pytest.mark.parametrize("corner", ["tt_27C_1v20", "ss_125C_1v14", "ff_m40C_1v26"])
+def test_committed_sets_load(corner):
+    from pathlib import Path
+
+    parameters = Parameters.load(Path(__file__).parent / "cases" / ("model_%s.json" % corner))
+    assert parameters.gain_vdiff == parameters.charge_vdiff or parameters.small_signal_vdiff is not None
+

@@ -251,3 +251,83 @@ def test_no_restoring_gain_reads_as_no_bandwidth(monkeypatch, capsys):
     monkeypatch.setattr(model_bench, "characterise_corner", broken)
     with pytest.raises(model_bench.SimulationError):
         model_bench.model_bench()
+
+
+# ---------------------------------------------------------------------------
+# Step comparison over the same edges, loop dynamics
+# ---------------------------------------------------------------------------
+
+def test_window_and_fit_make_the_settling_constant():
+    errors = trajectory(8.0, start=-20e-12, final=0.5e-12, cycles=60)
+    final, cycles = model_bench.settling_window(errors, 0.5e-12)
+    assert final == 0.5e-12 and cycles[0] == 2 and errors[cycles[-1]] - final >= -2.05e-12
+    assert model_bench.fitted_constant(errors, final, cycles) == pytest.approx(8.0, rel=1e-6)
+    with pytest.raises(ValueError):
+        model_bench.fitted_constant(errors[:10], final, cycles)
+
+
+def test_step_comparison_fits_the_transistors_window():
+    plan = Parameters.plan()
+    plan.bias_tau, plan.bias_delay = 6e-9, 4e-9
+    band, period = 4, 2e-9
+    lock = model.lock_vdiff(plan, band, period)
+    own = model_bench.predict_step(plan, band, period, 20e-12, lock, 400)
+    # the model's own recovery, 0.5 ps above its final, reads as the model exactly
+    errors = own[:80] - own[-1] + 0.5e-12
+    figures, predicted = model_bench.compare_step(plan, band, period, 20e-12, errors, 0.5e-12)
+    assert figures["settling_step_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert predicted == pytest.approx(own[:80] - own[-1])
+
+    # a recovery that holds two cycles less fits from two edges sooner, and
+    # the model is fitted over those edges as well, not over its own window
+    early = np.concatenate([errors[2:], np.full(2, errors[-1])])
+    figures, _ = model_bench.compare_step(plan, band, period, 20e-12, early, 0.5e-12)
+    final, cycles = model_bench.settling_window(early, 0.5e-12)
+    assert figures["step_fit_first_edge"] == cycles[0] and figures["step_fit_last_edge"] == cycles[-1]
+    assert figures["step_model_tau_cycles"] == pytest.approx(
+        model_bench.fitted_constant(own, own[-1], cycles), rel=1e-9)
+    assert figures["step_model_own_tau_cycles"] == pytest.approx(model_bench.settling_constant(own, own[-1]))
+
+
+def test_bandwidths_print_peaking_and_dominant_time_constant():
+    plan = Parameters.plan()
+    plan.bias_tau, plan.bias_delay = 6e-9, 6e-9
+    picks = {frequency: model.search_band(plan, 1 / frequency) for frequency in model_bench.FREQUENCIES}
+    figures = model_bench.bandwidths(plan, picks)
+    for frequency in model_bench.FREQUENCIES:
+        mhz = round(frequency / 1e6)
+        gain = model.loop_gain(plan, picks[frequency], 1 / frequency)
+        cycles = model.settling_cycles(gain["beta"], gain["pole"], gain["delay"])
+        assert figures["dominant_tau_%d_cycles" % mhz] == pytest.approx(cycles)
+        assert figures["dominant_tau_%d_ns" % mhz] == pytest.approx(cycles / frequency * 1e9)
+        assert figures["peaking_%d_db" % mhz] == pytest.approx(
+            model.peaking(gain["beta"], frequency, plan.bias_tau, plan.bias_delay)[0])
+        assert figures["peaking_%d_db" % mhz] > 0
+
+
+class Done:
+    def __init__(self, value):
+        self.value = value
+
+    def result(self):
+        return self.value
+
+
+def test_lock_point_figures_refer_the_gain_to_the_lock_point():
+    from gemlin import characterise
+
+    curve = {"band": 8, "frequency": 500e6, "vdiff": [-0.3, 0.0, 0.3], "delay": [1.7e-9, 1.9e-9, 2.1e-9]}
+    nodes = {"pump_vdiff": [-0.6, 0.6], "pump_up": [40e-6, 20e-6], "pump_down": [20e-6, 40e-6]}
+    sides = []
+    for start in characterise.SMALL_SIDES:
+        errors = np.array(characterise.paced(start))
+        sides.append(Done((errors, 25e-6 * errors, np.full(errors.size, 0.15))))
+    ends = np.array([0.14] * characterise.BIAS_LEAD + [0.16] * characterise.BIAS_HOLD)
+    delays = 2e-9 + 1.3e-9 * (model.bias_path(0.14, ends, 7e-9, 3e-9, 2e-9) - 0.14)
+    figures = model_bench.lock_point_figures(sides, Done(dict(delays=delays, ends=ends, start=0.14, period=2e-9)),
+                                             nodes, curve)
+    # lock at +0.15 V, where both sides ran, so no droop is taken out
+    assert figures["lock_vdiff"] == pytest.approx(0.15, rel=1e-3)
+    assert figures["small_signal_gain"] == pytest.approx(25e-6, rel=1e-3)
+    assert figures["bias_tau"] == pytest.approx(7e-9, rel=0.01)
+    assert figures["bias_delay"] == pytest.approx(3e-9, abs=0.05e-9)
