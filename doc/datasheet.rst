@@ -21,7 +21,7 @@ starving current close to the reciprocal of a linear function of the
 differential control voltage Vdiff = Vctrl+ - Vctrl-, so the stage delay is
 linear in Vdiff over the central +-0.25 V. A 5-bit switched load on every
 starved node selects one of 32 bands. Two cross-connected charge pumps set
-Vctrl+ and Vctrl-, a common-mode loop holds their mean at vcm, and a dynamic
+Vctrl+ and Vctrl-, a proportional push-pull common-mode loop holds their mean at vcm, and a dynamic
 phase detector compares the reference with the last tap through a matched
 replica buffer. The controller gemlin_ctrl, in SystemVerilog, runs on the
 reference divided by four. It sequences the start-up, searches the band at
@@ -197,7 +197,7 @@ from device noise and simulated sensitivities, because ngspice has no
 periodic noise analysis and its devices are silent in a transient. The
 status is the sign-off's own. It reads "on the schematic" for every row of
 the DLL's configuration, because the blocks round the drawn line stay
-schematics there. Every figure comes from the CI run at commit fd49ae3
+schematics there. Every figure comes from the CI run at commit 4262291
 (bash .ci/run in a clean clone), and a row that is missed stands in the
 project's pending list with its reason and the attempts made on it.
 
@@ -212,7 +212,7 @@ project's pending list with its reason and the attempts made on it.
      - Worst
      - Where
      - Source
-     - Status (CI run at commit fd49ae3)
+     - Status (CI run at commit 4262291)
    * - lowest reference that a band spans within the control window
      - at most 400 MHz
      - 375.03 MHz
@@ -233,7 +233,7 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - magnitude of the last tap's static phase error, untrimmed, transistor loop
      - at most 40 ps
-     - 1.7532 ps
+     - 1.8472 ps
      - tt_27C_1v20
      - extracted line
      - met on the schematic
@@ -245,8 +245,8 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - error of the interval that the loop's static error moves, mismatch
      - at most 35 ps
-     - 18.066 ps
-     - tt_27C_1v20 sample 4
+     - 16.273 ps
+     - tt_27C_1v20 sample 11
      - extracted line
      - met on the schematic
    * - worst adjacent-tap interval error at every corner, nominal devices
@@ -281,31 +281,31 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - random jitter added at the last tap, 10 kHz to 250 MHz, 500 MHz, estimated from .noise and sensitivities
      - at most 4 ps
-     - 2.4816 ps
+     - 2.461 ps
      - ss_125C_1v14
      - model, parameters from the extracted line
      - met on the schematic
    * - reset to lock with band search, worst of 400, 500 and 560 MHz
      - at most 2 us
-     - 1.7125 us
-     - ss_125C_1v14
+     - 1.6825 us
+     - tt_27C_1v20
      - model, parameters from the extracted line
      - met on the schematic
    * - supply power of the locked loop at 500 MHz with every tap loaded
      - at most 7 mW
-     - 3.3812 mW
+     - 3.3739 mW
      - tt_27C_1v20
      - extracted line
      - met on the schematic
    * - lowest loop bandwidth over 400 to 560 MHz in the band chosen
      - at least 5 MHz
-     - 5.1594 MHz
+     - 6.34 MHz
      - ss_125C_1v14
      - model, parameters from the extracted line
      - met on the schematic
    * - highest loop bandwidth over 400 to 560 MHz in the band chosen
      - at most 15 MHz
-     - 8.8039 MHz
+     - 10.294 MHz
      - tt_27C_1v20
      - model, parameters from the extracted line
      - met on the schematic
@@ -323,7 +323,7 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - jitter_stretch (stretch)
      - at most 2.5 ps
-     - 2.4816 ps
+     - 2.461 ps
      - ss_125C_1v14
      - model, parameters from the extracted line
      - met on the schematic (stretch)
@@ -335,7 +335,7 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic (stretch)
    * - model against transistors on settling after the phase step
      - at most 20 %
-     - 26.696 %
+     - 34.851 %
      - ss_125C_1v14
      - extracted line
      - missed on the schematic
@@ -383,13 +383,13 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - held mean of Vctrl+- from vcm, detector-driven pumps as load, Vdiff 0, +-0.25 and +-0.3 V
      - at most 30 mV
-     - 4.2415 mV
-     - ss_125C_1v14
+     - 5.339 mV
+     - ff_m40C_1v26
      - schematic
      - met on the schematic
    * - difference of the common-mode loop's injection into the two sides at the held mean
      - at most 45 nA
-     - 35.191 nA
+     - 28.424 nA
      - ff_m40C_1v26
      - schematic
      - met on the schematic
@@ -397,6 +397,18 @@ project's pending list with its reason and the attempts made on it.
      - at least 30 mV
      - 46.372 mV
      - ss_125C_1v14
+     - schematic
+     - met on the schematic
+   * - least \|Vds\| - vdss of every biased device of cp_half and cmfb over Vdiff +-0.30 V and at the start level, cmfb in its closed loop
+     - at least 30 mV
+     - 35.1 mV
+     - ss_125C_1v14
+     - schematic
+     - met on the schematic
+   * - margin_all at ss, 1.14 V and -40 C
+     - at least 30 mV
+     - 49.779 mV
+     - ss_125C_1v14 temp=-40
      - schematic
      - met on the schematic
    * - least pump source or sink current over Vctrl 0.2 to 0.5 V, against its value at 0.35 V
@@ -407,46 +419,70 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - DC pump source current at Vctrl+- 0.35 V, switch on
      - at least 8.5, at most 16 uA
-     - 9.6779 uA
+     - 9.6778 uA
      - ss_125C_1v14
      - schematic
      - met on the schematic
    * - DC pump sink current at Vctrl+- 0.35 V, switch on
      - at least 8.5, at most 16 uA
-     - 9.9727 uA
+     - 9.9726 uA
      - ss_125C_1v14
      - schematic
      - met on the schematic
    * - mean of Vctrl+- from vcm over the lock window of the transistor loop, where the pumps load it as in use
      - at least -10, at most 10 mV
-     - -3.5715 mV
-     - tt_27C_1v20
+     - -7.9149 mV
+     - ss_125C_1v14
      - extracted line
      - met on the schematic
    * - unity-gain frequency of the common-mode loop, Vdiff 0 and +-0.25 V
      - at least 2 MHz
-     - 4.0291 MHz
+     - 2.1634 MHz
      - ss_125C_1v14
      - extracted line
      - met on the schematic
    * - phase margin of the common-mode loop, Vdiff 0 and +-0.25 V
      - at least 60 deg
-     - 79.78 deg
+     - 79.542 deg
      - ff_m40C_1v26
      - extracted line
      - met on the schematic
    * - frequency at which the common-mode loop gain lags 135 degrees, the lowest internal pole
      - at least 25 MHz
-     - 28.494 MHz
+     - 27.74 MHz
      - ss_125C_1v14
      - extracted line
      - met on the schematic
    * - time from a 1 uA, 20 ns kick out of both control nodes until the mean stays within 1 mV
      - at most 250 ns
-     - 110.79 ns
+     - 233.35 ns
      - ss_125C_1v14
      - extracted line
      - met on the schematic
+   * - time from a 1 uA, 20 ns kick into both control nodes until the mean stays within 1 mV
+     - at most 250 ns
+     - 190.35 ns
+     - ss_125C_1v14
+     - extracted line
+     - met on the schematic
+   * - time from a 20 mV rise of vdd until the mean of Vctrl+-, against vcm, stays within 1 mV of its final value
+     - at most 250 ns
+     - 121 ns
+     - ss_125C_1v14
+     - extracted line
+     - met on the schematic
+   * - time from a 20 mV fall of vdd until the mean of Vctrl+-, against vcm, stays within 1 mV of its final value
+     - at most 250 ns
+     - 112.5 ns
+     - ss_125C_1v14
+     - extracted line
+     - met on the schematic
+   * - pump_cmfb_imbalance under mismatch, each of 20 samples, the pumps' own mismatch in their load
+     - at most 45 nA
+     - 72.846 nA
+     - tt_27C_1v20 sample 10
+     - schematic
+     - missed on the schematic
    * - the controller's own lock flag at the end of the transistor loop run
      - at least 1
      - 1
@@ -467,13 +503,13 @@ project's pending list with its reason and the attempts made on it.
      - met on the schematic
    * - tap4 error at its last edge before the controller asserts lock in the transistor loop run
      - at least -40, at most 40 ps
-     - 2.1945 ps
+     - 2.2389 ps
      - tt_27C_1v20
      - extracted line
      - met on the schematic
    * - last tap's error when preset falls, about a quarter period short at 500 MHz
      - at least -600, at most -400 ps
-     - -327.24 ps
+     - -327.15 ps
      - ss_125C_1v14
      - extracted line
      - missed on the schematic
@@ -485,6 +521,41 @@ project's pending list with its reason and the attempts made on it.
      - missed on the schematic
 
 .. performance table ends
+
+.. loop dynamics table: generated by python3 -m gemlin.datasheet, do not edit by hand
+
+Model bench of the CI run at commit 4262291, model with parameters from the extracted line, in the band that the search picks at each reference. The bandwidth is the -3 dB point of the phase transfer with the line bias's pole and delay, the peaking is its largest magnitude above the DC value, and a small phase step decays with the dominant time constant, that of its slowest pole.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure at 400, 500, 560 MHz
+     - tt_27C_1v20
+     - ss_125C_1v14
+     - ff_m40C_1v26
+   * - Band searched
+     - 14, 8, 6
+     - 3, 0, 0
+     - 31, 27, 22
+   * - -3 dB bandwidth (MHz)
+     - 10.29, 9.57, 9.64
+     - 7.01, 6.34, 7.04
+     - 8.85, 9.86, 9.58
+   * - Peaking of the phase transfer (dB)
+     - 0.00, 0.00, 0.00
+     - 0.00, 0.00, 0.00
+     - 0.00, 0.00, 0.00
+   * - Dominant time constant (cycles)
+     - 7.8, 9.5, 10.7
+     - 10.7, 13.1, 15.0
+     - 5.2, 6.7, 7.4
+   * - Dominant time constant (ns)
+     - 19.5, 19.1, 19.1
+     - 26.8, 26.3, 26.9
+     - 13.0, 13.3, 13.2
+
+.. loop dynamics table ends
 
 5. Start-up and control
 -----------------------
@@ -566,7 +637,7 @@ reference move every transition together, so they set most of the figure.
 
 .. jitter table: generated by python3 -m gemlin.datasheet, do not edit by hand
 
-Model bench of the CI run at commit fd49ae3, model with parameters from the extracted line.
+Model bench of the CI run at commit 4262291, model with parameters from the extracted line.
 
 .. list-table::
    :header-rows: 1
@@ -593,21 +664,21 @@ Model bench of the CI run at commit fd49ae3, model with parameters from the extr
      - 0.06
      - 0.02
    * - bias and reference
-     - 2.27
-     - 2.17
+     - 2.26
+     - 2.15
      - 2.26
    * - common-mode loop
+     - 0.10
+     - 0.09
      - 0.12
-     - 0.12
-     - 0.14
    * - pumps
      - 0.14
-     - 0.17
+     - 0.16
      - 0.15
    * - total, estimate
-     - 2.42
-     - 2.48
-     - 2.33
+     - 2.40
+     - 2.46
+     - 2.32
 
 .. jitter table ends
 
@@ -620,7 +691,7 @@ generators. The stages sit in one row at a pitch of 53.98 um with each
 stage's two band loads under it and the bias at the left, and every stage and
 band load is drawn alike so that the four intervals see the same wiring. The
 block measures 447.5 um by 47.5 um (21239 um2). In the CI run at commit
-fd49ae3 it passed the kit's DRC deck and LVS, which counted 192 devices
+4262291 it passed the kit's DRC deck and LVS, which counted 192 devices
 and 15 ports in the CI run at commit 17c859a on the same drawing. Its
 extraction gives 10.5 fF to 11.3 fF on each starved node and 8.9 fF on each
 tap (extraction of the CI run at commit 36752ac, from the same drawing). Every other analog block is
@@ -634,14 +705,14 @@ The controller gemlin_ctrl is taken through the kit's stock OpenROAD flow
 (make flow) with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 standard-cell corners and a 5 % derate on every delay. The clocks are
 ref_clk at 560 MHz, its divided clock clk4 (ref/4) and hclk at 140 MHz, since
-no host clock frequency is specified. In the CI run at commit fd49ae3 the
+no host clock frequency is specified. In the CI run at commit 4262291 the
 routed block held 1345 cells in 25924 um2, 44 % of its core. Its timing and routing figures are the rows
 setup_slack, hold_slack and route_violations of section 4.
 
 8. Plots
 --------
 
-The plots below come from the CI run at commit fd49ae3 (bash .ci/run in a
+The plots below come from the CI run at commit 4262291 (bash .ci/run in a
 clean clone), at tt_27C_1v20, except the layout plot, which make layout
 drew at commit d697e38 from the same drawing as now.
 

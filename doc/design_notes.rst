@@ -775,6 +775,15 @@ process while its magnitude follows mobility.
    +-0.25 V) and its recovery from a kick out of both nodes (233 ns) leave
    8 % and 7 % to their rows.
 
+   In the loop the lower Kp holds the pumps' common-mode load further from
+   vcm. The loop bench in the CI run at commit 4262291 gave cm_offset of
+   -4.8, -7.9 and -1.7 mV at tt_27C_1v20, ss_125C_1v14 and ff_m40C_1v26
+   (-3.6 mV at worst with the old loop, CI run at commit fd49ae3), and the
+   mean moved at most 0.65 mV over the lock window, against the run's 2 mV.
+   The pumps' sink still carries about 18 % more than their source at the
+   detector's minimum pulse (entry 4.14), a margin that the push-pull stage
+   no longer needs, and evening it out is the next step for the offset.
+
 4.28 Sinks on the fold node, not on a mirror
    The first push-pull attempts mirrored the error current into an NMOS
    diode whose copies were the sinks. The pole of that gate node is its
@@ -1872,6 +1881,99 @@ process while its magnitude follows mobility.
         -
         - 1142
 
+6.13 CI time with the lock-point measurements
+   The CI run at commit 4262291 (time bash .ci/run, fresh clone, empty
+   HOME, 8 cores) took 2373 s with 17,471 s of processor time (17,344 s
+   user, 127 s system). The bias-step deck of design notes 8.14 costs 111 s
+   to 123 s in each loop and model bench, and the loop bench at
+   ss_125C_1v14 took 2274 s (1449 s of closed loop, 420 cycles) against
+   2168 s in the CI run at commit fd49ae3. The new row
+   pump_cmfb_imbalance_mismatch runs the pump_cm bench on 20 samples,
+   which ngspice runs straight from the sign-off and so no deck record
+   holds (23.4 minutes of processor time in the trial run of entry 4.33).
+   The table below is written by python3 -m gemlin.deck_times from that
+   run's folders.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Design, bench
+        - Corner
+        - Decks (runs, processor s)
+        - Processor s
+      * - gemlin, line
+        - ff_m40C_1v26
+        - line_sweep (4, 527), line_lock (1, 42), line_search (1, 36), line_supply (1, 21), line_offsets (1, 18)
+        - 644
+      * - gemlin, line
+        - ss_125C_1v14
+        - line_sweep (4, 726), line_lock (1, 42), line_search (1, 37), line_supply (1, 21), line_offsets (1, 19)
+        - 845
+      * - gemlin, line
+        - tt_27C_1v20
+        - line_sweep (4, 562), line_lock (1, 42), line_search (1, 35), line_supply (1, 22), line_offsets (1, 18)
+        - 679
+      * - gemlin, line
+        - tt_27C_1v20 samples
+        - line_lock (20, 722), line_search (20, 692), line_offsets (20, 289)
+        - 1703
+      * - gemlin, loop
+        - ff_m40C_1v26
+        - loop (1, 1131), detector (1, 164), search (7, 158), small_signal_late (1, 153), small_signal_early (1, 151), bias_step (1, 121), tuning (1, 63), pumps (1, 40), preset (1, 18), quiescent (1, 3)
+        - 2002
+      * - gemlin, loop
+        - ss_125C_1v14
+        - loop (1, 1449), search (7, 154), small_signal_late (1, 153), small_signal_early (1, 152), detector (1, 146), bias_step (1, 111), tuning (1, 56), pumps (1, 34), preset (1, 18), quiescent (1, 2)
+        - 2274
+      * - gemlin, loop
+        - tt_27C_1v20
+        - loop (1, 1291), search (7, 163), small_signal_early (1, 152), small_signal_late (1, 151), detector (1, 149), bias_step (1, 121), tuning (1, 59), pumps (1, 39), preset (1, 20), quiescent (1, 3)
+        - 2149
+      * - gemlin, model
+        - ff_m40C_1v26
+        - tuning (4, 349), detector (1, 172), small_signal_early (1, 161), small_signal_late (1, 159), bias_step (1, 123), kicks (1, 102), bands (1, 92), loss (1, 76), pumps (1, 38), preset (1, 18), supply (1, 16), control_noise_idle (1, 12), node_noise (1, 10), control_noise_on (1, 7), quiescent (1, 3), bias_noise (1, 1)
+        - 1339
+      * - gemlin, model
+        - ss_125C_1v14
+        - tuning (3, 242), small_signal_early (1, 161), small_signal_late (1, 160), detector (1, 150), bias_step (1, 117), kicks (1, 112), bands (1, 90), loss (1, 63), pumps (1, 36), preset (1, 20), supply (1, 19), control_noise_idle (1, 10), node_noise (1, 10), control_noise_on (1, 7), quiescent (1, 2), bias_noise (1, 0)
+        - 1199
+      * - gemlin, model
+        - tt_27C_1v20
+        - tuning (5, 430), small_signal_late (1, 162), detector (1, 161), small_signal_early (1, 156), bias_step (1, 118), kicks (1, 99), bands (1, 92), loss (1, 69), pumps (1, 43), preset (1, 19), supply (1, 18), control_noise_idle (1, 16), node_noise (1, 12), control_noise_on (1, 6), quiescent (1, 3), bias_noise (1, 1)
+        - 1405
+      * - vcdl, line
+        - ff_m40C_1v26
+        - line_lock (1, 43), line_search (1, 35)
+        - 78
+      * - vcdl, line
+        - ss_125C_1v14
+        - line_lock (1, 43), line_search (1, 36)
+        - 79
+      * - vcdl, line
+        - tt_27C_1v20
+        - line_lock (1, 44), line_search (1, 36)
+        - 80
+      * - vcdl, line in fault_layout_slip
+        - ff_m40C_1v26
+        - line_lock (1, 50), line_search (1, 42)
+        - 92
+      * - vcdl, line in fault_layout_slip
+        - ss_125C_1v14
+        - line_lock (1, 51), line_search (1, 44)
+        - 94
+      * - vcdl, line in fault_layout_slip
+        - tt_27C_1v20
+        - line_lock (1, 52), line_search (1, 43)
+        - 94
+      * - recorded decks
+        -
+        -
+        - 14757
+      * - the rest of the run, not recorded deck by deck (the whole run's processor time less the recorded decks)
+        -
+        -
+        - 2714
+
 7. Controller
 -------------
 
@@ -2414,7 +2516,15 @@ process while its magnitude follows mobility.
    With C1 of the dump buffer back at 300 fF (entry 4.36) the loop bench's
    characterisation gives 22.5 uA at ss_125C_1v14, above the 20.3 uA of
    commit 43c8523, so the CI run at the landing commit gives the figures of
-   record for both entries.
+   record for both entries. The CI run at commit 4262291 gave the small-
+   signal gain 27.95, 22.49 and 25.05 uA, the start comparison 10.0 %,
+   14.9 % and 2.4 %, and the step comparison 0.4 % (6.58 against 6.61
+   cycles), 34.9 % (8.27 against 12.69) and 18.4 % (7.42 against 6.27) at
+   tt_27C_1v20, ss_125C_1v14 and ff_m40C_1v26, so model_agreement is met
+   at tt and ff and missed at ss_125C_1v14, where the model's recovery is
+   faster than the transistors'. Its model bench gave bandwidths of 6.34
+   MHz to 10.29 MHz, no peaking at any corner or reference, and dominant
+   time constants of 5.2 to 15.0 cycles (13.0 ns to 26.9 ns).
 
 9. Crossings
 ------------

@@ -441,8 +441,9 @@ signoff/pending under the key in the last column.
      - The cm bench's rows cm_kick, cm_kick_in, cm_supply_rise and
        cm_supply_fall, the pump bench's margin_all (every biased device of
        cp_half and cmfb, also at ss -40 C in margin_all_cold) and
-       pump_cmfb_imbalance at the three corners, in the CI run at the
-       landing commit. pump_cmfb_imbalance_mismatch (20 samples at
+       pump_cmfb_imbalance at the three corners, in the CI run at commit
+       4262291 (cm_kick 233 ns and cm_crossover 2.16 MHz at ss_125C_1v14,
+       margin_all 35.1 mV there and 49.8 mV at -40 C). pump_cmfb_imbalance_mismatch (20 samples at
        tt_27C_1v20) is run and stays pending with its attempts (design
        notes 4.31 and 4.33).
    * - E5
@@ -457,14 +458,24 @@ signoff/pending under the key in the last column.
    * - E6
      - The model's small-step time constant is 15 % to 27 % off the
        transistors'.
-     - Detector gain and bias delay measured at the lock point, the fits
-       taken over the same edges.
-     - Still to be built (model_fit); model_agreement pending.
+     - The small-signal charge gain measured with Vdiff held at the lock
+       point, the line's bias fitted from a step of Vdiff in the running
+       line, and both recoveries fitted over the transistors' own window of
+       edges (design notes 8.14).
+     - Loop bench in the CI run at commit 4262291: step comparison 0.4 %,
+       34.9 % and 18.4 %, start comparison 10.0 %, 14.9 % and 2.4 % (tt,
+       ss, ff); model_agreement stays pending at ss_125C_1v14 with its
+       attempts (design notes 8.12 to 8.14), and model_fit holds what the
+       model still lacks.
    * - E7
      - The peaking of the phase transfer and its dominant time constant are
        stated nowhere.
-     - Model bench and datasheet state both.
-     - Still to be built (model_fit).
+     - The model bench prints peaking_<f>_db and dominant_tau_<f>_cycles
+       and _ns beside each bandwidth (design notes 8.15).
+     - Model bench in the CI run at commit 4262291, stated in the
+       datasheet's section 4: no peaking at any corner or reference, and
+       dominant time constants of 5.2 to 15.0 cycles beside bandwidths of
+       6.3 MHz to 10.3 MHz.
    * - E8
      - A starving current that follows vdd/(4R) still leaves the line at
        1.7 ps/mV to 2.4 ps/mV.

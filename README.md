@@ -32,7 +32,7 @@ quarter period apart on the ADC's sampling-switch gates.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` in a clean clone with
-an empty HOME at commit fd49ae3, which runs `signoff run signoff/vcdl.toml`
+an empty HOME at commit 4262291, which runs `signoff run signoff/vcdl.toml`
 and `signoff run signoff/gemlin.toml`, at the three corners (tt_27C_1v20,
 ss_125C_1v14, ff_m40C_1v26) and, for the mismatch rows, the fixed-seed run of
 20 samples at tt_27C_1v20. The table is written by `make datasheet` from
@@ -54,24 +54,24 @@ datasheet's other sections.
 | range_low | at most 400 MHz | 375.03 MHz | ff_m40C_1v26 | extracted line | met on the schematic |
 | range_high | at least 560 MHz | 612.36 MHz | ss_125C_1v14 | extracted line | met on the schematic |
 | band_overlap | at least 10 % | 82.477 % | ss_125C_1v14 | extracted line | met on the schematic |
-| static_error | at most 40 ps | 1.7532 ps | tt_27C_1v20 | extracted line | met on the schematic |
+| static_error | at most 40 ps | 1.8472 ps | tt_27C_1v20 | extracted line | met on the schematic |
 | spacing_error | at most 35 ps | 12.424 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic |
-| ref_interval_error | at most 35 ps | 18.066 ps | tt_27C_1v20 sample 4 | extracted line | met on the schematic |
+| ref_interval_error | at most 35 ps | 16.273 ps | tt_27C_1v20 sample 11 | extracted line | met on the schematic |
 | spacing_error_corners | at most 35 ps | 9.1119 ps | ff_m40C_1v26 | extracted line | met on the schematic |
 | duty_error | at most 4 % | 1.0836 % | tt_27C_1v20 sample 6 | extracted line | met on the schematic |
 | duty_error_corners | at most 4 % | 0.73261 % | ff_m40C_1v26 | extracted line | met on the schematic |
 | slope_bias | at most 15 % | 4.508 % | ff_m40C_1v26 | extracted line | met on the schematic |
 | slope_line | at most 15 % | 9.6955 % | ff_m40C_1v26 | extracted line | met on the schematic |
-| jitter | at most 4 ps | 2.4816 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
-| lock_time | at most 2 us | 1.7125 us | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
-| power | at most 7 mW | 3.3812 mW | tt_27C_1v20 | extracted line | met on the schematic |
-| bandwidth_low | at least 5 MHz | 5.1594 MHz | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
-| bandwidth_high | at most 15 MHz | 8.8039 MHz | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
+| jitter | at most 4 ps | 2.461 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
+| lock_time | at most 2 us | 1.6825 us | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
+| power | at most 7 mW | 3.3739 mW | tt_27C_1v20 | extracted line | met on the schematic |
+| bandwidth_low | at least 5 MHz | 6.34 MHz | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic |
+| bandwidth_high | at most 15 MHz | 10.294 MHz | tt_27C_1v20 | model, parameters from the extracted line | met on the schematic |
 | lock_typical | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
 | lock_corners | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
-| jitter_stretch (stretch) | at most 2.5 ps | 2.4816 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic (stretch) |
+| jitter_stretch (stretch) | at most 2.5 ps | 2.461 ps | ss_125C_1v14 | model, parameters from the extracted line | met on the schematic (stretch) |
 | spacing_stretch (stretch) | at most 15 ps | 12.424 ps | tt_27C_1v20 sample 18 | extracted line | met on the schematic (stretch) |
-| model_agreement | at most 20 % | 26.696 % | ss_125C_1v14 | extracted line | missed on the schematic |
+| model_agreement | at most 20 % | 34.851 % | ss_125C_1v14 | extracted line | missed on the schematic |
 | logic_bench | at most 0 | 0 | tt_27C_1v20 | RTL | met |
 | reset_unknowns | at most 0 | 0 | tt_27C_1v20 | RTL | met |
 | setup_slack | at least 0 ns | 0.466 ns | tt_27C_1v20 | routed controller | met |
@@ -79,22 +79,28 @@ datasheet's other sections.
 | route_violations | at most 0 | 0 | tt_27C_1v20 | routed controller | met |
 | spacing_error_drawn | at most 35 ps | 9.1119 ps | ff_m40C_1v26 | extracted line | met |
 | guard_polarity | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
-| pump_cm_error | at most 30 mV | 4.2415 mV | ss_125C_1v14 | schematic | met on the schematic |
-| pump_cmfb_imbalance | at most 45 nA | 35.191 nA | ff_m40C_1v26 | schematic | met on the schematic |
+| pump_cm_error | at most 30 mV | 5.339 mV | ff_m40C_1v26 | schematic | met on the schematic |
+| pump_cmfb_imbalance | at most 45 nA | 28.424 nA | ff_m40C_1v26 | schematic | met on the schematic |
 | pump_margin | at least 30 mV | 46.372 mV | ss_125C_1v14 | schematic | met on the schematic |
+| margin_all | at least 30 mV | 35.1 mV | ss_125C_1v14 | schematic | met on the schematic |
+| margin_all_cold | at least 30 mV | 49.779 mV | ss_125C_1v14 temp=-40 | schematic | met on the schematic |
 | pump_flatness | at least 0.9 | 0.95506 | ff_m40C_1v26 | schematic | met on the schematic |
-| pump_source_current | at least 8.5, at most 16 uA | 9.6779 uA | ss_125C_1v14 | schematic | met on the schematic |
-| pump_sink_current | at least 8.5, at most 16 uA | 9.9727 uA | ss_125C_1v14 | schematic | met on the schematic |
-| cm_offset | at least -10, at most 10 mV | -3.5715 mV | tt_27C_1v20 | extracted line | met on the schematic |
-| cm_crossover | at least 2 MHz | 4.0291 MHz | ss_125C_1v14 | extracted line | met on the schematic |
-| cm_phase_margin | at least 60 deg | 79.78 deg | ff_m40C_1v26 | extracted line | met on the schematic |
-| cm_pole | at least 25 MHz | 28.494 MHz | ss_125C_1v14 | extracted line | met on the schematic |
-| cm_kick | at most 250 ns | 110.79 ns | ss_125C_1v14 | extracted line | met on the schematic |
+| pump_source_current | at least 8.5, at most 16 uA | 9.6778 uA | ss_125C_1v14 | schematic | met on the schematic |
+| pump_sink_current | at least 8.5, at most 16 uA | 9.9726 uA | ss_125C_1v14 | schematic | met on the schematic |
+| cm_offset | at least -10, at most 10 mV | -7.9149 mV | ss_125C_1v14 | extracted line | met on the schematic |
+| cm_crossover | at least 2 MHz | 2.1634 MHz | ss_125C_1v14 | extracted line | met on the schematic |
+| cm_phase_margin | at least 60 deg | 79.542 deg | ff_m40C_1v26 | extracted line | met on the schematic |
+| cm_pole | at least 25 MHz | 27.74 MHz | ss_125C_1v14 | extracted line | met on the schematic |
+| cm_kick | at most 250 ns | 233.35 ns | ss_125C_1v14 | extracted line | met on the schematic |
+| cm_kick_in | at most 250 ns | 190.35 ns | ss_125C_1v14 | extracted line | met on the schematic |
+| cm_supply_rise | at most 250 ns | 121 ns | ss_125C_1v14 | extracted line | met on the schematic |
+| cm_supply_fall | at most 250 ns | 112.5 ns | ss_125C_1v14 | extracted line | met on the schematic |
+| pump_cmfb_imbalance_mismatch | at most 45 nA | 72.846 nA | tt_27C_1v20 sample 10 | schematic | missed on the schematic |
 | ctrl_lock | at least 1 | 1 | tt_27C_1v20 | extracted line | met on the schematic |
 | near_early | at least -35, at most -15 ps | -29.775 ps | ss_125C_1v14 | extracted line | met on the schematic |
 | near_late | at least 15, at most 35 ps | 20.44 ps | ff_m40C_1v26 | extracted line | met on the schematic |
-| ctrl_lock_error | at least -40, at most 40 ps | 2.1945 ps | tt_27C_1v20 | extracted line | met on the schematic |
-| release_start | at least -600, at most -400 ps | -327.24 ps | ss_125C_1v14 | extracted line | missed on the schematic |
+| ctrl_lock_error | at least -40, at most 40 ps | 2.2389 ps | tt_27C_1v20 | extracted line | met on the schematic |
+| release_start | at least -600, at most -400 ps | -327.15 ps | ss_125C_1v14 | extracted line | missed on the schematic |
 | supply_sensitivity | at most 1 ps/mV | 3.8915 ps/mV | ss_125C_1v14 | extracted line | missed on the schematic |
 
 <!-- results table ends -->
@@ -102,36 +108,41 @@ datasheet's other sections.
 The loop bench releases preset with the line about a quarter period short,
 settles, holds lock over 64 edges, and then lengthens every reference period
 by 20 ps, a 20 ps step of tap4 error, whose recovery it compares with the
-model (design notes 5.14). The common-mode loop is proportional (design
-notes 5.12). The run's lengths follow the corner: the bench measures the
+model (design notes 5.14). The common-mode loop is proportional, with a
+push-pull output stage whose sinks are driven from the fold node (design
+notes 4.27). The run's lengths follow the corner: the bench measures the
 model's parameters first, and the lock window starts 6.5 of the model's
 time constants of the recovery from the start level after release, and
 after its large-signal settling (design notes 6.9). In the CI run at commit
-fd49ae3 (loop bench on the extracted line, the model with parameters
+4262291 (loop bench on the extracted line, the model with parameters
 measured in the same run) the loop locks at all three corners, with the
-window 6.39, 6.29 and
-6.73 of the transistors' own start constants after release (tt, ss, ff),
-the static error at most 1.75 ps and the mean of Vctrl+- within 3.6 mV of
-vcm, moving at most 0.028 mV over the window. The closed loop took 1454 s,
-1730 s and 1330 s of processor time (1102 s, 1345 s and 981 s for the same
-runs at commit 17c859a). At ss_125C_1v14 the search picks band 0,
-which reaches less than a quarter period, so the line starts 327 ps short
-and release_start stays open there. The start comparison with the model
-gives 4.2 %, 5.3 % and 0.6 %, but the step's recovery 0.8 %, 26.7 % and
-22.1 %, so model_agreement stays open. The model's bandwidth is the -3 dB
-point of its small-signal transfer, with the bias pole and the bias delay
-measured at the corner (design notes 8.13), 5.2 MHz to 8.8 MHz.
+window 6.02, 5.75 and 6.48 of the transistors' own start constants after
+release (tt, ss, ff), the static error at most 1.85 ps and the mean of
+Vctrl+- within 7.9 mV of vcm (ss_125C_1v14), moving at most 0.65 mV over
+the window. The closed loop took 1291 s, 1449 s and 1131 s of processor
+time. At ss_125C_1v14 the search picks band 0, which reaches less than a
+quarter period, so the line starts 327 ps short and release_start stays
+open there. The model's small-signal charge gain and the line bias's pole
+and delay are measured at the lock point (design notes 8.14), and both
+recoveries after the step are fitted over the transistors' own window of
+edges. The start comparison gives 10.0 %, 14.9 % and 2.4 % and the step
+comparison 0.4 %, 34.9 % and 18.4 % (tt, ss, ff), so model_agreement
+stays open at ss_125C_1v14, where the model's recovery (8.27 cycles) is
+faster than the transistors' (12.69). The model's bandwidth is the -3 dB
+point of its small-signal transfer, 6.3 MHz to 10.3 MHz, with no peaking
+and a dominant time constant of 5.2 to 15.0 cycles (doc/datasheet.rst,
+section 4).
 
 The controller's lock needs the phase: tap_sampler's near output is high
 while tap4 lies within a window about the sampling edge, which the near
 bench measures from -26.0 ps to +24.2 ps at tt_27C_1v20, -29.8 ps to +26.8 ps
 at ss_125C_1v14 and -23.4 ps to +20.4 ps at ff_m40C_1v26. In the loop run the
-controller asserted lock 216 ns, 256 ns and 192 ns after release (tt, ss,
-ff) with tap4 2.19 ps, -0.08 ps and 0.72 ps from the reference's edge, and
+controller asserted lock 216 ns, 240 ns and 184 ns after release (tt, ss,
+ff) with tap4 2.24 ps, -0.91 ps and 0.70 ps from the reference's edge, and
 the model's lock time, the first cycle after which locked stays high, is
-1.68 us to 1.71 us (model, parameters from the extracted line). The near
+1.68 us (model, parameters from the extracted line). The near
 rows and ctrl_lock_error come from benches on the extracted line with the
-blocks round it as schematics, in the CI run at commit fd49ae3.
+blocks round it as schematics, in the CI run at commit 4262291.
 
 Once locked, near low ends lock only after a loss run of its own
 (loss_count, 32 logic cycles), so that a supply step does not: with each
@@ -161,22 +172,22 @@ The drawn line passes the kit's DRC deck and LVS, its spacing row is met at
 every corner, and the line's slope error is 9.7 % at the worst, in band 0
 at ff_m40C_1v26. Every row not met stands in signoff/pending with its reason
 and attempts, beside the parts of the design review still to be built. In
-the CI run named above the DLL's sign-off ended SIGNOFF OPEN and the drawn
-line's SIGNOFF PASS, and all four planted faults were caught. The whole CI
-run (`time bash .ci/run` in a fresh clone with an empty HOME, 8 cores) took
-2509 s with 17,756 s of processor time (user 17,648 s, system 108 s): the
-DLL's rows took 2298 s and its planted faults 154 s, with the drawn line's
-sign-off beside them. The loop bench at ss_125C_1v14 took 2168 s, and the
-model benches, which the rows' order starts about 22 minutes in, ended
-last, 127 s after it. The same decks cost more processor time from one run
-to the next on this machine: the runs at commits 17c859a (1982 s, 14,199 s
-of processor time) and 14e5d5d (2296 s, 16,436 s) gave the same rows, a run
-at commit 6cda2c5 with every row as here took 2655 s with 19,027 s, and one
-at commit 75f63d6, with every row as here, took 3103 s with 21,974 s,
-every deck about 1.4 times its processor time at commit 17c859a. At that
-speed the loop bench at ss_125C_1v14 alone takes about 45 minutes (design
-notes 6.12). Design notes 6.12 gives every deck's processor time (python3 -m
-gemlin.deck_times); no two-core run has been made.
+the CI run named above the DLL's sign-off ended SIGNOFF OPEN (44 of 48
+rows met, the four open ones pending) and the drawn line's SIGNOFF PASS,
+and all four planted faults were caught. The whole CI run (`time bash
+.ci/run` in a fresh clone with an empty HOME, 8 cores) took 2373 s with
+17,471 s of processor time (user 17,344 s, system 127 s). The loop bench
+at ss_125C_1v14, the longest, took 2274 s of processor time, of which the
+bias-step deck that now measures the line's bias at the lock point took
+111 s. The mismatch row of the common-mode loop's injection runs the
+pump_cm bench on 20 samples, 23.4 minutes of processor time in a trial run
+(design notes 4.33), beside the
+loop benches. The same decks have cost up to 1.4 times more processor
+time from one run to the next on this machine (runs at commits 17c859a,
+6cda2c5 and 75f63d6, design notes 6.12), and at that speed the loop bench
+at ss_125C_1v14 alone would take about 45 minutes. Design notes 6.12 gives
+every deck's processor time (python3 -m gemlin.deck_times); no two-core
+run has been made.
 The plots in doc/plots come from the model and loop benches at tt_27C_1v20
 in the runs named on them, and the layout plot from make layout.
 
@@ -255,8 +266,8 @@ the block.
 | clk4 | ref_clk divided by 4 in the prescaler, from buffer clk4_root1 | 7.143 ns |
 | hclk | port hclk, 140 MHz | 7.143 ns |
 
-The figures below come from the flow bench in the CI run at commit fd49ae3,
-where the flow took 316 s beside the loaded benches. Each
+The figures below come from the flow bench in the CI run at commit 4262291,
+where the flow took 320 s beside the loaded benches. Each
 slack is the worst path of both clock groups, recovery and removal included.
 
 | Figure | Limit | slow | fast | Worst |
@@ -265,7 +276,7 @@ slack is the worst path of both clock groups, recovery and removal included.
 | hold slack (ns) | at least 0 | 0.253 | 0.102 | 0.102 |
 | detailed-route violations | 0 |  |  | 0 |
 
-In the CI run at commit fd49ae3 the routed block held 1345 cells in
+In the CI run at commit 4262291 the routed block held 1345 cells in
 25924 um2, 44 % of its 58758 um2 core.
 Detailed routing takes about 200 s of the run. The block is not used
 further yet, so its GDS and netlist stay in build/flow.
@@ -307,7 +318,7 @@ time (design notes 6.8); the sign-off matches that netlist against the
 schematic as well. The extraction of the CI run at commit 36752ac, from the
 same drawing as now, gives 10.5 fF to 11.3 fF on each starved node and
 8.9 fF on each tap, against the 1.5 fF and 4 fF that the schematic line
-carried as estimates (design notes 1.11). In the CI run at commit fd49ae3
+carried as estimates (design notes 1.11). In the CI run at commit 4262291
 the block passed DRC and LVS and the spacing row at every corner.
 
 ## 6 Use
