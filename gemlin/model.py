@@ -371,15 +371,6 @@ class Plant:
             raise ValueError("the parameter set of %s holds no supply sensitivity" % self.parameters.corner)
         self._supply = float(value)
 
-    def _delayed(self, period):
-        """Vdiff bias_delay ago, between the values left at the ends of past cycles."""
-        cycles = self.parameters.bias_delay / period
-        whole = int(cycles)
-        self._history = (self._history + [self._vdiff])[-(whole + 2):]
-        padded = [self._history[0]] * (whole + 2 - len(self._history)) + self._history
-        part = cycles - whole
-        return (1 - part) * padded[-1 - whole] + part * padded[-2 - whole]
-
     def delay(self, band):
         if self.stuck_delay is not None:
             return self.stuck_delay
@@ -430,7 +421,8 @@ class Plant:
                 self._pump(charge(p, seen_error, self._vdiff, period))
             error = seen_error + self.offset
 
-        self._bias += (self._delayed(period) - self._bias) * (1 - math.exp(-period / p.bias_tau))
+        self._bias, self._history = follow_bias(self._bias, self._history, self._vdiff, p.bias_tau,
+                                                p.bias_delay, period)
         return self._observe(1, error, en)
 
     def _pump(self, charge_on_node):
@@ -461,6 +453,21 @@ class Plant:
                            ref_ok=ref_ok, near=self._near, error=error, vdiff=self._vdiff)
 
 
+def follow_bias(bias, history, vdiff, bias_tau, bias_delay, period):
+    """The line's bias after one cycle that ends with Vdiff at vdiff, and the Vdiff history kept.
+
+    The bias follows Vdiff bias_delay ago, taken between the values left at
+    the ends of past cycles, through one pole of time constant bias_tau.
+    """
+    cycles = bias_delay / period
+    whole = int(cycles)
+    history = (list(history) + [vdiff])[-(whole + 2):]
+    padded = [history[0]] * (whole + 2 - len(history)) + history
+    part = cycles - whole
+    delayed = (1 - part) * padded[-1 - whole] + part * padded[-2 - whole]
+    return bias + (delayed - bias) * (1 - math.exp(-period / bias_tau)), history
+
+
 def bias_path(start, vdiff, bias_tau, bias_delay, period):
     """The line's bias in each cycle as Plant moves it, for Vdiff left at the end of each cycle.
 
@@ -468,15 +475,10 @@ def bias_path(start, vdiff, bias_tau, bias_delay, period):
     each cycle sees, one more value than vdiff holds: the first is start,
     the last follows vdiff's last.
     """
-    cycles = bias_delay / period
-    whole, part = int(cycles), cycles - int(cycles)
-    follow = 1 - math.exp(-period / bias_tau)
-    history = [float(start)] * (whole + 2)
-    bias = [float(start)]
+    bias, history = [float(start)], [float(start)]
     for value in vdiff:
-        history = history[1:] + [float(value)]
-        delayed = (1 - part) * history[-1 - whole] + part * history[-2 - whole]
-        bias.append(bias[-1] + (delayed - bias[-1]) * follow)
+        following, history = follow_bias(bias[-1], history, float(value), bias_tau, bias_delay, period)
+        bias.append(following)
     return np.array(bias)
 
 

@@ -82,9 +82,9 @@ def tuned_band(deck, frequency, pick, nodes, started=None):
         pick -= 1
 
 
-def lock_point_runs(pool, deck, curve, nodes, replica, pace):
-    """Both small-signal sides at pace and the bias step, at the lock point of the curve's band."""
-    sides = [pool.submit(characterise.small_signal, deck, curve, nodes, start, pace)
+def lock_point_runs(pool, deck, curve, nodes, replica):
+    """Both small-signal sides and the bias step, at the lock point of the curve's band."""
+    sides = [pool.submit(characterise.small_signal, deck, curve, nodes, start)
              for start in characterise.SMALL_SIDES]
     return sides, pool.submit(characterise.bias_step, deck, curve, nodes, replica)
 
@@ -100,6 +100,18 @@ def lock_point_figures(sides, step, nodes, curve):
     figures = characterise.small_signal_gain(errors, charge, held, nodes, lock)
     figures.update(characterise.fit_bias(**step.result()), lock_vdiff=lock)
     return figures
+
+
+def lock_point_printed(small, nodes):
+    """Printed figures of the lock-point runs, with the AC run's bias pole and delay for comparison."""
+    return {"small_signal_gain_ua": small["small_signal_gain"] * 1e6,
+            "small_signal_offset_ps": small["small_signal_offset"] * 1e12,
+            "small_signal_residual_fc": small["small_signal_residual"] * 1e15,
+            "small_signal_vdiff_mv": small["lock_vdiff"] * 1e3,
+            "bias_tau_ns": small["bias_tau"] * 1e9, "bias_delay_ns": small["bias_delay"] * 1e9,
+            "bias_step_gain_ns_per_v": small["bias_gain"] * 1e9,
+            "bias_step_residual_ps": small["bias_residual"] * 1e12,
+            "bias_ac_tau_ns": nodes["bias_tau"] * 1e9, "bias_ac_delay_ns": nodes["bias_delay"] * 1e9}
 
 
 def characterise_corner(deck, command):
@@ -130,7 +142,7 @@ def characterise_corner(deck, command):
         tuned = {JITTER_AT: tuned_band(deck, JITTER_AT, first[JITTER_AT], nodes, started)}
         at = tuned[JITTER_AT][1][-1]
         detector_run = pool.submit(characterise.detector, deck, at, nodes, preset["start_vdiff"])
-        small_runs, step_run = lock_point_runs(pool, deck, at, nodes, tuned[JITTER_AT][4], SMALL_PACE)
+        small_runs, step_run = lock_point_runs(pool, deck, at, nodes, tuned[JITTER_AT][4])
         # the line's supply sensitivity in that band at the Vdiff where it spans
         # the period; the supply deck's reference runs at JITTER_AT, 500 MHz
         lock_vdiff = float(np.interp(1 / JITTER_AT, at["delay"], at["vdiff"]))
@@ -444,15 +456,6 @@ def model_bench():
         "detector_offset_ps": detector["detector_offset"] * 1e12,
         "detector_dead_zone_ps": detector["detector_dead_zone"] * 1e12,
         "detector_pulse_ps": detector["detector_pulse"] * 1e12,
-        "small_signal_offset_ps": extras["small_signal"]["small_signal_offset"] * 1e12,
-        "small_signal_residual_fc": extras["small_signal"]["small_signal_residual"] * 1e15,
-        "small_signal_vdiff_mv": parameters.gain_vdiff * 1e3,
-        "bias_tau_ns": parameters.bias_tau * 1e9,
-        "bias_delay_ns": parameters.bias_delay * 1e9,
-        "bias_step_gain_ns_per_v": extras["small_signal"]["bias_gain"] * 1e9,
-        "bias_step_residual_ps": extras["small_signal"]["bias_residual"] * 1e12,
-        "bias_ac_tau_ns": nodes["bias_tau"] * 1e9,
-        "bias_ac_delay_ns": nodes["bias_delay"] * 1e9,
         "preset_tau_ns": parameters.preset_tau * 1e9,
         "start_vdiff_mv": parameters.start_vdiff * 1e3,
         "flag_high_mv": parameters.flag_high * 1e3,
@@ -463,6 +466,7 @@ def model_bench():
         "pattern_mismatches": extras["pattern_mismatches"],
         "line_supply_ps_mv": parameters.supply_sensitivity * 1e9,
     }
+    figures.update(lock_point_printed(extras["small_signal"], nodes))
     figures.update(bandwidths(parameters, extras["picks"]))
     print_figures(figures)
 
@@ -500,7 +504,7 @@ def settling_parameters(deck, command, frequency):
         curve, tuning_run = characterise.tuning_curve(deck, band, frequency, nodes)
         preset = preset_run.result()
         detector_run = pool.submit(characterise.detector, deck, curve, nodes, preset["start_vdiff"])
-        small_runs, step_run = lock_point_runs(pool, deck, curve, nodes, tuning_run["replica"], SMALL_PACE)
+        small_runs, step_run = lock_point_runs(pool, deck, curve, nodes, tuning_run["replica"])
         detector = detector_run.result()
         small = lock_point_figures(small_runs, step_run, nodes, curve)
     # only the searched band is measured; the others stay unknown
@@ -514,13 +518,7 @@ def settling_parameters(deck, command, frequency):
         band_delay=delays, tuning=[curve], loss=[], flag_high=nodes["flag_high"], flag_low=nodes["flag_low"],
         start_vdiff=preset["start_vdiff"], preset_tau=preset["preset_tau"], bias_tau=small["bias_tau"],
         bias_delay=small["bias_delay"], supply_sensitivity=None)
-    figures = {"small_signal_gain_ua": small["small_signal_gain"] * 1e6,
-               "small_signal_offset_ps": small["small_signal_offset"] * 1e12,
-               "small_signal_vdiff_mv": small["lock_vdiff"] * 1e3,
-               "bias_tau_ns": small["bias_tau"] * 1e9, "bias_delay_ns": small["bias_delay"] * 1e9,
-               "bias_step_gain_ns_per_v": small["bias_gain"] * 1e9,
-               "bias_step_residual_ps": small["bias_residual"] * 1e12,
-               "bias_ac_tau_ns": nodes["bias_tau"] * 1e9, "bias_ac_delay_ns": nodes["bias_delay"] * 1e9}
+    figures = lock_point_printed(small, nodes)
     return band, parameters, figures
 
 
