@@ -642,8 +642,8 @@ process while its magnitude follows mobility.
    preset and start are high, the conductance is off, and the probes follow
    the loop's control nodes. Switches and gates are left out, because they
    work in triode by design. Diode-connected devices are kept in, which is
-   the stricter reading. The first measurement (signoff sim of the pump
-   bench at commit 43c8523, old cmfb) gave the least cp_half margin of
+   the stricter reading. The pump bench holds schematics only. The first
+   measurement (signoff sim of the pump bench at commit 43c8523, old cmfb) gave the least cp_half margin of
    -53.7 mV at ss_125C_1v14, -54.3 mV at ss_m40C_1v14, -0.1 mV at
    tt_27C_1v20 and 69.1 mV at ff_m40C_1v26, all on the dump buffer's tail
    M22 at out = vcm + 0.15 V, and -36.6 mV on its output device M27 at
@@ -752,9 +752,10 @@ process while its magnitude follows mobility.
    102.4, 84.9 and 125.4 uA at tt_27C_1v20, ss_125C_1v14 and ff_m40C_1v26,
    against 110.9, 92.3 and 135.4 uA for the old cell, because the cascode
    bias branch is gone. Kp is about 20 to 32 uS a side at tt_27C_1v20 and
-   13 to 19 uS at ss_125C_1v14. The table gives the cm and pump_cm benches
-   (signoff sim at every corner and crossing, working tree after commit
-   43c8523, before the last dump-buffer change).
+   13 to 19 uS at ss_125C_1v14. The table gives the cm bench, whose deck
+   holds the extracted line, and the pump_cm bench, all schematic
+   otherwise (signoff sim at every corner and crossing, working tree after
+   commit 43c8523, before the last dump-buffer change).
 
    ====================  ===========  ============  ============  ============  ============  ================  ================
    Figure                tt_27C_1v20  ss_125C_1v14  ff_m40C_1v26  ss_m40C_1v14  ff_125C_1v14  ss_125C_1v14_bcs  ff_m40C_1v26_wcs
@@ -923,8 +924,8 @@ process while its magnitude follows mobility.
 4.36 Charge gain lost to a slow dump buffer
    With the dump buffer of entry 4.22 (R2 8 k, C1 600 fF) the loop bench's
    small-signal charge gain at ss_125C_1v14 fell from 20.4 uA to 17.6 uA
-   (characterisation of the loop bench, both cells swapped one at a time
-   on the same working tree), and the model's bandwidth at 500 MHz fell
+   (characterisation of the loop bench on the extracted line, both cells
+   swapped one at a time on the same working tree), and the model's bandwidth at 500 MHz fell
    below the 5 MHz of bandwidth_low. Changing the buffer's devices one
    group at a time gave 20.6 uA with the new tail, 23.1 uA with the tail
    and the 0.5 um pair, and 20.9 uA with the mirror and output devices as
