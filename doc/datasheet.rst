@@ -188,7 +188,10 @@ which reaches 20.9 % at ss_m40C_1v14 and 16.4 % at ff_125C_1v14 against 15 %
 
 The table gives every row of the specification with its limit, the worst
 figure over the corners (and the mismatch samples where the row has them),
-that corner, and the source of the figure. "Extracted line" is a bench that
+that corner, and the source of the figure. The transistor loop and the line
+bench's lock point run with a 500 MHz reference, so the rows that those runs
+give (static error, spacing and duty at the corners and under mismatch, lock,
+common-mode offset) hold at that reference. "Extracted line" is a bench that
 holds the drawn delay line's extraction, with the blocks round it as
 schematics. "Schematic" is a bench with no part of the line. "Model" is the
 phase-domain model with parameters measured on the extracted line at that

@@ -482,3 +482,8 @@ signoff/pending under the key in the last column.
      - A supply-independent reference for the starving current.
      - Still to be built; supply_sensitivity, release_start and band_reach
        pending.
+   * - E9
+     - The datasheet and README give the 500 MHz loop and lock-point figures
+       as the worst over 400 MHz to 560 MHz.
+     - Both name the 500 MHz reference of those runs.
+     - Documents only, no run.

@@ -113,11 +113,13 @@ push-pull output stage whose sinks are driven from the fold node (design
 notes 4.27). The run's lengths follow the corner: the bench measures the
 model's parameters first, and the lock window starts 6.5 of the model's
 time constants of the recovery from the start level after release, and
-after its large-signal settling (design notes 6.9). In the CI run at commit
-4262291 (loop bench on the extracted line, the model with parameters
-measured in the same run) the loop locks at all three corners, with the
-window 6.02, 5.75 and 6.48 of the transistors' own start constants after
-release (tt, ss, ff), the static error at most 1.85 ps and the mean of
+after its large-signal settling (design notes 6.9). The loop bench and the
+line bench's lock point run with a 500 MHz reference, so the static error,
+spacing, duty, lock and common-mode figures hold at that reference. In the
+CI run at commit 4262291 (loop bench on the extracted line, the model with
+parameters measured in the same run) the loop locks at all three corners,
+with the window 6.02, 5.75 and 6.48 of the transistors' own start constants
+after release (tt, ss, ff), the static error at most 1.85 ps and the mean of
 Vctrl+- within 7.9 mV of vcm (ss_125C_1v14), moving at most 0.65 mV over
 the window. The closed loop took 1291 s, 1449 s and 1131 s of processor
 time. At ss_125C_1v14 the search picks band 0, which reaches less than a
