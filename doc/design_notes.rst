@@ -1975,6 +1975,21 @@ process while its magnitude follows mobility.
         -
         - 2714
 
+   The CI run at commit b4cb45d (time bash .ci/run, fresh clone, empty
+   HOME, 8 cores), whose changes since commit 4262291 are a refactor of the
+   Python and documents, gave every row of both sign-offs the same figure
+   and took 2795 s with 20,634 s of processor time (20,486 s user, 148 s
+   system), over the 45 minutes. Cause: the same list of decks ran, and
+   each took longer by about the same share, so the machine ran slower.
+   python3 -m gemlin.deck_times on its folders gives 17,249 s
+   of recorded decks against 14,757 s above, 1.17 times, with line_lock at
+   46 s to 49 s against 42 s and the closed loops at 1540 s, 1738 s and
+   1341 s (tt, ss, ff) against 1291 s, 1449 s and 1131 s. The loop bench at
+   ss_125C_1v14 took 2692 s, its closed loop one unsplit run (6.12); the
+   near bench and the model benches, queued behind the loop benches, ended
+   last, the model benches 284 s after it (file times of the run folders).
+   No fix is made yet; the overrun stands in signoff/pending as ci_time.
+
 7. Controller
 -------------
 

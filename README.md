@@ -115,7 +115,7 @@ model's parameters first, and the lock window starts 6.5 of the model's
 time constants of the recovery from the start level after release, and
 after its large-signal settling (design notes 6.9). The loop bench and the
 line bench's lock point run with a 500 MHz reference, so the static error,
-spacing, duty, lock and common-mode figures hold at that reference. In the
+spacing, duty, lock and common-mode offset hold at that reference. In the
 CI run at commit 4262291 (loop bench on the extracted line, the model with
 parameters measured in the same run) the loop locks at all three corners,
 with the window 6.02, 5.75 and 6.48 of the transistors' own start constants
@@ -189,7 +189,14 @@ time from one run to the next on this machine (runs at commits 17c859a,
 6cda2c5 and 75f63d6, design notes 6.12), and at that speed the loop bench
 at ss_125C_1v14 alone would take about 45 minutes. Design notes 6.12 gives
 every deck's processor time (python3 -m gemlin.deck_times); no two-core
-run has been made.
+run has been made. The CI run at commit b4cb45d (the same command, fresh
+clone, empty HOME, 8 cores), whose changes since commit 4262291 are a
+refactor of the Python and documents, gave every row the same figure and
+the same verdicts, and took 2795 s with 20,634 s of processor time (user
+20,486 s, system 148 s), over the 45 minutes: its recorded decks took
+1.17 times their processor time at commit 4262291 and the loop bench at
+ss_125C_1v14 2692 s (design notes 6.13), so ci_time stands in
+signoff/pending.
 The plots in doc/plots come from the model and loop benches at tt_27C_1v20
 in the runs named on them, and the layout plot from make layout.
 
